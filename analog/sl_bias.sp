@@ -1,0 +1,53 @@
+* sealock bias
+.subckt sl_bias VDD VSS EN VBN
+
+* enable inverter
+Ninv_p disable EN VDD VDD pmos_lvt l=20n nfin=1
+Ninv_n disable EN VSS VSS nmos_lvt l=20n nfin=1
+
+* pmos mirror
+* stacked pairs raise the output resistance, so the core current follows VDD less
+Nmirror_a1 mid_a gate_p VDD VDD pmos_lvt l=20n nfin=8
+Nmirror_a2 gate_p gate_p mid_a VDD pmos_lvt l=20n nfin=8
+Nmirror_b1 mid_b gate_p VDD VDD pmos_lvt l=20n nfin=8
+Nmirror_b2 gate_n gate_p mid_b VDD pmos_lvt l=20n nfin=8
+
+* reference diode
+* 64 times the density of the unit, which sets about 0.12 V across the resistor at 25 C
+Ndiode_1 gate_n gate_n mid_diode VSS nmos_rvt l=20n nfin=24
+Ndiode_2 mid_diode gate_n VSS VSS nmos_rvt l=20n nfin=24
+
+* degenerated unit
+* same stack, density and resistor drop as every trim DAC bit, 7.3 uA so the core outruns
+* the filter's charging current at start-up
+Nunit_1 gate_p gate_n mid_unit VSS nmos_rvt l=20n nfin=1536
+Nunit_2 mid_unit gate_n source VSS nmos_rvt l=20n nfin=1536
+Runit source VSS {16.02k*rscale}
+
+* start-up
+* kick pulls gate_p down and gate_n up until sense holds it off, 0.7 uA from EN once running
+Rkick EN kick {1meg*rscale}
+Nsense kick gate_n VSS VSS nmos_rvt l=20n nfin=2
+Nkick gate_p kick gate_n VSS nmos_rvt l=20n nfin=1
+
+* power down
+Noff_p gate_p EN VDD VDD pmos_lvt l=20n nfin=1
+Noff_n gate_n disable VSS VSS nmos_lvt l=20n nfin=1
+
+* output filter
+* 5.5 to 6 MHz pole with the trim DAC's 0.2 to 0.3 pF of gates
+Rfilter gate_n VBN {32k*rscale}
+Cfilter VBN VSS {600f*cscale}
+
+* wire loads
+Cw_disable disable VSS {cwire}
+Cw_mid_a mid_a VSS {cwire}
+Cw_mid_b mid_b VSS {cwire}
+Cw_gate_p gate_p VSS {cwire}
+Cw_gate_n gate_n VSS {cwire}
+Cw_mid_diode mid_diode VSS {cwire}
+Cw_mid_unit mid_unit VSS {cwire}
+Cw_source source VSS {cwire}
+Cw_kick kick VSS {cwire}
+Cw_vbn VBN VSS {cwire}
+.ends sl_bias

@@ -1,0 +1,94 @@
+* sl_fsdac: band-select current DAC and starve bias
+
+.subckt sl_fsdac VDD VSS ITRIM F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 VCP VCN
+
+* reference diode
+* rvt with 434 fins runs near 0.23 uA a fin, so the smallest leg still has
+* 8 fins and ITRIM sits near 0.43 V, leaving the trim DAC its headroom.
+Ndiode ITRIM ITRIM VDD VDD pmos_rvt l=20n nfin=434
+
+* always-on leg, band 0
+Nleg0 VCN ITRIM VDD VDD pmos_rvt l=20n nfin=120
+
+* gated legs
+* Each leg adds 7.0 to 7.7% to the sum below it (7% in frequency, as g
+* falls from 0.99 to 0.93 up the bands), rounded to whole fins. F high passes the diode's gate to the
+* leg, F low ties the leg's gate to VDD.
+Nleg1 VCN g1 VDD VDD pmos_rvt l=20n nfin=8
+Npass1 g1 F1 ITRIM VSS nmos_lvt l=20n nfin=1
+Noff1 g1 F1 VDD VDD pmos_lvt l=20n nfin=1
+Nleg2 VCN g2 VDD VDD pmos_rvt l=20n nfin=9
+Npass2 g2 F2 ITRIM VSS nmos_lvt l=20n nfin=1
+Noff2 g2 F2 VDD VDD pmos_lvt l=20n nfin=1
+Nleg3 VCN g3 VDD VDD pmos_rvt l=20n nfin=10
+Npass3 g3 F3 ITRIM VSS nmos_lvt l=20n nfin=1
+Noff3 g3 F3 VDD VDD pmos_lvt l=20n nfin=1
+Nleg4 VCN g4 VDD VDD pmos_rvt l=20n nfin=11
+Npass4 g4 F4 ITRIM VSS nmos_lvt l=20n nfin=1
+Noff4 g4 F4 VDD VDD pmos_lvt l=20n nfin=1
+Nleg5 VCN g5 VDD VDD pmos_rvt l=20n nfin=11
+Npass5 g5 F5 ITRIM VSS nmos_lvt l=20n nfin=1
+Noff5 g5 F5 VDD VDD pmos_lvt l=20n nfin=1
+Nleg6 VCN g6 VDD VDD pmos_rvt l=20n nfin=12
+Npass6 g6 F6 ITRIM VSS nmos_lvt l=20n nfin=1
+Noff6 g6 F6 VDD VDD pmos_lvt l=20n nfin=1
+Nleg7 VCN g7 VDD VDD pmos_rvt l=20n nfin=13
+Npass7 g7 F7 ITRIM VSS nmos_lvt l=20n nfin=1
+Noff7 g7 F7 VDD VDD pmos_lvt l=20n nfin=1
+Nleg8 VCN g8 VDD VDD pmos_rvt l=20n nfin=14
+Npass8 g8 F8 ITRIM VSS nmos_lvt l=20n nfin=1
+Noff8 g8 F8 VDD VDD pmos_lvt l=20n nfin=1
+Nleg9 VCN g9 VDD VDD pmos_rvt l=20n nfin=16
+Npass9 g9 F9 ITRIM VSS nmos_lvt l=20n nfin=1
+Noff9 g9 F9 VDD VDD pmos_lvt l=20n nfin=1
+Nleg10 VCN g10 VDD VDD pmos_rvt l=20n nfin=16
+Npass10 g10 F10 ITRIM VSS nmos_lvt l=20n nfin=1
+Noff10 g10 F10 VDD VDD pmos_lvt l=20n nfin=1
+Nleg11 VCN g11 VDD VDD pmos_rvt l=20n nfin=18
+Npass11 g11 F11 ITRIM VSS nmos_lvt l=20n nfin=1
+Noff11 g11 F11 VDD VDD pmos_lvt l=20n nfin=1
+Nleg12 VCN g12 VDD VDD pmos_rvt l=20n nfin=19
+Npass12 g12 F12 ITRIM VSS nmos_lvt l=20n nfin=1
+Noff12 g12 F12 VDD VDD pmos_lvt l=20n nfin=1
+Nleg13 VCN g13 VDD VDD pmos_rvt l=20n nfin=21
+Npass13 g13 F13 ITRIM VSS nmos_lvt l=20n nfin=1
+Noff13 g13 F13 VDD VDD pmos_lvt l=20n nfin=1
+Nleg14 VCN g14 VDD VDD pmos_rvt l=20n nfin=22
+Npass14 g14 F14 ITRIM VSS nmos_lvt l=20n nfin=1
+Noff14 g14 F14 VDD VDD pmos_lvt l=20n nfin=1
+Nleg15 VCN g15 VDD VDD pmos_rvt l=20n nfin=24
+Npass15 g15 F15 ITRIM VSS nmos_lvt l=20n nfin=1
+Noff15 g15 F15 VDD VDD pmos_lvt l=20n nfin=1
+
+* starve bias
+* Both diodes match the ring's starve devices (lvt, 32 fins) one to one.
+Nvcn VCN VCN VSS VSS nmos_lvt l=20n nfin=32
+Ncopy VCP VCN VSS VSS nmos_lvt l=20n nfin=32
+Nvcp VCP VCP VDD VDD pmos_lvt l=20n nfin=32
+
+* decoupling to the rail each node follows
+Cvcn VCN VSS {200f*cscale}
+Cvcp VCP VDD {200f*cscale}
+Citrim ITRIM VDD {500f*cscale}
+
+* wire loads
+Cwitrim ITRIM VSS {cwire}
+Cwvcn VCN VSS {cwire}
+Cwvcp VCP VSS {cwire}
+Cg1 g1 VSS {cwire}
+Cg2 g2 VSS {cwire}
+Cg3 g3 VSS {cwire}
+Cg4 g4 VSS {cwire}
+Cg5 g5 VSS {cwire}
+Cg6 g6 VSS {cwire}
+Cg7 g7 VSS {cwire}
+Cg8 g8 VSS {cwire}
+Cg9 g9 VSS {cwire}
+Cg10 g10 VSS {cwire}
+Cg11 g11 VSS {cwire}
+Cg12 g12 VSS {cwire}
+Cg13 g13 VSS {cwire}
+Cg14 g14 VSS {cwire}
+Cg15 g15 VSS {cwire}
+
+.ends sl_fsdac

@@ -1,0 +1,38 @@
+sealock closed loop on transistors with sl_ctrl in d_cosim
+.include corner.sp
+.include kit.sp
+.include cells.sp
+.include params.sp
+.include ref.sp
+.options method=trap
+
+* supplies: the core's own, and the bench cells'
+Vdd vdd 0 {vdd}
+Vbench vddb 0 {vdd}
+
+* reference through two kit inverters
+Xrefa 0 vddb refsrc refa INVx2_ASAP7_75t_R
+Xrefb 0 vddb refa ref INVx2_ASAP7_75t_R
+
+* sl_ctrl, clocked on REF's falling edge, through d_cosim
+.include logic.sp
+
+Xcore vdd 0 ref ckout div early bias_en t0 t1 t2 t3 t4 t5 t6 t7
++ f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 n0 n1 n2 n3 n4 sync pause ring_rst inj_en retain sl_core
+
+* loads: the PHY's clock input, the logic's inputs
+Cload ckout 0 20f
+Xdivload 0 vddb div divload_y INVx2_ASAP7_75t_R
+Xearlyload 0 vddb early earlyload_y INVx2_ASAP7_75t_R
+
+.include start.sp
+
+.tran {tmax} {tstop} 0 {tmax}
+.control
+run
+wrdata loop.txt v(ref) v(xcore.xsampler.clkd) v(div) v(early) v(ckout) v(xcore.ninj) v(xcore.ckdiv) vdd#branch v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
+let t_end = time[length(time) - 1]
+print t_end
+echo sealock_deck_done
+.endc
+.end
