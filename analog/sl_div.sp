@@ -87,16 +87,17 @@ N3j b3y force b3b VSS nmos_lvt l=20n nfin=1
 * high when every count bit weighted in N4..N1 is set, and never while loading
 * the count only adds bits on its way up, so ripple steps cannot glitch it
 * clock devices sit next to tc: the stack nodes must not share charge onto it
-Nta tca force VDD VDD pmos_lvt l=20n nfin=2
-Ntc tcc q0b tca VDD pmos_lvt l=20n nfin=2
-Ntd tcc N1 tca VDD pmos_lvt l=20n nfin=2
-Nte tcd q1b tcc VDD pmos_lvt l=20n nfin=2
-Ntf tcd N2 tcc VDD pmos_lvt l=20n nfin=2
-Ntg tce q2b tcd VDD pmos_lvt l=20n nfin=2
-Nth tce N3 tcd VDD pmos_lvt l=20n nfin=2
-Nti tcb q3b tce VDD pmos_lvt l=20n nfin=2
-Ntj tcb N4 tce VDD pmos_lvt l=20n nfin=2
-Ntb tc cki tcb VDD pmos_lvt l=20n nfin=2
+* three-fin pull-up: six in series must rise within half a period
+Nta tca force VDD VDD pmos_lvt l=20n nfin=3
+Ntc tcc q0b tca VDD pmos_lvt l=20n nfin=3
+Ntd tcc N1 tca VDD pmos_lvt l=20n nfin=3
+Nte tcd q1b tcc VDD pmos_lvt l=20n nfin=3
+Ntf tcd N2 tcc VDD pmos_lvt l=20n nfin=3
+Ntg tce q2b tcd VDD pmos_lvt l=20n nfin=3
+Nth tce N3 tcd VDD pmos_lvt l=20n nfin=3
+Nti tcb q3b tce VDD pmos_lvt l=20n nfin=3
+Ntj tcb N4 tce VDD pmos_lvt l=20n nfin=3
+Ntb tc cki tcb VDD pmos_lvt l=20n nfin=3
 Ntt tc ckib tcf VSS nmos_lvt l=20n nfin=2
 Ntk tcf q0b td0 VSS nmos_lvt l=20n nfin=1
 Ntl td0 N1 VSS VSS nmos_lvt l=20n nfin=1
@@ -109,13 +110,19 @@ Ntr td3 N4 VSS VSS nmos_lvt l=20n nfin=1
 Nts tcf force VSS VSS nmos_lvt l=20n nfin=1
 
 * Hand the terminal count and the arm to the falling edge
-* n-type latches, open while CK is high
-Nla tcn tc VDD VDD pmos_lvt l=20n nfin=1
+* clocked latches, open while CK is high; the pull-up is clocked too,
+* or the load would cut its own pulse short by clearing tc and the arm
+Nla tcn tc tco VDD pmos_lvt l=20n nfin=1
+Nlg tco ckib VDD VDD pmos_lvt l=20n nfin=1
 Nlb tcn tc tcm VSS nmos_lvt l=20n nfin=1
 Nlc tcm cki VSS VSS nmos_lvt l=20n nfin=1
-Nld armn armq VDD VDD pmos_lvt l=20n nfin=1
+Nld armn armq armo VDD pmos_lvt l=20n nfin=1
+Nlh armo ckib VDD VDD pmos_lvt l=20n nfin=1
 Nle armn armq armm VSS nmos_lvt l=20n nfin=1
 Nlf armm cki VSS VSS nmos_lvt l=20n nfin=1
+* hold both latches open-high in reset, where the internal clock stops low
+Nli tcn rstb VDD VDD pmos_lvt l=20n nfin=1
+Nlj armn rstb VDD VDD pmos_lvt l=20n nfin=1
 
 * Load pulses, evaluated while CK is low
 * force loads the count, load also sets the phase and clears the arm
@@ -227,6 +234,8 @@ Cw43 td3 VSS {cwire}
 Cw44 tcf VSS {cwire}
 Cw45 tcn VSS {cwire}
 Cw46 tcm VSS {cwire}
+Cw74 tco VSS {cwire}
+Cw75 armo VSS {cwire}
 Cw47 armn VSS {cwire}
 Cw48 armm VSS {cwire}
 Cw49 head VSS {cwire}

@@ -11,9 +11,10 @@ Ndiode ITRIM ITRIM VDD VDD pmos_rvt l=20n nfin=434
 Nleg0 VCN ITRIM VDD VDD pmos_rvt l=20n nfin=120
 
 * gated legs
-* Each leg adds 7.0 to 7.7% to the sum below it (7% in frequency, as g
-* falls from 0.99 to 0.93 up the bands), rounded to whole fins. F high passes the diode's gate to the
-* leg, F low ties the leg's gate to VDD.
+* Each leg adds 7.0 to 7.7% to the sum below it, rounded to whole fins, so
+* every band steps about 7% in frequency while g falls from 0.94 to 0.90 up
+* the bands. F high passes the diode's gate to the leg, F low ties the leg's
+* gate to VDD.
 Nleg1 VCN g1 VDD VDD pmos_rvt l=20n nfin=8
 Npass1 g1 F1 ITRIM VSS nmos_lvt l=20n nfin=1
 Noff1 g1 F1 VDD VDD pmos_lvt l=20n nfin=1

@@ -6,12 +6,17 @@ Nb1 clock_tap CLK VDD VDD pmos_lvt l=20n nfin=3
 Nb2 clock_tap CLK VSS VSS nmos_lvt l=20n nfin=3
 Nb3 clock_div clock_tap VDD VDD pmos_lvt l=20n nfin=3
 Nb4 clock_div clock_tap VSS VSS nmos_lvt l=20n nfin=3
+* rest of sl_div's CK load: 13 fins of gate there, 4 in the flop replica
+Nb5 clock_load clock_div VDD VDD pmos_lvt l=20n nfin=4
+Nb6 clock_load clock_div VSS VSS nmos_lvt l=20n nfin=5
 
 * divider output flop replica, rising CK to DIV
 * precharge on the clock stands in for Nf7, Nf9 held on as with D high
 Nf7 flop_qb clock_div VDD VDD pmos_lvt l=20n nfin=2
 Nf8 flop_qb clock_div flop_c VSS nmos_lvt l=20n nfin=2
 Nf9 flop_c VDD VSS VSS nmos_lvt l=20n nfin=2
+* drain of sl_div's reset hold on its flop output, held off here
+Nf13 flop_qb VDD VDD VDD pmos_lvt l=20n nfin=1
 Nf10 strobe flop_qb VDD VDD pmos_lvt l=20n nfin=3
 Nf11 strobe flop_qb VSS VSS nmos_lvt l=20n nfin=3
 
@@ -45,6 +50,7 @@ Nl8 reset_mid Q VSS VSS nmos_lvt l=20n nfin=2
 * wire loads
 Cclock_tap clock_tap VSS {cwire}
 Cclock_div clock_div VSS {cwire}
+Cclock_load clock_load VSS {cwire}
 Cflop_qb flop_qb VSS {cwire}
 Cflop_c flop_c VSS {cwire}
 Cstrobe strobe VSS {cwire}

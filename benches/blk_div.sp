@@ -27,6 +27,8 @@
 .param b4={floor(n/16)}
 
 VDD vdd 0 {vdd}
+* divider on its own supply, for its power
+VDDD vdd_div 0 {vdd}
 VN0 n0 0 {b0*vdd}
 VN1 n1 0 {b1*vdd}
 VN2 n2 0 {b2*vdd}
@@ -55,13 +57,13 @@ VRS rstp 0 PWL(0 {vdd} {trel} {vdd} {trel+15p} 0 {trst} 0 {trst+15p} {vdd*gap} {
 Xrs1 0 vdd rstp rstm INVx2_ASAP7_75t_R
 Xrs2 0 vdd rstm rst INVx2_ASAP7_75t_R
 
-Xdut vdd 0 ck rst sync refb n0 n1 n2 n3 n4 div sl_div
+Xdut vdd_div 0 ck rst sync refb n0 n1 n2 n3 n4 div sl_div
 
 * DIV load: wire and the sampler's input
 Cdiv div 0 1f
 Xld 0 vdd div divl INVx2_ASAP7_75t_R
 
-.csparam vdd={vdd}
+.csparam vsupply={vdd}
 .csparam fck={fck}
 .csparam tmeas={tmeas}
 .csparam tstop={tstop}
@@ -73,7 +75,7 @@ Xld 0 vdd div divl INVx2_ASAP7_75t_R
 
 .control
 run
-let vh = vdd/2
+let vh = vsupply/2
 let tk = 1/fck
 
 * REFB edge that takes the arm, and the CK edge nearest it
@@ -99,11 +101,14 @@ let t_ck_to_div_ps = (td1 - tlaunch)*1e12
 let n_measured = (td4 - td1)/3/tk
 let duty_pct = 100*(tf1 - td1)/((td4 - td1)/3)
 let refb_phase = (trefb - tnear)/tk
+meas tran idiv AVG i(VDDD) FROM=$&td1 TO=$&td4
+let power_uw = -idiv*vsupply*1e6
 echo "n_measured = $&n_measured"
 echo "duty_pct = $&duty_pct"
 echo "reload_edges = $&reload_edges"
 echo "t_ck_to_div_ps = $&t_ck_to_div_ps"
 echo "refb_phase = $&refb_phase"
+echo "power_uw = $&power_uw"
 
 * Reset run: DIV and the dynamic nodes while CK is stopped
 if gap > 0.5

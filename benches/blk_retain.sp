@@ -31,7 +31,7 @@ Xclock2 0 vddbench clockb ckin INVx2_ASAP7_75t_R
 
 * RETAIN through a kit inverter: low, high at thold, low at trelease
 Vretain retainsource 0 PWL(0 {vdd} {thold-7.5p} {vdd} {thold+7.5p} 0 {trelease-7.5p} 0 {trelease+7.5p} {vdd})
-Xretain 0 vddbench retainsource retain INVx1_ASAP7_75t_R
+Xretain 0 vddbench retainsource retain INVx2_ASAP7_75t_R
 
 * Cell under test into 20 fF
 Xdut vddcell 0 ckin retain ckout sl_retain

@@ -16,21 +16,21 @@ Vitrim itrim itrimsink 0
 Itrim itrimsink vss {ki*imin*(1+trim*0.00038)}
 
 * band code, thermometer, at the 4 GHz setting
-VF1 f1 0 {band>=1 ? vdd : 0}
-VF2 f2 0 {band>=2 ? vdd : 0}
-VF3 f3 0 {band>=3 ? vdd : 0}
-VF4 f4 0 {band>=4 ? vdd : 0}
-VF5 f5 0 {band>=5 ? vdd : 0}
-VF6 f6 0 {band>=6 ? vdd : 0}
-VF7 f7 0 {band>=7 ? vdd : 0}
-VF8 f8 0 {band>=8 ? vdd : 0}
-VF9 f9 0 {band>=9 ? vdd : 0}
-VF10 f10 0 {band>=10 ? vdd : 0}
-VF11 f11 0 {band>=11 ? vdd : 0}
-VF12 f12 0 {band>=12 ? vdd : 0}
-VF13 f13 0 {band>=13 ? vdd : 0}
-VF14 f14 0 {band>=14 ? vdd : 0}
-VF15 f15 0 {band>=15 ? vdd : 0}
+VF1 f1 0 {band>=1 ? vdd*kv : 0}
+VF2 f2 0 {band>=2 ? vdd*kv : 0}
+VF3 f3 0 {band>=3 ? vdd*kv : 0}
+VF4 f4 0 {band>=4 ? vdd*kv : 0}
+VF5 f5 0 {band>=5 ? vdd*kv : 0}
+VF6 f6 0 {band>=6 ? vdd*kv : 0}
+VF7 f7 0 {band>=7 ? vdd*kv : 0}
+VF8 f8 0 {band>=8 ? vdd*kv : 0}
+VF9 f9 0 {band>=9 ? vdd*kv : 0}
+VF10 f10 0 {band>=10 ? vdd*kv : 0}
+VF11 f11 0 {band>=11 ? vdd*kv : 0}
+VF12 f12 0 {band>=12 ? vdd*kv : 0}
+VF13 f13 0 {band>=13 ? vdd*kv : 0}
+VF14 f14 0 {band>=14 ? vdd*kv : 0}
+VF15 f15 0 {band>=15 ? vdd*kv : 0}
 
 * reset released at 0.4 ns through 2 kohm, PAUSE held low
 Vrst rstin 0 pwl(0 {vdd*kv} 0.4n {vdd*kv} 0.415n 0)
@@ -68,7 +68,7 @@ Nrl2 rl ckbuf vss vss nmos_lvt l=20n nfin=2
 .tran 1p 7.6n 0 1p
 
 .control
-* measure the period at one setting
+* run nominal, VDD +1% and -1%, ITRIM +1% and -1%
 let fr = vector(5)
 let n3 = vector(3)
 let k = 0

@@ -1,5 +1,5 @@
 * band DAC stand-in
-.subckt sl_fsdac VDD VSS ITRIM F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 VCP VCN ratio=1.07 scale=0.29
+.subckt sl_fsdac VDD VSS ITRIM F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 VCP VCN ratio=1.07 scale=0.32
 * ITRIM node as a square-law PMOS diode, 100 uA at 0.35 V
 Bdiode VDD ITRIM I = 4.44e-3 * pow(max(V(VDD,ITRIM) - 0.2, 0), 2)
 * band current: ITRIM x scale x ratio^band, thermometer code
@@ -9,7 +9,7 @@ Bband VCN VSS I = -scale * 4.44e-3 * pow(max(V(VDD,ITRIM) - 0.2, 0), 2) * pow(ra
 + + (V(F9,VSS) > V(VDD,VSS)/2) + (V(F10,VSS) > V(VDD,VSS)/2) + (V(F11,VSS) > V(VDD,VSS)/2) + (V(F12,VSS) > V(VDD,VSS)/2)
 + + (V(F13,VSS) > V(VDD,VSS)/2) + (V(F14,VSS) > V(VDD,VSS)/2) + (V(F15,VSS) > V(VDD,VSS)/2))
 * band current into the mirror diodes that the ring copies
-Ndiode_n VCN VCN VSS VSS nmos_lvt l=20n nfin=4
-Ncopy VCP VCN VSS VSS nmos_lvt l=20n nfin=4
-Ndiode_p VCP VCP VDD VDD pmos_lvt l=20n nfin=4
+Ndiode_n VCN VCN VSS VSS nmos_lvt l=20n nfin=32
+Ncopy VCP VCN VSS VSS nmos_lvt l=20n nfin=32
+Ndiode_p VCP VCP VDD VDD pmos_lvt l=20n nfin=32
 .ends sl_fsdac

@@ -1,7 +1,7 @@
 * ring stand-in
-.subckt sl_ring VDD VSS VCP VCN PAUSE RST NINJ CKDIV CKBUF f0=4e9 i0=50u g=0.95 kpull=1.5e10 rdrive=3k
+.subckt sl_ring VDD VSS VCP VCN PAUSE RST NINJ CKDIV CKBUF f0=4e9 i0=65.5u g=0.93 kpull=1.5e10 rdrive=3k
 * starve current sensed by a copy of the starve device
-Nsense sense VCN VSS VSS nmos_lvt l=20n nfin=4
+Nsense sense VCN VSS VSS nmos_lvt l=20n nfin=32
 Vsense VDD sense 0
 
 * rate in cycles per second: free-running, plus the pull of whatever drives NINJ against the ring

@@ -10,7 +10,7 @@ Aflop d_d clkdel_d null null q_d q_bar flop
 Aout [q_d] [q_a] to_analog
 .model to_analog dac_bridge out_low=0 out_high=0.7 t_rise=15p t_fall=15p
 * sampling instant made visible with a sharp edge
-Aclock [clkdel_d] [clkd] to_analog_sharp
+Aclock [clkdel_d] [strobe] to_analog_sharp
 .model to_analog_sharp dac_bridge out_low=0 out_high=0.7 t_rise=1p t_fall=1p
 Rq q_a Q 500
 .ends sl_sampler

@@ -300,11 +300,11 @@ int run_loop(const Setup& s) {
   if (!loop_run.figures.count("t_end") || loop_run.figures["t_end"] < tstop * 0.9999)
     throw MeasureError("the loop run ended before its stop time");
 
-  std::vector<std::string> names = {"ref", "clkd", "div", "early", "ckout", "ninj", "ckdiv", "idd",
+  std::vector<std::string> names = {"ref", "strobe", "div", "early", "ckout", "ninj", "ckdiv", "idd",
                                     "t0", "t1", "t2", "t3", "t4", "t5", "t6", "t7"};
   Waveforms w = read_wrdata(folder + "/loop.txt", names);
   double half = vdd / 2;
-  auto refb = crossings(w.time, w.at("clkd"), half, Edge::rising);
+  auto refb = crossings(w.time, w.at("strobe"), half, Edge::rising);
   auto ref_fall = crossings(w.time, w.at("ref"), half, Edge::falling);
   auto div = crossings(w.time, w.at("div"), half, Edge::rising);
   auto ck_rise = crossings(w.time, w.at("ckout"), half, Edge::rising);
@@ -358,7 +358,23 @@ int run_loop(const Setup& s) {
   return 0;
 }
 
-Setup make_setup(int argc, char** argv, int first) {
+// One block deck in a run folder of its own, with every cell and the given parameters
+int run_block(const Setup& s, const std::string& deck, const std::vector<std::string>& params) {
+  std::string name = deck, text;
+  for (const auto& p : params) {
+    auto eq = p.find('=');
+    if (eq == std::string::npos) throw MeasureError("a parameter needs name=value: " + p);
+    name += "_" + p.substr(0, eq) + p.substr(eq + 1);
+    text += ".param " + p + "\n";
+  }
+  std::string folder = s.dir + "/" + name;
+  prepare_folder(s, folder, cells_text(s), text);
+  auto r = run_ngspice(folder, s.root + "/benches/" + deck + ".sp", false);
+  for (const auto& [key, value] : r.figures) std::cout << key << " = " << value << "\n";
+  return 0;
+}
+
+Setup make_setup(int argc, char** argv, int first, std::vector<std::string>* params = nullptr) {
   Setup s;
   char cwd[4096];
   if (!getcwd(cwd, sizeof cwd)) throw MeasureError("no working folder");
@@ -376,6 +392,7 @@ Setup make_setup(int argc, char** argv, int first) {
       std::string name;
       while (std::getline(list, name, ',')) s.stand_ins.insert(name);
     } else if (a == "--dir" && i + 1 < argc) s.dir = argv[++i];
+    else if (a == "--param" && i + 1 < argc && params) params->push_back(argv[++i]);
     else throw MeasureError("unknown argument " + a);
   }
   if (s.dir.empty()) s.dir = s.root + "/build/bench/" + s.corner;
@@ -396,13 +413,21 @@ Setup make_setup(int argc, char** argv, int first) {
 }  // namespace
 
 int main(int argc, char** argv) {
-  std::string usage = "usage: sealock-bench loop|tune [--corner NAME] [--stand-in ring,inj,...] [--dir DIR]";
+  std::string usage =
+      "usage: sealock-bench loop|tune [--corner NAME] [--stand-in ring,inj,...] [--dir DIR]\n"
+      "       sealock-bench block DECK [--corner NAME] [--param NAME=VALUE ...] [--dir DIR]";
   if (argc < 2) {
     std::cerr << usage << "\n";
     return 2;
   }
   std::string command = argv[1];
   try {
+    if (command == "block") {
+      if (argc < 3) throw MeasureError("block needs a deck name");
+      std::vector<std::string> params;
+      Setup s = make_setup(argc, argv, 3, &params);
+      return run_block(s, argv[2], params);
+    }
     Setup s = make_setup(argc, argv, 2);
     if (command == "loop") return run_loop(s);
     if (command == "bringup") return run_loop(s);

@@ -193,7 +193,7 @@ std::string kit_cell(const std::string& kit_netlist, const std::string& cell) {
   return out;
 }
 
-RunResult run_ngspice(const std::string& folder, const std::string& deck) {
+RunResult run_ngspice(const std::string& folder, const std::string& deck, bool require_marker) {
   std::string base = deck.substr(deck.find_last_of('/') + 1);
   std::string log_path = folder + "/" + base + ".log";
   pid_t pid = fork();
@@ -210,7 +210,7 @@ RunResult run_ngspice(const std::string& folder, const std::string& deck) {
   r.log = read_text(log_path);
   if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
     throw MeasureError("ngspice failed on " + folder + "/" + deck + " (see its log)");
-  if (r.log.find("sealock_deck_done") == std::string::npos)
+  if (require_marker && r.log.find("sealock_deck_done") == std::string::npos)
     throw MeasureError("ngspice stopped before the end of " + folder + "/" + deck);
 
   // Accept only the deck's own figures; any error or failed measure voids the run
@@ -220,12 +220,20 @@ RunResult run_ngspice(const std::string& folder, const std::string& deck) {
   while (std::getline(in, line)) {
     std::string lower = line;
     for (auto& ch : lower) ch = static_cast<char>(std::tolower(ch));
-    if (lower.find("error") != std::string::npos || lower.find("failed") != std::string::npos ||
-        lower.find("timestep too small") != std::string::npos)
+    // A block deck that counts edges probes with measures that may miss; it reports its own misses
+    bool probing = !require_marker && (lower.find("error: measure") != std::string::npos ||
+                                       (lower.find("meas") != std::string::npos && lower.find("failed!") != std::string::npos));
+
+    // The operating point's gmin stepping may give way to source stepping; a run that then fails stops early
+    bool stepping = lower.rfind("warning:", 0) == 0 && lower.find("gmin stepping failed") != std::string::npos;
+    if (stepping) continue;
+    if (!probing && (lower.find("error") != std::string::npos || lower.find("failed") != std::string::npos ||
+                     lower.find("timestep too small") != std::string::npos))
       throw MeasureError("ngspice reported '" + trim(line) + "' in " + folder + "/" + deck);
     std::smatch m;
     if (std::regex_match(line, m, figure)) r.figures[m[1]] = std::stod(m[2]);
   }
+  if (r.figures.empty()) throw MeasureError("no figure printed by " + folder + "/" + deck);
   return r;
 }
 

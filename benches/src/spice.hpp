@@ -32,7 +32,7 @@ struct RunResult {
 };
 
 // Runs ngspice on deck inside folder; throws on an error, a failed measure or a missing end marker
-RunResult run_ngspice(const std::string& folder, const std::string& deck);
+RunResult run_ngspice(const std::string& folder, const std::string& deck, bool require_marker = true);
 
 std::string read_text(const std::string& path);
 void write_text(const std::string& path, const std::string& text);

@@ -1,0 +1,54 @@
+# Design failures
+
+Each entry is a failure met while building sealock, with its cause and the fix that was made. Runs are named by
+bench and corner; all of these were at tt.
+
+## Loop bench and integration
+
+| failure | cause | fix |
+|---|---|---|
+| Kit inverters in the benches would not load. | The kit's cell netlist names its transistors M with a W=, which the BSIM-CMG OSDI model rejects, and each cell calls parasitic subcircuits (PM_*). | sealock-bench copies the cell and every subcircuit it calls into the run folder's kit.sp, with the devices renamed to N and W= dropped. |
+| ngspice crashed (segmentation fault) right after the operating point of the first bring-up loop. | Two co-simulation libraries in one ngspice process: sl_ctrl in Verilator and the divider stand-in's counter in a second model. | The divider stand-in's counter runs inside the logic's own Verilator model (bench fixture, `STAND_IN_DIV`), reached through global nets. |
+| Every logic output read 0 in the loop, though sl_ctrl ran. | ngspice's Verilator shim reads an output port bit by bit with a 32-bit shift, so a 37-bit port came out wrong. | The fixture splits its outputs into two ports under 32 bits; sealock-bench reads their order from the shim's generated outputs.h. |
+| The divider stand-in realigned about 4 ring periods late. | d_cosim delays its outputs by 1 ns unless told otherwise. | delay=1e-12 on the d_cosim model. |
+| The bias was off for the first 13 ns of the loop, so the ring stood still and the run stopped on a too-small timestep. | At the operating point the co-simulation's outputs are still unknown, so the bias enable and codes were solved at 0. | Each logic pin is held at its preset for the first 100 ps (the operating point), then follows the logic, which shows the same presets through its prologue. |
+| The ring stand-in took 20 cycles to recover from the 20 ps step. | Its injection pull was weak (beta near 0.05), and the injector stand-in met the ring 30 ps from the sampler's balance point. | Pull gain raised 4.4 times; injector stand-in delay set so that it meets the ring at the balance point. |
+| Bring-up step 2 (real trim DAC) missed the 10 ps lock window. | The sampler stand-in's visible clock had a 15 ps edge, so its crossing lagged the real sampling instant by 7.5 ps and every DIV-to-clock time read 8 ps early. | The stand-in shows its sampling instant with a 1 ps edge; steps 0 to 2 were run again. |
+| The tuning deck stopped at parse time. | A `.meas ... param=` with a quoted expression is substituted as a netlist parameter before the measures exist. | Measures and their arithmetic moved into the deck's `.control` section. |
+| An aborted transient still printed the end marker. | The `.control` section runs to its end after a failed `run`. | Every deck prints the last time point, and sealock-bench requires it to reach the stop time. |
+
+## sl_bias and sl_trimdac
+
+| failure | cause | fix |
+|---|---|---|
+| The 256-code sweep took over two minutes. | Every `op` after an `alter` fell back to gmin stepping. | A DC sweep of generated bit levels with KLU, 14 s. |
+| Bias start-up took 203 ns, close to the 256 ns budget. | Charging the 32 kohm filter drew about 7 uA from a 3.65 uA core. | Core current doubled to 7.3 uA: 170 ns. |
+| The DAC legs left saturation when hot. | A 0.15 V degeneration drop at 25 C grows to about 0.2 V at 125 C. | 0.12 V drop, with the reference diode at 64 times the unit's current per fin. |
+| The start-up transient from 0 V failed at its first point at ff_cold. | `uic` with every node at 0 is inconsistent inside the kit inverter. | The bench ramps the supply from 0 V instead. |
+
+## sl_ring and sl_fsdac
+
+| failure | cause | fix |
+|---|---|---|
+| "Timestep too small" at VCN. | A maximum step of 1.5 ps or more. | Benches use at most 1 ps (above 50 steps a period in every band). |
+| Band 0 at trim 0 came out at 2.011 GHz and the band ratios spread by 0.7%. | Fin rounding of the unequal legs. | Reference diode rescaled to 434 fins and leg fins chosen by a minimax search over rounding. |
+| g fell to 0.86 at 6 GHz. | lvt stage switches with 6-fin taps were too resistive beside the starve devices. | slvt switches and 3-fin taps. |
+| g was 0.88 at the top band. | 20-fin starve devices. | 32-fin starve devices, one to one with the band DAC's diodes. |
+
+## sl_inj and sl_sampler
+
+| failure | cause | fix |
+|---|---|---|
+| The first replica stage ran at 9 ps against the ring's 25 ps. | It was unloaded. | Loaded like a ring node. |
+| An 8-fin driver on NINJ slowed ring stage 3 by about 7 ps. | Its drain load. | 4 fins each way. |
+| The sampler decided 28 ps after its strobe. | D was compared with a mid-rail reference. | D is compared with its own complement. |
+| The strong-arm stuck at mid-rail near balance. | One input device turned fully off with a full-swing D. | An always-on NMOS between the two drain nodes. |
+
+## sl_retain
+
+| failure | cause | fix |
+|---|---|---|
+| The operating point gave NaN. | The dynamic nodes have no DC solution. | The block bench ramps the supplies in 50 ps and starts with `uic`. |
+| A 2.5 GHz run aborted with "timestep too small". | A 2 ps step. | Step capped at 1 ps. |
+| CKOUT duty was 49.4% for a 50.2% input. | The first buffer (14-fin output) gave 28 ps and 19 ps edges. | A tapered buffer of 3, 8 and 26 P / 22 N fins, rise and fall delays within 0.4 ps. |
+| A pause test with a 10 ps step aborted. | Too coarse a step through the stop. | Four 100 ns stops at the normal step. |
