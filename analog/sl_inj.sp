@@ -8,62 +8,58 @@ Na3 REFB ref_n VDD VDD pmos_lvt l=20n nfin=3
 Na4 REFB ref_n VSS VSS nmos_lvt l=20n nfin=3
 
 * replica starved stage, scaled from a ring stage
-* The instant gate is a quarter of the next stage's gates plus its tap; the
-* starve is 14 of the ring's 32 fins, so the replica's delay scales as n2 to
-* n3 does but runs about half of it, leaving room for the pull-up's shift of
-* the effective instant. No enable in this stack: its node charge would
-* share into the replica and cut the delay short.
+* The replica node carries about a quarter of a ring node's fins and its
+* starve is 5 of the ring's 32, so its falling delay scales as n2 to n3
+* does and the balance point of the two pulls lands on n3's free edge.
+* No enable in this stack: its node charge would share into the replica
+* and cut the delay short.
 Nr1 replica REFB VDD VDD pmos_slvt l=20n nfin=6
 Nr2 replica REFB replica_tail VSS nmos_slvt l=20n nfin=8
-Nr3 replica_tail VCN VSS VSS nmos_lvt l=20n nfin=14
+Nr3 replica_tail VCN VSS VSS nmos_lvt l=20n nfin=5
 
 * enable complement
 Ne1 en_b EN VDD VDD pmos_lvt l=20n nfin=1
 Ne2 en_b EN VSS VSS nmos_lvt l=20n nfin=1
 
-* instant, rises one replica delay after REFB, held low by EN low
-* series pull-up twice as wide as the pull-down
-Ni1 instant_mid en_b VDD VDD pmos_slvt l=20n nfin=8
-Ni2 instant replica instant_mid VDD pmos_slvt l=20n nfin=8
-Ni3 instant replica VSS VSS nmos_slvt l=20n nfin=6
-Ni4 instant en_b VSS VSS nmos_lvt l=20n nfin=1
-
-* instant complement, ends the pull-up sharply
-Nb1 instant_b instant VDD VDD pmos_lvt l=20n nfin=1
-Nb2 instant_b instant VSS VSS nmos_lvt l=20n nfin=3
-
-* window end, about two stage delays after the instant
-* Two starve fins into an eight-fin lvt gate: the window must close before
-* n3 rises again half a period on, or it holds the ring back.
-Nw1 window_end instant VDD VDD pmos_lvt l=20n nfin=1
-Nw2 window_end instant window_tail VSS nmos_lvt l=20n nfin=2
-Nw3 window_tail VCN VSS VSS nmos_lvt l=20n nfin=2
-
-* pull-up gate, low from REFB's rise to the instant
-* EN low holds it high, so NINJ sees the same off drain either way.
+* pull-up gate, low from REFB's rise until the replica falls
+* Wide slvt pull-up on replica ends the pulse early in the replica's ramp.
 Ng1 up_gate REFB VDD VDD pmos_lvt l=20n nfin=1
-* wide, so the pull-up ends with the instant
-Ng2 up_gate instant_b VDD VDD pmos_lvt l=20n nfin=3
+Ng2 up_gate replica VDD VDD pmos_slvt l=20n nfin=3
 Ng3 up_gate EN VDD VDD pmos_lvt l=20n nfin=1
 Ng4 up_gate REFB gate_mid VSS nmos_lvt l=20n nfin=3
-Ng5 gate_mid instant_b gate_low VSS nmos_lvt l=20n nfin=3
+Ng5 gate_mid replica gate_low VSS nmos_lvt l=20n nfin=2
 Ng6 gate_low EN VSS VSS nmos_lvt l=20n nfin=3
 
-* pull-up from REFB's edge to the instant
-* The only drain on NINJ is the gated switch, off outside the pulse. A
-* quarter of a ring starve: the pull-up acts on the first half of the
-* edge, where it moves the crossing most.
-Nu1 up_source bias_p VDD VDD pmos_lvt l=20n nfin=2
+* window, rises a starved delay after the replica falls
+* One fin starved from the pull-up mirror into 0.7 fF: about 2.5 ring
+* stage delays, closing before n3 rises again at every band.
+Nw1 window_source bias_p VDD VDD pmos_lvt l=20n nfin=1
+Nw2 window replica window_source VDD pmos_lvt l=20n nfin=1
+Nw3 window replica VSS VSS nmos_lvt l=20n nfin=1
+Cw window VSS {0.7f*cscale}
+
+* pull-down gate, high from the replica's fall to the window
+* EN low holds it low. Three series pull-ups, so it opens late in the ramp.
+Nh1 down_high en_b VDD VDD pmos_lvt l=20n nfin=3
+Nh2 down_middle window down_high VDD pmos_lvt l=20n nfin=3
+Nh3 down_gate replica down_middle VDD pmos_lvt l=20n nfin=3
+Nh4 down_gate replica VSS VSS nmos_lvt l=20n nfin=1
+Nh5 down_gate window VSS VSS nmos_lvt l=20n nfin=1
+Nh6 down_gate en_b VSS VSS nmos_lvt l=20n nfin=1
+
+* pull-up, on NINJ only through its gated switch
+* Three quarters of a ring starve, for beta above 0.5 on early edges
+Nu1 up_source bias_p VDD VDD pmos_lvt l=20n nfin=6
 Nu2 NINJ up_gate up_source VDD pmos_lvt l=20n nfin=4
 
-* pull-down from the instant to the window end
-* Sink equal to a ring starve; slvt switches keep it in saturation
-Nd1 NINJ instant down_switch VSS nmos_slvt l=20n nfin=4
-Nd2 down_switch window_end down_sink VSS nmos_lvt l=20n nfin=8
-Nd3 down_sink VCN VSS VSS nmos_lvt l=20n nfin=32
+* pull-down, on NINJ only through its gated switch
+* One and a half ring starves, for beta above 0.5 on late edges; the
+* slvt switch keeps the sink in saturation with four fins on NINJ.
+Nd1 NINJ down_gate down_sink VSS nmos_slvt l=20n nfin=4
+Nd2 down_sink VCN VSS VSS nmos_lvt l=20n nfin=48
 
-* pull-up bias mirrored from VCN, off while EN is low
-* Quarter of a ring starve, mirrored one to one into the pull-up
+* pull-up bias mirrored from VCN, no current while EN is low
+* Quarter of a ring starve, mirrored three to one into the pull-up
 Nm1 bias_p bias_p VDD VDD pmos_lvt l=20n nfin=2
 Nm2 bias_p EN mirror VSS nmos_lvt l=20n nfin=4
 Nm3 mirror VCN VSS VSS nmos_lvt l=20n nfin=8
@@ -73,19 +69,18 @@ Nm4 bias_p EN VDD VDD pmos_lvt l=20n nfin=1
 Cref_n ref_n VSS {cwire}
 CREFB REFB VSS {cwire}
 Creplica replica VSS {cwire}
-Cen_b en_b VSS {cwire}
-Cinstant_mid instant_mid VSS {cwire}
-Cinstant_b instant_b VSS {cwire}
 Creplica_tail replica_tail VSS {cwire}
-Cinstant instant VSS {cwire}
-Cwindow_end window_end VSS {cwire}
-Cwindow_tail window_tail VSS {cwire}
+Cen_b en_b VSS {cwire}
 Cup_gate up_gate VSS {cwire}
 Cgate_mid gate_mid VSS {cwire}
 Cgate_low gate_low VSS {cwire}
+Cwindow_source window_source VSS {cwire}
+Cwindow window VSS {cwire}
+Cdown_high down_high VSS {cwire}
+Cdown_middle down_middle VSS {cwire}
+Cdown_gate down_gate VSS {cwire}
 Cup_source up_source VSS {cwire}
 CNINJ NINJ VSS {cwire}
-Cdown_switch down_switch VSS {cwire}
 Cdown_sink down_sink VSS {cwire}
 Cbias_p bias_p VSS {cwire}
 Cmirror mirror VSS {cwire}

@@ -110,21 +110,27 @@ let t_ckdiv = 0
 let t_late_free = 0
 let td_late = 0
 let period = 0
-let corr = vector(2)
 let zero = 0
+let xa = 0
+let ca = 0
+let xb = 0
+let cb = 0
+let xn = 0
+let done = 0
+let zero_residual = 0
 let en_off_shift = 0
 let t_late_off = 0
 let en_static = 0
 let ptc = vector(10)
 
-* instant and REFB, EN high, REF at its default time
+* replica fall and REFB, EN high, REF at its default time
 alterparam en_level = {vdd}
 reset
 run
 let m_instant = -1
 let m_refb = -1
 let m_clock = -1
-meas tran m_instant when v(xinj.instant)=0.35 rise=1
+meas tran m_instant when v(xinj.replica)=0.35 fall=1
 meas tran m_refb when v(refb)=0.35 rise=1
 meas tran m_clock when v(xsampler.clock_div)=0.35 rise=1 td=$&m_refb
 let t_instant[0] = m_instant
@@ -152,7 +158,7 @@ if time[length(time)-1] < tstop*0.999
   set failed = 1
 end
 
-* free-running n3 fall nearest the instant, its n2 rise and CKDIV rise
+* free-running n3 fall nearest the replica fall, its n2 rise and CKDIV rise
 let td_fall = t_instant - period/2
 let m_fall = -1
 meas tran m_fall when v(ninj)=0.35 fall=1 td=$&td_fall
@@ -196,21 +202,39 @@ if m_late < 0
 end
 let en_off_shift[0] = (m_late - t_late_off)*1e12
 
-* find the zero of the curve against the instant node
+* find the zero of the curve by secant steps from the replica's fall
 alterparam en_level = {vdd}
-foreach side 0 1
-  let shift_now = t_fall + (4*$side - 2)*1e-12 - t_instant
-  alterparam shift = $&shift_now
-  reset
-  run
-  let m_late = -1
-  meas tran m_late when v(ninj)=0.35 fall=1 td=$&td_late
-  if m_late < 0
-    set failed = 1
+foreach step 0 1 2 3 4 5
+  if $step = 0
+    let xn[0] = 0
   end
-  let corr[$side] = m_late - t_late_free
+  if $step = 1
+    let xn[0] = -10e-12
+  end
+  if $step >= 2
+    let xn[0] = xb - cb*(xb - xa)/(cb - ca)
+  end
+  if done = 0
+    let shift_now = t_fall + xn - t_instant
+    alterparam shift = $&shift_now
+    reset
+    run
+    let m_late = -1
+    meas tran m_late when v(ninj)=0.35 fall=1 td=$&td_late
+    if m_late < 0
+      set failed = 1
+    end
+    let xa[0] = xb
+    let ca[0] = cb
+    let xb[0] = xn
+    let cb[0] = m_late - t_late_free
+    if $step >= 1 & abs(cb) < 0.05e-12
+      let done[0] = 1
+    end
+  end
 end
-let zero[0] = -2e-12 - 4e-12*corr[0]/(corr[1] - corr[0])
+let zero[0] = xb
+let zero_residual[0] = cb*1e12
 
 * sweep the offsets from the effective instant
 foreach index 0 1 2 3 4 5 6 7 8 9
@@ -257,6 +281,7 @@ echo "beta_late = $&beta_late"
 echo "inj_delay_ps = $&inj_delay_ps"
 echo "replica_delay_ps = $&replica_delay_ps"
 echo "inj_zero_ps = $&inj_zero_ps"
+echo "zero_residual_ps = $&zero_residual"
 echo "n3_delay_ps = $&n3_delay_ps"
 echo "ckdiv_delay_ps = $&ckdiv_delay_ps"
 echo "clock_replica_ps = $&clock_replica_ps"

@@ -1,8 +1,11 @@
 sealock closed loop on transistors with sl_ctrl in d_cosim
+* The divider's and retain gate's internal nets are held at 0 V for the operating point (start.sp), with the ring
+* and divider in reset until the logic releases them at 100 ps.
 .include corner.sp
 .include kit.sp
 .include cells.sp
 .include params.sp
+.include start.sp
 .include ref.sp
 .options method=trap
 
@@ -25,12 +28,10 @@ Cload ckout 0 20f
 Xdivload 0 vddb div divload_y INVx2_ASAP7_75t_R
 Xearlyload 0 vddb early earlyload_y INVx2_ASAP7_75t_R
 
-.include start.sp
-
 .tran {tmax} {tstop} 0 {tmax}
 .control
 run
-wrdata loop.txt v(ref) v(xcore.xsampler.strobe) v(div) v(early) v(ckout) v(xcore.ninj) v(xcore.ckdiv) vdd#branch v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
+wrdata loop.txt v(ref) v(xcore.xsampler.strobe) v(div) v(early) v(ckout) v(xcore.ninj) v(xcore.ckdiv) vdd#branch v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(xcore.xinj.instant)
 let t_end = time[length(time) - 1]
 print t_end
 echo sealock_deck_done

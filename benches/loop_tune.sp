@@ -1,8 +1,11 @@
 sealock tuning run: bias, DACs and ring of sl_core free-running, injection off
+* The divider's and retain gate's internal nets are held at 0 V for the operating point (start.sp), with the ring
+* and divider in reset.
 .include corner.sp
 .include kit.sp
 .include cells.sp
 .include params.sp
+.include start.sp
 .options method=trap
 
 * supplies: the core's own, and the bench cells'
@@ -18,7 +21,6 @@ Xbias bias_en pin level={vdd}
 Xref ref pin level=0
 Xinj inj_en pin level=0
 Xsync sync pin level=0
-Xpause pause pin level=0
 Xretain retain pin level={vdd}
 Xt0 t0 pin level={vdd*(floor(trim/1)-2*floor(trim/2))}
 Xt1 t1 pin level={vdd*(floor(trim/2)-2*floor(trim/4))}
@@ -49,9 +51,10 @@ Xf13 f13 pin level={band >= 13 ? vdd : 0}
 Xf14 f14 pin level={band >= 14 ? vdd : 0}
 Xf15 f15 pin level={band >= 15 ? vdd : 0}
 
-* ring reset released after 200 ps
+* ring reset and pause, which holds the divider, released after 200 ps
 Vrst rstsrc 0 PWL(0 {vdd} 200p {vdd} 215p 0)
 Rrst rstsrc rst 1k
+Rpause rstsrc pause 1k
 
 Xcore vdd 0 ref ckout div early bias_en t0 t1 t2 t3 t4 t5 t6 t7
 + f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 n0 n1 n2 n3 n4 sync pause rst inj_en retain sl_core
@@ -68,10 +71,10 @@ Vhalf half 0 {vdd/2}
 .control
 run
 
-* frequency over 40 periods of the injected node, and the core's supply current
-meas tran t_first when v(xcore.ninj)=v(half) fall=10
-meas tran t_last when v(xcore.ninj)=v(half) fall=50
-let f_ghz = 40 / (t_last - t_first) * 1e-9
+* frequency over 20 periods of the injected node, and the core's supply current
+meas tran t_first when v(xcore.ninj)=v(half) fall=6
+meas tran t_last when v(xcore.ninj)=v(half) fall=26
+let f_ghz = 20 / (t_last - t_first) * 1e-9
 print f_ghz
 meas tran i_core_ua avg vdd#branch from=$&t_first to=$&t_last
 let t_end = time[length(time) - 1]

@@ -15,7 +15,7 @@ Aclose ref_d close_d buffer_close
 .model buffer_close d_buffer rise_delay={refb_delay+inj_delay+window/2} fall_delay={refb_delay+inj_delay+window/2}
 Awindow [open_d ~close_d] window_d and2
 .model and2 d_and rise_delay=1e-13 fall_delay=1e-13
-Aout [refb_d edge_d window_d] [refb_a edge_a window_a] to_analog
+Aout [refb_d edge_d window_d] [refb_a instant window_a] to_analog
 .model to_analog dac_bridge out_low=0 out_high=0.7 t_rise=10p t_fall=10p
 
 * REFB through 500 ohm
@@ -23,5 +23,5 @@ Rrefb refb_a REFB 500
 
 * NINJ pulled high before the edge and low after it, as a switched conductance
 Bpull NINJ VSS I = (V(EN,VSS) > V(VDD,VSS)/2) * V(window_a) / 0.7
-+ * (V(NINJ,VSS) - (V(edge_a) > 0.35 ? 0 : V(VDD,VSS))) / rinj
++ * (V(NINJ,VSS) - (V(instant) > 0.35 ? 0 : V(VDD,VSS))) / rinj
 .ends sl_inj

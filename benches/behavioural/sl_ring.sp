@@ -13,6 +13,9 @@ Bx VSS x I = 1e-9 * (-6.283185307e9 * V(rate) * V(y) + 1e9 * (1 - V(x)*V(x) - V(
 By VSS y I = 1e-9 * (6.283185307e9 * V(rate) * V(x) + 1e9 * (1 - V(x)*V(x) - V(y)*V(y)) * V(y))
 Cx x VSS 1n
 Cy y VSS 1n
+* DC path for the operating point, a time constant of seconds
+Rx x VSS 1g
+Ry y VSS 1g
 Ikick VSS x PULSE(0 100 0 1p 1p 8p 1)
 
 * node n3 falls at phase 0.5, n2 rises a tenth of a cycle earlier, CKBUF from phase 0.2

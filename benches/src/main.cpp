@@ -108,6 +108,50 @@ void prepare_folder(const Setup& s, const std::string& folder, const std::string
   write_text(folder + "/params.sp", params);
 }
 
+// The divider and retain gate hold dynamic nodes with no DC path, which leave the operating point ill-posed:
+// hold every internal net of theirs at 0 V while it is solved (.ic, released at the first time point)
+std::string dynamic_preset(const std::string& cells) {
+  const std::map<std::string, std::string> instances = {{"sl_div", "xcore.xdiv"}, {"sl_retain", "xcore.xretain"}};
+  std::string out = "* internal nets of the dynamic cells, held for the operating point only\n";
+  std::istringstream in(cells);
+  std::string line, current;
+  std::set<std::string> ports, nets;
+  auto flush = [&] {
+    for (const auto& n : nets)
+      if (!ports.count(n)) out += ".ic v(" + instances.at(current) + "." + n + ")=0\n";
+    nets.clear();
+    ports.clear();
+  };
+  while (std::getline(in, line)) {
+    std::istringstream f(line);
+    std::string first;
+    f >> first;
+    std::string lower = first;
+    for (auto& ch : lower) ch = static_cast<char>(std::tolower(ch));
+    if (lower == ".subckt") {
+      f >> current;
+      if (!instances.count(current)) { current.clear(); continue; }
+      std::string port;
+      while (f >> port) ports.insert(port);
+      continue;
+    }
+    if (current.empty()) continue;
+    if (lower.rfind(".ends", 0) == 0) { flush(); current.clear(); continue; }
+    char kind = first.empty() ? ' ' : static_cast<char>(std::tolower(first[0]));
+    std::vector<std::string> fields;
+    std::string field;
+    while (f >> field) fields.push_back(field);
+    size_t count = kind == 'n' || kind == 'm' ? 4 : (kind == 'c' || kind == 'r') ? 2 : 0;
+    for (size_t i = 0; i < count && i < fields.size(); ++i) {
+      std::string n = fields[i];
+      std::string lowered = n;
+      for (auto& ch : lowered) ch = static_cast<char>(std::tolower(ch));
+      if (lowered != "0" && lowered != "vdd" && lowered != "vss") nets.insert(n);
+    }
+  }
+  return out;
+}
+
 struct TunePoint {
   int band, trim;
   double f;
@@ -115,12 +159,13 @@ struct TunePoint {
 
 double tune_point(const Setup& s, const std::string& cells, int band, int trim, double f_guess) {
   std::string folder = s.dir + "/tune_b" + std::to_string(band) + "_t" + std::to_string(trim);
-  double tstop = 60.0 / f_guess + 1e-9;
+  double tstop = 30.0 / (0.8 * f_guess) + 0.5e-9;
   double tmax = 1.0 / (100.0 * 6e9);
   std::ostringstream p;
   p << ".param band=" << band << " trim=" << trim << " nsel=" << kNsel << "\n"
     << ".param tstop=" << tstop << " tmax=" << tmax << "\n";
   prepare_folder(s, folder, cells, p.str());
+  write_text(folder + "/start.sp", dynamic_preset(cells));
   auto r = run_ngspice(folder, s.root + "/benches/loop_tune.sp");
   if (!r.figures.count("t_end") || r.figures["t_end"] < tstop * 0.9999)
     throw MeasureError("a tuning run ended before its stop time");
@@ -133,39 +178,39 @@ double tune_point(const Setup& s, const std::string& cells, int band, int trim, 
   return f;
 }
 
-// Find band and trim for the target: bisect the bands at mid trim, then interpolate the trim in log frequency
+// Find band and trim for the target: bisect the bands at mid trim, take the neighbour whose trim code lands
+// nearer mid-range, then interpolate the trim in log frequency between its rails and correct once
 TunePoint tune(const Setup& s, const std::string& cells) {
   int lo = 0, hi = 15;
-  double f_guess = kTarget;
   std::map<int, double> mid;
+  auto guess = [](int band) { return 2.0e9 * std::pow(1.07, band); };
   while (lo < hi) {
     int b = (lo + hi + 1) / 2;
-    mid[b] = tune_point(s, cells, b, 128, f_guess);
+    mid[b] = tune_point(s, cells, b, 128, guess(b));
     if (mid[b] > kTarget) hi = b - 1;
     else lo = b;
   }
   int band = lo;
-  for (int attempt = 0; attempt < 3; ++attempt) {
-    double f0 = tune_point(s, cells, band, 0, f_guess);
-    double f255 = tune_point(s, cells, band, 255, f_guess);
-    if (f0 > kTarget && band > 0) { --band; continue; }
-    if (f255 < kTarget && band < 15) { ++band; continue; }
-    double code = 255.0 * std::log(kTarget / f0) / std::log(f255 / f0);
-    int trim = std::clamp(static_cast<int>(std::lround(code)), 0, 255);
-    double f = tune_point(s, cells, band, trim, f_guess);
-
-    // Correct once with the local slope
-    double per_code = std::log(f255 / f0) / 255.0;
-    int refined = std::clamp(static_cast<int>(std::lround(trim + std::log(kTarget / f) / per_code)), 0, 255);
-    if (refined != trim) {
-      trim = refined;
-      f = tune_point(s, cells, band, trim, f_guess);
-    }
-    std::cout << "tune_band = " << band << "\n" << "tune_trim = " << trim << "\n"
-              << "tune_f_ghz = " << f * 1e-9 << "\n" << "tune_lsb_pct = " << 100 * per_code << "\n";
-    return {band, trim, f};
+  if (!mid.count(band)) mid[band] = tune_point(s, cells, band, 128, guess(band));
+  if (band < 15) {
+    if (!mid.count(band + 1)) mid[band + 1] = tune_point(s, cells, band + 1, 128, guess(band + 1));
+    double above = std::log(kTarget / mid[band]), below = std::log(mid[band + 1] / kTarget);
+    if (below < above) ++band;
   }
-  throw MeasureError("no band reaches the target frequency");
+  double f0 = tune_point(s, cells, band, 0, guess(band));
+  double f255 = tune_point(s, cells, band, 255, guess(band));
+  if (f0 > kTarget || f255 < kTarget) throw MeasureError("band " + std::to_string(band) + " does not reach the target");
+  double per_code = std::log(f255 / f0) / 255.0;
+  int trim = std::clamp(static_cast<int>(std::lround(std::log(kTarget / f0) / per_code)), 0, 255);
+  double f = tune_point(s, cells, band, trim, guess(band));
+  int refined = std::clamp(static_cast<int>(std::lround(trim + std::log(kTarget / f) / per_code)), 0, 255);
+  if (refined != trim) {
+    trim = refined;
+    f = tune_point(s, cells, band, trim, guess(band));
+  }
+  std::cout << "tune_band = " << band << "\n" << "tune_trim = " << trim << "\n"
+            << "tune_f_ghz = " << f * 1e-9 << "\n" << "tune_lsb_pct = " << 100 * per_code << "\n";
+  return {band, trim, f};
 }
 
 // REF as a PWL: 50% duty, 15 ps edges, first rise at 1 ns, every edge from step_cycle on delayed by step
@@ -281,11 +326,11 @@ int run_loop(const Setup& s) {
   double tstop = 1e-9 + cycles * kRefPeriod;
   p << ".param tstop=" << tstop << " tmax=" << 1.0 / (200.0 * f_ring) << "\n";
   prepare_folder(s, folder, cells, p.str());
+  write_text(folder + "/start.sp", dynamic_preset(cells));
   write_text(folder + "/ref.sp", ref_source(vdd, cycles + 1, step_cycle, 20e-12));
-  write_text(folder + "/start.sp", s.stand_ins.count("ring") ? "* the ring stand-in starts itself\n"
-                                                             : read_text(s.root + "/benches/loop_start.sp"));
   compile_logic(s, folder, tp);
-  std::map<std::string, int> preset = {{"bias_en", 1}, {"ring_rst", 0}, {"pause", 0}, {"retain", 1},
+  // The operating point is solved with the ring and divider in reset; the logic releases them at 100 ps
+  std::map<std::string, int> preset = {{"bias_en", 1}, {"ring_rst", 1}, {"pause", 1}, {"retain", 1},
                                        {"inj_en", 1},  {"sync", 0},     {"locked", 0}, {"lol", 0}, {"fail", 0}};
   for (int k = 1; k <= 15; ++k) preset["f" + std::to_string(k)] = tp.band >= k;
   for (int k = 0; k < 8; ++k) preset["t" + std::to_string(k)] = (tp.trim >> k) & 1;
@@ -301,7 +346,7 @@ int run_loop(const Setup& s) {
     throw MeasureError("the loop run ended before its stop time");
 
   std::vector<std::string> names = {"ref", "strobe", "div", "early", "ckout", "ninj", "ckdiv", "idd",
-                                    "t0", "t1", "t2", "t3", "t4", "t5", "t6", "t7"};
+                                    "t0", "t1", "t2", "t3", "t4", "t5", "t6", "t7", "instant"};
   Waveforms w = read_wrdata(folder + "/loop.txt", names);
   double half = vdd / 2;
   auto refb = crossings(w.time, w.at("strobe"), half, Edge::rising);
@@ -335,6 +380,25 @@ int run_loop(const Setup& s) {
   PhaseStats phase = phase_error(refb, div, div_windows);
   LoopFigures f;
   f.locked = locked(phase, decisions, 10e-12, settled);
+  // Alignment: the injector's instant and its pull against NINJ's free-running edge, extrapolated from the
+  // two falling edges before it
+  auto ninj_fall = crossings(w.time, w.at("ninj"), half, Edge::falling);
+  auto instant = crossings(w.time, w.at("instant"), half, Edge::rising);
+  double theta_sum = 0, pull_sum = 0;
+  int aligned = 0;
+  for (double t : instant) {
+    if (t < windows.front() || t >= windows.back()) continue;
+    auto after = std::lower_bound(ninj_fall.begin(), ninj_fall.end(), t - kRefPeriod / (4.0 * kNsel));
+    if (after == ninj_fall.end() || after - ninj_fall.begin() < 2) throw MeasureError("no NINJ edge at an injection");
+    double previous = *(after - 1), before = *(after - 2);
+    double free_running = previous + (previous - before);
+    theta_sum += t - free_running;
+    pull_sum += free_running - *after;
+    ++aligned;
+  }
+  if (aligned == 0) throw MeasureError("no injection instant in the settled periods");
+  std::cout << "theta_ps = " << theta_sum / aligned * 1e12 << "\n";
+  std::cout << "pull_ps = " << pull_sum / aligned * 1e12 << "\n";
   std::cout << "cpu_min_loop = " << cpu_loop << "\n";
   std::cout << "div_refb_max_ps = " << phase.max_abs * 1e12 << "\n";
   std::cout << "locked = " << (f.locked ? 1 : 0) << "\n";

@@ -233,7 +233,7 @@ RunResult run_ngspice(const std::string& folder, const std::string& deck, bool r
     std::smatch m;
     if (std::regex_match(line, m, figure)) r.figures[m[1]] = std::stod(m[2]);
   }
-  if (r.figures.empty()) throw MeasureError("no figure printed by " + folder + "/" + deck);
+  if (!require_marker && r.figures.empty()) throw MeasureError("no figure printed by " + folder + "/" + deck);
   return r;
 }
 

@@ -52,3 +52,21 @@ bench and corner; all of these were at tt.
 | A 2.5 GHz run aborted with "timestep too small". | A 2 ps step. | Step capped at 1 ps. |
 | CKOUT duty was 49.4% for a 50.2% input. | The first buffer (14-fin output) gave 28 ps and 19 ps edges. | A tapered buffer of 3, 8 and 26 P / 22 N fins, rise and fall delays within 0.4 ps. |
 | A pause test with a 10 ps step aborted. | Too coarse a step through the stop. | Four 100 ns stops at the normal step. |
+
+## Loop start
+
+| failure | cause | fix |
+|---|---|---|
+| With the real ring and the real divider or retain gate, the operating point failed in every stepping method. | TSPC and latch nodes with no DC path leave the operating point ill-posed once the clock sits at a rail. | The internal nets of sl_div and sl_retain are held at 0 V by `.ic` while the operating point is solved; the ring and divider are held in reset until 100 ps. |
+| Starting from `uic` with the bias chain's node voltages, the ring ran 40% fast. | The BSIM-CMG devices' internal nodes started at 0 V, kicked VCP and ITRIM above the supply and left VCN 14 mV high. | Dropped `uic`: the operating point is solved, with only the dynamic nets held (row above). |
+| The tuning search took band 9 at trim 252 for 4 GHz, three codes from the rail. | It took the highest band whose mid-trim frequency was below the target. | It takes whichever neighbouring band puts the target nearer mid-trim (band 10). |
+
+## sl_inj, rescaled to the ring
+
+| failure | cause | fix |
+|---|---|---|
+| The injection instant followed charge sharing, not the starve current. | An enable switch in the replica stack shared its charge into the replica at REFB's rise. | No enable in the replica; EN gates the two pulse gates. |
+| Pull-up and pull-down overlapped for about 25 ps. | The pull-up was ended by an unskewed NAND on the replica's slow tail. | A wide slvt pull-up on the NAND's replica input. |
+| The ring ran 1.8% slow with the injector idle, and the transfer curve's zero moved 20 to 40 ps. | A series pull-down stack hung its inner node on n3 for REF's whole high half. | One switch on NINJ, pulsed on only during the window. |
+| The pull-down was still on half a period later. | The window was too long. | A PMOS starved from the mirror bias into 0.7 fF. |
+| beta_early read 0.13. | The bench found the curve's zero by extrapolating from +-2 ps on a curved transfer. | Secant steps to the zero. |
