@@ -7,7 +7,7 @@ CORNER   ?= tt
 BENCH_SOURCES := benches/src/main.cpp benches/src/measure.cpp benches/src/spice.cpp
 BENCH_HEADERS := benches/src/measure.hpp benches/src/spice.hpp
 
-.PHONY: all loop test unit lint signoff clean
+.PHONY: all loop test unit lint plots review-r3 review-r10 clean
 
 all: benches/sealock-bench
 
@@ -33,6 +33,28 @@ test: all unit lint
 	signoff run signoff/sealock.toml
 	@echo "--- signoff/pending"
 	@cat signoff/pending
+
+# Review runs at tt: the injector's phase-transfer curve (R3), and RETAIN moved at 16 phases of CKIN (R10)
+review-r3: benches/sealock-bench
+	benches/sealock-bench block blk_inj_ptc --corner tt --param band=10 --param trim=48 --param imin=100u
+
+review-r10: benches/sealock-bench
+	mkdir -p build
+	for f in 2.5g 4g 4.5g; do \
+	  for p in 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15; do \
+	    echo "fck $$f phase $$p"; \
+	    benches/sealock-bench block blk_retain --corner tt --param fck=$$f --param phase=$$p > build/r10.out || exit 1; \
+	    grep -E "runt_pulses|duty_pct" build/r10.out || exit 1; \
+	  done; \
+	done
+
+# Datasheet plots (PNG, committed with these generators): tuning curves, and the lock transient of the
+# last `make loop` at tt
+plots: benches/sealock-bench
+	mkdir -p build/plots
+	benches/sealock-bench tuning --corner tt --dir build/plots
+	gnuplot doc/plots/tuning.gp
+	gnuplot doc/plots/lock.gp
 
 clean:
 	rm -rf build benches/sealock-bench

@@ -371,7 +371,16 @@ int run_loop(const Setup& s) {
       if (sample(w.time, w.at("t" + std::to_string(b)), t) > half) code |= 1 << b;
     int early = sample(w.time, w.at("early"), t - 10e-12) > half ? 1 : 0;
     if (t >= windows.front()) decisions.push_back(early);
-    trace << t * 1e9 << " " << code << " " << early << "\n";
+
+    // DIV against the sampler's strobe in this cycle, when both are there
+    auto strobe = std::upper_bound(refb.begin(), refb.end(), t);
+    double phase_ps = std::nan("");
+    if (strobe != refb.begin()) {
+      double c = *(strobe - 1);
+      auto d = std::lower_bound(div.begin(), div.end(), c - kRefPeriod / 2);
+      if (d != div.end() && *d < c + kRefPeriod / 2) phase_ps = (*d - c) * 1e12;
+    }
+    trace << t * 1e9 << " " << code << " " << early << " " << phase_ps << "\n";
   }
   write_text(folder + "/trace.txt", trace.str());
 
@@ -438,6 +447,27 @@ int run_block(const Setup& s, const std::string& deck, const std::vector<std::st
   return 0;
 }
 
+// Tuning curves from the ring bench: every band at trims 0, 128 and 255, as a table for the datasheet's plot
+int run_tuning_table(const Setup& s, const std::string& out_path) {
+  std::string cells = cells_text(s);
+  std::ostringstream table;
+  table << "# band trim f_ghz (blk_ring_tune, corner " << s.corner << ", schematic)\n";
+  for (int band = 0; band < 16; ++band) {
+    for (int trim : {0, 128, 255}) {
+      std::string folder = s.dir + "/tuning_b" + std::to_string(band) + "_t" + std::to_string(trim);
+      prepare_folder(s, folder, cells,
+                     ".param band=" + std::to_string(band) + " trim=" + std::to_string(trim) + " imin=100u\n");
+      auto r = run_ngspice(folder, s.root + "/benches/blk_ring_tune.sp", false);
+      if (!r.figures.count("f_ghz")) throw MeasureError("the ring bench printed no f_ghz in " + folder);
+      table << band << " " << trim << " " << r.figures["f_ghz"] << "\n";
+      progress("tuning band " + std::to_string(band) + " trim " + std::to_string(trim));
+    }
+    table << "\n";
+  }
+  write_text(out_path, table.str());
+  return 0;
+}
+
 Setup make_setup(int argc, char** argv, int first, std::vector<std::string>* params = nullptr) {
   Setup s;
   char cwd[4096];
@@ -479,7 +509,8 @@ Setup make_setup(int argc, char** argv, int first, std::vector<std::string>* par
 int main(int argc, char** argv) {
   std::string usage =
       "usage: sealock-bench loop|tune [--corner NAME] [--stand-in ring,inj,...] [--dir DIR]\n"
-      "       sealock-bench block DECK [--corner NAME] [--param NAME=VALUE ...] [--dir DIR]";
+      "       sealock-bench block DECK [--corner NAME] [--param NAME=VALUE ...] [--dir DIR]\n"
+      "       sealock-bench tuning [--corner NAME] [--dir DIR]";
   if (argc < 2) {
     std::cerr << usage << "\n";
     return 2;
@@ -495,6 +526,7 @@ int main(int argc, char** argv) {
     Setup s = make_setup(argc, argv, 2);
     if (command == "loop") return run_loop(s);
     if (command == "bringup") return run_loop(s);
+    if (command == "tuning") return run_tuning_table(s, s.dir + "/tuning.dat");
     if (command == "tune") {
       std::string cells = cells_text(s);
       check_cells(s, cells);

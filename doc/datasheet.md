@@ -1,0 +1,71 @@
+# sealock datasheet
+
+sealock multiplies a 250 MHz reference by N = 10 to 18. A five-stage current-starved ring runs near N times
+the reference, an injector pulls one ring node onto each rising reference edge, and a tracking loop trims the
+ring's current so that the sampler sees the divided ring edge meet the reference. This issue of the datasheet
+covers the typical corner only. Every figure is from schematic netlists with 0.15 fF on every local net, and
+names the run that made it. Figures at the other corners, area, random and supply-induced jitter and the
+wire-load table are not measured yet; they are on the open list in signoff/pending.
+
+## Interface
+
+| pin | direction | function |
+|---|---|---|
+| REF | in | 250 MHz reference; rising edges inject |
+| CKOUT | out | N x REF, held low while RETAIN is high; drives 20 fF |
+| VDD, VSS | supply | 0.7 V +-5% |
+| sl_ctrl registers | in/out | CTRL, NSEL, BAND, TRIM, STATUS, LOCKCFG (below) |
+
+The analog core's control pins (BIAS_EN, T0..T7, F1..F15, N0..N4, SYNC, PAUSE, RST, INJ_EN, RETAIN) are driven
+by sl_ctrl, which runs on REF's falling edge.
+
+### Registers of sl_ctrl
+
+| address | name | bits |
+|---|---|---|
+| 0 | CTRL | 0 start, 1 pause, 2 retain, 3 retain on tracking steps, 4 track enable, 5 resume from held codes |
+| 1 | NSEL | 4:0 N, 10 to 18; any other value is refused and sets STATUS.bad_n |
+| 2 | BAND | 3:0 band, thermometer-coded to F1..F15 |
+| 3 | TRIM | 7:0 trim code; written only while not tracking, read back while tracking |
+| 4 | STATUS | 3:0 state, 4 locked, 5 loss of lock, 6 fail, 7 bad_n (read only) |
+| 5 | LOCKCFG | 7:0 equal decisions that count as loss of lock (32 after reset) |
+
+In this issue the controller holds the resume path: with CTRL.start and CTRL.resume it enables the bias, waits
+64 cycles, resets the ring for 8, turns injection on for 4, pulses SYNC for 2 and then tracks. The band and trim
+searches, loss of lock from a rail or a missing REF, automatic relock and the fail flag are not built yet.
+RETAIN is released when the lock detector asserts, or on entering tracking on the resume path, where the codes
+have not moved. A tracking step under lock does not retain unless CTRL bit 3 is set.
+
+## Typical-corner figures of the blocks
+
+| block | figure | value | run |
+|---|---|---|---|
+| sl_bias | VBN, settling after EN | 0.312 V, 170 ns | blk_bias, tt |
+| sl_trimdac | Imin, LSB, span | 100.06 uA, 38.0 nA (0.038%), 9.69% | blk_trimdac, tt |
+| sl_trimdac | DNL, INL (nominal) | 0.008 LSB, 0.043 LSB | blk_trimdac, tt |
+| sl_fsdac and sl_ring | coverage, band 0 trim 0 to band 15 trim 255 | 1.979 to 6.050 GHz | blk_ring_tune, tt |
+| sl_fsdac and sl_ring | band step, least overlap | 6.6 to 7.6%, 1.36% | blk_ring_tune, tt |
+| sl_ring | g over the trim span | 0.895 to 0.94 | blk_ring_tune, tt |
+| sl_ring | S at the 4 GHz setting (band 10, trim 48) | -0.76 | blk_ring_supply, tt |
+| sl_ring | CKBUF duty | 50.8 to 51.3% | blk_ring_tune, tt |
+| sl_ring | pause: runt pulses, restart delay | 0, 156 ps | blk_ring_pause, tt |
+| sl_inj | beta early / late at 4 GHz | 0.680 / 0.689 | blk_inj_ptc, tt |
+| sl_inj | beta at 2.0 GHz and 6.0 GHz | 0.78, 0.59 | blk_inj_ptc, tt |
+| sl_inj | theta at 2.0, 4.0, 6.0 GHz | +6.0, -2.0, -4.4 ps | blk_inj_ptc, tt |
+| sl_div | N = 10 to 18 counted right | 2 to 6 GHz | blk_div, tt, on the netlist before its two reset-hold devices were added; the reset run on the final one |
+| sl_div | reload after SYNC over 8 REFB phases | N edges at 7 phases, N + 1 at the half-period tie | blk_div, tt |
+| sl_sampler | balance point, D against CLK | 17.3 ps | blk_sampler, tt |
+| sl_retain | runt pulses, RETAIN at 16 phases, 2.5 / 4.0 / 4.5 GHz | 0 | blk_retain, tt |
+| sl_retain | CKOUT duty at 4 GHz, CKIN to CKOUT | 50.36%, 26.9 ps | blk_retain, tt |
+
+## Loop at the typical corner
+
+LOOP_TABLE
+
+## Plots
+
+- doc/plots/tuning.png: frequency against band at trims 0, 128 and 255 (sealock-bench tuning, tt).
+- doc/plots/lock.png: the loop's phase at the sampler and its trim code through the 20 ps step (sealock-bench
+  loop, tt).
+
+Both are made by `make plots` from the generators in doc/plots.
