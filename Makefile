@@ -18,9 +18,9 @@ benches/sealock-bench: $(BENCH_SOURCES) $(BENCH_HEADERS)
 loop: benches/sealock-bench
 	benches/sealock-bench loop --corner $(CORNER)
 
-build/tests/test_measure: tests/test_measure.cpp benches/src/measure.cpp benches/src/measure.hpp
+build/tests/test_measure: tests/test_measure.cpp benches/src/measure.cpp benches/src/spice.cpp $(BENCH_HEADERS)
 	mkdir -p build/tests
-	$(CXX) $(CXXFLAGS) -Ibenches/src -o $@ tests/test_measure.cpp benches/src/measure.cpp
+	$(CXX) $(CXXFLAGS) -Ibenches/src -o $@ tests/test_measure.cpp benches/src/measure.cpp benches/src/spice.cpp
 
 unit: build/tests/test_measure
 	build/tests/test_measure

@@ -31,7 +31,7 @@ Xearlyload 0 vddb early earlyload_y INVx2_ASAP7_75t_R
 .tran {tmax} {tstop} 0 {tmax}
 .control
 run
-wrdata loop.txt v(ref) v(xcore.xsampler.strobe) v(div) v(early) v(ckout) v(xcore.ninj) v(xcore.ckdiv) vdd#branch v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(xcore.xinj.instant)
+wrdata loop.txt v(ref) v(xcore.xsampler.strobe) v(div) v(early) v(ckout) v(xcore.ninj) v(xcore.ckdiv) vdd#branch v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(xcore.xinj.replica)
 let t_end = time[length(time) - 1]
 print t_end
 echo sealock_deck_done

@@ -1,5 +1,6 @@
 // Measurement tests
 #include "measure.hpp"
+#include "spice.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -108,6 +109,21 @@ int main() {
     check(throws([&] { read_wrdata("build/tests/none.txt", {"a"}); }), "missing waveform file fails");
     check(throws([&] { read_wrdata(bad, {"a", "b"}); }), "garbled value fails");
     check(throws([&] { read_wrdata(short_line, {"a", "b"}); }), "short line fails");
+  }
+
+  // Corners of the limits file, and the netlist scan that keeps behavioural elements out of the loop
+  {
+    auto corners = read_corners("signoff/sealock.limits.toml");
+    check(corners.size() == 5 && corners[0].name == "tt" && near(corners[0].vdd, 0.7, 1e-12) &&
+              near(corners[1].cscale, 1.15, 1e-12) && near(corners[3].temp, -40, 1e-12),
+          "five corners read from the limits file");
+    std::ofstream("build/tests/garbled.toml") << "[[corner]]\nname = \"tt\"\nvdd = 0.7\nnokit = 3\n";
+    check(throws([&] { read_corners("build/tests/garbled.toml"); }), "an unknown corner key fails");
+    check(throws([&] { read_corners("build/tests/none.toml"); }), "a missing limits file fails");
+    auto cells = scan_cells(".subckt a VDD VSS X\nN1 X VDD VSS VSS nmos_lvt nfin=2\nC1 X VSS 1f\n.ends\n"
+                            ".subckt b VDD VSS X\nB1 X VSS V=1\nN2 X X VSS VSS nmos_lvt nfin=1\n.ends\n");
+    check(cells["a"].transistors == 1 && cells["a"].foreign.empty(), "a transistor cell scans clean");
+    check(cells["b"].transistors == 1 && cells["b"].foreign.size() == 1, "a B-source is found in a cell");
   }
 
   std::cout << passed << " passed, " << failed << " failed" << std::endl;

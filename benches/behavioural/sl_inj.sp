@@ -18,6 +18,9 @@ Awindow [open_d ~close_d] window_d and2
 Aout [refb_d edge_d window_d] [refb_a instant window_a] to_analog
 .model to_analog dac_bridge out_low=0 out_high=0.7 t_rise=10p t_fall=10p
 
+* the replica stage's falling edge marks the instant, as in sl_inj
+Breplica replica VSS V = V(VDD,VSS) - V(instant)
+
 * REFB through 500 ohm
 Rrefb refb_a REFB 500
 

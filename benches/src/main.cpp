@@ -346,7 +346,7 @@ int run_loop(const Setup& s) {
     throw MeasureError("the loop run ended before its stop time");
 
   std::vector<std::string> names = {"ref", "strobe", "div", "early", "ckout", "ninj", "ckdiv", "idd",
-                                    "t0", "t1", "t2", "t3", "t4", "t5", "t6", "t7", "instant"};
+                                    "t0", "t1", "t2", "t3", "t4", "t5", "t6", "t7", "replica"};
   Waveforms w = read_wrdata(folder + "/loop.txt", names);
   double half = vdd / 2;
   auto refb = crossings(w.time, w.at("strobe"), half, Edge::rising);
@@ -389,10 +389,10 @@ int run_loop(const Setup& s) {
   PhaseStats phase = phase_error(refb, div, div_windows);
   LoopFigures f;
   f.locked = locked(phase, decisions, 10e-12, settled);
-  // Alignment: the injector's instant and its pull against NINJ's free-running edge, extrapolated from the
-  // two falling edges before it
+  // Alignment: the injection instant (the injector's replica stage falling, where its pull turns from up to
+  // down) and the pull, against NINJ's free-running edge extrapolated from the two falling edges before it
   auto ninj_fall = crossings(w.time, w.at("ninj"), half, Edge::falling);
-  auto instant = crossings(w.time, w.at("instant"), half, Edge::rising);
+  auto instant = crossings(w.time, w.at("replica"), half, Edge::falling);
   double theta_sum = 0, pull_sum = 0;
   int aligned = 0;
   for (double t : instant) {
