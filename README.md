@@ -38,6 +38,15 @@ This is a pre-layout design. Every figure below comes from schematic netlists (n
 
 RESULTS_TABLE
 
+The loop bench, `sealock-bench loop`, is the command of signoff's `loop` bench. At each corner it finds the
+band and trim for 4.0 GHz with short free-running runs of the whole core, builds sl_ctrl for ngspice's d_cosim,
+and runs the whole transistor core with sl_ctrl for 48 REF cycles: the ring and divider start in reset, the
+controller's resume path turns injection on and aligns the divider through SYNC, and REF steps by +20 ps at
+cycle 12. It fails when any of the eight cells is missing, has no transistors or holds a behavioural element.
+How the loop was brought up block by block is in doc/bringup.md, the design failures on the way in
+doc/failures.md, the review tables in doc/review.md and doc/design_review.rst, and the figures of the blocks
+in doc/datasheet.md.
+
 ## Commands
 
 You need ngspice 45 with the ASAP7 kit under $PDK_ROOT, Verilator, g++ and make, and `signoff`, the sign-off

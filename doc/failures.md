@@ -15,6 +15,7 @@ bench and corner; all of these were at tt.
 | The ring stand-in took 20 cycles to recover from the 20 ps step. | Its injection pull was weak (beta near 0.05), and the injector stand-in met the ring 30 ps from the sampler's balance point. | Pull gain raised 4.4 times; injector stand-in delay set so that it meets the ring at the balance point. |
 | Bring-up step 2 (real trim DAC) missed the 10 ps lock window. | The sampler stand-in's visible clock had a 15 ps edge, so its crossing lagged the real sampling instant by 7.5 ps and every DIV-to-clock time read 8 ps early. | The stand-in shows its sampling instant with a 1 ps edge; steps 0 to 2 were run again. |
 | The tuning deck stopped at parse time. | A `.meas ... param=` with a quoted expression is substituted as a netlist parameter before the measures exist. | Measures and their arithmetic moved into the deck's `.control` section. |
+| Bring-up step 7 (real ring, injector stand-in) did not lock. | The stand-in injector's fixed delays were set against the ring stand-in, so its instant fell 165 ps from the real ring's edge. | Not refitted: the real injector, whose replica stage tracks the ring, was swapped in at step 8. |
 | An aborted transient still printed the end marker. | The `.control` section runs to its end after a failed `run`. | Every deck prints the last time point, and sealock-bench requires it to reach the stop time. |
 
 ## sl_bias and sl_trimdac

@@ -1,0 +1,36 @@
+# Loop bring-up
+
+The loop was first closed with every block a behavioural stand-in (benches/behavioural/, ngspice B-sources and
+XSPICE with their delays set), then one block at a time was swapped for its transistor cell. Every step is one
+run of `sealock-bench loop --corner tt --stand-in LIST` at tt: the tuning search for 4.0 GHz, then 48 REF cycles
+of the closed loop with sl_ctrl in d_cosim, aligned through SYNC and with a +20 ps REF step at cycle 12.
+`locked` is the bench's criterion over the last 16 REF cycles (DIV within 10 ps of the sampler's strobe, and
+EARLY both ways). Figures of a step with stand-ins are not sign-off figures: stand-ins draw no realistic supply
+current, so the power column counts only what was transistors plus the stand-ins' resistors.
+
+| step | swapped in | still stand-ins | band, trim | locked | DIV-strobe max (ps) | DJ (ps) | SPE (ps) | duty (%) | loop CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | none | all eight | 6, 199 | 1 | 2.8 | 1.5 | 2.1 | 50.0 | 2.6 |
+| 1 | sl_bias | seven | 6, 199 | 1 | 2.8 | 1.5 | 2.1 | 50.0 | 3.4 |
+| 2 | sl_trimdac | six | 6, 190 | 1 | 6.5 | 3.5 | 1.7 | 50.0 | 5.6 |
+| 3 | sl_fsdac | ring, inj, div, sampler, retain | 7, 207 | 1 | 5.3 | 3.5 | 1.4 | 50.0 | 7.9 |
+| 4 | sl_retain | ring, inj, div, sampler | 7, 207 | 1 | 5.3 | 2.7 | 1.4 | 50.3 | 10.4 |
+| 5 | sl_sampler | ring, inj, div | 7, 207 | 1 | 5.5 | 7.4 | 3.5 | 50.4 | 12.3 |
+| 6 | sl_div | ring, inj | 7, 207 | 1 | 8.8 | 7.7 | 6.9 | 50.4 | 23.2 |
+| 7 | sl_ring | inj | 9, 216 | 0 | 66.0 | - | - | - | 27.5 |
+| 8 | sl_inj | none | STEP8_CODES | STEP8_LOCKED | STEP8_MAX | STEP8_DJ | STEP8_SPE | STEP8_DUTY | STEP8_CPU |
+
+Notes on the steps:
+
+- Steps 0 to 2 were run again after the sampler stand-in was mended (doc/failures.md); the first step 2 had
+  missed the lock window through the stand-in's own measurement offset.
+- Before step 3 the band DAC and ring stand-ins were re-pointed at the real ring's starve device (32 fins,
+  65.5 uA at 4 GHz), so that a stand-in and a transistor cell can face each other across VCN and VCP.
+- From step 5 on, the operating point is solved with the ring and divider in reset and the dynamic cells'
+  internal nets held; steps 0 to 4 started with the ring and divider running (doc/failures.md, loop start).
+- Steps 5 and 6 show a pull of about -8.5 ps a period: the injector stand-in meets the ring stand-in 8.5 ps
+  after its free-running edge, which the stand-ins' fixed delays set, and which the deterministic jitter shows.
+- Step 7 did not lock: the injector stand-in's fixed delays were set against the ring stand-in, so against the
+  real ring its instant fell 165 ps from NINJ's free-running edge, outside what the injection can pull. The
+  stand-in was not refitted; step 8 swapped the real injector in, whose replica stage tracks the ring.
+- Step 8 is the whole transistor loop, the same run as the sign-off loop bench at tt.
