@@ -22,8 +22,8 @@ run or the pending row that carries it.
      - High
      - sl_div takes REFB as an input. SYNC only arms the reload, which happens on the first falling CK edge
        after REFB's next rise, so DIV's next rise is N ring periods after the edge that met REFB.
-     - The divider bench sweeps REFB over the CK period at N = 10, 16, 17 and 18; the transistor loop starts
-       from an unaligned divider and is aligned only through SYNC.
+     - The divider bench sweeps REFB over 8 phases of the CK period at N = 16, each from another start state;
+       in the transistor loop the divider leaves reset unaligned and is aligned only through SYNC.
    * - 2
      - With CKDIV taken from NINJ, the sampler compares the edge that the injection has already moved, so a
        4 ps sampler offset can balance a ring that drifts 16 ps each period.

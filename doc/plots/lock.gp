@@ -5,8 +5,10 @@ set multiplot layout 2,1 title "sealock transistor loop at tt: +20 ps REF step a
 set grid
 set ylabel "DIV - strobe (ps)"
 set xrange [0:193]
+set yrange [-50:30]
 plot "build/bench/tt/loop/trace.txt" using 1:4 with linespoints pt 7 ps 0.5 notitle
 set xlabel "time (ns)"
 set ylabel "trim code"
+set autoscale y
 plot "build/bench/tt/loop/trace.txt" using 1:2 with steps notitle
 unset multiplot

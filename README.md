@@ -36,7 +36,28 @@ This is a pre-layout design. Every figure below comes from schematic netlists (n
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from schematic netlists at the typical corner (tt: 0.7 V, 25 C), from the run named beside it.
+The loop figures come from the sign-off loop bench (`signoff run signoff/sealock.toml`, its tt run, which is also
+`make loop`). Rows that are not measured yet, and every miss, are listed with their reasons in signoff/pending.
+
+| figure | specification | measured | run |
+|---|---|---|---|
+| transistor loop locked (bench criterion) | locked | **not yet**: DIV to strobe 11.2 ps over the last 16 cycles, window 10 ps | loop bench, tt |
+| band and trim found for 4.0 GHz | | band 10, trim 51 (4.0002 GHz free-running) | loop bench, tt |
+| injection pull at lock, theta | | -11.8 ps a period, +5.2 ps | loop bench, tt |
+| loop CPU time, 48 REF cycles | | 33.2 min (45.5 min with the tuning search) | loop bench, tt |
+| deterministic jitter, static phase error, duty, power | 6 ps, 15 ps, 50 +- 4%, 6 mW | not printed: the bench gives them for a locked loop only | loop bench, tt |
+| coverage, band 0 trim 0 to band 15 trim 255 | 2.5 to 4.5 GHz | 1.979 to 6.050 GHz | blk_ring_tune, tt |
+| least band overlap | 1% | 1.36% | blk_ring_tune, tt |
+| injector beta, early / late at 4 GHz | 0.5 to 0.8 | 0.680 / 0.689 | blk_inj_ptc, tt |
+| trim DAC LSB, span | LSB at most 0.04% | 0.038%, 9.69% of Imin | blk_trimdac, tt |
+| runt pulses as RETAIN moves (16 phases, 2.5 / 4.0 / 4.5 GHz) | 0 | 0 | blk_retain, tt |
+| ring supply sensitivity S at 4 GHz | small | -0.76 | blk_ring_supply, tt |
+| transistors in the loop | | 373 (bias 14, trim DAC 27, band DAC 50, ring 47, injector 32, divider 135, sampler 32, retain 36) | loop bench netlist check |
+
+At ss_hot and ff_hot the loop also ran its 48 cycles without meeting the window (15.9 and 13.2 ps); at ss_cold and
+ff_cold its operating point does not converge yet. Lock time, random and supply-induced jitter and the model's
+agreement need the model, which is not built yet.
 
 The loop bench, `sealock-bench loop`, is the command of signoff's `loop` bench. At each corner it finds the
 band and trim for 4.0 GHz with short free-running runs of the whole core, builds sl_ctrl for ngspice's d_cosim,
@@ -46,6 +67,9 @@ cycle 12. It fails when any of the eight cells is missing, has no transistors or
 How the loop was brought up block by block is in doc/bringup.md, the design failures on the way in
 doc/failures.md, the review tables in doc/review.md and doc/design_review.rst, and the figures of the blocks
 in doc/datasheet.md.
+
+Plots: doc/plots/tuning.png (tuning curves) and doc/plots/lock.png (the loop's phase at the sampler and its
+trim code through the step, tt), made by `make plots`.
 
 ## Commands
 

@@ -18,7 +18,7 @@ current, so the power column counts only what was transistors plus the stand-ins
 | 5 | sl_sampler | ring, inj, div | 7, 207 | 1 | 5.5 | 7.4 | 3.5 | 50.4 | 12.3 |
 | 6 | sl_div | ring, inj | 7, 207 | 1 | 8.8 | 7.7 | 6.9 | 50.4 | 23.2 |
 | 7 | sl_ring | inj | 9, 216 | 0 | 66.0 | - | - | - | 27.5 |
-| 8 | sl_inj | none | STEP8_CODES | STEP8_LOCKED | STEP8_MAX | STEP8_DJ | STEP8_SPE | STEP8_DUTY | STEP8_CPU |
+| 8 | sl_inj | none | 10, 51 | 0 | 11.2 | - | - | - | 33.2 |
 
 Notes on the steps:
 
@@ -33,4 +33,8 @@ Notes on the steps:
 - Step 7 did not lock: the injector stand-in's fixed delays were set against the ring stand-in, so against the
   real ring its instant fell 165 ps from NINJ's free-running edge, outside what the injection can pull. The
   stand-in was not refitted; step 8 swapped the real injector in, whose replica stage tracks the ring.
-- Step 8 is the whole transistor loop, the same run as the sign-off loop bench at tt.
+- Step 8 is the whole transistor loop, the sign-off loop bench at tt (`signoff run`, its tt run). It ran all
+  48 cycles but missed the 10 ps window by 1.2 ps: the trim DAC's switching kicks the ring's phase by about
+  15 ps at each code change, and the sampler balances about 17 ps from the injection instant, so the pull is
+  -11.8 ps a period and tracking had not settled by the end (doc/failures.md). DJ, SPE, duty and power are
+  printed only for a locked loop, so step 8 has none. Its theta is +5.2 ps against the replica stage's fall.

@@ -60,7 +60,19 @@ have not moved. A tracking step under lock does not retain unless CTRL bit 3 is 
 
 ## Loop at the typical corner
 
-LOOP_TABLE
+The whole transistor core with sl_ctrl, 48 REF cycles at N = 16 with a +20 ps REF step at cycle 12 (sign-off
+loop bench, tt).
+
+| figure | value |
+|---|---|
+| band, trim from the tuning search | 10, 51 (4.0002 GHz free-running) |
+| locked (DIV within 10 ps of the strobe, EARLY both ways, last 16 cycles) | 0: DIV to strobe reached 11.2 ps |
+| mean injection pull a period, theta against the replica stage's fall | -11.8 ps, +5.2 ps |
+| CPU time of the 48 cycles | 33.2 min |
+
+The loop does not meet its lock window yet: each trim step disturbs the ring's bias and moves its phase about
+15 ps, and the sampler balances about 17 ps from the injection instant (doc/failures.md). Deterministic jitter,
+static phase error, duty cycle and power are measured only on a locked loop, so this issue has none.
 
 ## Plots
 
