@@ -38,3 +38,4 @@ Notes on the steps:
   15 ps at each code change, and the sampler balances about 17 ps from the injection instant, so the pull is
   -11.8 ps a period and tracking had not settled by the end (doc/failures.md). DJ, SPE, duty and power are
   printed only for a locked loop, so step 8 has none. Its theta is +5.2 ps against the replica stage's fall.
+  A second attempt with the trim DAC's bits steered to VDD while off did not lock either (doc/failures.md).

@@ -16,7 +16,7 @@ bench and corner; all of these were at tt.
 | Bring-up step 2 (real trim DAC) missed the 10 ps lock window. | The sampler stand-in's visible clock had a 15 ps edge, so its crossing lagged the real sampling instant by 7.5 ps and every DIV-to-clock time read 8 ps early. | The stand-in shows its sampling instant with a 1 ps edge; steps 0 to 2 were run again. |
 | The tuning deck stopped at parse time. | A `.meas ... param=` with a quoted expression is substituted as a netlist parameter before the measures exist. | Measures and their arithmetic moved into the deck's `.control` section. |
 | Bring-up step 7 (real ring, injector stand-in) did not lock. | The stand-in injector's fixed delays were set against the ring stand-in, so its instant fell 165 ps from the real ring's edge. | Not refitted: the real injector, whose replica stage tracks the ring, was swapped in at step 8. |
-| The whole transistor loop at tt missed the lock window: DIV against the strobe reached 11.2 ps over the last 16 cycles (sign-off loop bench, tt). | Two causes, seen in its per-period trace. A one-LSB trim step (55 to 56) disturbs ITRIM and VCN by about 1 mV for 4 ns, which runs the ring 1% fast and moves its phase 15 ps. And where the sampler balances, the injection still retards the ring about 12 ps every period, so the trim sits 8 codes from the tuned code and the 8-count accumulator walks there slowly. | Not mended yet (attempt 1 of 3). A free-running check at tt showed that slower trim-bit edges cannot help, because the phase integrates the disturbing charge. Next: switch the trim bits away from ITRIM (or cancel their charge), and match the sampler's replica to the divider's real clock load to bring the balance point onto the injection instant. |
+| The whole transistor loop at tt missed the lock window: DIV against the strobe reached 11.2 ps over the last 16 cycles (sign-off loop bench, tt). | Two causes, seen in its per-period trace. A one-LSB trim step (55 to 56) disturbs ITRIM and VCN by about 1 mV for 4 ns, which runs the ring 1% fast and moves its phase 15 ps. And where the sampler balances, the injection still retards the ring about 12 ps every period, so the trim sits 8 codes from the tuned code and the 8-count accumulator walks there slowly. | Not mended yet: two attempts of three recorded. Attempt 1 is the run on the left. A free-running check at tt then showed that slower trim-bit edges cannot help, because the phase integrates the disturbing charge, while steering each bit's current to VDD when off (a PMOS dump per bit) cut the kick of a 55 to 56 step from 14.5 to 1.8 ps. Attempt 2, the whole loop at tt with that trim DAC and the REF step at cycle 20 (in a scratch copy, not committed), still missed: 27.7 ps. Pull-in raised the code 51 to 63 at one LSB a cycle, faster than the phase answers, overshot, and the 8-count accumulator walked back too slowly (the phase drifted about -1 ps a cycle at code 63). Next: the steered trim DAC with a pull-in matched to the phase's response, and the sampler's replica matched to the divider's real clock load. |
 | An aborted transient still printed the end marker. | The `.control` section runs to its end after a failed `run`. | Every deck prints the last time point, and sealock-bench requires it to reach the stop time. |
 
 ## sl_bias and sl_trimdac
