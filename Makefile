@@ -7,7 +7,7 @@ CORNER   ?= tt
 BENCH_SOURCES := benches/src/main.cpp benches/src/measure.cpp benches/src/spice.cpp
 BENCH_HEADERS := benches/src/measure.hpp benches/src/spice.hpp
 
-.PHONY: all loop test unit lint plots review-r3 review-r10 clean
+.PHONY: all loop test unit lint plots review-r3 review-r10 review-l1 clean
 
 all: benches/sealock-bench
 
@@ -46,6 +46,17 @@ review-r10: benches/sealock-bench
 	    benches/sealock-bench block blk_retain --corner tt --param fck=$$f --param phase=$$p > build/r10.out || exit 1; \
 	    grep -E "runt_pulses|duty_pct" build/r10.out || exit 1; \
 	  done; \
+	done
+
+# Trim kick at tt (L1): the ring's phase kick of trim steps 55/56, 63/64 and 127/128 both ways, band 10
+review-l1: benches/sealock-bench
+	mkdir -p build
+	for step in 55:56 56:55 63:64 64:63 127:128 128:127; do \
+	  a=$${step%:*}; b=$${step#*:}; \
+	  benches/sealock-bench block blk_trim_kick --corner tt --param band=10 --param codea=$$a --param codeb=$$b \
+	    --param tstep=2n --param tstop=7n --param tmax=1p > build/l1.out || exit 1; \
+	  grep -q "same_edges = 1" build/l1.out || { echo "trim $$a to $$b: edges not paired"; exit 1; }; \
+	  echo "trim $$a to $$b: $$(grep kick_ps build/l1.out)"; \
 	done
 
 # Datasheet plots (PNG, committed with these generators): tuning curves, and the lock transient of the

@@ -4,8 +4,19 @@
 * REF buffer, shared by injection, sampler and divider
 Na1 ref_n REF VDD VDD pmos_lvt l=20n nfin=2
 Na2 ref_n REF VSS VSS nmos_lvt l=20n nfin=2
-Na3 REFB ref_n VDD VDD pmos_lvt l=20n nfin=3
-Na4 REFB ref_n VSS VSS nmos_lvt l=20n nfin=3
+Na3 ref_buf ref_n VDD VDD pmos_lvt l=20n nfin=3
+Na4 ref_buf ref_n VSS VSS nmos_lvt l=20n nfin=3
+
+* sampler and divider clock, a starved stage after the buffer
+* The injection pulls nothing when NINJ's free edge falls about a ring stage
+* after the sampler's strobe would balance, so REFB is delayed by a stage
+* starved from VCN and follows the ring's stage delay over the bands. Ten
+* fins put the sampler's balance on the zero of the pull at 4 GHz.
+Nk1 refb_b ref_buf VDD VDD pmos_slvt l=20n nfin=6
+Nk2 refb_b ref_buf refb_tail VSS nmos_slvt l=20n nfin=8
+Nk3 refb_tail VCN VSS VSS nmos_lvt l=20n nfin=10
+Nk4 REFB refb_b VDD VDD pmos_lvt l=20n nfin=3
+Nk5 REFB refb_b VSS VSS nmos_lvt l=20n nfin=3
 
 * replica starved stage, scaled from a ring stage
 * The replica node carries about a quarter of a ring node's fins and its
@@ -13,20 +24,20 @@ Na4 REFB ref_n VSS VSS nmos_lvt l=20n nfin=3
 * does and the balance point of the two pulls lands on n3's free edge.
 * No enable in this stack: its node charge would share into the replica
 * and cut the delay short.
-Nr1 replica REFB VDD VDD pmos_slvt l=20n nfin=6
-Nr2 replica REFB replica_tail VSS nmos_slvt l=20n nfin=8
+Nr1 replica ref_buf VDD VDD pmos_slvt l=20n nfin=6
+Nr2 replica ref_buf replica_tail VSS nmos_slvt l=20n nfin=8
 Nr3 replica_tail VCN VSS VSS nmos_lvt l=20n nfin=5
 
 * enable complement
 Ne1 en_b EN VDD VDD pmos_lvt l=20n nfin=1
 Ne2 en_b EN VSS VSS nmos_lvt l=20n nfin=1
 
-* pull-up gate, low from REFB's rise until the replica falls
+* pull-up gate, low from the buffered REF's rise until the replica falls
 * Wide slvt pull-up on replica ends the pulse early in the replica's ramp.
-Ng1 up_gate REFB VDD VDD pmos_lvt l=20n nfin=1
+Ng1 up_gate ref_buf VDD VDD pmos_lvt l=20n nfin=1
 Ng2 up_gate replica VDD VDD pmos_slvt l=20n nfin=3
 Ng3 up_gate EN VDD VDD pmos_lvt l=20n nfin=1
-Ng4 up_gate REFB gate_mid VSS nmos_lvt l=20n nfin=3
+Ng4 up_gate ref_buf gate_mid VSS nmos_lvt l=20n nfin=3
 Ng5 gate_mid replica gate_low VSS nmos_lvt l=20n nfin=2
 Ng6 gate_low EN VSS VSS nmos_lvt l=20n nfin=3
 
@@ -68,6 +79,9 @@ Nm4 bias_p EN VDD VDD pmos_lvt l=20n nfin=1
 * wire loads
 Cref_n ref_n VSS {cwire}
 CREFB REFB VSS {cwire}
+Cref_buf ref_buf VSS {cwire}
+Crefb_b refb_b VSS {cwire}
+Crefb_tail refb_tail VSS {cwire}
 Creplica replica VSS {cwire}
 Creplica_tail replica_tail VSS {cwire}
 Cen_b en_b VSS {cwire}

@@ -10,53 +10,74 @@ Nmin_1 drain_min VBN mid_min VSS nmos_rvt l=20n nfin=5264
 Nmin_2 mid_min VBN source_min VSS nmos_rvt l=20n nfin=5264
 Rmin source_min VSS {815*rscale}
 
+* dump node
+* An off bit's current goes here instead of ITRIM. A quarter-size copy of the minimum leg keeps
+* a quarter-size reference diode at ITRIM's current density, so the dump sits within a few mV of
+* ITRIM at every code and a bit's drain does not move when it is switched.
+Ndump_diode dump dump VDD VDD pmos_rvt l=20n nfin=108
+Nbase_switch drain_base VDD dump VSS nmos_rvt l=20n nfin=41
+Nbase_1 drain_base VBN mid_base VSS nmos_rvt l=20n nfin=1316
+Nbase_2 mid_base VBN source_base VSS nmos_rvt l=20n nfin=1316
+Rbase source_base VSS {3260*rscale}
+
 * bit 7
 * unit is the bias's degenerated stack at 4.75 nA per fin; with 0.12 V on the resistor a 10 mV
 * offset moves a leg 7%, so bit 0 gets 16 fins of gate area and bit 7 2048
 * drain switch, so its resistance sets no ratio; rvt keeps off leakage below 1 nA a fin hot
-Nswitch7 drain7 T7 ITRIM VSS nmos_rvt l=20n nfin=8
+* An off bit dumps its current to VDD through a PMOS of the switch's size instead of stopping.
+* Its stack then never leaves saturation and draws no charge from ITRIM when it turns on, which
+* kicked the ring's phase about 15 ps at every code step when the bits were simply opened.
+Nswitch7 drain7 T7 ITRIM VSS nmos_slvt l=20n nfin=8
+Ndump7 drain7 T7 dump VDD pmos_slvt l=20n nfin=8
 Nbit7_1 drain7 VBN mid7 VSS nmos_rvt l=20n nfin=1024
 Nbit7_2 mid7 VBN source7 VSS nmos_rvt l=20n nfin=1024
 Rbit7 source7 VSS {24.0328k*rscale}
 
 * bit 6
-Nswitch6 drain6 T6 ITRIM VSS nmos_rvt l=20n nfin=4
+Nswitch6 drain6 T6 ITRIM VSS nmos_slvt l=20n nfin=4
+Ndump6 drain6 T6 dump VDD pmos_slvt l=20n nfin=4
 Nbit6_1 drain6 VBN mid6 VSS nmos_rvt l=20n nfin=512
 Nbit6_2 mid6 VBN source6 VSS nmos_rvt l=20n nfin=512
 Rbit6 source6 VSS {48.0656k*rscale}
 
 * bit 5
-Nswitch5 drain5 T5 ITRIM VSS nmos_rvt l=20n nfin=2
+Nswitch5 drain5 T5 ITRIM VSS nmos_slvt l=20n nfin=2
+Ndump5 drain5 T5 dump VDD pmos_slvt l=20n nfin=2
 Nbit5_1 drain5 VBN mid5 VSS nmos_rvt l=20n nfin=256
 Nbit5_2 mid5 VBN source5 VSS nmos_rvt l=20n nfin=256
 Rbit5 source5 VSS {96.1312k*rscale}
 
 * bit 4
-Nswitch4 drain4 T4 ITRIM VSS nmos_rvt l=20n nfin=1
+Nswitch4 drain4 T4 ITRIM VSS nmos_slvt l=20n nfin=1
+Ndump4 drain4 T4 dump VDD pmos_slvt l=20n nfin=1
 Nbit4_1 drain4 VBN mid4 VSS nmos_rvt l=20n nfin=128
 Nbit4_2 mid4 VBN source4 VSS nmos_rvt l=20n nfin=128
 Rbit4 source4 VSS {192.262k*rscale}
 
 * bit 3
-Nswitch3 drain3 T3 ITRIM VSS nmos_rvt l=20n nfin=1
+Nswitch3 drain3 T3 ITRIM VSS nmos_slvt l=20n nfin=1
+Ndump3 drain3 T3 dump VDD pmos_slvt l=20n nfin=1
 Nbit3_1 drain3 VBN mid3 VSS nmos_rvt l=20n nfin=64
 Nbit3_2 mid3 VBN source3 VSS nmos_rvt l=20n nfin=64
 Rbit3 source3 VSS {384.525k*rscale}
 
 * bit 2
-Nswitch2 drain2 T2 ITRIM VSS nmos_rvt l=20n nfin=1
+Nswitch2 drain2 T2 ITRIM VSS nmos_slvt l=20n nfin=1
+Ndump2 drain2 T2 dump VDD pmos_slvt l=20n nfin=1
 Nbit2_1 drain2 VBN mid2 VSS nmos_rvt l=20n nfin=32
 Nbit2_2 mid2 VBN source2 VSS nmos_rvt l=20n nfin=32
 Rbit2 source2 VSS {769.05k*rscale}
 
 * bit 1
-Nswitch1 drain1 T1 ITRIM VSS nmos_rvt l=20n nfin=1
+Nswitch1 drain1 T1 ITRIM VSS nmos_slvt l=20n nfin=1
+Ndump1 drain1 T1 dump VDD pmos_slvt l=20n nfin=1
 Nbit1_1 drain1 VBN mid1 VSS nmos_rvt l=20n nfin=16
 Nbit1_2 mid1 VBN source1 VSS nmos_rvt l=20n nfin=16
 Rbit1 source1 VSS {1.5381meg*rscale}
 
 * bit 0
-Nswitch0 drain0 T0 ITRIM VSS nmos_rvt l=20n nfin=1
+Nswitch0 drain0 T0 ITRIM VSS nmos_slvt l=20n nfin=1
+Ndump0 drain0 T0 dump VDD pmos_slvt l=20n nfin=1
 Nbit0_1 drain0 VBN mid0 VSS nmos_rvt l=20n nfin=8
 Nbit0_2 mid0 VBN source0 VSS nmos_rvt l=20n nfin=8
 Rbit0 source0 VSS {3.0762meg*rscale}
@@ -90,4 +111,8 @@ Cw_drain7 drain7 VSS {cwire}
 Cw_mid7 mid7 VSS {cwire}
 Cw_source7 source7 VSS {cwire}
 Cw_itrim ITRIM VSS {cwire}
+Cw_dump dump VSS {cwire}
+Cw_drain_base drain_base VSS {cwire}
+Cw_mid_base mid_base VSS {cwire}
+Cw_source_base source_base VSS {cwire}
 .ends sl_trimdac

@@ -56,6 +56,11 @@ module sl_ctrl (
   localparam int SYNC_CYCLES   = 2;
   localparam int RESTART_CYCLES = 2;
 
+  // Pull-in steps no faster than the sampled phase answers a trim step (about two cycles at
+  // beta 0.4), and once settled a code step needs four net decisions of one sign.
+  localparam int PULL_IN_CYCLES = 2;
+  localparam int ACC_LIMIT      = 3;
+
   // Registers
 
   logic [6:0] ctrl_q;
@@ -72,9 +77,17 @@ module sl_ctrl (
 
   // Tracking filter state
   logic        settled_q;
+  logic        decided_q;
+  logic        pull_count_q;
   logic signed [5:0] frac_q;
   logic        last_early_q;
   logic        trim_step_q;
+
+  // Trim one LSB down for an early decision, up for a late one, held at the rails
+  function automatic logic [7:0] trim_stepped(input logic [7:0] code, input logic down);
+    if (down) return (code == 8'd0) ? code : code - 8'd1;
+    else      return (code == 8'hff) ? code : code + 8'd1;
+  endfunction
 
   // Lock detector state
   logic [2:0]  win_cycle_q;
@@ -147,6 +160,8 @@ module sl_ctrl (
       state_q      <= S_IDLE;
       timer_q      <= '0;
       settled_q    <= 1'b0;
+      decided_q    <= 1'b0;
+      pull_count_q <= 1'b0;
       frac_q       <= '0;
       last_early_q <= 1'b0;
       trim_step_q  <= 1'b0;
@@ -189,9 +204,11 @@ module sl_ctrl (
           timer_q <= 7'(SYNC_CYCLES - 1);
         end
         S_SYNC_WAIT: if (timer_q == 0) begin
-          state_q   <= S_TRACK;
-          settled_q <= 1'b0;
-          frac_q    <= '0;
+          state_q      <= S_TRACK;
+          settled_q    <= 1'b0;
+          decided_q    <= 1'b0;
+          pull_count_q <= 1'b0;
+          frac_q       <= '0;
         end
         S_TRACK: if (ctrl_q[CTRL_PAUSE]) state_q <= S_PAUSE_INJ;
         S_PAUSE_INJ: state_q <= S_PAUSED;
@@ -208,26 +225,32 @@ module sl_ctrl (
 
       if (!ctrl_q[CTRL_START] && state_q != S_IDLE) state_q <= S_IDLE;
 
-      // Step the trim: one LSB a cycle in pull-in, then through the accumulator
+      // Step the trim: pull-in, a back-off on the first reversal, then the accumulator
       if (tracking) begin
         last_early_q <= early_q;
+        decided_q    <= 1'b1;
         if (!settled_q) begin
-          trim_step_q <= 1'b1;
-          if (early_q && trim_q != 8'd0)   trim_q <= trim_q - 8'd1;
-          if (!early_q && trim_q != 8'hff) trim_q <= trim_q + 8'd1;
-          if (early_q != last_early_q) settled_q <= 1'b1;
-        end else begin
-          if (early_q && frac_q == -6'sd7) begin
-            frac_q      <= '0;
+          if (decided_q && early_q != last_early_q) begin
+            settled_q   <= 1'b1;
             trim_step_q <= 1'b1;
-            if (trim_q != 8'd0) trim_q <= trim_q - 8'd1;
-          end else if (!early_q && frac_q == 6'sd7) begin
-            frac_q      <= '0;
-            trim_step_q <= 1'b1;
-            if (trim_q != 8'hff) trim_q <= trim_q + 8'd1;
+            trim_q      <= trim_stepped(trim_q, early_q);
+          end else if (pull_count_q == 1'(PULL_IN_CYCLES - 1)) begin
+            pull_count_q <= 1'b0;
+            trim_step_q  <= 1'b1;
+            trim_q       <= trim_stepped(trim_q, early_q);
           end else begin
-            frac_q <= early_q ? frac_q - 6'sd1 : frac_q + 6'sd1;
+            pull_count_q <= pull_count_q + 1'b1;
           end
+        end else if (early_q && frac_q == -6'(ACC_LIMIT)) begin
+          frac_q      <= '0;
+          trim_step_q <= 1'b1;
+          trim_q      <= trim_stepped(trim_q, 1'b1);
+        end else if (!early_q && frac_q == 6'(ACC_LIMIT)) begin
+          frac_q      <= '0;
+          trim_step_q <= 1'b1;
+          trim_q      <= trim_stepped(trim_q, 1'b0);
+        end else begin
+          frac_q <= early_q ? frac_q - 6'sd1 : frac_q + 6'sd1;
         end
       end
     end

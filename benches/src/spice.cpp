@@ -9,6 +9,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <iostream>
 #include <regex>
 #include <sstream>
 
@@ -196,6 +197,9 @@ std::string kit_cell(const std::string& kit_netlist, const std::string& cell) {
 RunResult run_ngspice(const std::string& folder, const std::string& deck, bool require_marker) {
   std::string base = deck.substr(deck.find_last_of('/') + 1);
   std::string log_path = folder + "/" + base + ".log";
+  // Flush first, or the child's freopen writes the parent's buffered lines a second time
+  std::cout.flush();
+  std::fflush(stdout);
   pid_t pid = fork();
   if (pid < 0) throw MeasureError("fork failed");
   if (pid == 0) {
