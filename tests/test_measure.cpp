@@ -4,6 +4,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <fstream>
 #include <functional>
 #include <iostream>
@@ -124,6 +125,23 @@ int main() {
                             ".subckt b VDD VSS X\nB1 X VSS V=1\nN2 X X VSS VSS nmos_lvt nfin=1\n.ends\n");
     check(cells["a"].transistors == 1 && cells["a"].foreign.empty(), "a transistor cell scans clean");
     check(cells["b"].transistors == 1 && cells["b"].foreign.size() == 1, "a B-source is found in a cell");
+  }
+
+  // ngspice's own messages void a run; a deck's figure does not, whatever its name
+  {
+    const std::string folder = "build/tests/deck";
+    std::system(("mkdir -p " + folder).c_str());
+    std::ofstream(folder + "/figures.sp") << "figures\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n"
+                                             "echo \"check_failed = 0\"\necho \"width_ps = 12.5\"\n"
+                                             "echo sealock_deck_done\n.endc\n.end\n";
+    std::ofstream(folder + "/broken.sp") << "broken\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n"
+                                            "echo \"Error: no such vector\"\necho \"width_ps = 12.5\"\n"
+                                            "echo sealock_deck_done\n.endc\n.end\n";
+    auto r = run_ngspice(folder, "figures.sp");
+    check(r.figures.count("check_failed") && r.figures["check_failed"] == 0 && near(r.figures["width_ps"], 12.5, 1e-12),
+          "a figure named failed is read as a figure");
+    check(throws([&] { run_ngspice(folder, "broken.sp"); }), "an error line voids the run");
+    check(throws([&] { run_ngspice(folder, "none.sp"); }), "a missing deck fails");
   }
 
   std::cout << passed << " passed, " << failed << " failed" << std::endl;

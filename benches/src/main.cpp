@@ -103,7 +103,8 @@ void prepare_folder(const Setup& s, const std::string& folder, const std::string
              "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi " + s.pdk_root +
                  "/asap7/models/osdi/bsimcmg.osdi\n");
   write_text(folder + "/corner.sp", read_text(s.header));
-  write_text(folder + "/kit.sp", kit_cell(s.pdk_root + kKitNetlist, "INVx2_ASAP7_75t_R"));
+  write_text(folder + "/kit.sp", kit_cell(s.pdk_root + kKitNetlist, "INVx2_ASAP7_75t_R") +
+                                     kit_cell(s.pdk_root + kKitNetlist, "INVx1_ASAP7_75t_R"));
   write_text(folder + "/cells.sp", cells + "\n" + read_text(s.root + "/analog/sl_core.sp"));
   write_text(folder + "/params.sp", params);
 }

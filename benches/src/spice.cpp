@@ -228,14 +228,19 @@ RunResult run_ngspice(const std::string& folder, const std::string& deck, bool r
     bool probing = !require_marker && (lower.find("error: measure") != std::string::npos ||
                                        (lower.find("meas") != std::string::npos && lower.find("failed!") != std::string::npos));
 
+    // A figure line is the deck's own, whatever its name says (ptc_failed = 0)
+    std::smatch m;
+    if (std::regex_match(line, m, figure)) {
+      r.figures[m[1]] = std::stod(m[2]);
+      continue;
+    }
+
     // The operating point's gmin stepping may give way to source stepping; a run that then fails stops early
     bool stepping = lower.rfind("warning:", 0) == 0 && lower.find("gmin stepping failed") != std::string::npos;
     if (stepping) continue;
     if (!probing && (lower.find("error") != std::string::npos || lower.find("failed") != std::string::npos ||
                      lower.find("timestep too small") != std::string::npos))
       throw MeasureError("ngspice reported '" + trim(line) + "' in " + folder + "/" + deck);
-    std::smatch m;
-    if (std::regex_match(line, m, figure)) r.figures[m[1]] = std::stod(m[2]);
   }
   if (!require_marker && r.figures.empty()) throw MeasureError("no figure printed by " + folder + "/" + deck);
   return r;

@@ -10,5 +10,6 @@ plot "build/bench/tt/loop/trace.txt" using 1:4 with linespoints pt 7 ps 0.5 noti
 set xlabel "time (ns)"
 set ylabel "trim code"
 set autoscale y
+set offsets 0, 0, 1, 1
 plot "build/bench/tt/loop/trace.txt" using 1:2 with steps notitle
 unset multiplot

@@ -19,6 +19,7 @@ current, so the power column counts only what was transistors plus the stand-ins
 | 6 | sl_div | ring, inj | 7, 207 | 1 | 8.8 | 7.7 | 6.9 | 50.4 | 23.2 |
 | 7 | sl_ring | inj | 9, 216 | 0 | 66.0 | - | - | - | 27.5 |
 | 8 | sl_inj | none | 10, 51 | 0 | 11.2 | - | - | - | 33.2 |
+| 9 | repairs below | none | 10, 51 | 1 | 4.5 | 3.46 | 2.76 | 51.4 | 17.8 |
 
 Notes on the steps:
 
@@ -39,3 +40,10 @@ Notes on the steps:
   -11.8 ps a period and tracking had not settled by the end (doc/failures.md). DJ, SPE, duty and power are
   printed only for a locked loop, so step 8 has none. Its theta is +5.2 ps against the replica stage's fall.
   A second attempt with the trim DAC's bits steered to VDD while off did not lock either (doc/failures.md).
+- Step 9 is the whole transistor loop after three repairs (doc/failures.md): the trim DAC steers each off bit's
+  current to a dump node at ITRIM's voltage, REFB is delayed by a stage starved like the ring so that the
+  sampler balances where the injection does not pull, and the tracking filter pulls in one LSB every two cycles,
+  backs off at the first reversal and then steps after four net decisions. Its run is
+  `signoff sim signoff/sealock.toml loop --corner tt`. It locked: the trim walked from the tuned code 51 to 47
+  and then wandered between 48 and 50, the pull was -1.17 ps a period and theta -13.4 ps, and the core drew
+  0.349 mW. Its 17.8 CPU minutes were measured while other runs shared the machine.

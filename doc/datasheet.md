@@ -2,7 +2,7 @@
 
 sealock multiplies a 250 MHz reference by N = 10 to 18. A five-stage current-starved ring runs near N times
 the reference, an injector pulls one ring node onto each rising reference edge, and a tracking loop trims the
-ring's current so that the sampler sees the divided ring edge meet the reference. This issue of the datasheet
+ring's current so that the sampler sees the divided ring edge meet the reference. This edition of the datasheet
 covers the typical corner only. Every figure is from schematic netlists with 0.15 fF on every local net, and
 names the run that made it. Figures at the other corners, area, random and supply-induced jitter and the
 wire-load table are not measured yet; they are on the open list in signoff/pending.
@@ -30,7 +30,7 @@ by sl_ctrl, which runs on REF's falling edge.
 | 4 | STATUS | 3:0 state, 4 locked, 5 loss of lock, 6 fail, 7 bad_n (read only) |
 | 5 | LOCKCFG | 7:0 equal decisions that count as loss of lock (32 after reset) |
 
-In this issue the controller holds the resume path: with CTRL.start and CTRL.resume it enables the bias, waits
+In this edition the controller holds the resume path: with CTRL.start and CTRL.resume it enables the bias, waits
 64 cycles, resets the ring for 8, turns injection on for 4, pulses SYNC for 2 and then tracks. The band and trim
 searches, loss of lock from a rail or a missing REF, automatic relock and the fail flag are not built yet.
 RETAIN is released when the lock detector asserts, or on entering tracking on the resume path, where the codes
@@ -42,7 +42,8 @@ have not moved. A tracking step under lock does not retain unless CTRL bit 3 is 
 |---|---|---|---|
 | sl_bias | VBN, settling after EN | 0.312 V, 170 ns | blk_bias, tt |
 | sl_trimdac | Imin, LSB, span | 100.06 uA, 38.0 nA (0.038%), 9.69% | blk_trimdac, tt |
-| sl_trimdac | DNL, INL (nominal) | 0.008 LSB, 0.043 LSB | blk_trimdac, tt |
+| sl_trimdac | DNL, INL (nominal) | 0.004 LSB, 0.045 LSB | blk_trimdac, tt |
+| sl_trimdac | ring phase kick of a trim step (55/56, 63/64, 127/128 both ways, band 10) | 0.14 to 1.79 ps | blk_trim_kick, tt (`make review-l1`) |
 | sl_fsdac and sl_ring | coverage, band 0 trim 0 to band 15 trim 255 | 1.979 to 6.050 GHz | blk_ring_tune, tt |
 | sl_fsdac and sl_ring | band step, least overlap | 6.6 to 7.6%, 1.36% | blk_ring_tune, tt |
 | sl_ring | g over the trim span | 0.895 to 0.94 | blk_ring_tune, tt |
@@ -61,18 +62,24 @@ have not moved. A tracking step under lock does not retain unless CTRL bit 3 is 
 ## Loop at the typical corner
 
 The whole transistor core with sl_ctrl, 48 REF cycles at N = 16 with a +20 ps REF step at cycle 12 (sign-off
-loop bench, tt).
+loop bench, `signoff sim signoff/sealock.toml loop --corner tt`).
 
-| figure | value |
-|---|---|
-| band, trim from the tuning search | 10, 51 (4.0002 GHz free-running) |
-| locked (DIV within 10 ps of the strobe, EARLY both ways, last 16 cycles) | 0: DIV to strobe reached 11.2 ps |
-| mean injection pull a period, theta against the replica stage's fall | -11.8 ps, +5.2 ps |
-| CPU time of the 48 cycles | 33.2 min |
+| figure | limit | value |
+|---|---|---|
+| band, trim from the tuning search | | 10, 51 (4.0004 GHz free-running) |
+| locked (DIV within 10 ps of the strobe, EARLY both ways, last 16 cycles) | locked | locked, DIV within 4.5 ps |
+| deterministic jitter, p-p within a REF period | 6 ps | 3.46 ps |
+| static phase error | 15 ps | 2.76 ps |
+| CKOUT duty cycle | 46 to 54% | 51.38% |
+| power of the analog core | 6 mW | 0.349 mW |
+| mean injection pull a period, theta against the replica stage's fall | | -1.17 ps, -13.4 ps |
+| CPU time of the 48 cycles, of the whole bench | | 17.8 min, 24.1 min (other runs shared the machine) |
 
-The loop does not meet its lock window yet: each trim step disturbs the ring's bias and moves its phase about
-15 ps, and the sampler balances about 17 ps from the injection instant (doc/failures.md). Deterministic jitter,
-static phase error, duty cycle and power are measured only on a locked loop, so this issue has none.
+After SYNC the trim walks one LSB every two cycles from the tuned code toward the code where the sampler
+balances, backs off at the first reversal, and then wanders between three adjacent codes (48 to 50). The 20 ps
+step is corrected by the injection within three cycles. The sampler balances with DIV about 2.5 ps after its
+strobe, which the REFB delay in sl_inj absorbs at this corner. Power excludes sl_ctrl, whose share comes with
+the flow.
 
 ## Plots
 
