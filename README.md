@@ -52,10 +52,10 @@ measured yet, and every miss, are listed with their reasons in signoff/pending.
 | injection pull a period at lock, theta | | -1.17 ps, -13.4 ps | loop bench, tt |
 | loop CPU time | | 17.8 min for the 48 cycles, 24.1 min for the bench with its tuning search | loop bench, tt, with other runs sharing the machine |
 | ring phase kick of a trim step, 55/56, 63/64, 127/128 both ways | | 0.14 to 1.79 ps | blk_trim_kick, tt (`make review-l1`) |
-| coverage, band 0 trim 0 to band 15 trim 255 | 2.5 to 4.5 GHz | 1.979 to 6.050 GHz | blk_ring_tune, tt, before the trim DAC's dump node |
+| coverage, band 0 trim 0 to band 15 trim 255 | 2.5 to 4.5 GHz | 1.979 to 6.050 GHz | blk_ring_tune, tt (ITRIM from an ideal source) |
 | least band overlap | 1% | 1.36% | blk_ring_tune, tt, as above |
-| injector beta, early / late at 4 GHz | 0.5 to 0.8 | 0.680 / 0.689 | blk_inj_ptc, tt, before REFB's starved stage |
-| trim DAC LSB, span | LSB at most 0.04% | 0.038%, 9.69% of Imin | blk_trimdac, tt, before the dump node |
+| injector beta, early / late at 4 GHz | 0.5 to 0.8 | 0.675 / 0.686 | blk_inj_ptc, tt (`make review-r3`) |
+| trim DAC LSB, span | LSB at most 0.04% | 0.038%, 9.69% of Imin | blk_trimdac, tt |
 | runt pulses as RETAIN moves (16 phases, 2.5 / 4.0 / 4.5 GHz) | 0 | 0 | blk_retain, tt |
 | ring supply sensitivity S at 4 GHz | small | -0.76 | blk_ring_supply, tt |
 | transistors in the loop | | 390 (bias 14, trim DAC 39, band DAC 50, ring 47, injector 37, divider 135, sampler 32, retain 36) | loop bench netlist check |

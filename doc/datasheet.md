@@ -50,9 +50,10 @@ have not moved. A tracking step under lock does not retain unless CTRL bit 3 is 
 | sl_ring | S at the 4 GHz setting (band 10, trim 48) | -0.76 | blk_ring_supply, tt |
 | sl_ring | CKBUF duty | 50.8 to 51.3% | blk_ring_tune, tt |
 | sl_ring | pause: runt pulses, restart delay | 0, 156 ps | blk_ring_pause, tt |
-| sl_inj | beta early / late at 4 GHz | 0.680 / 0.689 | blk_inj_ptc, tt |
-| sl_inj | beta at 2.0 GHz and 6.0 GHz | 0.78, 0.59 | blk_inj_ptc, tt |
-| sl_inj | theta at 2.0, 4.0, 6.0 GHz | +6.0, -2.0, -4.4 ps | blk_inj_ptc, tt |
+| sl_inj | beta early / late at 4 GHz | 0.675 / 0.686 | blk_inj_ptc, tt (`make review-r3`) |
+| sl_inj | correction of a ring edge 5, 20 and 40 ps early; 5, 20 and 40 ps late | +3.38, +12.25, +13.54 ps; -3.43, -13.63, -22.66 ps | blk_inj_ptc, tt (`make review-r3`) |
+| sl_inj | beta at 2.0 GHz and 6.0 GHz | 0.78, 0.59 | blk_inj_ptc, tt, before REFB's starved stage |
+| sl_inj | theta at 2.0, 4.0, 6.0 GHz | +6.0, -2.0, -4.4 ps | blk_inj_ptc, tt, before REFB's starved stage; the bench takes REFB as its time reference, so its theta no longer applies |
 | sl_div | N = 10 to 18 counted right | 2 to 6 GHz | blk_div, tt, on the netlist before its two reset-hold devices were added; the reset run on the final one |
 | sl_div | reload after SYNC over 8 REFB phases | N edges at 7 phases, N + 1 at the half-period tie | blk_div, tt |
 | sl_sampler | balance point, D against CLK | 17.3 ps | blk_sampler, tt |
