@@ -65,7 +65,7 @@ Review of the first loop
 
 The first landed loop was reviewed by reading its netlists and trace and by running its benches (findings L1 to
 L11), and the revised plan once more (P1 to P5). Rows marked pending name the open item in signoff/pending that
-carries them; every one of them also needs its run at every corner, which only the typical corner has so far.
+carries them; every one of them also needs its run at every corner, and the cold corners have none yet.
 
 .. list-table::
    :header-rows: 1
@@ -91,8 +91,9 @@ carries them; every one of them also needs its run at every corner, which only t
      - REFB, the sampler's and divider's clock, is delayed in sl_inj by a stage starved from VCN (10 fins), so
        the strobe follows the ring's stage delay. The sampler itself balances with DIV about 2.5 ps after its
        strobe at tt, outside the plan's +-1 ps, and is not yet redesigned.
-     - Loop bench at tt: pull -1.17 ps a period, locked. Other corners and the sampler's own balance pending
-       (sealock:spec:loop_lock, blocks_bench).
+     - Loop bench, locked, pull a period: -1.17 ps at tt (`signoff sim`), -0.98 ps at ss_hot and +1.39 ps at
+       ff_hot (the sign-off run of `.ci/run`). The cold corners and the sampler's own balance pending
+       (sealock:spec:loop_lock, sampler_balance).
    * - L3
      - Pull-in at one LSB a cycle overshot, and the 8-count accumulator walked back too slowly.
      - Medium
@@ -100,7 +101,7 @@ carries them; every one of them also needs its run at every corner, which only t
        net decisions. The filter was chosen on a difference-equation sketch of the sampled phase, not yet on the
        loop model.
      - Loop bench at tt: from the tuned code 51 the trim reached 47 and wandered 48 to 50 over the last 16
-       cycles. Model runs from +-16 codes pending (loop_model).
+       cycles; at ss_hot and ff_hot it held two adjacent codes. Model runs from +-16 codes pending (loop_model).
    * - L4
      - The cold corners' operating point fails at inner nodes of sl_div.
      - High

@@ -60,9 +60,20 @@ measured yet, and every miss, are listed with their reasons in signoff/pending.
 | ring supply sensitivity S at 4 GHz | small | -0.76 | blk_ring_supply, tt |
 | transistors in the loop | | 390 (bias 14, trim DAC 39, band DAC 50, ring 47, injector 37, divider 135, sampler 32, retain 36) | loop bench netlist check |
 
-Only the typical corner has loop figures in this table. The other four corners run in CI's `signoff run`; their
-rows stay open in signoff/pending until each corner locks, and the cold corners' operating point does not
-converge yet. Lock time, random and supply-induced jitter and the model's agreement need the model, which is not
+The loop bench at the other corners, from the sign-off run of `.ci/run` on a clean clone (`signoff run
+signoff/sealock.toml`, the commit that first locked tt), beside its tt run:
+
+| corner | band, trim tuned | locked | DJ (ps) | SPE (ps) | duty (%) | power (mW) | pull (ps) | trim over the last 16 cycles | bench CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 10, 51 | locked | 3.46 | 2.76 | 51.38 | 0.349 | -1.17 | 48 to 50 | 25.5 |
+| ss_hot | 6, 156 | locked | 2.72 | 3.41 | 50.69 | 0.330 | -0.98 | 155 to 156 | 25.0 |
+| ff_hot | 5, 211 | locked | 5.51 | 1.90 | 51.30 | 0.522 | +1.39 | 206 to 207 | 27.0 |
+| ss_cold, ff_cold | no value | | | | | | | | |
+
+At ss_cold and ff_cold the tuning runs' operating point does not converge (singular inner nodes of sl_div and
+sl_retain), so the bench fails there and those rows stay open in signoff/pending. At ff_hot the deterministic
+jitter leaves only 8% of its limit. The three corners ran side by side, so their CPU minutes include that load.
+Lock time, random and supply-induced jitter and the model's agreement need the model, which is not
 built yet.
 
 The loop bench, `sealock-bench loop`, is the command of signoff's `loop` bench. At each corner it finds the
