@@ -23,10 +23,11 @@ Rbase source_base VSS {3260*rscale}
 * bit 7
 * unit is the bias's degenerated stack at 4.75 nA per fin; with 0.12 V on the resistor a 10 mV
 * offset moves a leg 7%, so bit 0 gets 16 fins of gate area and bit 7 2048
-* drain switch, so its resistance sets no ratio; rvt keeps off leakage below 1 nA a fin hot
-* An off bit dumps its current to VDD through a PMOS of the switch's size instead of stopping.
-* Its stack then never leaves saturation and draws no charge from ITRIM when it turns on, which
-* kicked the ring's phase about 15 ps at every code step when the bits were simply opened.
+* drain switch, so its resistance sets no ratio; a PMOS of the same size steers the bit to the
+* dump node when off, so the stack never leaves saturation and its drain stays put. Simply
+* opening the bit kicked the ring's phase about 15 ps at a code step.
+* slvt switches, since with 0.3 V of gate drive an rvt switch dropped 50 mV at bit 7; an off
+* switch has its gate 0.3 V or more beyond its source, which keeps slvt leakage low
 Nswitch7 drain7 T7 ITRIM VSS nmos_slvt l=20n nfin=8
 Ndump7 drain7 T7 dump VDD pmos_slvt l=20n nfin=8
 Nbit7_1 drain7 VBN mid7 VSS nmos_rvt l=20n nfin=1024

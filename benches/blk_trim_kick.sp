@@ -15,109 +15,74 @@ ven en 0 {vdd}
 vrst rst_source 0 PWL(0 {vdd} 200p {vdd} 215p 0)
 rrst rst_source rst 1k
 
-* band code, thermometer, through 1 kohm
-Vf1 f1_source 0 {band >= 1 ? vdd : 0}
-Rf1 f1_source f1 1k
-Vf2 f2_source 0 {band >= 2 ? vdd : 0}
-Rf2 f2_source f2 1k
-Vf3 f3_source 0 {band >= 3 ? vdd : 0}
-Rf3 f3_source f3 1k
-Vf4 f4_source 0 {band >= 4 ? vdd : 0}
-Rf4 f4_source f4 1k
-Vf5 f5_source 0 {band >= 5 ? vdd : 0}
-Rf5 f5_source f5 1k
-Vf6 f6_source 0 {band >= 6 ? vdd : 0}
-Rf6 f6_source f6 1k
-Vf7 f7_source 0 {band >= 7 ? vdd : 0}
-Rf7 f7_source f7 1k
-Vf8 f8_source 0 {band >= 8 ? vdd : 0}
-Rf8 f8_source f8 1k
-Vf9 f9_source 0 {band >= 9 ? vdd : 0}
-Rf9 f9_source f9 1k
-Vf10 f10_source 0 {band >= 10 ? vdd : 0}
-Rf10 f10_source f10 1k
-Vf11 f11_source 0 {band >= 11 ? vdd : 0}
-Rf11 f11_source f11 1k
-Vf12 f12_source 0 {band >= 12 ? vdd : 0}
-Rf12 f12_source f12 1k
-Vf13 f13_source 0 {band >= 13 ? vdd : 0}
-Rf13 f13_source f13 1k
-Vf14 f14_source 0 {band >= 14 ? vdd : 0}
-Rf14 f14_source f14 1k
-Vf15 f15_source 0 {band >= 15 ? vdd : 0}
-Rf15 f15_source f15 1k
+* pins through 1 kohm, as the logic drives them; a stepped pin moves at tstep
+.subckt pin out level=0
+vsource source 0 {level}
+rsource source out 1k
+.ends pin
+.subckt stepped_pin out before=0 after=0
+vsource source 0 PWL(0 {before} {tstep} {before} {tstep+15p} {after})
+rsource source out 1k
+.ends stepped_pin
 
-* trim codes through 1 kohm, as the logic drives them
-Vt0_a t0_a_source 0 {vdd*(floor(codea/1)-2*floor(codea/2))}
-Vt1_a t1_a_source 0 {vdd*(floor(codea/2)-2*floor(codea/4))}
-Vt2_a t2_a_source 0 {vdd*(floor(codea/4)-2*floor(codea/8))}
-Vt3_a t3_a_source 0 {vdd*(floor(codea/8)-2*floor(codea/16))}
-Vt4_a t4_a_source 0 {vdd*(floor(codea/16)-2*floor(codea/32))}
-Vt5_a t5_a_source 0 {vdd*(floor(codea/32)-2*floor(codea/64))}
-Vt6_a t6_a_source 0 {vdd*(floor(codea/64)-2*floor(codea/128))}
-Vt7_a t7_a_source 0 {vdd*(floor(codea/128)-2*floor(codea/256))}
-Vt0_b t0_b_source 0 {vdd*(floor(codeb/1)-2*floor(codeb/2))}
-Vt1_b t1_b_source 0 {vdd*(floor(codeb/2)-2*floor(codeb/4))}
-Vt2_b t2_b_source 0 {vdd*(floor(codeb/4)-2*floor(codeb/8))}
-Vt3_b t3_b_source 0 {vdd*(floor(codeb/8)-2*floor(codeb/16))}
-Vt4_b t4_b_source 0 {vdd*(floor(codeb/16)-2*floor(codeb/32))}
-Vt5_b t5_b_source 0 {vdd*(floor(codeb/32)-2*floor(codeb/64))}
-Vt6_b t6_b_source 0 {vdd*(floor(codeb/64)-2*floor(codeb/128))}
-Vt7_b t7_b_source 0 {vdd*(floor(codeb/128)-2*floor(codeb/256))}
-Vt0_c t0_c_source 0 PWL(0 {vdd*(floor(codea/1)-2*floor(codea/2))} {tstep} {vdd*(floor(codea/1)-2*floor(codea/2))} {tstep+15p} {vdd*(floor(codeb/1)-2*floor(codeb/2))})
-Vt1_c t1_c_source 0 PWL(0 {vdd*(floor(codea/2)-2*floor(codea/4))} {tstep} {vdd*(floor(codea/2)-2*floor(codea/4))} {tstep+15p} {vdd*(floor(codeb/2)-2*floor(codeb/4))})
-Vt2_c t2_c_source 0 PWL(0 {vdd*(floor(codea/4)-2*floor(codea/8))} {tstep} {vdd*(floor(codea/4)-2*floor(codea/8))} {tstep+15p} {vdd*(floor(codeb/4)-2*floor(codeb/8))})
-Vt3_c t3_c_source 0 PWL(0 {vdd*(floor(codea/8)-2*floor(codea/16))} {tstep} {vdd*(floor(codea/8)-2*floor(codea/16))} {tstep+15p} {vdd*(floor(codeb/8)-2*floor(codeb/16))})
-Vt4_c t4_c_source 0 PWL(0 {vdd*(floor(codea/16)-2*floor(codea/32))} {tstep} {vdd*(floor(codea/16)-2*floor(codea/32))} {tstep+15p} {vdd*(floor(codeb/16)-2*floor(codeb/32))})
-Vt5_c t5_c_source 0 PWL(0 {vdd*(floor(codea/32)-2*floor(codea/64))} {tstep} {vdd*(floor(codea/32)-2*floor(codea/64))} {tstep+15p} {vdd*(floor(codeb/32)-2*floor(codeb/64))})
-Vt6_c t6_c_source 0 PWL(0 {vdd*(floor(codea/64)-2*floor(codea/128))} {tstep} {vdd*(floor(codea/64)-2*floor(codea/128))} {tstep+15p} {vdd*(floor(codeb/64)-2*floor(codeb/128))})
-Vt7_c t7_c_source 0 PWL(0 {vdd*(floor(codea/128)-2*floor(codea/256))} {tstep} {vdd*(floor(codea/128)-2*floor(codea/256))} {tstep+15p} {vdd*(floor(codeb/128)-2*floor(codeb/256))})
-Rt0_a t0_a_source t0_a 1k
-Rt1_a t1_a_source t1_a 1k
-Rt2_a t2_a_source t2_a 1k
-Rt3_a t3_a_source t3_a 1k
-Rt4_a t4_a_source t4_a 1k
-Rt5_a t5_a_source t5_a 1k
-Rt6_a t6_a_source t6_a 1k
-Rt7_a t7_a_source t7_a 1k
-Rt0_b t0_b_source t0_b 1k
-Rt1_b t1_b_source t1_b 1k
-Rt2_b t2_b_source t2_b 1k
-Rt3_b t3_b_source t3_b 1k
-Rt4_b t4_b_source t4_b 1k
-Rt5_b t5_b_source t5_b 1k
-Rt6_b t6_b_source t6_b 1k
-Rt7_b t7_b_source t7_b 1k
-Rt0_c t0_c_source t0_c 1k
-Rt1_c t1_c_source t1_c 1k
-Rt2_c t2_c_source t2_c 1k
-Rt3_c t3_c_source t3_c 1k
-Rt4_c t4_c_source t4_c 1k
-Rt5_c t5_c_source t5_c 1k
-Rt6_c t6_c_source t6_c 1k
-Rt7_c t7_c_source t7_c 1k
+* one tuning chain with its ring's loads
+.subckt chain vdd en rst f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 t0 t1 t2 t3 t4 t5 t6 t7 ninj
+xbias vdd 0 en vbn sl_bias
+xtrim vdd 0 vbn t0 t1 t2 t3 t4 t5 t6 t7 itrim sl_trimdac
+xfsdac vdd 0 itrim f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vcp vcn sl_fsdac
+xring vdd 0 vcp vcn rst rst ninj ckdiv ckbuf sl_ring
+xdivload 0 vdd ckdiv divload INVx2_ASAP7_75t_R
+xbufload 0 vdd ckbuf bufload INVx2_ASAP7_75t_R
+.ends chain
 
-Xbias_a vdd 0 en vbn_a sl_bias
-Xtrim_a vdd 0 vbn_a t0_a t1_a t2_a t3_a t4_a t5_a t6_a t7_a itrim_a sl_trimdac
-Xfsdac_a vdd 0 itrim_a f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vcp_a vcn_a sl_fsdac
-Xring_a vdd 0 vcp_a vcn_a rst rst ninj_a ckdiv_a ckbuf_a sl_ring
-Xdivload_a 0 vdd ckdiv_a divload_a INVx2_ASAP7_75t_R
-Xbufload_a 0 vdd ckbuf_a bufload_a INVx2_ASAP7_75t_R
-Xbias_b vdd 0 en vbn_b sl_bias
-Xtrim_b vdd 0 vbn_b t0_b t1_b t2_b t3_b t4_b t5_b t6_b t7_b itrim_b sl_trimdac
-Xfsdac_b vdd 0 itrim_b f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vcp_b vcn_b sl_fsdac
-Xring_b vdd 0 vcp_b vcn_b rst rst ninj_b ckdiv_b ckbuf_b sl_ring
-Xdivload_b 0 vdd ckdiv_b divload_b INVx2_ASAP7_75t_R
-Xbufload_b 0 vdd ckbuf_b bufload_b INVx2_ASAP7_75t_R
-Xbias_c vdd 0 en vbn_c sl_bias
-Xtrim_c vdd 0 vbn_c t0_c t1_c t2_c t3_c t4_c t5_c t6_c t7_c itrim_c sl_trimdac
-Xfsdac_c vdd 0 itrim_c f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vcp_c vcn_c sl_fsdac
-Xring_c vdd 0 vcp_c vcn_c rst rst ninj_c ckdiv_c ckbuf_c sl_ring
-Xdivload_c 0 vdd ckdiv_c divload_c INVx2_ASAP7_75t_R
-Xbufload_c 0 vdd ckbuf_c bufload_c INVx2_ASAP7_75t_R
+* band code, thermometer
+xf1 f1 pin level={band >= 1 ? vdd : 0}
+xf2 f2 pin level={band >= 2 ? vdd : 0}
+xf3 f3 pin level={band >= 3 ? vdd : 0}
+xf4 f4 pin level={band >= 4 ? vdd : 0}
+xf5 f5 pin level={band >= 5 ? vdd : 0}
+xf6 f6 pin level={band >= 6 ? vdd : 0}
+xf7 f7 pin level={band >= 7 ? vdd : 0}
+xf8 f8 pin level={band >= 8 ? vdd : 0}
+xf9 f9 pin level={band >= 9 ? vdd : 0}
+xf10 f10 pin level={band >= 10 ? vdd : 0}
+xf11 f11 pin level={band >= 11 ? vdd : 0}
+xf12 f12 pin level={band >= 12 ? vdd : 0}
+xf13 f13 pin level={band >= 13 ? vdd : 0}
+xf14 f14 pin level={band >= 14 ? vdd : 0}
+xf15 f15 pin level={band >= 15 ? vdd : 0}
+
+* trim codes: A, B, and A stepped to B
+xt0_a t0_a pin level={vdd*(floor(codea/1)-2*floor(codea/2))}
+xt1_a t1_a pin level={vdd*(floor(codea/2)-2*floor(codea/4))}
+xt2_a t2_a pin level={vdd*(floor(codea/4)-2*floor(codea/8))}
+xt3_a t3_a pin level={vdd*(floor(codea/8)-2*floor(codea/16))}
+xt4_a t4_a pin level={vdd*(floor(codea/16)-2*floor(codea/32))}
+xt5_a t5_a pin level={vdd*(floor(codea/32)-2*floor(codea/64))}
+xt6_a t6_a pin level={vdd*(floor(codea/64)-2*floor(codea/128))}
+xt7_a t7_a pin level={vdd*(floor(codea/128)-2*floor(codea/256))}
+xt0_b t0_b pin level={vdd*(floor(codeb/1)-2*floor(codeb/2))}
+xt1_b t1_b pin level={vdd*(floor(codeb/2)-2*floor(codeb/4))}
+xt2_b t2_b pin level={vdd*(floor(codeb/4)-2*floor(codeb/8))}
+xt3_b t3_b pin level={vdd*(floor(codeb/8)-2*floor(codeb/16))}
+xt4_b t4_b pin level={vdd*(floor(codeb/16)-2*floor(codeb/32))}
+xt5_b t5_b pin level={vdd*(floor(codeb/32)-2*floor(codeb/64))}
+xt6_b t6_b pin level={vdd*(floor(codeb/64)-2*floor(codeb/128))}
+xt7_b t7_b pin level={vdd*(floor(codeb/128)-2*floor(codeb/256))}
+xt0_c t0_c stepped_pin before={vdd*(floor(codea/1)-2*floor(codea/2))} after={vdd*(floor(codeb/1)-2*floor(codeb/2))}
+xt1_c t1_c stepped_pin before={vdd*(floor(codea/2)-2*floor(codea/4))} after={vdd*(floor(codeb/2)-2*floor(codeb/4))}
+xt2_c t2_c stepped_pin before={vdd*(floor(codea/4)-2*floor(codea/8))} after={vdd*(floor(codeb/4)-2*floor(codeb/8))}
+xt3_c t3_c stepped_pin before={vdd*(floor(codea/8)-2*floor(codea/16))} after={vdd*(floor(codeb/8)-2*floor(codeb/16))}
+xt4_c t4_c stepped_pin before={vdd*(floor(codea/16)-2*floor(codea/32))} after={vdd*(floor(codeb/16)-2*floor(codeb/32))}
+xt5_c t5_c stepped_pin before={vdd*(floor(codea/32)-2*floor(codea/64))} after={vdd*(floor(codeb/32)-2*floor(codeb/64))}
+xt6_c t6_c stepped_pin before={vdd*(floor(codea/64)-2*floor(codea/128))} after={vdd*(floor(codeb/64)-2*floor(codeb/128))}
+xt7_c t7_c stepped_pin before={vdd*(floor(codea/128)-2*floor(codea/256))} after={vdd*(floor(codeb/128)-2*floor(codeb/256))}
+
+xchain_a vdd en rst f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 t0_a t1_a t2_a t3_a t4_a t5_a t6_a t7_a ninj_a chain
+xchain_b vdd en rst f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 t0_b t1_b t2_b t3_b t4_b t5_b t6_b t7_b ninj_b chain
+xchain_c vdd en rst f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 t0_c t1_c t2_c t3_c t4_c t5_c t6_c t7_c ninj_c chain
 
 vhalf half 0 {vdd/2}
-
 .csparam tstep={tstep}
 .csparam tstop={tstop}
 .tran {tmax} {tstop} 0 {tmax}

@@ -78,7 +78,7 @@ module sl_ctrl (
   // Tracking filter state
   logic        settled_q;
   logic        decided_q;
-  logic        pull_count_q;
+  logic [$clog2(PULL_IN_CYCLES)-1:0] pull_count_q;
   logic signed [5:0] frac_q;
   logic        last_early_q;
   logic        trim_step_q;
@@ -161,7 +161,7 @@ module sl_ctrl (
       timer_q      <= '0;
       settled_q    <= 1'b0;
       decided_q    <= 1'b0;
-      pull_count_q <= 1'b0;
+      pull_count_q <= '0;
       frac_q       <= '0;
       last_early_q <= 1'b0;
       trim_step_q  <= 1'b0;
@@ -207,7 +207,7 @@ module sl_ctrl (
           state_q      <= S_TRACK;
           settled_q    <= 1'b0;
           decided_q    <= 1'b0;
-          pull_count_q <= 1'b0;
+          pull_count_q <= '0;
           frac_q       <= '0;
         end
         S_TRACK: if (ctrl_q[CTRL_PAUSE]) state_q <= S_PAUSE_INJ;
@@ -234,8 +234,8 @@ module sl_ctrl (
             settled_q   <= 1'b1;
             trim_step_q <= 1'b1;
             trim_q      <= trim_stepped(trim_q, early_q);
-          end else if (pull_count_q == 1'(PULL_IN_CYCLES - 1)) begin
-            pull_count_q <= 1'b0;
+          end else if (pull_count_q == $bits(pull_count_q)'(PULL_IN_CYCLES - 1)) begin
+            pull_count_q <= '0;
             trim_step_q  <= 1'b1;
             trim_q       <= trim_stepped(trim_q, early_q);
           end else begin

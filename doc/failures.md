@@ -20,6 +20,7 @@ bench and corner; all of these were at tt.
 | The trim DAC with each bit steered to VDD while off still kicked the ring's phase 15 ps at a 63 to 64 step and 26 ps at 127 to 128 (free-running check at tt in a scratch copy: three runs of the core, code A throughout, code B throughout, and A stepped to B; kick = the phase of the stepped run against B's, less their difference at the step). | A bit that turns on brings its drain from VDD down to ITRIM, and the charge of its 1024-fin stack flows into ITRIM, so the reference diode and every mirrored starve current dip for about a nanosecond. The kick was late for steps both ways, which pointed at the turned-on bit and not at the bias. | An off bit's current goes to a dump node: a quarter-size reference diode fed by a quarter-size copy of the minimum leg, so it sits within 5 mV of ITRIM at every code. The switches are slvt, because with only 0.3 V of gate drive an rvt switch dropped 50 mV at bit 7 and moved the drain by that much. blk_trim_kick, the same check as one deck, then gave 0.14 to 1.79 ps for 55/56, 63/64 and 127/128 both ways at tt (`make review-l1`). |
 | The sampler balanced about 27 ps before the point where the injection pulls nothing, so the loop settled 5 to 8 codes off its free-running code with a pull of -10 to -13 ps a period (fixed-trim runs of the whole transistor loop at tt, tracking off, codes 43 to 57). | The sampler's strobe (REFB through a replica of the CKDIV buffer and divider flop) balances with DIV 2.5 ps after it, while the injector's pull is zero when NINJ's free-running edge falls about 15 ps after the replica stage's fall, which is itself about a ring stage later than REFB. Faster replica stages (5 to 14 fins of starve) moved the zero, but the edge of the lock range moved with it, leaving early ring edges less than 10 ps of correction. | REFB is delayed inside sl_inj by one more stage starved from VCN, so the strobe follows the ring's stage delay over the bands while the injector keeps its window. Fixed-trim runs with 5 and 8 fins of starve and tracking runs with 9 and 10 set it at 10 fins: pull -1.2 ps a period at tt. |
 | The first tracking filter stepped the trim only once every 8 decisions from the first cycle (tracking runs at tt with the other two repairs, scratch copies). | When the first decision was early it was taken as a reversal, because the last decision resets to late, so the filter left pull-in at once. | Pull-in waits for a second decision; it steps one LSB every 2 cycles, backs off one LSB at the first reversal and then needs four net decisions a step. |
+| Parallel kick runs in a scratch copy stopped at parse time with 'Expression err: vdd/2}'. | They shared one --dir, and each wrote the corner header into it while another was reading it. | One run folder a worker: every parallel run gets a --dir of its own, as signoff gives each bench run. |
 | An aborted transient still printed the end marker. | The `.control` section runs to its end after a failed `run`. | Every deck prints the last time point, and sealock-bench requires it to reach the stop time. |
 
 ## sl_bias and sl_trimdac
