@@ -4,8 +4,12 @@ CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 CORNER   ?= tt
 
-BENCH_SOURCES := benches/src/main.cpp benches/src/measure.cpp benches/src/spice.cpp
-BENCH_HEADERS := benches/src/measure.hpp benches/src/spice.hpp
+# The bench driver: main.cpp dispatches to one source file a bench command
+BENCH_SOURCES := $(wildcard benches/src/*.cpp)
+BENCH_HEADERS := $(wildcard benches/src/*.hpp)
+BENCH_LIB     := $(filter-out benches/src/main.cpp,$(BENCH_SOURCES))
+# Unit tests: one binary a tests/test_*.cpp, linked with the driver's sources
+TESTS         := $(patsubst tests/%.cpp,build/tests/%,$(wildcard tests/test_*.cpp))
 
 .PHONY: all loop test unit lint plots review-r3 review-r10 review-l1 clean
 
@@ -18,12 +22,13 @@ benches/sealock-bench: $(BENCH_SOURCES) $(BENCH_HEADERS)
 loop: benches/sealock-bench
 	benches/sealock-bench loop --corner $(CORNER)
 
-build/tests/test_measure: tests/test_measure.cpp benches/src/measure.cpp benches/src/spice.cpp $(BENCH_HEADERS)
+build/tests/%: tests/%.cpp $(BENCH_LIB) $(BENCH_HEADERS)
 	mkdir -p build/tests
-	$(CXX) $(CXXFLAGS) -Ibenches/src -o $@ tests/test_measure.cpp benches/src/measure.cpp benches/src/spice.cpp
+	$(CXX) $(CXXFLAGS) -Ibenches/src -o $@ $< $(BENCH_LIB)
 
-unit: build/tests/test_measure
-	build/tests/test_measure
+# Every test binary runs; unit fails when any of them fails
+unit: $(TESTS)
+	@status=0; for t in $(TESTS); do echo "--- $$t"; $$t || status=1; done; exit $$status
 
 lint:
 	verilator --lint-only -Wall -Wno-UNUSEDSIGNAL rtl/sl_ctrl.sv

@@ -1,0 +1,183 @@
+// Shared parts of the bench driver
+#include "bench.hpp"
+
+#include <sys/resource.h>
+#include <sys/stat.h>
+#include <unistd.h>
+
+#include <cctype>
+#include <iostream>
+#include <sstream>
+
+namespace sealock {
+
+const std::vector<std::string> kCells = {"sl_bias", "sl_trimdac", "sl_fsdac", "sl_ring",
+                                         "sl_inj",  "sl_div",     "sl_sampler", "sl_retain"};
+const char* kKitNetlist = "/asap7/netlist/asap7sc7p5t_28_R.sp";
+
+void progress(const std::string& text) { std::cerr << "sealock-bench: " << text << std::endl; }
+
+void make_dirs(const std::string& path) {
+  std::string partial;
+  std::istringstream parts(path);
+  std::string piece;
+  if (!path.empty() && path[0] == '/') partial = "/";
+  while (std::getline(parts, piece, '/')) {
+    if (piece.empty()) continue;
+    partial += piece + "/";
+    mkdir(partial.c_str(), 0755);
+  }
+}
+
+double child_cpu_minutes() {
+  rusage usage{};
+  getrusage(RUSAGE_CHILDREN, &usage);
+  double s = usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+  return s / 60.0;
+}
+
+// Cells under test: the sign-off netlist, or analog/ with stand-ins from benches/behavioural/
+std::string cells_text(const Setup& s) {
+  std::string text;
+  if (!s.netlist.empty() && s.stand_ins.empty()) {
+    text = read_text(s.netlist);
+  } else {
+    for (const auto& cell : kCells) {
+      std::string name = cell.substr(3);
+      bool stand_in = s.stand_ins.count(name) > 0;
+      text += read_text(s.root + (stand_in ? "/benches/behavioural/" : "/analog/") + cell + ".sp") + "\n";
+    }
+  }
+  return text;
+}
+
+void check_cells(const Setup& s, const std::string& text, const std::vector<std::string>& list) {
+  auto cells = scan_cells(text);
+  bool bad = false;
+  for (const auto& cell : list) {
+    auto it = cells.find(cell);
+    bool stand_in = s.stand_ins.count(cell.substr(3)) > 0;
+    if (it == cells.end()) {
+      std::cout << "missing cell " << cell << "\n";
+      bad = true;
+      continue;
+    }
+    std::cout << "transistors_" << cell << " = " << it->second.transistors << "\n";
+    if (stand_in) {
+      std::cout << "stand-in " << cell << ": behavioural, not a sign-off figure\n";
+      continue;
+    }
+    if (it->second.transistors == 0) {
+      std::cout << "cell " << cell << " has no transistors\n";
+      bad = true;
+    }
+    for (const auto& element : it->second.foreign) {
+      std::cout << "cell " << cell << " holds a behavioural element: " << element << "\n";
+      bad = true;
+    }
+  }
+  if (bad) throw MeasureError("the netlist does not hold the bench's transistor cells");
+}
+
+// Write what every deck of a run folder includes
+void prepare_folder(const Setup& s, const std::string& folder, const std::string& cells, const std::string& params) {
+  make_dirs(folder);
+  write_text(folder + "/.spiceinit",
+             "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi " + s.pdk_root +
+                 "/asap7/models/osdi/bsimcmg.osdi\n");
+  write_text(folder + "/corner.sp", read_text(s.header));
+  write_text(folder + "/kit.sp", kit_cell(s.pdk_root + kKitNetlist, "INVx2_ASAP7_75t_R") +
+                                     kit_cell(s.pdk_root + kKitNetlist, "INVx1_ASAP7_75t_R"));
+  write_text(folder + "/cells.sp", cells + "\n" + read_text(s.root + "/analog/sl_core.sp"));
+  write_text(folder + "/params.sp", params);
+}
+
+// The divider and retain gate hold dynamic nodes with no DC path, which leave the operating point ill-posed:
+// hold every internal net of theirs at 0 V while it is solved (.ic, released at the first time point)
+std::string dynamic_preset(const std::string& cells) {
+  const std::map<std::string, std::string> instances = {{"sl_div", "xcore.xdiv"}, {"sl_retain", "xcore.xretain"}};
+  std::string out = "* internal nets of the dynamic cells, held for the operating point only\n";
+  std::istringstream in(cells);
+  std::string line, current;
+  std::set<std::string> ports, nets;
+  auto flush = [&] {
+    for (const auto& n : nets)
+      if (!ports.count(n)) out += ".ic v(" + instances.at(current) + "." + n + ")=0\n";
+    nets.clear();
+    ports.clear();
+  };
+  while (std::getline(in, line)) {
+    std::istringstream f(line);
+    std::string first;
+    f >> first;
+    std::string lower = first;
+    for (auto& ch : lower) ch = static_cast<char>(std::tolower(ch));
+    if (lower == ".subckt") {
+      f >> current;
+      if (!instances.count(current)) { current.clear(); continue; }
+      std::string port;
+      while (f >> port) ports.insert(port);
+      continue;
+    }
+    if (current.empty()) continue;
+    if (lower.rfind(".ends", 0) == 0) { flush(); current.clear(); continue; }
+    char kind = first.empty() ? ' ' : static_cast<char>(std::tolower(first[0]));
+    std::vector<std::string> fields;
+    std::string field;
+    while (f >> field) fields.push_back(field);
+    size_t count = kind == 'n' || kind == 'm' ? 4 : (kind == 'c' || kind == 'r') ? 2 : 0;
+    for (size_t i = 0; i < count && i < fields.size(); ++i) {
+      std::string n = fields[i];
+      std::string lowered = n;
+      for (auto& ch : lowered) ch = static_cast<char>(std::tolower(ch));
+      if (lowered != "0" && lowered != "vdd" && lowered != "vss") nets.insert(n);
+    }
+  }
+  return out;
+}
+
+double header_vdd(const std::string& header) {
+  std::istringstream in(header);
+  std::string line;
+  while (std::getline(in, line))
+    if (line.rfind(".param vdd=", 0) == 0) return std::stod(line.substr(11));
+  throw MeasureError("the corner header sets no vdd");
+}
+
+Setup make_setup(int argc, char** argv, int first, std::vector<std::string>* params) {
+  Setup s;
+  char cwd[4096];
+  if (!getcwd(cwd, sizeof cwd)) throw MeasureError("no working folder");
+  s.root = env_or("SEALOCK_ROOT", cwd);
+  s.pdk_root = env_or("PDK_ROOT", "/opt/pdk");
+  s.corner = env_or("SIGNOFF_CORNER", "tt");
+  s.header = env_or("SIGNOFF_HEADER", "");
+  s.netlist = env_or("SIGNOFF_NETLIST", "");
+  s.dir = env_or("SIGNOFF_DIR", "");
+  for (int i = first; i < argc; ++i) {
+    std::string a = argv[i];
+    if (a == "--corner" && i + 1 < argc) s.corner = argv[++i];
+    else if (a == "--stand-in" && i + 1 < argc) {
+      std::istringstream list(argv[++i]);
+      std::string name;
+      while (std::getline(list, name, ',')) s.stand_ins.insert(name);
+    } else if (a == "--dir" && i + 1 < argc) s.dir = argv[++i];
+    else if (a == "--param" && i + 1 < argc && params) params->push_back(argv[++i]);
+    else throw MeasureError("unknown argument " + a);
+  }
+  if (s.dir.empty()) s.dir = s.root + "/build/bench/" + s.corner;
+  if (s.dir[0] != '/') s.dir = std::string(cwd) + "/" + s.dir;
+  make_dirs(s.dir);
+  if (s.header.empty()) {
+    for (const auto& c : read_corners(s.root + "/signoff/sealock.limits.toml"))
+      if (c.name == s.corner) {
+        s.header = s.dir + "/corner_header.sp";
+        write_text(s.header, corner_header(c, s.pdk_root));
+      }
+    if (s.header.empty()) throw MeasureError("no corner named " + s.corner);
+  }
+  std::cout << "corner " << s.corner << "\n";
+  return s;
+}
+
+}  // namespace sealock

@@ -1,0 +1,96 @@
+// sealock-bench tune: the whole core tuned to the target; sealock-bench tuning: the datasheet's table
+#include "commands.hpp"
+#include "tune.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <iostream>
+#include <sstream>
+
+namespace sealock {
+
+double tune_point(const Setup& s, const std::string& cells, int band, int trim, double f_guess) {
+  std::string folder = s.dir + "/tune_b" + std::to_string(band) + "_t" + std::to_string(trim);
+  double tstop = 30.0 / (0.8 * f_guess) + 0.5e-9;
+  double tmax = 1.0 / (100.0 * 6e9);
+  std::ostringstream p;
+  p << ".param band=" << band << " trim=" << trim << " nsel=" << kNsel << "\n"
+    << ".param tstop=" << tstop << " tmax=" << tmax << "\n";
+  prepare_folder(s, folder, cells, p.str());
+  write_text(folder + "/start.sp", dynamic_preset(cells));
+  auto r = run_ngspice(folder, s.root + "/benches/loop_tune.sp");
+  if (!r.figures.count("t_end") || r.figures["t_end"] < tstop * 0.9999)
+    throw MeasureError("a tuning run ended before its stop time");
+  auto it = r.figures.find("f_ghz");
+  if (it == r.figures.end()) throw MeasureError("tuning run printed no f_ghz");
+  double f = it->second * 1e9;
+  std::ostringstream line;
+  line << "tune band " << band << " trim " << trim << ": " << it->second << " GHz";
+  progress(line.str());
+  return f;
+}
+
+// Find band and trim for the target: bisect the bands at mid trim, take the neighbour whose trim code lands
+// nearer mid-range, then interpolate the trim in log frequency between its rails and correct once
+TunePoint tune(const Setup& s, const std::string& cells) {
+  int lo = 0, hi = 15;
+  std::map<int, double> mid;
+  auto guess = [](int band) { return 2.0e9 * std::pow(1.07, band); };
+  while (lo < hi) {
+    int b = (lo + hi + 1) / 2;
+    mid[b] = tune_point(s, cells, b, 128, guess(b));
+    if (mid[b] > kTarget) hi = b - 1;
+    else lo = b;
+  }
+  int band = lo;
+  if (!mid.count(band)) mid[band] = tune_point(s, cells, band, 128, guess(band));
+  if (band < 15) {
+    if (!mid.count(band + 1)) mid[band + 1] = tune_point(s, cells, band + 1, 128, guess(band + 1));
+    double above = std::log(kTarget / mid[band]), below = std::log(mid[band + 1] / kTarget);
+    if (below < above) ++band;
+  }
+  double f0 = tune_point(s, cells, band, 0, guess(band));
+  double f255 = tune_point(s, cells, band, 255, guess(band));
+  if (f0 > kTarget || f255 < kTarget) throw MeasureError("band " + std::to_string(band) + " does not reach the target");
+  double per_code = std::log(f255 / f0) / 255.0;
+  int trim = std::clamp(static_cast<int>(std::lround(std::log(kTarget / f0) / per_code)), 0, 255);
+  double f = tune_point(s, cells, band, trim, guess(band));
+  int refined = std::clamp(static_cast<int>(std::lround(trim + std::log(kTarget / f) / per_code)), 0, 255);
+  if (refined != trim) {
+    trim = refined;
+    f = tune_point(s, cells, band, trim, guess(band));
+  }
+  std::cout << "tune_band = " << band << "\n" << "tune_trim = " << trim << "\n"
+            << "tune_f_ghz = " << f * 1e-9 << "\n" << "tune_lsb_pct = " << 100 * per_code << "\n";
+  return {band, trim, f};
+}
+
+// Tuning curves from the ring bench: every band at trims 0, 128 and 255, as a table for the datasheet's plot
+int run_tuning_table(const Setup& s) {
+  std::string cells = cells_text(s);
+  std::ostringstream table;
+  table << "# band trim f_ghz (blk_ring_tune, corner " << s.corner << ", schematic)\n";
+  for (int band = 0; band < 16; ++band) {
+    for (int trim : {0, 128, 255}) {
+      std::string folder = s.dir + "/tuning_b" + std::to_string(band) + "_t" + std::to_string(trim);
+      prepare_folder(s, folder, cells,
+                     ".param band=" + std::to_string(band) + " trim=" + std::to_string(trim) + " imin=100u\n");
+      auto r = run_ngspice(folder, s.root + "/benches/blk_ring_tune.sp", false);
+      if (!r.figures.count("f_ghz")) throw MeasureError("the ring bench printed no f_ghz in " + folder);
+      table << band << " " << trim << " " << r.figures["f_ghz"] << "\n";
+      progress("tuning band " + std::to_string(band) + " trim " + std::to_string(trim));
+    }
+    table << "\n";
+  }
+  write_text(s.dir + "/tuning.dat", table.str());
+  return 0;
+}
+
+int run_tune(const Setup& s) {
+  std::string cells = cells_text(s);
+  check_cells(s, cells);
+  tune(s, cells);
+  return 0;
+}
+
+}  // namespace sealock
