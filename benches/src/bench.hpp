@@ -15,6 +15,9 @@ namespace sealock {
 extern const std::vector<std::string> kCells;
 extern const char* kKitNetlist;
 
+// Figures of a bench part by name; tables ride along under indexed names (f_ghz_b3_t255)
+using Figures = std::map<std::string, double>;
+
 constexpr double kRefPeriod = 4e-9;
 constexpr int kNsel = 16;
 constexpr double kTarget = 4.0e9;
