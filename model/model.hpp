@@ -1,0 +1,136 @@
+// Event-driven loop model around the Verilated sl_ctrl
+#pragma once
+
+#include "fit.hpp"
+
+#include <cstdint>
+#include <iostream>
+#include <limits>
+#include <vector>
+
+namespace sealock {
+
+// Supply ripple on VDD: v(t) = amplitude_v x sin(2 pi freq_hz t + phase_rad)
+struct Ripple {
+  double amplitude_v = 0;
+  double freq_hz = 20e6;
+  double phase_rad = 0;
+};
+
+// A register write through sl_ctrl's port, made on the REF falling edge of the given cycle
+struct RegisterWrite {
+  int cycle = 0;
+  int address = 0;
+  int data = 0;
+};
+
+struct ModelOptions {
+  int n = 16;
+
+  // With the logic, sl_ctrl runs from reset and the writes below drive it. Without it, the codes are
+  // fixed, injection is on from the first REF edge and SYNC aligns the divider on it.
+  bool logic = true;
+  int band = 0, trim = 0;              // fixed codes, or what the preset writes load
+  std::vector<RegisterWrite> writes;   // with the logic; cycle 0 is the first REF falling edge
+
+  int div_start = 0;          // divider count when its reset releases, 0..n-1
+  double ring_start_ps = 0;   // ring's first edge after a reset or pause, beyond the fit's restart delay
+
+  Ripple ripple;
+  double ref_step_ps = 0;     // every REF edge from ref_step_cycle on is this much later
+  int ref_step_cycle = -1;
+
+  bool noise = false;         // seeded phase increments from the fit's noise terms
+  std::uint64_t seed = 1;
+
+  int cycles = 2000;          // REF cycles run
+  int stop_after_lock = -1;   // with the logic: end this many cycles after sl_ctrl asserts locked
+};
+
+// One REF cycle, k, from its rising edge
+struct CycleRecord {
+  double t_ref = 0;           // REF's rising edge, s
+  double phase_ps = std::numeric_limits<double>::quiet_NaN();  // DIV minus strobe (no DIV edge: NaN)
+  double theta_ps = std::numeric_limits<double>::quiet_NaN();  // of the injected edge (no injection: NaN)
+  double correction_ps = 0;
+  int ring_edges = 0;         // ring edges since the last REF edge
+  int early = 0;
+  int band = 0, trim = 0;
+  bool inj_en = false, retain = true, locked = false, lol = false, fail = false;
+  int state = 0;              // sl_ctrl's STATUS state field
+};
+
+struct ModelRun {
+  std::vector<CycleRecord> cycles;
+  std::vector<double> ring_edges;   // CKDIV's rising edges, s (CKOUT follows with a fixed delay)
+  int lock_cycle = -1;              // first cycle with sl_ctrl's locked asserted
+};
+
+// One run of the model
+ModelRun run_model(const CornerFit& fit, const ModelOptions& options);
+
+// The band and trim whose free-running frequency is nearest f_hz, the band taken nearest mid-trim
+struct Codes {
+  int band = 0, trim = 0;
+};
+Codes nearest_codes(const CornerFit& fit, double f_hz);
+
+// The bench's lock test on the cycles [from, to): every phase within tol_ps, EARLY both ways and n
+// ring edges each REF period
+bool model_locked(const ModelRun& run, int from, int to, int n, double tol_ps = 10.0);
+
+// Decay of a phase error after a step at step_index: tau from a log-linear fit of the error against
+// its settled value (the mean of the last quarter), peak the largest deviation, signed
+struct DecayFit {
+  double tau_cycles = 0;
+  double peak_ps = 0;
+  double settled_ps = 0;
+  int points = 0;
+};
+DecayFit fit_decay(const std::vector<double>& error_ps, int step_index);
+
+// Lock from reset, searches included, for N = 10 to 18 and every divider start state. Prints
+// lock_us_n<N> (worst over start states), lock_us (worst over N) and lock_worst_n. Throws MeasureError
+// when a start does not lock within max_cycles, or sl_ctrl locks where the model's lock test fails.
+double model_lock_us(const CornerFit& fit, std::ostream& out = std::cout, int max_cycles = 4000);
+
+// Cycles from a pause's release to the first of 16 cycles that pass the lock test with RETAIN low,
+// after locking at N = 16 on the resume path from the 4 GHz codes and a 250-cycle pause. Prints
+// relock_cycles (worst over the ring's restart phases) and relock_retain_cycles.
+int model_relock_cycles(const CornerFit& fit, std::ostream& out = std::cout);
+
+// Supply-induced jitter at N = 16 with the loop settled: the peak-to-peak time-interval error of the
+// output edges against N x REF over whole ripple periods. Prints sij_pp_ps, sij_dj_pp_ps (the largest
+// p-p within one REF period) and sij_phase_pp_ps (DIV minus strobe, p-p).
+double model_sij_pp_ps(const CornerFit& fit, std::ostream& out = std::cout, double amplitude_v = 5e-3,
+                       double freq_hz = 20e6);
+
+// A REF step from the given codes, as the transistor loop bench runs it: sl_ctrl on the resume path
+// (or fixed codes with logic false), the step at step_cycle. Prints model_step_tau_cycles,
+// model_step_tau_ns, model_step_peak_ps and model_step_phase_ps_k<cycle> for each cycle.
+struct StepSetup {
+  int band = 0, trim = 0, n = 16;
+  double step_ps = 20;
+  int step_cycle = 12;
+  int cycles = 48;
+  bool logic = true;
+};
+struct StepResponse {
+  std::vector<double> phase_ps;  // DIV minus strobe per REF cycle
+  DecayFit decay;
+};
+StepResponse model_step_response(const CornerFit& fit, const StepSetup& setup, std::ostream& out = std::cout);
+
+// The tracking filter's pull-in from code_offset codes off the 4 GHz trim at N = 16, on the resume
+// path. Prints offset_settle_cycles_<m|p><codes>, offset_overshoot_codes_<m|p><codes>,
+// offset_final_trim_<m|p><codes>; settle is the first cycle after which the trim holds two adjacent
+// codes and the phase passes the lock test (-1 when it never does).
+struct OffsetRun {
+  int start_trim = 0, final_trim = 0, settle_cycles = -1, overshoot_codes = 0;
+  std::vector<int> trim;
+  std::vector<double> phase_ps;
+};
+OffsetRun model_offset_run(const CornerFit& fit, int code_offset, std::ostream& out = std::cout,
+                           int cycles = 256);
+
+}  // namespace sealock
