@@ -11,20 +11,37 @@ BENCH_LIB     := $(filter-out benches/src/main.cpp,$(BENCH_SOURCES))
 # Unit tests: one binary a tests/test_*.cpp, linked with the driver's sources
 TESTS         := $(patsubst tests/%.cpp,build/tests/%,$(wildcard tests/test_*.cpp))
 
+# The loop model, linked around sl_ctrl as Verilator builds it into build/verilated
+VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT)
+VERILATED     := build/verilated
+VERILATED_LIB := $(VERILATED)/Vsl_ctrl__ALL.a $(VERILATED)/libverilated.a
+MODEL_SOURCES := $(wildcard model/*.cpp)
+MODEL_HEADERS := $(wildcard model/*.hpp)
+MODEL_FLAGS   := -Ibenches/src -Imodel -isystem $(VERILATED) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
+LINK          := $(VERILATED_LIB) -pthread
+
 .PHONY: all loop test unit lint plots review-r3 review-r10 review-l1 clean
 
 all: benches/sealock-bench
 
-benches/sealock-bench: $(BENCH_SOURCES) $(BENCH_HEADERS)
-	$(CXX) $(CXXFLAGS) -o $@ $(BENCH_SOURCES)
+benches/sealock-bench: $(BENCH_SOURCES) $(BENCH_HEADERS) $(MODEL_SOURCES) $(MODEL_HEADERS) $(VERILATED)/stamp
+	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ $(BENCH_SOURCES) $(MODEL_SOURCES) $(LINK)
+
+# Verilate sl_ctrl and build its library with Verilator's own makefile
+$(VERILATED)/stamp: rtl/sl_ctrl.sv
+	rm -rf $(VERILATED)
+	mkdir -p $(VERILATED)
+	verilator --cc rtl/sl_ctrl.sv --Mdir $(VERILATED) --prefix Vsl_ctrl
+	$(MAKE) -C $(VERILATED) -f Vsl_ctrl.mk
+	touch $@
 
 # Main job: the transistor loop at one corner, printing its figures
 loop: benches/sealock-bench
 	benches/sealock-bench loop --corner $(CORNER)
 
-build/tests/%: tests/%.cpp $(BENCH_LIB) $(BENCH_HEADERS)
+build/tests/%: tests/%.cpp $(BENCH_LIB) $(BENCH_HEADERS) $(MODEL_SOURCES) $(MODEL_HEADERS) $(VERILATED)/stamp
 	mkdir -p build/tests
-	$(CXX) $(CXXFLAGS) -Ibenches/src -o $@ $< $(BENCH_LIB)
+	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ $< $(BENCH_LIB) $(MODEL_SOURCES) $(LINK)
 
 # Every test binary runs; unit fails when any of them fails
 unit: $(TESTS)

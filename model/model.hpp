@@ -31,7 +31,13 @@ struct ModelOptions {
   // fixed, injection is on from the first REF edge and SYNC aligns the divider on it.
   bool logic = true;
   int band = 0, trim = 0;              // fixed codes, or what the preset writes load
+  bool injection = true;               // without the logic: injection on, or a free-running ring
   std::vector<RegisterWrite> writes;   // with the logic; cycle 0 is the first REF falling edge
+
+  // With the logic: before REF starts, write NSEL, BAND, TRIM and preset_ctrl on a private clock and
+  // walk sl_ctrl to injection, as the transistor loop bench's fixture does
+  bool preset_start = false;
+  int preset_ctrl = 0x31;
 
   int div_start = 0;          // divider count when its reset releases, 0..n-1
   double ring_start_ps = 0;   // ring's first edge after a reset or pause, beyond the fit's restart delay
@@ -53,7 +59,7 @@ struct CycleRecord {
   double phase_ps = std::numeric_limits<double>::quiet_NaN();  // DIV minus strobe (no DIV edge: NaN)
   double theta_ps = std::numeric_limits<double>::quiet_NaN();  // of the injected edge (no injection: NaN)
   double correction_ps = 0;
-  int ring_edges = 0;         // ring edges since the last REF edge
+  int ring_edges = 0;         // ring edges of this REF period, from half a ring period before the injected one
   int early = 0;
   int band = 0, trim = 0;
   bool inj_en = false, retain = true, locked = false, lol = false, fail = false;
@@ -114,6 +120,7 @@ struct StepSetup {
   int step_cycle = 12;
   int cycles = 48;
   bool logic = true;
+  double ring_start_ps = 0;
 };
 struct StepResponse {
   std::vector<double> phase_ps;  // DIV minus strobe per REF cycle

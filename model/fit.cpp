@@ -1,0 +1,242 @@
+// Corner fit of the loop model
+#include "fit.hpp"
+
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <iomanip>
+#include <set>
+#include <sstream>
+
+namespace sealock {
+
+const std::vector<int> CornerFit::kTrimPoints = {0, 64, 128, 192, 255};
+
+namespace {
+
+constexpr int kBands = 16;
+const char* kPtcPrefix = "ptc_corr_ps_";
+
+const std::vector<std::string> kScalars = {"vdd", "s_vdd", "beta", "ptc_zero_ps", "strobe_delay_ps",
+                                           "sampler_balance_ps", "div_delay_ps", "ckdiv_lead_ps",
+                                           "trim_kick_ps"};
+const std::vector<std::string> kOptional = {"restart_delay_ps", "jitter_sigma_ps", "freq_noise_psd"};
+
+std::string table_key(int band, int trim) {
+  return "f_ghz_b" + std::to_string(band) + "_t" + std::to_string(trim);
+}
+
+std::string gain_key(int band) { return "g_b" + std::to_string(band); }
+
+std::string ptc_key(double theta_ps) {
+  std::ostringstream key;
+  key << kPtcPrefix << (theta_ps < 0 ? "m" : "p") << std::fabs(theta_ps);
+  return key.str();
+}
+
+// Reads a number that fills the whole text
+bool parse_number(const std::string& text, double& value) {
+  if (text.empty()) return false;
+  char* end = nullptr;
+  value = std::strtod(text.c_str(), &end);
+  return end == text.c_str() + text.size() && std::isfinite(value);
+}
+
+std::string trimmed(const std::string& text) {
+  size_t a = text.find_first_not_of(" \t\r");
+  if (a == std::string::npos) return "";
+  size_t b = text.find_last_not_of(" \t\r");
+  return text.substr(a, b - a + 1);
+}
+
+double required(const FitFigures& figures, const std::string& key) {
+  auto it = figures.find(key);
+  if (it == figures.end()) throw MeasureError("fit: no " + key);
+  return it->second;
+}
+
+}  // namespace
+
+CornerFit fit_from_figures(const std::string& corner, const FitFigures& figures) {
+  if (corner.empty()) throw MeasureError("fit: no corner name");
+  CornerFit fit;
+  fit.corner = corner;
+  std::set<std::string> used;
+  auto take = [&](const std::string& key) {
+    used.insert(key);
+    return required(figures, key);
+  };
+
+  fit.vdd = take("vdd");
+  if (!(fit.vdd > 0.3 && fit.vdd < 1.5)) throw MeasureError("fit: vdd out of range");
+
+  // Tuning table, rising in trim in every band
+  fit.f_ghz.assign(kBands, std::vector<double>(CornerFit::kTrimPoints.size()));
+  for (int band = 0; band < kBands; ++band) {
+    for (size_t i = 0; i < CornerFit::kTrimPoints.size(); ++i) {
+      double f = take(table_key(band, CornerFit::kTrimPoints[i]));
+      if (!(f > 0.1 && f < 20)) throw MeasureError("fit: " + table_key(band, CornerFit::kTrimPoints[i]) + " out of range");
+      if (i > 0 && f <= fit.f_ghz[band][i - 1])
+        throw MeasureError("fit: band " + std::to_string(band) + " does not rise with trim");
+      fit.f_ghz[band][i] = f;
+    }
+  }
+  for (int band = 0; band < kBands; ++band) {
+    auto it = figures.find(gain_key(band));
+    if (it == figures.end()) continue;
+    used.insert(it->first);
+    if (static_cast<int>(fit.g.size()) != band) throw MeasureError("fit: g given for some bands only");
+    fit.g.push_back(it->second);
+  }
+  if (!fit.g.empty() && fit.g.size() != kBands) throw MeasureError("fit: g given for some bands only");
+
+  fit.s_vdd = take("s_vdd");
+  if (!(std::fabs(fit.s_vdd) < 5)) throw MeasureError("fit: s_vdd out of range");
+
+  // Transfer curve: every ptc key, theta from its name
+  std::vector<std::pair<double, double>> curve;
+  for (const auto& [key, value] : figures) {
+    if (key.rfind(kPtcPrefix, 0) != 0) continue;
+    std::string rest = key.substr(std::string(kPtcPrefix).size());
+    double magnitude = 0;
+    if (rest.size() < 2 || (rest[0] != 'm' && rest[0] != 'p') || !parse_number(rest.substr(1), magnitude) ||
+        magnitude < 0)
+      throw MeasureError("fit: garbled transfer-curve key " + key);
+    double theta = rest[0] == 'm' ? -magnitude : magnitude;
+    if (theta != 0 && !(value * theta > 0 && std::fabs(value) < 2 * std::fabs(theta)))
+      throw MeasureError("fit: " + key + " does not correct toward the injection");
+    curve.emplace_back(theta, value);
+    used.insert(key);
+  }
+  std::sort(curve.begin(), curve.end());
+  for (size_t i = 1; i < curve.size(); ++i)
+    if (curve[i].first == curve[i - 1].first) throw MeasureError("fit: transfer curve repeats a theta");
+  if (curve.empty() || curve.front().first > -40 || curve.back().first < 40)
+    throw MeasureError("fit: transfer curve does not reach -40 and +40 ps");
+  bool near_negative = false, near_positive = false;
+  for (const auto& [theta, value] : curve) {
+    near_negative |= theta < 0 && theta >= -2;
+    near_positive |= theta > 0 && theta <= 2;
+  }
+  if (!near_negative || !near_positive) throw MeasureError("fit: transfer curve has no point within 2 ps of zero");
+  for (const auto& [theta, value] : curve) {
+    fit.ptc_theta_ps.push_back(theta);
+    fit.ptc_corr_ps.push_back(value);
+  }
+
+  fit.beta = take("beta");
+  if (!(fit.beta > 0 && fit.beta < 1.5)) throw MeasureError("fit: beta out of range");
+  fit.ptc_zero_ps = take("ptc_zero_ps");
+  fit.strobe_delay_ps = take("strobe_delay_ps");
+  fit.sampler_balance_ps = take("sampler_balance_ps");
+  fit.div_delay_ps = take("div_delay_ps");
+  fit.ckdiv_lead_ps = take("ckdiv_lead_ps");
+  fit.trim_kick_ps = take("trim_kick_ps");
+  for (const char* key : {"ptc_zero_ps", "strobe_delay_ps", "sampler_balance_ps", "div_delay_ps", "ckdiv_lead_ps"})
+    if (!(std::fabs(figures.at(key)) < 200)) throw MeasureError(std::string("fit: ") + key + " out of range");
+  if (!(fit.trim_kick_ps >= 0 && fit.trim_kick_ps < 50)) throw MeasureError("fit: trim_kick_ps out of range");
+
+  // Optional terms
+  auto optional = [&](const std::string& key, double& field) {
+    auto it = figures.find(key);
+    if (it == figures.end()) return;
+    used.insert(key);
+    if (!(it->second >= 0)) throw MeasureError("fit: " + key + " negative");
+    field = it->second;
+  };
+  optional("restart_delay_ps", fit.restart_delay_ps);
+  optional("jitter_sigma_ps", fit.jitter_sigma_ps);
+  optional("freq_noise_psd", fit.freq_noise_psd);
+
+  for (const auto& [key, value] : figures)
+    if (!used.count(key)) throw MeasureError("fit: unknown key " + key);
+  return fit;
+}
+
+FitFigures fit_figures(const CornerFit& fit) {
+  FitFigures figures;
+  figures["vdd"] = fit.vdd;
+  for (size_t band = 0; band < fit.f_ghz.size(); ++band)
+    for (size_t i = 0; i < CornerFit::kTrimPoints.size(); ++i)
+      figures[table_key(static_cast<int>(band), CornerFit::kTrimPoints[i])] = fit.f_ghz[band][i];
+  for (size_t band = 0; band < fit.g.size(); ++band) figures[gain_key(static_cast<int>(band))] = fit.g[band];
+  figures["s_vdd"] = fit.s_vdd;
+  for (size_t i = 0; i < fit.ptc_theta_ps.size(); ++i) figures[ptc_key(fit.ptc_theta_ps[i])] = fit.ptc_corr_ps[i];
+  figures["beta"] = fit.beta;
+  figures["ptc_zero_ps"] = fit.ptc_zero_ps;
+  figures["strobe_delay_ps"] = fit.strobe_delay_ps;
+  figures["sampler_balance_ps"] = fit.sampler_balance_ps;
+  figures["div_delay_ps"] = fit.div_delay_ps;
+  figures["ckdiv_lead_ps"] = fit.ckdiv_lead_ps;
+  figures["trim_kick_ps"] = fit.trim_kick_ps;
+  figures["restart_delay_ps"] = fit.restart_delay_ps;
+  figures["jitter_sigma_ps"] = fit.jitter_sigma_ps;
+  figures["freq_noise_psd"] = fit.freq_noise_psd;
+  return figures;
+}
+
+CornerFit read_fit(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw MeasureError("fit: cannot read " + path);
+  std::string line, corner;
+  FitFigures figures;
+  int number = 0;
+  while (std::getline(in, line)) {
+    ++number;
+    std::string text = trimmed(line);
+    if (text.empty() || text[0] == '#') continue;
+    size_t equals = text.find('=');
+    std::string where = path + ":" + std::to_string(number);
+    if (equals == std::string::npos) throw MeasureError("fit: unparsed line " + where);
+    std::string key = trimmed(text.substr(0, equals));
+    std::string value = trimmed(text.substr(equals + 1));
+    if (key == "corner") {
+      if (!corner.empty() || value.empty()) throw MeasureError("fit: bad corner line " + where);
+      corner = value;
+      continue;
+    }
+    double number_value = 0;
+    if (key.empty() || !parse_number(value, number_value)) throw MeasureError("fit: unparsed line " + where);
+    if (!figures.emplace(key, number_value).second) throw MeasureError("fit: repeated key " + key + " at " + where);
+  }
+  if (in.bad()) throw MeasureError("fit: read error in " + path);
+  return fit_from_figures(corner, figures);
+}
+
+void write_fit(const std::string& path, const CornerFit& fit) {
+  std::ostringstream text;
+  text << "corner = " << fit.corner << "\n" << std::setprecision(10);
+  for (const auto& [key, value] : fit_figures(fit)) text << key << " = " << value << "\n";
+  std::ofstream out(path);
+  out << text.str();
+  if (!out) throw MeasureError("fit: cannot write " + path);
+}
+
+double fit_frequency(const CornerFit& fit, int band, int trim) {
+  if (band < 0 || band >= static_cast<int>(fit.f_ghz.size()) || trim < 0 || trim > 255)
+    throw MeasureError("fit: code out of range");
+  const auto& points = CornerFit::kTrimPoints;
+  size_t i = 1;
+  while (i + 1 < points.size() && trim > points[i]) ++i;
+  double x = double(trim - points[i - 1]) / (points[i] - points[i - 1]);
+  double log_f = (1 - x) * std::log(fit.f_ghz[band][i - 1]) + x * std::log(fit.f_ghz[band][i]);
+  return std::exp(log_f) * 1e9;
+}
+
+double fit_correction(const CornerFit& fit, double theta_ps, double ring_period_ps) {
+  const auto& x = fit.ptc_theta_ps;
+  const auto& y = fit.ptc_corr_ps;
+  double half = ring_period_ps / 2;
+  if (std::fabs(theta_ps) >= half) return 0;
+  if (theta_ps < x.front()) return y.front() * (theta_ps + half) / (x.front() + half);
+  if (theta_ps > x.back()) return y.back() * (half - theta_ps) / (half - x.back());
+  size_t i = std::upper_bound(x.begin(), x.end(), theta_ps) - x.begin();
+  if (i == x.size()) return y.back();
+  double a = (theta_ps - x[i - 1]) / (x[i] - x[i - 1]);
+  return (1 - a) * y[i - 1] + a * y[i];
+}
+
+}  // namespace sealock

@@ -1,0 +1,247 @@
+// Loop model tests
+#include "fit.hpp"
+#include "measure.hpp"
+#include "model.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <string>
+
+using namespace sealock;
+
+namespace {
+
+int passed = 0, failed = 0;
+const std::string kCases = "tests/cases/";
+const double kRef = 4e-9;
+
+void check(bool ok, const std::string& name) {
+  std::cout << (ok ? "pass " : "FAIL ") << name << std::endl;
+  (ok ? passed : failed)++;
+}
+
+bool near(double a, double b, double tol) { return std::fabs(a - b) <= tol; }
+
+bool throws(const std::function<void()>& f) {
+  try {
+    f();
+  } catch (const MeasureError&) {
+    return true;
+  }
+  return false;
+}
+
+// The tt fit with a plain injection: correction = beta x theta on both sides
+CornerFit linear_fit(double beta) {
+  CornerFit fit = read_fit(kCases + "fit_tt.txt");
+  for (size_t i = 0; i < fit.ptc_theta_ps.size(); ++i) fit.ptc_corr_ps[i] = beta * fit.ptc_theta_ps[i];
+  fit.beta = beta;
+  fit.trim_kick_ps = 0;
+  return fit;
+}
+
+ModelOptions fixed_codes(int band, int trim, int cycles) {
+  ModelOptions o;
+  o.logic = false;
+  o.band = band;
+  o.trim = trim;
+  o.cycles = cycles;
+  return o;
+}
+
+// Writes the tt fit with one line replaced (or removed when with is empty) to a scratch file
+std::string edited_fit(const std::string& key, const std::string& with) {
+  std::ifstream in(kCases + "fit_tt.txt");
+  std::string line, text;
+  while (std::getline(in, line)) {
+    if (line.rfind(key + " =", 0) == 0) {
+      if (!with.empty()) text += with + "\n";
+      continue;
+    }
+    text += line + "\n";
+  }
+  std::string path = "build/tests/fit_edited.txt";
+  std::ofstream(path) << text;
+  return path;
+}
+
+}  // namespace
+
+int main() {
+  std::cout << "--- fit file" << std::endl;
+  CornerFit tt = read_fit(kCases + "fit_tt.txt");
+  check(tt.corner == "tt" && near(tt.vdd, 0.7, 1e-12), "tt fit read: corner and vdd");
+  check(near(fit_frequency(tt, 10, 51), 4.0e9, 1e3), "4.000 GHz at band 10 trim 51");
+  check(near(fit_frequency(tt, 0, 0), 1.979e9, 1e3) && near(fit_frequency(tt, 15, 255), 6.05e9, 1e3),
+        "1.979 GHz at band 0 trim 0, 6.050 GHz at band 15 trim 255");
+  check(near(fit_frequency(tt, 10, 52) / fit_frequency(tt, 10, 51), 1.00038, 1e-7),
+        "one trim LSB is 0.038% between table points (log-f interpolation)");
+  check(near(fit_correction(tt, 20, 250), 12.25, 1e-9) && near(fit_correction(tt, -20, 250), -13.63, 1e-9),
+        "transfer curve: +20 ps -> +12.25, -20 ps -> -13.63");
+  check(near(fit_correction(tt, 3.5, 250), 0.5 * (1.35 + 3.38), 1e-9), "transfer curve linear between points");
+  check(near(fit_correction(tt, 82.5, 250), 13.54 / 2, 1e-9) && fit_correction(tt, 125, 250) == 0,
+        "transfer curve falls to zero at half a ring period past its end");
+  Codes codes = nearest_codes(tt, 4e9);
+  check(codes.band == 10 && codes.trim == 51, "4 GHz codes: band 10, trim 51");
+
+  write_fit("build/tests/fit_round.txt", tt);
+  CornerFit round = read_fit("build/tests/fit_round.txt");
+  check(fit_figures(round) == fit_figures(tt), "write_fit then read_fit gives the same fit");
+
+  check(throws([] { read_fit(kCases + "no_such_fit.txt"); }), "a missing fit file fails");
+  check(throws([] { read_fit(edited_fit("s_vdd", "")); }), "a fit without s_vdd fails");
+  check(throws([] { read_fit(edited_fit("f_ghz_b7_t128", "")); }), "a fit with a hole in the table fails");
+  check(throws([] { read_fit(edited_fit("s_vdd", "s_vdd = -0.7.6")); }), "a garbled value fails");
+  check(throws([] { read_fit(edited_fit("s_vdd", "s_vdd -0.76")); }), "a line without = fails");
+  check(throws([] { read_fit(edited_fit("beta", "beta = 0.68\nbeta = 0.7")); }), "a repeated key fails");
+  check(throws([] { read_fit(edited_fit("beta", "beta = 0.68\nbta = 0.7")); }), "an unknown key fails");
+  check(throws([] { read_fit(edited_fit("ptc_corr_ps_p20", "ptc_corr_ps_p20 = -12.25")); }),
+        "a transfer curve of the wrong sign fails");
+  check(throws([] { read_fit(edited_fit("ptc_corr_ps_m40", "")); }), "a transfer curve short of -40 ps fails");
+  check(throws([] { read_fit(edited_fit("ptc_corr_ps_p2", "ptc_corr_ps_q2 = 1.35")); }),
+        "a garbled transfer-curve key fails");
+  check(throws([] { read_fit(edited_fit("f_ghz_b3_t192", "f_ghz_b3_t192 = 1.0")); }),
+        "a table that falls with trim fails");
+  check(throws([] { read_fit(edited_fit("corner", "")); }), "a fit without its corner fails");
+
+  std::cout << "--- free-running ring" << std::endl;
+  // Trim 61 runs 10 LSB fast: DIV gains Tref (1 - N fref / f) on the strobe every cycle; trim 41 loses it
+  for (int trim : {61, 41}) {
+    ModelOptions o = fixed_codes(10, trim, 12);
+    o.injection = false;
+    ModelRun run = run_model(tt, o);
+    double f = fit_frequency(tt, 10, trim);
+    double expected = -kRef * (1 - 16 / (kRef * f)) * 1e12;
+    bool ok = true;
+    for (int k = 3; k < 10; ++k) ok &= near(run.cycles[k + 1].phase_ps - run.cycles[k].phase_ps, expected, 1e-3);
+    double spacing = run.ring_edges[20] - run.ring_edges[19];
+    std::ostringstream name;
+    name << "trim " << trim << ": drift " << run.cycles[5].phase_ps - run.cycles[4].phase_ps << " ps a cycle, "
+         << expected << " expected, edge spacing 1/f";
+    check(ok && near(spacing, 1 / f, 1e-16), name.str());
+  }
+
+  std::cout << "--- divider start states" << std::endl;
+  {
+    bool same = true;
+    double first = 0;
+    for (int start = 0; start < 16; ++start) {
+      ModelOptions o = fixed_codes(10, 51, 20);
+      o.div_start = start;
+      o.ring_start_ps = start * 13.0;
+      ModelRun run = run_model(tt, o);
+      double phase = run.cycles[19].phase_ps;
+      if (start == 0) first = phase;
+      same &= std::isfinite(phase) && near(phase, first, 0.05) && run.cycles[19].ring_edges == 16;
+    }
+    check(same, "SYNC aligns DIV to the strobe from all 16 divider start states");
+  }
+
+  std::cout << "--- step on a plain injection" << std::endl;
+  {
+    CornerFit plain = linear_fit(0.68);
+    for (double step : {20.0, -20.0}) {
+      ModelOptions o = fixed_codes(10, 51, 40);
+      o.ref_step_ps = step;
+      o.ref_step_cycle = 20;
+      ModelRun run = run_model(plain, o);
+      double base = run.cycles[19].phase_ps;
+      double d0 = run.cycles[20].phase_ps - base, d1 = run.cycles[21].phase_ps - base,
+             d2 = run.cycles[22].phase_ps - base;
+      std::ostringstream name;
+      name << "step " << step << " ps: " << d0 << ", " << d1 << ", " << d2 << " ps, ratio " << d1 / d0 << ", "
+           << d2 / d1 << " (1 - beta = 0.32)";
+      check(near(d0, -step, 1e-3) && near(d1 / d0, 0.32, 1e-4) && near(d2 / d1, 0.32, 1e-3), name.str());
+      std::vector<double> phase;
+      for (const auto& c : run.cycles) phase.push_back(c.phase_ps);
+      DecayFit decay = fit_decay(phase, 20);
+      check(near(decay.tau_cycles, -1 / std::log(0.32), 0.01) && near(decay.peak_ps, -step, 0.01),
+            "decay fit: tau " + std::to_string(decay.tau_cycles) + " cycles, peak " + std::to_string(decay.peak_ps));
+    }
+  }
+
+  std::cout << "--- step on the tt transfer curve" << std::endl;
+  // +20 ps on REF leaves the ring 20 ps early: 12.25 ps corrected; -20 ps: 13.63 ps
+  for (double step : {20.0, -20.0}) {
+    ModelOptions o = fixed_codes(10, 51, 40);
+    o.ref_step_ps = step;
+    o.ref_step_cycle = 20;
+    ModelRun run = run_model(tt, o);
+    double base = run.cycles[19].phase_ps;
+    double d1 = run.cycles[21].phase_ps - base;
+    double expected = step > 0 ? -20 + 12.25 : 20 - 13.63;
+    // The settled theta (-1.7 ps) shifts the curve's operating point a little
+    check(near(d1, expected, 0.3), "step " + std::to_string(step) + " ps: " + std::to_string(d1) +
+                                       " ps after one cycle, " + std::to_string(expected) + " expected");
+  }
+
+  std::cout << "--- supply ripple" << std::endl;
+  // The recurrence e(k+1) = (1 - beta) e(k) + S / VDD x (integral of v over period k), theta as e
+  {
+    CornerFit plain = linear_fit(0.68);
+    Ripple ripple{5e-3, 20e6, 0.3};
+    ModelOptions o = fixed_codes(10, 51, 300);
+    o.ripple = ripple;
+    ModelRun run = run_model(plain, o);
+    double low = 1e9, high = -1e9;
+    for (int k = 100; k < 300; ++k) {
+      low = std::min(low, run.cycles[k].theta_ps);
+      high = std::max(high, run.cycles[k].theta_ps);
+    }
+    double model_pp = high - low;
+
+    double w = 2 * M_PI * ripple.freq_hz, e = 0, rlow = 1e9, rhigh = -1e9, slow = 1e9, shigh = -1e9, es = 0;
+    for (int k = 0; k < 300; ++k) {
+      double a = run.cycles[k].t_ref, b = a + kRef;
+      double integral = ripple.amplitude_v / w * (std::cos(w * a + ripple.phase_rad) - std::cos(w * b + ripple.phase_rad));
+      double sampled = kRef * ripple.amplitude_v * std::sin(w * a + ripple.phase_rad);
+      e = (1 - 0.68) * e + plain.s_vdd / plain.vdd * integral * 1e12;
+      es = (1 - 0.68) * es + plain.s_vdd / plain.vdd * sampled * 1e12;
+      if (k >= 100) {
+        rlow = std::min(rlow, e);
+        rhigh = std::max(rhigh, e);
+        slow = std::min(slow, es);
+        shigh = std::max(shigh, es);
+      }
+    }
+    double predicted = rhigh - rlow, sampled_pp = shigh - slow;
+    std::ostringstream name;
+    name << "ripple 5 mV 20 MHz, S -0.76, beta 0.68: theta p-p " << model_pp << " ps, recurrence " << predicted
+         << " ps (" << sampled_pp << " with v sampled)";
+    check(near(model_pp, predicted, 0.005 * predicted) && near(model_pp, sampled_pp, 0.03 * sampled_pp), name.str());
+
+    CornerFit half = plain;
+    half.s_vdd = plain.s_vdd / 2;
+    ModelRun run_half = run_model(half, o);
+    low = 1e9;
+    high = -1e9;
+    for (int k = 100; k < 300; ++k) {
+      low = std::min(low, run_half.cycles[k].theta_ps);
+      high = std::max(high, run_half.cycles[k].theta_ps);
+    }
+    check(near(high - low, model_pp / 2, 0.01 * model_pp), "half the sensitivity gives half the p-p");
+  }
+
+  std::cout << "--- decay fit" << std::endl;
+  {
+    std::vector<double> e(30, 2.0);
+    for (int k = 10; k < 30; ++k) e[k] = 2.0 + 15.0 * std::exp(-(k - 10) / 1.5);
+    DecayFit d = fit_decay(e, 10);
+    check(near(d.tau_cycles, 1.5, 0.01) && near(d.peak_ps, 15, 0.01), "known decay: tau 1.5 cycles, peak +15 ps");
+    std::vector<double> g(60, 2.0);
+    for (int k = 10; k < 60; ++k) g[k] = 2.0 - 15.0 * std::exp(-(k - 10) / 3.0);
+    DecayFit n = fit_decay(g, 10);
+    check(near(n.tau_cycles, 3.0, 0.02) && near(n.peak_ps, -15, 0.01), "known decay: tau 3 cycles, peak -15 ps");
+    e[14] = std::nan("");
+    check(throws([&] { fit_decay(e, 10); }), "a cycle without a phase fails the decay fit");
+    std::vector<double> flat(30, 2.0);
+    check(throws([&] { fit_decay(flat, 10); }), "no decay fails the decay fit");
+  }
+
+  std::cout << passed << " passed, " << failed << " failed" << std::endl;
+  return failed == 0 ? 0 : 1;
+}
