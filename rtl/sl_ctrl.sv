@@ -30,36 +30,60 @@ module sl_ctrl (
   localparam logic [3:0] ADDR_STATUS  = 4'd4;
   localparam logic [3:0] ADDR_LOCKCFG = 4'd5;
 
-  localparam int CTRL_START       = 0;
-  localparam int CTRL_PAUSE       = 1;
-  localparam int CTRL_RETAIN      = 2;
+  localparam int CTRL_START        = 0;
+  localparam int CTRL_PAUSE        = 1;
+  localparam int CTRL_RETAIN       = 2;
   localparam int CTRL_RETAIN_TRACK = 3;
-  localparam int CTRL_TRACK       = 4;
-  localparam int CTRL_RESUME      = 5;
+  localparam int CTRL_TRACK        = 4;
+  localparam int CTRL_RESUME       = 5;
+  localparam int CTRL_RELOCK       = 6;
 
   typedef enum logic [3:0] {
-    S_IDLE       = 4'd0,
-    S_BIAS_WAIT  = 4'd1,
-    S_RING_RST   = 4'd2,
-    S_INJ_SETTLE = 4'd4,
-    S_SYNC       = 4'd5,
-    S_SYNC_WAIT  = 4'd6,
-    S_TRACK      = 4'd7,
-    S_PAUSE_INJ  = 4'd8,
-    S_PAUSED     = 4'd9,
-    S_RESTART    = 4'd10
+    S_IDLE        = 4'd0,
+    S_BIAS_WAIT   = 4'd1,
+    S_RING_RST    = 4'd2,
+    S_BAND_SEARCH = 4'd3,
+    S_INJ_SETTLE  = 4'd4,
+    S_SYNC        = 4'd5,
+    S_SYNC_WAIT   = 4'd6,
+    S_TRACK       = 4'd7,
+    S_PAUSE_INJ   = 4'd8,
+    S_PAUSED      = 4'd9,
+    S_RESTART     = 4'd10,
+    S_TRIM_SEARCH = 4'd11,
+    S_FAIL        = 4'd12
   } state_t;
 
-  localparam int BIAS_CYCLES   = 64;
-  localparam int RING_CYCLES   = 8;
-  localparam int INJ_CYCLES    = 4;
-  localparam int SYNC_CYCLES   = 2;
+  // Where the ring reset leads
+  typedef enum logic [1:0] {
+    RUN_FULL = 2'd0,
+    RUN_TRIM = 2'd1,
+    RUN_HELD = 2'd2
+  } run_t;
+
+  localparam int BIAS_CYCLES    = 64;
+  localparam int RING_CYCLES    = 8;
+  localparam int SETTLE_CYCLES  = 8;
+  localparam int SHORT_WINDOW   = 64;
+  localparam int LONG_WINDOW    = 256;
+  localparam int INJ_CYCLES     = 4;
+  localparam int SYNC_CYCLES    = 2;
   localparam int RESTART_CYCLES = 2;
+  localparam int HOLD_CYCLES    = 8;
+  localparam int LOCK_TIMEOUT   = 511;
+  localparam int RELOCK_TRIES   = 2;
+
+  // A 64-cycle count resolves 1.6% and a trim LSB is about 0.04%, so trim steps below 64 codes are
+  // decided on 256-cycle counts.
+  localparam logic [7:0] LONG_BELOW = 8'd64;
 
   // Pull-in steps no faster than the sampled phase answers a trim step (about two cycles at
   // beta 0.4), and once settled a code step needs four net decisions of one sign.
   localparam int PULL_IN_CYCLES = 2;
   localparam int ACC_LIMIT      = 3;
+
+  // The watchdog counts DIV edges with no REF activity; DIV runs at 0.3 to 2.5 times REF's rate.
+  localparam int WATCHDOG_EDGES = 8;
 
   // Registers
 
@@ -69,13 +93,24 @@ module sl_ctrl (
   logic [7:0] trim_q;
   logic [7:0] lockcfg_q;
   logic       bad_n_q;
+  logic       ref_lost_q;
+
+  // Sequencer
+
   state_t     state_q;
-  logic [6:0] timer_q;
+  run_t       run_q;
+  logic [8:0] timer_q;
+  logic       counting_q, long_q;
+  logic [9:0] div_mark_q;
+  logic [3:0] band_lo_q, band_step_q;
+  logic [7:0] trim_result_q, trim_bit_q;
+  logic       researched_q, verify_q;
+  logic [1:0] tries_q;
+  logic       trusted_q, acquiring_q;
+  logic [3:0] hold_q;
 
-  logic n_legal;
-  assign n_legal = (reg_wdata[4:0] >= 5'd10) && (reg_wdata[4:0] <= 5'd18);
+  // Tracking filter
 
-  // Tracking filter state
   logic        settled_q;
   logic        decided_q;
   logic [$clog2(PULL_IN_CYCLES)-1:0] pull_count_q;
@@ -83,39 +118,44 @@ module sl_ctrl (
   logic        last_early_q;
   logic        trim_step_q;
 
+  // Lock and loss-of-lock detectors
+
+  logic [2:0]  win_cycle_q;
+  logic [1:0]  win_count_q;
+  logic        seen_early_q, seen_late_q;
+  logic        decisions_ok_q;
+  logic [5:0]  count_cycle_q;
+  logic        count_ok_q;
+  logic        locked_q, lol_q;
+  logic [7:0]  same_run_q, rail_run_q;
+  logic [8:0]  lock_timer_q;
+
   // Trim one LSB down for an early decision, up for a late one, held at the rails
   function automatic logic [7:0] trim_stepped(input logic [7:0] code, input logic down);
     if (down) return (code == 8'd0) ? code : code - 8'd1;
     else      return (code == 8'hff) ? code : code + 8'd1;
   endfunction
 
-  // Lock detector state
-  logic [2:0]  win_cycle_q;
-  logic [1:0]  win_count_q;
-  logic        seen_early_q, seen_late_q;
-  logic        decisions_ok_q;
-  logic [5:0]  count_cycle_q;
-  logic [7:0]  div_start_q;
-  logic        count_ok_q;
-  logic        locked_q, lol_q;
-  logic [5:0]  same_run_q;
+  function automatic logic [7:0] saturated_increment(input logic [7:0] value);
+    return (value == 8'hff) ? value : value + 8'd1;
+  endfunction
 
   // DIV edge counter in its own domain, Gray coded
 
-  logic [7:0] div_bin_q, div_gray_q;
+  logic [9:0] div_bin_q, div_gray_q;
   always_ff @(posedge div or negedge rst_n) begin
     if (!rst_n) begin
       div_bin_q  <= '0;
       div_gray_q <= '0;
     end else begin
-      div_bin_q  <= div_bin_q + 8'd1;
-      div_gray_q <= (div_bin_q + 8'd1) ^ ((div_bin_q + 8'd1) >> 1);
+      div_bin_q  <= div_bin_q + 10'd1;
+      div_gray_q <= (div_bin_q + 10'd1) ^ ((div_bin_q + 10'd1) >> 1);
     end
   end
 
   // Synchronise the Gray count into the REF domain
 
-  logic [7:0] gray_meta_q, gray_sync_q;
+  logic [9:0] gray_meta_q, gray_sync_q;
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       gray_meta_q <= '0;
@@ -126,15 +166,77 @@ module sl_ctrl (
     end
   end
 
-  function automatic logic [7:0] gray_to_binary(input logic [7:0] gray);
-    logic [7:0] value;
-    value[7] = gray[7];
-    for (int i = 6; i >= 0; i--) value[i] = value[i + 1] ^ gray[i];
+  function automatic logic [9:0] gray_to_binary(input logic [9:0] gray);
+    logic [9:0] value;
+    value[9] = gray[9];
+    for (int i = 8; i >= 0; i--) value[i] = value[i + 1] ^ gray[i];
     return value;
   endfunction
 
-  logic [7:0] div_count;
-  assign div_count = gray_to_binary(gray_sync_q);
+  logic [9:0] div_count, window_count;
+  assign div_count    = gray_to_binary(gray_sync_q);
+  assign window_count = div_count - div_mark_q;
+
+  // REF watchdog clocked by DIV: a Gray count of REF edges that stops changing sets ref_lost
+
+  logic [2:0] ref_bin_q, ref_gray_q;
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ref_bin_q  <= '0;
+      ref_gray_q <= '0;
+    end else begin
+      ref_bin_q  <= ref_bin_q + 3'd1;
+      ref_gray_q <= (ref_bin_q + 3'd1) ^ ((ref_bin_q + 3'd1) >> 1);
+    end
+  end
+
+  logic [2:0] ref_meta_q, ref_seen_q, ref_last_q;
+  logic [3:0] quiet_q;
+  logic       ref_lost_div_q, ack_meta_q, ack_sync_q, ref_ack_q;
+  always_ff @(posedge div or negedge rst_n) begin
+    if (!rst_n) begin
+      ref_meta_q     <= '0;
+      ref_seen_q     <= '0;
+      ref_last_q     <= '0;
+      quiet_q        <= '0;
+      ref_lost_div_q <= 1'b0;
+      ack_meta_q     <= 1'b0;
+      ack_sync_q     <= 1'b0;
+    end else begin
+      ref_meta_q <= ref_gray_q;
+      ref_seen_q <= ref_meta_q;
+      ref_last_q <= ref_seen_q;
+      ack_meta_q <= ref_ack_q;
+      ack_sync_q <= ack_meta_q;
+      if (ack_sync_q) begin
+        ref_lost_div_q <= 1'b0;
+        quiet_q        <= '0;
+      end else if (ref_seen_q != ref_last_q) begin
+        quiet_q <= '0;
+      end else if (quiet_q == 4'(WATCHDOG_EDGES - 1)) begin
+        ref_lost_div_q <= 1'b1;
+      end else begin
+        quiet_q <= quiet_q + 4'd1;
+      end
+    end
+  end
+
+  // Bring the watchdog's flag back once REF runs, and acknowledge it so that it re-arms
+  logic ref_lost_meta_q, ref_lost_sync_q;
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ref_lost_meta_q <= 1'b0;
+      ref_lost_sync_q <= 1'b0;
+      ref_ack_q       <= 1'b0;
+    end else begin
+      ref_lost_meta_q <= ref_lost_div_q;
+      ref_lost_sync_q <= ref_lost_meta_q;
+      ref_ack_q       <= ref_lost_sync_q;
+    end
+  end
+
+  logic ref_lost_event;
+  assign ref_lost_event = ref_lost_sync_q && !ref_ack_q;
 
   // Capture EARLY on the falling edge
 
@@ -144,86 +246,278 @@ module sl_ctrl (
     else        early_q <= early;
   end
 
-  logic tracking;
-  assign tracking = (state_q == S_TRACK) && ctrl_q[CTRL_TRACK];
+  // Decisions of the searches and the detectors
 
-  // Register writes, sequencer and tracking filter
+  logic [9:0] window;
+  logic       count_slow, count_surely_slow, count_surely_fast;
+  assign window            = long_q ? 10'(LONG_WINDOW) : 10'(SHORT_WINDOW);
+  assign count_slow        = window_count < window;
+  assign count_surely_slow = window_count <= window - 10'd2;
+  assign count_surely_fast = window_count >= window + 10'd1;
+
+  logic in_track, tracking, window_end, window_ok, count_end, count_in_range, rail_push;
+  assign in_track       = state_q == S_TRACK;
+  assign tracking       = in_track && ctrl_q[CTRL_TRACK];
+  assign window_end     = win_cycle_q == 3'd7;
+  assign window_ok      = (seen_early_q || early_q) && (seen_late_q || !early_q);
+  assign count_end      = count_cycle_q == 6'd63;
+  assign count_in_range = window_count >= 10'd63 && window_count <= 10'd65;
+  assign rail_push      = (trim_q == 8'hff && !early_q) || (trim_q == 8'd0 && early_q);
+
+  logic lose_lock, acquire_fail, gain_lock;
+  assign lose_lock = in_track && locked_q &&
+                     ((count_end && !count_in_range) || same_run_q >= lockcfg_q ||
+                      (tracking && rail_run_q >= lockcfg_q) || ref_lost_event);
+  assign acquire_fail = in_track && acquiring_q && ctrl_q[CTRL_TRACK] &&
+                        (rail_run_q >= lockcfg_q || lock_timer_q == 9'(LOCK_TIMEOUT) || ref_lost_event);
+  assign gain_lock = in_track && !locked_q && decisions_ok_q && count_ok_q;
+
+  logic searching;
+  assign searching = state_q == S_BAND_SEARCH || state_q == S_TRIM_SEARCH || state_q == S_INJ_SETTLE ||
+                     state_q == S_SYNC || state_q == S_SYNC_WAIT;
+
+  logic n_legal, trim_writable, rerun_n, rerun_band;
+  assign n_legal       = reg_wdata[4:0] >= 5'd10 && reg_wdata[4:0] <= 5'd18;
+  assign trim_writable = state_q == S_IDLE || (state_q == S_TRACK && !ctrl_q[CTRL_TRACK]);
+  assign rerun_n       = reg_we && reg_addr == ADDR_NSEL && n_legal && state_q != S_IDLE;
+  assign rerun_band    = reg_we && reg_addr == ADDR_BAND && state_q != S_IDLE;
+
+  // Registers, sequencer, searches, tracking filter and detectors
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      ctrl_q       <= '0;
-      nsel_q       <= 5'd16;
-      band_q       <= 4'd0;
-      trim_q       <= 8'd128;
-      lockcfg_q    <= 8'd32;
-      bad_n_q      <= 1'b0;
-      state_q      <= S_IDLE;
-      timer_q      <= '0;
-      settled_q    <= 1'b0;
-      decided_q    <= 1'b0;
-      pull_count_q <= '0;
-      frac_q       <= '0;
-      last_early_q <= 1'b0;
-      trim_step_q  <= 1'b0;
+      ctrl_q         <= '0;
+      nsel_q         <= 5'd16;
+      band_q         <= 4'd0;
+      trim_q         <= 8'd128;
+      lockcfg_q      <= 8'd32;
+      bad_n_q        <= 1'b0;
+      ref_lost_q     <= 1'b0;
+      state_q        <= S_IDLE;
+      run_q          <= RUN_FULL;
+      timer_q        <= '0;
+      counting_q     <= 1'b0;
+      long_q         <= 1'b0;
+      div_mark_q     <= '0;
+      band_lo_q      <= '0;
+      band_step_q    <= '0;
+      trim_result_q  <= '0;
+      trim_bit_q     <= '0;
+      researched_q   <= 1'b0;
+      verify_q       <= 1'b0;
+      tries_q        <= '0;
+      trusted_q      <= 1'b0;
+      acquiring_q    <= 1'b0;
+      hold_q         <= '0;
+      settled_q      <= 1'b0;
+      decided_q      <= 1'b0;
+      pull_count_q   <= '0;
+      frac_q         <= '0;
+      last_early_q   <= 1'b0;
+      trim_step_q    <= 1'b0;
+      win_cycle_q    <= '0;
+      win_count_q    <= '0;
+      seen_early_q   <= 1'b0;
+      seen_late_q    <= 1'b0;
+      decisions_ok_q <= 1'b0;
+      count_cycle_q  <= '0;
+      count_ok_q     <= 1'b0;
+      locked_q       <= 1'b0;
+      lol_q          <= 1'b0;
+      same_run_q     <= '0;
+      rail_run_q     <= '0;
+      lock_timer_q   <= '0;
     end else begin
       trim_step_q <= 1'b0;
-      if (timer_q != 0) timer_q <= timer_q - 7'd1;
+      if (timer_q != 0) timer_q <= timer_q - 9'd1;
+      if (hold_q != 0) hold_q <= hold_q - 4'd1;
+      if (ref_lost_event) ref_lost_q <= 1'b1;
 
+      // Register writes
       if (reg_we) begin
         case (reg_addr)
           ADDR_CTRL:    ctrl_q <= reg_wdata[6:0];
-          ADDR_NSEL:    if (n_legal) nsel_q <= reg_wdata[4:0];
-                        else bad_n_q <= 1'b1;
+          ADDR_NSEL:    begin
+                          bad_n_q <= !n_legal;
+                          if (n_legal) nsel_q <= reg_wdata[4:0];
+                        end
           ADDR_BAND:    band_q <= reg_wdata[3:0];
-          ADDR_TRIM:    if (!tracking) trim_q <= reg_wdata[7:0];
+          ADDR_TRIM:    if (trim_writable) begin
+                          trim_q <= reg_wdata[7:0];
+                          hold_q <= 4'(HOLD_CYCLES);
+                        end
+          ADDR_STATUS:  ref_lost_q <= 1'b0;
           ADDR_LOCKCFG: lockcfg_q <= reg_wdata[7:0];
           default: ;
         endcase
       end
 
+      // Sequencer
       case (state_q)
-        S_IDLE: if (ctrl_q[CTRL_START]) begin
-          state_q <= S_BIAS_WAIT;
-          timer_q <= 7'(BIAS_CYCLES - 1);
+        S_IDLE: begin
+          tries_q     <= '0;
+          acquiring_q <= 1'b0;
+          trusted_q   <= 1'b0;
+          if (ctrl_q[CTRL_START]) begin
+            state_q   <= S_BIAS_WAIT;
+            timer_q   <= 9'(BIAS_CYCLES - 1);
+            run_q     <= RUN_FULL;
+            if (ctrl_q[CTRL_RESUME]) run_q <= RUN_HELD;
+            trusted_q <= ctrl_q[CTRL_RESUME];
+          end
         end
+
         S_BIAS_WAIT: if (timer_q == 0) begin
           state_q <= S_RING_RST;
-          timer_q <= 7'(RING_CYCLES - 1);
+          timer_q <= 9'(RING_CYCLES - 1);
         end
+
+        // Leave the ring reset for a search or the held codes
         S_RING_RST: if (timer_q == 0) begin
-          // Searches are not built yet: both paths start from the held codes
-          state_q <= S_INJ_SETTLE;
-          timer_q <= 7'(INJ_CYCLES - 1);
+          researched_q <= 1'b0;
+          verify_q     <= 1'b0;
+          counting_q   <= 1'b0;
+          timer_q      <= 9'(SETTLE_CYCLES - 1);
+          case (run_q)
+            RUN_FULL: begin
+              state_q     <= S_BAND_SEARCH;
+              band_lo_q   <= 4'd0;
+              band_step_q <= 4'd8;
+              band_q      <= 4'd8;
+              trim_q      <= 8'd0;
+              long_q      <= 1'b0;
+            end
+            RUN_TRIM: begin
+              state_q       <= S_TRIM_SEARCH;
+              trim_result_q <= 8'd0;
+              trim_bit_q    <= 8'h80;
+              trim_q        <= 8'h80;
+              long_q        <= 1'b0;
+            end
+            default: begin
+              state_q <= S_INJ_SETTLE;
+              timer_q <= 9'(INJ_CYCLES - 1);
+            end
+          endcase
         end
+
+        // Band at trim 0: the highest band whose count is below the target, by binary search
+        S_BAND_SEARCH: if (timer_q == 0) begin
+          if (!counting_q) begin
+            div_mark_q <= div_count;
+            counting_q <= 1'b1;
+            timer_q    <= long_q ? 9'(LONG_WINDOW - 1) : 9'(SHORT_WINDOW - 1);
+          end else begin
+            counting_q <= 1'b0;
+            timer_q    <= 9'(SETTLE_CYCLES - 1);
+            if (band_step_q == 4'd1) begin
+              if (!count_slow) band_q <= band_lo_q;
+              state_q       <= S_TRIM_SEARCH;
+              trim_result_q <= 8'd0;
+              trim_bit_q    <= 8'h80;
+              trim_q        <= 8'h80;
+              long_q        <= 1'b0;
+            end else begin
+              if (count_slow) band_lo_q <= band_q;
+              band_step_q <= band_step_q >> 1;
+              band_q      <= (count_slow ? band_q : band_lo_q) + (band_step_q >> 1);
+              long_q      <= (band_step_q >> 1) == 4'd1;
+            end
+          end
+        end
+
+        // Trim by successive approximation down to 16 codes, then mid-step; near a rail the band
+        // steps toward it once, and at the last band a count at the rail decides fail
+        S_TRIM_SEARCH: if (timer_q == 0) begin
+          if (!counting_q) begin
+            div_mark_q <= div_count;
+            counting_q <= 1'b1;
+            timer_q    <= long_q ? 9'(LONG_WINDOW - 1) : 9'(SHORT_WINDOW - 1);
+          end else begin
+            counting_q <= 1'b0;
+            timer_q    <= 9'(SETTLE_CYCLES - 1);
+            if (verify_q) begin
+              if (trim_q == 8'hff ? count_surely_slow : count_surely_fast) begin
+                state_q <= S_FAIL;
+              end else begin
+                trim_q  <= trim_result_q | 8'd8;
+                state_q <= S_INJ_SETTLE;
+                timer_q <= 9'(INJ_CYCLES - 1);
+              end
+            end else if (trim_bit_q != 8'd16) begin
+              if (count_slow) trim_result_q <= trim_q;
+              trim_bit_q <= trim_bit_q >> 1;
+              trim_q     <= (count_slow ? trim_q : trim_result_q) | (trim_bit_q >> 1);
+              long_q     <= (trim_bit_q >> 1) < LONG_BELOW;
+            end else begin
+              logic [7:0] result;
+              result = count_slow ? trim_q : trim_result_q;
+              trim_result_q <= result;
+              long_q        <= 1'b1;
+              if (result == 8'hf0 && band_q != 4'd15 && !researched_q) begin
+                researched_q  <= 1'b1;
+                band_q        <= band_q + 4'd1;
+                trim_result_q <= 8'd0;
+                trim_bit_q    <= 8'h80;
+                trim_q        <= 8'h80;
+                long_q        <= 1'b0;
+              end else if (result == 8'h00 && band_q != 4'd0 && !researched_q) begin
+                researched_q  <= 1'b1;
+                band_q        <= band_q - 4'd1;
+                trim_result_q <= 8'd0;
+                trim_bit_q    <= 8'h80;
+                trim_q        <= 8'h80;
+                long_q        <= 1'b0;
+              end else if (result == 8'hf0 && band_q == 4'd15) begin
+                verify_q <= 1'b1;
+                trim_q   <= 8'hff;
+              end else if (result == 8'h00 && band_q == 4'd0) begin
+                verify_q <= 1'b1;
+                trim_q   <= 8'h00;
+              end else begin
+                trim_q  <= result | 8'd8;
+                state_q <= S_INJ_SETTLE;
+                timer_q <= 9'(INJ_CYCLES - 1);
+              end
+            end
+          end
+        end
+
         S_INJ_SETTLE: if (timer_q == 0) begin
           state_q <= S_SYNC;
-          timer_q <= 7'(SYNC_CYCLES - 1);
+          timer_q <= 9'(SYNC_CYCLES - 1);
         end
+
         S_SYNC: if (timer_q == 0) begin
           state_q <= S_SYNC_WAIT;
-          timer_q <= 7'(SYNC_CYCLES - 1);
+          timer_q <= 9'(SYNC_CYCLES - 1);
         end
+
         S_SYNC_WAIT: if (timer_q == 0) begin
           state_q      <= S_TRACK;
           settled_q    <= 1'b0;
           decided_q    <= 1'b0;
           pull_count_q <= '0;
           frac_q       <= '0;
+          if (!locked_q) acquiring_q <= 1'b1;
         end
+
         S_TRACK: if (ctrl_q[CTRL_PAUSE]) state_q <= S_PAUSE_INJ;
+
         S_PAUSE_INJ: state_q <= S_PAUSED;
+
         S_PAUSED: if (!ctrl_q[CTRL_PAUSE]) begin
           state_q <= S_RESTART;
-          timer_q <= 7'(RESTART_CYCLES - 1);
+          timer_q <= 9'(RESTART_CYCLES - 1);
         end
+
         S_RESTART: if (timer_q == 0) begin
           state_q <= S_INJ_SETTLE;
-          timer_q <= 7'(INJ_CYCLES - 1);
+          timer_q <= 9'(INJ_CYCLES - 1);
         end
-        default: ;
-      endcase
 
-      if (!ctrl_q[CTRL_START] && state_q != S_IDLE) state_q <= S_IDLE;
+        default: state_q <= S_IDLE;
+      endcase
 
       // Step the trim: pull-in, a back-off on the first reversal, then the accumulator
       if (tracking) begin
@@ -253,87 +547,120 @@ module sl_ctrl (
           frac_q <= early_q ? frac_q - 6'sd1 : frac_q + 6'sd1;
         end
       end
-    end
-  end
 
-  // Lock detector: decisions both ways in 4 windows of 8, DIV count against REF over 64
-
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      win_cycle_q    <= '0;
-      win_count_q    <= '0;
-      seen_early_q   <= 1'b0;
-      seen_late_q    <= 1'b0;
-      decisions_ok_q <= 1'b0;
-      count_cycle_q  <= '0;
-      div_start_q    <= '0;
-      count_ok_q     <= 1'b0;
-      locked_q       <= 1'b0;
-      lol_q          <= 1'b0;
-      same_run_q     <= '0;
-    end else if (state_q != S_TRACK) begin
-      win_cycle_q    <= '0;
-      win_count_q    <= '0;
-      seen_early_q   <= 1'b0;
-      seen_late_q    <= 1'b0;
-      decisions_ok_q <= 1'b0;
-      count_cycle_q  <= '0;
-      div_start_q    <= div_count;
-      count_ok_q     <= 1'b0;
-      same_run_q     <= '0;
-      if (state_q == S_IDLE) begin
-        locked_q <= 1'b0;
-        lol_q    <= 1'b0;
-      end
-    end else begin
-      seen_early_q <= (win_cycle_q == 3'd7) ? 1'b0 : (seen_early_q | early_q);
-      seen_late_q  <= (win_cycle_q == 3'd7) ? 1'b0 : (seen_late_q | !early_q);
-      win_cycle_q  <= win_cycle_q + 3'd1;
-      if (win_cycle_q == 3'd7) begin
-        if ((seen_early_q | early_q) && (seen_late_q | !early_q)) begin
-          if (win_count_q == 2'd3) decisions_ok_q <= 1'b1;
-          else win_count_q <= win_count_q + 2'd1;
+      // Detectors: decisions both ways in 4 windows of 8, DIV against REF over 64 cycles, runs of
+      // equal decisions and of pushes past a rail, and the time to lock
+      if (in_track) begin
+        win_cycle_q <= win_cycle_q + 3'd1;
+        if (window_end) begin
+          seen_early_q <= 1'b0;
+          seen_late_q  <= 1'b0;
+          if (window_ok) begin
+            if (win_count_q == 2'd3) decisions_ok_q <= 1'b1;
+            else win_count_q <= win_count_q + 2'd1;
+          end else begin
+            win_count_q    <= '0;
+            decisions_ok_q <= 1'b0;
+          end
         end else begin
-          win_count_q    <= '0;
-          decisions_ok_q <= 1'b0;
+          seen_early_q <= seen_early_q || early_q;
+          seen_late_q  <= seen_late_q || !early_q;
+        end
+
+        count_cycle_q <= count_cycle_q + 6'd1;
+        if (count_end) begin
+          count_ok_q <= count_in_range;
+          div_mark_q <= div_count;
+        end
+
+        same_run_q   <= (same_run_q != 0 && early_q == last_early_q) ? saturated_increment(same_run_q) : 8'd1;
+        rail_run_q   <= (tracking && rail_push) ? saturated_increment(rail_run_q) : 8'd0;
+        lock_timer_q <= (lock_timer_q == 9'(LOCK_TIMEOUT)) ? lock_timer_q : lock_timer_q + 9'd1;
+        if (!tracking) last_early_q <= early_q;
+      end else begin
+        win_cycle_q    <= '0;
+        win_count_q    <= '0;
+        seen_early_q   <= 1'b0;
+        seen_late_q    <= 1'b0;
+        decisions_ok_q <= 1'b0;
+        count_cycle_q  <= '0;
+        count_ok_q     <= 1'b0;
+        same_run_q     <= '0;
+        rail_run_q     <= '0;
+        lock_timer_q   <= '0;
+        if (state_q != S_BAND_SEARCH && state_q != S_TRIM_SEARCH) div_mark_q <= div_count;
+      end
+
+      // Lock, and what follows its loss or a failed acquisition: relock by a search, two tries, then fail
+      if (gain_lock && !lose_lock && !acquire_fail) begin
+        locked_q    <= 1'b1;
+        lol_q       <= 1'b0;
+        tries_q     <= '0;
+        acquiring_q <= 1'b0;
+      end
+      if (lose_lock || acquire_fail) begin
+        locked_q    <= 1'b0;
+        lol_q       <= lol_q || lose_lock;
+        trusted_q   <= 1'b0;
+        acquiring_q <= 1'b0;
+        if (ctrl_q[CTRL_RELOCK] && tries_q != 2'(RELOCK_TRIES)) begin
+          tries_q <= tries_q + 2'd1;
+          state_q <= S_RING_RST;
+          timer_q <= 9'(RING_CYCLES - 1);
+          run_q   <= RUN_FULL;
+        end else if (ctrl_q[CTRL_RELOCK] || acquire_fail) begin
+          state_q <= S_FAIL;
         end
       end
 
-      count_cycle_q <= count_cycle_q + 6'd1;
-      if (count_cycle_q == 6'd63) begin
-        count_ok_q  <= ((div_count - div_start_q) >= 8'd63) && ((div_count - div_start_q) <= 8'd65);
-        div_start_q <= div_count;
-        if (locked_q && !(((div_count - div_start_q) >= 8'd63) && ((div_count - div_start_q) <= 8'd65)))
-          lol_q <= 1'b1;
+      // A missing REF during a search spoils its counts: search again
+      if (ref_lost_event && searching) begin
+        state_q <= S_RING_RST;
+        timer_q <= 9'(RING_CYCLES - 1);
       end
 
-      same_run_q <= (early_q == last_early_q) ? ((same_run_q == 6'd63) ? same_run_q : same_run_q + 6'd1) : 6'd0;
-      if (locked_q && same_run_q >= 6'(lockcfg_q)) lol_q <= 1'b1;
+      // A new N or band while running: the sequence again, injection off
+      if (rerun_n || rerun_band) begin
+        state_q     <= S_RING_RST;
+        timer_q     <= 9'(RING_CYCLES - 1);
+        if (rerun_n)                  run_q <= RUN_FULL;
+        else if (ctrl_q[CTRL_RESUME]) run_q <= RUN_HELD;
+        else                          run_q <= RUN_TRIM;
+        locked_q    <= 1'b0;
+        lol_q       <= 1'b0;
+        tries_q     <= '0;
+        trusted_q   <= 1'b0;
+        acquiring_q <= 1'b0;
+      end
 
-      if (decisions_ok_q && count_ok_q) locked_q <= 1'b1;
-      if (lol_q) locked_q <= 1'b0;
+      if (!ctrl_q[CTRL_START] && state_q != S_IDLE) begin
+        state_q  <= S_IDLE;
+        locked_q <= 1'b0;
+        lol_q    <= 1'b0;
+      end
     end
   end
 
   // Outputs
 
-  logic resumed;
-  assign resumed = ctrl_q[CTRL_RESUME] && state_q == S_TRACK;
+  logic released;
+  assign released = in_track && (locked_q || trusted_q);
 
   always_comb begin
     bias_en  = state_q != S_IDLE;
     ring_rst = state_q == S_RING_RST;
     pause    = state_q == S_RING_RST || state_q == S_PAUSED;
-    inj_en   = state_q == S_INJ_SETTLE || state_q == S_SYNC || state_q == S_SYNC_WAIT || state_q == S_TRACK;
+    inj_en   = (state_q == S_INJ_SETTLE || state_q == S_SYNC || state_q == S_SYNC_WAIT || state_q == S_TRACK)
+               && !ref_lost_div_q;
     div_sync = state_q == S_SYNC;
-    retain   = ctrl_q[CTRL_RETAIN] || !(locked_q || resumed) || lol_q
+    retain   = ctrl_q[CTRL_RETAIN] || !released || lol_q || ref_lost_div_q || hold_q != 0
                || (ctrl_q[CTRL_RETAIN_TRACK] && trim_step_q);
     for (int i = 0; i < 15; i++) band_therm[i] = band_q > 4'(i);
     trim     = trim_q;
     nsel     = nsel_q;
-    locked   = locked_q;
-    lol      = lol_q;
-    fail     = 1'b0;
+    locked   = locked_q && !ref_lost_div_q;
+    lol      = lol_q || (locked_q && ref_lost_div_q);
+    fail     = state_q == S_FAIL;
   end
 
   always_comb begin
@@ -342,7 +669,7 @@ module sl_ctrl (
       ADDR_NSEL:    reg_rdata = {11'd0, nsel_q};
       ADDR_BAND:    reg_rdata = {12'd0, band_q};
       ADDR_TRIM:    reg_rdata = {8'd0, trim_q};
-      ADDR_STATUS:  reg_rdata = {7'd0, 1'b0, bad_n_q, 1'b0, lol_q, locked_q, state_q};
+      ADDR_STATUS:  reg_rdata = {7'd0, ref_lost_q || ref_lost_div_q, bad_n_q, fail, lol, locked, state_q};
       ADDR_LOCKCFG: reg_rdata = {8'd0, lockcfg_q};
       default:      reg_rdata = 16'd0;
     endcase
