@@ -678,6 +678,15 @@ StepResponse model_step_response(const CornerFit& fit, const StepSetup& setup, s
   return response;
 }
 
+StepComparison compare_step(const DecayFit& model, const DecayFit& transistor, std::ostream& out) {
+  if (!(transistor.tau_cycles > 0) || transistor.peak_ps == 0) throw MeasureError("step comparison: no transistor decay");
+  StepComparison c;
+  c.settle_err_pct = 100 * (model.tau_cycles - transistor.tau_cycles) / transistor.tau_cycles;
+  c.peak_err_pct = 100 * (model.peak_ps - transistor.peak_ps) / std::fabs(transistor.peak_ps);
+  out << "settle_err_pct = " << c.settle_err_pct << "\n" << "peak_err_pct = " << c.peak_err_pct << "\n";
+  return c;
+}
+
 OffsetRun model_offset_run(const CornerFit& fit, int code_offset, std::ostream& out, int cycles) {
   const int n = 16;
   ModelOptions o = resume_options(fit, n);

@@ -128,6 +128,13 @@ struct StepResponse {
 };
 StepResponse model_step_response(const CornerFit& fit, const StepSetup& setup, std::ostream& out = std::cout);
 
+// The model's step against the transistor run's, both fitted by fit_decay: prints settle_err_pct and
+// peak_err_pct, the model's tau and peak less the transistor run's, in percent of the transistor run's
+struct StepComparison {
+  double settle_err_pct = 0, peak_err_pct = 0;
+};
+StepComparison compare_step(const DecayFit& model, const DecayFit& transistor, std::ostream& out = std::cout);
+
 // The tracking filter's pull-in from code_offset codes off the 4 GHz trim at N = 16, on the resume
 // path. Prints offset_settle_cycles_<m|p><codes>, offset_overshoot_codes_<m|p><codes>,
 // offset_final_trim_<m|p><codes>; settle is the first cycle after which the trim holds two adjacent

@@ -226,6 +226,64 @@ int main() {
     check(near(high - low, model_pp / 2, 0.01 * model_pp), "half the sensitivity gives half the p-p");
   }
 
+
+  std::cout << "--- closed loop under ripple" << std::endl;
+  // With sl_ctrl tracking, the output's p-p TIE is the recurrence's p-p plus at most the quiet loop's dither
+  {
+    CornerFit plain = linear_fit(0.68);
+    std::ostringstream quiet_out, out, half_out;
+    double full = model_sij_pp_ps(plain, out);
+    CornerFit half = plain;
+    half.s_vdd = plain.s_vdd / 2;
+    double halved = model_sij_pp_ps(half, half_out);
+    CornerFit still = plain;
+    still.s_vdd = 0;
+    double quiet = model_sij_pp_ps(still, quiet_out);
+    // The recurrence's p-p with v over each period, from the fixed-code test above: 58.24 ps
+    check(full >= 58.24 - 0.5 && full <= 58.24 + quiet + 0.5,
+          "sij_pp_ps " + std::to_string(full) + " ps: recurrence 58.24 ps plus the quiet dither " + std::to_string(quiet));
+    check(halved >= 29.12 - 0.5 && halved <= 29.12 + quiet + 0.5, "half the sensitivity: sij_pp_ps " + std::to_string(halved));
+    check(out.str().find("sij_pp_ps = ") != std::string::npos && out.str().find("sij_dj_pp_ps = ") != std::string::npos,
+          "the ripple run prints sij_pp_ps and sij_dj_pp_ps");
+  }
+
+  std::cout << "--- noise" << std::endl;
+  // Free-running with 1 ps per cycle: the period's spread is 1 ps, the same seed repeats, another differs
+  {
+    CornerFit noisy = tt;
+    noisy.jitter_sigma_ps = 1.0;
+    ModelOptions o = fixed_codes(10, 51, 260);
+    o.injection = false;
+    o.noise = true;
+    o.seed = 7;
+    ModelRun a = run_model(noisy, o), b = run_model(noisy, o);
+    o.seed = 8;
+    ModelRun c = run_model(noisy, o);
+    double mean = 0, square = 0;
+    int count = 0;
+    for (size_t j = 1; j < a.ring_edges.size(); ++j) {
+      double p = (a.ring_edges[j] - a.ring_edges[j - 1]) * 1e12;
+      mean += p;
+      square += p * p;
+      ++count;
+    }
+    mean /= count;
+    double sigma = std::sqrt(square / count - mean * mean);
+    check(count > 4000 && near(sigma, 1.0, 0.05), "period spread " + std::to_string(sigma) + " ps for 1 ps a cycle");
+    check(a.ring_edges == b.ring_edges && a.ring_edges != c.ring_edges, "the seed fixes the noise");
+  }
+
+  std::cout << "--- lock from reset" << std::endl;
+  // A table that no band can bring to 4.5 GHz: every start at N = 18 fails, and so must the figure
+  {
+    CornerFit slow = tt;
+    for (auto& band : slow.f_ghz)
+      for (auto& f : band) f *= 0.7;
+    std::ostringstream out;
+    check(throws([&] { model_lock_us(slow, out, 1500); }), "lock time fails when a target lies outside every band");
+    check(out.str().find("lock_us = ") == std::string::npos, "and prints no lock_us");
+  }
+
   std::cout << "--- decay fit" << std::endl;
   {
     std::vector<double> e(30, 2.0);
@@ -240,6 +298,14 @@ int main() {
     check(throws([&] { fit_decay(e, 10); }), "a cycle without a phase fails the decay fit");
     std::vector<double> flat(30, 2.0);
     check(throws([&] { fit_decay(flat, 10); }), "no decay fails the decay fit");
+  }
+
+  {
+    DecayFit model{1.2, -18, 0, 3}, transistor{1.0, -20, 0, 3};
+    std::ostringstream out;
+    StepComparison c = compare_step(model, transistor, out);
+    check(near(c.settle_err_pct, 20, 1e-9) && near(c.peak_err_pct, 10, 1e-9), "step comparison: +20% settling, +10% peak");
+    check(throws([&] { compare_step(model, DecayFit{}, out); }), "a missing transistor decay fails the comparison");
   }
 
   std::cout << passed << " passed, " << failed << " failed" << std::endl;

@@ -12,6 +12,7 @@ int main(int argc, char** argv) {
       {"loop", run_loop},
       {"tune", run_tune},
       {"tuning", run_tuning_table},
+      {"model", run_model_bench},
   };
   std::string usage =
       "usage: sealock-bench COMMAND [--corner NAME] [--stand-in ring,inj,...] [--dir DIR]\n"

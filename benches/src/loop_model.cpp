@@ -1,0 +1,61 @@
+// sealock-bench model: the loop model's figures from a corner fit
+#include "commands.hpp"
+#include "model.hpp"
+
+#include <sys/resource.h>
+
+#include <functional>
+#include <iostream>
+
+namespace sealock {
+
+namespace {
+
+// The model runs in this process, so its CPU time is the process's own
+double own_cpu_minutes() {
+  rusage usage{};
+  getrusage(RUSAGE_SELF, &usage);
+  return (usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec)) / 60.0;
+}
+
+}  // namespace
+
+int run_model_bench(const Setup& s) {
+  std::string path = env_or("SEALOCK_FIT", s.dir + "/fit.txt");
+  progress("reading the fit " + path);
+  CornerFit fit = read_fit(path);
+  if (fit.corner != s.corner) throw MeasureError("the fit is for corner " + fit.corner + ", not " + s.corner);
+  std::cout << "figures from the model, fit " << path << "\n";
+
+  // Run every part, then fail if any failed
+  int failures = 0;
+  auto part = [&](const std::string& name, const std::function<void()>& f) {
+    progress("model: " + name);
+    try {
+      f();
+    } catch (const MeasureError& e) {
+      std::cout << "model " << name << " failed: " << e.what() << "\n";
+      ++failures;
+    }
+  };
+  part("lock from reset, N = 10 to 18", [&] { model_lock_us(fit); });
+  part("relock after a pause", [&] { model_relock_cycles(fit); });
+  part("supply ripple, 5 mV at 20 MHz", [&] { model_sij_pp_ps(fit); });
+  part("+20 ps REF step", [&] {
+    Codes codes = nearest_codes(fit, kTarget);
+    StepSetup setup;
+    setup.band = codes.band;
+    setup.trim = codes.trim;
+    model_step_response(fit, setup);
+  });
+  part("pull-in from 16 codes off", [&] {
+    model_offset_run(fit, -16);
+    model_offset_run(fit, 16);
+  });
+
+  std::cout << "cpu_min = " << child_cpu_minutes() + own_cpu_minutes() << "\n";
+  if (failures) throw MeasureError(std::to_string(failures) + " model parts failed");
+  return 0;
+}
+
+}  // namespace sealock
