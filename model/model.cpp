@@ -666,6 +666,12 @@ StepResponse model_step_response(const CornerFit& fit, const StepSetup& setup, s
   o.ref_step_cycle = setup.step_cycle;
   o.cycles = setup.cycles;
   o.ring_start_ps = setup.ring_start_ps;
+  if (setup.aligned_start) {
+    // The first REF edge rises at half a REF period
+    double period_ps = 1e12 / fit_frequency(fit, setup.band, setup.trim);
+    double offset = 1e12 * kRef / 2 + fit.ptc_zero_ps - fit.ckdiv_lead_ps - fit.restart_delay_ps;
+    o.ring_start_ps = offset - period_ps * std::floor(offset / period_ps);
+  }
   ModelRun run = run_model(fit, o);
   StepResponse response;
   for (const auto& c : run.cycles) response.phase_ps.push_back(c.phase_ps);

@@ -121,6 +121,7 @@ struct StepSetup {
   int cycles = 48;
   bool logic = true;
   double ring_start_ps = 0;
+  bool aligned_start = false;  // start the ring where its first injected edge meets the injection
 };
 struct StepResponse {
   std::vector<double> phase_ps;  // DIV minus strobe per REF cycle

@@ -46,6 +46,9 @@ int run_model_bench(const Setup& s) {
     StepSetup setup;
     setup.band = codes.band;
     setup.trim = codes.trim;
+    setup.aligned_start = true;
+    setup.step_cycle = 24;
+    setup.cycles = 64;
     model_step_response(fit, setup);
   });
   part("pull-in from 16 codes off", [&] {
