@@ -539,10 +539,13 @@ double model_lock_us(const CornerFit& fit, std::ostream& out, int max_cycles) {
       o.ring_start_ps = std::fmod(start * 0.37 * period_ps, period_ps);
       o.cycles = max_cycles;
       o.stop_after_lock = 20;
+      o.noise = true;
       ModelRun run = run_model(fit, o);
       std::string where = "N = " + std::to_string(n) + " from divider state " + std::to_string(start);
       if (run.lock_cycle < 0) {
-        failures.push_back("no lock within " + std::to_string(max_cycles) + " cycles at " + where);
+        bool failed = !run.cycles.empty() && run.cycles.back().fail;
+        failures.push_back((failed ? "sl_ctrl reported fail" : "no lock within " + std::to_string(max_cycles) + " cycles") +
+                           " at " + where);
         all = false;
         continue;
       }
@@ -593,6 +596,7 @@ int model_relock_cycles(const CornerFit& fit, std::ostream& out) {
     o.writes = {{pause_at, kAddrCtrl, o.preset_ctrl | kCtrlPause}, {release, kAddrCtrl, o.preset_ctrl}};
     o.ring_start_ps = phase * period_ps / 8;
     o.cycles = release + after;
+    o.noise = true;
     ModelRun run = run_model(fit, o);
     if (!model_locked(run, pause_at - 16, pause_at, n))
       throw MeasureError("model: not locked before the pause");

@@ -98,6 +98,7 @@ DecayFit fit_decay(const std::vector<double>& error_ps, int step_index);
 // Lock from reset, searches included, for N = 10 to 18 and every divider start state. Prints
 // lock_us_n<N> (worst over start states), lock_us (worst over N) and lock_worst_n. Throws MeasureError
 // when a start does not lock within max_cycles, or sl_ctrl locks where the model's lock test fails.
+// Lock and relock runs take the fit's noise terms, seeded.
 double model_lock_us(const CornerFit& fit, std::ostream& out = std::cout, int max_cycles = 4000);
 
 // Cycles from a pause's release to the first of 16 cycles that pass the lock test with RETAIN low,
