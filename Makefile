@@ -20,7 +20,7 @@ MODEL_HEADERS := $(wildcard model/*.hpp)
 MODEL_FLAGS   := -Ibenches/src -Imodel -isystem $(VERILATED) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
 LINK          := $(VERILATED_LIB) -pthread
 
-.PHONY: all loop test unit lint plots review-r3 review-r10 review-l1 clean
+.PHONY: all loop test unit lint plots model-plots review-r3 review-r10 review-l1 clean
 
 all: benches/sealock-bench
 
@@ -88,6 +88,16 @@ plots: benches/sealock-bench
 	benches/sealock-bench tuning --corner tt --dir build/plots
 	gnuplot doc/plots/tuning.gp
 	gnuplot doc/plots/lock.gp
+
+# Pull-in of the tracking filter on the loop model, tt fit typed in from recorded figures. The plot needs
+# only the pull-in runs, so the command's status is not checked; its other figures and failures are in
+# build/plots/model.out.
+model-plots: benches/sealock-bench
+	mkdir -p build/plots
+	rm -f build/plots/model_pullin.txt
+	-SEALOCK_FIT=tests/cases/fit_tt.txt benches/sealock-bench model --corner tt --dir build/plots > build/plots/model.out
+	test -s build/plots/model_pullin.txt
+	gnuplot doc/plots/model_pullin.gp
 
 clean:
 	rm -rf build benches/sealock-bench

@@ -730,6 +730,7 @@ OffsetRun model_offset_run(const CornerFit& fit, int code_offset, std::ostream& 
     if (code_offset < 0) r.overshoot_codes = std::max(r.overshoot_codes, t - high);
     else r.overshoot_codes = std::max(r.overshoot_codes, low - t);
   }
+  if (r.settle_cycles < 0) r.overshoot_codes = -1;
   std::string name = signed_name(code_offset);
   out << "offset_settle_cycles_" << name << " = " << r.settle_cycles << "\n"
       << "offset_overshoot_codes_" << name << " = " << r.overshoot_codes << "\n"

@@ -140,7 +140,8 @@ StepComparison compare_step(const DecayFit& model, const DecayFit& transistor, s
 // The tracking filter's pull-in from code_offset codes off the 4 GHz trim at N = 16, on the resume
 // path. Prints offset_settle_cycles_<m|p><codes>, offset_overshoot_codes_<m|p><codes>,
 // offset_final_trim_<m|p><codes>; settle is the first cycle after which the trim holds two adjacent
-// codes and the phase passes the lock test (-1 when it never does).
+// codes and the phase passes the lock test, overshoot the furthest the trim went past those two codes
+// (both -1 when the run never settles).
 struct OffsetRun {
   int start_trim = 0, final_trim = 0, settle_cycles = -1, overshoot_codes = 0;
   std::vector<int> trim;

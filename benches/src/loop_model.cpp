@@ -6,6 +6,8 @@
 
 #include <functional>
 #include <iostream>
+#include <string>
+#include <vector>
 
 namespace sealock {
 
@@ -51,9 +53,16 @@ int run_model_bench(const Setup& s) {
     setup.cycles = 64;
     model_step_response(fit, setup);
   });
-  part("pull-in from 16 codes off", [&] {
-    model_offset_run(fit, -16);
-    model_offset_run(fit, 16);
+  part("pull-in from 8 and 16 codes off", [&] {
+    std::string trace = "# cycle, then trim and DIV minus strobe (ps) from -16, -8, +8 and +16 codes off\n";
+    std::vector<OffsetRun> runs;
+    for (int offset : {-16, -8, 8, 16}) runs.push_back(model_offset_run(fit, offset));
+    for (size_t k = 0; k < runs[0].trim.size(); ++k) {
+      trace += std::to_string(k);
+      for (const auto& r : runs) trace += " " + std::to_string(r.trim[k]) + " " + std::to_string(r.phase_ps[k]);
+      trace += "\n";
+    }
+    write_text(s.dir + "/model_pullin.txt", trace);
   });
 
   std::cout << "cpu_min = " << child_cpu_minutes() + own_cpu_minutes() << "\n";
