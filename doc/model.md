@@ -1,0 +1,81 @@
+# Loop model
+
+The loop model is an event-driven simulator of the sealock loop built around sl_ctrl as Verilator compiles it.
+It steps from edge to edge, so a lock from reset with both searches takes a few milliseconds of CPU time. Its
+figures are model figures and are named as such wherever they are reported. The model takes every analog
+number from a fit file made by the block benches at one corner.
+
+## Equations
+
+The ring's phase, in cycles, is integrated between events at the free-running frequency of the band and trim
+that sl_ctrl drives, read from the corner's tuning table in log f between the tabulated trims. The supply
+moves it through the measured sensitivity.
+
+| quantity | model |
+|---|---|
+| ring frequency | f = f(band, trim) (1 + S v(t) / VDD), with v(t) the supply ripple |
+| ring edge | the time at which the integral of f reaches the next whole cycle (CKDIV's rise) |
+| injection | on each rising REF edge with INJ_EN high, theta = t(REFB) + zero - t(NINJ), and the ring's phase is retarded by PTC(theta) |
+| divider | an integer count of ring edges from any start state; DIV high for the first N/2 counts, DIV_DELAY after the edge |
+| SYNC | armed by REFB while SYNC is high; the ring edge nearest REFB then counts as zero |
+| sampler | EARLY = 1 when DIV is already high at t(REFB) + strobe delay + balance |
+| trim kick | a trim step moves the ring's phase by the fit's kick, earlier for a step up |
+| noise | a seeded Gaussian phase increment each ring cycle, the ring's own sigma and the common white frequency noise combined |
+
+The transfer curve is used as measured on both sides of zero and interpolated linearly. Past its last point
+on either side it falls linearly to zero at half a ring period, which is an assumption, because the injector
+bench measures to 40 ps only. sl_ctrl runs on REF's falling edge with the EARLY and DIV that the model feeds
+it, and the model follows its band, trim, N, bias enable, ring reset, pause, injection enable and SYNC. The
+ring stops while PAUSE or ring reset is high and restarts after the fit's restart delay, and the divider is
+held in reset by PAUSE. The bias is taken as settled as soon as it is enabled.
+
+Without the logic the model holds fixed codes, injects from the first REF edge and aligns the divider with
+SYNC on that edge. The unit tests and the step comparison use this mode.
+
+## Fit file
+
+A fit file holds `corner = NAME` and then one `key = value` line per figure. Lines starting with `#` are
+comments. A missing file, an unparsed line, a repeated or unknown key, a missing required key, a table that
+does not rise with trim, or a transfer curve that does not correct toward the injection on both sides out to
+40 ps stops the model.
+
+| key | meaning |
+|---|---|
+| vdd | supply at the corner (V) |
+| f_ghz_b<band>_t<trim> | free-running frequency for bands 0 to 15 at trims 0, 64, 128, 192 and 255 |
+| g_b<band> | dln f / dln I for each band (optional, reported only) |
+| s_vdd | S = (df/f) / (dV/V) at the 4 GHz code |
+| ptc_corr_ps_m<theta>, ptc_corr_ps_p<theta> | correction (ps) for theta = -theta or +theta ps; positive theta is a ring edge early against the injection, and a positive correction retards the ring |
+| beta | the curve's slope at its zero (reported only) |
+| ptc_zero_ps | REFB to the injection instant, where the free-running NINJ edge is not pulled |
+| strobe_delay_ps | REFB to the sampler's strobe |
+| sampler_balance_ps | DIV minus strobe where EARLY turns over |
+| div_delay_ps | CKDIV's rise to DIV's edge |
+| ckdiv_lead_ps | CKDIV's rise to NINJ's fall |
+| trim_kick_ps | the ring's phase kick for one trim step, worst of those measured |
+| restart_delay_ps | PAUSE falling to the ring's first edge (optional) |
+| jitter_sigma_ps | phase-increment sigma per ring cycle (optional) |
+| freq_noise_psd | common frequency noise, one-sided white PSD of df/f in 1/Hz (optional) |
+
+## Figures
+
+`sealock-bench model --corner C` reads the fit from `$SEALOCK_FIT`, or from fit.txt in the run folder, checks
+that it is for corner C, and prints these figures. It exits non-zero when any part fails, after printing the
+others.
+
+| figure | run |
+|---|---|
+| lock_us, lock_us_n<N>, lock_worst_n | lock from reset, searches included, worst over the divider's start states for each N = 10 to 18; fails when a start does not lock within 4000 cycles or sl_ctrl locks where the phase or count is wrong |
+| relock_cycles, relock_retain_cycles | cycles from releasing a 250-cycle pause to the first of 16 cycles that pass the lock test with RETAIN low, worst over 8 restart phases; the cycle RETAIN fell |
+| sij_pp_ps | peak-to-peak time-interval error of the output edges against N x REF, 5 mV at 20 MHz on VDD, loop settled at N = 16, over 8 ripple periods |
+| sij_dj_pp_ps, sij_phase_pp_ps, sij_quiet_pp_ps | the same run's largest p-p within one REF period, DIV minus strobe p-p, and the p-p with no ripple |
+| model_step_phase_ps_k<cycle>, model_step_tau_cycles, model_step_tau_ns, model_step_peak_ps | a +20 ps REF step at cycle 24 of a loop started in phase at the 4 GHz codes |
+| offset_settle_cycles, offset_overshoot_codes, offset_final_trim (suffixes m16, m8, p8, p16) | the tracking filter's pull-in from 16 and 8 codes below and above the 4 GHz trim |
+| cpu_min | CPU minutes of the command |
+
+The lock test is the transistor loop bench's: DIV within 10 ps of the strobe in every cycle, EARLY taking both
+values, and N ring edges in every REF period. The loop bench compares its transistor step with the model's
+through `fit_decay` and `compare_step`, which print settle_err_pct and peak_err_pct.
+
+`make model-plots` draws doc/plots/model_pullin.png from the pull-in runs on the typical-corner fit in
+tests/cases/fit_tt.txt, which was typed in from recorded block figures.
