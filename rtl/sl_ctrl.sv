@@ -73,9 +73,17 @@ module sl_ctrl (
   localparam int LOCK_TIMEOUT   = 511;
   localparam int RELOCK_TRIES   = 2;
 
+  // While acquiring, every 16 equal decisions pulse SYNC again: a pull-in from 10 to 20 codes off
+  // can slip the ring by whole periods before injection holds it, and a divider left a period
+  // off would keep the decisions one-sided.
+  localparam logic [3:0] RESYNC_RUN = 4'd0;
+
   // A 64-cycle count resolves 1.6% and a trim LSB is about 0.04%, so trim steps below 64 codes are
   // decided on 256-cycle counts.
   localparam logic [7:0] LONG_BELOW = 8'd64;
+
+  // The last band decision also keeps 16 trim codes (0.6%, 1.6 counts of 256) clear of the low rail
+  localparam int BAND_MARGIN = 2;
 
   // Pull-in steps no faster than the sampled phase answers a trim step (about two cycles at
   // beta 0.4), and once settled a code step needs four net decisions of one sign.
@@ -103,11 +111,13 @@ module sl_ctrl (
   logic       counting_q, long_q;
   logic [9:0] div_mark_q;
   logic [3:0] band_lo_q, band_step_q;
+  logic       marginal_q;
   logic [7:0] trim_result_q, trim_bit_q;
   logic       researched_q, verify_q;
   logic [1:0] tries_q;
   logic       trusted_q, acquiring_q;
   logic [3:0] hold_q;
+  logic [1:0] resync_q;
 
   // Tracking filter
 
@@ -249,11 +259,12 @@ module sl_ctrl (
   // Decisions of the searches and the detectors
 
   logic [9:0] window;
-  logic       count_slow, count_surely_slow, count_surely_fast;
+  logic       count_slow, count_surely_slow, count_surely_fast, band_qualifies;
   assign window            = long_q ? 10'(LONG_WINDOW) : 10'(SHORT_WINDOW);
   assign count_slow        = window_count < window;
   assign count_surely_slow = window_count <= window - 10'd2;
   assign count_surely_fast = window_count >= window + 10'd1;
+  assign band_qualifies    = long_q ? window_count < window - 10'(BAND_MARGIN) : count_slow;
 
   logic in_track, tracking, window_end, window_ok, count_end, count_in_range, rail_push;
   assign in_track       = state_q == S_TRACK;
@@ -301,6 +312,7 @@ module sl_ctrl (
       div_mark_q     <= '0;
       band_lo_q      <= '0;
       band_step_q    <= '0;
+      marginal_q     <= 1'b0;
       trim_result_q  <= '0;
       trim_bit_q     <= '0;
       researched_q   <= 1'b0;
@@ -309,6 +321,7 @@ module sl_ctrl (
       trusted_q      <= 1'b0;
       acquiring_q    <= 1'b0;
       hold_q         <= '0;
+      resync_q       <= '0;
       settled_q      <= 1'b0;
       decided_q      <= 1'b0;
       pull_count_q   <= '0;
@@ -383,6 +396,7 @@ module sl_ctrl (
               state_q     <= S_BAND_SEARCH;
               band_lo_q   <= 4'd0;
               band_step_q <= 4'd8;
+              marginal_q  <= 1'b0;
               band_q      <= 4'd8;
               trim_q      <= 8'd0;
               long_q      <= 1'b0;
@@ -401,7 +415,9 @@ module sl_ctrl (
           endcase
         end
 
-        // Band at trim 0: the highest band whose count is below the target, by binary search
+        // Band at trim 0: the highest band whose count is below the target, by binary search. The last
+        // decision, on a 256-cycle count, takes the band above the coarse choice, or the coarse choice
+        // itself when its 64-cycle count was one short of the target and so could sit at the target.
         S_BAND_SEARCH: if (timer_q == 0) begin
           if (!counting_q) begin
             div_mark_q <= div_count;
@@ -411,17 +427,26 @@ module sl_ctrl (
             counting_q <= 1'b0;
             timer_q    <= 9'(SETTLE_CYCLES - 1);
             if (band_step_q == 4'd1) begin
-              if (!count_slow) band_q <= band_lo_q;
+              if (!band_qualifies) begin
+                if (!marginal_q)            band_q <= band_lo_q;
+                else if (band_q != 4'd0)    band_q <= band_q - 4'd1;
+              end
               state_q       <= S_TRIM_SEARCH;
               trim_result_q <= 8'd0;
               trim_bit_q    <= 8'h80;
               trim_q        <= 8'h80;
               long_q        <= 1'b0;
             end else begin
-              if (count_slow) band_lo_q <= band_q;
+              logic [3:0] lo;
+              logic       marginal;
+              lo       = band_qualifies ? band_q : band_lo_q;
+              marginal = band_qualifies ? window_count == window - 10'd1 : marginal_q;
+              band_lo_q   <= lo;
+              marginal_q  <= marginal;
               band_step_q <= band_step_q >> 1;
-              band_q      <= (count_slow ? band_q : band_lo_q) + (band_step_q >> 1);
               long_q      <= (band_step_q >> 1) == 4'd1;
+              if ((band_step_q >> 1) == 4'd1 && marginal) band_q <= lo;
+              else band_q <= lo + (band_step_q >> 1);
             end
           end
         end
@@ -577,6 +602,10 @@ module sl_ctrl (
         rail_run_q   <= (tracking && rail_push) ? saturated_increment(rail_run_q) : 8'd0;
         lock_timer_q <= (lock_timer_q == 9'(LOCK_TIMEOUT)) ? lock_timer_q : lock_timer_q + 9'd1;
         if (!tracking) last_early_q <= early_q;
+
+        if (resync_q != 0) resync_q <= resync_q - 2'd1;
+        else if (tracking && acquiring_q && same_run_q != 0 && same_run_q[3:0] == RESYNC_RUN)
+          resync_q <= 2'(SYNC_CYCLES);
       end else begin
         win_cycle_q    <= '0;
         win_count_q    <= '0;
@@ -588,6 +617,7 @@ module sl_ctrl (
         same_run_q     <= '0;
         rail_run_q     <= '0;
         lock_timer_q   <= '0;
+        resync_q       <= '0;
         if (state_q != S_BAND_SEARCH && state_q != S_TRIM_SEARCH) div_mark_q <= div_count;
       end
 
@@ -652,7 +682,7 @@ module sl_ctrl (
     pause    = state_q == S_RING_RST || state_q == S_PAUSED;
     inj_en   = (state_q == S_INJ_SETTLE || state_q == S_SYNC || state_q == S_SYNC_WAIT || state_q == S_TRACK)
                && !ref_lost_div_q;
-    div_sync = state_q == S_SYNC;
+    div_sync = state_q == S_SYNC || resync_q != 0;
     retain   = ctrl_q[CTRL_RETAIN] || !released || lol_q || ref_lost_div_q || hold_q != 0
                || (ctrl_q[CTRL_RETAIN_TRACK] && trim_step_q);
     for (int i = 0; i < 15; i++) band_therm[i] = band_q > 4'(i);
