@@ -156,6 +156,21 @@ CornerFit fit_from_figures(const std::string& corner, const FitFigures& figures)
   return fit;
 }
 
+FitFigures select_fit_figures(const FitFigures& figures) {
+  FitFigures chosen;
+  for (const auto& [key, value] : figures) {
+    bool known = std::find(kScalars.begin(), kScalars.end(), key) != kScalars.end() ||
+                 std::find(kOptional.begin(), kOptional.end(), key) != kOptional.end() ||
+                 key.rfind(kPtcPrefix, 0) == 0;
+    for (int band = 0; band < kBands && !known; ++band) {
+      known = key == gain_key(band);
+      for (int trim : CornerFit::kTrimPoints) known = known || key == table_key(band, trim);
+    }
+    if (known) chosen[key] = value;
+  }
+  return chosen;
+}
+
 FitFigures fit_figures(const CornerFit& fit) {
   FitFigures figures;
   figures["vdd"] = fit.vdd;

@@ -48,6 +48,9 @@ using FitFigures = std::map<std::string, double>;
 // jitter_sigma_ps, freq_noise_psd. Throws MeasureError when a required key is missing or a value is
 // out of reason (a table not rising in trim, a curve without both signs out to 40 ps).
 CornerFit fit_from_figures(const std::string& corner, const FitFigures& figures);
+
+// The figures among a bench's that the fit knows by name, for fit_from_figures
+FitFigures select_fit_figures(const FitFigures& figures);
 FitFigures fit_figures(const CornerFit& fit);
 
 // The fit file: `corner = NAME`, then `key = value` lines; `#` starts a comment line.

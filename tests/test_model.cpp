@@ -92,6 +92,15 @@ int main() {
   CornerFit round = read_fit("build/tests/fit_round.txt");
   check(fit_figures(round) == fit_figures(tt), "write_fit then read_fit gives the same fit");
 
+  {
+    FitFigures bench = fit_figures(tt);
+    bench["fmax_ghz"] = 6.05;
+    bench["lock_us"] = 5.0;
+    check(throws([&] { fit_from_figures("tt", bench); }), "a fit with a bench's other figures fails");
+    FitFigures chosen = select_fit_figures(bench);
+    check(chosen == fit_figures(tt) && fit_figures(fit_from_figures("tt", chosen)) == fit_figures(tt),
+          "select_fit_figures keeps the fit's figures and drops the others");
+  }
   check(throws([] { read_fit(kCases + "no_such_fit.txt"); }), "a missing fit file fails");
   check(throws([] { read_fit(edited_fit("s_vdd", "")); }), "a fit without s_vdd fails");
   check(throws([] { read_fit(edited_fit("f_ghz_b7_t128", "")); }), "a fit with a hole in the table fails");
@@ -274,6 +283,30 @@ int main() {
   }
 
   std::cout << "--- lock from reset" << std::endl;
+  // The worst over N is the largest of the printed N, and lies between the fixed waits and the run's limit
+  {
+    std::ostringstream out;
+    double worst = model_lock_us(tt, out);
+    std::istringstream lines(out.str());
+    std::string line;
+    double largest = 0;
+    int largest_n = 0, worst_n = -1, count = 0;
+    while (std::getline(lines, line)) {
+      int n = 0;
+      double value = 0;
+      if (std::sscanf(line.c_str(), "lock_us_n%d = %lf", &n, &value) == 2) {
+        ++count;
+        if (value > largest) {
+          largest = value;
+          largest_n = n;
+        }
+      }
+      std::sscanf(line.c_str(), "lock_worst_n = %d", &worst_n);
+    }
+    std::cout << out.str();
+    check(count == 9 && worst == largest && worst_n == largest_n, "lock_us is the worst of the nine N");
+    check(worst > 72 * 0.004 && worst < 4000 * 0.004, "lock_us lies between the bias and reset waits and the run's limit");
+  }
   // A table that no band can bring to 4.5 GHz: every start at N = 18 fails, and so must the figure
   {
     CornerFit slow = tt;
