@@ -6,6 +6,7 @@
 #include <cstdint>
 #include <iostream>
 #include <limits>
+#include <string>
 #include <vector>
 
 namespace sealock {
@@ -118,7 +119,8 @@ double model_sij_pp_ps(const CornerFit& fit, std::ostream& out = std::cout, doub
 
 // A REF step from the given codes, as the transistor loop bench runs it: sl_ctrl on the resume path
 // (or fixed codes with logic false), the step at step_cycle. Prints model_step_tau_cycles,
-// model_step_tau_ns, model_step_peak_ps and model_step_phase_ps_k<cycle> for each cycle.
+// model_step_tau_ns, model_step_peak_ps and model_step_phase_ps_k<cycle> for each cycle, each name
+// followed by the setup's suffix.
 struct StepSetup {
   int band = 0, trim = 0, n = 16;
   double step_ps = 20;
@@ -127,6 +129,7 @@ struct StepSetup {
   bool logic = true;
   double ring_start_ps = 0;
   bool aligned_start = false;  // start the ring where its first injected edge meets the injection
+  std::string suffix;          // appended to every printed name
 };
 struct StepResponse {
   std::vector<double> phase_ps;  // DIV minus strobe per REF cycle

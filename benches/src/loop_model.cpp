@@ -43,16 +43,20 @@ int run_model_bench(const Setup& s) {
   part("lock from reset, N = 10 to 18", [&] { model_lock_us(fit); });
   part("relock after a pause", [&] { model_relock_cycles(fit); });
   part("supply ripple, 5 mV at 20 MHz", [&] { model_sij_pp_ps(fit); });
-  part("+20 ps REF step", [&] {
-    Codes codes = nearest_codes(fit, kTarget);
-    StepSetup setup;
-    setup.band = codes.band;
-    setup.trim = codes.trim;
-    setup.aligned_start = true;
-    setup.step_cycle = 24;
-    setup.cycles = 64;
-    model_step_response(fit, setup);
-  });
+  for (double step : {20.0, -20.0}) {
+    part((step > 0 ? "+" : "") + std::to_string(static_cast<int>(step)) + " ps REF step", [&] {
+      Codes codes = nearest_codes(fit, kTarget);
+      StepSetup setup;
+      setup.band = codes.band;
+      setup.trim = codes.trim;
+      setup.step_ps = step;
+      setup.aligned_start = true;
+      setup.step_cycle = 24;
+      setup.cycles = 64;
+      if (step < 0) setup.suffix = "_m20";
+      model_step_response(fit, setup);
+    });
+  }
   part("pull-in from 8 and 16 codes off", [&] {
     std::string trace = "# cycle, then trim and DIV minus strobe (ps) from -16, -8, +8 and +16 codes off\n";
     std::vector<OffsetRun> runs;
