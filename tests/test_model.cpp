@@ -150,6 +150,32 @@ int main() {
     check(same, "SYNC aligns DIV to the strobe from all 16 divider start states");
   }
 
+  std::cout << "--- trim kick" << std::endl;
+  // sl_ctrl holds the codes (tracking off) and TRIM is written at cycle 40: a step up moves the ring's
+  // next edges 1.79 ps earlier than the same step with no kick, a step down later
+  for (int trim : {52, 50}) {
+    ModelOptions o;
+    o.logic = true;
+    o.preset_start = true;
+    o.preset_ctrl = 0x21;
+    o.band = 10;
+    o.trim = 51;
+    o.cycles = 44;
+    o.writes = {{40, 3, trim}};
+    CornerFit quiet = tt;
+    quiet.trim_kick_ps = 0;
+    ModelRun kicked = run_model(tt, o), plain = run_model(quiet, o);
+    double t_write = 40 * kRef + 10e-12;
+    size_t j = 0;
+    while (j < kicked.ring_edges.size() && kicked.ring_edges[j] < t_write) ++j;
+    bool same_before = j > 0 && j + 1 < kicked.ring_edges.size() && kicked.ring_edges.size() == plain.ring_edges.size() &&
+                       kicked.ring_edges[j - 1] == plain.ring_edges[j - 1];
+    double shift = same_before ? (kicked.ring_edges[j + 1] - plain.ring_edges[j + 1]) * 1e12 : 0;
+    double expected = trim > 51 ? -1.79 : 1.79;
+    check(same_before && kicked.cycles[41].trim == trim && near(shift, expected, 1e-6),
+          "trim 51 to " + std::to_string(trim) + ": edges move " + std::to_string(shift) + " ps");
+  }
+
   std::cout << "--- step on a plain injection" << std::endl;
   {
     CornerFit plain = linear_fit(0.68);
