@@ -118,6 +118,7 @@ module sl_ctrl (
   logic       trusted_q, acquiring_q;
   logic [3:0] hold_q;
   logic [1:0] resync_q;
+  logic       from_pause_q, resume_hold_q;
 
   // Tracking filter
 
@@ -322,6 +323,8 @@ module sl_ctrl (
       acquiring_q    <= 1'b0;
       hold_q         <= '0;
       resync_q       <= '0;
+      from_pause_q   <= 1'b0;
+      resume_hold_q  <= 1'b0;
       settled_q      <= 1'b0;
       decided_q      <= 1'b0;
       pull_count_q   <= '0;
@@ -387,6 +390,7 @@ module sl_ctrl (
 
         // Leave the ring reset for a search or the held codes
         S_RING_RST: if (timer_q == 0) begin
+          from_pause_q <= 1'b0;
           researched_q <= 1'b0;
           verify_q     <= 1'b0;
           counting_q   <= 1'b0;
@@ -518,12 +522,16 @@ module sl_ctrl (
           timer_q <= 9'(SYNC_CYCLES - 1);
         end
 
+        // After a pause the codes are the lock codes: the filter stays settled, and RETAIN waits for
+        // the first reversal, once injection has pulled in the ring's restart phase
         S_SYNC_WAIT: if (timer_q == 0) begin
-          state_q      <= S_TRACK;
-          settled_q    <= 1'b0;
-          decided_q    <= 1'b0;
-          pull_count_q <= '0;
-          frac_q       <= '0;
+          state_q       <= S_TRACK;
+          settled_q     <= from_pause_q;
+          resume_hold_q <= from_pause_q;
+          from_pause_q  <= 1'b0;
+          decided_q     <= 1'b0;
+          pull_count_q  <= '0;
+          frac_q        <= '0;
           if (!locked_q) acquiring_q <= 1'b1;
         end
 
@@ -532,7 +540,8 @@ module sl_ctrl (
         S_PAUSE_INJ: state_q <= S_PAUSED;
 
         S_PAUSED: if (!ctrl_q[CTRL_PAUSE]) begin
-          state_q <= S_RESTART;
+          state_q      <= S_RESTART;
+          from_pause_q <= 1'b1;
           timer_q <= 9'(RESTART_CYCLES - 1);
         end
 
@@ -540,6 +549,9 @@ module sl_ctrl (
           state_q <= S_INJ_SETTLE;
           timer_q <= 9'(INJ_CYCLES - 1);
         end
+
+        // Held until CTRL.start drops or N or BAND is written
+        S_FAIL: ;
 
         default: state_q <= S_IDLE;
       endcase
@@ -603,6 +615,8 @@ module sl_ctrl (
         lock_timer_q <= (lock_timer_q == 9'(LOCK_TIMEOUT)) ? lock_timer_q : lock_timer_q + 9'd1;
         if (!tracking) last_early_q <= early_q;
 
+        if (same_run_q != 0 && early_q != last_early_q) resume_hold_q <= 1'b0;
+
         if (resync_q != 0) resync_q <= resync_q - 2'd1;
         else if (tracking && acquiring_q && same_run_q != 0 && same_run_q[3:0] == RESYNC_RUN)
           resync_q <= 2'(SYNC_CYCLES);
@@ -618,6 +632,9 @@ module sl_ctrl (
         rail_run_q     <= '0;
         lock_timer_q   <= '0;
         resync_q       <= '0;
+        if (state_q != S_PAUSE_INJ && state_q != S_PAUSED && state_q != S_RESTART && state_q != S_INJ_SETTLE &&
+            state_q != S_SYNC && state_q != S_SYNC_WAIT)
+          resume_hold_q <= 1'b0;
         if (state_q != S_BAND_SEARCH && state_q != S_TRIM_SEARCH) div_mark_q <= div_count;
       end
 
@@ -683,7 +700,7 @@ module sl_ctrl (
     inj_en   = (state_q == S_INJ_SETTLE || state_q == S_SYNC || state_q == S_SYNC_WAIT || state_q == S_TRACK)
                && !ref_lost_div_q;
     div_sync = state_q == S_SYNC || resync_q != 0;
-    retain   = ctrl_q[CTRL_RETAIN] || !released || lol_q || ref_lost_div_q || hold_q != 0
+    retain   = ctrl_q[CTRL_RETAIN] || !released || lol_q || ref_lost_div_q || hold_q != 0 || resume_hold_q
                || (ctrl_q[CTRL_RETAIN_TRACK] && trim_step_q);
     for (int i = 0; i < 15; i++) band_therm[i] = band_q > 4'(i);
     trim     = trim_q;
