@@ -27,7 +27,7 @@ constexpr int kCtrlStart = 0x01, kCtrlPause = 0x02, kCtrlTrack = 0x10, kCtrlResu
 struct Outputs {
   bool bias_en = false, ring_rst = false, pause = false, retain = true, inj_en = false, div_sync = false;
   bool locked = false, lol = false, fail = false;
-  int band = 0, trim = 0, nsel = 16, state = 0;
+  int band = 0, trim = 0, nsel = 16, state = 0, status = 0;
 };
 
 // Ring phase in cycles: phase(t) = phase_a + f0 [(t - t_a) + (S / VDD) integral of v from t_a to t]
@@ -141,6 +141,9 @@ class Simulation {
   }
 
  private:
+  bool ref_missing(int k) const {
+    return o_.ref_stop_cycle >= 0 && k >= o_.ref_stop_cycle && k < o_.ref_stop_cycle + o_.ref_stop_cycles;
+  }
   double step(int k) const { return o_.ref_step_cycle >= 0 && k >= o_.ref_step_cycle ? o_.ref_step_ps * kPs : 0; }
   double ref_fall(int k) const { return k * kRef + step(k); }
   double ref_rise(int k) const { return (k + 0.5) * kRef + step(k); }
@@ -231,6 +234,7 @@ class Simulation {
     out.trim = ctrl_->trim;
     out.nsel = ctrl_->nsel;
     out.state = ctrl_->reg_rdata & 0xf;
+    out.status = ctrl_->reg_rdata;
     return out;
   }
 
@@ -286,7 +290,7 @@ class Simulation {
   void on_ref_fall(const Event& e) {
     now_ = e.t;
     int k = e.index;
-    if (ctrl_) {
+    if (ctrl_ && !ref_missing(k)) {
       int writes = 0;
       for (const auto& w : o_.writes) {
         if (w.cycle != k) continue;
@@ -327,7 +331,23 @@ class Simulation {
     c.lol = out_.lol;
     c.fail = out_.fail;
     c.state = out_.state;
+    c.status = out_.status;
     last_cycle_ = k;
+
+    // A stopped REF clocks nothing; the outputs that DIV's watchdog moves are read as they stand
+    if (ref_missing(k)) {
+      c.ref = false;
+      if (ctrl_) {
+        Outputs now = read_outputs();
+        c.retain = now.retain;
+        c.inj_en = now.inj_en;
+        c.locked = now.locked;
+        c.lol = now.lol;
+        c.status = now.status;
+      }
+      if (k + 1 < o_.cycles) push(ref_fall(k + 1), Kind::ref_fall, k + 1, 0);
+      return;
+    }
 
     if (out_.div_sync && !div_reset_) {
       // Reload on the ring's falling edge after REFB: the nearest rising edge counts as zero
@@ -387,7 +407,7 @@ class Simulation {
       double t_ninj = t + fit_.ckdiv_lead_ps * kPs;
       int k = static_cast<int>(std::floor((t_ninj - fit_.ptc_zero_ps * kPs) / kRef));
       for (int j = k - 1; j <= k + 1; ++j) {
-        if (j < 0 || j >= o_.cycles || j == last_injected_) continue;
+        if (j < 0 || j >= o_.cycles || j == last_injected_ || ref_missing(j)) continue;
         double theta = ref_rise(j) + fit_.ptc_zero_ps * kPs - t_ninj;
         if (std::fabs(theta) >= period / 2) continue;
         double correction = fit_correction(fit_, theta / kPs, period / kPs) * kPs;

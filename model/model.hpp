@@ -45,6 +45,8 @@ struct ModelOptions {
   Ripple ripple;
   double ref_step_ps = 0;     // every REF edge from ref_step_cycle on is this much later
   int ref_step_cycle = -1;
+  int ref_stop_cycle = -1;    // REF stops: no edges in the cycles [ref_stop_cycle, ref_stop_cycle + ref_stop_cycles)
+  int ref_stop_cycles = 0;
 
   bool noise = false;         // seeded phase increments from the fit's noise terms
   std::uint64_t seed = 1;
@@ -64,6 +66,8 @@ struct CycleRecord {
   int band = 0, trim = 0;
   bool inj_en = false, retain = true, locked = false, lol = false, fail = false;
   int state = 0;              // sl_ctrl's STATUS state field
+  int status = 0;             // sl_ctrl's whole STATUS word
+  bool ref = true;            // REF had its edges in this cycle
 };
 
 struct ModelRun {
