@@ -1,0 +1,525 @@
+// sealock-bench logic: sl_ctrl closed around the loop model, and the Icarus reset test
+#include "commands.hpp"
+#include "logic.hpp"
+
+#include <sys/resource.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <functional>
+#include <iostream>
+#include <regex>
+#include <set>
+#include <sstream>
+
+namespace sealock {
+
+const std::vector<std::string> kLogicKinds = {"start_states", "edge",   "outside", "band_write", "n_write",
+                                              "bad_n",        "rail",   "pause",   "ref_stop",   "retain_track",
+                                              "resume"};
+
+namespace {
+
+constexpr int kAddrCtrl = 0, kAddrNsel = 1, kAddrBand = 2;
+constexpr int kStart = 0x01, kPause = 0x02, kTrack = 0x10, kResume = 0x20, kRelock = 0x40;
+constexpr int kStateRingReset = 2, kStateBandSearch = 3, kStateInjSettle = 4, kStateSyncWait = 6;
+constexpr int kStateTrack = 7, kStatePauseInj = 8, kStatePaused = 9, kStateFail = 12;
+constexpr int kStatusBadN = 0x80, kStatusRefLost = 0x100;
+constexpr double kRefHz = 250e6;
+
+std::string trimmed(const std::string& text) {
+  size_t a = text.find_first_not_of(" \t\r");
+  if (a == std::string::npos) return "";
+  size_t b = text.find_last_not_of(" \t\r");
+  return text.substr(a, b - a + 1);
+}
+
+double own_and_child_cpu_minutes() {
+  rusage self{};
+  getrusage(RUSAGE_SELF, &self);
+  double s = self.ru_utime.tv_sec + self.ru_stime.tv_sec + 1e-6 * (self.ru_utime.tv_usec + self.ru_stime.tv_usec);
+  return s / 60.0 + child_cpu_minutes();
+}
+
+}  // namespace
+
+// Case list
+
+double LogicCase::number(const std::string& key) const {
+  auto it = values.find(key);
+  if (it == values.end()) throw MeasureError("case " + name + ": no " + key);
+  const std::string& v = it->second;
+  char* end = nullptr;
+  double value = v.rfind("0x", 0) == 0 ? static_cast<double>(std::strtol(v.c_str() + 2, &end, 16))
+                                       : std::strtod(v.c_str(), &end);
+  if (v.empty() || v == "0x" || end != v.c_str() + v.size() || !std::isfinite(value))
+    throw MeasureError("case " + name + ": " + key + " is not a number: " + v);
+  return value;
+}
+
+double LogicCase::number(const std::string& key, double fallback) const {
+  return values.count(key) ? number(key) : fallback;
+}
+
+std::string LogicCase::text(const std::string& key, const std::string& fallback) const {
+  auto it = values.find(key);
+  return it == values.end() ? fallback : it->second;
+}
+
+std::vector<LogicCase> parse_logic_cases(const std::string& text, const std::string& where) {
+  std::vector<LogicCase> cases;
+  std::set<std::string> names;
+  std::istringstream in(text);
+  std::string line;
+  int number = 0;
+  while (std::getline(in, line)) {
+    ++number;
+    std::string body = trimmed(line);
+    if (body.empty() || body[0] == '#') continue;
+    std::istringstream words(body);
+    LogicCase c;
+    c.line = number;
+    std::string at = where + ":" + std::to_string(number);
+    if (!(words >> c.name >> c.kind)) throw MeasureError("logic cases: unparsed line " + at);
+    if (std::find(kLogicKinds.begin(), kLogicKinds.end(), c.kind) == kLogicKinds.end())
+      throw MeasureError("logic cases: unknown kind " + c.kind + " at " + at);
+    if (!names.insert(c.name).second) throw MeasureError("logic cases: repeated name " + c.name + " at " + at);
+    std::string pair;
+    while (words >> pair) {
+      size_t equals = pair.find('=');
+      if (equals == std::string::npos || equals == 0 || equals + 1 == pair.size())
+        throw MeasureError("logic cases: unparsed value " + pair + " at " + at);
+      if (!c.values.emplace(pair.substr(0, equals), pair.substr(equals + 1)).second)
+        throw MeasureError("logic cases: repeated key in " + pair + " at " + at);
+    }
+    cases.push_back(c);
+  }
+  if (cases.empty()) throw MeasureError("logic cases: no case in " + where);
+  return cases;
+}
+
+std::vector<LogicCase> read_logic_cases(const std::string& path) { return parse_logic_cases(read_text(path), path); }
+
+int log_count(const std::string& log, const std::string& name, const std::string& done_marker) {
+  if (log.find(done_marker) == std::string::npos) throw MeasureError("the log has no " + done_marker);
+  std::regex line("^" + name + " = (.*)$");
+  std::istringstream in(log);
+  std::string text;
+  int found = 0, value = 0;
+  while (std::getline(in, text)) {
+    std::smatch m;
+    std::string body = trimmed(text);
+    if (!std::regex_match(body, m, line)) continue;
+    std::string v = m[1];
+    if (v.empty() || v.find_first_not_of("0123456789") != std::string::npos)
+      throw MeasureError("the log's " + name + " is garbled: " + v);
+    value = std::stoi(v);
+    ++found;
+  }
+  if (found != 1) throw MeasureError("the log holds " + std::to_string(found) + " lines of " + name);
+  return value;
+}
+
+CornerFit scaled_fit(const CornerFit& fit, double factor) {
+  if (!(factor > 0)) throw MeasureError("scaled fit: factor must be positive");
+  CornerFit scaled = fit;
+  for (auto& band : scaled.f_ghz)
+    for (auto& f : band) f *= factor;
+  return scaled;
+}
+
+// Checks on a run
+
+std::vector<std::string> sequence_errors(const ModelRun& run) {
+  std::vector<std::string> errors;
+  auto add = [&](int k, const std::string& what) {
+    if (errors.size() < 4) errors.push_back("cycle " + std::to_string(k) + ": " + what);
+  };
+  for (size_t k = 0; k < run.cycles.size(); ++k) {
+    const CycleRecord& c = run.cycles[k];
+    if (c.inj_en && (c.state < kStateInjSettle || c.state > kStateTrack))
+      add(k, "injection on in state " + std::to_string(c.state));
+    if (c.fail && (c.inj_en || !c.retain)) add(k, "fail without injection off and RETAIN held");
+    if (k == 0) continue;
+    const CycleRecord& p = run.cycles[k - 1];
+    bool band_moved = c.band != p.band, trim_moved = c.trim != p.trim;
+    bool tracking_step = c.state == kStateTrack && p.state == kStateTrack && !band_moved &&
+                         std::abs(c.trim - p.trim) == 1;
+    if ((band_moved || trim_moved) && !tracking_step && !c.retain)
+      add(k, "codes moved outside a tracking step with RETAIN low (band " + std::to_string(p.band) + " to " +
+                 std::to_string(c.band) + ", trim " + std::to_string(p.trim) + " to " + std::to_string(c.trim) +
+                 ")");
+  }
+  return errors;
+}
+
+std::vector<std::string> lock_errors(const ModelRun& run, int n) {
+  std::vector<std::string> errors;
+  // The run's last cycle can end inside its REF period: the window ends before it
+  int size = static_cast<int>(run.cycles.size()) - 1;
+  if (size < 16) return {"the run holds fewer than 17 cycles"};
+  const CycleRecord& last = run.cycles[size - 1];
+  if (!last.locked) errors.push_back("not locked at the end (state " + std::to_string(last.state) + ")");
+  if (last.fail) errors.push_back("fail set at the end");
+  if (!model_locked(run, size - 16, size, n))
+    errors.push_back("the model's lock test fails over the last 16 cycles at N = " + std::to_string(n));
+  return errors;
+}
+
+namespace {
+
+// One case's run and its verdict
+
+struct Verdict {
+  std::vector<std::string> errors;
+  std::string note;
+  void add(const std::vector<std::string>& more, const std::string& where = "") {
+    for (const auto& e : more) errors.push_back(where.empty() ? e : where + ": " + e);
+  }
+  void expect(bool condition, const std::string& what) {
+    if (!condition) errors.push_back(what);
+  }
+};
+
+ModelOptions start_options(int n, int ctrl, int div_start) {
+  ModelOptions o;
+  o.n = n;
+  o.logic = true;
+  o.writes = {{0, kAddrNsel, n}, {1, kAddrCtrl, ctrl}};
+  o.div_start = div_start;
+  double period_ps = 1e12 / (n * kRefHz);
+  o.ring_start_ps = std::fmod(div_start * 0.37 * period_ps, period_ps);
+  o.cycles = 6000;
+  return o;
+}
+
+int first_cycle(const ModelRun& run, int from, const std::function<bool(const CycleRecord&)>& test) {
+  for (int k = std::max(0, from); k < static_cast<int>(run.cycles.size()); ++k)
+    if (test(run.cycles[k])) return k;
+  return -1;
+}
+
+// Runs to lock, then again with a write or event placed after it; returns the first run's lock cycle
+int lock_cycle_of(const CornerFit& fit, ModelOptions o, Verdict& v) {
+  o.stop_after_lock = 20;
+  ModelRun run = run_model(fit, o);
+  if (run.lock_cycle < 0) v.errors.push_back("no lock before the event");
+  return run.lock_cycle;
+}
+
+double target_hz(int n) { return n * kRefHz; }
+
+Verdict run_case(const CornerFit& base, const LogicCase& c) {
+  Verdict v;
+  int n = static_cast<int>(c.number("n", 16));
+  int ctrl = static_cast<int>(c.number("ctrl", kStart | kTrack | kRelock));
+
+  if (c.kind == "start_states") {
+    int worst = -1, worst_state = -1;
+    std::vector<int> missed;
+    for (int state = 0; state < n; ++state) {
+      ModelOptions o = start_options(n, ctrl, state);
+      o.stop_after_lock = 100;
+      ModelRun run = run_model(base, o);
+      auto errors = lock_errors(run, n);
+      auto sequence = sequence_errors(run);
+      errors.insert(errors.end(), sequence.begin(), sequence.end());
+      if (!errors.empty()) {
+        missed.push_back(state);
+        v.add(errors, "divider state " + std::to_string(state));
+        continue;
+      }
+      if (run.lock_cycle > worst) {
+        worst = run.lock_cycle;
+        worst_state = state;
+      }
+    }
+    v.note = "worst lock at cycle " + std::to_string(worst) + " (" + std::to_string(worst * 4e-3) +
+             " us) from divider state " + std::to_string(worst_state) + ", " + std::to_string(missed.size()) +
+             " states missed";
+    return v;
+  }
+
+  if (c.kind == "edge" || c.kind == "outside") {
+    std::string side = c.text("side", "");
+    double margin = c.number("margin_pct") / 100;
+    int band = static_cast<int>(c.number("band", 0));
+    double t = target_hz(n), factor = 0;
+    if (side == "low") factor = t / (fit_frequency(base, band, 0) * (1 + margin));
+    else if (side == "high") factor = t / (fit_frequency(base, band, 255) * (1 - margin));
+    else if (side == "overlap")
+      factor = t / std::sqrt(fit_frequency(base, band, 255) * fit_frequency(base, band + 1, 0));
+    else if (side == "above") factor = t / (fit_frequency(base, 15, 255) * (1 + margin));
+    else if (side == "below") factor = t / (fit_frequency(base, 0, 0) * (1 - margin));
+    else throw MeasureError("case " + c.name + ": side must be low, high, overlap, above or below");
+    CornerFit fit = scaled_fit(base, factor);
+    ModelOptions o = start_options(n, ctrl, static_cast<int>(c.number("div_start", 0)));
+    o.cycles = 8000;
+    if (c.text("expect", c.kind == "edge" ? "lock" : "fail") == "lock") {
+      o.stop_after_lock = 100;
+      ModelRun run = run_model(fit, o);
+      v.add(lock_errors(run, n));
+      v.add(sequence_errors(run));
+      const CycleRecord& last = run.cycles.back();
+      double error = fit_frequency(fit, last.band, last.trim) / t - 1;
+      v.expect(std::fabs(error) < 0.003, "the locked codes run " + std::to_string(error * 100) + "% from the target");
+      v.note = "locked at cycle " + std::to_string(run.lock_cycle) + ", band " + std::to_string(last.band) +
+               " trim " + std::to_string(last.trim);
+    } else {
+      ModelRun run = run_model(fit, o);
+      v.add(sequence_errors(run));
+      const CycleRecord& last = run.cycles.back();
+      v.expect(run.lock_cycle < 0, "sl_ctrl locked at cycle " + std::to_string(run.lock_cycle));
+      v.expect(last.fail && last.state == kStateFail, "fail not set at the end (state " + std::to_string(last.state) + ")");
+      v.expect(!last.inj_en && last.retain, "injection on or RETAIN low at the end");
+      int failed = first_cycle(run, 0, [](const CycleRecord& r) { return r.fail; });
+      v.note = "fail from cycle " + std::to_string(failed);
+    }
+    return v;
+  }
+
+  if (c.kind == "band_write" || c.kind == "n_write" || c.kind == "bad_n") {
+    ModelOptions o = start_options(n, ctrl, static_cast<int>(c.number("div_start", 0)));
+    int lock = lock_cycle_of(base, o, v);
+    if (lock < 0) return v;
+    int at = lock + 100;
+    ModelRun before = run_model(base, [&] { ModelOptions p = o; p.cycles = at + 1; return p; }());
+    int band_then = before.cycles.back().band;
+    int n_after = n;
+    if (c.kind == "band_write") {
+      int band = std::clamp(band_then + static_cast<int>(c.number("delta")), 0, 15);
+      o.writes.push_back({at, kAddrBand, band});
+    } else {
+      int written = static_cast<int>(c.number("new_n"));
+      o.writes.push_back({at, kAddrNsel, written});
+      if (c.kind == "n_write") n_after = written;
+    }
+    o.cycles = at + 4000;
+    ModelRun run = run_model(base, o);
+    v.add(sequence_errors(run));
+    const CycleRecord& next = run.cycles[at];
+    if (c.kind == "bad_n") {
+      v.expect(next.status & kStatusBadN, "STATUS.bad_n not set after the write");
+      v.expect(next.state == kStateTrack && next.locked, "the refused write moved the sequence or lock");
+      int dropped = first_cycle(run, at, [](const CycleRecord& r) { return !r.locked; });
+      v.expect(dropped < 0, "lock dropped at cycle " + std::to_string(dropped));
+    } else {
+      v.expect(next.state == kStateRingReset && !next.inj_en && next.retain,
+               "the write did not rerun the sequence with injection off and RETAIN held");
+      int relock = first_cycle(run, at + 1, [](const CycleRecord& r) { return r.locked; });
+      v.expect(relock > 0, "no relock after the write");
+      v.note = "relocked at cycle " + std::to_string(relock) + " (" + std::to_string(relock - at) +
+               " after the write), band " + std::to_string(run.cycles.back().band) + " trim " +
+               std::to_string(run.cycles.back().trim);
+    }
+    v.add(lock_errors(run, n_after));
+    return v;
+  }
+
+  if (c.kind == "rail") {
+    int band = static_cast<int>(c.number("band"));
+    double margin = c.number("margin_pct") / 100;
+    CornerFit fit = scaled_fit(base, target_hz(n) / (fit_frequency(base, band, 255) * (1 + margin)));
+    ModelOptions o;
+    o.n = n;
+    o.logic = true;
+    o.preset_start = true;
+    o.preset_ctrl = static_cast<int>(c.number("ctrl", kStart | kTrack | kResume | kRelock));
+    o.band = band;
+    o.trim = static_cast<int>(c.number("trim"));
+    o.cycles = 4000;
+    ModelRun run = run_model(fit, o);
+    v.add(sequence_errors(run));
+    int rail = first_cycle(run, 0, [](const CycleRecord& r) { return r.trim == 255; });
+    int search = first_cycle(run, std::max(rail, 0), [](const CycleRecord& r) { return r.state == kStateBandSearch; });
+    v.expect(rail >= 0, "the trim never reached its rail");
+    v.expect(search > rail, "no search after the rail");
+    if (search > 0) v.expect(run.cycles[search].retain, "RETAIN low in the search");
+    v.add(lock_errors(run, n));
+    v.note = "rail at cycle " + std::to_string(rail) + ", search from " + std::to_string(search) + ", band " +
+             std::to_string(run.cycles.back().band) + " trim " + std::to_string(run.cycles.back().trim);
+    return v;
+  }
+
+  if (c.kind == "pause") {
+    ModelOptions o = start_options(n, ctrl, 0);
+    int lock = lock_cycle_of(base, o, v);
+    if (lock < 0) return v;
+    int at = lock + 100, length = static_cast<int>(c.number("cycles")), release = at + length;
+    o.writes.push_back({at, kAddrCtrl, ctrl | kPause});
+    o.writes.push_back({release, kAddrCtrl, ctrl});
+    o.cycles = release + 300;
+    ModelRun run = run_model(base, o);
+    v.add(sequence_errors(run));
+    const CycleRecord& held = run.cycles[at - 1];
+    // The write lands on REF's falling edge of its cycle and the sequencer answers on the next
+    v.expect(run.cycles[at + 1].state == kStatePauseInj && !run.cycles[at + 1].inj_en,
+             "injection did not drop a cycle before the pause");
+    for (int k = at + 2; k < release; ++k) {
+      const CycleRecord& r = run.cycles[k];
+      if (r.state != kStatePaused || r.inj_en || !r.retain || r.band != held.band || r.trim != held.trim ||
+          (k > at + 2 && r.ring_edges != 0)) {
+        v.errors.push_back("cycle " + std::to_string(k) + " of the pause: not paused with codes held and the ring stopped");
+        break;
+      }
+    }
+    int released = first_cycle(run, release, [](const CycleRecord& r) { return !r.retain; });
+    v.expect(released > 0 && released - release <= 32, "RETAIN not released within 32 cycles of the resume");
+    int injecting = first_cycle(run, release, [](const CycleRecord& r) { return r.inj_en; });
+    v.expect(injecting > 0 && run.cycles[injecting].trim == held.trim && run.cycles[injecting].band == held.band,
+             "the resume did not start from the held codes");
+    int sync = first_cycle(run, release, [](const CycleRecord& r) { return r.state == kStateSyncWait; });
+    v.expect(sync > 0 && sync < released, "no SYNC before RETAIN's release");
+    if (released > 0)
+      v.expect(model_locked(run, released, released + 16, n), "the loop fails the lock test over the 16 cycles after RETAIN's release");
+    v.add(lock_errors(run, n));
+    v.note = "RETAIN released " + std::to_string(released - release) + " cycles after the resume";
+    return v;
+  }
+
+  if (c.kind == "ref_stop") {
+    ModelOptions o = start_options(n, ctrl, 0);
+    int lock = lock_cycle_of(base, o, v);
+    if (lock < 0) return v;
+    int at = lock + 100, length = static_cast<int>(c.number("cycles"));
+    o.ref_stop_cycle = at;
+    o.ref_stop_cycles = length;
+    o.cycles = at + length + 3000;
+    ModelRun run = run_model(base, o);
+    v.add(sequence_errors(run));
+    const CycleRecord& stopped = run.cycles[at + length - 1];
+    v.expect(!stopped.ref, "the model ran REF through the stop");
+    int search = first_cycle(run, at + length, [](const CycleRecord& r) { return r.state == kStateBandSearch; });
+    if (c.text("expect", "lost") == "lost") {
+      v.expect(stopped.retain && stopped.lol && !stopped.locked && (stopped.status & kStatusRefLost),
+               "by the end of the stop RETAIN, lol and STATUS.ref_lost are not all set, or locked still is");
+      v.expect(search > 0, "no relock search after REF returned");
+      v.expect(run.cycles[run.cycles.size() - 2].status & kStatusRefLost, "STATUS.ref_lost not held after the relock");
+      v.note = "search from cycle " + std::to_string(search) + ", " + std::to_string(search - at - length) +
+               " after REF returned";
+    } else {
+      // A stop shorter than the watchdog's count: the 64-cycle count, which spans it, loses lock
+      int lost = first_cycle(run, at, [](const CycleRecord& r) { return r.lol; });
+      v.expect(lost > 0 && lost <= at + length + 64, "no loss of lock from the count within 64 cycles");
+      v.expect(!(run.cycles[at + length - 1].status & kStatusRefLost), "ref_lost set by a stop shorter than the watchdog's");
+      v.expect(search > 0, "no relock search after the loss of lock");
+      v.note = "loss of lock at cycle " + std::to_string(lost) + ", " + std::to_string(lost - at - length) +
+               " after REF returned";
+    }
+    v.add(lock_errors(run, n));
+    return v;
+  }
+
+  if (c.kind == "retain_track") {
+    ModelOptions o = start_options(n, ctrl, 0);
+    o.stop_after_lock = static_cast<int>(c.number("cycles", 400));
+    ModelRun run = run_model(base, o);
+    v.add(sequence_errors(run));
+    v.add(lock_errors(run, n));
+    bool hold = (ctrl & 0x08) != 0;
+    int steps = 0, wrong = 0;
+    for (size_t k = std::max(run.lock_cycle, 1); k < run.cycles.size(); ++k) {
+      if (run.cycles[k].trim == run.cycles[k - 1].trim) continue;
+      ++steps;
+      if (run.cycles[k].retain != hold) ++wrong;
+    }
+    v.expect(steps > 0, "no tracking step after lock");
+    v.expect(wrong == 0, std::to_string(wrong) + " of " + std::to_string(steps) + " tracking steps with RETAIN " +
+                             (hold ? "low" : "high"));
+    v.note = std::to_string(steps) + " tracking steps after lock";
+    return v;
+  }
+
+  if (c.kind == "resume") {
+    ModelOptions o;
+    Codes codes = nearest_codes(base, target_hz(n));
+    o.n = n;
+    o.logic = true;
+    o.preset_start = true;
+    o.preset_ctrl = static_cast<int>(c.number("ctrl", kStart | kTrack | kResume));
+    o.band = codes.band;
+    o.trim = codes.trim + static_cast<int>(c.number("trim_offset", 0));
+    o.cycles = 600;
+    ModelRun run = run_model(base, o);
+    v.add(sequence_errors(run));
+    const CycleRecord& first = run.cycles.front();
+    v.expect(first.state == kStateInjSettle && first.inj_en && first.band == o.band && first.trim == o.trim,
+             "the prologue did not leave sl_ctrl at injection with the preset codes");
+    int tracking = first_cycle(run, 0, [](const CycleRecord& r) { return r.state == kStateTrack; });
+    v.expect(tracking >= 0 && tracking <= 10, "tracking later than 10 cycles after the prologue");
+    v.expect(tracking >= 0 && !run.cycles[tracking].retain, "RETAIN not released on tracking from held codes");
+    int sync = first_cycle(run, 0, [](const CycleRecord& r) { return r.state == kStateSyncWait; });
+    v.expect(sync > 0 && sync < tracking, "no SYNC before tracking");
+    v.add(lock_errors(run, n));
+    v.note = "tracking from cycle " + std::to_string(tracking) + ", locked at " + std::to_string(run.lock_cycle);
+    return v;
+  }
+
+  throw MeasureError("case " + c.name + ": kind " + c.kind + " has no runner");
+}
+
+// Icarus runs: the reset test and the transistor bench's d_cosim fixture alone
+
+std::string run_icarus(const Setup& s, const std::string& folder, const std::string& name,
+                       const std::vector<std::string>& sources) {
+  std::string command = "cd '" + folder + "' && iverilog -g2012 -o " + name + ".vvp";
+  for (const auto& f : sources) command += " '" + s.root + "/" + f + "'";
+  command += " > " + name + ".build.log 2>&1 && vvp -n " + name + ".vvp > " + name + ".log 2>&1";
+  progress("icarus: " + name);
+  int status = std::system(command.c_str());
+  if (status != 0) throw MeasureError("icarus " + name + " failed, see " + folder + "/" + name + "*.log");
+  return read_text(folder + "/" + name + ".log");
+}
+
+}  // namespace
+
+int run_logic(const Setup& s) {
+  std::string folder = s.dir + "/logic";
+  make_dirs(folder);
+  CornerFit fit = read_fit(s.root + "/tests/cases/fit_tt.txt");
+  auto cases = read_logic_cases(s.root + "/tests/cases/logic_cases.txt");
+
+  // Closed-loop cases
+  std::vector<std::string> failed;
+  for (const auto& c : cases) {
+    progress("case " + c.name);
+    Verdict v;
+    try {
+      v = run_case(fit, c);
+    } catch (const MeasureError& e) {
+      v.errors.push_back(std::string("could not run: ") + e.what());
+    }
+    std::cout << "case " << c.name << " (" << c.kind << "): " << (v.errors.empty() ? "pass" : "FAIL");
+    if (!v.note.empty()) std::cout << ", " << v.note;
+    std::cout << "\n";
+    for (const auto& e : v.errors) std::cout << "  " << e << "\n";
+    if (!v.errors.empty()) failed.push_back(c.name);
+  }
+
+  // The fixture that starts sl_ctrl in the transistor loop bench
+  int fixture_errors = 0;
+  try {
+    std::string log = run_icarus(s, folder, "fixture",
+                                 {"benches/logic/sl_ctrl_cosim_tb.sv", "benches/cosim/sl_ctrl_cosim.v", "rtl/sl_ctrl.sv"});
+    fixture_errors = log_count(log, "fixture_errors", "fixture_test_done");
+  } catch (const MeasureError& e) {
+    std::cout << "  fixture: " << e.what() << "\n";
+    fixture_errors = -1;
+  }
+  std::cout << "case cosim_fixture (icarus): " << (fixture_errors == 0 ? "pass" : "FAIL") << "\n";
+  if (fixture_errors != 0) failed.push_back("cosim_fixture");
+
+  // Reset test: every output known once reset is applied
+  std::string log = run_icarus(s, folder, "reset", {"benches/logic/sl_ctrl_reset_tb.sv", "rtl/sl_ctrl.sv"});
+  int unknown = log_count(log, "unknown_outputs", "reset_test_done");
+
+  std::cout << "cases = " << cases.size() + 1 << "\n";
+  std::cout << "failures = " << failed.size() << "\n";
+  for (const auto& name : failed) std::cout << "failed case: " << name << "\n";
+  std::cout << "unknown_outputs = " << unknown << "\n";
+  std::cout << "cpu_min = " << own_and_child_cpu_minutes() << "\n";
+  return 0;
+}
+
+}  // namespace sealock
