@@ -559,10 +559,13 @@ double model_lock_us(const CornerFit& fit, std::ostream& out, int max_cycles) {
       o.ring_start_ps = std::fmod(start * 0.37 * period_ps, period_ps);
       o.cycles = max_cycles;
       o.stop_after_lock = 20;
+      o.noise = true;
       ModelRun run = run_model(fit, o);
       std::string where = "N = " + std::to_string(n) + " from divider state " + std::to_string(start);
       if (run.lock_cycle < 0) {
-        failures.push_back("no lock within " + std::to_string(max_cycles) + " cycles at " + where);
+        bool failed = !run.cycles.empty() && run.cycles.back().fail;
+        failures.push_back((failed ? "sl_ctrl reported fail" : "no lock within " + std::to_string(max_cycles) + " cycles") +
+                           " at " + where);
         all = false;
         continue;
       }
@@ -613,6 +616,7 @@ int model_relock_cycles(const CornerFit& fit, std::ostream& out) {
     o.writes = {{pause_at, kAddrCtrl, o.preset_ctrl | kCtrlPause}, {release, kAddrCtrl, o.preset_ctrl}};
     o.ring_start_ps = phase * period_ps / 8;
     o.cycles = release + after;
+    o.noise = true;
     ModelRun run = run_model(fit, o);
     if (!model_locked(run, pause_at - 16, pause_at, n))
       throw MeasureError("model: not locked before the pause");
@@ -686,6 +690,12 @@ StepResponse model_step_response(const CornerFit& fit, const StepSetup& setup, s
   o.ref_step_cycle = setup.step_cycle;
   o.cycles = setup.cycles;
   o.ring_start_ps = setup.ring_start_ps;
+  if (setup.aligned_start) {
+    // The first REF edge rises at half a REF period
+    double period_ps = 1e12 / fit_frequency(fit, setup.band, setup.trim);
+    double offset = 1e12 * kRef / 2 + fit.ptc_zero_ps - fit.ckdiv_lead_ps - fit.restart_delay_ps;
+    o.ring_start_ps = offset - period_ps * std::floor(offset / period_ps);
+  }
   ModelRun run = run_model(fit, o);
   StepResponse response;
   for (const auto& c : run.cycles) response.phase_ps.push_back(c.phase_ps);
@@ -696,6 +706,15 @@ StepResponse model_step_response(const CornerFit& fit, const StepSetup& setup, s
       << "model_step_tau_ns = " << response.decay.tau_cycles * kRef * 1e9 << "\n"
       << "model_step_peak_ps = " << response.decay.peak_ps << "\n";
   return response;
+}
+
+StepComparison compare_step(const DecayFit& model, const DecayFit& transistor, std::ostream& out) {
+  if (!(transistor.tau_cycles > 0) || transistor.peak_ps == 0) throw MeasureError("step comparison: no transistor decay");
+  StepComparison c;
+  c.settle_err_pct = 100 * (model.tau_cycles - transistor.tau_cycles) / transistor.tau_cycles;
+  c.peak_err_pct = 100 * (model.peak_ps - transistor.peak_ps) / std::fabs(transistor.peak_ps);
+  out << "settle_err_pct = " << c.settle_err_pct << "\n" << "peak_err_pct = " << c.peak_err_pct << "\n";
+  return c;
 }
 
 OffsetRun model_offset_run(const CornerFit& fit, int code_offset, std::ostream& out, int cycles) {
@@ -731,6 +750,7 @@ OffsetRun model_offset_run(const CornerFit& fit, int code_offset, std::ostream& 
     if (code_offset < 0) r.overshoot_codes = std::max(r.overshoot_codes, t - high);
     else r.overshoot_codes = std::max(r.overshoot_codes, low - t);
   }
+  if (r.settle_cycles < 0) r.overshoot_codes = -1;
   std::string name = signed_name(code_offset);
   out << "offset_settle_cycles_" << name << " = " << r.settle_cycles << "\n"
       << "offset_overshoot_codes_" << name << " = " << r.overshoot_codes << "\n"

@@ -102,6 +102,7 @@ DecayFit fit_decay(const std::vector<double>& error_ps, int step_index);
 // Lock from reset, searches included, for N = 10 to 18 and every divider start state. Prints
 // lock_us_n<N> (worst over start states), lock_us (worst over N) and lock_worst_n. Throws MeasureError
 // when a start does not lock within max_cycles, or sl_ctrl locks where the model's lock test fails.
+// Lock and relock runs take the fit's noise terms, seeded.
 double model_lock_us(const CornerFit& fit, std::ostream& out = std::cout, int max_cycles = 4000);
 
 // Cycles from a pause's release to the first of 16 cycles that pass the lock test with RETAIN low,
@@ -125,6 +126,7 @@ struct StepSetup {
   int cycles = 48;
   bool logic = true;
   double ring_start_ps = 0;
+  bool aligned_start = false;  // start the ring where its first injected edge meets the injection
 };
 struct StepResponse {
   std::vector<double> phase_ps;  // DIV minus strobe per REF cycle
@@ -132,10 +134,18 @@ struct StepResponse {
 };
 StepResponse model_step_response(const CornerFit& fit, const StepSetup& setup, std::ostream& out = std::cout);
 
+// The model's step against the transistor run's, both fitted by fit_decay: prints settle_err_pct and
+// peak_err_pct, the model's tau and peak less the transistor run's, in percent of the transistor run's
+struct StepComparison {
+  double settle_err_pct = 0, peak_err_pct = 0;
+};
+StepComparison compare_step(const DecayFit& model, const DecayFit& transistor, std::ostream& out = std::cout);
+
 // The tracking filter's pull-in from code_offset codes off the 4 GHz trim at N = 16, on the resume
 // path. Prints offset_settle_cycles_<m|p><codes>, offset_overshoot_codes_<m|p><codes>,
 // offset_final_trim_<m|p><codes>; settle is the first cycle after which the trim holds two adjacent
-// codes and the phase passes the lock test (-1 when it never does).
+// codes and the phase passes the lock test, overshoot the furthest the trim went past those two codes
+// (both -1 when the run never settles).
 struct OffsetRun {
   int start_trim = 0, final_trim = 0, settle_cycles = -1, overshoot_codes = 0;
   std::vector<int> trim;
