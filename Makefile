@@ -20,7 +20,7 @@ MODEL_HEADERS := $(wildcard model/*.hpp)
 MODEL_FLAGS   := -Ibenches/src -Imodel -isystem $(VERILATED) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
 LINK          := $(VERILATED_LIB) -pthread
 
-.PHONY: all loop test unit lint plots model-plots review-r3 review-r10 review-l1 clean
+.PHONY: all loop logic test unit lint plots model-plots review-r3 review-r10 review-l1 clean
 
 all: benches/sealock-bench
 
@@ -49,6 +49,10 @@ unit: $(TESTS)
 
 lint:
 	verilator --lint-only -Wall -Wno-UNUSEDSIGNAL rtl/sl_ctrl.sv
+
+# The logic bench: sl_ctrl around the loop model, the d_cosim fixture and the reset test in Icarus
+logic: benches/sealock-bench
+	benches/sealock-bench logic
 
 # Everything from source, then the whole sign-off, then the open list
 test: all unit lint

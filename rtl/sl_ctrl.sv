@@ -276,12 +276,17 @@ module sl_ctrl (
   assign count_in_range = window_count >= 10'd63 && window_count <= 10'd65;
   assign rail_push      = (trim_q == 8'hff && !early_q) || (trim_q == 8'd0 && early_q);
 
+  // A run of equal decisions or rail pushes as long as LOCKCFG (one at least)
+  function automatic logic run_limit(input logic [7:0] run);
+    return run != 0 && run >= lockcfg_q;
+  endfunction
+
   logic lose_lock, acquire_fail, gain_lock;
   assign lose_lock = in_track && locked_q &&
-                     ((count_end && !count_in_range) || same_run_q >= lockcfg_q ||
-                      (tracking && rail_run_q >= lockcfg_q) || ref_lost_event);
+                     ((count_end && !count_in_range) || run_limit(same_run_q) ||
+                      (tracking && run_limit(rail_run_q)) || ref_lost_event);
   assign acquire_fail = in_track && acquiring_q && ctrl_q[CTRL_TRACK] &&
-                        (rail_run_q >= lockcfg_q || lock_timer_q == 9'(LOCK_TIMEOUT) || ref_lost_event);
+                        (run_limit(rail_run_q) || lock_timer_q == 9'(LOCK_TIMEOUT) || ref_lost_event);
   assign gain_lock = in_track && !locked_q && decisions_ok_q && count_ok_q;
 
   logic searching;

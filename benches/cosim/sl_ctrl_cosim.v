@@ -113,10 +113,12 @@ module sl_ctrl_cosim #(
   initial begin
     prologue     = 1'b1;
     prologue_clk = 1'b1;
-    rst_n        = 1'b0;
+    rst_n        = 1'b1;
     reg_addr     = 4'd0;
     reg_wdata    = 16'd0;
     reg_we       = 1'b0;
+    // Reset needs a falling rst_n, because Verilator starts it at 0, which is no edge
+    #1 rst_n = 1'b0;
     #1 rst_n = 1'b1;
     write_register(4'd1, 16'(NSEL));
     write_register(4'd2, 16'(BAND));

@@ -54,7 +54,7 @@ module sl_ctrl_cosim_tb;
   endtask
 
   initial begin
-    wait (fixture.prologue == 1'b0);
+    @(negedge fixture.prologue);
     $display("fixture: prologue over at %0t ps", $time);
     for (int k = 0; k < 16; k++) begin
       @(posedge ref_clk) #100;

@@ -17,11 +17,11 @@ namespace sealock {
 
 const std::vector<std::string> kLogicKinds = {"start_states", "edge",   "outside", "band_write", "n_write",
                                               "bad_n",        "rail",   "pause",   "ref_stop",   "retain_track",
-                                              "resume"};
+                                              "resume",       "trim_write"};
 
 namespace {
 
-constexpr int kAddrCtrl = 0, kAddrNsel = 1, kAddrBand = 2;
+constexpr int kAddrCtrl = 0, kAddrNsel = 1, kAddrBand = 2, kAddrTrim = 3;
 constexpr int kStart = 0x01, kPause = 0x02, kTrack = 0x10, kResume = 0x20, kRelock = 0x40;
 constexpr int kStateRingReset = 2, kStateBandSearch = 3, kStateInjSettle = 4, kStateSyncWait = 6;
 constexpr int kStateTrack = 7, kStatePauseInj = 8, kStatePaused = 9, kStateFail = 12;
@@ -456,6 +456,35 @@ Verdict run_case(const CornerFit& base, const LogicCase& c) {
     return v;
   }
 
+  if (c.kind == "trim_write") {
+    ModelOptions o;
+    Codes codes = nearest_codes(base, target_hz(n));
+    o.n = n;
+    o.logic = true;
+    o.preset_start = true;
+    o.preset_ctrl = static_cast<int>(c.number("ctrl"));
+    o.band = codes.band;
+    o.trim = codes.trim;
+    int at = 150, written = codes.trim + static_cast<int>(c.number("delta"));
+    o.writes = {{at, kAddrTrim, written}};
+    o.cycles = 400;
+    ModelRun run = run_model(base, o);
+    v.add(sequence_errors(run));
+    const CycleRecord& before = run.cycles[at - 1];
+    const CycleRecord& after = run.cycles[at];
+    if (o.preset_ctrl & kTrack) {
+      v.expect(std::abs(after.trim - before.trim) <= 1, "a TRIM write while tracking moved the code");
+    } else {
+      v.expect(after.trim == written, "the TRIM write in manual mode did not load the code");
+      bool held = true;
+      for (int k = at; k < at + 8; ++k) held &= run.cycles[k].retain;
+      v.expect(held, "RETAIN not held for 8 cycles after the TRIM write");
+      v.expect(run.cycles.back().trim == written, "the trim moved in manual mode");
+    }
+    v.note = "trim " + std::to_string(before.trim) + " to " + std::to_string(after.trim) + " on the write";
+    return v;
+  }
+
   throw MeasureError("case " + c.name + ": kind " + c.kind + " has no runner");
 }
 
@@ -470,6 +499,19 @@ std::string run_icarus(const Setup& s, const std::string& folder, const std::str
   int status = std::system(command.c_str());
   if (status != 0) throw MeasureError("icarus " + name + " failed, see " + folder + "/" + name + "*.log");
   return read_text(folder + "/" + name + ".log");
+}
+
+// The same fixture under Verilator with timing, as the transistor bench builds it for d_cosim
+std::string run_verilator_fixture(const Setup& s, const std::string& folder) {
+  std::string command = "cd '" + folder + "' && verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style" +
+                        " --top-module sl_ctrl_cosim_tb -Mdir fixture_obj_dir '" + s.root +
+                        "/benches/logic/sl_ctrl_cosim_tb.sv' '" + s.root + "/benches/cosim/sl_ctrl_cosim.v' '" +
+                        s.root + "/rtl/sl_ctrl.sv' > fixture_verilator.build.log 2>&1" +
+                        " && fixture_obj_dir/Vsl_ctrl_cosim_tb > fixture_verilator.log 2>&1";
+  progress("verilator: fixture");
+  int status = std::system(command.c_str());
+  if (status != 0) throw MeasureError("verilator fixture run failed, see " + folder + "/fixture_verilator*.log");
+  return read_text(folder + "/fixture_verilator.log");
 }
 
 }  // namespace
@@ -497,24 +539,30 @@ int run_logic(const Setup& s) {
     if (!v.errors.empty()) failed.push_back(c.name);
   }
 
-  // The fixture that starts sl_ctrl in the transistor loop bench
-  int fixture_errors = 0;
-  try {
-    std::string log = run_icarus(s, folder, "fixture",
-                                 {"benches/logic/sl_ctrl_cosim_tb.sv", "benches/cosim/sl_ctrl_cosim.v", "rtl/sl_ctrl.sv"});
-    fixture_errors = log_count(log, "fixture_errors", "fixture_test_done");
-  } catch (const MeasureError& e) {
-    std::cout << "  fixture: " << e.what() << "\n";
-    fixture_errors = -1;
+  // The fixture that starts sl_ctrl in the transistor loop bench, in both simulators
+  for (const std::string simulator : {"icarus", "verilator"}) {
+    int errors = 0;
+    try {
+      std::string log = simulator == "icarus"
+                            ? run_icarus(s, folder, "fixture",
+                                         {"benches/logic/sl_ctrl_cosim_tb.sv", "benches/cosim/sl_ctrl_cosim.v",
+                                          "rtl/sl_ctrl.sv"})
+                            : run_verilator_fixture(s, folder);
+      errors = log_count(log, "fixture_errors", "fixture_test_done");
+    } catch (const MeasureError& e) {
+      std::cout << "  fixture: " << e.what() << "\n";
+      errors = -1;
+    }
+    std::cout << "case cosim_fixture_" << simulator << " (" << simulator << "): " << (errors == 0 ? "pass" : "FAIL")
+              << "\n";
+    if (errors != 0) failed.push_back("cosim_fixture_" + simulator);
   }
-  std::cout << "case cosim_fixture (icarus): " << (fixture_errors == 0 ? "pass" : "FAIL") << "\n";
-  if (fixture_errors != 0) failed.push_back("cosim_fixture");
 
   // Reset test: every output known once reset is applied
   std::string log = run_icarus(s, folder, "reset", {"benches/logic/sl_ctrl_reset_tb.sv", "rtl/sl_ctrl.sv"});
   int unknown = log_count(log, "unknown_outputs", "reset_test_done");
 
-  std::cout << "cases = " << cases.size() + 1 << "\n";
+  std::cout << "cases = " << cases.size() + 2 << "\n";
   std::cout << "failures = " << failed.size() << "\n";
   for (const auto& name : failed) std::cout << "failed case: " << name << "\n";
   std::cout << "unknown_outputs = " << unknown << "\n";
