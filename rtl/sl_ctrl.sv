@@ -76,7 +76,7 @@ module sl_ctrl (
   // While acquiring, every 16 equal decisions pulse SYNC again: a pull-in from 10 to 20 codes off
   // can slip the ring by whole periods before injection holds it, and a divider left a period
   // off would keep the decisions one-sided.
-  localparam logic [3:0] RESYNC_RUN = 4'd0;
+  localparam int RESYNC_EVERY = 16;
 
   // A 64-cycle count resolves 1.6% and a trim LSB is about 0.04%, so trim steps below 64 codes are
   // decided on 256-cycle counts.
@@ -294,7 +294,7 @@ module sl_ctrl (
                      state_q == S_SYNC || state_q == S_SYNC_WAIT;
 
   logic n_legal, trim_writable, rerun_n, rerun_band;
-  assign n_legal       = reg_wdata[4:0] >= 5'd10 && reg_wdata[4:0] <= 5'd18;
+  assign n_legal       = reg_wdata >= 16'd10 && reg_wdata <= 16'd18;
   assign trim_writable = state_q == S_IDLE || (state_q == S_TRACK && !ctrl_q[CTRL_TRACK]);
   assign rerun_n       = reg_we && reg_addr == ADDR_NSEL && n_legal && state_q != S_IDLE;
   assign rerun_band    = reg_we && reg_addr == ADDR_BAND && state_q != S_IDLE;
@@ -623,7 +623,7 @@ module sl_ctrl (
         if (same_run_q != 0 && early_q != last_early_q) resume_hold_q <= 1'b0;
 
         if (resync_q != 0) resync_q <= resync_q - 2'd1;
-        else if (tracking && acquiring_q && same_run_q != 0 && same_run_q[3:0] == RESYNC_RUN)
+        else if (tracking && acquiring_q && same_run_q != 0 && same_run_q % 8'(RESYNC_EVERY) == 0)
           resync_q <= 2'(SYNC_CYCLES);
       end else begin
         win_cycle_q    <= '0;
