@@ -9,9 +9,11 @@ using namespace sealock;
 
 int main(int argc, char** argv) {
   const std::map<std::string, std::function<int(const Setup&)>> commands = {
+      {"logic", run_logic},
       {"loop", run_loop},
       {"tune", run_tune},
       {"tuning", run_tuning_table},
+      {"model", run_model_bench},
   };
   std::string usage =
       "usage: sealock-bench COMMAND [--corner NAME] [--stand-in ring,inj,...] [--dir DIR]\n"
