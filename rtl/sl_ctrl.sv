@@ -289,6 +289,14 @@ module sl_ctrl (
                         (run_limit(rail_run_q) || lock_timer_q == 9'(LOCK_TIMEOUT) || ref_lost_event);
   assign gain_lock = in_track && !locked_q && decisions_ok_q && count_ok_q;
 
+  // Search steps: the band range's low end and the trim's bits kept so far, after this count
+  logic [3:0] band_lo_next;
+  logic       marginal_next;
+  logic [7:0] trim_result_next;
+  assign band_lo_next     = band_qualifies ? band_q : band_lo_q;
+  assign marginal_next    = band_qualifies ? window_count == window - 10'd1 : marginal_q;
+  assign trim_result_next = count_slow ? trim_q : trim_result_q;
+
   logic searching;
   assign searching = state_q == S_BAND_SEARCH || state_q == S_TRIM_SEARCH || state_q == S_INJ_SETTLE ||
                      state_q == S_SYNC || state_q == S_SYNC_WAIT;
@@ -446,16 +454,12 @@ module sl_ctrl (
               trim_q        <= 8'h80;
               long_q        <= 1'b0;
             end else begin
-              logic [3:0] lo;
-              logic       marginal;
-              lo       = band_qualifies ? band_q : band_lo_q;
-              marginal = band_qualifies ? window_count == window - 10'd1 : marginal_q;
-              band_lo_q   <= lo;
-              marginal_q  <= marginal;
+              band_lo_q   <= band_lo_next;
+              marginal_q  <= marginal_next;
               band_step_q <= band_step_q >> 1;
               long_q      <= (band_step_q >> 1) == 4'd1;
-              if ((band_step_q >> 1) == 4'd1 && marginal) band_q <= lo;
-              else band_q <= lo + (band_step_q >> 1);
+              if ((band_step_q >> 1) == 4'd1 && marginal_next) band_q <= band_lo_next;
+              else band_q <= band_lo_next + (band_step_q >> 1);
             end
           end
         end
@@ -479,37 +483,35 @@ module sl_ctrl (
                 timer_q <= 9'(INJ_CYCLES - 1);
               end
             end else if (trim_bit_q != 8'd16) begin
-              if (count_slow) trim_result_q <= trim_q;
-              trim_bit_q <= trim_bit_q >> 1;
-              trim_q     <= (count_slow ? trim_q : trim_result_q) | (trim_bit_q >> 1);
-              long_q     <= (trim_bit_q >> 1) < LONG_BELOW;
+              trim_result_q <= trim_result_next;
+              trim_bit_q    <= trim_bit_q >> 1;
+              trim_q        <= trim_result_next | (trim_bit_q >> 1);
+              long_q        <= (trim_bit_q >> 1) < LONG_BELOW;
             end else begin
-              logic [7:0] result;
-              result = count_slow ? trim_q : trim_result_q;
-              trim_result_q <= result;
+              trim_result_q <= trim_result_next;
               long_q        <= 1'b1;
-              if (result == 8'hf0 && band_q != 4'd15 && !researched_q) begin
+              if (trim_result_next == 8'hf0 && band_q != 4'd15 && !researched_q) begin
                 researched_q  <= 1'b1;
                 band_q        <= band_q + 4'd1;
                 trim_result_q <= 8'd0;
                 trim_bit_q    <= 8'h80;
                 trim_q        <= 8'h80;
                 long_q        <= 1'b0;
-              end else if (result == 8'h00 && band_q != 4'd0 && !researched_q) begin
+              end else if (trim_result_next == 8'h00 && band_q != 4'd0 && !researched_q) begin
                 researched_q  <= 1'b1;
                 band_q        <= band_q - 4'd1;
                 trim_result_q <= 8'd0;
                 trim_bit_q    <= 8'h80;
                 trim_q        <= 8'h80;
                 long_q        <= 1'b0;
-              end else if (result == 8'hf0 && band_q == 4'd15) begin
+              end else if (trim_result_next == 8'hf0 && band_q == 4'd15) begin
                 verify_q <= 1'b1;
                 trim_q   <= 8'hff;
-              end else if (result == 8'h00 && band_q == 4'd0) begin
+              end else if (trim_result_next == 8'h00 && band_q == 4'd0) begin
                 verify_q <= 1'b1;
                 trim_q   <= 8'h00;
               end else begin
-                trim_q  <= result | 8'd8;
+                trim_q  <= trim_result_next | 8'd8;
                 state_q <= S_INJ_SETTLE;
                 timer_q <= 9'(INJ_CYCLES - 1);
               end
