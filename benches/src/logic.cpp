@@ -216,12 +216,17 @@ Verdict run_case(const CornerFit& base, const LogicCase& c) {
   int ctrl = static_cast<int>(c.number("ctrl", kStart | kTrack | kRelock));
 
   if (c.kind == "start_states") {
+    // Optionally a corner-like fit: every frequency times scale, the trim's span in log f times span
+    CornerFit fit = scaled_fit(base, c.number("scale", 1.0));
+    double span = c.number("span", 1.0);
+    for (auto& band : fit.f_ghz)
+      for (size_t i = band.size(); i-- > 0;) band[i] = band[0] * std::pow(band[i] / band[0], span);
     int worst = -1, worst_state = -1;
     std::vector<int> missed;
     for (int state = 0; state < n; ++state) {
       ModelOptions o = start_options(n, ctrl, state);
       o.stop_after_lock = 100;
-      ModelRun run = run_model(base, o);
+      ModelRun run = run_model(fit, o);
       auto errors = lock_errors(run, n);
       auto sequence = sequence_errors(run);
       errors.insert(errors.end(), sequence.begin(), sequence.end());
