@@ -1,0 +1,156 @@
+# sl_ctrl, the loop controller
+
+sl_ctrl starts the loop, finds the band and trim for N x REF, turns injection on, aligns the divider and
+then tracks the ring's frequency with the sampler's early/late decisions. It also detects lock and its loss,
+relocks, pauses and resumes the ring, and holds the output through RETAIN whenever a code moves. It is one
+SystemVerilog module (rtl/sl_ctrl.sv) clocked on REF's falling edge, so its codes change half a period away
+from sampling and injection. EARLY is captured on the same edge.
+
+DIV has REF's rate but not its phase during the searches. It is counted in its own clock domain by a 10-bit
+Gray counter, which two flops bring into the REF domain. A 3-bit Gray count of REF edges goes the other way
+into the DIV domain, where a watchdog clocked by DIV sets ref_lost after 8 DIV edges without a REF edge.
+
+## Ports
+
+| port | dir | function |
+|---|---|---|
+| clk | in | REF; everything else in the REF domain acts on its falling edge |
+| rst_n | in | asynchronous reset, active low |
+| reg_addr[3:0], reg_wdata[15:0], reg_we, reg_rdata[15:0] | in/out | register port, written on clk's falling edge; reg_rdata is combinational |
+| early | in | sampler output, 1 when DIV rose before the strobe |
+| div | in | the divided ring clock |
+| bias_en, ring_rst, pause, inj_en, div_sync | out | sl_bias enable, ring reset, ring pause (also the divider's reset), injection enable, divider SYNC |
+| retain | out | holds CKOUT low |
+| band_therm[14:0], trim[7:0], nsel[4:0] | out | band DAC (thermometer), trim DAC and divider modulus |
+| locked, lol, fail | out | status flags, also in STATUS |
+
+## Start-up
+
+Writing CTRL with start set runs the sequence below. Each state's number is the one STATUS reads back.
+
+| state | name | cycles | what happens |
+|---|---|---|---|
+| 0 | idle | | bias off, RETAIN high |
+| 1 | bias wait | 64 | bias enabled, the ring held |
+| 2 | ring reset | 8 | ring_rst and pause high |
+| 3 | band search | 480 | trim at 0, four counts (below) |
+| 11 | trim search | 672 | four counts, then a second search one band over when the trim ends near a rail |
+| 4 | injection settle | 4 | inj_en high, the ring pulled onto REF |
+| 5 | SYNC | 2 | div_sync high, the divider reloads on the ring edge after the injected one |
+| 6 | SYNC wait | 2 | |
+| 7 | track | | the tracking filter steps the trim; the detectors run |
+| 12 | fail | | injection off, RETAIN high, fail set |
+
+With CTRL.resume set, start skips both searches and goes from the ring reset to injection with the codes
+held in BAND and TRIM. RETAIN is then released as tracking starts, because those codes are lock codes. The
+transistor loop bench starts sl_ctrl this way (benches/cosim/sl_ctrl_cosim.v).
+
+From start to lock the sequence takes about 1300 REF cycles. On the model's typical-corner fit the logic
+bench measures 5.2 to 5.45 us over N = 10 to 18 and every divider start state.
+
+Every count waits 8 cycles for the ring to settle, then counts DIV edges over a window of 64 or 256 REF
+cycles. A count below the window length means that the ring runs slower than N x REF.
+
+The band search is a binary search at trim 0 for the highest band whose count is below the target. The first
+three steps use 64-cycle windows (1.6% resolution). The last uses a 256-cycle window (0.4%), and a band must
+count 3 below 256 to qualify, so that the target sits at least 16 trim codes above the low rail. When the
+coarse band counted exactly 63 of 64, it may sit at the target itself, and the last count is made on it
+instead of on the band above. In that case a band that fails the last count gives way to the one below.
+
+The trim search is a successive approximation of bits 7 to 4. Bits 7 and 6 use 64-cycle counts and bits 5
+and 4 use 256-cycle counts, because a 64-cycle count cannot resolve steps below 64 codes. The trim then takes
+the middle of the last 16 codes. A count has a resolution of one edge, so the trim can start up to about 20
+codes from its lock code. Tracking pulls in the rest.
+
+When the search ends in the top or bottom 16 codes, the band steps toward that rail once and the trim is
+searched again. At band 15 near the top, or band 0 near the bottom, one more 256-cycle count at the rail
+decides. If the ring is still surely slow at band 15 and trim 255 (count 254 or less), or surely fast at
+band 0 and trim 0 (257 or more), the target is outside every band and the controller fails.
+
+## Tracking
+
+The tracking filter is bang-bang. On entering tracking it pulls in by one LSB every 2 cycles in the
+direction of the decisions (early steps the trim down). At the first reversal it backs off one LSB and
+switches to an accumulator that steps one LSB after four net decisions of one sign. Near lock the trim
+wanders between two adjacent codes.
+
+While the loop is acquiring, every 16 equal decisions pulse SYNC again. A pull-in from 10 to 20 codes off
+can slip the ring by whole periods before injection holds it, and the divider would then stay one ring
+period off with the decisions one-sided.
+
+On the model's typical-corner fit (tests/cases/fit_tt.txt), a pull-in from 8 or 16 codes off settles
+within 21 to 39 cycles without overshoot (`sealock-bench model`).
+
+## Lock, loss of lock and relock
+
+Lock is declared when each of 4 consecutive windows of 8 cycles holds both decisions and the DIV count over
+64 cycles is within 1 of 64. The count catches a ring that injection holds at N - 1 or N + 1 times REF,
+where the decisions still alternate.
+
+Once locked, loss of lock is declared on any of these:
+
+- a 64-cycle DIV count off by more than 1,
+- LOCKCFG equal decisions in a row (32 after reset),
+- decisions pushing past a rail of the trim for LOCKCFG cycles,
+- REF missing (the watchdog).
+
+Loss of lock sets lol and RETAIN. With CTRL.auto_relock set, a full search follows. Two relock searches are
+tried, and a third loss before lock sets fail. Without auto relock, the loop keeps tracking with lol set
+and RETAIN high, and lock may be declared again.
+
+Before the first lock, a rail pushed for LOCKCFG cycles or 511 cycles without lock fail the acquisition.
+That counts as a try with auto relock and sets fail without it.
+
+A REF stop longer than the watchdog's 8 DIV edges drops inj_en and locked and raises RETAIN at once, from
+the DIV domain, and raises lol when the loop was locked. STATUS.ref_lost stays set until STATUS is written. When REF returns, the REF
+domain sees the flag, acknowledges it and treats it as a loss of lock. A shorter stop is caught by the next
+64-cycle count.
+
+Writing N while running reruns the whole sequence from the ring reset with injection off. Writing BAND
+while running reruns it with the trim search alone in the written band, or with the held codes when
+CTRL.resume is set.
+
+## Pause and resume
+
+Setting CTRL.pause while tracking drops inj_en for one cycle, then raises pause, which stops the ring and
+holds the divider in reset. The codes, the lock flag and the tracking filter are frozen. Clearing
+CTRL.pause releases the ring, turns injection on for 4 cycles, pulses SYNC and resumes tracking from the
+held codes with the filter already settled. RETAIN stays high until the first reversal of the decisions,
+which shows that injection has pulled in the ring's restart phase.
+
+A pause is taken only in tracking. A request made during a search waits for tracking.
+
+## RETAIN
+
+RETAIN is high from reset until lock and whenever a search, a register write, a new N or a loss of lock
+moves a code. A one-LSB tracking step under lock does not raise it, unless CTRL.retain_track is set, which
+raises it for the cycle of each step. A TRIM write in manual mode raises it for 8 cycles. CTRL.retain holds
+it high regardless.
+
+## Registers
+
+| address | name | bits |
+|---|---|---|
+| 0 | CTRL | 0 start, 1 pause, 2 retain, 3 retain on tracking steps, 4 track enable, 5 resume from held codes, 6 auto relock |
+| 1 | NSEL | 4:0 N. A written word outside 10 to 18 is refused and sets STATUS.bad_n; a legal one clears it |
+| 2 | BAND | 3:0 band |
+| 3 | TRIM | 7:0 trim. Written when idle or in manual mode (tracking with track enable clear); refused otherwise |
+| 4 | STATUS | 3:0 state, 4 locked, 5 lol, 6 fail, 7 bad_n, 8 ref_lost; a write clears ref_lost |
+| 5 | LOCKCFG | 7:0 the run length of equal decisions and of rail pushes that counts as a loss (32 after reset, at least 1) |
+
+Clearing CTRL.start returns the controller to idle from any state, which also clears fail.
+
+## Verification
+
+`make logic` (or `benches/sealock-bench logic`) runs the logic bench. It closes sl_ctrl, Verilated, around
+the loop model on the typical-corner fit and runs the cases of tests/cases/logic_cases.txt: every divider
+start state at N = 10 to 18 and on corner-like fits, targets at band edges, targets outside every band,
+BAND and N written while locked, refused N values, a trim pushed to its rail, pause and resume, REF
+stopped, RETAIN on tracking steps, TRIM writes and the resume path. Every run is also checked cycle by
+cycle: a code that moves outside a one-LSB tracking step must move under RETAIN, injection is on only from
+injection settling through tracking, and fail holds injection off and RETAIN high. The bench also runs the
+transistor bench's d_cosim fixture alone in Icarus and in Verilator, and a reset test in Icarus that flags
+every output bit that is unknown once reset has been applied. It prints each case, `failures` (failed
+cases, each listed), `unknown_outputs` and `cpu_min`.
+
+`make lint` runs Verilator's lint with every warning on.
