@@ -13,9 +13,14 @@ Nmirror_b1 mid_b gate_p VDD VDD pmos_lvt l=20n nfin=8
 Nmirror_b2 gate_n gate_p mid_b VDD pmos_lvt l=20n nfin=8
 
 * reference diode
-* 64 times the density of the unit, which sets about 0.12 V across the resistor at 25 C
-Ndiode_1 gate_n gate_n mid_diode VSS nmos_rvt l=20n nfin=24
-Ndiode_2 mid_diode gate_n VSS VSS nmos_rvt l=20n nfin=24
+* sram flavour against the unit's rvt: the threshold step between the two,
+* which barely moves with temperature, sets most of the 0.12 V across the
+* resistor, and the diode's 3.8 times the unit's density adds a small PTAT
+* rest. An rvt diode at 64 times the density (all PTAT) moved the trim DAC's
+* Imin from 68 uA at ss_cold to 160 uA at ff_hot, which no band plan covers;
+* this one holds 83 to 126 uA, most of it the resistors' own spread.
+Ndiode_1 gate_n gate_n mid_diode VSS nmos_sram l=20n nfin=400
+Ndiode_2 mid_diode gate_n VSS VSS nmos_sram l=20n nfin=400
 
 * degenerated unit
 * same stack, density and resistor drop as every trim DAC bit, 7.3 uA so the core outruns

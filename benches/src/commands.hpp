@@ -11,6 +11,8 @@ namespace sealock {
 int run_loop(const Setup& s);          // loop.cpp
 int run_tune(const Setup& s);          // tune.cpp
 int run_tuning_table(const Setup& s);  // tune.cpp
+int run_supply(const Setup& s);        // supply.cpp
+int run_chain_blocks(const Setup& s);  // chain.cpp
 int run_block(const Setup& s, const std::string& deck, const std::vector<std::string>& params);  // block.cpp
 
 }  // namespace sealock

@@ -1,0 +1,62 @@
+// Oscillator chain: bias, trim DAC, band DAC and ring with its loads
+#pragma once
+
+#include "bench.hpp"
+#include "tune.hpp"
+
+#include <string>
+#include <vector>
+
+namespace sealock {
+
+// Tuning table, range, overlap, g per band, codes needed, trim LSB, trim kick and CKBUF duty at the corner
+Figures chain_blocks(const Setup& s, const std::string& cells);
+// Band and trim for a target, from the chain's tuning table (trim held 16 codes from either rail)
+TunePoint chain_tune(const Setup& s, const std::string& cells, double target_hz);
+// Band and trim for a target from a quick scan: bands 4, 8 and 12 at mid trim, the band between them by
+// ln f, and the trim from the table's step a code; within a few codes of the table's choice
+TunePoint chain_code(const Setup& s, const std::string& cells, double target_hz);
+// S = (df/f)/(dV/V) at one code, through bias, DACs and ring on a 5 mV, 20 MHz supply ripple
+double supply_sensitivity(const Setup& s, const std::string& cells, int band, int trim);
+
+// One code held over [start, end); figures are taken from measure_from on
+struct ChainSegment {
+  int band = 0, trim = 0;
+  double start = 0, measure_from = 0, end = 0;
+};
+
+// Measurements, kept apart from the runs for their tests
+
+// Period of the edges inside [t0, t1] by a least-squares line through edge time against edge count
+double fit_period(const std::vector<double>& edges, double t0, double t1, int min_edges = 6);
+
+// Phase kick of a step at t_step: the line through the settled edges after the step (from t_step + skip to
+// t_after) minus the line through the edges before it (t_before to t_step), at the first edge after the step;
+// positive when the edges after the step come late
+double phase_kick(const std::vector<double>& edges, double t_before, double t_step, double skip, double t_after);
+
+// Frequency modulation of the edges by a sine of frequency f_mod whose phase is zero at t_zero: the in-phase
+// and quadrature amplitudes of f(t) - f0 relative to f0, fitted with an offset and a linear drift
+struct Modulation {
+  double f0 = 0, in_phase = 0, quadrature = 0;
+};
+Modulation fit_modulation(const std::vector<double>& edges, double t0, double t1, double f_mod, double t_zero);
+
+// A load copied from a cell: every transistor whose gate is the port, with its gate on net and its channel
+// tied to the rail of its bulk; throws when the cell or such a device is missing
+std::string gate_loads(const std::string& cells, const std::string& cell, const std::string& port, const std::string& net);
+
+// Least overlap of adjacent bands in percent: each band's top (trim 255) over the next band's bottom (trim 0)
+double least_overlap_pct(const std::vector<double>& f_trim0, const std::vector<double>& f_trim255);
+
+// Trim codes one DAC needs to span the widest band step plus 1% (8.7%) at g_min with a 0.04% LSB at g_max
+double codes_needed(double g_min, double g_max);
+
+// Band and trim nearest mid-trim for a target, from each band's frequencies at the given trims (log-linear)
+struct TableCode {
+  int band = -1, trim = -1;
+  double f = 0;
+};
+TableCode table_code(const std::vector<int>& trims, const std::vector<std::vector<double>>& f, double target);
+
+}  // namespace sealock

@@ -1,0 +1,157 @@
+// Tests of the oscillator chain's measurements
+#include "part_chain.hpp"
+
+#include <cmath>
+#include <functional>
+#include <iostream>
+#include <string>
+#include <vector>
+
+using namespace sealock;
+
+namespace {
+
+int passed = 0, failed = 0;
+
+void check(bool ok, const std::string& name) {
+  std::cout << (ok ? "pass " : "FAIL ") << name << std::endl;
+  (ok ? passed : failed)++;
+}
+
+bool near(double a, double b, double tol) { return std::fabs(a - b) <= tol; }
+
+bool throws(const std::function<void()>& f) {
+  try {
+    f();
+  } catch (const MeasureError&) {
+    return true;
+  }
+  return false;
+}
+
+// Edges of a clock whose frequency is f0 (1 + depth sin(w (t - t_zero) + phase)), by integrating its phase
+std::vector<double> modulated_edges(double f0, double depth, double f_mod, double t_zero, double phase, double t_end) {
+  std::vector<double> edges;
+  double cycles = 0, t = 0;
+  const double step = 0.05e-12;
+  double w = 2 * M_PI * f_mod;
+  while (t < t_end) {
+    double f = f0 * (1 + depth * std::sin(w * (t + 0.5 * step - t_zero) + phase));
+    double next = cycles + f * step;
+    if (std::floor(next) > std::floor(cycles)) edges.push_back(t + step * (std::floor(next) - cycles) / (next - cycles));
+    cycles = next;
+    t += step;
+  }
+  return edges;
+}
+
+}  // namespace
+
+int main() {
+  // Period of a clean 250 ps clock, and with edges outside the window
+  {
+    std::vector<double> edges;
+    for (int k = 0; k < 40; ++k) edges.push_back(1e-9 + k * 250e-12 + (k % 2 ? 0.1e-12 : -0.1e-12));
+    check(near(fit_period(edges, 0, 20e-9), 250e-12, 0.01e-12), "period of a 250 ps clock");
+    check(near(fit_period(edges, 3e-9, 6e-9), 250e-12, 0.02e-12), "period inside a window");
+    check(throws([&] { fit_period(edges, 3e-9, 3.9e-9); }), "a window with too few edges fails");
+    check(throws([&] { fit_period({}, 0, 1e-9); }), "no edges fail");
+  }
+
+  // Kick: the edges after a step at 5 ns come 1.5 ps late, or 0.8 ps early, at a new period; edges inside the
+  // skipped settling are ignored
+  for (double kick : {1.5e-12, -0.8e-12}) {
+    std::vector<double> edges;
+    const double before = 250e-12, after = 249.9e-12, step = 5e-9;
+    int k_step = static_cast<int>(std::ceil(step / before));
+    for (int k = 0; k < k_step; ++k) edges.push_back(k * before);
+    for (int k = k_step; k < k_step + 40; ++k) {
+      double e = k_step * before + kick + (k - k_step) * after;
+      if (k < k_step + 3) e += 4e-12;
+      edges.push_back(e);
+    }
+    double measured = phase_kick(edges, 2e-9, step, 1e-9, 14e-9);
+    check(near(measured, kick, 0.01e-12), "kick of " + std::to_string(kick * 1e12) + " ps with its sign");
+  }
+  {
+    std::vector<double> edges;
+    for (int k = 0; k < 40; ++k) edges.push_back(k * 250e-12);
+    check(throws([&] { phase_kick(edges, 2e-9, 20e-9, 1e-9, 30e-9); }), "a kick with no edge after the step fails");
+    check(throws([&] { phase_kick(edges, 2e-9, 5e-9, 1e-9, 6.5e-9); }), "a kick with too few settled edges fails");
+  }
+
+  // Frequency modulation of a 4 GHz clock at 20 MHz: in phase, opposite, and a quarter period ahead
+  {
+    const double f0 = 4e9, fm = 20e6, depth = 0.002;
+    auto rising = modulated_edges(f0, depth, fm, 0, 0, 80e-9);
+    Modulation m = fit_modulation(rising, 5e-9, 78e-9, fm, 0);
+    check(near(m.f0, f0, f0 * 2e-5), "modulation centre frequency");
+    check(near(m.in_phase, depth, depth * 0.02) && near(m.quadrature, 0, depth * 0.02), "modulation in phase");
+    auto falling = modulated_edges(f0, depth / 2, fm, 0, M_PI, 80e-9);
+    Modulation n = fit_modulation(falling, 5e-9, 78e-9, fm, 0);
+    check(near(n.in_phase, -depth / 2, depth * 0.02), "modulation in opposite phase is negative");
+    auto ahead = modulated_edges(f0, depth, fm, 0, M_PI / 2, 80e-9);
+    Modulation q = fit_modulation(ahead, 5e-9, 78e-9, fm, 0);
+    check(near(q.quadrature, depth, depth * 0.02) && near(q.in_phase, 0, depth * 0.02), "modulation a quarter ahead");
+    check(throws([&] { fit_modulation(rising, 5e-9, 30e-9, fm, 0); }), "less than a ripple period fails");
+  }
+
+  // Overlap, the least of all pairs, wherever it sits
+  {
+    std::vector<double> bottom = {2.0, 2.14, 2.29}, top = {2.18, 2.3129, 2.5};
+    double a = least_overlap_pct(bottom, top);
+    std::vector<double> bottom2 = {2.0, 2.16, 2.29}, top2 = {2.1816, 2.36, 2.5};
+    double b = least_overlap_pct(bottom2, top2);
+    check(near(a, 1.0, 1e-9), "least overlap 1.0% at the second pair");
+    check(near(b, 1.0, 1e-9), "least overlap 1.0% at the first pair");
+    std::vector<double> gap = {2.0, 2.2}, gap_top = {2.1, 2.3};
+    check(least_overlap_pct(gap, gap_top) < 0, "a gap is a negative overlap");
+    check(throws([&] { least_overlap_pct({2.0}, {2.1}); }), "one band has no overlap");
+    check(throws([&] { least_overlap_pct({2.0, 2.1}, {2.1}); }), "rows of unequal length fail");
+  }
+
+  // Codes needed: 218 for g at 0.9 alone, about 370 for g from 0.6 to 1
+  {
+    check(near(codes_needed(0.9, 0.9), 218.5, 0.2), "codes needed at g 0.9");
+    check(near(codes_needed(0.6, 1.0), 373.0, 0.5), "codes needed for g 0.6 to 1");
+    check(throws([&] { codes_needed(1.0, 0.6); }), "g_min above g_max fails");
+    check(throws([&] { codes_needed(0, 0.6); }), "g_min of zero fails");
+  }
+
+  // Code for a target: the band whose trim lies farther from a rail, log-linear between trims
+  {
+    std::vector<int> trims = {0, 128, 255};
+    std::vector<std::vector<double>> f = {{3.80e9, 3.99e9, 4.18e9}, {3.98e9, 4.18e9, 4.38e9}};
+    TableCode c = table_code(trims, f, 4.0e9);
+    check(c.band == 0 && c.trim >= 128 && c.trim < 140, "target near the middle of the lower band");
+    std::vector<std::vector<double>> g = {{3.98e9, 4.18e9, 4.38e9}, {3.80e9, 3.99e9, 4.18e9}};
+    TableCode d = table_code(trims, g, 4.0e9);
+    check(d.band == 1 && d.trim == c.trim, "the same choice with the bands listed the other way");
+    check(throws([&] { table_code(trims, f, 5e9); }), "a target outside every band fails");
+    check(throws([&] { table_code(trims, {{3.8e9, 4.0e9}}, 3.9e9); }), "a short row fails");
+  }
+
+  // Clock loads copied from a cell: only the devices on the port, channels on their own rails
+  {
+    std::string cells = ".subckt sl_x VDD VSS CK D Q\nNa q CK VDD VDD pmos_lvt l=20n nfin=2\n"
+                        "Nb q D m VSS nmos_lvt l=20n nfin=3\nNc m CK VSS VSS nmos_lvt l=20n nfin=3\n.ends sl_x\n"
+                        ".subckt sl_y VDD VSS CK\nNd o CK VSS VSS nmos_lvt l=20n nfin=9\n.ends sl_y\n";
+    std::string loads = gate_loads(cells, "sl_x", "CK", "ckdiv");
+    check(loads.find("sl_x_load ckdiv vdd vdd pmos_lvt l=20n nfin=2\n") != std::string::npos &&
+              loads.find("sl_x_load ckdiv 0 0 nmos_lvt l=20n nfin=3\n") != std::string::npos &&
+              loads.find("nfin=6") == std::string::npos && loads.find("nfin=9") == std::string::npos,
+          "clock loads copied from their own cell");
+    std::string two = ".subckt sl_x VDD VSS CK\nNa q CK VSS VSS nmos_lvt l=20n nfin=2\n"
+                      "Nb r CK VSS VSS nmos_lvt l=20n nfin=3\n.ends sl_x\n";
+    std::string summed = gate_loads(two, "sl_x", "CK", "ck");
+    check(summed.find("nmos_lvt l=20n nfin=5\n") != std::string::npos && summed.find(" 0 4e-16\n") != std::string::npos,
+          "fins of one kind summed, 0.2 fF a device on the output");
+    check(throws([&] { gate_loads(".subckt sl_x VDD VSS CK\nNa q CK VSS VSS nmos_lvt l=20n m=2\n.ends\n", "sl_x", "CK", "ck"); }),
+          "an unexpected parameter fails");
+    check(throws([&] { gate_loads(cells, "sl_z", "CK", "ckdiv"); }), "a missing cell fails");
+    check(throws([&] { gate_loads(cells, "sl_x", "CLK", "ckdiv"); }), "a port with no device fails");
+  }
+
+  std::cout << passed << " passed, " << failed << " failed" << std::endl;
+  return failed == 0 ? 0 : 1;
+}
