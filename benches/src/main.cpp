@@ -14,6 +14,8 @@ int main(int argc, char** argv) {
       {"tune", run_tune},
       {"tuning", run_tuning_table},
       {"model", run_model_bench},
+      {"supply", run_supply},
+      {"chain", run_chain_blocks},
   };
   std::string usage =
       "usage: sealock-bench COMMAND [--corner NAME] [--stand-in ring,inj,...] [--dir DIR]\n"
