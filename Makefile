@@ -11,7 +11,7 @@ BENCH_LIB     := $(filter-out benches/src/main.cpp,$(BENCH_SOURCES))
 # Unit tests: one binary a tests/test_*.cpp, linked with the driver's sources
 TESTS         := $(patsubst tests/%.cpp,build/tests/%,$(wildcard tests/test_*.cpp))
 
-.PHONY: all loop test unit lint plots review-r3 review-r10 review-l1 clean
+.PHONY: all loop test unit lint plots align review-r3 review-r10 review-l1 clean
 
 all: benches/sealock-bench
 
@@ -39,9 +39,14 @@ test: all unit lint
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-# Review runs at tt: the injector's phase-transfer curve (R3), and RETAIN moved at 16 phases of CKIN (R10)
+# Alignment at one corner: the sampler's balance, the path skew and the injector's transfer curve
+align: benches/sealock-bench
+	benches/sealock-bench align --corner $(CORNER)
+
+# Review runs at tt: the injector's phase-transfer curve on both sides (R3), and RETAIN moved at 16 phases of
+# CKIN (R10)
 review-r3: benches/sealock-bench
-	benches/sealock-bench block blk_inj_ptc --corner tt --param band=10 --param trim=48 --param imin=100u
+	benches/sealock-bench align --corner tt
 
 review-r10: benches/sealock-bench
 	mkdir -p build
