@@ -21,6 +21,7 @@ MODEL_FLAGS   := -Ibenches/src -Imodel -isystem $(VERILATED) -isystem $(VERILATO
 LINK          := $(VERILATED_LIB) -pthread
 
 .PHONY: all loop logic test unit lint plots model-plots review-r3 review-r10 review-l1 clean
+.PHONY: all loop test unit lint plots align review-r3 review-r10 review-l1 clean
 
 all: benches/sealock-bench
 
@@ -60,9 +61,14 @@ test: all unit lint
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-# Review runs at tt: the injector's phase-transfer curve (R3), and RETAIN moved at 16 phases of CKIN (R10)
+# Alignment at one corner: the sampler's balance, the path skew and the injector's transfer curve
+align: benches/sealock-bench
+	benches/sealock-bench align --corner $(CORNER)
+
+# Review runs at tt: the injector's phase-transfer curve on both sides (R3), and RETAIN moved at 16 phases of
+# CKIN (R10)
 review-r3: benches/sealock-bench
-	benches/sealock-bench block blk_inj_ptc --corner tt --param band=10 --param trim=48 --param imin=100u
+	benches/sealock-bench align --corner tt
 
 review-r10: benches/sealock-bench
 	mkdir -p build
