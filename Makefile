@@ -8,7 +8,7 @@ CORNER   ?= tt
 BENCH_SOURCES := $(wildcard benches/src/*.cpp)
 BENCH_HEADERS := $(wildcard benches/src/*.hpp)
 BENCH_LIB     := $(filter-out benches/src/main.cpp,$(BENCH_SOURCES))
-# Unit tests: one binary a tests/test_*.cpp, linked with the driver's sources
+# Unit tests: one binary a tests/test_*.cpp, linked with the driver's library
 TESTS         := $(patsubst tests/%.cpp,build/tests/%,$(wildcard tests/test_*.cpp))
 
 # The loop model, linked around sl_ctrl as Verilator builds it into build/verilated
@@ -20,12 +20,24 @@ MODEL_HEADERS := $(wildcard model/*.hpp)
 MODEL_FLAGS   := -Ibenches/src -Imodel -isystem $(VERILATED) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
 LINK          := $(VERILATED_LIB) -pthread
 
+# The driver's library: every bench source but main.cpp, and the model, compiled once
+LIBRARY       := build/libsealock.a
+LIB_OBJECTS   := $(patsubst %.cpp,build/obj/%.o,$(BENCH_LIB) $(MODEL_SOURCES))
+
 .PHONY: all loop logic test unit lint plots model-plots review-r3 review-r10 review-l1 clean
 
 all: benches/sealock-bench
 
-benches/sealock-bench: $(BENCH_SOURCES) $(BENCH_HEADERS) $(MODEL_SOURCES) $(MODEL_HEADERS) $(VERILATED)/stamp
-	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ $(BENCH_SOURCES) $(MODEL_SOURCES) $(LINK)
+benches/sealock-bench: benches/src/main.cpp $(LIBRARY)
+	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ $< $(LIBRARY) $(LINK)
+
+build/obj/%.o: %.cpp $(BENCH_HEADERS) $(MODEL_HEADERS) $(VERILATED)/stamp
+	mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -c -o $@ $<
+
+$(LIBRARY): $(LIB_OBJECTS)
+	rm -f $@
+	ar rcs $@ $^
 
 # Verilate sl_ctrl and build its library with Verilator's own makefile
 $(VERILATED)/stamp: rtl/sl_ctrl.sv
@@ -39,9 +51,9 @@ $(VERILATED)/stamp: rtl/sl_ctrl.sv
 loop: benches/sealock-bench
 	benches/sealock-bench loop --corner $(CORNER)
 
-build/tests/%: tests/%.cpp $(BENCH_LIB) $(BENCH_HEADERS) $(MODEL_SOURCES) $(MODEL_HEADERS) $(VERILATED)/stamp
+build/tests/%: tests/%.cpp $(LIBRARY)
 	mkdir -p build/tests
-	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ $< $(BENCH_LIB) $(MODEL_SOURCES) $(LINK)
+	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ $< $(LIBRARY) $(LINK)
 
 # Every test binary runs; unit fails when any of them fails
 unit: $(TESTS)
