@@ -82,10 +82,12 @@ tests/cases/fit_tt.txt, which was typed in from recorded block figures.
 
 ## What the model shows at the typical corner
 
-These figures come from `SEALOCK_FIT=tests/cases/fit_tt.txt benches/sealock-bench model --corner tt`, on the
-typed-in fit, and move with sl_ctrl. On the recorded transfer curve the injection can hold a ring at most
-13.5 ps a REF period early (0.34% in frequency, about 9 trim codes) and 22.7 ps late (0.57%, about 15
-codes). A ring further off slips whole periods while the tracking filter pulls it in, which leaves the
-divider a ring period off and the sampler's decisions one-sided, so the divider must be realigned by SYNC
-after the pull-in. Supply-induced jitter grows in proportion to S. With the recorded curve, sij_pp_ps stays
-within 50 ps only for abs(S) up to about 0.58, or about 0.66 with a curve 18% stronger.
+On the recorded transfer curve the injection can hold a ring at most 13.5 ps a REF period early (0.34% in
+frequency, about 9 trim codes) and 22.7 ps late (0.57%, about 15 codes). A ring further off slips whole
+periods while the tracking filter pulls it in, which leaves the divider a ring period off and the sampler's
+decisions one-sided, so the divider must be realigned by SYNC after the pull-in (doc/plots/model_pullin.png).
+
+Supply-induced jitter grows in proportion to S. On the typed-in tt fit the ripple case of `sealock-bench
+model` gives 68.8 ps at the recorded S of -0.76. The same case run through `model_sij_pp_ps` with S set to
+-0.6, -0.55 and -0.5 gave 51.7, 46.3 and 41.9 ps, and with every correction of the curve 18% larger 44.5,
+40.6 and 36.7 ps. These S runs were made with a short program outside the tree and are not a make target.
