@@ -202,16 +202,15 @@ int main() {
   std::cout << "--- step on the tt transfer curve" << std::endl;
   // +20 ps on REF leaves the ring 20 ps early: 12.25 ps corrected; -20 ps: 13.63 ps
   for (double step : {20.0, -20.0}) {
-    ModelOptions o = fixed_codes(10, 51, 40);
+    ModelOptions o = fixed_codes(10, 51, 50);
     o.ref_step_ps = step;
-    o.ref_step_cycle = 20;
+    o.ref_step_cycle = 40;
     ModelRun run = run_model(tt, o);
-    double base = run.cycles[19].phase_ps;
-    double d1 = run.cycles[21].phase_ps - base;
+    double base = run.cycles[39].phase_ps;
+    double d1 = run.cycles[41].phase_ps - base;
     double expected = step > 0 ? -20 + 12.25 : 20 - 13.63;
-    // The settled theta (-1.7 ps) shifts the curve's operating point a little
-    check(near(d1, expected, 0.3), "step " + std::to_string(step) + " ps: " + std::to_string(d1) +
-                                       " ps after one cycle, " + std::to_string(expected) + " expected");
+    check(near(d1, expected, 0.01), "step " + std::to_string(step) + " ps: " + std::to_string(d1) +
+                                        " ps after one cycle, " + std::to_string(expected) + " expected");
   }
 
   std::cout << "--- supply ripple" << std::endl;
