@@ -66,7 +66,7 @@ others.
 | figure | run |
 |---|---|
 | lock_us, lock_us_n<N>, lock_worst_n | lock from reset, searches included, worst over the divider's start states for each N = 10 to 18; fails when a start does not lock within 4000 cycles or sl_ctrl locks where the phase or count is wrong |
-| relock_cycles, relock_retain_cycles | cycles from releasing a 250-cycle pause to the first of 16 cycles that pass the lock test with RETAIN low, worst over 8 restart phases; the cycle RETAIN fell |
+| relock_cycles, relock_retain_cycles, relock_phase_cycles | cycles from releasing a 250-cycle pause to the first of 16 cycles that pass the lock test with RETAIN low, worst over 8 restart phases; the cycle RETAIN fell; the first of 16 cycles that pass the lock test whatever RETAIN does |
 | sij_pp_ps | peak-to-peak time-interval error of the output edges against N x REF, 5 mV at 20 MHz on VDD, loop settled at N = 16, over 8 ripple periods |
 | sij_dj_pp_ps, sij_phase_pp_ps, sij_quiet_pp_ps | the same run's largest p-p within one REF period, DIV minus strobe p-p, and the p-p with no ripple |
 | model_step_phase_ps_k<cycle>, model_step_tau_cycles, model_step_tau_ns, model_step_peak_ps | a +20 ps REF step at cycle 24 of a loop started in phase at the 4 GHz codes, and the same names ending in _m20 for a -20 ps step |
@@ -79,3 +79,15 @@ through `fit_decay` and `compare_step`, which print settle_err_pct and peak_err_
 
 `make model-plots` draws doc/plots/model_pullin.png from the pull-in runs on the typical-corner fit in
 tests/cases/fit_tt.txt, which was typed in from recorded block figures.
+
+## What the model shows at the typical corner
+
+On the recorded transfer curve the injection can hold a ring at most 13.5 ps a REF period early (0.34% in
+frequency, about 9 trim codes) and 22.7 ps late (0.57%, about 15 codes). A ring further off slips whole
+periods while the tracking filter pulls it in, which leaves the divider a ring period off and the sampler's
+decisions one-sided, so the divider must be realigned by SYNC after the pull-in (doc/plots/model_pullin.png).
+
+Supply-induced jitter grows in proportion to S. On the typed-in tt fit the ripple case of `sealock-bench
+model` gives 68.8 ps at the recorded S of -0.76. The same case run through `model_sij_pp_ps` with S set to
+-0.6, -0.55 and -0.5 gave 51.7, 46.3 and 41.9 ps, and with every correction of the curve 18% larger 44.5,
+40.6 and 36.7 ps. These S runs were made with a short program outside the tree and are not a make target.
