@@ -7,16 +7,20 @@ Na2 ref_n REF VSS VSS nmos_lvt l=20n nfin=2
 Na3 ref_buf ref_n VDD VDD pmos_lvt l=20n nfin=3
 Na4 ref_buf ref_n VSS VSS nmos_lvt l=20n nfin=3
 
-* sampler and divider clock, a starved stage after the buffer
-* The injection pulls nothing when NINJ's free edge falls about a ring stage
-* after the sampler's strobe would balance, so REFB is delayed by a stage
-* starved from VCN and follows the ring's stage delay over the bands. Ten
-* fins put the sampler's balance on the zero of the pull at 4 GHz.
+* sampler and divider clock: a starved stage after the buffer, then logic
+* The injected edge must not move where the sampler balances. The part of
+* REFB's delay starved from VCN (ten fins) follows the ring's stage delay
+* over the bands, and the two inverters after it follow the divider's logic
+* delay over the corners; this split was set by the alignment bench.
 Nk1 refb_b ref_buf VDD VDD pmos_slvt l=20n nfin=6
 Nk2 refb_b ref_buf refb_tail VSS nmos_slvt l=20n nfin=8
 Nk3 refb_tail VCN VSS VSS nmos_lvt l=20n nfin=10
-Nk4 REFB refb_b VDD VDD pmos_lvt l=20n nfin=3
-Nk5 REFB refb_b VSS VSS nmos_lvt l=20n nfin=3
+Nk6 refb_c refb_b VDD VDD pmos_lvt l=20n nfin=2
+Nk7 refb_c refb_b VSS VSS nmos_lvt l=20n nfin=2
+Nk8 refb_d refb_c VDD VDD pmos_lvt l=20n nfin=3
+Nk9 refb_d refb_c VSS VSS nmos_lvt l=20n nfin=3
+Nk4 REFB refb_d VDD VDD pmos_lvt l=20n nfin=3
+Nk5 REFB refb_d VSS VSS nmos_lvt l=20n nfin=3
 
 * replica starved stage, scaled from a ring stage
 * The replica node carries about a quarter of a ring node's fins and its
@@ -82,6 +86,8 @@ CREFB REFB VSS {cwire}
 Cref_buf ref_buf VSS {cwire}
 Crefb_b refb_b VSS {cwire}
 Crefb_tail refb_tail VSS {cwire}
+Crefb_c refb_c VSS {cwire}
+Crefb_d refb_d VSS {cwire}
 Creplica replica VSS {cwire}
 Creplica_tail replica_tail VSS {cwire}
 Cen_b en_b VSS {cwire}

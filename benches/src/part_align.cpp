@@ -255,9 +255,14 @@ Paths path_run(const Setup& s, const std::string& cells, double vdd, const Free&
 
 // Injections at the given thetas, four ring periods apart, in the given order, each measured against the NINJ edge the free ring
 // would have made: theta is the aligned instant (REF's strobe less the divider's delay plus a ring stage)
-// minus that edge, the correction how far the edge two periods on moved
-std::vector<CurvePoint> inject(const Setup& s, const std::string& cells, double vdd, const Free& tuned,
-                               const Paths& paths, const std::vector<double>& thetas, const std::string& name) {
+// minus that edge; the phase correction is how far the edge two periods on moved, the edge correction how far
+// the injected edge itself moved (the loop bench's pull, with its sign turned)
+struct Injections {
+  std::vector<CurvePoint> phase, edge;  // in the order placed
+};
+
+Injections inject(const Setup& s, const std::string& cells, double vdd, const Free& tuned, const Paths& paths,
+                  const std::vector<double>& thetas, const std::string& name) {
   const int spacing = 4, measured = 2;
   double period = tuned.period;
   double aligned_from_source =
@@ -276,16 +281,18 @@ std::vector<CurvePoint> inject(const Setup& s, const std::string& cells, double 
   plan.tstop = edge + shift + (measured + 1.5) * period;
   Ring g = ring_run(s, cells, vdd, plan);
 
-  std::vector<CurvePoint> curve;
+  Injections out;
   for (double ref : g.ref_rise) {
     double strobe = next_edge(g.strobe_rise, ref, ref + 0.2e-9);
     double aligned = strobe - paths.div_delay + tuned.stage;
     double before = last_edge(g.ninj_fall, aligned - 0.5 * period, aligned - 1.5 * period);
     double free_edge = before + period;
+    double injected = next_edge(g.ninj_fall, free_edge - 0.5 * period, free_edge + 0.5 * period);
     double later = next_edge(g.ninj_fall, free_edge + (measured - 0.5) * period, free_edge + (measured + 0.5) * period);
-    curve.push_back({aligned - free_edge, later - (free_edge + measured * period)});
+    out.phase.push_back({aligned - free_edge, later - (free_edge + measured * period)});
+    out.edge.push_back({aligned - free_edge, injected - free_edge});
   }
-  return curve;
+  return out;
 }
 
 // The sampler's balance: a pilot decision, then one ramp of DIV against the strobe up and back
@@ -318,6 +325,11 @@ Balance sampler_ramp(const Setup& s, const std::string& cells, double vdd) {
   for (double o = -span; o <= span + 1e-15; o += step) offsets.push_back(o - base);
   for (double o = span - step; o >= -span - 1e-15; o -= step) offsets.push_back(o - base);
   return ramp_balance(run("sampler_ramp", offsets));
+}
+
+std::vector<CurvePoint> sorted(std::vector<CurvePoint> curve) {
+  std::sort(curve.begin(), curve.end(), [](const CurvePoint& a, const CurvePoint& c) { return a.theta < c.theta; });
+  return curve;
 }
 
 void print(Figures& f, const std::string& name, double value) {
@@ -353,9 +365,9 @@ Figures align_blocks(const Setup& s, const std::string& cells) {
   print(f, "ref_to_strobe_ps", paths.ref_to_strobe * 1e12);
   print(f, "ref_to_replica_ps", paths.ref_to_replica * 1e12);
   const std::vector<double> targets = {0, 2e-12, -2e-12, 5e-12, -5e-12, 10e-12, -10e-12, 20e-12, -20e-12, -40e-12, 40e-12};
-  auto placed = inject(s, cells, vdd, tuned, paths, targets, "ptc");
-  std::vector<CurvePoint> curve = placed;
-  std::sort(curve.begin(), curve.end(), [](const CurvePoint& a, const CurvePoint& c) { return a.theta < c.theta; });
+  auto injections = inject(s, cells, vdd, tuned, paths, targets, "ptc");
+  const auto& placed = injections.phase;
+  auto curve = sorted(placed), edge = sorted(injections.edge);
   for (size_t i = 0; i < targets.size(); ++i) {
     // Each injection is named by the theta it was placed for, and the theta it met is printed beside it
     if (std::fabs(placed[i].theta - targets[i]) > 4e-12 + 0.2 * std::fabs(targets[i]))
@@ -373,10 +385,12 @@ Figures align_blocks(const Setup& s, const std::string& cells) {
   print(f, "beta_early", curve_slope(curve, zero + 3.5e-12, 3.6e-12));
   print(f, "beta_late", curve_slope(curve, zero - 3.5e-12, 3.6e-12));
   // The sampler balances with DIV late by its balance, so the ring's edge sits that far after the aligned
-  // instant; the injection then pulls by beta times their sum
-  print(f, "path_skew_ps", zero * 1e12);
-  print(f, "align_theta_ps", (b.balance + zero) * 1e12);
-  print(f, "pull_estimate_ps", beta * (b.balance + zero) * 1e12);
+  // instant, at theta = -balance; the loop's pull is the injected edge's move there, sign turned
+  double skew = curve_zero(edge);
+  print(f, "edge_beta", curve_slope(edge, skew, 5.5e-12));
+  print(f, "path_skew_ps", skew * 1e12);
+  print(f, "align_theta_ps", (b.balance + skew) * 1e12);
+  print(f, "pull_estimate_ps", -curve_value(edge, -b.balance) * 1e12);
   print(f, "cpu_min_align", child_cpu_minutes() - cpu);
   return f;
 }
@@ -387,15 +401,16 @@ Figures align_at(const Setup& s, const std::string& cells, int nsel) {
   std::string n = "n" + std::to_string(nsel);
   Free tuned = tune_ring(s, cells, vdd, target, 100e-6 * std::pow(target / kTarget, 1 / 0.9), n);
   Paths paths = path_run(s, cells, vdd, tuned, target, n);
-  auto curve = inject(s, cells, vdd, tuned, paths, {0, 2e-12, -2e-12, 5e-12, -5e-12}, n + "_ptc");
-  std::sort(curve.begin(), curve.end(), [](const CurvePoint& a, const CurvePoint& c) { return a.theta < c.theta; });
-  double zero = curve_zero(curve);
+  auto injections = inject(s, cells, vdd, tuned, paths, {-10e-12, -6e-12, -2e-12, 2e-12, 6e-12, 10e-12}, n + "_ptc");
+  auto curve = sorted(injections.phase), edge = sorted(injections.edge);
+  double zero = curve_zero(curve), skew = curve_zero(edge);
   Figures f;
   print(f, n + "_f_ghz", 1e-9 / tuned.period);
   print(f, n + "_div_delay_ps", paths.div_delay * 1e12);
   print(f, n + "_ring_stage_ps", tuned.stage * 1e12);
-  print(f, n + "_path_skew_ps", zero * 1e12);
+  print(f, n + "_ptc_zero_ps", zero * 1e12);
   print(f, n + "_beta", curve_slope(curve, zero, 5.5e-12));
+  print(f, n + "_path_skew_ps", skew * 1e12);
   print(f, n + "_cpu_min", child_cpu_minutes() - cpu);
   return f;
 }
@@ -404,8 +419,7 @@ double corner_beta(const Setup& s, const std::string& cells) {
   double vdd = header_vdd(read_text(s.header));
   Free tuned = tune_ring(s, cells, vdd, kTarget, 100e-6, "beta");
   Paths paths = path_run(s, cells, vdd, tuned, kTarget, "beta");
-  auto curve = inject(s, cells, vdd, tuned, paths, {-4e-12, 4e-12, -1.5e-12, 1.5e-12}, "beta");
-  std::sort(curve.begin(), curve.end(), [](const CurvePoint& a, const CurvePoint& c) { return a.theta < c.theta; });
+  auto curve = sorted(inject(s, cells, vdd, tuned, paths, {-4e-12, 4e-12, -1.5e-12, 1.5e-12}, "beta").phase);
   double beta = curve_slope(curve, curve_zero(curve), 5e-12);
   std::cout << "beta = " << beta << "\n";
   return beta;
