@@ -11,7 +11,7 @@ BENCH_LIB     := $(filter-out benches/src/main.cpp,$(BENCH_SOURCES))
 # Unit tests: one binary a tests/test_*.cpp, linked with the driver's sources
 TESTS         := $(patsubst tests/%.cpp,build/tests/%,$(wildcard tests/test_*.cpp))
 
-.PHONY: all loop test unit lint plots review-r3 review-r10 review-l1 clean
+.PHONY: all loop test unit lint plots review-r3 review-r10 review-l1 div div-reset clean
 
 all: benches/sealock-bench
 
@@ -71,6 +71,24 @@ plots: benches/sealock-bench
 	benches/sealock-bench tuning --corner tt --dir build/plots
 	gnuplot doc/plots/tuning.gp
 	gnuplot doc/plots/lock.gp
+
+# Divider at one corner: counts at N = 10 and 18 at F_LO and F_HI, SYNC reloads, pause, CK to DIV delay
+F_LO ?= 1.4e9
+F_HI ?= 4.5e9
+div: benches/sealock-bench
+	benches/sealock-bench div --corner $(CORNER) --param f_lo=$(F_LO) --param f_hi=$(F_HI)
+
+# Divider operating point with RST held and no initial condition on its nets, every corner and N
+div-reset: benches/sealock-bench
+	mkdir -p build
+	for c in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  for n in 10 11 12 13 14 15 16 17 18; do \
+	    benches/sealock-bench block blk_div_reset --corner $$c --dir build/div-reset/$$c --param nsel=$$n > build/div-reset.out 2>&1 \
+	      || { echo "$$c N=$$n: no operating point"; exit 1; }; \
+	    grep -q "^div = " build/div-reset.out || { echo "$$c N=$$n: no DIV level"; exit 1; }; \
+	    echo "$$c N=$$n: $$(grep '^div = ' build/div-reset.out)"; \
+	  done; \
+	done
 
 clean:
 	rm -rf build benches/sealock-bench

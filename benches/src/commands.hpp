@@ -12,5 +12,6 @@ int run_loop(const Setup& s);          // loop.cpp
 int run_tune(const Setup& s);          // tune.cpp
 int run_tuning_table(const Setup& s);  // tune.cpp
 int run_block(const Setup& s, const std::string& deck, const std::vector<std::string>& params);  // block.cpp
+int run_div(const Setup& s, const std::vector<std::string>& params);  // div.cpp
 
 }  // namespace sealock

@@ -16,6 +16,7 @@ int main(int argc, char** argv) {
   std::string usage =
       "usage: sealock-bench COMMAND [--corner NAME] [--stand-in ring,inj,...] [--dir DIR]\n"
       "       sealock-bench block DECK [--corner NAME] [--param NAME=VALUE ...] [--dir DIR]\n"
+      "       sealock-bench div [--corner NAME] [--param f_lo=HZ] [--param f_hi=HZ] [--dir DIR]\n"
       "commands:";
   for (const auto& [name, f] : commands) usage += " " + name;
   if (argc < 2) {
@@ -29,6 +30,11 @@ int main(int argc, char** argv) {
       std::vector<std::string> params;
       Setup s = make_setup(argc, argv, 3, &params);
       return run_block(s, argv[2], params);
+    }
+    if (command == "div") {
+      std::vector<std::string> params;
+      Setup s = make_setup(argc, argv, 2, &params);
+      return run_div(s, params);
     }
     auto it = commands.find(command);
     if (it == commands.end()) {
