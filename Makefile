@@ -26,6 +26,7 @@ LIB_OBJECTS   := $(patsubst %.cpp,build/obj/%.o,$(BENCH_LIB) $(MODEL_SOURCES))
 
 .PHONY: all loop logic test unit lint plots model-plots review-r3 review-r10 review-l1 clean
 .PHONY: all loop test unit lint plots align review-r3 review-r10 review-l1 clean
+.PHONY: all loop test unit lint plots review-r3 review-r10 review-l1 div div-reset clean
 
 all: benches/sealock-bench
 
@@ -120,6 +121,23 @@ model-plots: benches/sealock-bench
 	-SEALOCK_FIT=tests/cases/fit_tt.txt benches/sealock-bench model --corner tt --dir build/plots > build/plots/model.out
 	test -s build/plots/model_pullin.txt
 	gnuplot doc/plots/model_pullin.gp
+# Divider at one corner: counts at N = 10 and 18 at F_LO and F_HI, SYNC reloads, pause, CK to DIV delay
+F_LO ?= 1.4e9
+F_HI ?= 4.5e9
+div: benches/sealock-bench
+	benches/sealock-bench div --corner $(CORNER) --param f_lo=$(F_LO) --param f_hi=$(F_HI)
+
+# Divider operating point with RST held and no initial condition on its nets, every corner and N
+div-reset: benches/sealock-bench
+	mkdir -p build
+	for c in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  for n in 10 11 12 13 14 15 16 17 18; do \
+	    benches/sealock-bench block blk_div_reset --corner $$c --dir build/div-reset/$$c --param nsel=$$n > build/div-reset.out 2>&1 \
+	      || { echo "$$c N=$$n: no operating point"; exit 1; }; \
+	    grep -q "^div = " build/div-reset.out || { echo "$$c N=$$n: no DIV level"; exit 1; }; \
+	    echo "$$c N=$$n: $$(grep '^div = ' build/div-reset.out)"; \
+	  done; \
+	done
 
 clean:
 	rm -rf build benches/sealock-bench

@@ -17,5 +17,6 @@ int run_supply(const Setup& s);        // supply.cpp
 int run_chain_blocks(const Setup& s);  // chain.cpp
 int run_align(const Setup& s);         // align.cpp
 int run_block(const Setup& s, const std::string& deck, const std::vector<std::string>& params);  // block.cpp
+int run_div(const Setup& s, const std::vector<std::string>& params);  // div.cpp
 
 }  // namespace sealock
