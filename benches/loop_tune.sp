@@ -1,5 +1,5 @@
 sealock tuning run: bias, DACs and ring of sl_core free-running, injection off
-* The divider's and retain gate's internal nets are held at 0 V for the operating point (start.sp), with the ring
+* The divider's internal nets are held at 0 V for the operating point (start.sp), with the ring
 * and divider in reset.
 .include corner.sp
 .include kit.sp

@@ -92,10 +92,11 @@ void prepare_folder(const Setup& s, const std::string& folder, const std::string
   write_text(folder + "/params.sp", params);
 }
 
-// The divider and retain gate hold dynamic nodes with no DC path, which leave the operating point ill-posed:
-// hold every internal net of theirs at 0 V while it is solved (.ic, released at the first time point)
+// The divider holds dynamic nodes with no DC path, which leave the operating point ill-posed: hold every
+// internal net of it at 0 V while it is solved (.ic, released at the first time point). The retain gate needs
+// no help: its storage is static and RETAIN sets its first flop.
 std::string dynamic_preset(const std::string& cells) {
-  const std::map<std::string, std::string> instances = {{"sl_div", "xcore.xdiv"}, {"sl_retain", "xcore.xretain"}};
+  const std::map<std::string, std::string> instances = {{"sl_div", "xcore.xdiv"}};
   std::string out = "* internal nets of the dynamic cells, held for the operating point only\n";
   std::istringstream in(cells);
   std::string line, current;
