@@ -9,6 +9,7 @@ using namespace sealock;
 
 int main(int argc, char** argv) {
   const std::map<std::string, std::function<int(const Setup&)>> commands = {
+      {"glitch", run_glitch},
       {"loop", run_loop},
       {"tune", run_tune},
       {"tuning", run_tuning_table},
