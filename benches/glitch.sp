@@ -30,7 +30,7 @@ Rretain retainin retain 1k
 tran $&tstep $&tstop 0 $&tmax
 let tlast = time[length(time)-1]
 echo "t_end = $&tlast"
-wrdata glitch.txt v(ckbuf) v(ckout) v(retain) v(pause) v(vcp) v(vcn)
+wrdata glitch.txt v(ckbuf) v(ckout) v(retain) v(pause) v(vcp) v(vcn) v(xretain.en)
 echo "sealock_deck_done"
 .endc
 .end

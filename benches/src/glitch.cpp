@@ -232,7 +232,7 @@ double ring_period(const Setup& s, const std::string& cells, double vdd, const B
                          pin_input("retainin", "retainin", vdd, true, {});
   std::string folder = s.dir + "/glitch_period_" + name;
   run_deck(s, folder, cells, "glitch.sp", params(tstop, kStep), stimulus, tstop);
-  auto wave = read_wrdata(folder + "/glitch.txt", {"ckbuf", "ckout", "retain", "pause", "vcp", "vcn"});
+  auto wave = read_wrdata(folder + "/glitch.txt", {"ckbuf", "ckout", "retain", "pause", "vcp", "vcn", "en"});
   auto rising = crossings(wave.time, wave.at("ckbuf"), vdd / 2, Edge::rising);
   std::vector<double> settled;
   for (double t : rising)
@@ -315,7 +315,7 @@ std::vector<Case> phase_run(const Setup& s, const std::string& cells, double vdd
   progress("phases at " + name + ": " + std::to_string(tstop * 1e9) + " ns");
   run_deck(s, folder, cells, "glitch.sp", params(tstop, kStep), stimulus, tstop);
 
-  auto wave = read_wrdata(folder + "/glitch.txt", {"ckbuf", "ckout", "retain", "pause", "vcp", "vcn"});
+  auto wave = read_wrdata(folder + "/glitch.txt", {"ckbuf", "ckout", "retain", "pause", "vcp", "vcn", "en"});
   auto ck = crossings(wave.time, wave.at("ckbuf"), vdd / 2, Edge::rising);
   auto out = crossings(wave.time, wave.at("ckout"), vdd / 2, Edge::rising);
   auto retain_up = crossings(wave.time, wave.at("retain"), vdd / 2, Edge::rising);
@@ -344,6 +344,20 @@ std::vector<Case> phase_run(const Setup& s, const std::string& cells, double vdd
   auto report = find_runts(wave.time, wave.at("ckout"), vdd, measured, kRuntFraction, wave.time.front(),
                            wave.time.back());
   attribute(report, cases, runts_outside);
+
+  // The enable must stand still while CKIN is high: from CKIN's rise through mid-supply until its fall
+  // reaches three quarters of the supply, where the latch's PMOS is still off
+  auto ck_fall = crossings(wave.time, wave.at("ckbuf"), 0.75 * vdd, Edge::falling);
+  const auto& en = wave.at("en");
+  double enable_move = 0;
+  for (double rise : ck) {
+    auto fall = std::upper_bound(ck_fall.begin(), ck_fall.end(), rise);
+    if (fall == ck_fall.end()) break;
+    double at_rise = sample(wave.time, en, rise);
+    for (size_t i = 0; i < wave.time.size(); ++i)
+      if (wave.time[i] > rise && wave.time[i] < *fall) enable_move = std::max(enable_move, std::fabs(en[i] - at_rise));
+  }
+  std::cout << "enable_move_mv_" << name << " = " << enable_move * 1e3 << "\n";
   std::cout << "period_ps_" << name << " = " << measured * 1e12 << "\n"
             << "shortest_pulse_pct_" << name << " = " << 100 * report.shortest / measured << "\n";
   return cases;
@@ -489,7 +503,7 @@ int run_glitch(const Setup& s) {
 
   // Print every case, then the totals
   int runts = runts_outside, held = 0;
-  std::map<std::string, std::set<int>> bins;
+  std::map<std::string, std::vector<double>> phases;
   for (const auto& c : cases) {
     std::ostringstream line;
     line << std::fixed << std::setprecision(2) << "case " << c.signal << " " << c.setting << " " << c.index;
@@ -499,12 +513,21 @@ int run_glitch(const Setup& s) {
     std::cout << line.str() << "\n";
     runts += c.runts;
     held += c.held;
-    if (c.phase_on >= 0) bins[c.signal + "_" + c.setting].insert(static_cast<int>(c.phase_on) % kPhases);
+    if (c.phase_on >= 0) phases[c.signal + "_" + c.setting].push_back(c.phase_on);
   }
-  int least_bins = kPhases;
-  for (const auto& [key, set] : bins) least_bins = std::min<int>(least_bins, static_cast<int>(set.size()));
+
+  // The widest gap between neighbouring phases of one signal at one setting, around the cycle: 1 when the
+  // 16 cases fall a sixteenth apart
+  double widest = 0;
+  for (auto& [key, list] : phases) {
+    std::sort(list.begin(), list.end());
+    for (size_t k = 0; k < list.size(); ++k) {
+      double gap = k + 1 < list.size() ? list[k + 1] - list[k] : list.front() + kPhases - list.back();
+      widest = std::max(widest, gap);
+    }
+  }
   std::cout << "runts_outside_cases = " << runts_outside << "\n"
-            << "phase_bins_least = " << least_bins << "\n"
+            << "phase_gap_max_sixteenths = " << widest << "\n"
             << "held_edges = " << held << "\n"
             << "cases = " << cases.size() << "\n"
             << "runt_pulses = " << runts << "\n"
