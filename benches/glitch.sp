@@ -1,5 +1,6 @@
 sealock glitch bench: ring, retain gate and buffer as PAUSE and RETAIN move
-* stimulus.sp (written by the driver) holds the ring's bias, the pins' PWL inputs and any held state
+* stimulus.sp (written by the driver) holds the ring's bias, the pins' PWL inputs and any state handed on
+* from a run before
 .include corner.sp
 .include cells.sp
 .include params.sp
@@ -27,10 +28,14 @@ Rpause pausein pause 1k
 Rretain retainin retain 1k
 
 .control
-tran $&tstep $&tstop 0 $&tmax
+tran $&tstep $&tstop $&tstart $&tmax
 let tlast = time[length(time)-1]
 echo "t_end = $&tlast"
 wrdata glitch.txt v(ckbuf) v(ckout) v(retain) v(pause) v(vcp) v(vcn) v(xretain.en)
+if handoff > 0
+  set filetype=ascii
+  write state.raw
+end
 echo "sealock_deck_done"
 .endc
 .end

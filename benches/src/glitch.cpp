@@ -358,6 +358,8 @@ std::vector<Case> phase_run(const Setup& s, const std::string& cells, double vdd
       if (wave.time[i] > rise && wave.time[i] < *fall) enable_move = std::max(enable_move, std::fabs(en[i] - at_rise));
   }
   std::cout << "enable_move_mv_" << name << " = " << enable_move * 1e3 << "\n";
+  // RETAIN is high from the start, but the second flop and the latch keep their solved state until CKIN runs
+  std::cout << "startup_edges_" << name << " = " << count_between(out, 0, retain_down[0]) << "\n";
   std::cout << "period_ps_" << name << " = " << measured * 1e12 << "\n"
             << "shortest_pulse_pct_" << name << " = " << 100 * report.shortest / measured << "\n";
   return cases;
@@ -370,94 +372,88 @@ std::string held_state(const std::map<std::string, double>& nodes) {
   return w.str();
 }
 
-// One microsecond of pause at the 4.5 GHz setting, in three legs handed on by their end state: run and pause,
-// the pause itself with long steps, then the resume
-std::vector<Case> long_pause(const Setup& s, const std::string& cells, double vdd, const Bias& b, double period) {
+// One microsecond of pause at the 4.5 GHz setting, on a lane held by RETAIN and on one passing the clock, each
+// in three legs handed on by their end state: run and pause, the pause itself with long steps, then the resume
+Case long_pause(const Setup& s, const std::string& cells, double vdd, const Bias& b, double period, bool held,
+                double& peak, double& drift) {
   const double t_rst = 0.3e-9, t_release = 0.5e-9;
   double t_hold = t_release + 3 * period, t_pause = t_release + 6 * period;
-  std::string bias = ".param vcp=" + std::to_string(b.vcp) + " vcn=" + std::to_string(b.vcn) + "\n";
+  std::string lane = held ? "held" : "passing";
+  std::vector<double> retain_toggles = {t_release};
+  if (held) retain_toggles.push_back(t_hold);
+  const std::vector<std::string> columns = {"ckbuf", "ckout", "retain", "pause", "vcp", "vcn", "en"};
 
-  // Leg 1: both lanes released, the held lane asserted again, then PAUSE; ends 2 ns into the pause
+  // Leg 1: RETAIN released (and asserted again on the held lane), then PAUSE; ends 2.5 periods into the pause
   double stop1 = t_pause + 2.5 * period;
-  std::string stim1 = bias + pin_input("rstin", "rstin", vdd, true, {t_rst}) +
+  std::string stim1 = bias_sources(b) + pin_input("rstin", "rstin", vdd, true, {t_rst}) +
                       pin_input("pausein", "pausein", vdd, false, {t_pause}) +
-                      pin_input("retainhin", "retainhin", vdd, true, {t_release, t_hold}) +
-                      pin_input("retainein", "retainein", vdd, true, {t_release});
-  std::string leg1 = s.dir + "/glitch_pause_run";
-  run_deck(s, leg1, cells, "glitch_pause.sp", params(stop1, kStep, stop1 - 20e-12, 1), stim1, stop1);
+                      pin_input("retainin", "retainin", vdd, true, retain_toggles);
+  std::string leg1 = s.dir + "/glitch_pause_" + lane + "_run";
+  run_deck(s, leg1, cells, "glitch.sp", params(stop1, kStep, stop1 - 20e-12, 1), stim1, stop1);
   auto before = raw_last_point(leg1 + "/state.raw");
 
-  // Leg 2: the pause, pins still
+  // Leg 2: the pause, pins still; leakage moves nothing faster than a nanosecond step resolves
   const double length = 1e-6;
   std::string pins = pin_input("rstin", "rstin", vdd, false, {}) + pin_input("pausein", "pausein", vdd, true, {}) +
-                     pin_input("retainhin", "retainhin", vdd, true, {}) +
-                     pin_input("retainein", "retainein", vdd, false, {});
-  std::string leg2 = s.dir + "/glitch_pause_hold";
-  run_deck(s, leg2, cells, "glitch_pause.sp", params(length, 1e-9, 0, 1), bias + pins + held_state(before), length);
+                     pin_input("retainin", "retainin", vdd, held, {});
+  std::string leg2 = s.dir + "/glitch_pause_" + lane + "_hold";
+  run_deck(s, leg2, cells, "glitch.sp", params(length, 1e-9, 0, 1), bias_sources(b) + pins + held_state(before),
+           length);
   auto after = raw_last_point(leg2 + "/state.raw");
-  auto still = read_wrdata(leg2 + "/pause.txt", {"ckbufh", "ckouth", "retainh", "ckbufe", "ckoute", "retaine",
-                                                 "pauseh"});
-  double peak = 0;
-  for (const auto& lane : {"ckouth", "ckoute", "ckbufh", "ckbufe"})
-    for (double v : still.at(lane)) peak = std::max(peak, v);
-  // Drift of the retain gates' stored state (the series nodes of the NOR and NAND float by design)
+  auto still = read_wrdata(leg2 + "/glitch.txt", columns);
+  for (const auto& node : {"ckout", "ckbuf"})
+    for (double v : still.at(node)) peak = std::max(peak, v);
+
+  // Drift of the retain gate's stored state (the series nodes of its NOR and NAND float by design)
   const std::set<std::string> state = {"s1", "q1b", "s2", "q2b", "l3", "en"};
-  double drift = 0;
   std::string worst;
+  double largest = -1;
   for (const auto& [name, v] : before) {
-    auto dot = name.find('.');
-    if (name.rfind("xretain", 0) != 0 || dot == std::string::npos || !state.count(name.substr(dot + 1))) continue;
+    if (name.rfind("xretain.", 0) != 0 || !state.count(name.substr(8))) continue;
     auto it = after.find(name);
     if (it == after.end()) throw MeasureError("node " + name + " missing after the pause");
-    if (std::fabs(it->second - v) > drift) {
-      drift = std::fabs(it->second - v);
+    if (std::fabs(it->second - v) > largest) {
+      largest = std::fabs(it->second - v);
       worst = name;
     }
   }
-  std::cout << "pause_peak_mv = " << peak * 1e3 << "\n"
-            << "pause_drift_mv = " << drift * 1e3 << "\n";
   if (worst.empty()) throw MeasureError("no retain gate state node in the handed-on state");
-  progress("largest drift of a retain gate's state over the pause: " + worst);
+  drift = std::max(drift, largest);
+  progress("largest drift of the " + lane + " lane's stored state over the pause: " + worst);
 
-  // Leg 3: resume; the held lane is released ten periods later
+  // Leg 3: resume; the held lane is released four periods later
   double t_resume = 0.05e-9, t_free = t_resume + 4 * period, stop3 = t_free + 5 * period;
-  std::string stim3 = bias + pin_input("rstin", "rstin", vdd, false, {}) +
+  std::string stim3 = bias_sources(b) + pin_input("rstin", "rstin", vdd, false, {}) +
                       pin_input("pausein", "pausein", vdd, true, {t_resume}) +
-                      pin_input("retainhin", "retainhin", vdd, true, {t_free}) +
-                      pin_input("retainein", "retainein", vdd, false, {}) + held_state(after);
-  std::string leg3 = s.dir + "/glitch_pause_resume";
-  run_deck(s, leg3, cells, "glitch_pause.sp", params(stop3, kStep), stim3, stop3);
-  auto wave = read_wrdata(leg3 + "/pause.txt", {"ckbufh", "ckouth", "retainh", "ckbufe", "ckoute", "retaine",
-                                               "pauseh"});
+                      pin_input("retainin", "retainin", vdd, held, held ? std::vector<double>{t_free}
+                                                                          : std::vector<double>{}) +
+                      held_state(after);
+  std::string leg3 = s.dir + "/glitch_pause_" + lane + "_resume";
+  run_deck(s, leg3, cells, "glitch.sp", params(stop3, kStep), stim3, stop3);
+  auto wave = read_wrdata(leg3 + "/glitch.txt", columns);
 
-  std::vector<Case> cases;
-  for (const auto& lane : {"held", "passing"}) {
-    bool held = std::string(lane) == "held";
-    std::string ckin = held ? "ckbufh" : "ckbufe", out = held ? "ckouth" : "ckoute";
-    auto ck = crossings(wave.time, wave.at(ckin), vdd / 2, Edge::rising);
-    auto rising = crossings(wave.time, wave.at(out), vdd / 2, Edge::rising);
-    double measured = median_period(ck);
-    Case c{std::string("pause_1us_") + lane, "4g5", 0, 0, wave.time.back()};
-    auto report = find_runts(wave.time, wave.at(out), vdd, measured, kRuntFraction, wave.time.front(),
-                             wave.time.back());
-    c.runts = static_cast<int>(report.runts.size());
-    for (const auto& r : report.runts) {
-      std::ostringstream line;
-      line << "runt after the long pause, " << lane << " lane, at " << r.time * 1e9 << " ns";
-      progress(line.str());
-    }
-    auto free_edge = crossings(wave.time, wave.at("retainh"), vdd / 2, Edge::falling);
-    if (held) {
-      if (free_edge.size() != 1) throw MeasureError("the held lane's RETAIN did not fall once");
-      c.held = count_between(rising, 0, free_edge[0]);
-      if (count_between(rising, free_edge[0], wave.time.back()) < 2)
-        throw MeasureError("the held lane passed no clock once released");
-    } else if (count_between(rising, 0, wave.time.back()) < 6) {
-      throw MeasureError("the passing lane did not restart after the pause");
-    }
-    cases.push_back(c);
+  auto ck = crossings(wave.time, wave.at("ckbuf"), vdd / 2, Edge::rising);
+  auto rising = crossings(wave.time, wave.at("ckout"), vdd / 2, Edge::rising);
+  double measured = median_period(ck);
+  Case c{"pause_1us_" + lane, "4g5", 0, 0, wave.time.back()};
+  auto report = find_runts(wave.time, wave.at("ckout"), vdd, measured, kRuntFraction, wave.time.front(),
+                           wave.time.back());
+  c.runts = static_cast<int>(report.runts.size());
+  for (const auto& r : report.runts) {
+    std::ostringstream line;
+    line << "runt after the long pause, " << lane << " lane, at " << r.time * 1e9 << " ns";
+    progress(line.str());
   }
-  return cases;
+  if (held) {
+    auto free_edge = crossings(wave.time, wave.at("retain"), vdd / 2, Edge::falling);
+    if (free_edge.size() != 1) throw MeasureError("the held lane's RETAIN did not fall once");
+    c.held = count_between(rising, 0, free_edge[0]);
+    if (count_between(rising, free_edge[0], wave.time.back()) < 2)
+      throw MeasureError("the held lane passed no clock once released");
+  } else if (count_between(rising, 0, wave.time.back()) < 6) {
+    throw MeasureError("the passing lane did not restart after the pause");
+  }
+  return c;
 }
 
 }  // namespace
@@ -498,8 +494,10 @@ int run_glitch(const Setup& s) {
     fast = b;
     fast_period = period;
   }
-  auto pause = long_pause(s, cells, vdd, fast, fast_period);
-  cases.insert(cases.end(), pause.begin(), pause.end());
+  double peak = 0, drift = 0;
+  for (bool held : {true, false}) cases.push_back(long_pause(s, cells, vdd, fast, fast_period, held, peak, drift));
+  std::cout << "pause_peak_mv = " << peak * 1e3 << "\n"
+            << "pause_drift_mv = " << drift * 1e3 << "\n";
 
   // Print every case, then the totals
   int runts = runts_outside, held = 0;
