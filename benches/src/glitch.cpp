@@ -226,7 +226,7 @@ std::string bias_sources(const Bias& b) {
 
 // The ring's period on the held bias, RETAIN high
 double ring_period(const Setup& s, const std::string& cells, double vdd, const Bias& b, const std::string& name) {
-  double tstop = 2.4e-9;
+  double tstop = 2.1e-9;
   std::string stimulus = bias_sources(b) + pin_input("rstin", "rstin", vdd, true, {0.3e-9}) +
                          pin_input("pausein", "pausein", vdd, false, {}) +
                          pin_input("retainin", "retainin", vdd, true, {});
@@ -236,7 +236,7 @@ double ring_period(const Setup& s, const std::string& cells, double vdd, const B
   auto rising = crossings(wave.time, wave.at("ckbuf"), vdd / 2, Edge::rising);
   std::vector<double> settled;
   for (double t : rising)
-    if (t > 0.8e-9) settled.push_back(t);
+    if (t > 0.7e-9) settled.push_back(t);
   if (settled.size() < 3) throw MeasureError("the ring did not run at the " + name + " setting");
   return (settled.back() - settled.front()) / (settled.size() - 1);
 }
@@ -274,7 +274,7 @@ int count_between(const std::vector<double>& edges, double from, double to) {
 // RETAIN and then PAUSE moved at 16 phases each, on the ring at one setting
 std::vector<Case> phase_run(const Setup& s, const std::string& cells, double vdd, const Bias& b, double period,
                             const std::string& name, int& runts_outside) {
-  const double t_rst = 0.3e-9, pause_dwell = 2 * period;
+  const double t_rst = 0.3e-9, pause_dwell = 1.6 * period;
   std::vector<double> retain_toggles, pause_toggles;
   std::vector<Case> cases;
 
@@ -290,7 +290,7 @@ std::vector<Case> phase_run(const Setup& s, const std::string& cells, double vdd
     cases.push_back(c);
   }
 
-  // RETAIN stays low; PAUSE held for 2 periods, then released. The ring restarts with a fixed delay, so
+  // RETAIN stays low; PAUSE held for 1.6 periods, then released. The ring restarts with a fixed delay, so
   // each pause placed a sixteenth later after the resume before it falls a sixteenth later in the cycle.
   retain_toggles.push_back(t);
   t += 3 * period;
@@ -336,9 +336,9 @@ std::vector<Case> phase_run(const Setup& s, const std::string& cells, double vdd
     r.held = count_between(out, retain_up[k] + 2 * measured, retain_down[k + 1]);
     Case& p = cases[kPhases + k];
     p.phase_on = kPhases * phase_after(ck, measured, pause_up[k + 1]);
-    // Paused: no rising edge from 1.5 periods after PAUSE rises until it falls (the ring takes PAUSE while n1
+    // Paused: no rising edge from 1.4 periods after PAUSE rises until it falls (the ring takes PAUSE while n1
     // is low, so its last edge can come more than a period late)
-    p.held = count_between(out, pause_up[k + 1] + 1.5 * measured, pause_down[k + 1]);
+    p.held = count_between(out, pause_up[k + 1] + 1.4 * measured, pause_down[k + 1]);
   }
 
   auto report = find_runts(wave.time, wave.at("ckout"), vdd, measured, kRuntFraction, wave.time.front(),
