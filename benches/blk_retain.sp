@@ -20,7 +20,7 @@ sealock retain gate bench
 .csparam vmid={vdd/2}
 
 * Separate supplies, the cell's current alone
-* ramp them up: the dynamic nodes have no DC operating point
+* ramp them up with the run (uic), from a power-up at zero
 Vcell vddcell 0 PWL(0 0 50p {vdd})
 Vbench vddbench 0 PWL(0 0 50p {vdd})
 

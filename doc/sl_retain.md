@@ -88,6 +88,26 @@ node): run into the pause, the pause itself with 1 ns steps, and the resume. run
 shorter than 40% of a period, high or low, and excursions past a quarter of the supply that turn back, over
 every run. The bench fails when CKOUT passes an edge while held or paused.
 
+Figures of `benches/sealock-bench glitch --corner C` (the signoff bench `glitch`), schematic, one run a corner on
+a machine shared with other runs (load average 7 to 10 on 8 cores):
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| runt_pulses (66 cases) | 0 | 0 | 0 | 0 | 0 |
+| edges while held or paused | 0 | 0 | 0 | 0 | 0 |
+| ring at the 2.5 / 4.5 GHz settings (GHz) | 2.476 / 4.563 | 2.479 / 4.616 | 2.485 / 4.617 | 2.503 / 4.542 | 2.506 / 4.553 |
+| shortest CKOUT pulse, 2.5 / 4.5 GHz (% of a period) | 48.2 / 48.3 | 47.9 / 48.1 | 47.3 / 48.7 | 47.9 / 47.8 | 46.6 / 48.5 |
+| enable movement while CKIN is high (mV) | 28.4 | 24.0 | 26.8 | 31.9 | 33.4 |
+| largest drift of a stored node over 1 us paused (mV) | 0.0003 | 0.00002 | 0.009 | 0.00001 | 0.012 |
+| widest gap between case phases (sixteenths) | 1.03 | 1.04 | 1.03 | 1.02 | 1.02 |
+| CKOUT edges at start-up with RETAIN high | 1 | 1 | 1 | 1 | 1 |
+| CPU minutes | 2.67 | 2.53 | 2.57 | 2.56 | 2.57 |
+
+The enable's movement while CKIN is high is clock feedthrough of the latch's transmission gates; the hold
+race at the latch would show as a swing of half the supply. The same bench on the first cut at ss_hot
+(netlist given through SIGNOFF_NETLIST) drifts 667 mV on the second flop's output over the 1 us pause and
+passes a clock edge while held after the resume, so it fails.
+
 ## Limits known
 
 - The first CKIN pulse after power-up can pass (see Function).
