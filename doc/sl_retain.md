@@ -108,6 +108,20 @@ race at the latch would show as a swing of half the supply. The same bench on th
 (netlist given through SIGNOFF_NETLIST) drifts 667 mV on the second flop's output over the 1 us pause and
 passes a clock edge while held after the resume, so it fails.
 
+
+The static cell on benches/blk_retain.sp at 4 GHz, RETAIN at phase 0 (`sealock-bench block blk_retain --corner C
+--param fck=4g --param phase=0`):
+
+| corner | runt_pulses | held_pulses | duty_pct | duty_in_pct | t_delay_ps | t_delay_fall_ps | i_avg_ua | i_held_ua |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 50.34 | 50.22 | 26.93 | 27.23 | 77.0 | 1.76 |
+| ss_cold | 0 | 0 | 50.40 | 50.26 | 31.23 | 31.59 | 70.8 | 1.50 |
+| ss_hot | 0 | 0 | 50.30 | 50.35 | 36.85 | 36.74 | 71.8 | 1.83 |
+| ff_cold | 0 | 0 | 50.37 | 50.17 | 20.48 | 20.96 | 83.8 | 2.03 |
+| ff_hot | 0 | 0 | 50.31 | 50.18 | 23.94 | 24.28 | 85.6 | 2.65 |
+
+The first cut gave one runt at ss_cold on the same run, from the supply ramp at the start.
+
 ## Limits known
 
 - The first CKIN pulse after power-up can pass (see Function).
