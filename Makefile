@@ -27,6 +27,7 @@ LIB_OBJECTS   := $(patsubst %.cpp,build/obj/%.o,$(BENCH_LIB) $(MODEL_SOURCES))
 .PHONY: all loop logic test unit lint plots model-plots review-r3 review-r10 review-l1 clean
 .PHONY: all loop test unit lint plots align review-r3 review-r10 review-l1 clean
 .PHONY: all loop test unit lint plots review-r3 review-r10 review-l1 div div-reset clean
+.PHONY: all loop glitch test unit lint plots review-r3 review-r10 review-l1 clean
 
 all: benches/sealock-bench
 
@@ -54,6 +55,11 @@ loop: benches/sealock-bench
 	benches/sealock-bench loop --corner $(CORNER)
 
 build/tests/%: tests/%.cpp $(LIBRARY)
+# PAUSE and RETAIN at 16 phases at 2.5 and 4.5 GHz, and a 1 us pause, at one corner (R10, L10)
+glitch: benches/sealock-bench
+	benches/sealock-bench glitch --corner $(CORNER)
+
+build/tests/%: tests/%.cpp $(BENCH_LIB) $(BENCH_HEADERS)
 	mkdir -p build/tests
 	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ $< $(LIBRARY) $(LINK)
 

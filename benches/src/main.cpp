@@ -11,6 +11,7 @@ int main(int argc, char** argv) {
   const std::map<std::string, std::function<int(const Setup&)>> commands = {
       {"logic", run_logic},
       {"align", run_align},
+      {"glitch", run_glitch},
       {"loop", run_loop},
       {"tune", run_tune},
       {"tuning", run_tuning_table},
