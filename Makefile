@@ -11,7 +11,7 @@ BENCH_LIB     := $(filter-out benches/src/main.cpp,$(BENCH_SOURCES))
 # Unit tests: one binary a tests/test_*.cpp, linked with the driver's sources
 TESTS         := $(patsubst tests/%.cpp,build/tests/%,$(wildcard tests/test_*.cpp))
 
-.PHONY: all loop test unit lint plots review-r3 review-r10 review-l1 clean
+.PHONY: all loop mismatch test unit lint plots review-r3 review-r10 review-l1 clean
 
 all: benches/sealock-bench
 
@@ -21,6 +21,11 @@ benches/sealock-bench: $(BENCH_SOURCES) $(BENCH_HEADERS)
 # Main job: the transistor loop at one corner, printing its figures
 loop: benches/sealock-bench
 	benches/sealock-bench loop --corner $(CORNER)
+
+# Mismatch benches at one corner: the sampler's time offset and CKOUT's duty over 30 seeds
+mismatch: benches/sealock-bench
+	benches/sealock-bench sampler_mm --corner $(CORNER)
+	benches/sealock-bench buffer_mm --corner $(CORNER)
 
 build/tests/%: tests/%.cpp $(BENCH_LIB) $(BENCH_HEADERS)
 	mkdir -p build/tests

@@ -11,6 +11,8 @@ namespace sealock {
 int run_loop(const Setup& s);          // loop.cpp
 int run_tune(const Setup& s);          // tune.cpp
 int run_tuning_table(const Setup& s);  // tune.cpp
+int run_sampler_mm(const Setup& s);    // sampler_mm.cpp
+int run_buffer_mm(const Setup& s);     // buffer_mm.cpp
 int run_block(const Setup& s, const std::string& deck, const std::vector<std::string>& params);  // block.cpp
 
 }  // namespace sealock

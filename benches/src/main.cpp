@@ -12,6 +12,8 @@ int main(int argc, char** argv) {
       {"loop", run_loop},
       {"tune", run_tune},
       {"tuning", run_tuning_table},
+      {"sampler_mm", run_sampler_mm},
+      {"buffer_mm", run_buffer_mm},
   };
   std::string usage =
       "usage: sealock-bench COMMAND [--corner NAME] [--stand-in ring,inj,...] [--dir DIR]\n"

@@ -1,0 +1,147 @@
+// sealock-bench buffer_mm: CKOUT's duty cycle over 30 mismatch seeds of ring, retain gate and buffer
+#include "commands.hpp"
+#include "mismatch.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <iostream>
+#include <sstream>
+
+namespace sealock {
+
+namespace {
+
+const std::vector<std::string> kChain = {"sl_bias", "sl_trimdac", "sl_fsdac"};
+const std::vector<std::string> kMismatched = {"sl_ring", "sl_retain"};
+
+struct Bias {
+  double vcp = 0, vcn = 0;
+};
+
+// VCP and VCN of the nominal chain at a code, from its operating point
+Bias chain_bias(const Setup& s, const std::string& cells, int band, int trim) {
+  std::string folder = s.dir + "/bias_b" + std::to_string(band) + "_t" + std::to_string(trim);
+  prepare_folder(s, folder, cells, ".param band=" + std::to_string(band) + " trim=" + std::to_string(trim) + "\n");
+  auto r = run_ngspice(folder, s.root + "/benches/buffer_mm_bias.sp");
+  if (!r.figures.count("vcp_v") || !r.figures.count("vcn_v")) throw MeasureError("no bias printed in " + folder);
+  return {r.figures["vcp_v"], r.figures["vcn_v"]};
+}
+
+struct Clock {
+  double f = 0, duty = 0, duty_ckbuf = 0;
+};
+
+// Ring, retain gate and buffer free-running from that bias: the frequency over the last four periods of NINJ,
+// and when asked CKOUT's duty over its whole periods after the first (the retain gate opens about two
+// periods after the ring starts, and the duty holds from the first period on)
+Clock free_run(const Setup& s, const std::string& folder, const std::string& cells, const Bias& bias, double f_guess,
+               int periods, bool duty) {
+  double tstop = 350e-12 + periods / f_guess;
+  std::ostringstream p;
+  p << ".param vcp=" << bias.vcp << " vcn=" << bias.vcn << " tstop=" << tstop << "\n";
+  prepare_folder(s, folder, cells, p.str());
+  auto r = run_ngspice(folder, s.root + "/benches/buffer_mm.sp");
+  if (!r.figures.count("t_end") || r.figures["t_end"] < tstop * 0.9999)
+    throw MeasureError("the ring run ended before its stop time in " + folder);
+
+  double vdd = header_vdd(read_text(s.header));
+  Waveforms w = read_wrdata(folder + "/buffer.txt", {"ckout", "ckbuf", "ninj"});
+  auto ninj = crossings(w.time, w.at("ninj"), vdd / 2, Edge::falling);
+  const int counted = 4;
+  if (ninj.size() < counted + 1) throw MeasureError("the ring made fewer than 5 periods in " + folder);
+  Clock c;
+  c.f = counted / (ninj.back() - ninj[ninj.size() - 1 - counted]);
+  if (!duty) return c;
+
+  auto rise = crossings(w.time, w.at("ckout"), vdd / 2, Edge::rising);
+  auto fall = crossings(w.time, w.at("ckout"), vdd / 2, Edge::falling);
+  if (rise.size() < 5) throw MeasureError("CKOUT made fewer than 4 whole periods in " + folder);
+  c.duty = duty_percent(rise, fall, rise[1], rise.back());
+  auto buffer_rise = crossings(w.time, w.at("ckbuf"), vdd / 2, Edge::rising);
+  auto buffer_fall = crossings(w.time, w.at("ckbuf"), vdd / 2, Edge::falling);
+  c.duty_ckbuf = duty_percent(buffer_rise, buffer_fall, rise[1], rise.back());
+  return c;
+}
+
+// Frequency at a code through the nominal chain's bias
+double code_frequency(const Setup& s, const std::string& cells, int band, int trim) {
+  double guess = 2.0e9 * std::pow(1.07, band);
+  Bias bias = chain_bias(s, cells, band, trim);
+  std::string folder = s.dir + "/ring_b" + std::to_string(band) + "_t" + std::to_string(trim);
+  double f = free_run(s, folder, cells, bias, guess * 0.8, 6, false).f;
+  std::ostringstream line;
+  line << "ring band " << band << " trim " << trim << ": " << f * 1e-9 << " GHz";
+  progress(line.str());
+  return f;
+}
+
+// The tuning search of the loop bench, on ring, retain and buffer from the chain's bias: bisect the bands at
+// mid trim, take the neighbour whose trim lands nearer mid-range, interpolate the trim in log frequency
+// between its rails and correct once
+std::pair<int, int> find_code(const Setup& s, const std::string& cells) {
+  int lo = 0, hi = 15;
+  std::map<int, double> mid;
+  while (lo < hi) {
+    int b = (lo + hi + 1) / 2;
+    mid[b] = code_frequency(s, cells, b, 128);
+    if (mid[b] > kTarget) hi = b - 1;
+    else lo = b;
+  }
+  int band = lo;
+  if (!mid.count(band)) mid[band] = code_frequency(s, cells, band, 128);
+  if (band < 15) {
+    if (!mid.count(band + 1)) mid[band + 1] = code_frequency(s, cells, band + 1, 128);
+    if (std::log(mid[band + 1] / kTarget) < std::log(kTarget / mid[band])) ++band;
+  }
+  double f0 = code_frequency(s, cells, band, 0), f255 = code_frequency(s, cells, band, 255);
+  if (f0 > kTarget || f255 < kTarget) throw MeasureError("band " + std::to_string(band) + " does not reach 4 GHz");
+  double per_code = std::log(f255 / f0) / 255.0;
+  int trim = std::clamp(static_cast<int>(std::lround(std::log(kTarget / f0) / per_code)), 0, 255);
+  double f = code_frequency(s, cells, band, trim);
+  int refined = std::clamp(static_cast<int>(std::lround(trim + std::log(kTarget / f) / per_code)), 0, 255);
+  return {band, refined};
+}
+
+}  // namespace
+
+int run_buffer_mm(const Setup& s) {
+  std::string cells = cells_text(s);
+  std::vector<std::string> used = kChain;
+  used.insert(used.end(), kMismatched.begin(), kMismatched.end());
+  check_cells(s, cells, used);
+  double cpu_start = child_cpu_minutes();
+  check_delvtrand(s, s.dir + "/delvtrand");
+
+  // The 4 GHz code, and the chain's bias there that every seed runs from
+  auto [band, trim] = find_code(s, cells);
+  Bias bias = chain_bias(s, cells, band, trim);
+  Clock nominal = free_run(s, s.dir + "/buffer_nominal", cells, bias, kTarget * 0.95, 7, true);
+  std::cout << "band = " << band << "\n" << "trim = " << trim << "\n"
+            << "vcp_v = " << bias.vcp << "\n" << "vcn_v = " << bias.vcn << "\n"
+            << "f_ghz = " << nominal.f * 1e-9 << "\n"
+            << "duty_nominal_pct = " << nominal.duty << "\n"
+            << "duty_ckbuf_nominal_pct = " << nominal.duty_ckbuf << "\n";
+
+  // Every seed's duty is printed under the row's own name, so each one is held to it
+  std::vector<double> duties;
+  for (int seed = 1; seed <= kSeeds; ++seed) {
+    auto mismatch = with_mismatch(cells, kMismatched, seed);
+    Clock c = free_run(s, s.dir + "/buffer_s" + std::to_string(seed), mismatch.text, bias, kTarget * 0.95, 7, true);
+    std::cout << "seed " << seed << "\n";
+    duties.push_back(c.duty);
+    std::cout << "duty_pct = " << c.duty << "\n"
+              << "duty_ckbuf_pct_s" << seed << " = " << c.duty_ckbuf << "\n"
+              << "f_ghz_s" << seed << " = " << c.f * 1e-9 << "\n";
+    progress("seed " + std::to_string(seed) + ": duty " + std::to_string(c.duty) + "%");
+  }
+
+  size_t worst = 0;
+  double furthest = furthest_from(duties, 50.0, &worst);
+  auto stat = mean_plus_3sigma(duties);
+  std::cout << "duty_worst_pct = " << furthest << "\n" << "duty_worst_seed = " << worst + 1 << "\n"
+            << "duty_mean_pct = " << stat.mean << "\n" << "duty_sigma_pct = " << stat.sigma << "\n";
+  std::cout << "corner " << s.corner << "\n" << "cpu_min = " << child_cpu_minutes() - cpu_start << "\n";
+  return 0;
+}
+
+}  // namespace sealock
