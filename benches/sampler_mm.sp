@@ -15,17 +15,22 @@ sealock sampler balance after either decision, searched within one run at the RE
 vdd vdd 0 {vdd}
 vbench vddb 0 {vdd}
 
-* CLK as REFB: rises 40 ps into every trial, 50% duty, through a kit inverter
-vclock_source clock_source 0 pulse({vdd} 0 {t_first+40p} 15p 15p {trial_period/2-15p} {trial_period})
-xclock_driver 0 vddb clock_source clock INVx2_ASAP7_75t_R
+* CLK as REFB: a 3-fin inverter as sl_inj drives it, behind a kit inverter, and sl_div's REFB input as load
+vclock_source clock_source 0 pulse(0 {vdd} {t_first+40p} 15p 15p {trial_period/2-15p} {trial_period})
+xclock_input 0 vddb clock_source clock_b INVx1_ASAP7_75t_R
+Nclock_p clock clock_b vddb vddb pmos_lvt l=20n nfin=3
+Nclock_n clock clock_b 0 0 nmos_lvt l=20n nfin=3
+xclock_load 0 vddb clock clock_load INVx1_ASAP7_75t_R
 
-* D as DIV: 3 fins like the divider's output stage, and the logic's input as load
+* D as DIV: a 3-fin inverter as sl_div's output stage, behind a kit inverter, and the logic's input as load
 * The source is constant while the search moves, so x never changes under an edge.
-bdata_source data_source 0 v = time < t_first ? vdd : vdd*(1
-+ - min(max((time - t_first - trial_period*floor((time - t_first)/trial_period) - 40p - v(x)*1p)/15p, 0), 1)
-+ + min(max((time - t_first - trial_period*floor((time - t_first)/trial_period) - 40p - v(x)*1p
+bdata_source data_source 0 v = time < t_first ? 0 : vdd*(
++ min(max((time - t_first - trial_period*floor((time - t_first)/trial_period) - 40p - v(x)*1p)/15p, 0), 1)
++ - min(max((time - t_first - trial_period*floor((time - t_first)/trial_period) - 40p - v(x)*1p
 + - trial_period/2)/15p, 0), 1))
-xdata_driver 0 vddb data_source data INVx1_ASAP7_75t_R
+xdata_input 0 vddb data_source data_b INVx1_ASAP7_75t_R
+Ndata_p data data_b vddb vddb pmos_lvt l=20n nfin=3
+Ndata_n data data_b 0 0 nmos_lvt l=20n nfin=3
 xdata_load 0 vddb data data_load INVx2_ASAP7_75t_R
 
 * D's offset: far early in the history trial and in a trial that hands the next one to the search after a

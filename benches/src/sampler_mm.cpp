@@ -38,8 +38,8 @@ std::string pace_source(int trials) {
   long first = std::lround(kFirstTrial * 1e12), period = std::lround(kTrialPeriod * 1e12);
   for (int k = 0; k < trials; ++k) {
     long start = first + k * period;
-    for (long t = start + 28; t <= start + 150; t += 3) point(t);
-    for (long t = start + period / 2 + 40; t <= start + period / 2 + 125; t += 4) point(t);
+    for (long t = start + 28; t <= start + 165; t += 3) point(t);
+    for (long t = start + period / 2 + 40; t <= start + period / 2 + 140; t += 4) point(t);
   }
   out << ")\nrpace pace 0 1k\n";
   return out.str();
