@@ -11,7 +11,7 @@ BENCH_LIB     := $(filter-out benches/src/main.cpp,$(BENCH_SOURCES))
 # Unit tests: one binary a tests/test_*.cpp, linked with the driver's sources
 TESTS         := $(patsubst tests/%.cpp,build/tests/%,$(wildcard tests/test_*.cpp))
 
-.PHONY: all loop mismatch test unit lint plots review-r3 review-r10 review-l1 clean
+.PHONY: all loop mismatch plots-mismatch test unit lint plots review-r3 review-r10 review-l1 clean
 
 all: benches/sealock-bench
 
@@ -76,6 +76,13 @@ plots: benches/sealock-bench
 	benches/sealock-bench tuning --corner tt --dir build/plots
 	gnuplot doc/plots/tuning.gp
 	gnuplot doc/plots/lock.gp
+
+# Per-seed plot of both mismatch benches at tt
+plots-mismatch: benches/sealock-bench
+	mkdir -p build/plots/mismatch
+	benches/sealock-bench sampler_mm --corner tt --dir build/plots/mismatch
+	benches/sealock-bench buffer_mm --corner tt --dir build/plots/mismatch
+	gnuplot doc/plots/mismatch.gp
 
 clean:
 	rm -rf build benches/sealock-bench

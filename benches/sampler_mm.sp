@@ -43,17 +43,17 @@ vsample_window sample_window 0 pulse(0 1 {t_first+5p} 2p 2p 16p {trial_period})
 bhistory 0 after_win i = v(sample_window) * (v(q)/vdd - v(after_win))
 bhand_now 0 hand_now i = v(sample_window) * (v(hand_next) - v(hand_now))
 
-* end of each trial that a search owns: its position moves by its next step, 60 to 42 ps before the end
-* (18 ps of current into 1 pF moves x by the step, in ps per volt), then its step count advances by one
-vstep_window step_window 0 pulse(0 1 {t_first+2*trial_period-60p} 2p 2p 16p {trial_period})
-vcount_window count_window 0 pulse(0 1 {t_first+2*trial_period-40p} 2p 2p 16p {trial_period})
+* end of each trial that a search owns, 45 to 27 ps before the end: its position moves by its next step (18 ps
+* of current into 1 pF moves x by the step, in ps per volt) while its step count advances by one; the count
+* moving under the step shrinks every step by the same factor, so each is still half the one before
+vstep_window step_window 0 pulse(0 1 {t_first+2*trial_period-45p} 2p 2p 16p {trial_period})
 bowned owned 0 v = abs(v(hand_now)) < 0.5 ? 1 : 0
 bstep_win 0 x_after_win i = v(step_window) * v(owned) * (v(after_win) > 0.5 ? 1 : 0) * (v(q) > vdd/2 ? 1 : -1)
 + * x_step * pow(0.5, v(steps_after_win)) / 18
 bstep_loss 0 x_after_loss i = v(step_window) * v(owned) * (v(after_win) > 0.5 ? 0 : 1) * (v(q) > vdd/2 ? 1 : -1)
 + * x_step * pow(0.5, v(steps_after_loss)) / 18
-bcount_win 0 steps_after_win i = v(count_window) * v(owned) * (v(after_win) > 0.5 ? 1 : 0) / 18
-bcount_loss 0 steps_after_loss i = v(count_window) * v(owned) * (v(after_win) > 0.5 ? 0 : 1) / 18
+bcount_win 0 steps_after_win i = v(step_window) * v(owned) * (v(after_win) > 0.5 ? 1 : 0) / 18
+bcount_loss 0 steps_after_loss i = v(step_window) * v(owned) * (v(after_win) > 0.5 ? 0 : 1) / 18
 
 * hand-over, 20 to 4 ps before the end: the decision gives the next trial to the search after its own kind,
 * unless that search already leads by two steps; then the next trial only sets the history the other needs

@@ -124,17 +124,21 @@ int run_buffer_mm(const Setup& s) {
 
   // Every seed's duty is printed under the row's own name, so each one is held to it
   std::vector<double> duties;
+  std::ostringstream table;
+  table << "# seed, CKOUT duty (%), CKBUF duty (%), frequency (GHz), corner " << s.corner << "\n";
   for (int seed = 1; seed <= kSeeds; ++seed) {
     auto mismatch = with_mismatch(cells, kMismatched, seed);
     Clock c = free_run(s, s.dir + "/buffer_s" + std::to_string(seed), mismatch.text, bias, kTarget * 0.95, 7, true);
     std::cout << "seed " << seed << "\n";
     duties.push_back(c.duty);
+    table << seed << " " << c.duty << " " << c.duty_ckbuf << " " << c.f * 1e-9 << "\n";
     std::cout << "duty_pct = " << c.duty << "\n"
               << "duty_ckbuf_pct_s" << seed << " = " << c.duty_ckbuf << "\n"
               << "f_ghz_s" << seed << " = " << c.f * 1e-9 << "\n";
     progress("seed " + std::to_string(seed) + ": duty " + std::to_string(c.duty) + "%");
   }
 
+  write_text(s.dir + "/buffer_seeds.txt", table.str());
   size_t worst = 0;
   double furthest = furthest_from(duties, 50.0, &worst);
   auto stat = mean_plus_3sigma(duties);

@@ -25,7 +25,7 @@ const Recorded kRecordedDj[] = {{"tt", 3.46}, {"ss_hot", 2.72}, {"ff_hot", 5.51}
 const double kRecordedBeta = 0.68;
 const double kDjLimitPs = 6.0;
 
-// Breakpoints 3 ps apart from D's earliest rise until Q has settled, 4 ps around the falls, so the step can
+// Breakpoints 3 ps apart from D's earliest rise until Q has settled, 5 ps around the falls, so the step can
 // grow to tmax between edges without running into one (an ASAP7 step of a few ps into an edge aborts)
 std::string pace_source(int trials) {
   std::ostringstream out;
@@ -39,7 +39,7 @@ std::string pace_source(int trials) {
   for (int k = 0; k < trials; ++k) {
     long start = first + k * period;
     for (long t = start + 28; t <= start + 165; t += 3) point(t);
-    for (long t = start + period / 2 + 40; t <= start + period / 2 + 140; t += 4) point(t);
+    for (long t = start + period / 2 + 40; t <= start + period / 2 + 140; t += 5) point(t);
   }
   out << ")\nrpace pace 0 1k\n";
   return out.str();
@@ -100,7 +100,7 @@ int run_sampler_mm(const Setup& s) {
 
   // Nominal balance over a wide range, and the strobe's delay that every seed is held to
   progress("sampler without mismatch");
-  Search nominal = search(s, s.dir + "/sampler_nominal", cells, vdd, 15, 15, 8, 24);
+  Search nominal = search(s, s.dir + "/sampler_nominal", cells, vdd, 15, 15, 8, 20);
   double replica_ps = nominal.replica * 1e12;
   std::cout << "balance_after_win_nominal_ps = " << nominal.after_win.point * 1e12 << "\n"
             << "balance_after_loss_nominal_ps = " << nominal.after_loss.point * 1e12 << "\n"
@@ -110,6 +110,9 @@ int run_sampler_mm(const Setup& s) {
 
   // Each seed from the nominal balance, over a wide range again when a balance lies outside
   std::vector<double> offsets;
+  std::ostringstream table;
+  table << "# seed, offset (ps), balance after a win and after a loss (ps, DIV minus the nominal strobe), corner "
+        << s.corner << "\n";
   for (int seed = 1; seed <= kSeeds; ++seed) {
     auto mismatch = with_mismatch(cells, {"sl_sampler"}, seed);
     std::string folder = s.dir + "/sampler_s" + std::to_string(seed);
@@ -123,6 +126,8 @@ int run_sampler_mm(const Setup& s) {
     }
     double offset = found.offset() * 1e12 - replica_ps;
     offsets.push_back(offset);
+    table << seed << " " << offset << " " << found.after_win.point * 1e12 - replica_ps << " "
+          << found.after_loss.point * 1e12 - replica_ps << "\n";
     std::cout << "offset_ps_s" << seed << " = " << offset << "\n"
               << "hysteresis_ps_s" << seed << " = " << (found.after_win.point - found.after_loss.point) * 1e12 << "\n"
               << "replica_ps_s" << seed << " = " << found.replica * 1e12 << "\n"
@@ -130,6 +135,7 @@ int run_sampler_mm(const Setup& s) {
               << std::max(found.after_win.bracket, found.after_loss.bracket) * 1e12 << "\n";
   }
   if (offsets.size() != kSeeds) throw MeasureError("a seed is missing");
+  write_text(s.dir + "/sampler_seeds.txt", table.str());
 
   // abs(mean) + 3 sigma of DIV against the nominal strobe at balance
   auto stat = mean_plus_3sigma(offsets);
