@@ -182,6 +182,15 @@ int main() {
       outside = true;
     }
     check(outside, "a one-sided search says so");
+    outside = false;
+    try {
+      sampler_balance({trial(1, 1), trial(20, 0)}, 0.5e-12);
+    } catch (const OutsideRange&) {
+      outside = true;
+    }
+    check(outside, "a bracket wider than the limit says so");
+    check(near(sampler_balance({trial(1, 1), trial(1.4, 0)}, 0.5e-12).point, 1.2e-12, 1e-18),
+          "a bracket within the limit gives its midpoint");
   }
 
   // Trials read from waveforms: D 3 ps after CLK, then 5 ps before it; Q follows D's win

@@ -177,7 +177,7 @@ std::vector<Trial> read_trials(const Waveforms& w, double vdd, double t_first, d
   return trials;
 }
 
-Balance sampler_balance(const std::vector<Trial>& trials) {
+Balance sampler_balance(const std::vector<Trial>& trials, double max_bracket) {
   double latest_win = -1e300, earliest_loss = 1e300;
   int wins = 0, losses = 0;
   for (const auto& t : trials) {
@@ -192,6 +192,7 @@ Balance sampler_balance(const std::vector<Trial>& trials) {
   }
   if (wins == 0 || losses == 0) throw OutsideRange("the balance lies outside the offsets tried");
   if (latest_win >= earliest_loss) throw MeasureError("the decisions do not change once with D's offset");
+  if (earliest_loss - latest_win > max_bracket) throw OutsideRange("the search did not close on the balance");
   return {(latest_win + earliest_loss) / 2, earliest_loss - latest_win};
 }
 

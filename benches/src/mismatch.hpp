@@ -46,11 +46,12 @@ std::vector<Trial> read_trials(const Waveforms& w, double vdd, double t_first, d
 struct Balance {
   double point = 0, bracket = 0;
 };
-// Throws OutsideRange when every decision went the same way
+// Throws OutsideRange when every decision went the same way, or when the bracket is wider than max_bracket
+// (a search that ran out of trials, closed only by a far-off hand-over trial)
 struct OutsideRange : MeasureError {
   using MeasureError::MeasureError;
 };
-Balance sampler_balance(const std::vector<Trial>& trials);
+Balance sampler_balance(const std::vector<Trial>& trials, double max_bracket = 1e300);
 
 // Runs benches/blk_delvtrand.sp: the device model must take delvtrand and move the threshold by it
 void check_delvtrand(const Setup& s, const std::string& folder);

@@ -2,6 +2,7 @@
 #include "commands.hpp"
 #include "mismatch.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <iostream>
 #include <sstream>
@@ -13,6 +14,7 @@ namespace {
 // Trials at the REF period: the sampler's balance moves with the time since its last decision
 const double kTrialPeriod = kRefPeriod, kFirstTrial = 100e-12;
 const double kHistoryAt = 30e-12, kDecisionAt = kTrialPeriod - 50e-12;
+const double kMaxBracket = 0.5e-12;
 
 // Recorded inputs of the deterministic-jitter sum, not measured here: DJ of the locked transistor loop
 // (loop bench, the commit that first locked tt, ss_hot and ff_hot) and beta of the injector's transfer curve
@@ -82,8 +84,8 @@ Search search(const Setup& s, const std::string& folder, const std::string& cell
     (list[k].history == 1 ? after_win : after_loss).push_back(list[k]);
     out.replica += list[k].strobe_clock / (list.size() - 1);
   }
-  out.after_win = sampler_balance(after_win);
-  out.after_loss = sampler_balance(after_loss);
+  out.after_win = sampler_balance(after_win, kMaxBracket);
+  out.after_loss = sampler_balance(after_loss, kMaxBracket);
   out.x_after_win = w.at("x_after_win").back();
   out.x_after_loss = w.at("x_after_loss").back();
   return out;
@@ -98,13 +100,15 @@ int run_sampler_mm(const Setup& s) {
   double vdd = header_vdd(read_text(s.header));
   check_delvtrand(s, s.dir + "/delvtrand");
 
-  // Nominal balance over a wide range, and the strobe's delay that every seed is held to
+  // Nominal balance over +-32 ps (it moves 6 ps over the corners), and the strobe's delay that every seed is
+  // held to
   progress("sampler without mismatch");
-  Search nominal = search(s, s.dir + "/sampler_nominal", cells, vdd, 15, 15, 8, 20);
+  Search nominal = search(s, s.dir + "/sampler_nominal", cells, vdd, 15, 15, 16, 24);
   double replica_ps = nominal.replica * 1e12;
   std::cout << "balance_after_win_nominal_ps = " << nominal.after_win.point * 1e12 << "\n"
             << "balance_after_loss_nominal_ps = " << nominal.after_loss.point * 1e12 << "\n"
             << "hysteresis_nominal_ps = " << (nominal.after_win.point - nominal.after_loss.point) * 1e12 << "\n"
+            << "bracket_nominal_ps = " << std::max(nominal.after_win.bracket, nominal.after_loss.bracket) * 1e12 << "\n"
             << "replica_nominal_ps = " << replica_ps << "\n"
             << "offset_nominal_ps = " << nominal.offset() * 1e12 - replica_ps << "\n";
 
@@ -121,7 +125,7 @@ int run_sampler_mm(const Setup& s) {
     try {
       found = search(s, folder, mismatch.text, vdd, nominal.x_after_win, nominal.x_after_loss, 0.5, 10);
     } catch (const OutsideRange&) {
-      progress("seed " + std::to_string(seed) + ": a balance lies outside +-1 ps, searching +-16 ps");
+      progress("seed " + std::to_string(seed) + ": a search did not close within +-1 ps, searching +-16 ps");
       found = search(s, folder + "_wide", mismatch.text, vdd, nominal.x_after_win, nominal.x_after_loss, 8, 24);
     }
     double offset = found.offset() * 1e12 - replica_ps;
