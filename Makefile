@@ -28,6 +28,7 @@ LIB_OBJECTS   := $(patsubst %.cpp,build/obj/%.o,$(BENCH_LIB) $(MODEL_SOURCES))
 .PHONY: all loop test unit lint plots align review-r3 review-r10 review-l1 clean
 .PHONY: all loop test unit lint plots review-r3 review-r10 review-l1 div div-reset clean
 .PHONY: all loop glitch test unit lint plots review-r3 review-r10 review-l1 clean
+.PHONY: all loop mismatch plots-mismatch test unit lint plots review-r3 review-r10 review-l1 clean
 
 all: benches/sealock-bench
 
@@ -58,6 +59,10 @@ build/tests/%: tests/%.cpp $(LIBRARY)
 # PAUSE and RETAIN at 16 phases at 2.5 and 4.5 GHz, and a 1 us pause, at one corner (R10, L10)
 glitch: benches/sealock-bench
 	benches/sealock-bench glitch --corner $(CORNER)
+# Mismatch benches at one corner: the sampler's time offset and CKOUT's duty over 30 seeds
+mismatch: benches/sealock-bench
+	benches/sealock-bench sampler_mm --corner $(CORNER)
+	benches/sealock-bench buffer_mm --corner $(CORNER)
 
 build/tests/%: tests/%.cpp $(BENCH_LIB) $(BENCH_HEADERS)
 	mkdir -p build/tests
@@ -144,6 +149,12 @@ div-reset: benches/sealock-bench
 	    echo "$$c N=$$n: $$(grep '^div = ' build/div-reset.out)"; \
 	  done; \
 	done
+# Per-seed plot of both mismatch benches at tt
+plots-mismatch: benches/sealock-bench
+	mkdir -p build/plots/mismatch
+	benches/sealock-bench sampler_mm --corner tt --dir build/plots/mismatch
+	benches/sealock-bench buffer_mm --corner tt --dir build/plots/mismatch
+	gnuplot doc/plots/mismatch.gp
 
 clean:
 	rm -rf build benches/sealock-bench

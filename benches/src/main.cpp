@@ -18,6 +18,8 @@ int main(int argc, char** argv) {
       {"model", run_model_bench},
       {"supply", run_supply},
       {"chain", run_chain_blocks},
+      {"sampler_mm", run_sampler_mm},
+      {"buffer_mm", run_buffer_mm},
   };
   std::string usage =
       "usage: sealock-bench COMMAND [--corner NAME] [--stand-in ring,inj,...] [--dir DIR]\n"
