@@ -10,21 +10,25 @@ BENCH_HEADERS := $(wildcard benches/src/*.hpp)
 BENCH_LIB     := $(filter-out benches/src/main.cpp,$(BENCH_SOURCES))
 # Unit tests: one binary a tests/test_*.cpp, linked with the driver's sources
 TESTS         := $(patsubst tests/%.cpp,build/tests/%,$(wildcard tests/test_*.cpp))
+# The model's sources, linked into the driver and the tests
+MODEL_SOURCES := $(wildcard model/*.cpp)
+MODEL_HEADERS := $(wildcard model/*.hpp)
+MODEL_FLAGS   := -Ibenches/src -Imodel
 
 .PHONY: all loop test unit lint plots review-r3 review-r10 review-l1 clean
 
 all: benches/sealock-bench
 
-benches/sealock-bench: $(BENCH_SOURCES) $(BENCH_HEADERS)
-	$(CXX) $(CXXFLAGS) -o $@ $(BENCH_SOURCES)
+benches/sealock-bench: $(BENCH_SOURCES) $(BENCH_HEADERS) $(MODEL_SOURCES) $(MODEL_HEADERS)
+	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ $(BENCH_SOURCES) $(MODEL_SOURCES)
 
 # Main job: the transistor loop at one corner, printing its figures
 loop: benches/sealock-bench
 	benches/sealock-bench loop --corner $(CORNER)
 
-build/tests/%: tests/%.cpp $(BENCH_LIB) $(BENCH_HEADERS)
+build/tests/%: tests/%.cpp $(BENCH_LIB) $(BENCH_HEADERS) $(MODEL_SOURCES) $(MODEL_HEADERS)
 	mkdir -p build/tests
-	$(CXX) $(CXXFLAGS) -Ibenches/src -o $@ $< $(BENCH_LIB)
+	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ $< $(BENCH_LIB) $(MODEL_SOURCES)
 
 # Every test binary runs; unit fails when any of them fails
 unit: $(TESTS)

@@ -10,6 +10,7 @@ using namespace sealock;
 int main(int argc, char** argv) {
   const std::map<std::string, std::function<int(const Setup&)>> commands = {
       {"loop", run_loop},
+      {"noise", run_noise},
       {"tune", run_tune},
       {"tuning", run_tuning_table},
   };
