@@ -13,9 +13,14 @@ Vsource source 0 {level}
 Rsource source out 1k
 .ends noise_pin
 Xbias_en bias_en noise_pin level={vdd}
-Xref ref noise_pin level=0
-Xinj_en inj_en noise_pin level=0
 Xpause pause noise_pin level=0
+
+* injector enabled and idle, REF held low, so its pulls stay off as between the pulses of a locked loop
+* With EN low its inner nets have no path to a rail, and the operating point at ss_cold ends in NaN.
+Xref ref noise_pin level=0
+Xinj_en inj_en noise_pin level={vdd}
+
+* trim and band codes
 Xt0 t0 noise_pin level={vdd*(floor(trim/1)-2*floor(trim/2))}
 Xt1 t1 noise_pin level={vdd*(floor(trim/2)-2*floor(trim/4))}
 Xt2 t2 noise_pin level={vdd*(floor(trim/4)-2*floor(trim/8))}
@@ -44,7 +49,7 @@ Xf15 f15 noise_pin level={band >= 15 ? vdd : 0}
 Vrst rstsrc 0 PWL(0 {vdd} 200p {vdd} 215p 0)
 Rrst rstsrc rst 1k
 
-* bias and tuning chain, ring, injector held off
+* bias and tuning chain, ring, injector
 Xbias vdd 0 bias_en vbn sl_bias
 Xtrim vdd 0 vbn t0 t1 t2 t3 t4 t5 t6 t7 itrim sl_trimdac
 Xfsdac vdd 0 itrim f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vcp vcn sl_fsdac

@@ -23,10 +23,10 @@ Hi3 i3 i2 Vn3 1
 Hi4 i4 i3 Vn4 1
 Hi5 isum i4 Vn5 1
 
-* supplies and static inputs, injector off
+* supplies and static inputs, injector enabled and idle
 Vdd vdd 0 {vdd}
 Vref ref 0 0
-Vinj_en inj_en 0 0
+Vinj_en inj_en 0 {vdd}
 Vpause pause 0 0
 Vrst rst 0 0
 Vprobe probe 0 dc 0 ac 1

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <functional>
 #include <iostream>
 #include <map>
 #include <set>
@@ -626,12 +627,19 @@ int run_noise(const Setup& s) {
     }
   }
   double ring_white = 0, ring_flicker = 0, inj_white = 0;
+  std::vector<std::pair<double, std::string>> ring_rank;
   for (const auto& [name, source] : sources) {
     if (static_cast<int>(source.h.size()) != kBiasPoints) throw MeasureError(name + " is missing at some bias point");
     ring_white += isf_white(source);
     ring_flicker += isf_flicker(source);
+    ring_rank.push_back({isf_white(source), name.substr(7)});
     if (name.rfind("onoise_n.xinj.", 0) == 0) inj_white += isf_white(source);
   }
+  std::sort(ring_rank.rbegin(), ring_rank.rend());
+  std::cout << "largest ring sources (white):";
+  for (size_t i = 0; i < 4 && i < ring_rank.size(); ++i)
+    std::cout << " " << ring_rank[i].second << " " << std::lround(100 * ring_rank[i].first / ring_white) << "%";
+  std::cout << "\n";
   std::cout << "ring_devices = " << sources.size() << "\n"
             << "ring_unmapped_pct = " << 100 * unmapped / (mapped + unmapped) << "\n"
             << "ring_white_sy = " << ring_white << "\n"
@@ -650,11 +658,15 @@ int run_noise(const Setup& s) {
   const auto& chain_f = chain_raw.at("frequency");
   std::map<std::string, std::vector<double>> by_cell;
   std::vector<double> total(chain_f.size(), 0.0);
+  size_t at_10mhz = 0;
+  while (at_10mhz + 1 < chain_f.size() && chain_f[at_10mhz] < 10e6) ++at_10mhz;
+  std::vector<std::pair<double, std::string>> chain_rank;
   auto devices = device_vectors({"xbias", "xtrim", "xfsdac", "xring", "xinj"});
   for (const auto& [name, values] : chain_raw) {
     if (name.rfind("onoise_", 0) != 0 || name == "onoise_spectrum") continue;
     if (!devices.count(name)) continue;
     std::string instance = name.substr(9, name.find('.', 9) - 9);
+    chain_rank.push_back({values[at_10mhz] * values[at_10mhz], name.substr(7)});
     auto& sum = by_cell[instance];
     sum.resize(chain_f.size(), 0.0);
     for (size_t i = 0; i < values.size(); ++i) sum[i] += values[i] * values[i];
@@ -669,11 +681,20 @@ int run_noise(const Setup& s) {
     total[i] = spectrum[i] * spectrum[i];
   }
   check_spectrum(chain, "the chain's frequency noise");
-  for (const auto& [instance, sum] : by_cell) {
-    double low = sum[0];
-    std::cout << "chain_" << kInstanceCell.at(instance) << "_sy_low = " << low << "\n";
-  }
   std::cout << "chain_cells_pct = " << 100 * chain.psd[0] / total[0] << "\n";
+  std::sort(chain_rank.rbegin(), chain_rank.rend());
+  std::cout << "largest chain sources at 10 MHz:";
+  for (size_t i = 0; i < 4 && i < chain_rank.size(); ++i)
+    std::cout << " " << chain_rank[i].second << " " << std::lround(100 * chain_rank[i].first / chain.psd[at_10mhz]) << "%";
+  std::cout << "\n";
+
+  // Each cell of the chain on its own
+  std::map<std::string, Spectrum> cell_spectrum;
+  for (const std::string instance : {"xbias", "xtrim", "xfsdac"}) {
+    if (!by_cell.count(instance)) throw MeasureError("no noise from " + kInstanceCell.at(instance));
+    cell_spectrum[instance] = {chain_f, by_cell[instance]};
+    check_spectrum(cell_spectrum[instance], "the noise of " + kInstanceCell.at(instance));
+  }
 
   // Shape by the injection and integrate
   double t_ring = 1.0 / code.f;
@@ -683,6 +704,11 @@ int run_noise(const Setup& s) {
   double rj_ring = locked_jitter(ring_sy, beta, kRefPeriod, kBandLow, kBandHigh);
   double rj_chain = locked_jitter(chain_sy, beta, kRefPeriod, kBandLow, kBandHigh);
   double rj = locked_jitter(total_sy, beta, kRefPeriod, kBandLow, kBandHigh);
+  for (const auto& [instance, spectrum] : cell_spectrum) {
+    auto cell_sy = [&](double f) { return spectrum.at(f); };
+    std::cout << "rj_" << kInstanceCell.at(instance) << "_ps = "
+              << locked_jitter(cell_sy, beta, kRefPeriod, kBandLow, kBandHigh) * 1e12 << "\n";
+  }
   std::cout << "jitter_sigma_ps = " << std::sqrt(ring_white * t_ring / 2) * 1e12 << "\n"
             << "freq_noise_psd = " << chain.at(kBandLow) << "\n"
             << "pn_free_1mhz_dbc = " << phase_noise_dbc(total_sy(1e6) / std::pow(2 * M_PI * 1e6, 2), code.f) << "\n"
@@ -693,14 +719,20 @@ int run_noise(const Setup& s) {
             << s.corner << ")\n";
 
   Table table;
-  table.columns = {"f_hz", "ring_free_dbc", "chain_free_dbc", "ring_locked_dbc", "chain_locked_dbc", "total_locked_dbc"};
+  table.columns = {"f_hz",          "ring_free_dbc",   "chain_free_dbc",  "ring_locked_dbc", "chain_locked_dbc",
+                   "bias_locked_dbc", "trim_locked_dbc", "band_locked_dbc", "total_locked_dbc"};
   for (int i = 0; i <= 40; ++i) {
     double f = kBandLow * std::pow(kBandHigh / kBandLow, i / 40.0);
     double free = 1.0 / std::pow(2 * M_PI * f, 2), shape = injection_shaping(f, beta, kRefPeriod);
+    auto locked = [&](const std::function<double(double)>& s_y) {
+      return phase_noise_dbc(increment_psd(s_y, f, kRefPeriod) * shape, code.f);
+    };
+    auto cell = [&](const std::string& instance) {
+      return locked([&](double g) { return cell_spectrum.at(instance).at(g); });
+    };
     table.rows.push_back({f, phase_noise_dbc(ring_sy(f) * free, code.f), phase_noise_dbc(chain_sy(f) * free, code.f),
-                          phase_noise_dbc(increment_psd(ring_sy, f, kRefPeriod) * shape, code.f),
-                          phase_noise_dbc(increment_psd(chain_sy, f, kRefPeriod) * shape, code.f),
-                          phase_noise_dbc(increment_psd(total_sy, f, kRefPeriod) * shape, code.f)});
+                          locked(ring_sy), locked(chain_sy), cell("xbias"), cell("xtrim"), cell("xfsdac"),
+                          locked(total_sy)});
   }
   std::ostringstream comment;
   comment << "phase noise by source at " << code.f * 1e-9 << " GHz, free-running and injected (beta " << beta
