@@ -15,7 +15,7 @@ MODEL_SOURCES := $(wildcard model/*.cpp)
 MODEL_HEADERS := $(wildcard model/*.hpp)
 MODEL_FLAGS   := -Ibenches/src -Imodel
 
-.PHONY: all loop test unit lint plots review-r3 review-r10 review-l1 clean
+.PHONY: all loop test unit lint plots plot-noise review-r3 review-r10 review-l1 clean
 
 all: benches/sealock-bench
 
@@ -75,6 +75,11 @@ plots: benches/sealock-bench
 	benches/sealock-bench tuning --corner tt --dir build/plots
 	gnuplot doc/plots/tuning.gp
 	gnuplot doc/plots/lock.gp
+
+# Phase noise by source and the ring's impulse sensitivity at ss_cold (noise bench, about 2 CPU minutes)
+plot-noise: benches/sealock-bench
+	benches/sealock-bench noise --corner ss_cold --dir build/bench/ss_cold
+	gnuplot doc/plots/noise.gp
 
 clean:
 	rm -rf build benches/sealock-bench

@@ -57,7 +57,8 @@ Xring vdd 0 vcp vcn pause rst ninj ckdiv ckbuf sl_ring
 Xinj vdd 0 ref inj_en vcn ninj refb sl_inj
 
 * CKDIV and CKBUF loads: the clock gates of the divider's first flop (two PMOS and two NMOS of 2 fins) and
-* of the retain gate's flop and latch (three of each), paired as inverters so that no load net floats
+* of the retain gate's flop and latch (three of each), paired as inverters so that no load net floats, each
+* output with its wire load
 Nd1 dl1 ckdiv vddl vddl pmos_lvt l=20n nfin=2
 Nd2 dl1 ckdiv 0 0 nmos_lvt l=20n nfin=2
 Nd3 dl2 ckdiv vddl vddl pmos_lvt l=20n nfin=2
@@ -68,6 +69,12 @@ Nr3 rl2 ckbuf vddl vddl pmos_lvt l=20n nfin=2
 Nr4 rl2 ckbuf 0 0 nmos_lvt l=20n nfin=2
 Nr5 rl3 ckbuf vddl vddl pmos_lvt l=20n nfin=2
 Nr6 rl3 ckbuf 0 0 nmos_lvt l=20n nfin=2
+Cdl1 dl1 0 {cwire}
+Cdl2 dl2 0 {cwire}
+Crl1 rl1 0 {cwire}
+Crl2 rl2 0 {cwire}
+Crl3 rl3 0 {cwire}
 
 * sampler's and divider's clock input on REFB
 Xrefbload 0 vddl refb refbload_y INVx2_ASAP7_75t_R
+Crefbload refbload_y 0 {cwire}

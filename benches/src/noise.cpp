@@ -542,6 +542,7 @@ int run_noise(const Setup& s) {
     std::cout << "isf_n" << j + 1 << "_peak_ps_per_fc = " << peak * 1e-3 << "\n"
               << "isf_n" << j + 1 << "_rms_ps_per_fc = " << std::sqrt(square) * 1e-3 << "\n";
   }
+  std::sort(isf_table.rows.begin(), isf_table.rows.end());
   write_table(s.dir + "/noise_isf.dat", isf_table,
               "impulse sensitivity of each ring node: edge delay per charge into the node, by kicks of " +
                   std::to_string(kKickCharge * 1e15) + " fC\nphase in periods after n3 falls; corner " + s.corner +
