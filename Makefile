@@ -10,6 +10,10 @@ BENCH_HEADERS := $(wildcard benches/src/*.hpp)
 BENCH_LIB     := $(filter-out benches/src/main.cpp,$(BENCH_SOURCES))
 # Unit tests: one binary a tests/test_*.cpp, linked with the driver's library
 TESTS         := $(patsubst tests/%.cpp,build/tests/%,$(wildcard tests/test_*.cpp))
+# The model's sources, linked into the driver and the tests
+MODEL_SOURCES := $(wildcard model/*.cpp)
+MODEL_HEADERS := $(wildcard model/*.hpp)
+MODEL_FLAGS   := -Ibenches/src -Imodel
 
 # The loop model, linked around sl_ctrl as Verilator builds it into build/verilated
 VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT)
@@ -50,6 +54,12 @@ $(VERILATED)/stamp: rtl/sl_ctrl.sv
 	verilator --cc rtl/sl_ctrl.sv --Mdir $(VERILATED) --prefix Vsl_ctrl
 	$(MAKE) -C $(VERILATED) -f Vsl_ctrl.mk
 	touch $@
+.PHONY: all loop test unit lint plots plot-noise review-r3 review-r10 review-l1 clean
+
+all: benches/sealock-bench
+
+benches/sealock-bench: $(BENCH_SOURCES) $(BENCH_HEADERS) $(MODEL_SOURCES) $(MODEL_HEADERS)
+	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ $(BENCH_SOURCES) $(MODEL_SOURCES)
 
 # Main job: the transistor loop at one corner, printing its figures
 loop: benches/sealock-bench
@@ -67,6 +77,9 @@ mismatch: benches/sealock-bench
 build/tests/%: tests/%.cpp $(BENCH_LIB) $(BENCH_HEADERS)
 	mkdir -p build/tests
 	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ $< $(LIBRARY) $(LINK)
+build/tests/%: tests/%.cpp $(BENCH_LIB) $(BENCH_HEADERS) $(MODEL_SOURCES) $(MODEL_HEADERS)
+	mkdir -p build/tests
+	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ $< $(BENCH_LIB) $(MODEL_SOURCES)
 
 # Every test binary runs; unit fails when any of them fails
 unit: $(TESTS)
@@ -155,6 +168,10 @@ plots-mismatch: benches/sealock-bench
 	benches/sealock-bench sampler_mm --corner tt --dir build/plots/mismatch
 	benches/sealock-bench buffer_mm --corner tt --dir build/plots/mismatch
 	gnuplot doc/plots/mismatch.gp
+# Phase noise by source and the ring's impulse sensitivity at ss_cold (noise bench, about 2 CPU minutes)
+plot-noise: benches/sealock-bench
+	benches/sealock-bench noise --corner ss_cold --dir build/bench/ss_cold
+	gnuplot doc/plots/noise.gp
 
 clean:
 	rm -rf build benches/sealock-bench

@@ -19,6 +19,7 @@ int run_align(const Setup& s);         // align.cpp
 int run_glitch(const Setup& s);        // glitch.cpp
 int run_sampler_mm(const Setup& s);    // sampler_mm.cpp
 int run_buffer_mm(const Setup& s);     // buffer_mm.cpp
+int run_noise(const Setup& s);         // noise.cpp
 int run_block(const Setup& s, const std::string& deck, const std::vector<std::string>& params);  // block.cpp
 int run_div(const Setup& s, const std::vector<std::string>& params);  // div.cpp
 

@@ -13,6 +13,7 @@ int main(int argc, char** argv) {
       {"align", run_align},
       {"glitch", run_glitch},
       {"loop", run_loop},
+      {"noise", run_noise},
       {"tune", run_tune},
       {"tuning", run_tuning_table},
       {"model", run_model_bench},
