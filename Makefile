@@ -10,10 +10,6 @@ BENCH_HEADERS := $(wildcard benches/src/*.hpp)
 BENCH_LIB     := $(filter-out benches/src/main.cpp,$(BENCH_SOURCES))
 # Unit tests: one binary a tests/test_*.cpp, linked with the driver's library
 TESTS         := $(patsubst tests/%.cpp,build/tests/%,$(wildcard tests/test_*.cpp))
-# The model's sources, linked into the driver and the tests
-MODEL_SOURCES := $(wildcard model/*.cpp)
-MODEL_HEADERS := $(wildcard model/*.hpp)
-MODEL_FLAGS   := -Ibenches/src -Imodel
 
 # The loop model, linked around sl_ctrl as Verilator builds it into build/verilated
 VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT)
@@ -28,11 +24,8 @@ LINK          := $(VERILATED_LIB) -pthread
 LIBRARY       := build/libsealock.a
 LIB_OBJECTS   := $(patsubst %.cpp,build/obj/%.o,$(BENCH_LIB) $(MODEL_SOURCES))
 
-.PHONY: all loop logic test unit lint plots model-plots review-r3 review-r10 review-l1 clean
-.PHONY: all loop test unit lint plots align review-r3 review-r10 review-l1 clean
-.PHONY: all loop test unit lint plots review-r3 review-r10 review-l1 div div-reset clean
-.PHONY: all loop glitch test unit lint plots review-r3 review-r10 review-l1 clean
-.PHONY: all loop mismatch plots-mismatch test unit lint plots review-r3 review-r10 review-l1 clean
+.PHONY: all loop logic glitch mismatch align div div-reset test unit lint plots model-plots plots-mismatch \
+        plot-noise crossings review-r3 review-r10 review-l1 clean
 
 all: benches/sealock-bench
 
@@ -54,18 +47,15 @@ $(VERILATED)/stamp: rtl/sl_ctrl.sv
 	verilator --cc rtl/sl_ctrl.sv --Mdir $(VERILATED) --prefix Vsl_ctrl
 	$(MAKE) -C $(VERILATED) -f Vsl_ctrl.mk
 	touch $@
-.PHONY: all loop test unit lint plots plot-noise review-r3 review-r10 review-l1 clean
 
-all: benches/sealock-bench
-
-benches/sealock-bench: $(BENCH_SOURCES) $(BENCH_HEADERS) $(MODEL_SOURCES) $(MODEL_HEADERS)
-	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ $(BENCH_SOURCES) $(MODEL_SOURCES)
+build/tests/%: tests/%.cpp $(LIBRARY)
+	mkdir -p build/tests
+	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ $< $(LIBRARY) $(LINK)
 
 # Main job: the transistor loop at one corner, printing its figures
 loop: benches/sealock-bench
 	benches/sealock-bench loop --corner $(CORNER)
 
-build/tests/%: tests/%.cpp $(LIBRARY)
 # PAUSE and RETAIN at 16 phases at 2.5 and 4.5 GHz, and a 1 us pause, at one corner (R10, L10)
 glitch: benches/sealock-bench
 	benches/sealock-bench glitch --corner $(CORNER)
@@ -73,13 +63,6 @@ glitch: benches/sealock-bench
 mismatch: benches/sealock-bench
 	benches/sealock-bench sampler_mm --corner $(CORNER)
 	benches/sealock-bench buffer_mm --corner $(CORNER)
-
-build/tests/%: tests/%.cpp $(BENCH_LIB) $(BENCH_HEADERS)
-	mkdir -p build/tests
-	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ $< $(LIBRARY) $(LINK)
-build/tests/%: tests/%.cpp $(BENCH_LIB) $(BENCH_HEADERS) $(MODEL_SOURCES) $(MODEL_HEADERS)
-	mkdir -p build/tests
-	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ $< $(BENCH_LIB) $(MODEL_SOURCES)
 
 # Every test binary runs; unit fails when any of them fails
 unit: $(TESTS)
