@@ -41,6 +41,11 @@ Noff_n gate_n disable VSS VSS nmos_lvt l=20n nfin=1
 
 * output filter
 * 5.5 to 6 MHz pole with the trim DAC's 0.2 to 0.3 pF of gates
+* Above the pole the trim DAC's gate-drain capacitance, whose drains ride on
+* VDD with ITRIM, lifts VBN by 12% of a 20 MHz supply ripple (tt). With the
+* stacks' output conductance that raises ITRIM 0.84% for 1% of VDD, which
+* cancels most of the starved ring's -0.77: the chain's S is -0.22 to +0.25
+* over the corners, most of it in quadrature.
 Rfilter gate_n VBN {32k*rscale}
 Cfilter VBN VSS {600f*cscale}
 

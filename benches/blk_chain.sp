@@ -8,8 +8,8 @@ sealock tuning chain: bias, trim DAC, band DAC and ring with its loads
 .include cells.sp
 .include params.sp
 .include codes.sp
-* The cold corners' operating point needs more Newton iterations than the default 100
-.options method=trap itl1=1000
+* The cold corners' operating point needs far more Newton iterations than the default 100
+.options method=trap itl1=5000
 
 * supply, rippled from tripple on when ripple is not zero
 Vdd vdd 0 dc {vdd} sin({vdd} {ripple} {fripple} {tripple})

@@ -216,8 +216,10 @@ Table measure_table(const Setup& s, const std::string& cells, const std::vector<
         g.band = bands[b];
         g.trim = trim;
         g.start = t;
-        g.measure_from = t + (segments.empty() ? 2.5e-9 : 1.0e-9);
-        g.end = g.measure_from + 7 * period;
+        // the ITRIM node's pole is slowest at ss_cold: a full trim span settles in 2 ns, a band step in 1 ns
+        bool span = !segments.empty() && segments.back().band == g.band;
+        g.measure_from = t + (segments.empty() ? 2.5e-9 : span ? 2.0e-9 : 1.0e-9);
+        g.end = g.measure_from + 6.5 * period;
         t = g.end;
         segments.push_back(g);
       }

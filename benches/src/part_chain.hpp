@@ -14,7 +14,7 @@ Figures chain_blocks(const Setup& s, const std::string& cells);
 // Band and trim for a target, from the chain's tuning table (trim held 16 codes from either rail)
 TunePoint chain_tune(const Setup& s, const std::string& cells, double target_hz);
 // Band and trim for a target from a quick scan: bands 4, 8 and 12 at mid trim, the band between them by
-// ln f, and the trim from the table's step a code; within a few codes of the table's choice
+// ln f, and the trim from the table's step a code; within about a dozen codes of the table's choice
 TunePoint chain_code(const Setup& s, const std::string& cells, double target_hz);
 // S = (df/f)/(dV/V) at one code, through bias, DACs and ring on a 5 mV, 20 MHz supply ripple
 double supply_sensitivity(const Setup& s, const std::string& cells, int band, int trim);
