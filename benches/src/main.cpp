@@ -12,6 +12,7 @@ int main(int argc, char** argv) {
       {"logic", run_logic},
       {"align", run_align},
       {"glitch", run_glitch},
+      {"blocks", run_blocks},
       {"loop", run_loop},
       {"noise", run_noise},
       {"tune", run_tune},

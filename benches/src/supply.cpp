@@ -1,7 +1,15 @@
-// sealock-bench supply: S through bias, DACs and ring on a rippled supply at the 4 GHz code
+// sealock-bench supply: S through bias, DACs and ring on a rippled supply at the 4 GHz code, beta from the
+// injector at the corner, then the model's ripple run (5 mV at 20 MHz) for the supply-induced jitter.
+// The ripple run takes S and beta measured here; the tuning table, the edge delays and the shape of the
+// transfer curve come from the recorded typical-corner fit (tests/cases/fit_tt.txt), its curve scaled to
+// this corner's beta. The ripple's effect rests on S and beta; the rest only places the loop's codes.
 #include "commands.hpp"
+#include "fit.hpp"
+#include "model.hpp"
+#include "part_align.hpp"
 #include "part_chain.hpp"
 
+#include <cmath>
 #include <iostream>
 
 namespace sealock {
@@ -12,6 +20,17 @@ int run_supply(const Setup& s) {
   TunePoint code = chain_code(s, cells, kTarget);
   double s_vdd = supply_sensitivity(s, cells, code.band, code.trim);
   std::cout << "s_vdd = " << s_vdd << "\n";
+  double beta = corner_beta(s, cells);
+  std::cout << "s_over_beta = " << std::fabs(s_vdd) / beta << "\n";
+
+  CornerFit fit = read_fit(s.root + "/tests/cases/fit_tt.txt");
+  double scale = beta / fit.beta;
+  for (auto& c : fit.ptc_corr_ps) c *= scale;
+  fit.beta = beta;
+  fit.s_vdd = s_vdd;
+  fit.vdd = header_vdd(read_text(s.header));
+  std::cout << "figures below from the loop model: S and beta of this corner, the rest of the fit recorded at tt\n";
+  model_sij_pp_ps(fit);
   std::cout << "cpu_min = " << child_cpu_minutes() << "\n";
   return 0;
 }

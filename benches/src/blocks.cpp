@@ -1,0 +1,117 @@
+// sealock-bench blocks: the short block benches the model needs at the corner, the fit, then the model.
+// Parts: the oscillator chain (part_chain), the divider (part_div) at the chain's band edges, alignment
+// (part_align); then the analog area from device sizes and the model's lock and relock from the fit.
+// Every part runs even when one before it failed; the bench then fails, naming each failed part.
+#include "area.hpp"
+#include "commands.hpp"
+#include "fit.hpp"
+#include "model.hpp"
+#include "part_align.hpp"
+#include "part_chain.hpp"
+#include "part_div.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <functional>
+#include <iostream>
+#include <sstream>
+
+namespace sealock {
+
+namespace {
+
+double need(const Figures& f, const std::string& key, const std::string& part) {
+  auto it = f.find(key);
+  if (it == f.end()) throw MeasureError("the " + part + " part printed no " + key);
+  return it->second;
+}
+
+std::string theta_key(double theta_ps) {
+  std::ostringstream k;
+  k << "ptc_corr_ps_" << (theta_ps < 0 ? "m" : "p") << std::fabs(theta_ps);
+  return k.str();
+}
+
+}  // namespace
+
+// The fit's figures from the parts. The model's transfer curve is the measured one taken about its own
+// zero (theta less the curve's zero), so that it corrects toward the injection on both sides; its zero
+// instant is the injector replica's fall after REFB plus that zero. CKDIV leads NINJ by one ring stage
+// (CKDIV is taken from the stage before NINJ). S is left at 0 here: lock and relock run without ripple.
+FitFigures blocks_fit_figures(double vdd, const Figures& chain, const Figures& div, const Figures& align) {
+  FitFigures f;
+  f["vdd"] = vdd;
+  for (const auto& [key, value] : chain)
+    if (key.rfind("f_ghz_b", 0) == 0 || key.rfind("g_b", 0) == 0) f[key] = value;
+  f["s_vdd"] = 0;
+  double zero = need(align, "ptc_zero_ps", "align");
+  for (const auto& [key, value] : align) {
+    if (key.rfind("ptc_theta_ps_", 0) != 0) continue;
+    std::string index = key.substr(std::string("ptc_theta_ps_").size());
+    double theta = value - zero;
+    f[theta_key(std::round(theta * 100) / 100)] = need(align, "ptc_corr_ps_" + index, "align");
+  }
+  f["beta"] = need(align, "beta", "align");
+  f["ptc_zero_ps"] = need(align, "ref_to_replica_ps", "align") - need(align, "ref_to_refb_ps", "align") + zero;
+  f["strobe_delay_ps"] = need(align, "ref_to_strobe_ps", "align") - need(align, "ref_to_refb_ps", "align");
+  f["sampler_balance_ps"] = need(align, "sampler_balance_ps", "align");
+  f["div_delay_ps"] = need(div, "t_ck_to_div_ps", "div");
+  f["ckdiv_lead_ps"] = need(align, "ring_stage_ps", "align");
+  f["trim_kick_ps"] = need(chain, "kick_ps", "chain");
+  return f;
+}
+
+int run_blocks(const Setup& s) {
+  std::string cells = cells_text(s);
+  check_cells(s, cells);
+  double cpu = child_cpu_minutes();
+  double vdd = header_vdd(read_text(s.header));
+
+  std::vector<std::string> failed;
+  auto part = [&](const std::string& name, const std::function<void()>& f) {
+    progress("blocks: " + name);
+    try {
+      f();
+    } catch (const std::exception& e) {
+      std::cout << "blocks part " << name << " failed: " << e.what() << "\n";
+      failed.push_back(name);
+    }
+  };
+
+  Figures chain, div, align;
+  part("chain", [&] { chain = chain_blocks(s, cells); });
+  part("divider", [&] {
+    double f_lo = need(chain, "fmin_ghz", "chain") * 1e9, f_hi = need(chain, "fmax_ghz", "chain") * 1e9;
+    div = div_blocks(s, cells, f_lo, f_hi);
+  });
+  part("alignment", [&] { align = align_blocks(s, cells); });
+  std::cout << "cpu_min_circuits = " << child_cpu_minutes() - cpu << "\n";
+
+  part("area", [&] {
+    double total = 0;
+    for (const auto& [cell, a] : estimate_area(cells)) {
+      if (std::find(kCells.begin(), kCells.end(), cell) == kCells.end()) continue;
+      std::cout << "area_um2_" << cell << " = " << a.total_um2() << "\n";
+      total += a.total_um2();
+    }
+    std::cout << "analog_area_um2 = " << total << "\n";
+  });
+
+  part("model", [&] {
+    CornerFit fit = fit_from_figures(s.corner, blocks_fit_figures(vdd, chain, div, align));
+    write_fit(s.dir + "/fit.txt", fit);
+    std::cout << "figures below from the loop model on the fit " << s.dir << "/fit.txt\n";
+    model_lock_us(fit);
+    model_relock_cycles(fit);
+  });
+
+  std::cout << "cpu_min = " << child_cpu_minutes() - cpu << "\n";
+  if (!failed.empty()) {
+    std::string list;
+    for (const auto& f : failed) list += " " + f;
+    throw MeasureError("blocks parts failed:" + list);
+  }
+  return 0;
+}
+
+}  // namespace sealock
