@@ -77,9 +77,9 @@ logic: benches/sealock-bench
 
 # Everything from source, then the whole sign-off, then the open list
 test: all unit lint
-	signoff run signoff/sealock.toml
-	@echo "--- signoff/pending"
-	@cat signoff/pending
+	@bash -c 'signoff run signoff/sealock.toml; status=$$?; \
+	  echo "--- CPU time of the sign-off run, its benches included (user and system, the shell then its children):"; \
+	  times; echo "--- signoff/pending"; cat signoff/pending; exit $$status'
 
 # Alignment at one corner: the sampler's balance, the path skew and the injector's transfer curve
 align: benches/sealock-bench

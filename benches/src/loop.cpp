@@ -113,11 +113,11 @@ int run_loop(const Setup& s) {
   check_cells(s, cells);
   double cpu_start = child_cpu_minutes();
 
-  TunePoint tp = tune(s, cells);
+  TunePoint tp = tune_near_chain(s, cells);
   double vdd = header_vdd(read_text(s.header));
 
   std::string folder = s.dir + "/loop";
-  const int cycles = 48, step_cycle = 12;
+  const int cycles = 28, step_cycle = 8;
   const double f_ring = kTarget;
   std::ostringstream p;
   double tstop = 1e-9 + cycles * kRefPeriod;

@@ -1,6 +1,7 @@
 // sealock-bench noise: random jitter at the 4 GHz code, an estimate from impulse sensitivity and .noise
 #include "commands.hpp"
 #include "noise.hpp"
+#include "part_align.hpp"
 #include "rj_estimate.hpp"
 
 #include <algorithm>
@@ -16,7 +17,9 @@ namespace sealock {
 
 namespace {
 
-const std::vector<std::string> kNoiseCells = {"sl_bias", "sl_trimdac", "sl_fsdac", "sl_ring", "sl_inj"};
+// The alignment part that measures beta adds sl_div and sl_sampler
+const std::vector<std::string> kNoiseCells = {"sl_bias", "sl_trimdac", "sl_fsdac", "sl_ring",
+                                              "sl_inj",  "sl_div",     "sl_sampler"};
 
 // Ring nodes in stage order, as the decks name them (n3 is the injected port)
 const std::vector<std::string> kRingNodes = {"xring.n1", "xring.n2", "ninj", "xring.n4", "xring.n5"};
@@ -30,7 +33,6 @@ const std::map<std::string, std::string> kInstanceCell = {
     {"xbias", "sl_bias"}, {"xtrim", "sl_trimdac"}, {"xfsdac", "sl_fsdac"}, {"xring", "sl_ring"}, {"xinj", "sl_inj"}};
 
 // Beta is an input until the injector's own figure at the corner is wired in: the injector bench's tt value
-constexpr double kBetaInput = 0.68;
 
 constexpr int kWarmCycles = 10;       // the period settles within 1e-4 after about eight cycles
 // Steps a 4 GHz cycle. Above about 1.7 ps the runs stop on a time step too small at random times,
@@ -328,11 +330,10 @@ const std::vector<double>& raw_vector(const std::map<std::string, std::vector<do
   return it->second;
 }
 
-double injection_beta(const Setup&, const std::string&) {
-  std::cout << "beta = " << kBetaInput << "\n"
-            << "beta is an input here: " << kBetaInput
-            << ", the injector bench's figure at tt, not measured at this corner\n";
-  return kBetaInput;
+// beta is the corner's own: the slope of the injection's transfer curve through its zero, from the alignment
+// part's ring at 4 GHz (corner_beta)
+double injection_beta(const Setup& s, const std::string& cells) {
+  return corner_beta(s, cells);
 }
 
 }  // namespace

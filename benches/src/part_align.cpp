@@ -364,7 +364,10 @@ Figures align_blocks(const Setup& s, const std::string& cells) {
   print(f, "ref_to_refb_ps", paths.ref_to_refb * 1e12);
   print(f, "ref_to_strobe_ps", paths.ref_to_strobe * 1e12);
   print(f, "ref_to_replica_ps", paths.ref_to_replica * 1e12);
-  const std::vector<double> targets = {0, 2e-12, -2e-12, 5e-12, -5e-12, 10e-12, -10e-12, 20e-12, -20e-12, -40e-12, 40e-12};
+  // The loop model needs the curve to +-40 ps about its own zero, and the zero sits some ps off the placed
+  // theta, so the outer points are placed at +-50 ps, with +-30 ps between them and +-20 ps
+  const std::vector<double> targets = {0,      2e-12,   -2e-12, 5e-12,  -5e-12,  10e-12, -10e-12,
+                                       20e-12, -20e-12, 30e-12, -30e-12, 50e-12, -50e-12};
   auto injections = inject(s, cells, vdd, tuned, paths, targets, "ptc");
   const auto& placed = injections.phase;
   auto curve = sorted(placed), edge = sorted(injections.edge);
@@ -379,6 +382,33 @@ Figures align_blocks(const Setup& s, const std::string& cells) {
     print(f, "ptc_corr_ps_" + index, placed[i].correction * 1e12);
   }
   double zero = curve_zero(curve);
+  // Two more injections 1 ps either side of that zero, so that the curve taken about its zero has a point
+  // within 2 ps on each side. The zero sits some ps off the placed theta (4.5 ps at tt), so the target for a
+  // wanted theta is interpolated from the first run's placed and met thetas; the run opens with an injection at
+  // 0, as the first run does, because a run's first injection meets its theta differently from the later ones
+  {
+    std::vector<CurvePoint> met;  // theta met against theta placed
+    for (size_t i = 1; i < targets.size(); ++i) met.push_back({placed[i].theta, targets[i]});
+    met = sorted(met);
+    const double wanted[] = {zero - 1e-12, zero + 1e-12};
+    auto second = inject(s, cells, vdd, tuned, paths, {0, curve_value(met, wanted[0]), curve_value(met, wanted[1])},
+                         "ptc_zero");
+    const char* names[] = {"zm", "zp"};
+    for (size_t i = 0; i < 2; ++i) {
+      const auto& point = second.phase.at(i + 1);
+      double from_zero = (point.theta - zero) * (i == 0 ? -1 : 1);
+      if (from_zero <= 0 || from_zero > 2e-12)
+        throw MeasureError("an injection placed 1 ps from the curve's zero met " +
+                           std::to_string((point.theta - zero) * 1e12) + " ps from it");
+      print(f, std::string("ptc_theta_ps_") + names[i], point.theta * 1e12);
+      print(f, std::string("ptc_corr_ps_") + names[i], point.correction * 1e12);
+      curve.push_back(point);
+      edge.push_back(second.edge.at(i + 1));
+    }
+    curve = sorted(curve);
+    edge = sorted(edge);
+    zero = curve_zero(curve);
+  }
   double beta = curve_slope(curve, zero, 5.5e-12);
   print(f, "ptc_zero_ps", zero * 1e12);
   print(f, "beta", beta);

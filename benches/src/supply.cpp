@@ -16,7 +16,7 @@ namespace sealock {
 
 int run_supply(const Setup& s) {
   std::string cells = cells_text(s);
-  check_cells(s, cells, {"sl_bias", "sl_trimdac", "sl_fsdac", "sl_ring", "sl_inj", "sl_div", "sl_retain"});
+  check_cells(s, cells, {"sl_bias", "sl_trimdac", "sl_fsdac", "sl_ring", "sl_inj", "sl_div", "sl_sampler", "sl_retain"});
   TunePoint code = chain_code(s, cells, kTarget);
   double s_vdd = supply_sensitivity(s, cells, code.band, code.trim);
   std::cout << "s_vdd = " << s_vdd << "\n";

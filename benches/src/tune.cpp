@@ -1,5 +1,6 @@
 // sealock-bench tune: the whole core tuned to the target; sealock-bench tuning: the datasheet's table
 #include "commands.hpp"
+#include "part_chain.hpp"
 #include "tune.hpp"
 
 #include <algorithm>
@@ -63,6 +64,30 @@ TunePoint tune(const Setup& s, const std::string& cells) {
   std::cout << "tune_band = " << band << "\n" << "tune_trim = " << trim << "\n"
             << "tune_f_ghz = " << f * 1e-9 << "\n" << "tune_lsb_pct = " << 100 * per_code << "\n";
   return {band, trim, f};
+}
+
+// The code from the bias, DAC and ring chain (chain_code, three short runs), then checked on the whole core
+// with the ring's real loads and the trim corrected by the measured frequency; at most three core runs, where
+// the full search takes eight or more. A code off by more than 0.1% after them fails the bench.
+TunePoint tune_near_chain(const Setup& s, const std::string& cells) {
+  TunePoint c = chain_code(s, cells, kTarget);
+  const double per_code = std::log(1.00034);  // the trim's step at mid-band, from the tuning table
+  int trim = c.trim;
+  double f = tune_point(s, cells, c.band, trim, c.f);
+  for (int pass = 0; pass < 2; ++pass) {
+    int refined = std::clamp(static_cast<int>(std::lround(trim + std::log(kTarget / f) / per_code)), 0, 255);
+    if (std::abs(refined - trim) <= 1) break;
+    trim = refined;
+    f = tune_point(s, cells, c.band, trim, c.f);
+  }
+  if (std::fabs(std::log(f / kTarget)) > 1e-3) {
+    std::ostringstream m;
+    m << "band " << c.band << " trim " << trim << " runs at " << f * 1e-9 << " GHz, more than 0.1% from the target";
+    throw MeasureError(m.str());
+  }
+  std::cout << "tune_band = " << c.band << "\n" << "tune_trim = " << trim << "\n"
+            << "tune_f_ghz = " << f * 1e-9 << "\n";
+  return {c.band, trim, f};
 }
 
 // Tuning curves from the ring bench: every band at trims 0, 128 and 255, as a table for the datasheet's plot

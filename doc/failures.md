@@ -76,3 +76,19 @@ bench and corner; all of these were at tt.
 | The ring ran 1.8% slow with the injector idle, and the transfer curve's zero moved 20 to 40 ps. | A series pull-down stack hung its inner node on n3 for REF's whole high half. | One switch on NINJ, pulsed on only during the window. |
 | The pull-down was still on half a period later. | The window was too long. | A PMOS starved from the mirror bias into 0.7 fF. |
 | beta_early read 0.13. | The bench found the curve's zero by extrapolating from +-2 ps on a curved transfer. | Secant steps to the zero. |
+
+## Logic, model and corners (issue 6)
+
+Each row was found in a block bench or an integration run while the cells were revised; the fix names the
+commit's change, and the run that shows it is the block's bench named in doc/design_review.rst.
+
+| failure | cause | fix |
+|---|---|---|
+| The sampler's balance moved by about 0.8 ps with its previous decision and with the time since it decided. | Its internal nodes keep charge from the last decision into the next strobe. | Full precharge and buffered latch inputs reduced it; the rest is still open (signoff/pending, sl_sampler_memory). |
+| sl_div miscounted and its operating point failed at the cold corners. | TSPC nodes between two off devices shared charge and had no DC path with RST high. | Every count bit is held at one in reset, each such node has its own reset device, and the ripple bits' first clock devices are rvt so the counts hold at 1.4 GHz at 125 C. |
+| The dynamic retain gate drifted about 0.7 mV/ns with CKIN stopped, and its floating nodes made the cold operating point singular. | TSPC flops and a dynamic latch. | Static transmission-gate flops and latch (56 devices); RETAIN sets the first flop at once. |
+| The trim DAC's Imin moved from 68 uA at ss_cold to 160 uA at ff_hot, which no band plan covers. | An all-PTAT bias reference (an rvt diode at 64 times the unit's density). | A reference on the threshold step between two device flavours (nmos_sram diodes against the rvt unit), 83 to 126 uA across the corners, most of it the resistors' spread. |
+| Runs stopped on "timestep too small" on ASAP7. | A maximum step above about 2 ps (1.5 ps at VCN in the chain). | Every bench caps its step at 1 ps or at 200 steps a ring cycle. |
+| The Verilated sl_ctrl in the model never left reset. | Verilator starts every signal at 0, so an active-low reset held at 0 from time 0 has no falling edge. | The model and the co-simulation fixture drive rst_n high, then low, then high. |
+| The blocks bench's model part failed: the transfer curve did not reach -40 ps about its zero. | The curve's zero sat 4.5 ps after the placed theta at tt, so the point placed at -40 ps met -39.1 ps about the zero. | The outer points are placed at +-50 ps, with +-30 ps between them and +-20 ps. |
+| The loop bench spent 6.7 of its CPU minutes tuning the whole core by bisection (eight runs). | Every step of the search ran the whole core. | The loop takes the chain's code (three short chain runs) and corrects its trim on the whole core, at most three runs. |
