@@ -36,61 +36,59 @@ This is a pre-layout design. Every figure below comes from schematic netlists (n
 
 ## Results
 
-Every figure is from schematic netlists at the typical corner (tt: 0.7 V, 25 C), from the run named beside it.
-The loop figures come from the sign-off loop bench run by `signoff sim signoff/sealock.toml loop --corner tt`
-(the same bench as the tt run of `signoff run signoff/sealock.toml` and as `make loop`). Rows that are not
-measured yet, and every miss, are listed with their reasons in signoff/pending.
+Every figure is from schematic netlists, from the sign-off bench named beside it, run by itself at one corner
+with `signoff sim signoff/sealock.toml BENCH --corner CORNER` on the commit that carries this table (the same
+benches as `signoff run signoff/sealock.toml` in CI). Figures marked "model" come from the loop model on the
+corner's fit from the blocks bench's own runs; the random jitter is an estimate (impulse sensitivity and
+.noise shaped by the injection). Every miss and every row not yet measured is in signoff/pending with its reason.
 
-| figure | specification | measured | run |
+### Typical corner (tt: 0.7 V, 25 C)
+
+| figure | specification | measured | bench, source |
 |---|---|---|---|
-| transistor loop locked (bench criterion) | locked | **locked**: DIV within 4.5 ps of the sampler's strobe over the last 16 cycles (window 10 ps), EARLY both ways | loop bench, tt |
-| deterministic jitter, p-p within a REF period | at most 6 ps | 3.46 ps | loop bench, tt |
-| static phase error, DIV to REFB at the sampler | at most 15 ps | 2.76 ps | loop bench, tt |
-| output duty cycle | 50 +- 4% | 51.38% | loop bench, tt |
-| power at 4.0 GHz, analog core | at most 6 mW | 0.349 mW (sl_ctrl's share comes with the flow) | loop bench, tt |
-| band and trim found for 4.0 GHz | | band 10, trim 51 (4.0004 GHz free-running) | loop bench, tt |
-| injection pull a period at lock, theta | | -1.17 ps, -13.4 ps | loop bench, tt |
-| loop CPU time | | 17.8 min for the 48 cycles, 24.1 min for the bench with its tuning search | loop bench, tt, with other runs sharing the machine |
-| ring phase kick of a trim step, 55/56, 63/64, 127/128 both ways | | 0.14 to 1.79 ps | blk_trim_kick, tt (`make review-l1`) |
-| coverage, band 0 trim 0 to band 15 trim 255 | 2.5 to 4.5 GHz | 1.979 to 6.050 GHz | blk_ring_tune, tt (ITRIM from an ideal source) |
-| least band overlap | 1% | 1.36% | blk_ring_tune, tt, as above |
-| injector beta, early / late at 4 GHz | 0.5 to 0.8 | 0.675 / 0.686 | blk_inj_ptc, tt (`make review-r3`) |
-| trim DAC LSB, span | LSB at most 0.04% | 0.038%, 9.69% of Imin | blk_trimdac, tt |
-| runt pulses as RETAIN moves (16 phases, 2.5 / 4.0 / 4.5 GHz) | 0 | 0 | blk_retain, tt |
-| ring supply sensitivity S at 4 GHz | small | -0.76 | blk_ring_supply, tt |
-| transistors in the loop | | 390 (bias 14, trim DAC 39, band DAC 50, ring 47, injector 37, divider 135, sampler 32, retain 36) | loop bench netlist check |
+| transistor loop locked (bench criterion) | locked | **locked**: DIV within 3.5 ps of the sampler's strobe over the last 16 cycles (window 10 ps), EARLY both ways | loop, schematic |
+| deterministic jitter, p-p within a REF period | at most 6 ps | 5.30 ps | loop, schematic |
+| static phase error, DIV to REFB at the sampler | at most 15 ps | 0.77 ps | loop, schematic |
+| output duty cycle | 50 +- 4% | 51.39% | loop, schematic |
+| power at 4.0 GHz, analog core | at most 6 mW | 0.348 mW (sl_ctrl's share comes with the flow) | loop, schematic |
+| band and trim for 4.0 GHz, pull a period, theta | | band 10, trim 80 (3.9992 GHz free-running); +0.13 ps; -15.4 ps | loop, schematic |
+| step comparison with the model (settling, peak) | within the specification's % | not printed yet (signoff/pending) | loop |
+| range, band 0 trim 0 to band 15 trim 255 | 2.5 GHz or lower to 4.5 GHz or higher | 1.956 to 5.982 GHz | blocks, schematic (bias, both DACs, ring) |
+| least band overlap | at least 1% | 1.61% | blocks, schematic |
+| trim kick, 55/56, 63/64, 127/128 both ways | | 0.18 to 1.82 ps | blocks, schematic |
+| injector beta (early, late) and the sampler's balance | | 0.677 (0.669, 0.683); -0.015 ps | blocks, schematic |
+| lock from reset, searches included, worst N | at most 6 us | 5.48 us (N = 14) | blocks, model |
+| relock after a pause (stretch) | 12 cycles | 17 cycles: missed | blocks, model |
+| analog area from device sizes | (stretch, no limit) | 942 um2 | blocks, device sizes |
+| supply-induced jitter, 5 mV at 20 MHz | at most 50 ps p-p | 16.7 ps (S = +0.186, beta 0.676) | supply, schematic S and beta, model |
+| random jitter, 1 to 125 MHz | at most 4 ps (held at ss) | 8.26 ps at tt: missed (ring devices 2.57 ps, bias and DAC chain 7.85 ps) | noise, estimate |
+| runt pulses as PAUSE and RETAIN move | 0 | 0 | glitch, schematic |
+| CKOUT duty over 30 mismatch seeds | 45 to 55% | 49.86 to 53.29% | buffer_mm, schematic |
+| sampler offset over 30 seeds | at most 15 ps | no value: the nominal run stopped on "timestep too small" (signoff/pending) | sampler_mm |
+| logic bench, reset test | 0 failures, 0 unknowns | 0 of 50 cases failed, 0 unknown outputs (previous run of the bench, unchanged since) | logic, RTL with the model |
+| transistors in the loop | | 450 (bias 14, trim DAC 39, band DAC 50, ring 47, injector 41, divider 154, sampler 43, retain 56) | every bench's netlist check |
 
-The loop bench at the other corners, from the sign-off run of `.ci/run` on a clean clone (`signoff run
-signoff/sealock.toml`, the commit that first locked tt), beside its tt run:
+CPU minutes of each bench at tt, each run with other benches sharing the machine: loop 10.8 (9.2 of them the
+28 REF cycles), blocks 5.2, supply 1.8, noise 2.4, glitch 2.1, buffer_mm 1.8. The architecture's shares are
+12, 6, 1.5, 3, 3 and 2: the supply bench is 0.3 minutes over its share.
 
-| corner | band, trim tuned | locked | DJ (ps) | SPE (ps) | duty (%) | power (mW) | pull (ps) | trim over the last 16 cycles | bench CPU (min) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 10, 51 | locked | 3.46 | 2.76 | 51.38 | 0.349 | -1.17 | 48 to 50 | 25.5 |
-| ss_hot | 6, 156 | locked | 2.72 | 3.41 | 50.69 | 0.330 | -0.98 | 155 to 156 | 25.0 |
-| ff_hot | 5, 211 | locked | 5.51 | 1.90 | 51.30 | 0.522 | +1.39 | 206 to 207 | 27.0 |
-| ss_cold, ff_cold | no value | | | | | | | | |
+### Other corners
 
-At ss_cold and ff_cold the tuning runs' operating point does not converge (singular inner nodes of sl_div and
-sl_retain), so the bench fails there and those rows stay open in signoff/pending. At ff_hot the deterministic
-jitter leaves only 8% of its limit. The three corners ran side by side, so their CPU minutes include that load.
-Lock time, random and supply-induced jitter and the model's agreement need the model, which is not
-built yet.
+The five-corner table (ss_cold, ss_hot, ff_cold and ff_hot beside tt) is doc/datasheet.md's; the rows that miss
+or have no value at a corner are listed in signoff/pending with their best figures.
 
-The loop bench, `sealock-bench loop`, is the command of signoff's `loop` bench. At each corner it finds the
-band and trim for 4.0 GHz with short free-running runs of the whole core, builds sl_ctrl for ngspice's d_cosim,
-and runs the whole transistor core with sl_ctrl for 48 REF cycles: the ring and divider start in reset, the
-controller's resume path turns injection on and aligns the divider through SYNC, and REF steps by +20 ps at
-cycle 12. It fails when any of the eight cells is missing, has no transistors or holds a behavioural element.
-The loop locked at tt once three changes were made (doc/failures.md): the trim DAC steers an off bit's current to
-a dump node at ITRIM's voltage, so a code step no longer kicks the ring's phase; REFB is delayed by a stage
-starved like the ring, so the sampler balances where the injection does not pull; and the tracking filter pulls
-in one LSB every two cycles, backs off at the first reversal and then steps after four net decisions.
+The loop bench, `sealock-bench loop`, is the command of signoff's `loop` bench. At each corner it takes the band
+and trim for 4.0 GHz from three short runs of the bias, DAC and ring chain, checks and corrects the trim on the
+whole core (two runs at tt), builds sl_ctrl for ngspice's d_cosim, and runs the whole transistor core with
+sl_ctrl for 28 REF cycles: the ring and divider start in reset, the controller's resume path turns injection on
+and aligns the divider through SYNC, and REF steps by +20 ps at cycle 8; figures are taken over the last 16
+cycles. It fails when any of the eight cells is missing, has no transistors or holds a behavioural element.
 How the loop was brought up block by block is in doc/bringup.md, the design failures on the way in
-doc/failures.md, the review tables in doc/review.md and doc/design_review.rst, and the figures of the blocks
-in doc/datasheet.md.
+doc/failures.md, the review table in doc/design_review.rst, and the figures of the blocks in doc/datasheet.md.
 
-Plots: doc/plots/tuning.png (tuning curves) and doc/plots/lock.png (the loop's phase at the sampler and its
-trim code through the step, tt), made by `make plots`.
+Plots: doc/plots/tuning.png (tuning curves), doc/plots/lock.png (the loop's phase at the sampler and its trim
+code through the step, tt), doc/plots/model_pullin.png (the model's pull-in) and doc/plots/noise.png (phase
+noise by source), made by `make plots`, `make model-plots` and `make plot-noise`.
 
 ## Commands
 

@@ -20,6 +20,7 @@ current, so the power column counts only what was transistors plus the stand-ins
 | 7 | sl_ring | inj | 9, 216 | 0 | 66.0 | - | - | - | 27.5 |
 | 8 | sl_inj | none | 10, 51 | 0 | 11.2 | - | - | - | 33.2 |
 | 9 | repairs below | none | 10, 51 | 1 | 4.5 | 3.46 | 2.76 | 51.4 | 17.8 |
+| 10 | revised cells (issue 6) | none | 10, 80 | 1 | 3.5 | 5.30 | 0.77 | 51.4 | 9.2 |
 
 Notes on the steps:
 
@@ -47,3 +48,9 @@ Notes on the steps:
   `signoff sim signoff/sealock.toml loop --corner tt`. It locked: the trim walked from the tuned code 51 to 47
   and then wandered between 48 and 50, the pull was -1.17 ps a period and theta -13.4 ps, and the core drew
   0.349 mW. Its 17.8 CPU minutes were measured while other runs shared the machine.
+- Step 10 is the whole transistor loop on the cells revised for the corners (the divider and retain gate
+  defined in reset, the sampler balanced on its strobe, the bias on a threshold step) with the complete
+  sl_ctrl, 28 REF cycles with the step at cycle 8, tuned from the chain's code (band 10, trim 92 from the chain,
+  corrected to trim 80 on the whole core at 3.9992 GHz). Its run is `signoff sim signoff/sealock.toml loop
+  --corner tt`: locked, pull +0.13 ps a period, theta -15.4 ps, 0.348 mW, 9.2 CPU minutes for the 28 cycles and
+  10.8 for the bench, with other runs sharing the machine.
