@@ -32,8 +32,6 @@ const std::map<std::string, std::vector<std::string>> kRingInstances = {
 const std::map<std::string, std::string> kInstanceCell = {
     {"xbias", "sl_bias"}, {"xtrim", "sl_trimdac"}, {"xfsdac", "sl_fsdac"}, {"xring", "sl_ring"}, {"xinj", "sl_inj"}};
 
-// Beta is an input until the injector's own figure at the corner is wired in: the injector bench's tt value
-
 constexpr int kWarmCycles = 10;       // the period settles within 1e-4 after about eight cycles
 // Steps a 4 GHz cycle. Above about 1.7 ps the runs stop on a time step too small at random times,
 // whatever the method or tolerances, so the search runs as fine as the kick run.
@@ -330,12 +328,6 @@ const std::vector<double>& raw_vector(const std::map<std::string, std::vector<do
   return it->second;
 }
 
-// beta is the corner's own: the slope of the injection's transfer curve through its zero, from the alignment
-// part's ring at 4 GHz (corner_beta)
-double injection_beta(const Setup& s, const std::string& cells) {
-  return corner_beta(s, cells);
-}
-
 }  // namespace
 
 std::vector<double> fine_crossings(const std::vector<double>& t, const std::vector<double>& v, double level, Edge edge) {
@@ -430,7 +422,8 @@ int run_noise(const Setup& s) {
   check_cells(s, cells, kNoiseCells);
   double cpu_start = child_cpu_minutes();
   double vdd = header_vdd(read_text(s.header));
-  double beta = injection_beta(s, cells);
+  // beta is the corner's own: the transfer curve's slope through its zero on the alignment part's ring at 4 GHz
+  double beta = corner_beta(s, cells);
 
   // Find the 4 GHz code, then check it at the kick run's resolution
   Code code = search_code(s, cells, vdd);
