@@ -25,7 +25,7 @@ LIBRARY       := build/libsealock.a
 LIB_OBJECTS   := $(patsubst %.cpp,build/obj/%.o,$(BENCH_LIB) $(MODEL_SOURCES))
 
 .PHONY: all loop logic glitch mismatch align div div-reset test unit lint plots model-plots plots-mismatch \
-        plot-noise crossings review-r3 review-r10 review-l1 clean
+        plot-noise crossings corner-table review-r3 review-r10 review-l1 clean
 
 all: benches/sealock-bench
 
@@ -155,6 +155,44 @@ plots-mismatch: benches/sealock-bench
 plot-noise: benches/sealock-bench
 	benches/sealock-bench noise --corner ss_cold --dir build/bench/ss_cold
 	gnuplot doc/plots/noise.gp
+
+# The table generator for the datasheet's corner, crossing and wire-load tables (doc/gen/corner_table.cpp)
+build/corner_table: doc/gen/corner_table.cpp
+	mkdir -p build
+	$(CXX) $(CXXFLAGS) -o $@ $<
+
+# The five-corner table of the last whole sign-off run (make test or signoff run) into doc/corners.md
+corner-table: build/corner_table
+	test -s build/signoff/sealock/spec/values.csv
+	build/corner_table --all-rows signoff/sealock.limits.toml \
+	  "signoff run signoff/sealock.toml, commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" \
+	  build/signoff/sealock/spec/values.csv > doc/corners.md
+
+# Crossings of the ranges, outside CI: each block's shortest benches (blocks: bias, DACs, ring, injector,
+# divider, sampler; supply: the bias filter and the chain's S; glitch: sl_retain) at fast and hot on the low
+# supply, and with the passives against the transistors (0.85 at ss, 1.15 at ff, both temperatures). Every
+# run's rows, failures and runs with no value included, go into doc/crossings.md with the command and commit.
+CROSS_BENCHES ?= blocks supply glitch
+crossings: benches/sealock-bench build/corner_table
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for b in $(CROSS_BENCHES); do \
+	  signoff sim signoff/sealock.toml $$b --corner ff_hot --at vdd=0.665 --out build/crossings/low_vdd_$$b; \
+	  signoff sim signoff/sealock.toml $$b --corner ss_cold,ss_hot --at rscale=0.85 --at cscale=0.85 \
+	    --out build/crossings/ss_passives_$$b; \
+	  signoff sim signoff/sealock.toml $$b --corner ff_cold,ff_hot --at rscale=1.15 --at cscale=1.15 \
+	    --out build/crossings/ff_passives_$$b; \
+	done > build/crossings/sim.log 2>&1 || true
+	{ echo "# Crossings of the ranges"; echo; \
+	  echo "Made by \`make crossings\` at commit $$(git rev-parse --short HEAD) on $$(date -u +%Y-%m-%d): \`signoff sim\` of"; \
+	  echo "$(CROSS_BENCHES) at ff_hot with vdd 0.665 V, at ss_cold and ss_hot with rscale = cscale = 0.85, and at"; \
+	  echo "ff_cold and ff_hot with rscale = cscale = 1.15. Schematic netlists. A column is a case; 'no value' is a"; \
+	  echo "row whose bench gave no figure there (its reason is below)."; echo; \
+	  build/corner_table signoff/sealock.limits.toml "make crossings" build/crossings/*/spec/values.csv; \
+	  echo; echo "## Rows missed or not measured, as signoff printed them"; echo; \
+	  grep -E "^row .*(missed|not measured)" build/crossings/sim.log | sed 's/^/- /' || echo "- none"; \
+	} > doc/crossings.md
+	cat doc/crossings.md
 
 clean:
 	rm -rf build benches/sealock-bench
