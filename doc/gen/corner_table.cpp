@@ -144,11 +144,11 @@ int main(int argc, char** argv) {
     std::cout << "\n|---|---|---|";
     for (size_t i = 0; i < columns.size(); ++i) std::cout << "---|";
     std::cout << "\n";
-    // A column's corner is the part of its name before a case suffix (ff_hot_vdd_0.665 is held as ff_hot)
+    // A column's corner is the first word of its name (the case "ff_hot vdd=0.665" is held as ff_hot)
     auto holds = [](const Row& r, const std::string& column) {
       if (r.corners.empty()) return true;
       for (const auto& c : r.corners)
-        if (column == c || column.rfind(c + "_", 0) == 0) return true;
+        if (column == c || column.rfind(c + " ", 0) == 0) return true;
       return false;
     };
     for (const Row& r : rows) {
