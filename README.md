@@ -92,9 +92,10 @@ noise by source), made by `make plots`, `make model-plots` and `make plot-noise`
 
 ## Commands
 
-You need ngspice 45 with the ASAP7 kit under $PDK_ROOT, Verilator, g++, make and gnuplot, and `signoff`, the
-sign-off tool that judges the design. On Debian, `apt-get install build-essential make gnuplot-nox` adds what
-the machine lacks; ngspice, Verilator, the kit and signoff come with it. Only signoff's last line, SIGNOFF PASS,
+You need ngspice 45 with the ASAP7 kit under $PDK_ROOT, Verilator, Icarus Verilog (the logic bench's reset
+test), g++, make and gnuplot, and `signoff`, the sign-off tool that judges the design. On Debian,
+`apt-get install build-essential make gnuplot-nox` adds what the machine lacks; ngspice, Verilator, Icarus, the
+kit and signoff come with it. Only signoff's last line, SIGNOFF PASS,
 means the design is signed off; SIGNOFF OPEN means every failing item is on the open list in signoff/pending.
 
 | command | what it does |
@@ -102,6 +103,8 @@ means the design is signed off; SIGNOFF OPEN means every failing item is on the 
 | `make loop` | the main job: the transistor loop at the typical corner (CORNER=name for another), printing its figures |
 | `make plots` | redraws the tuning curves and the lock transient of the last `make loop` at tt (doc/plots) |
 | `make review-l1`, `make review-r3`, `make review-r10` | the review runs at tt: trim kick, the injector's transfer curve, RETAIN at 16 phases |
+| `make crossings` | outside CI: the blocks, supply and glitch benches at the crossings of the ranges (ff at 125 C on 0.665 V; passives against transistors), recorded in doc/crossings.md |
+| `make corner-table` | after `make test`: the five-corner table of that sign-off run into doc/corners.md |
 | `make test` | builds everything from source, runs the measurement tests, lints the RTL, runs `signoff run signoff/sealock.toml` whole and prints signoff/pending |
 
 `.ci/run` installs the build tools and gnuplot and calls `make test`.
