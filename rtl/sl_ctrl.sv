@@ -112,6 +112,7 @@ module sl_ctrl (
   logic [9:0] div_mark_q;
   logic [3:0] band_lo_q, band_step_q;
   logic       marginal_q;
+  logic       recount_q;  // the band search's 256-cycle count of a band whose 64-cycle count met the target
   logic [7:0] trim_result_q, trim_bit_q;
   logic       researched_q, verify_q;
   logic [1:0] tries_q;
@@ -327,6 +328,7 @@ module sl_ctrl (
       band_lo_q      <= '0;
       band_step_q    <= '0;
       marginal_q     <= 1'b0;
+      recount_q      <= 1'b0;
       trim_result_q  <= '0;
       trim_bit_q     <= '0;
       researched_q   <= 1'b0;
@@ -414,6 +416,7 @@ module sl_ctrl (
               band_lo_q   <= 4'd0;
               band_step_q <= 4'd8;
               marginal_q  <= 1'b0;
+              recount_q   <= 1'b0;
               band_q      <= 4'd8;
               trim_q      <= 8'd0;
               long_q      <= 1'b0;
@@ -440,10 +443,28 @@ module sl_ctrl (
             div_mark_q <= div_count;
             counting_q <= 1'b1;
             timer_q    <= long_q ? 9'(LONG_WINDOW - 1) : 9'(SHORT_WINDOW - 1);
+          end else if (!long_q && window_count == window) begin
+            // A 64-cycle count equal to the target leaves the band anywhere within 1.6% of it, either
+            // side: count the same band again over 256 cycles rather than guess, since a band taken
+            // too low ends its trim search at the top rail and costs a second search
+            div_mark_q <= div_count;
+            long_q     <= 1'b1;
+            recount_q  <= 1'b1;
+            timer_q    <= 9'(LONG_WINDOW - 1);
           end else begin
             counting_q <= 1'b0;
             timer_q    <= 9'(SETTLE_CYCLES - 1);
-            if (band_step_q == 4'd1) begin
+            if (recount_q) begin
+              // Bands are 6.6 to 7.6% apart, so with this band within 1.6% of the target the band below
+              // is at least 4.7% slow and the band above at least 4.9% fast: the recount decides alone
+              if (!band_qualifies && band_q != 4'd0) band_q <= band_q - 4'd1;
+              recount_q     <= 1'b0;
+              state_q       <= S_TRIM_SEARCH;
+              trim_result_q <= 8'd0;
+              trim_bit_q    <= 8'h80;
+              trim_q        <= 8'h80;
+              long_q        <= 1'b0;
+            end else if (band_step_q == 4'd1) begin
               if (!band_qualifies) begin
                 if (!marginal_q)            band_q <= band_lo_q;
                 else if (band_q != 4'd0)    band_q <= band_q - 4'd1;
@@ -464,7 +485,7 @@ module sl_ctrl (
           end
         end
 
-        // Trim by successive approximation down to 16 codes, then mid-step; near a rail the band
+        // Trim by successive approximation down to 32 codes, or 16 in a bin at a rail, then mid-step; near a rail the band
         // steps toward it once, and at the last band a count at the rail decides fail
         S_TRIM_SEARCH: if (timer_q == 0) begin
           if (!counting_q) begin
@@ -482,6 +503,14 @@ module sl_ctrl (
                 state_q <= S_INJ_SETTLE;
                 timer_q <= 9'(INJ_CYCLES - 1);
               end
+            end else if (trim_bit_q == 8'd32 && trim_result_next != 8'h00 && trim_result_next != 8'he0) begin
+              // A 32-code bin clear of both rails: its middle is within 16 codes (0.6%) of the target,
+              // which the tracking's pull-in covers in about 32 cycles, where the 16-code step's count
+              // takes 264. Only a bin at a rail is searched on, for the rail decisions below.
+              trim_result_q <= trim_result_next;
+              trim_q        <= trim_result_next | 8'd16;
+              state_q       <= S_INJ_SETTLE;
+              timer_q       <= 9'(INJ_CYCLES - 1);
             end else if (trim_bit_q != 8'd16) begin
               trim_result_q <= trim_result_next;
               trim_bit_q    <= trim_bit_q >> 1;

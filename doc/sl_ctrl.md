@@ -33,8 +33,8 @@ Writing CTRL with start set runs the sequence below. Each state's number is the 
 | 0 | idle | | bias off, RETAIN high |
 | 1 | bias wait | 64 | bias enabled, the ring held |
 | 2 | ring reset | 8 | ring_rst and pause high |
-| 3 | band search | 480 | trim at 0, four counts (below) |
-| 11 | trim search | 672 | four counts, then a second search one band over when the trim ends near a rail |
+| 3 | band search | 480 | trim at 0, four counts (below); with a recount, 3 or 4 counts and about the same time |
+| 11 | trim search | 408 or 672 | three counts, four when the trim lands in the 32 codes at a rail; then a second search one band over when it ends near a rail |
 | 4 | injection settle | 4 | inj_en high, the ring pulled onto REF |
 | 5 | SYNC | 2 | div_sync high, the divider reloads on the ring edge after the injected one |
 | 6 | SYNC wait | 2 | |
@@ -45,8 +45,12 @@ With CTRL.resume set, start skips both searches and goes from the ring reset to 
 held in BAND and TRIM. RETAIN is then released as tracking starts, because those codes are lock codes. The
 transistor loop bench starts sl_ctrl this way (benches/cosim/sl_ctrl_cosim.v).
 
-From start to lock the sequence takes about 1300 REF cycles. On the model's typical-corner fit the logic
-bench measures 5.2 to 5.45 us over N = 10 to 18 and every divider start state.
+From start to lock the sequence takes about 1040 REF cycles, and about 1300 when the trim lands near a rail.
+On the model, with the recorded typical-corner fit (tests/cases/fit_tt.txt) and a blocks-bench fit at
+ff_cold, lock takes 4.1 to 5.2 us over N = 10 to 18 and every divider start state (a scratch run of
+model_lock_us on both fits, the same routine that prints the blocks bench's lock_us); before the recount and
+the 32-code trim stop it took up to 5.45 us at tt and 7.98 us at ff_cold, where a band taken one too low
+ended its trim search at the top rail and searched again.
 
 Every count waits 8 cycles for the ring to settle, then counts DIV edges over a window of 64 or 256 REF
 cycles. A count below the window length means that the ring runs slower than N x REF.
@@ -57,10 +61,20 @@ count 3 below 256 to qualify, so that the target sits at least 16 trim codes abo
 coarse band counted exactly 63 of 64, it may sit at the target itself, and the last count is made on it
 instead of on the band above. In that case a band that fails the last count gives way to the one below.
 
-The trim search is a successive approximation of bits 7 to 4. Bits 7 and 6 use 64-cycle counts and bits 5
-and 4 use 256-cycle counts, because a 64-cycle count cannot resolve steps below 64 codes. The trim then takes
-the middle of the last 16 codes. A count has a resolution of one edge, so the trim can start up to about 20
-codes from its lock code. Tracking pulls in the rest.
+A coarse count of exactly 64 leaves the band within 1.6% of the target on either side. That band is counted
+again over 256 cycles, and the recount ends the search: the band is kept if it qualifies, and otherwise the
+band below is taken. Bands are 6.6 to 7.6% apart, so with one band within 1.6% of the target the band below
+is at least 4.7% slow and the band above at least 4.9% fast. Before the recount such a band was taken as fast,
+and at ff_cold with N = 18 (band 12 1.3% below 4.5 GHz) the search settled one band low, its trim search ended
+at the top rail and a second one followed: 7.98 us.
+
+The trim search is a successive approximation of bits 7 to 5. Bits 7 and 6 use 64-cycle counts and bit 5 a
+256-cycle count, because a 64-cycle count cannot resolve steps below 64 codes. The trim then takes the middle
+of its 32 codes, within 16 codes (0.6%) of the target, which the pull-in covers in about 32 cycles where
+bit 4's count would take 264. Only when bits 7 to 5 land in the top or bottom 32 codes is bit 4 decided on a
+256-cycle count too, and the trim takes the middle of the last 16 codes, for the rail decisions below. A count
+has a resolution of one edge, so the trim can start up to about 28 codes from its lock code. Tracking pulls
+in the rest.
 
 When the search ends in the top or bottom 16 codes, the band steps toward that rail once and the trim is
 searched again. At band 15 near the top, or band 0 near the bottom, one more 256-cycle count at the rail
