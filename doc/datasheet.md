@@ -1,91 +1,392 @@
 # sealock datasheet
 
-sealock multiplies a 250 MHz reference by N = 10 to 18. A five-stage current-starved ring runs near N times
-the reference, an injector pulls one ring node onto each rising reference edge, and a tracking loop trims the
-ring's current so that the sampler sees the divided ring edge meet the reference. This edition of the datasheet
-covers the typical corner only. Every figure is from schematic netlists with 0.15 fF on every local net, and
-names the run that made it. Figures at the other corners, area, random and supply-induced jitter and the
-wire-load table are not measured yet; they are on the open list in signoff/pending.
+sealock is an injection-locked ring clock multiplier for the PHY of a wide stacked-memory interface. It takes a
+250 MHz reference (REF) and delivers CKOUT at N x REF for N = 10 to 18 (2.5 to 4.5 GHz, 4.0 GHz at N = 16) from
+one 0.7 V supply, -40 to 125 C, on the ASAP7 predictive FinFET models. A five-stage current-starved ring runs
+near N x REF, an injector pulls one ring node onto every rising REF edge, so the supply noise of nearby logic
+cannot accumulate, and a bang-bang tracking loop trims the ring's current so that the injection only corrects a
+small error. The IP is two parts: the analog core sl_core (analog/sl_core.sp, eight hand-written ngspice
+subcircuits) and its controller sl_ctrl (rtl/sl_ctrl.sv, SystemVerilog). This is a pre-layout design, and every
+figure below comes from schematic netlists or from the loop model, as marked.
 
-## Interface
+## Pins
 
-| pin | direction | function |
+A PHY integrator connects these pins:
+
+| pin | part | direction | function |
+|---|---|---|---|
+| REF | sl_core, and sl_ctrl's clk | in | 250 MHz reference, rail to rail at VDD; its rising edges inject, its falling edges clock sl_ctrl |
+| CKOUT | sl_core | out | N x REF, held low while RETAIN is high; benched into 20 fF |
+| VDD, VSS | sl_core | supply | 0.7 V +-5% |
+| rst_n | sl_ctrl | in | asynchronous reset, active low |
+| reg_addr[3:0], reg_wdata[15:0], reg_we | sl_ctrl | in | register port, written on REF's falling edge |
+| reg_rdata[15:0] | sl_ctrl | out | read data, combinational from reg_addr |
+| locked, lol, fail | sl_ctrl | out | status flags, also in STATUS |
+
+sl_ctrl drives the core's control pins, and the core returns DIV and EARLY:
+
+| sl_ctrl port | sl_core pin | function |
 |---|---|---|
-| REF | in | 250 MHz reference; rising edges inject |
-| CKOUT | out | N x REF, held low while RETAIN is high; drives 20 fF |
-| VDD, VSS | supply | 0.7 V +-5% |
-| sl_ctrl registers | in/out | CTRL, NSEL, BAND, TRIM, STATUS, LOCKCFG (below) |
+| bias_en | BIAS_EN | enables sl_bias |
+| trim[7:0] | T7..T0 | trim DAC code, trim[0] to T0 |
+| band_therm[14:0] | F15..F1 | band DAC, thermometer code, band_therm[i] = (band > i) to F(i+1) |
+| nsel[4:0] | N4..N0 | divider modulus, binary |
+| div_sync | SYNC | realigns the divider on the ring edge after the injected one |
+| pause | PAUSE | stops the ring in its pause latch and holds the divider in reset |
+| ring_rst | RST | ring reset |
+| inj_en | INJ_EN | injection enable |
+| retain | RETAIN | holds CKOUT low |
+| div | DIV | divided ring clock, about REF's rate |
+| early | EARLY | sampler decision, 1 when DIV rose before REF's strobe |
 
-The analog core's control pins (BIAS_EN, T0..T7, F1..F15, N0..N4, SYNC, PAUSE, RST, INJ_EN, RETAIN) are driven
-by sl_ctrl, which runs on REF's falling edge.
+## Supply and conditions
 
-### Registers of sl_ctrl
+sl_core runs from one supply, VDD = 0.7 V +-5%, over -40 to 125 C. It is signed off at five corners, set in
+signoff/sealock.limits.toml. Resistors and capacitors are the ideal elements scaled by the corner, and every
+local net carries 0.15 fF.
 
-| address | name | bits |
-|---|---|---|
-| 0 | CTRL | 0 start, 1 pause, 2 retain, 3 retain on tracking steps, 4 track enable, 5 resume from held codes |
-| 1 | NSEL | 4:0 N, 10 to 18; any other value is refused and sets STATUS.bad_n |
-| 2 | BAND | 3:0 band, thermometer-coded to F1..F15 |
-| 3 | TRIM | 7:0 trim code; written only while not tracking, read back while tracking |
-| 4 | STATUS | 3:0 state, 4 locked, 5 loss of lock, 6 fail, 7 bad_n (read only) |
-| 5 | LOCKCFG | 7:0 equal decisions that count as loss of lock (32 after reset) |
+| corner | devices | VDD | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 0.700 V | 25 C | nominal |
+| ss_cold | ss | 0.665 V | -40 C | +15% |
+| ss_hot | ss | 0.665 V | 125 C | +15% |
+| ff_cold | ff | 0.735 V | -40 C | -15% |
+| ff_hot | ff | 0.735 V | 125 C | -15% |
 
-In this edition the controller holds the resume path: with CTRL.start and CTRL.resume it enables the bias, waits
-64 cycles, resets the ring for 8, turns injection on for 4, pulses SYNC for 2 and then tracks. The band and trim
-searches, loss of lock from a rail or a missing REF, automatic relock and the fail flag are not built yet.
-RETAIN is released when the lock detector asserts, or on entering tracking on the resume path, where the codes
-have not moved. A tracking step under lock does not retain unless CTRL bit 3 is set.
+The analog core draws 0.348 mW at 4.0 GHz at tt (below). sl_ctrl's supply, area and power come with the logic
+flow, which has not been run yet.
 
-## Typical-corner figures of the blocks
+The benches drive REF from a 50% source with 15 ps edges through two ASAP7 INVx2 cells on their own supply at
+the corner's VDD, and load CKOUT with 20 fF.
+
+## Clocking of sl_ctrl
+
+sl_ctrl is clocked by REF and acts on its falling edge. Codes therefore change half a REF period (2 ns) away from
+the rising edge, where the sampler decides and the injector pulls. EARLY is captured on the same falling edge,
+so each decision acts on the trim one half period after it is made.
+
+DIV has REF's rate but not its phase during the searches, so it is counted in its own domain by a 10-bit Gray
+counter clocked by DIV, which two flops bring into the REF domain. In the other direction a 3-bit Gray count of
+REF edges goes through two flops into the DIV domain, where a watchdog clocked by DIV flags REF missing after 8
+DIV edges without a REF edge. That flag acts on inj_en, retain, locked and lol directly, without waiting for
+REF, so these outputs can change asynchronously to REF while REF is missing. A host that reads locked or lol as
+pins must synchronise them.
+
+The register port is in REF's falling-edge domain. reg_addr, reg_wdata and reg_we must meet setup and hold to
+that edge, and a host on another clock must bring its writes across. While REF is stopped no write is taken.
+rst_n resets every flop of both domains asynchronously. The RTL does not synchronise its release, so you must
+release rst_n synchronously to REF's falling edge.
+
+## Registers
+
+Unused bits read 0, and writes to them are ignored, except in NSEL, where the whole written word is checked.
+Addresses 6 to 15 read 0 and ignore writes.
+
+| address | register | bits | reset | access | function |
+|---|---|---|---|---|---|
+| 0 | CTRL | 0 start | 0 | RW | runs the start-up sequence; clearing it returns the controller to idle from any state (bias off, locked, lol and fail cleared) |
+| | | 1 pause | 0 | RW | pauses the ring while tracking; clearing it resumes |
+| | | 2 retain | 0 | RW | holds CKOUT low regardless of lock |
+| | | 3 retain_track | 0 | RW | raises RETAIN for the cycle of every tracking step |
+| | | 4 track | 0 | RW | lets the tracking filter step the trim; clear in tracking is manual mode |
+| | | 5 resume | 0 | RW | start skips both searches and runs from the held BAND and TRIM |
+| | | 6 auto_relock | 0 | RW | a loss of lock or a failed acquisition starts a new search, two tries, then fail |
+| 1 | NSEL | 4:0 N | 16 | RW | divider modulus. A written word (all 16 bits) outside 10 to 18 is refused and sets STATUS.bad_n; a legal one clears bad_n and, while not idle, reruns the whole sequence (also when N is unchanged) |
+| 2 | BAND | 3:0 band | 0 | RW | band code; reads back the band in use. Taken in any state. While not idle a write reruns the sequence from the ring reset with the trim search alone in the written band, or with the held codes when CTRL.resume is set. The full search overwrites a band written while idle unless CTRL.resume is set |
+| 3 | TRIM | 7:0 trim | 128 | RW | trim code; reads back the code in use. Taken only in idle or in manual mode (tracking with CTRL.track clear) and refused otherwise, without a flag. A write raises RETAIN for 8 cycles |
+| 4 | STATUS | 3:0 state | 0 | R | sequencer state (table below) |
+| | | 4 locked | 0 | R | lock declared, and REF not missing |
+| | | 5 lol | 0 | R | loss of lock since the last lock, or REF missing while locked |
+| | | 6 fail | 0 | R | the controller is in its fail state |
+| | | 7 bad_n | 0 | R | the last NSEL write was refused |
+| | | 8 ref_lost | 0 | R, write clears | REF went missing; stays set until STATUS is written (any value), and reads 1 while REF is still missing |
+| 5 | LOCKCFG | 7:0 | 32 | RW | run length, in REF cycles, of equal decisions and of pushes past a trim rail that counts as a loss of lock; 0 acts as 1 |
+
+Clearing CTRL.start leaves bad_n and ref_lost as they are. CTRL is written as a whole word, so keep the bits you
+want each time you write it. The logic bench's default word is 0x0051 (start, track, auto_relock). The
+transistor loop bench starts with 0x0031 (start, track, resume).
+
+### States and the core's controls
+
+The cycles are REF cycles as the RTL counts them. RETAIN is high in every state but tracking (next sections).
+
+| state | name | cycles | BIAS_EN | RST | PAUSE | INJ_EN | SYNC | what happens |
+|---|---|---|---|---|---|---|---|---|
+| 0 | idle | | 0 | 0 | 0 | 0 | 0 | bias off, so the ring has no current |
+| 1 | bias wait | 64 | 1 | 0 | 0 | 0 | 0 | bias settles; the ring is neither reset nor paused |
+| 2 | ring reset | 8 | 1 | 1 | 1 | 0 | 0 | ring reset and paused, divider held |
+| 3 | band search | 480 | 1 | 0 | 0 | 0 | 0 | four counts at trim 0 |
+| 11 | trim search | 672 | 1 | 0 | 0 | 0 | 0 | four counts; 672 more when the band steps, 264 more for a count at a rail |
+| 4 | injection settle | 4 | 1 | 0 | 0 | 1 | 0 | the ring is pulled onto REF |
+| 5 | SYNC | 2 | 1 | 0 | 0 | 1 | 1 | the divider reloads |
+| 6 | SYNC wait | 2 | 1 | 0 | 0 | 1 | 0 | |
+| 7 | track | | 1 | 0 | 0 | 1 | pulses | tracking filter and detectors run |
+| 8 | pause | 1 | 1 | 0 | 0 | 0 | 0 | injection off before the ring stops |
+| 9 | paused | | 1 | 0 | 1 | 0 | 0 | ring stopped, codes held |
+| 10 | restart | 2 | 1 | 0 | 0 | 0 | 0 | ring running again, injection still off |
+| 12 | fail | | 1 | 0 | 0 | 0 | 0 | ring free-running, injection off, RETAIN high |
+
+INJ_EN is also low while the watchdog flags REF missing. In tracking, SYNC pulses for 2 cycles after every 16
+equal decisions while the loop is acquiring (below).
+
+## Start-up
+
+Writing CTRL with start set runs the sequence. The controller leaves idle on the next falling edge, enables the
+bias and waits 64 cycles, then resets and pauses the ring for 8. Each count of a search then waits 8 cycles for
+the ring to settle and counts DIV edges over a window of 64 or 256 REF cycles. A count below the window length
+means that the ring runs slower than N x REF.
+
+The band search is a binary search at trim 0 for the highest band whose count is below the target. It starts at
+band 8. The first three counts use 64-cycle windows (1.6% resolution), and the last uses 256 cycles (0.4%), on
+the band above the coarse choice. On that last count a band qualifies only if it counts 253 or fewer, so that the
+lock code sits at least 16 trim codes above the low rail. When the coarse band counted exactly 63 of 64 it may sit
+at the target itself, so the last count is made on it instead, and if it then fails the band below is taken.
+The search takes 3 x (8 + 64) + (8 + 256) = 480 cycles.
+
+The trim search is a successive approximation of trim bits 7 to 4 in the chosen band, starting at 128. Bits 7
+and 6 use 64-cycle counts, and bits 5 and 4 use 256-cycle counts, because a 64-cycle count cannot resolve steps
+below 64 codes (one LSB is about 0.04% of frequency). The trim then takes the middle of the last 16 codes
+(bits 3 to 0 = 8). The search takes 2 x 72 + 2 x 264 = 672 cycles. A count resolves one DIV edge, so the trim
+can start up to about 20 codes from its lock code, and tracking pulls in the rest.
+
+When the trim search ends in the top 16 codes, the band steps up once and the trim is searched again, and in the
+bottom 16 the band steps down once. At band 15 near the top, or band 0 near the bottom, one more 256-cycle count
+is made at the rail. If the ring is then still surely slow at band 15 and trim 255 (254 or fewer), or surely fast
+at band 0 and trim 0 (257 or more), the target is outside every band and the controller fails.
+
+The sequence then turns injection on for 4 cycles, pulses SYNC for 2, waits 2 and enters tracking. The divider
+reloads on the ring edge after the injected one, so its count is aligned with the injection. Without a band step,
+tracking starts 1 + 64 + 8 + 480 + 672 + 8 = 1233 cycles (4.93 us) after the CTRL write, and lock cannot be
+declared sooner than 64 cycles later, so lock takes about 1300 cycles (5.2 us). A second trim search adds 672
+cycles (2.69 us), which alone takes the lock time past the specification's 6 us.
+
+## Tracking
+
+The tracking filter is bang-bang and runs in tracking while CTRL.track is set. An early decision steps the trim
+down and a late one steps it up, and the trim holds at its rails. On entering tracking it pulls in by one LSB
+every 2 cycles. At the first reversal of the decisions it steps one LSB back and changes to an accumulator that
+steps one LSB after four net decisions of one sign. Near lock the trim wanders over two or three adjacent codes.
+
+While the loop is acquiring (tracking and not yet locked), every 16 equal decisions pulse SYNC again for 2
+cycles. A pull-in from 10 to 20 codes off can slip the ring by whole periods before injection holds it, and a
+divider left a period off would keep the decisions one-sided.
+
+With CTRL.track clear, tracking is manual mode: the trim moves only when you write TRIM, and the lock and
+loss-of-lock detectors still run.
+
+## Lock and loss of lock
+
+Lock is declared when each of 4 consecutive windows of 8 cycles holds both decisions and the DIV count over 64
+cycles is within 1 of 64. The count catches a ring that injection holds at N - 1 or N + 1 times REF, where the
+decisions still alternate. The windows and the count start when tracking starts.
+
+Once locked, the controller declares a loss of lock on any of these:
+
+- a 64-cycle DIV count outside 63 to 65,
+- LOCKCFG equal decisions in a row (32 after reset),
+- decisions pushing past a trim rail for LOCKCFG cycles (with CTRL.track set),
+- REF missing, once REF returns.
+
+A loss of lock clears locked, sets lol and raises RETAIN. Without CTRL.auto_relock the loop keeps tracking with
+lol set and RETAIN high, and lock can be declared again, which clears lol.
+
+After each search, until lock, the acquisition fails (with CTRL.track set) when the decisions push past a trim
+rail for LOCKCFG cycles, when 511 tracking cycles pass without lock, or when REF goes missing. Without auto
+relock a failed acquisition sets fail.
+
+## Automatic relock
+
+With CTRL.auto_relock set, a loss of lock or a failed acquisition resets the ring for 8 cycles and runs both
+searches again (the bias wait is not repeated), about 1170 cycles to tracking. Two such tries are made. A third
+loss or failed acquisition before lock is declared sets fail. Each lock resets the count of tries.
+
+## Fail
+
+The controller fails when the target lies outside every band (the rail counts above), or when an acquisition
+fails and no try is left. In fail, injection is off, RETAIN is high, STATUS.fail and the fail pin are set, and
+the bias and the free-running ring stay on. The controller stays there until you clear CTRL.start, which turns
+the bias off, or write a legal N or a band, which reruns the sequence.
+
+## REF missing
+
+A REF stop longer than 8 DIV edges is flagged from the DIV domain at once: INJ_EN falls, RETAIN rises, locked
+falls, lol rises if the loop was locked, and STATUS.ref_lost reads 1. The REF-domain logic is frozen while REF is
+stopped. When REF returns, that domain sees the flag, acknowledges it, which re-arms the watchdog, and acts on it.
+In tracking it counts as a loss of lock when locked, or as a failed acquisition while acquiring. In a search,
+injection settle or SYNC, the sequence restarts from the ring reset. A shorter stop is caught by the next
+64-cycle count.
+
+## Pause and resume
+
+Setting CTRL.pause while tracking drops INJ_EN for one cycle and then raises PAUSE, which stops the ring in its
+glitch-free pause latch and holds the divider in reset. The bias and both DACs stay on, and the codes, the lock
+flag and the tracking filter are held. STATUS.locked stays set while paused, though CKOUT is held. A pause
+written during a search waits for tracking.
+
+Clearing CTRL.pause lowers PAUSE, waits 2 cycles with injection off, turns injection on for 4, pulses SYNC for 2,
+waits 2 and resumes tracking with the filter already settled, 11 cycles after the write. RETAIN stays high
+until the first reversal of the decisions, which shows that injection has pulled in the ring's restart phase.
+On the loop model at tt, 17 cycles pass from the write that clears CTRL.pause until RETAIN stays low and the lock
+test holds for 16 cycles (worst of 8 ring phases), against the 12 cycles of the specification's stretch row. The
+fixed sequence alone takes 11 of them.
+
+## Start from held codes
+
+With CTRL.resume set, start skips both searches: bias wait, ring reset, then injection, SYNC and tracking with
+the codes in BAND and TRIM, 81 cycles in all. Because those codes are taken as lock codes, RETAIN is released as
+soon as tracking starts, before the lock detector has confirmed lock. If the codes are off, CKOUT runs while
+tracking pulls the trim in, and if it cannot, until the acquisition fails (at most 511 cycles) and RETAIN rises
+again. To use this path, read BAND and TRIM while locked, write them back while idle, then write CTRL with
+start, track and resume.
+
+## RETAIN
+
+RETAIN is high, and CKOUT low, whenever any of these holds:
+
+- the state is not tracking, or it is tracking but neither locked nor started from held codes,
+- lol is set, or REF is missing,
+- CTRL.retain is set,
+- a TRIM write was taken within the last 8 cycles,
+- after a resume from a pause, until the first reversal of the decisions,
+- CTRL.retain_track is set and the trim steps (for that cycle).
+
+A one-LSB tracking step under lock (at most 0.04% in frequency, while injection holds the phase) does not
+raise RETAIN by default.
+
+## Integration notes
+
+### At power-up
+
+1. Hold rst_n low while VDD comes up and REF starts. With rst_n low the controller is idle: bias off, ring
+   stopped, RETAIN high, N = 16, band 0, trim 128.
+2. Release rst_n on REF's falling edge.
+3. Write NSEL with N, and LOCKCFG if 32 does not suit you.
+4. Write CTRL = 0x0051 (start, track, auto_relock).
+5. Poll STATUS until it reads state 7 with locked set, about 1300 REF cycles (5.2 us), or 672 cycles more when
+   the band steps. If fail is set, the target is outside every band or every try failed. Clear CTRL.start
+   before you try again.
+
+Treat CKOUT as valid only once STATUS shows lock. RETAIN cannot be read back.
+
+### Changing N
+
+Write NSEL with the new N while running. The controller clears locked and lol, raises RETAIN, turns injection
+off, resets the ring and runs both searches again, which takes about 1170 cycles to tracking plus the lock
+detection. A refused value sets bad_n and leaves the loop running at the old N. When you have the band and trim
+of an earlier lock at the new N, you can instead clear CTRL.start, write NSEL, BAND and TRIM, and start with
+CTRL.resume set (81 cycles, with the caveat above).
+
+### What RETAIN guarantees
+
+RETAIN holds CKOUT low, with no pulse shorter than 40% of a period as it rises or falls (0 runt pulses in the
+glitch bench), while the ring and divider keep running. Through a search, and after a loss of lock, every code
+moves while RETAIN is already high. A TRIM, BAND or NSEL write and a retain_track step raise RETAIN on the same
+REF falling edge at which they move the code. sl_retain takes RETAIN in through two flops on CKIN, so a rise
+holds CKOUT from the first or second CKIN rising edge after it, and a release passes CKOUT from the second or
+third. One or two CKOUT cycles after such a write are therefore not held. One-LSB tracking steps under lock are
+not held unless CTRL.retain_track is set. After a ring reset with RETAIN high, one whole CKIN pulse can pass to
+CKOUT (open in signoff/pending as sl_retain_start_pulse).
+
+### Outputs while unlocked
+
+CKOUT stays low, apart from the single pulse above. Through the searches the ring and divider run with injection
+off, and in fail the bias and ring stay on, so clear CTRL.start to turn them off. With auto relock clear, a loss
+of lock leaves the loop tracking with lol set and CKOUT held until lock is declared again. While paused,
+STATUS.locked stays set and CKOUT is held.
+
+### What is not covered
+
+- The design is pre-layout. Every figure is from schematic netlists with 0.15 fF on every local net, or from the
+  loop model on fits made from them. ASAP7 has no drawn analog layout here, so nothing is extracted.
+- The wire-load study, every row at 0.30 fF a net and the table of how each margin moves when the wire loads
+  double, is pending.
+- sl_ctrl has not been through the logic flow, so it has no timing, area or power yet.
+- Several rows miss or have no value at some corners, among them random jitter, the sampler's offset, the
+  model's step comparison, range and overlap at ss_cold, ss_hot and ff_hot, lock time at ff_cold, the loop at
+  ss_cold and ff_cold, and deterministic jitter at ss_hot and ff_hot. signoff/pending lists each with its reason
+  and best figure.
+- The REF input has been driven only by the benches' clean clock. REF jitter, a REF duty cycle other than 50%
+  and loads on CKOUT other than 20 fF have not been run.
+
+## Figures at five corners
+
+The table of every specification row at tt, ss_cold, ss_hot, ff_cold and ff_hot is doc/corners.md. `make
+corner-table` generates it with doc/gen/corner_table.cpp from the values of the last whole sign-off run
+(build/signoff/sealock/spec/values.csv, left by `make test` or `signoff run signoff/sealock.toml`), and its
+header names that run by command, commit and date. A value outside its limit is marked "miss", and a row with
+no value at a corner reads "no value". Every row missing or missed there is listed in signoff/pending with its
+reason and best figure.
+
+## Crossings
+
+The crossings of the specification's ranges are in doc/crossings.md, made by `make crossings` outside CI: the
+blocks, supply and glitch benches at ff_hot with VDD at 0.665 V, at ss_cold and ss_hot with resistors and
+capacitors at 0.85 of nominal (the corner holds 1.15), and at ff_cold and ff_hot at 1.15 (the corner holds
+0.85). The file names its command and commit and lists every row missed or not measured there.
+
+## Typical corner
+
+Each figure below is from the sign-off bench named beside it, run by itself at tt (0.7 V, 25 C) with `signoff
+sim signoff/sealock.toml BENCH --corner tt`, as recorded in the README's Results table. "Schematic" is a
+transistor simulation, "model" the loop model on the corner's fit from the blocks bench's own runs, and
+"estimate" the random-jitter estimate from impulse sensitivity and .noise shaped by the injection.
+
+| figure | specification | value | run | source |
+|---|---|---|---|---|
+| transistor loop locked | locked | locked, DIV within 3.5 ps of the strobe over the last 16 cycles (window 10 ps), EARLY both ways | signoff sim, loop, tt | schematic |
+| deterministic jitter, p-p within a REF period | at most 6 ps | 5.30 ps | signoff sim, loop, tt | schematic |
+| static phase error, DIV to REFB at the sampler | at most 15 ps | 0.77 ps | signoff sim, loop, tt | schematic |
+| CKOUT duty cycle | 50 +- 4% | 51.39% | signoff sim, loop, tt | schematic |
+| power at 4.0 GHz, analog core | at most 6 mW | 0.348 mW (sl_ctrl not included) | signoff sim, loop, tt | schematic |
+| band and trim for 4.0 GHz; pull a period; theta | | band 10, trim 80 (3.9992 GHz free-running); +0.13 ps; -15.4 ps | signoff sim, loop, tt | schematic |
+| step settling and peak against the model | within 20% | not printed yet | signoff sim, loop, tt | |
+| range, band 0 trim 0 to band 15 trim 255 | 2.5 GHz or lower to 4.5 GHz or higher | 1.956 to 5.982 GHz | signoff sim, blocks, tt | schematic |
+| least band overlap | at least 1% | 1.61% | signoff sim, blocks, tt | schematic |
+| ring phase kick of a trim step, 55/56, 63/64, 127/128 both ways | | 0.18 to 1.82 ps | signoff sim, blocks, tt | schematic |
+| injector beta (early, late); sampler balance | | 0.677 (0.669, 0.683); -0.015 ps | signoff sim, blocks, tt | schematic |
+| lock from reset, searches included, worst N | at most 6 us | 5.48 us (N = 14) | signoff sim, blocks, tt | model |
+| relock after a pause (stretch) | 12 cycles | 17 cycles, missed | signoff sim, blocks, tt | model |
+| analog area | no limit | 942 um2 | signoff sim, blocks, tt | device sizes |
+| supply-induced jitter, 5 mV at 20 MHz | at most 50 ps p-p | 16.7 ps (S = +0.186, beta 0.676) | signoff sim, supply, tt | schematic S and beta, model |
+| random jitter, 1 to 125 MHz | at most 4 ps (held at ss) | 8.26 ps, missed (ring devices 2.57 ps, bias and DAC chain 7.85 ps) | signoff sim, noise, tt | estimate |
+| runt pulses as PAUSE and RETAIN move | 0 | 0 | signoff sim, glitch, tt | schematic |
+| CKOUT duty over 30 mismatch seeds | 45 to 55% | 49.86 to 53.29% | signoff sim, buffer_mm, tt | schematic |
+| sampler offset over 30 seeds | at most 15 ps | no value (the nominal run stops) | signoff sim, sampler_mm, tt | |
+| logic bench | 0 failures, 0 unknowns | 0 of 50 cases failed, 0 unknown outputs | signoff sim, logic (previous run, unchanged since) | RTL with the model |
+| transistors in the loop | | 450 | every bench's netlist check | |
+
+### Blocks
+
+The ring rows were measured at tt on 2026-12-21 on the sl_ring and sl_fsdac netlists, which have not changed
+since, with ITRIM from an ideal current source of 100 uA x (1 + 0.00038 x trim) in place of the trim DAC. The
+supply sensitivity that counts for jitter is the chain's S above, through bias, DACs and ring. The divider row
+is from the blocks bench at tt. All are schematic.
 
 | block | figure | value | run |
 |---|---|---|---|
-| sl_bias | VBN, settling after EN | 0.312 V, 170 ns | blk_bias, tt |
-| sl_trimdac | Imin, LSB, span | 100.06 uA, 38.0 nA (0.038%), 9.69% | blk_trimdac, tt |
-| sl_trimdac | DNL, INL (nominal) | 0.004 LSB, 0.045 LSB | blk_trimdac, tt |
-| sl_trimdac | ring phase kick of a trim step (55/56, 63/64, 127/128 both ways, band 10) | 0.14 to 1.79 ps | blk_trim_kick, tt (`make review-l1`) |
-| sl_fsdac and sl_ring | coverage, band 0 trim 0 to band 15 trim 255 | 1.979 to 6.050 GHz | blk_ring_tune, tt |
-| sl_fsdac and sl_ring | band step, least overlap | 6.6 to 7.6%, 1.36% | blk_ring_tune, tt |
-| sl_ring | g over the trim span | 0.895 to 0.94 | blk_ring_tune, tt |
-| sl_ring | S at the 4 GHz setting (band 10, trim 48) | -0.76 | blk_ring_supply, tt |
+| sl_fsdac and sl_ring | band step | 6.6 to 7.6% | blk_ring_tune, tt |
+| sl_ring | g = dln f / dln I over the trim span | 0.895 to 0.94 | blk_ring_tune, tt |
 | sl_ring | CKBUF duty | 50.8 to 51.3% | blk_ring_tune, tt |
 | sl_ring | pause: runt pulses, restart delay | 0, 156 ps | blk_ring_pause, tt |
-| sl_inj | beta early / late at 4 GHz | 0.675 / 0.686 | blk_inj_ptc, tt (`make review-r3`) |
-| sl_inj | correction of a ring edge 5, 20 and 40 ps early; 5, 20 and 40 ps late | +3.38, +12.25, +13.54 ps; -3.43, -13.63, -22.66 ps | blk_inj_ptc, tt (`make review-r3`) |
-| sl_inj | beta at 2.0 GHz and 6.0 GHz | 0.78, 0.59 | blk_inj_ptc, tt, before REFB's starved stage |
-| sl_inj | theta at 2.0, 4.0, 6.0 GHz | +6.0, -2.0, -4.4 ps | blk_inj_ptc, tt, before REFB's starved stage; the bench takes REFB as its time reference, so its theta no longer applies |
-| sl_div | N = 10 to 18 counted right | 2 to 6 GHz | blk_div, tt, on the netlist before its two reset-hold devices were added; the reset run on the final one |
-| sl_div | reload after SYNC over 8 REFB phases | N edges at 7 phases, N + 1 at the half-period tie | blk_div, tt |
-| sl_sampler | balance point, D against CLK | 17.3 ps | blk_sampler, tt |
-| sl_retain | runt pulses, RETAIN at 16 phases, 2.5 / 4.0 / 4.5 GHz | 0 | blk_retain, tt |
-| sl_retain | CKOUT duty at 4 GHz, CKIN to CKOUT | 50.36%, 26.9 ps | blk_retain, tt |
+| sl_ring | S of the ring and band DAC alone, band 10, trim 48 | -0.76 | blk_ring_supply, tt |
+| sl_div | highest frequency counted right | 6.7 GHz (fails at 8.5 GHz) | signoff sim, blocks (divider part), tt, as recorded in signoff/pending |
 
-## Loop at the typical corner
-
-The whole transistor core with sl_ctrl, 48 REF cycles at N = 16 with a +20 ps REF step at cycle 12 (sign-off
-loop bench, `signoff sim signoff/sealock.toml loop --corner tt`).
-
-| figure | limit | value |
-|---|---|---|
-| band, trim from the tuning search | | 10, 51 (4.0004 GHz free-running) |
-| locked (DIV within 10 ps of the strobe, EARLY both ways, last 16 cycles) | locked | locked, DIV within 4.5 ps |
-| deterministic jitter, p-p within a REF period | 6 ps | 3.46 ps |
-| static phase error | 15 ps | 2.76 ps |
-| CKOUT duty cycle | 46 to 54% | 51.38% |
-| power of the analog core | 6 mW | 0.349 mW |
-| mean injection pull a period, theta against the replica stage's fall | | -1.17 ps, -13.4 ps |
-| CPU time of the 48 cycles, of the whole bench | | 17.8 min, 24.1 min (other runs shared the machine) |
-
-After SYNC the trim walks one LSB every two cycles from the tuned code toward the code where the sampler
-balances, backs off at the first reversal, and then wanders between three adjacent codes (48 to 50). The 20 ps
-step is corrected by the injection within three cycles. The sampler balances with DIV about 2.5 ps after its
-strobe, which the REFB delay in sl_inj absorbs at this corner. Power excludes sl_ctrl, whose share comes with
-the flow.
+The previous edition's figures of sl_bias, sl_trimdac, sl_inj, sl_div, sl_sampler and sl_retain, and the ring's
+coverage and overlap with the ideal ITRIM, were measured on netlists that have changed since, and are dropped.
+The chain's range, overlap and trim kick, the injector's beta and the sampler's balance above replace them.
 
 ## Plots
 
-- doc/plots/tuning.png: frequency against band at trims 0, 128 and 255 (sealock-bench tuning, tt).
-- doc/plots/lock.png: the loop's phase at the sampler and its trim code through the 20 ps step (sealock-bench
-  loop, tt).
+| plot | what it shows | generator |
+|---|---|---|
+| doc/plots/tuning.png | frequency against band at trims 0, 128 and 255, ring and band DAC with the ideal ITRIM (blk_ring_tune, tt, schematic) | `make plots` (sealock-bench tuning, doc/plots/tuning.gp) |
+| doc/plots/lock.png | the loop's phase at the sampler and its trim code through a +20 ps REF step (tt, schematic) | `make plots` (doc/plots/lock.gp, from the last `make loop` at tt) |
+| doc/plots/model_pullin.png | the tracking filter's pull-in from 8 and 16 codes off on the loop model (tt fit of tests/cases/fit_tt.txt, model) | `make model-plots` (doc/plots/model_pullin.gp) |
+| doc/plots/noise.png | phase noise by source and the ring's impulse sensitivity at ss_cold (estimate) | `make plot-noise` (doc/plots/noise.gp) |
+| doc/plots/mismatch.png | the sampler's offset and CKOUT's duty, seed by seed, at tt (schematic) | `make plots-mismatch` (doc/plots/mismatch.gp) |
 
-Both are made by `make plots` from the generators in doc/plots.
+The committed lock.png is from the older 48-cycle loop run (REF step at cycle 12), made before the later changes
+to the bias, injector, divider, sampler and retain netlists, and has not been redrawn from the current 28-cycle
+run. The committed noise.png is from an earlier noise-bench run at ss_cold, where the bench now stops on the
+ring's .noise operating point (signoff/pending). mismatch.png is not committed, because the sampler's mismatch
+bench has no nominal run yet.

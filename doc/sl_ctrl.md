@@ -31,7 +31,7 @@ Writing CTRL with start set runs the sequence below. Each state's number is the 
 | state | name | cycles | what happens |
 |---|---|---|---|
 | 0 | idle | | bias off, RETAIN high |
-| 1 | bias wait | 64 | bias enabled, the ring held |
+| 1 | bias wait | 64 | bias enabled; the ring is neither reset nor paused |
 | 2 | ring reset | 8 | ring_rst and pause high |
 | 3 | band search | 480 | trim at 0, four counts (below) |
 | 11 | trim search | 672 | four counts, then a second search one band over when the trim ends near a rail |
@@ -39,7 +39,10 @@ Writing CTRL with start set runs the sequence below. Each state's number is the 
 | 5 | SYNC | 2 | div_sync high, the divider reloads on the ring edge after the injected one |
 | 6 | SYNC wait | 2 | |
 | 7 | track | | the tracking filter steps the trim; the detectors run |
-| 12 | fail | | injection off, RETAIN high, fail set |
+| 8 | pause | 1 | injection off before the ring stops |
+| 9 | paused | | pause high, the ring stopped and the codes held |
+| 10 | restart | 2 | pause low, injection still off |
+| 12 | fail | | injection off, RETAIN high, fail set; the bias and the free-running ring stay on |
 
 With CTRL.resume set, start skips both searches and goes from the ring reset to injection with the codes
 held in BAND and TRIM. RETAIN is then released as tracking starts, because those codes are lock codes. The
@@ -98,13 +101,15 @@ Loss of lock sets lol and RETAIN. With CTRL.auto_relock set, a full search follo
 tried, and a third loss before lock sets fail. Without auto relock, the loop keeps tracking with lol set
 and RETAIN high, and lock may be declared again.
 
-Before the first lock, a rail pushed for LOCKCFG cycles or 511 cycles without lock fail the acquisition.
-That counts as a try with auto relock and sets fail without it.
+After each search, until lock, and with CTRL.track set, a rail pushed for LOCKCFG cycles, 511 tracking cycles
+without lock or a missing REF fail the acquisition. That counts as a try with auto relock and sets fail without
+it.
 
 A REF stop longer than the watchdog's 8 DIV edges drops inj_en and locked and raises RETAIN at once, from
 the DIV domain, and raises lol when the loop was locked. STATUS.ref_lost stays set until STATUS is written. When REF returns, the REF
 domain sees the flag, acknowledges it and treats it as a loss of lock. A shorter stop is caught by the next
-64-cycle count.
+64-cycle count. A missing REF seen during a search, injection settling or SYNC restarts the sequence from the
+ring reset, because its counts are spoilt.
 
 Writing N while running reruns the whole sequence from the ring reset with injection off. Writing BAND
 while running reruns it with the trim search alone in the written band, or with the held codes when
@@ -114,9 +119,9 @@ CTRL.resume is set.
 
 Setting CTRL.pause while tracking drops inj_en for one cycle, then raises pause, which stops the ring and
 holds the divider in reset. The codes, the lock flag and the tracking filter are frozen. Clearing
-CTRL.pause releases the ring, turns injection on for 4 cycles, pulses SYNC and resumes tracking from the
-held codes with the filter already settled. RETAIN stays high until the first reversal of the decisions,
-which shows that injection has pulled in the ring's restart phase.
+CTRL.pause releases the ring, waits 2 cycles with injection off, turns injection on for 4 cycles, pulses SYNC
+for 2, waits 2 and resumes tracking from the held codes with the filter already settled. RETAIN stays high
+until the first reversal of the decisions, which shows that injection has pulled in the ring's restart phase.
 
 A pause is taken only in tracking. A request made during a search waits for tracking.
 
@@ -138,7 +143,8 @@ it high regardless.
 | 4 | STATUS | 3:0 state, 4 locked, 5 lol, 6 fail, 7 bad_n, 8 ref_lost; a write clears ref_lost |
 | 5 | LOCKCFG | 7:0 the run length of equal decisions and of rail pushes that counts as a loss (32 after reset, at least 1) |
 
-Clearing CTRL.start returns the controller to idle from any state, which also clears fail.
+Clearing CTRL.start returns the controller to idle from any state, which also clears fail. A legal NSEL
+write or a BAND write also leaves fail, because it reruns the sequence.
 
 ## Verification
 
