@@ -115,8 +115,8 @@ The cycles are REF cycles as the RTL counts them. RETAIN is high in every state 
 | 0 | idle | | 0 | 0 | 0 | 0 | 0 | bias off, so the ring has no current |
 | 1 | bias wait | 64 | 1 | 0 | 0 | 0 | 0 | bias settles; the ring is neither reset nor paused |
 | 2 | ring reset | 8 | 1 | 1 | 1 | 0 | 0 | ring reset and paused, divider held |
-| 3 | band search | 480 | 1 | 0 | 0 | 0 | 0 | four counts at trim 0 |
-| 11 | trim search | 672 | 1 | 0 | 0 | 0 | 0 | four counts; 672 more when the band steps, 264 more for a count at a rail |
+| 3 | band search | 480 | 1 | 0 | 0 | 0 | 0 | four counts at trim 0 (three and a recount when a coarse count meets the target: 472) |
+| 11 | trim search | 408 | 1 | 0 | 0 | 0 | 0 | three counts; 672 when the trim lands in the 32 codes at a rail, 672 more when the band steps, 264 more for a count at a rail |
 | 4 | injection settle | 4 | 1 | 0 | 0 | 1 | 0 | the ring is pulled onto REF |
 | 5 | SYNC | 2 | 1 | 0 | 0 | 1 | 1 | the divider reloads |
 | 6 | SYNC wait | 2 | 1 | 0 | 0 | 1 | 0 | |
@@ -141,13 +141,18 @@ band 8. The first three counts use 64-cycle windows (1.6% resolution), and the l
 the band above the coarse choice. On that last count a band qualifies only if it counts 253 or fewer, so that the
 lock code sits at least 16 trim codes above the low rail. When the coarse band counted exactly 63 of 64 it may sit
 at the target itself, so the last count is made on it instead, and if it then fails the band below is taken.
-The search takes 3 x (8 + 64) + (8 + 256) = 480 cycles.
+A coarse count of exactly 64 leaves its band within 1.6% of the target either side: that band is counted again
+over 256 cycles and the recount ends the search (the band if it qualifies, else the band below; bands are 6.6
+to 7.6% apart, so no other band can be nearer). The search takes 3 x (8 + 64) + (8 + 256) = 480 cycles, or at
+most 2 x 72 + 64 + 264 = 472 with a recount.
 
-The trim search is a successive approximation of trim bits 7 to 4 in the chosen band, starting at 128. Bits 7
-and 6 use 64-cycle counts, and bits 5 and 4 use 256-cycle counts, because a 64-cycle count cannot resolve steps
-below 64 codes (one LSB is about 0.04% of frequency). The trim then takes the middle of the last 16 codes
-(bits 3 to 0 = 8). The search takes 2 x 72 + 2 x 264 = 672 cycles. A count resolves one DIV edge, so the trim
-can start up to about 20 codes from its lock code, and tracking pulls in the rest.
+The trim search is a successive approximation of trim bits 7 to 5 in the chosen band, starting at 128. Bits 7
+and 6 use 64-cycle counts, and bit 5 a 256-cycle count, because a 64-cycle count cannot resolve steps below 64
+codes (one LSB is about 0.04% of frequency). The trim then takes the middle of its 32 codes (bits 4 to 0 = 16),
+and the search takes 2 x 72 + 264 = 408 cycles. Only when bits 7 to 5 land in the top or bottom 32 codes is bit
+4 decided on a 256-cycle count too, the trim taking the middle of the last 16 codes (672 cycles), for the rail
+decisions below. A count resolves one DIV edge, so the trim can start up to about 28 codes from its lock code,
+and tracking pulls in the rest.
 
 When the trim search ends in the top 16 codes, the band steps up once and the trim is searched again, and in the
 bottom 16 the band steps down once. At band 15 near the top, or band 0 near the bottom, one more 256-cycle count
@@ -156,9 +161,13 @@ at band 0 and trim 0 (257 or more), the target is outside every band and the con
 
 The sequence then turns injection on for 4 cycles, pulses SYNC for 2, waits 2 and enters tracking. The divider
 reloads on the ring edge after the injected one, so its count is aligned with the injection. Without a band step,
-tracking starts 1 + 64 + 8 + 480 + 672 + 8 = 1233 cycles (4.93 us) after the CTRL write, and lock cannot be
-declared sooner than 64 cycles later, so lock takes about 1300 cycles (5.2 us). A second trim search adds 672
-cycles (2.69 us), which alone takes the lock time past the specification's 6 us.
+tracking starts 1 + 64 + 8 + 480 + 408 + 8 = 969 cycles (3.88 us) after the CTRL write, or 1233 (4.93 us) when
+the trim lands near a rail, and lock cannot be declared sooner than 64 cycles later: about 1040 to 1300 cycles
+(4.1 to 5.2 us; the model's lock_us over N = 10 to 18 and every divider start state, on the recorded tt fit and
+a blocks-bench ff_cold fit, in a scratch run of the same routine). A second trim search adds up to 672 cycles
+(2.69 us), which would take the lock time past the specification's 6 us; the band recount above is there so
+that a band within a count of the target is not taken one too low, which is what made the second search at
+ff_cold with N = 18 (7.98 us before the recount).
 
 ## Tracking
 
@@ -197,7 +206,7 @@ relock a failed acquisition sets fail.
 ## Automatic relock
 
 With CTRL.auto_relock set, a loss of lock or a failed acquisition resets the ring for 8 cycles and runs both
-searches again (the bias wait is not repeated), about 1170 cycles to tracking. Two such tries are made. A third
+searches again (the bias wait is not repeated), about 900 to 1170 cycles to tracking. Two such tries are made. A third
 loss or failed acquisition before lock is declared sets fail. Each lock resets the count of tries.
 
 ## Fail
@@ -262,8 +271,8 @@ raise RETAIN by default.
 2. Release rst_n on REF's falling edge.
 3. Write NSEL with N, and LOCKCFG if 32 does not suit you.
 4. Write CTRL = 0x0051 (start, track, auto_relock).
-5. Poll STATUS until it reads state 7 with locked set, about 1300 REF cycles (5.2 us), or 672 cycles more when
-   the band steps. If fail is set, the target is outside every band or every try failed. Clear CTRL.start
+5. Poll STATUS until it reads state 7 with locked set, about 1040 to 1300 REF cycles (4.1 to 5.2 us), or up to 672
+   cycles more when the band steps. If fail is set, the target is outside every band or every try failed. Clear CTRL.start
    before you try again.
 
 Treat CKOUT as valid only once STATUS shows lock. RETAIN cannot be read back.
@@ -271,7 +280,7 @@ Treat CKOUT as valid only once STATUS shows lock. RETAIN cannot be read back.
 ### Changing N
 
 Write NSEL with the new N while running. The controller clears locked and lol, raises RETAIN, turns injection
-off, resets the ring and runs both searches again, which takes about 1170 cycles to tracking plus the lock
+off, resets the ring and runs both searches again, which takes about 900 to 1170 cycles to tracking plus the lock
 detection. A refused value sets bad_n and leaves the loop running at the old N. When you have the band and trim
 of an earlier lock at the new N, you can instead clear CTRL.start, write NSEL, BAND and TRIM, and start with
 CTRL.resume set (81 cycles, with the caveat above).
