@@ -92,3 +92,4 @@ commit's change, and the run that shows it is the block's bench named in doc/des
 | The Verilated sl_ctrl in the model never left reset. | Verilator starts every signal at 0, so an active-low reset held at 0 from time 0 has no falling edge. | The model and the co-simulation fixture drive rst_n high, then low, then high. |
 | The blocks bench's model part failed: the transfer curve did not reach -40 ps about its zero. | The curve's zero sat 4.5 ps after the placed theta at tt, so the point placed at -40 ps met -39.1 ps about the zero. | The outer points are placed at +-50 ps, with +-30 ps between them and +-20 ps. |
 | The loop bench spent 6.7 of its CPU minutes tuning the whole core by bisection (eight runs). | Every step of the search ran the whole core. | The loop takes the chain's code (three short chain runs) and corrects its trim on the whole core, at most three runs. |
+| Lock from reset took 7.98 us at ff_cold with N = 18 against the specification's 6 us (blocks bench, ff_cold, the model on that run's fit). | Band 12's trim-0 frequency sat 1.3% below 4.5 GHz, so its 64-cycle count read 63 or 64 with the divider's phase; at 64 the search took it as fast, settled on band 11, whose trim search ended at the top rail, and a second trim search followed (672 cycles). | A coarse count equal to its window is recounted over 256 cycles and the recount decides the band; the trim search stops at 32 codes unless it lands at a rail, and the pull-in covers the rest. The same model routine on the same fit gives 5.19 us, and 5.19 us on the recorded tt fit (5.45 before). |
