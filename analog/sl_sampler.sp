@@ -49,6 +49,9 @@ Ns8 out_n strobe VDD VDD pmos_lvt l=20n nfin=1
 Ns9 out_p strobe VDD VDD pmos_lvt l=20n nfin=1
 Ns10 drain_n strobe VDD VDD pmos_lvt l=20n nfin=1
 Ns11 drain_p strobe VDD VDD pmos_lvt l=20n nfin=1
+* always-on path between the drains: once D moves under a raised strobe, the
+* side whose input turned off still discharges, so no node floats mid-rail
+Ns12 drain_n VDD drain_p VSS nmos_lvt l=20n nfin=1
 
 * buffers, so the latch's inputs load the two sides alike whatever it holds
 Ni1 set_b out_n VDD VDD pmos_lvt l=20n nfin=1
