@@ -112,7 +112,9 @@ int run_sampler_mm(const Setup& s) {
             << "replica_nominal_ps = " << replica_ps << "\n"
             << "offset_nominal_ps = " << nominal.offset() * 1e12 - replica_ps << "\n";
 
-  // Each seed from the nominal balance, over a wide range again when a balance lies outside
+  // Each seed from the nominal balance, over a wide range again when a balance lies outside. A 1 ps step reaches
+  // +-1.4 ps (the steps shrink as they are taken, 0.72 of x_step at the first) and closes within 0.4 ps in 10
+  // trials; seed sigma is 0.2 to 0.4 ps at the five corners, so no seed needs the wide run it needed at 0.5 ps
   std::vector<double> offsets;
   std::ostringstream table;
   table << "# seed, offset (ps), balance after a win and after a loss (ps, DIV minus the nominal strobe), corner "
@@ -123,9 +125,9 @@ int run_sampler_mm(const Setup& s) {
     progress("seed " + std::to_string(seed));
     Search found;
     try {
-      found = search(s, folder, mismatch.text, vdd, nominal.x_after_win, nominal.x_after_loss, 0.5, 10);
+      found = search(s, folder, mismatch.text, vdd, nominal.x_after_win, nominal.x_after_loss, 1, 10);
     } catch (const OutsideRange&) {
-      progress("seed " + std::to_string(seed) + ": a search did not close within +-1 ps, searching +-16 ps");
+      progress("seed " + std::to_string(seed) + ": a search did not close within +-1.4 ps, searching +-11 ps");
       found = search(s, folder + "_wide", mismatch.text, vdd, nominal.x_after_win, nominal.x_after_loss, 8, 24);
     }
     double offset = found.offset() * 1e12 - replica_ps;
