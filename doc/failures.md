@@ -93,3 +93,4 @@ commit's change, and the run that shows it is the block's bench named in doc/des
 | The blocks bench's model part failed: the transfer curve did not reach -40 ps about its zero. | The curve's zero sat 4.5 ps after the placed theta at tt, so the point placed at -40 ps met -39.1 ps about the zero. | The outer points are placed at +-50 ps, with +-30 ps between them and +-20 ps. |
 | The loop bench spent 6.7 of its CPU minutes tuning the whole core by bisection (eight runs). | Every step of the search ran the whole core. | The loop takes the chain's code (three short chain runs) and corrects its trim on the whole core, at most three runs. |
 | Lock from reset took 7.98 us at ff_cold with N = 18 against the specification's 6 us (blocks bench, ff_cold, the model on that run's fit). | Band 12's trim-0 frequency sat 1.3% below 4.5 GHz, so its 64-cycle count read 63 or 64 with the divider's phase; at 64 the search took it as fast, settled on band 11, whose trim search ended at the top rail, and a second trim search followed (672 cycles). | A coarse count equal to its window is recounted over 256 cycles and the recount decides the band; the trim search stops at 32 codes unless it lands at a rail, and the pull-in covers the rest. The same model routine on the same fit gives 5.19 us, and 5.19 us on the recorded tt fit (5.45 before). |
+| The sampler mismatch bench stopped on "timestep too small" at every corner (about 32.6 ns at tt), also with the step cut to 20 or 10 ps. | A D edge while the strobe was high turned one input device off and left drain_p and out_p floating near 0.33 V; the latch flipped about 450 ps later on leakage, and the solver gave up as that flip sped up. The merged cell had dropped the always-on device the first sampler had between its drains. | The always-on NMOS Ns12 between the drains again: sampler_mm runs at all five corners, 1.16 to 2.92 ps against 15 (tt 1.749 ps, 1.80 CPU minutes); the balance on blk_sampler moved by about -1.2 ps at tt. |
