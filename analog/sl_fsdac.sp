@@ -15,50 +15,56 @@ Nleg0 VCN ITRIM VDD VDD pmos_rvt l=20n nfin=120
 * every band steps about 7% in frequency while g falls from 0.94 to 0.90 up
 * the bands. F high passes the diode's gate to the leg, F low ties the leg's
 * gate to VDD.
+* Pass gates slvt with 4 fins: they carry no current, but their channel's
+* thermal noise, 4kT/gds, lands on the leg gates with no filter below 1 GHz.
+* One lvt fin, with 0.21 V of gate drive at ss_hot, had gds 11 uS and gave
+* 61% of the chain's noise from 1 to 125 MHz at ss_hot (43% at ss_cold);
+* four slvt fins have 124 uS (ss_hot) and 319 uS (ss_cold). An off gate
+* sits 0.35 V or more below its source, so its leakage stays small.
 Nleg1 VCN g1 VDD VDD pmos_rvt l=20n nfin=8
-Npass1 g1 F1 ITRIM VSS nmos_lvt l=20n nfin=1
+Npass1 g1 F1 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff1 g1 F1 VDD VDD pmos_lvt l=20n nfin=1
 Nleg2 VCN g2 VDD VDD pmos_rvt l=20n nfin=9
-Npass2 g2 F2 ITRIM VSS nmos_lvt l=20n nfin=1
+Npass2 g2 F2 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff2 g2 F2 VDD VDD pmos_lvt l=20n nfin=1
 Nleg3 VCN g3 VDD VDD pmos_rvt l=20n nfin=10
-Npass3 g3 F3 ITRIM VSS nmos_lvt l=20n nfin=1
+Npass3 g3 F3 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff3 g3 F3 VDD VDD pmos_lvt l=20n nfin=1
 Nleg4 VCN g4 VDD VDD pmos_rvt l=20n nfin=11
-Npass4 g4 F4 ITRIM VSS nmos_lvt l=20n nfin=1
+Npass4 g4 F4 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff4 g4 F4 VDD VDD pmos_lvt l=20n nfin=1
 Nleg5 VCN g5 VDD VDD pmos_rvt l=20n nfin=11
-Npass5 g5 F5 ITRIM VSS nmos_lvt l=20n nfin=1
+Npass5 g5 F5 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff5 g5 F5 VDD VDD pmos_lvt l=20n nfin=1
 Nleg6 VCN g6 VDD VDD pmos_rvt l=20n nfin=12
-Npass6 g6 F6 ITRIM VSS nmos_lvt l=20n nfin=1
+Npass6 g6 F6 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff6 g6 F6 VDD VDD pmos_lvt l=20n nfin=1
 Nleg7 VCN g7 VDD VDD pmos_rvt l=20n nfin=13
-Npass7 g7 F7 ITRIM VSS nmos_lvt l=20n nfin=1
+Npass7 g7 F7 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff7 g7 F7 VDD VDD pmos_lvt l=20n nfin=1
 Nleg8 VCN g8 VDD VDD pmos_rvt l=20n nfin=14
-Npass8 g8 F8 ITRIM VSS nmos_lvt l=20n nfin=1
+Npass8 g8 F8 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff8 g8 F8 VDD VDD pmos_lvt l=20n nfin=1
 Nleg9 VCN g9 VDD VDD pmos_rvt l=20n nfin=16
-Npass9 g9 F9 ITRIM VSS nmos_lvt l=20n nfin=1
+Npass9 g9 F9 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff9 g9 F9 VDD VDD pmos_lvt l=20n nfin=1
 Nleg10 VCN g10 VDD VDD pmos_rvt l=20n nfin=16
-Npass10 g10 F10 ITRIM VSS nmos_lvt l=20n nfin=1
+Npass10 g10 F10 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff10 g10 F10 VDD VDD pmos_lvt l=20n nfin=1
 Nleg11 VCN g11 VDD VDD pmos_rvt l=20n nfin=18
-Npass11 g11 F11 ITRIM VSS nmos_lvt l=20n nfin=1
+Npass11 g11 F11 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff11 g11 F11 VDD VDD pmos_lvt l=20n nfin=1
 Nleg12 VCN g12 VDD VDD pmos_rvt l=20n nfin=19
-Npass12 g12 F12 ITRIM VSS nmos_lvt l=20n nfin=1
+Npass12 g12 F12 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff12 g12 F12 VDD VDD pmos_lvt l=20n nfin=1
 Nleg13 VCN g13 VDD VDD pmos_rvt l=20n nfin=21
-Npass13 g13 F13 ITRIM VSS nmos_lvt l=20n nfin=1
+Npass13 g13 F13 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff13 g13 F13 VDD VDD pmos_lvt l=20n nfin=1
 Nleg14 VCN g14 VDD VDD pmos_rvt l=20n nfin=22
-Npass14 g14 F14 ITRIM VSS nmos_lvt l=20n nfin=1
+Npass14 g14 F14 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff14 g14 F14 VDD VDD pmos_lvt l=20n nfin=1
 Nleg15 VCN g15 VDD VDD pmos_rvt l=20n nfin=24
-Npass15 g15 F15 ITRIM VSS nmos_lvt l=20n nfin=1
+Npass15 g15 F15 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff15 g15 F15 VDD VDD pmos_lvt l=20n nfin=1
 
 * starve bias
