@@ -80,20 +80,6 @@ Nm2 bias_p EN mirror VSS nmos_lvt l=20n nfin=4
 Nm3 mirror VCN VSS VSS nmos_lvt l=20n nfin=8
 Nm4 bias_p EN VDD VDD pmos_lvt l=20n nfin=1
 
-* defined levels with EN low
-* With EN low, bias_p sits at VDD and the gates' enables are off, so
-* up_source, window_source (and window with REF high), gate_low (and
-* gate_mid with REF low) and down_high (and down_middle with REF low) had no
-* path to a rail, and the operating point failed at ss_cold. One fin each
-* ties them while EN is low: up_source, window_source and gate_low to VDD,
-* down_high to VSS, which keeps every pull off. With EN high all four are
-* off and add only their drain capacitance to nets that already carry
-* 2 to 10 fins and the wire load.
-Nz1 up_source EN VDD VDD pmos_lvt l=20n nfin=1
-Nz2 window_source EN VDD VDD pmos_lvt l=20n nfin=1
-Nz3 gate_low EN VDD VDD pmos_lvt l=20n nfin=1
-Nz4 down_high en_b VSS VSS nmos_lvt l=20n nfin=1
-
 * wire loads
 Cref_n ref_n VSS {cwire}
 CREFB REFB VSS {cwire}
