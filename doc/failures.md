@@ -94,3 +94,6 @@ commit's change, and the run that shows it is the block's bench named in doc/des
 | The loop bench spent 6.7 of its CPU minutes tuning the whole core by bisection (eight runs). | Every step of the search ran the whole core. | The loop takes the chain's code (three short chain runs) and corrects its trim on the whole core, at most three runs. |
 | Lock from reset took 7.98 us at ff_cold with N = 18 against the specification's 6 us (blocks bench, ff_cold, the model on that run's fit). | Band 12's trim-0 frequency sat 1.3% below 4.5 GHz, so its 64-cycle count read 63 or 64 with the divider's phase; at 64 the search took it as fast, settled on band 11, whose trim search ended at the top rail, and a second trim search followed (672 cycles). | A coarse count equal to its window is recounted over 256 cycles and the recount decides the band; the trim search stops at 32 codes unless it lands at a rail, and the pull-in covers the rest. The same model routine on the same fit gives 5.19 us, and 5.19 us on the recorded tt fit (5.45 before). |
 | The sampler mismatch bench stopped on "timestep too small" at every corner (about 32.6 ns at tt), also with the step cut to 20 or 10 ps. | A D edge while the strobe was high turned one input device off and left drain_p and out_p floating near 0.33 V; the latch flipped about 450 ps later on leakage, and the solver gave up as that flip sped up. The merged cell had dropped the always-on device the first sampler had between its drains. | The always-on NMOS Ns12 between the drains again: sampler_mm runs at all five corners, 1.16 to 2.92 ps against 15 (tt 1.749 ps, 1.80 CPU minutes); the balance on blk_sampler moved by about -1.2 ps at tt. |
+| The noise bench stopped at ss_cold on the ring .noise run's operating point ("source stepping failed" at point 29 of 48, in sequence only). | With the ring's nodes held at a point of the cycle, the pause latch's stack nets (x, k5) have every device around them off, and at -40 C their leakage leaves the matrix near singular. | `.options rshunt=1e10` in noise_ring.sp, as the kick deck has; the shunt adds no noise source, and the totals at points that solved either way agree within 1e-9. noise, ss_cold: 7.94 ps, then 6.58 after the row below. |
+| Random jitter 10.07 ps at ss_hot against 4, 61% of the chain's noise power from the band DAC's pass gates. | One-fin lvt pass gates with 0.21 V of drive at ss_hot (about 90 kohm) put their channel noise on the leg gates unfiltered. | Pass gates slvt with 4 fins: noise 7.22 ps at ss_hot and 6.58 at ss_cold, still unmet; supply 16.04 ps at tt and 38.45 at ff_cold (16.74 and 38.72 before); range unchanged at tt. |
+| sl_inj's inner nets have no path to a rail with EN low; its operating point fails at ss_cold with EN low. | Its enables cut every path of up_source, window_source, gate_low and down_high. | Four one-fin ties were tried (loop at tt: locked, DJ 5.14 ps, SPE 0.52 ps) and reverted: they tip the alignment ring deck's marginal ss_cold operating point. Not mended (signoff/pending, sl_inj_cold). |
