@@ -1,6 +1,6 @@
 sealock closed loop on transistors with sl_ctrl in d_cosim
-* The divider's and retain gate's internal nets are held at 0 V for the operating point (start.sp), with the ring
-* and divider in reset until the logic releases them at 100 ps.
+* The divider's internal nets and the retain gate's two nets between off devices are held at 0 V for the
+* operating point (start.sp), with the ring and divider in reset until the logic releases them at 100 ps.
 .include corner.sp
 .include kit.sp
 .include cells.sp

@@ -1,11 +1,17 @@
-sealock tuning run: bias, DACs and ring of sl_core free-running, injection off
-* The divider's internal nets are held at 0 V for the operating point (start.sp), with the ring
+sealock tuning run: bias, DACs and ring of sl_core free-running, injection off; or, with injection on, the
+* injector's transfer curve on the whole core at the tuned code (the loop bench's step fit)
+* stimulus.sp sets REF and INJ_EN: for tuning, injection off and one REF edge after the frequency measure (it
+* fires the injector's replica, REFB and the strobe, not the pull); for the curve, injection on and REF edges
+* placed against the ring's free-running edges.
+* The divider's internal nets, and the nets the held core leaves between two off devices (the retain gate's
+* and, with injection off, the injector's), are held at 0 V for the operating point (start.sp), with the ring
 * and divider in reset.
 .include corner.sp
 .include kit.sp
 .include cells.sp
 .include params.sp
 .include start.sp
+.include stimulus.sp
 .options method=trap
 
 * supplies: the core's own, and the bench cells'
@@ -18,8 +24,6 @@ Vsource source 0 {level}
 Rsource source out 1k
 .ends pin
 Xbias bias_en pin level={vdd}
-Xref ref pin level=0
-Xinj inj_en pin level=0
 Xsync sync pin level=0
 Xretain retain pin level={vdd}
 Xt0 t0 pin level={vdd*(floor(trim/1)-2*floor(trim/2))}
@@ -77,6 +81,7 @@ meas tran t_last when v(xcore.ninj)=v(half) fall=26
 let f_ghz = 20 / (t_last - t_first) * 1e-9
 print f_ghz
 meas tran i_core_ua avg vdd#branch from=$&t_first to=$&t_last
+wrdata tune.txt v(xcore.ninj) v(xcore.ckdiv) v(ref) v(xcore.refb) v(xcore.xsampler.strobe) v(div) v(xcore.xinj.replica)
 let t_end = time[length(time) - 1]
 print t_end
 echo sealock_deck_done

@@ -237,7 +237,10 @@ double fit_frequency(const CornerFit& fit, int band, int trim) {
   size_t i = 1;
   while (i + 1 < points.size() && trim > points[i]) ++i;
   double x = double(trim - points[i - 1]) / (points[i] - points[i - 1]);
-  double log_f = (1 - x) * std::log(fit.f_ghz[band][i - 1]) + x * std::log(fit.f_ghz[band][i]);
+  double a = fit.f_ghz[band][i - 1], b = fit.f_ghz[band][i];
+  // A fit may hold only the bands a run needs (the loop bench's step fit holds the tuned band); any other is NaN
+  if (!(a > 0) || !(b > 0)) throw MeasureError("fit: no frequency for band " + std::to_string(band));
+  double log_f = (1 - x) * std::log(a) + x * std::log(b);
   return std::exp(log_f) * 1e9;
 }
 

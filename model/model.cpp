@@ -122,7 +122,12 @@ class Simulation {
     push(ref_fall(0), Kind::ref_fall, 0, 0);
 
     // The last REF period ends half a ring period before the next injected edge would be
-    double t_end = ref_rise(o_.cycles) + (fit_.ptc_zero_ps - fit_.ckdiv_lead_ps) * kPs - 0.5 / fit_frequency(fit_, 15, 255);
+    // (the table's fastest code sets the half period; a fit that holds only some bands skips the others)
+    double f_top = 0;
+    for (const auto& row : fit_.f_ghz)
+      if (!row.empty() && row.back() > f_top) f_top = row.back();
+    if (!(f_top > 0)) throw MeasureError("model: the fit holds no frequency");
+    double t_end = ref_rise(o_.cycles) + (fit_.ptc_zero_ps - fit_.ckdiv_lead_ps) * kPs - 0.5 / (f_top * 1e9);
     while (!events_.empty() && !stopped_) {
       Event e = events_.top();
       events_.pop();

@@ -1,10 +1,12 @@
 // Loop model tests
 #include "fit.hpp"
+#include "loop_fit.hpp"
 #include "measure.hpp"
 #include "model.hpp"
 
 #include <cmath>
 #include <cstdio>
+#include <algorithm>
 #include <fstream>
 #include <functional>
 #include <iostream>
@@ -364,6 +366,140 @@ int main() {
     StepComparison c = compare_step(model, transistor, out);
     check(near(c.settle_err_pct, 20, 1e-9) && near(c.peak_err_pct, 10, 1e-9), "step comparison: +20% settling, +10% peak");
     check(throws([&] { compare_step(model, DecayFit{}, out); }), "a missing transistor decay fails the comparison");
+  }
+
+  std::cout << "--- loop bench: the injection run's curve" << std::endl;
+  // A free ring of 250 ps, NINJ 30 ps after CKDIV; seven injections whose replica falls 40 ps after REFB,
+  // each correcting 0.6 x (instant - free edge - 5 ps): the curve's zero is REFB + 35 ps
+  auto synthetic = [](std::vector<double> offsets_ps, bool drop_edge) {
+    const double T = 250e-12, lead = 30e-12, replica = 40e-12, zero = 5e-12, beta = 0.6;
+    CoreEdges e;
+    std::vector<double> refb;
+    for (size_t j = 0; j < offsets_ps.size(); ++j) refb.push_back(2e-9 + 4 * T * j);
+    double shift = 0;
+    size_t next = 0;
+    for (int k = 0; k < 60; ++k) {
+      double ck = 0.2e-9 + k * T + shift;
+      double fall = ck + lead;
+      // the REFB edge placed so that its replica instant meets this edge at the given offset
+      if (next < refb.size() && fall > refb[next] - T / 2) {
+        double instant = fall + offsets_ps[next] * 1e-12;
+        double r = instant - replica;
+        e.refb_rise.push_back(r);
+        e.replica_fall.push_back(instant);
+        e.strobe_rise.push_back(r + 60e-12);
+        double correction = beta * (instant - fall - zero);
+        shift += correction;
+        fall += correction;
+        ck += correction;
+        ++next;
+      }
+      e.ckdiv_rise.push_back(ck);
+      if (!(drop_edge && k == 30)) e.ninj_fall.push_back(fall);
+      if (k % 16 == 5) e.div_rise.push_back(ck + 25e-12);
+    }
+    return e;
+  };
+  {
+    CoreCurve c = measure_core_curve(synthetic({0, 4, -4, 10, 18, 26, -12}, false), 0.2e-9);
+    bool curve_ok = c.curve.size() == 7;
+    for (const auto& q : c.curve) curve_ok &= near(q.correction, 0.6 * q.theta, 1e-15);
+    check(near(c.period, 250e-12, 1e-16) && near(c.ckdiv_lead, 30e-12, 1e-16), "free period 250 ps, CKDIV leads NINJ by 30 ps");
+    check(near(c.ptc_zero, 35e-12, 1e-16) && near(c.beta, 0.6, 1e-9),
+          "curve's zero REFB + 35 ps, beta 0.6: " + std::to_string(c.ptc_zero * 1e12) + " ps, " + std::to_string(c.beta));
+    check(curve_ok && near(c.curve.front().theta, -17e-12, 1e-16) && near(c.curve.back().theta, 21e-12, 1e-16),
+          "theta about the zero, -17 to +21 ps, a later edge for a positive theta");
+    check(near(c.strobe_delay, 60e-12, 1e-16) && near(c.div_delay, 25e-12, 1e-16), "strobe 60 ps after REFB, DIV 25 ps after CKDIV");
+    check(throws([&] { measure_core_curve(synthetic({0, 4, -4, 10, 18, 26, -12}, true), 0.2e-9); }),
+          "a NINJ edge missing after an injection fails");
+    check(throws([&] { measure_core_curve(CoreEdges{}, 0.4e-9); }), "an injection run without REFB fails");
+    check(throws([&] { measure_core_curve(synthetic({10, 12, 14, 16, 18, 20, 22}, false), 0.2e-9); }),
+          "a curve that never crosses zero fails");
+  }
+
+  std::cout << "--- loop bench: the step fit and the comparison" << std::endl;
+  {
+    // The tt fit's curve, zero and paths at band 10 trim 51, with the trim kick left out as the step fit does
+    CornerFit full = tt;
+    full.trim_kick_ps = 0;
+    CoreCurve c;
+    for (size_t i = 0; i < tt.ptc_theta_ps.size(); ++i) c.curve.push_back({tt.ptc_theta_ps[i] * 1e-12, tt.ptc_corr_ps[i] * 1e-12});
+    c.ptc_zero = tt.ptc_zero_ps * 1e-12;
+    c.beta = tt.beta;
+    c.strobe_delay = tt.strobe_delay_ps * 1e-12;
+    c.div_delay = tt.div_delay_ps * 1e-12;
+    c.ckdiv_lead = tt.ckdiv_lead_ps * 1e-12;
+    TunePoint tp{10, 51, fit_frequency(tt, 10, 51)};
+    double lsb = std::log(fit_frequency(tt, 10, 52) / fit_frequency(tt, 10, 51));
+    CornerFit step = step_fit("tt", tt.vdd, tp, lsb, c, tt.sampler_balance_ps * 1e-12);
+    check(near(fit_frequency(step, 10, 51), tp.f, 1) && near(fit_frequency(step, 10, 40), fit_frequency(tt, 10, 40), 1e3),
+          "the step fit's band 10 follows the table's line through trim 51");
+    check(throws([&] { fit_frequency(step, 9, 51); }) && throws([&] { fit_frequency(step, 11, 51); }),
+          "the step fit holds no other band, and reading one fails");
+    check(throws([&] { step_fit("tt", tt.vdd, tp, 0, c, 0); }), "a step fit without the trim's step fails");
+
+    // The full fit's step as the transistor run: the step fit gives the same response, errors 0
+    StepSetup setup;
+    setup.band = 10;
+    setup.trim = 51;
+    setup.step_cycle = 8;
+    setup.cycles = 28;
+    setup.aligned_start = true;
+    std::ostringstream quiet;
+    std::vector<double> reference = model_step_response(full, setup, quiet).phase_ps;
+    std::ostringstream out;
+    StepComparison same = compare_with_model(step, tp, reference, 8, 20, out);
+    check(near(same.settle_err_pct, 0, 1e-6) && near(same.peak_err_pct, 0, 1e-6),
+          "the step fit repeats the full fit's step: " + std::to_string(same.settle_err_pct) + "%, " +
+              std::to_string(same.peak_err_pct) + "%");
+    check(out.str().find("settle_err_pct = ") != std::string::npos && out.str().find("peak_err_pct = ") != std::string::npos &&
+              out.str().find("transistor_step_tau_cycles = ") != std::string::npos,
+          "the comparison prints settle_err_pct, peak_err_pct and the transistor run's decay");
+
+    // A transistor response twice as deep about its settled value: the model's peak, of the same sign, is half
+    // as deep, +50%; one that decays twice as slowly (its deviation square-rooted in ratio) makes the model's tau short
+    DecayFit base = fit_decay(reference, 8);
+    std::vector<double> deeper = reference, slower = reference;
+    for (int k = 8; k < 28; ++k) {
+      double d = reference[k] - base.settled_ps;
+      deeper[k] = base.settled_ps + 2 * d;
+    }
+    DecayFit ref_fit = fit_decay(reference, 8);
+    for (int k = 8; k < 28; ++k) {
+      double d = reference[k] - ref_fit.settled_ps;
+      slower[k] = ref_fit.settled_ps + (d >= 0 ? 1 : -1) * std::sqrt(std::fabs(d) * std::fabs(ref_fit.peak_ps));
+    }
+    StepComparison deep = compare_with_model(step, tp, deeper, 8, 20, quiet);
+    check(near(deep.peak_err_pct, 50, 1e-6),
+          "a transistor peak twice as deep, the model's half as deep: peak_err_pct +" + std::to_string(deep.peak_err_pct));
+    DecayFit slow_fit = fit_decay(slower, 8);
+    StepComparison slow = compare_with_model(step, tp, slower, 8, 20, quiet);
+    check(slow_fit.tau_cycles > 1.5 * base.tau_cycles && near(slow.settle_err_pct, 100 * (base.tau_cycles - slow_fit.tau_cycles) / slow_fit.tau_cycles, 1e-6) &&
+              slow.settle_err_pct < -25,
+          "a transistor decay slower than the model's: settle_err_pct " + std::to_string(slow.settle_err_pct));
+    std::vector<double> holed = reference;
+    holed[12] = std::nan("");
+    check(throws([&] { compare_with_model(step, tp, holed, 8, 20, quiet); }), "a transistor cycle without a phase fails");
+    check(throws([&] { compare_with_model(step, tp, std::vector<double>(reference.begin(), reference.begin() + 12), 8, 20, quiet); }),
+          "a transistor run too short after the step fails");
+  }
+
+  std::cout << "--- loop bench: the held core's start" << std::endl;
+  {
+    std::string cells =
+        ".subckt sl_div VDD VSS CK RST\nN1 a CK VSS VSS nmos l=20n\n.ends\n"
+        ".subckt sl_retain VDD VSS CKIN RETAIN CKOUT\nN1 p1 RETAIN VDD VDD pmos\nN2 d4 CKIN VSS VSS nmos\n.ends\n"
+        ".subckt sl_inj VDD VSS REF EN VCN NINJ REFB\nN1 gate_mid x gate_low VSS nmos\nN2 window_source y down_high VDD pmos\n"
+        "N3 down_middle z up_source VDD pmos\n.ends\n";
+    std::string off = held_start(cells, false), on = held_start(cells, true);
+    check(off.find(".ic v(xcore.xdiv.a)=0") != std::string::npos && off.find(".ic v(xcore.xretain.p1)=0") != std::string::npos &&
+              off.find(".ic v(xcore.xinj.up_source)=0") != std::string::npos,
+          "held start: the divider's nets, the retain gate's and, with injection off, the injector's");
+    check(on.find("xcore.xinj.") == std::string::npos && on.find(".ic v(xcore.xretain.d4)=0") != std::string::npos,
+          "held start with injection on: none of the injector's");
+    std::string renamed = cells;
+    renamed.replace(renamed.find("d4"), 2, "d5");
+    check(throws([&] { held_start(renamed, true); }), "a net to hold that the cell no longer has fails");
   }
 
   std::cout << passed << " passed, " << failed << " failed" << std::endl;

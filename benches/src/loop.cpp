@@ -1,5 +1,6 @@
 // sealock-bench loop: the whole transistor loop with sl_ctrl through d_cosim
 #include "commands.hpp"
+#include "loop_fit.hpp"
 #include "tune.hpp"
 
 #include <unistd.h>
@@ -116,6 +117,14 @@ int run_loop(const Setup& s) {
   TunePoint tp = tune_near_chain(s, cells);
   double vdd = header_vdd(read_text(s.header));
 
+  // The model's step fit at the tuned code (loop_fit.cpp says what it holds and where each number comes from)
+  double cpu_fit = child_cpu_minutes();
+  CoreCurve curve = core_curve(s, cells, tp);
+  double balance = sampler_balance(s, cells);
+  CornerFit step = step_fit(s.corner, vdd, tp, tp.lsb_log, curve, balance);
+  write_fit(s.dir + "/step_fit.txt", step);
+  std::cout << "cpu_min_step_fit = " << child_cpu_minutes() - cpu_fit << "\n";
+
   std::string folder = s.dir + "/loop";
   const int cycles = 28, step_cycle = 8;
   const double f_ring = kTarget;
@@ -123,7 +132,7 @@ int run_loop(const Setup& s) {
   double tstop = 1e-9 + cycles * kRefPeriod;
   p << ".param tstop=" << tstop << " tmax=" << 1.0 / (200.0 * f_ring) << "\n";
   prepare_folder(s, folder, cells, p.str());
-  write_text(folder + "/start.sp", dynamic_preset(cells));
+  write_text(folder + "/start.sp", held_start(cells, true));
   write_text(folder + "/ref.sp", ref_source(vdd, cycles + 1, step_cycle, 20e-12));
   compile_logic(s, folder, tp);
   // The operating point is solved with the ring and divider in reset; the logic releases them at 100 ps
@@ -161,6 +170,8 @@ int run_loop(const Setup& s) {
   // Per-cycle trim code and decisions at REF's falling edges
   std::vector<int> decisions;
   std::ostringstream trace;
+  // DIV minus strobe by REF cycle (cycle k rises at 1 ns + k REF periods), for the step comparison
+  std::vector<double> cycle_phase_ps(cycles, std::nan(""));
   for (double t : ref_fall) {
     if (t < 1e-9) continue;
     int code = 0;
@@ -178,6 +189,8 @@ int run_loop(const Setup& s) {
       if (d != div.end() && *d < c + kRefPeriod / 2) phase_ps = (*d - c) * 1e12;
     }
     trace << t * 1e9 << " " << code << " " << early << " " << phase_ps << "\n";
+    long k = std::lround((t - 1e-9 - kRefPeriod / 2) / kRefPeriod);
+    if (k >= 0 && k < cycles) cycle_phase_ps[k] = phase_ps;
   }
   write_text(folder + "/trace.txt", trace.str());
 
@@ -224,6 +237,8 @@ int run_loop(const Setup& s) {
               << "duty_pct = " << f.duty << "\n"
               << "power_mw = " << f.power_mw << "\n";
   }
+  // The model's run of the same step from the same code, on the step fit, against this run's response
+  compare_with_model(step, tp, cycle_phase_ps, step_cycle, 20.0, std::cout);
   std::cout << "cpu_min_bench = " << child_cpu_minutes() - cpu_start << "\n";
   return 0;
 }

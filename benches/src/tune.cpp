@@ -6,19 +6,107 @@
 #include <algorithm>
 #include <cmath>
 #include <iostream>
+#include <map>
+#include <set>
 #include <sstream>
 
 namespace sealock {
 
+namespace {
+
+// The nets of one subcircuit, ports and internal, from the cells' text
+std::set<std::string> subckt_nets(const std::string& cells, const std::string& name) {
+  std::set<std::string> nets;
+  std::istringstream in(cells);
+  std::string line;
+  bool inside = false;
+  while (std::getline(in, line)) {
+    std::istringstream f(line);
+    std::string first;
+    f >> first;
+    std::string lower = first;
+    for (auto& ch : lower) ch = static_cast<char>(std::tolower(ch));
+    if (lower == ".subckt") {
+      std::string n;
+      f >> n;
+      inside = n == name;
+      continue;
+    }
+    if (!inside) continue;
+    if (lower.rfind(".ends", 0) == 0) break;
+    std::string field;
+    while (f >> field) nets.insert(field);
+  }
+  if (nets.empty()) throw MeasureError("no subcircuit " + name + " in the cells");
+  return nets;
+}
+
+}  // namespace
+
+// Nets that the held core leaves between two off devices, with no DC path to either rail. At tt leakage
+// defines them; at -40 C the operating point finds no solution (gmin, source stepping and the transient op
+// all fail at ss_cold, whatever the divider's preset; measured on loop_tune.sp at ss_cold: with these nets
+// held the operating point solves with or without the divider's preset, without them it fails).
+//   sl_retain, RETAIN high and CKIN low: p1 (between N1k, off under RETAIN, and N1l, off with s1 high) and
+//   d4 (between N4c, off with CKIN low, and N4d, off with the enable low).
+//   sl_inj with EN low and REF low: gate_mid and gate_low (Ng4 off with ref_buf low, Ng6 off with EN low),
+//   window_source (Nw1 off with bias_p at VDD, Nw2 off with the replica high), down_high and down_middle
+//   (Nh1 off with en_b high, Nh3 off with the replica high) and up_source (Nu1 and Nu2 both off).
+// Each is held at 0 V for the operating point only (.ic) and is free from the first time point, so the
+// circuit after the start is unchanged; the divider's internal nets are held as before (dynamic_preset).
+std::string held_start(const std::string& cells, bool injection_on) {
+  std::vector<std::pair<std::string, std::vector<std::string>>> floating = {
+      {"sl_retain", {"p1", "d4"}}};
+  if (!injection_on)
+    floating.push_back({"sl_inj", {"gate_mid", "gate_low", "window_source", "down_high", "down_middle", "up_source"}});
+  const std::map<std::string, std::string> instance = {{"sl_retain", "xcore.xretain"}, {"sl_inj", "xcore.xinj"}};
+  std::string out = dynamic_preset(cells);
+  out += "* nets between two off devices in the held core, held for the operating point only\n";
+  for (const auto& [cell, nets] : floating) {
+    auto known = subckt_nets(cells, cell);
+    for (const auto& n : nets) {
+      if (!known.count(n)) throw MeasureError("no net " + n + " in " + cell + " to hold for the operating point");
+      out += ".ic v(" + instance.at(cell) + "." + n + ")=0\n";
+    }
+  }
+  return out;
+}
+
+std::string tune_folder(const Setup& s, int band, int trim) {
+  return s.dir + "/tune_b" + std::to_string(band) + "_t" + std::to_string(trim);
+}
+
+std::string ref_stimulus(const std::vector<double>& rises, double high, double vdd) {
+  const double edge = 15e-12;
+  std::ostringstream w;
+  w.precision(12);
+  w << "Vrefsrc refsrc 0 PWL(0 0";
+  for (double t : rises) w << "\n+ " << t << " 0 " << t + edge << " " << vdd << " " << t + high << " " << vdd << " "
+                           << t + high + edge << " 0";
+  w << ")\nXrefa 0 vddb refsrc refa INVx2_ASAP7_75t_R\nXrefb 0 vddb refa ref INVx2_ASAP7_75t_R\n";
+  return w.str();
+}
+
 double tune_point(const Setup& s, const std::string& cells, int band, int trim, double f_guess) {
-  std::string folder = s.dir + "/tune_b" + std::to_string(band) + "_t" + std::to_string(trim);
+  std::string folder = tune_folder(s, band, trim);
   double tstop = 30.0 / (0.8 * f_guess) + 0.5e-9;
   double tmax = 1.0 / (100.0 * 6e9);
   std::ostringstream p;
   p << ".param band=" << band << " trim=" << trim << " nsel=" << kNsel << "\n"
     << ".param tstop=" << tstop << " tmax=" << tmax << "\n";
   prepare_folder(s, folder, cells, p.str());
-  write_text(folder + "/start.sp", dynamic_preset(cells));
+  write_text(folder + "/start.sp", held_start(cells, false));
+  // One REF edge 0.4 ns before the stop, after the frequency measure: with injection off it pulls nothing,
+  // and gives the step fit REF's delay to the injector's replica at this code
+  double ref_source = tstop - 0.4e-9;
+  double vdd = header_vdd(read_text(s.header));
+  write_text(folder + "/stimulus.sp",
+             "* injection off, one REF edge after the frequency measure\nXinj inj_en pin level=0\n" +
+                 ref_stimulus({ref_source}, 0.2e-9, vdd));
+  std::ostringstream edge;
+  edge.precision(12);
+  edge << ref_source << "\n";
+  write_text(folder + "/ref_source.txt", edge.str());
   auto r = run_ngspice(folder, s.root + "/benches/loop_tune.sp");
   if (!r.figures.count("t_end") || r.figures["t_end"] < tstop * 0.9999)
     throw MeasureError("a tuning run ended before its stop time");
@@ -74,11 +162,19 @@ TunePoint tune_near_chain(const Setup& s, const std::string& cells) {
   const double per_code = std::log(1.00034);  // the trim's step at mid-band, from the tuning table
   int trim = c.trim;
   double f = tune_point(s, cells, c.band, trim, c.f);
+  // The step a code on the whole core, from the last two runs at different trims, when there are two
+  double lsb = per_code;
+  bool measured = false;
   for (int pass = 0; pass < 2; ++pass) {
-    int refined = std::clamp(static_cast<int>(std::lround(trim + std::log(kTarget / f) / per_code)), 0, 255);
+    int refined = std::clamp(static_cast<int>(std::lround(trim + std::log(kTarget / f) / (measured ? lsb : per_code))), 0, 255);
     if (std::abs(refined - trim) <= 1) break;
+    double f_before = f;
+    int trim_before = trim;
     trim = refined;
     f = tune_point(s, cells, c.band, trim, c.f);
+    lsb = std::log(f / f_before) / (trim - trim_before);
+    measured = true;
+    if (!(lsb > 0)) throw MeasureError("the whole core's frequency does not rise with the trim");
   }
   if (std::fabs(std::log(f / kTarget)) > 1e-3) {
     std::ostringstream m;
@@ -86,8 +182,12 @@ TunePoint tune_near_chain(const Setup& s, const std::string& cells) {
     throw MeasureError(m.str());
   }
   std::cout << "tune_band = " << c.band << "\n" << "tune_trim = " << trim << "\n"
-            << "tune_f_ghz = " << f * 1e-9 << "\n";
-  return {c.band, trim, f};
+            << "tune_f_ghz = " << f * 1e-9 << "\n" << "tune_lsb_pct = " << 100 * lsb << "\n"
+            << "tune_lsb_measured = " << (measured ? 1 : 0) << "\n";
+  TunePoint out{c.band, trim, f};
+  out.lsb_log = lsb;
+  out.lsb_measured = measured;
+  return out;
 }
 
 // Tuning curves from the ring bench: every band at trims 0, 128 and 255, as a table for the datasheet's plot

@@ -8,9 +8,21 @@ namespace sealock {
 struct TunePoint {
   int band, trim;
   double f;
+  // ln f a trim code: tune_near_chain's from two whole-core runs at different trims when it made them, else
+  // the tuning table's mid-band step; 0 where not set
+  double lsb_log = 0;
+  bool lsb_measured = false;
 };
 
-// Free-running frequency of the whole core at one code (loop_tune.sp)
+// The held core's start for the operating point: the divider's internal nets and the nets that sit between two
+// off devices while the core is held (the injector's only with injection off), as .ic lines
+std::string held_start(const std::string& cells, bool injection_on);
+// Free-running frequency of the whole core at one code (loop_tune.sp), in the folder tune_folder names; the run
+// ends with one REF edge (injection off) whose source time it writes to ref_source.txt there, and its edges
+// to tune.txt
+std::string tune_folder(const Setup& s, int band, int trim);
+// REF through the deck's two kit inverters, from a PWL source with 15 ps edges rising at each time given
+std::string ref_stimulus(const std::vector<double>& rises, double high, double vdd);
 double tune_point(const Setup& s, const std::string& cells, int band, int trim, double f_guess);
 // Band and trim for the target; prints tune_band, tune_trim, tune_f_ghz, tune_lsb_pct
 TunePoint tune(const Setup& s, const std::string& cells);

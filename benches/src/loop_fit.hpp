@@ -1,0 +1,57 @@
+// The loop bench's step fit: what the loop model needs for the +20 ps REF step, measured at the corner on the
+// whole core at the tuned code, and the model's step against the transistor run's
+#pragma once
+
+#include "bench.hpp"
+#include "fit.hpp"
+#include "model.hpp"
+#include "part_align.hpp"
+#include "tune.hpp"
+
+#include <ostream>
+#include <string>
+#include <vector>
+
+namespace sealock {
+
+// Edges of the injection run on the whole core (loop_tune.sp with injection on), in s
+struct CoreEdges {
+  std::vector<double> ninj_fall, ckdiv_rise, refb_rise, strobe_rise, div_rise, replica_fall;
+};
+
+// The injector's transfer curve and the paths, from that run
+struct CoreCurve {
+  std::vector<CurvePoint> curve;  // theta about the curve's zero, correction (a later edge positive), s
+  double ptc_zero = 0;            // REFB's rise to the injection instant that is not pulled, s
+  double beta = 0;                // the curve's slope within 5.5 ps of its zero
+  double strobe_delay = 0;        // REFB's rise to the strobe's
+  double div_delay = 0;           // CKDIV's rise to DIV's
+  double ckdiv_lead = 0;          // CKDIV's rise to NINJ's fall, free-running
+  double period = 0;              // free-running ring period before the first injection
+};
+
+// Each REFB rise is one injection, measured against the NINJ edge the free ring would have made: the fall
+// before the injected one plus the free period (from the falls in [free_from, first REFB - 0.3 ns)); the
+// correction is how far the edge two periods on moved. theta is REFB minus that free edge, less the curve's
+// zero. Throws when an injection's edges are missing or fall within two periods of the one before.
+CoreCurve measure_core_curve(const CoreEdges& e, double free_from);
+
+// The model's fit for the step at one code, built directly: only the tuned band is in the table, from the
+// whole core's frequency at the code and the trim's step a code (ln f); every other band is NaN and fails the
+// model if it reaches one. S, the trim kick, the restart delay and the noise terms are 0 (see loop_fit.cpp).
+CornerFit step_fit(const std::string& corner, double vdd, const TunePoint& tp, double lsb_log,
+                   const CoreCurve& c, double sampler_balance);
+
+// The model's run of the transistor run's step (the same codes, N = 16, step and cycle count, sl_ctrl on the
+// resume path from an aligned start), both fitted by fit_decay from the step's cycle; prints the transistor
+// run's transistor_step_tau_cycles and transistor_step_peak_ps, the model's figures, then compare_step's
+// settle_err_pct and peak_err_pct. Throws when either run has a cycle without a phase after the step.
+StepComparison compare_with_model(const CornerFit& fit, const TunePoint& tp, const std::vector<double>& transistor_ps,
+                                  int step_cycle, double step_ps, std::ostream& out);
+
+// The bench's runs: the injector's curve on the whole core at the tuned code, from the tuning run's free edges
+CoreCurve core_curve(const Setup& s, const std::string& cells, const TunePoint& tp);
+// The sampler's balance, DIV against its strobe (a pilot decision and one ramp up and back)
+double sampler_balance(const Setup& s, const std::string& cells);
+
+}  // namespace sealock
