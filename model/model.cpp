@@ -724,7 +724,9 @@ StepComparison compare_step(const DecayFit& model, const DecayFit& transistor, s
   StepComparison c;
   c.settle_err_pct = 100 * (model.tau_cycles - transistor.tau_cycles) / transistor.tau_cycles;
   c.peak_err_pct = 100 * (model.peak_ps - transistor.peak_ps) / std::fabs(transistor.peak_ps);
-  out << "settle_err_pct = " << c.settle_err_pct << "\n" << "peak_err_pct = " << c.peak_err_pct << "\n";
+  // The limits are maxima on the error, so the figures are its size; the signs ride beside them
+  out << "settle_err_signed_pct = " << c.settle_err_pct << "\n" << "peak_err_signed_pct = " << c.peak_err_pct << "\n"
+      << "settle_err_pct = " << std::fabs(c.settle_err_pct) << "\n" << "peak_err_pct = " << std::fabs(c.peak_err_pct) << "\n";
   return c;
 }
 

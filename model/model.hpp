@@ -138,8 +138,10 @@ struct StepResponse {
 };
 StepResponse model_step_response(const CornerFit& fit, const StepSetup& setup, std::ostream& out = std::cout);
 
-// The model's step against the transistor run's, both fitted by fit_decay: prints settle_err_pct and
-// peak_err_pct, the model's tau and peak less the transistor run's, in percent of the transistor run's
+// The model's step against the transistor run's, both fitted by fit_decay: the model's tau and peak less the
+// transistor run's, in percent of the transistor run's (signed in the result). Prints settle_err_pct and
+// peak_err_pct as the errors' magnitudes, which the limits bound, and settle_err_signed_pct and
+// peak_err_signed_pct
 struct StepComparison {
   double settle_err_pct = 0, peak_err_pct = 0;
 };

@@ -366,6 +366,14 @@ int main() {
     StepComparison c = compare_step(model, transistor, out);
     check(near(c.settle_err_pct, 20, 1e-9) && near(c.peak_err_pct, 10, 1e-9), "step comparison: +20% settling, +10% peak");
     check(throws([&] { compare_step(model, DecayFit{}, out); }), "a missing transistor decay fails the comparison");
+    // A model faster and shallower than the transistors: negative errors, printed as their size
+    std::ostringstream fast_out;
+    StepComparison fast = compare_step(DecayFit{0.7, -25, 0, 3}, transistor, fast_out);
+    check(near(fast.settle_err_pct, -30, 1e-9) && near(fast.peak_err_pct, -25, 1e-9) &&
+              fast_out.str().find("settle_err_pct = 30\n") != std::string::npos &&
+              fast_out.str().find("peak_err_pct = 25\n") != std::string::npos &&
+              fast_out.str().find("settle_err_signed_pct = -30\n") != std::string::npos,
+          "a model 30% fast and 25% deep prints settle_err_pct 30 and peak_err_pct 25, signed beside");
   }
 
   std::cout << "--- loop bench: the injection run's curve" << std::endl;
@@ -412,7 +420,16 @@ int main() {
     check(near(c.strobe_delay, 60e-12, 1e-16) && near(c.div_delay, 25e-12, 1e-16), "strobe 60 ps after REFB, DIV 25 ps after CKDIV");
     check(throws([&] { measure_core_curve(synthetic({0, 4, -4, 10, 18, 26, -12}, true), 0.2e-9); }),
           "a NINJ edge missing after an injection fails");
-    check(throws([&] { measure_core_curve(CoreEdges{}, 0.4e-9); }), "an injection run without REFB fails");
+    check(throws([&] { measure_core_curve(CoreEdges{}, 0.2e-9); }), "an injection run without REFB fails");
+    {
+      // The replica falling a fraction of a ps before REFB rises, as at ss_cold, is the same injection
+      CoreEdges early = synthetic({0, 4, -4, 10, 18, 26, -12}, false);
+      for (auto& r : early.refb_rise) r += 40.5e-12;
+      for (auto& s : early.strobe_rise) s += 40.5e-12;
+      CoreCurve d = measure_core_curve(early, 0.2e-9);
+      check(d.curve.size() == 7 && near(d.ptc_zero, -5.5e-12, 1e-16) && near(d.beta, 0.6, 1e-9),
+            "a replica falling 0.5 ps before REFB: zero at REFB - 5.5 ps, beta 0.6");
+    }
     check(throws([&] { measure_core_curve(synthetic({10, 12, 14, 16, 18, 20, 22}, false), 0.2e-9); }),
           "a curve that never crosses zero fails");
   }

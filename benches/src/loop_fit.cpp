@@ -9,9 +9,9 @@
 //     run) and its step a code in ln f, from its last two runs at different trims where it made two, else the
 //     tuning table's mid-band step (0.034%); the five table points lie on that line. Other bands are NaN.
 //   the transfer curve, its zero, and the paths REFB to strobe, CKDIV to DIV and CKDIV to NINJ: one more run
-//     of the whole core at the tuned code with injection on (loop_tune.sp, at the tuning runs' time step), six
-//     REF edges placed four ring periods apart at thetas from -10 to +22 ps against the tuning run's free
-//     edges (core_curve);
+//     of the whole core at the tuned code with injection on (loop_tune.sp, at the tuning runs' time step),
+//     seven REF edges placed three ring periods apart at thetas from -14 to +24 ps against the tuning run's
+//     free edges (core_curve);
 //   the sampler's balance: a pilot decision and one ramp of DIV against the strobe, as the blocks bench's
 //     alignment part runs it (blk_align_sampler.sp), in 0.8 ps steps where that part takes 0.4.
 // Left at 0, with the reason: S (no ripple in the step run), the trim kick (the blocks bench measures it, at
@@ -63,13 +63,17 @@ CoreCurve measure_core_curve(const CoreEdges& e, double free_from) {
   std::vector<double> x, replica_delay, strobe_delay;
   double last_measured = -1;
   for (double r : e.refb_rise) {
-    double instant = next_edge(e.replica_fall, r, r + 0.3e-9);
+    // the replica falls with REFB's rise, 3 ps after it at tt and a fraction of a ps before it at ss_cold
+    double instant = next_edge(e.replica_fall, r - 0.1e-9, r + 0.3e-9);
     size_t after = first_at(e.ninj_fall, instant - c.period / 4);
     if (after < 1 || after + 2 >= e.ninj_fall.size()) throw MeasureError("step fit: no NINJ edges about an injection");
     double previous = e.ninj_fall[after - 1];
-    if (previous < last_measured + c.period / 2)
+    // the edge two periods after an injection is taken as free, so the next may extrapolate from it
+    if (previous < last_measured - c.period / 4)
       throw MeasureError("step fit: an injection's free edge falls within the one before's");
     double free_edge = previous + c.period;
+    if (std::fabs(e.ninj_fall[after] - free_edge) > c.period / 4)
+      throw MeasureError("step fit: the ring lost or gained an edge before an injection");
     double later = e.ninj_fall[after + 2];
     double correction = later - (free_edge + 2 * c.period);
     if (std::fabs(later - e.ninj_fall[after] - 2 * c.period) > c.period / 4)
@@ -166,13 +170,15 @@ CoreCurve core_curve(const Setup& s, const std::string& cells, const TunePoint& 
   if (settled.size() < 10) throw MeasureError("step fit: too few free edges in the tuning run");
   double period = (settled.back() - settled.front()) / (settled.size() - 1);
 
-  // Six injections four periods apart from the tenth free edge on (the free periods before the first give the
-  // period), placed for thetas about the curve's zero as tt puts it, 13 ps before the replica's fall (measured
-  // on this run at tt); each moves the later edges by about 0.6 theta. Where the zero sits at the corner only
-  // moves the thetas met, which are measured. The step visits 0 to about +20 ps, and a little below 0.
-  const std::vector<double> thetas = {3e-12, -3e-12, 8e-12, 14e-12, 22e-12, -10e-12};
+  // Seven injections three periods apart from the tenth free edge on (the free periods before the first give
+  // the period), placed for thetas about the curve's zero as tt puts it, 13 ps before the replica's fall
+  // (measured on this run at tt; at ss_cold it sits 19 ps before); each moves the later edges by about
+  // 0.6 theta. Where the zero sits at the corner only moves the thetas met, which are measured: the spread of
+  // -14 to +24 ps keeps two points within 5.5 ps of the zero and the step's 0 to +20 ps inside the curve for a
+  // zero up to 6 ps either side of tt's.
+  const std::vector<double> thetas = {2e-12, -3e-12, 8e-12, 14e-12, 24e-12, -8e-12, -14e-12};
   const double zero_from_replica = -13e-12;
-  const int first = 10, spacing = 4;
+  const int first = 10, spacing = 3;
   std::vector<double> rises;
   double shift = 0, free_edge = 0;
   for (size_t j = 0; j < thetas.size(); ++j) {
@@ -190,7 +196,7 @@ CoreCurve core_curve(const Setup& s, const std::string& cells, const TunePoint& 
   prepare_folder(s, folder, cells, p.str());
   write_text(folder + "/start.sp", held_start(cells, true));
   write_text(folder + "/stimulus.sp", "* injection on, REF edges placed against the free edges\nXinj inj_en pin level={vdd}\n" +
-                                          ref_stimulus(rises, 0.5e-9, vdd));
+                                          ref_stimulus(rises, 0.35e-9, vdd));
   auto r = run_ngspice(folder, s.root + "/benches/loop_tune.sp");
   if (!r.figures.count("t_end") || r.figures["t_end"] < tstop * 0.9999)
     throw MeasureError("the injection run ended before its stop time");

@@ -33,7 +33,7 @@ struct CoreCurve {
 // Each REFB rise is one injection, measured against the NINJ edge the free ring would have made: the fall
 // before the injected one plus the free period (from the falls in [free_from, first REFB - 0.3 ns)); the
 // correction is how far the edge two periods on moved. theta is REFB minus that free edge, less the curve's
-// zero. Throws when an injection's edges are missing or fall within two periods of the one before.
+// zero. Throws when an injection's edges are missing or its free edge comes before the one before's measured edge.
 CoreCurve measure_core_curve(const CoreEdges& e, double free_from);
 
 // The model's fit for the step at one code, built directly: only the tuned band is in the table, from the
