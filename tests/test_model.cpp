@@ -430,6 +430,13 @@ int main() {
       check(d.curve.size() == 7 && near(d.ptc_zero, -5.5e-12, 1e-16) && near(d.beta, 0.6, 1e-9),
             "a replica falling 0.5 ps before REFB: zero at REFB - 5.5 ps, beta 0.6");
     }
+    {
+      // Only one point within 5.5 ps of the zero (at ss_cold the zero lay 6 ps off tt's): beta from the nearest
+      // point on each side
+      CoreCurve wide = measure_core_curve(synthetic({-15, 12, 5.5, 17, 26, -9, 30}, false), 0.2e-9);
+      check(near(wide.beta, 0.6, 1e-9) && near(wide.beta_span, 14e-12, 1e-16),
+            "one point near the zero: beta 0.6 from the points 14 ps below and 0.5 ps above it");
+    }
     check(throws([&] { measure_core_curve(synthetic({10, 12, 14, 16, 18, 20, 22}, false), 0.2e-9); }),
           "a curve that never crosses zero fails");
   }

@@ -94,7 +94,21 @@ CoreCurve measure_core_curve(const CoreEdges& e, double free_from) {
   std::sort(c.curve.begin(), c.curve.end(), [](const CurvePoint& a, const CurvePoint& b) { return a.theta < b.theta; });
   for (size_t i = 1; i < c.curve.size(); ++i)
     if (c.curve[i].theta - c.curve[i - 1].theta < 0.2e-12) throw MeasureError("step fit: two injections met the same theta");
-  c.beta = curve_slope(c.curve, 0, 5.5e-12);
+  // beta, reported only: the slope within 5.5 ps of the zero as the blocks bench takes it; where fewer than two
+  // points met that window (the zero lies some ps off tt's at the corner), the line through the nearest point
+  // on each side of the zero
+  int inside = 0;
+  for (const auto& q : c.curve) inside += std::fabs(q.theta) <= 5.5e-12;
+  c.beta_span = 5.5e-12;
+  if (inside >= 2) {
+    c.beta = curve_slope(c.curve, 0, 5.5e-12);
+  } else {
+    auto above = std::find_if(c.curve.begin(), c.curve.end(), [](const CurvePoint& q) { return q.theta > 0; });
+    if (above == c.curve.begin() || above == c.curve.end()) throw MeasureError("step fit: no curve point on one side of the zero");
+    const auto &a = *(above - 1), &b = *above;
+    c.beta = (b.correction - a.correction) / (b.theta - a.theta);
+    c.beta_span = std::max(-a.theta, b.theta);
+  }
   c.strobe_delay = mean(strobe_delay);
 
   // DIV's delay from its launching CKDIV edge
@@ -214,6 +228,7 @@ CoreCurve core_curve(const Setup& s, const std::string& cells, const TunePoint& 
     std::cout << "step_fit_ptc_theta_ps_" << i << " = " << c.curve[i].theta * 1e12 << "\n"
               << "step_fit_ptc_corr_ps_" << i << " = " << c.curve[i].correction * 1e12 << "\n";
   std::cout << "step_fit_beta = " << c.beta << "\n"
+            << "step_fit_beta_span_ps = " << c.beta_span * 1e12 << "\n"
             << "step_fit_ptc_zero_ps = " << c.ptc_zero * 1e12 << "\n"
             << "step_fit_strobe_delay_ps = " << c.strobe_delay * 1e12 << "\n"
             << "step_fit_div_delay_ps = " << c.div_delay * 1e12 << "\n"

@@ -23,7 +23,8 @@ struct CoreEdges {
 struct CoreCurve {
   std::vector<CurvePoint> curve;  // theta about the curve's zero, correction (a later edge positive), s
   double ptc_zero = 0;            // REFB's rise to the injection instant that is not pulled, s
-  double beta = 0;                // the curve's slope within 5.5 ps of its zero
+  double beta = 0;                // the curve's slope within 5.5 ps of its zero (reported only)
+  double beta_span = 0;           // 5.5 ps, or how far from the zero the two points the slope took lie
   double strobe_delay = 0;        // REFB's rise to the strobe's
   double div_delay = 0;           // CKDIV's rise to DIV's
   double ckdiv_lead = 0;          // CKDIV's rise to NINJ's fall, free-running
