@@ -97,3 +97,5 @@ commit's change, and the run that shows it is the block's bench named in doc/des
 | The noise bench stopped at ss_cold on the ring .noise run's operating point ("source stepping failed" at point 29 of 48, in sequence only). | With the ring's nodes held at a point of the cycle, the pause latch's stack nets (x, k5) have every device around them off, and at -40 C their leakage leaves the matrix near singular. | `.options rshunt=1e10` in noise_ring.sp, as the kick deck has; the shunt adds no noise source, and the totals at points that solved either way agree within 1e-9. noise, ss_cold: 7.94 ps, then 6.58 after the row below. |
 | Random jitter 10.07 ps at ss_hot against 4, 61% of the chain's noise power from the band DAC's pass gates. | One-fin lvt pass gates with 0.21 V of drive at ss_hot (about 90 kohm) put their channel noise on the leg gates unfiltered. | Pass gates slvt with 4 fins: noise 7.22 ps at ss_hot and 6.58 at ss_cold, still unmet; supply 16.04 ps at tt and 38.45 at ff_cold (16.74 and 38.72 before); range unchanged at tt. |
 | sl_inj's inner nets have no path to a rail with EN low; its operating point fails at ss_cold with EN low. | Its enables cut every path of up_source, window_source, gate_low and down_high. | Four one-fin ties were tried (loop at tt: locked, DJ 5.14 ps, SPE 0.52 ps) and reverted: they tip the alignment ring deck's marginal ss_cold operating point. Not mended (signoff/pending, sl_inj_cold). |
+| The loop bench had no operating point at ss_cold and ff_cold: its whole-core tuning run failed in gmin and source stepping, the log naming sl_div's nets. | With the core held, nets between two off devices had no DC path: sl_retain's p1 and d4 (RETAIN high, CKIN low) and, with injection off, sl_inj's gate_mid, gate_low, window_source, down_high, down_middle and up_source; at -40 C leakage does not define them. The divider was not the cause. | The tuning and loop decks hold those nets at 0 V by `.ic` for the operating point only (held_start in tune.cpp), each checked to exist in its cell; the loop locks at ss_cold and ff_cold. |
+| The first step comparison printed signed errors against a limit that is a maximum, so a model far too fast would have passed. | compare_step printed the model's tau and peak less the transistor run's. | settle_err_pct and peak_err_pct are magnitudes, with the signed figures printed beside them. |
