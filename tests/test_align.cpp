@@ -1,6 +1,7 @@
 // Alignment measurement tests
 #include "part_align.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <functional>
 #include <iostream>
@@ -54,6 +55,26 @@ std::vector<CurvePoint> curve(double zero, double beta) {
     c.push_back({theta * 1e-12, y});
   }
   return c;
+}
+
+// A ring whose injection at theta moves it by move(theta); a run's REF edges carry a path offset, first_offset on
+// the run's first edge and rest_offset on the others. Returns the run's injections as the bench records them.
+std::vector<PlacedInjection> ring_run(const std::function<double(double)>& move, double first_offset,
+                                      double rest_offset, const std::vector<double>& targets,
+                                      const std::vector<double>& allowed) {
+  std::vector<PlacedInjection> out;
+  double shift = 0.2e-12;
+  for (size_t i = 0; i < targets.size(); ++i) {
+    PlacedInjection p;
+    p.target = targets[i];
+    p.allowed = allowed[i];
+    p.shift = shift;
+    p.met = targets[i] + allowed[i] - shift + (i == 0 ? first_offset : rest_offset);
+    p.move = move(p.met);
+    shift += p.move;
+    out.push_back(p);
+  }
+  return out;
 }
 
 }  // namespace
@@ -119,6 +140,98 @@ int main() {
     check(throws([&] { curve_value(backwards, 0); }), "a curve not ascending in theta fails");
     check(throws([&] { curve_value(curve(0, 0.6), 50e-12); }), "theta outside the curve fails");
     check(throws([&] { curve_slope(curve(0, 0.6), 0, 1e-12); }), "a slope from one point fails");
+  }
+
+  // Placement learned from a run: a hand-worked case, moves 0.5 theta + 0.5 ps, path offsets 1 ps on the first
+  // edge and 0.5 ps on the rest, one theta beyond the run's span (continued along the outer segment)
+  {
+    const double ps = 1e-12;
+    std::vector<PlacedInjection> run = {{0, 0, 1 * ps, 0, 1 * ps},
+                                        {10 * ps, 0, 9.5 * ps, 1 * ps, 5.25 * ps},
+                                        {-10 * ps, 0, -15.75 * ps, 6.25 * ps, -7.375 * ps}};
+    auto a = learned_shifts(run, {2 * ps, -4 * ps, 6 * ps, 20 * ps});
+    check(a.size() == 4 && near(a[0], -1 * ps, 1e-18) && near(a[1], 1 * ps, 1e-18) && near(a[2], -0.5 * ps, 1e-18) &&
+              near(a[3], 3 * ps, 1e-18),
+          "learned shifts, hand-worked: -1, +1, -0.5, +3 ps");
+    // the same run listed in another order gives the same moves but another first edge
+    std::vector<PlacedInjection> turned = {run[1], run[0], run[2]};
+    check(!near(learned_shifts(turned, {2 * ps})[0], a[0], 0.1 * ps), "the run's first injection sets the first offset");
+  }
+
+  // A ring whose corrections reach 0.75 of theta and saturate unevenly (as at ss_cold), placed blind from 0.65
+  // of theta within -20 and +13 ps, misses; placed from that pilot it meets every theta within 0.5 ps, and the
+  // outer ones within 2 ps
+  {
+    const double ps = 1e-12;
+    auto move = [ps](double theta) {
+      return theta > 0 ? 40 * ps * std::tanh(theta / (53 * ps)) : 30 * ps * std::tanh(theta / (40 * ps));
+    };
+    std::vector<double> pilot = {0, 3 * ps, -3 * ps, 10 * ps, -10 * ps, 25 * ps, -25 * ps, 50 * ps, -50 * ps};
+    std::vector<double> blind;
+    double shift = 0;
+    for (double t : pilot) {
+      blind.push_back(shift);
+      shift += std::clamp(0.65 * t, -20 * ps, 13 * ps);
+    }
+    auto first = ring_run(move, 1.3 * ps, -0.4 * ps, pilot, blind);
+    check(std::fabs(first.back().met - pilot.back()) > 14 * ps, "placed blind, the outer injection misses by more than 14 ps");
+    std::vector<double> wanted;
+    for (double o : {0., -1., 1., 3., -3., 5., -5., 10., -10., 20., -20., 30., -30., 50., -50.})
+      wanted.push_back((-1.7 + o) * ps);
+    auto placed = ring_run(move, 1.3 * ps, -0.4 * ps, wanted, learned_shifts(first, wanted));
+    double worst_inner = 0, worst = 0;
+    for (size_t i = 0; i < placed.size(); ++i) {
+      double miss = std::fabs(placed[i].met - wanted[i]);
+      worst = std::max(worst, miss);
+      if (std::fabs(wanted[i]) < 12 * ps) worst_inner = std::max(worst_inner, miss);
+    }
+    check(worst_inner < 0.5 * ps && worst < 2 * ps, "placed from the pilot, every injection meets its theta");
+    auto again = ring_run(move, 1.3 * ps, -0.4 * ps, wanted, learned_shifts(placed, wanted));
+    double worst_again = 0;
+    for (size_t i = 0; i < again.size(); ++i) worst_again = std::max(worst_again, std::fabs(again[i].met - wanted[i]));
+    check(worst_again < 0.2 * ps, "placed again from the placed run, closer still");
+  }
+
+  // Placement from a run too short, not finite, with two equal thetas met, or with nothing to place fails
+  {
+    const double ps = 1e-12;
+    std::vector<PlacedInjection> run = {{0, 0, 1 * ps, 0, 1 * ps},
+                                        {10 * ps, 0, 9.5 * ps, 1 * ps, 5.25 * ps},
+                                        {-10 * ps, 0, -15.75 * ps, 6.25 * ps, -7.375 * ps}};
+    check(throws([&] { learned_shifts({run[0], run[1]}, {0}); }), "a run of two injections fails");
+    auto garbled = run;
+    garbled[1].move = NAN;
+    check(throws([&] { learned_shifts(garbled, {0}); }), "a move not finite fails");
+    garbled = run;
+    garbled[2].met = garbled[1].met;
+    check(throws([&] { learned_shifts(garbled, {0}); }), "two injections meeting the same theta fail");
+    check(throws([&] { learned_shifts(run, {}); }), "nothing to place fails");
+    check(throws([&] { learned_shifts(run, {0, NAN}); }), "a theta not finite fails");
+  }
+
+  // The model's paths from the alignment figures (tt's): the injection instant is the aligned instant less the
+  // curve's zero, so at DIV on the strobe the model's theta is minus the zero, for either sign of the zero
+  {
+    Figures a = {{"ref_to_refb_ps", 38.885}, {"ref_to_strobe_ps", 56.096}, {"div_delay_ps", 25.672},
+                 {"ring_stage_ps", 25.818}, {"ptc_zero_ps", 4.502}};
+    ModelPaths m = model_paths(a);
+    check(near(m.strobe_delay_ps, 17.211, 1e-9) && near(m.div_delay_ps, 25.672, 1e-9) &&
+              near(m.ckdiv_lead_ps, 25.818, 1e-9) && near(m.ptc_zero_ps, 12.855, 1e-9),
+          "model paths at tt: injection instant 12.855 ps after REFB");
+    auto theta_at_lock = [](const ModelPaths& p) {
+      return p.ptc_zero_ps - p.strobe_delay_ps + p.div_delay_ps - p.ckdiv_lead_ps;
+    };
+    check(near(theta_at_lock(m), -4.502, 1e-9), "theta at DIV on the strobe is minus the zero");
+    a["ptc_zero_ps"] = -1.733;
+    a["div_delay_ps"] = 30.509;
+    check(near(theta_at_lock(model_paths(a)), 1.733, 1e-9) && near(model_paths(a).ptc_zero_ps, 14.253, 1e-9),
+          "a negative zero puts theta at lock above zero");
+    auto missing = a;
+    missing.erase("ring_stage_ps");
+    check(throws([&] { model_paths(missing); }), "a missing path figure fails");
+    auto garbled = a;
+    garbled["ref_to_strobe_ps"] = NAN;
+    check(throws([&] { model_paths(garbled); }), "a path figure not finite fails");
   }
 
   // Edges around a time

@@ -1,6 +1,7 @@
 // Tests of the oscillator chain's measurements
 #include "part_chain.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <functional>
 #include <iostream>
@@ -94,6 +95,33 @@ int main() {
     Modulation q = fit_modulation(ahead, 5e-9, 78e-9, fm, 0);
     check(near(q.quadrature, depth, depth * 0.02) && near(q.in_phase, 0, depth * 0.02), "modulation a quarter ahead");
     check(throws([&] { fit_modulation(rising, 5e-9, 30e-9, fm, 0); }), "less than a ripple period fails");
+  }
+
+  // The table's order: every other band backwards, so each step moves the band or the trim, and the waits
+  {
+    auto w = table_order(3, 2);
+    bool order = w.size() == 6 && w[0].band == 0 && w[0].trim == 0 && w[1].band == 0 && w[1].trim == 1 &&
+                 w[2].band == 1 && w[2].trim == 1 && w[3].band == 1 && w[3].trim == 0 && w[4].band == 2 &&
+                 w[4].trim == 0 && w[5].band == 2 && w[5].trim == 1;
+    check(order, "bands 0, 1, 2 at trims 0 then 255, 255 then 0, 0 then 255");
+    bool waits = w.size() == 6 && near(w[0].settle, 2.5e-9, 1e-15) && near(w[1].settle, 2e-9, 1e-15) &&
+                 near(w[2].settle, 2e-9, 1e-15) && near(w[3].settle, 2e-9, 1e-15) && near(w[5].settle, 2e-9, 1e-15);
+    check(waits, "2.5 ns first, 2 ns after every step");
+    auto five = table_order(4, 5);
+    bool one_at_a_time = five.size() == 20;
+    std::vector<int> seen(20, 0);
+    for (size_t i = 0; i < five.size(); ++i) {
+      ++seen.at(five[i].band * 5 + five[i].trim);
+      if (i == 0) continue;
+      bool band = five[i].band != five[i - 1].band, trim = five[i].trim != five[i - 1].trim;
+      one_at_a_time = one_at_a_time && band != trim && near(five[i].settle, 2e-9, 1e-15);
+    }
+    check(one_at_a_time && std::count(seen.begin(), seen.end(), 1) == 20,
+          "every window once, each step the band or the trim alone");
+    auto single = table_order(3, 1);
+    check(single.size() == 3 && single[1].band == 1 && single[2].band == 2 && single[2].trim == 0,
+          "one trim: band steps alone");
+    check(throws([] { table_order(0, 2); }) && throws([] { table_order(2, 0); }), "no band or no trim fails");
   }
 
   // Overlap, the least of all pairs, wherever it sits

@@ -1,6 +1,8 @@
 // sealock-bench blocks: the short block benches the model needs at the corner, the fit, then the model.
-// Parts: the oscillator chain (part_chain), the divider (part_div) at the chain's band edges, alignment
-// (part_align); then the analog area from device sizes and the model's lock and relock from the fit.
+// Parts: the oscillator chain (part_chain), the divider (part_div) counting at the chain's band edges, alignment
+// (part_align); then the analog area from device sizes and the model's lock and relock from the fit. The model
+// takes DIV's delay from the alignment part, where the divider runs in the ring deck; the divider part's own
+// delay, from its CK pin, is reported beside it.
 // Every part runs even when one before it failed; the bench then fails, naming each failed part.
 #include "area.hpp"
 #include "commands.hpp"
@@ -34,11 +36,14 @@ std::string theta_key(double theta_ps) {
 
 }  // namespace
 
-// The fit's figures from the parts. The model's transfer curve is the measured one taken about its own
-// zero (theta less the curve's zero), so that it corrects toward the injection on both sides; its zero
-// instant is the injector replica's fall after REFB plus that zero. CKDIV leads NINJ by one ring stage
-// (CKDIV is taken from the stage before NINJ). S is left at 0 here: lock and relock run without ripple.
-FitFigures blocks_fit_figures(double vdd, const Figures& chain, const Figures& div, const Figures& align) {
+// The fit's figures from the parts. The model's transfer curve is the measured one taken about its own zero
+// (theta less the curve's zero), so that it corrects toward the injection on both sides; the paths come from the
+// alignment part's own runs (model_paths). These once set the injection instant at the injector replica's fall
+// after REFB plus the curve's zero, DIV's delay from the divider's own bench (from its CK pin) and NINJ one ring
+// stage after the reference edge: three frames that did not meet, so that the model locked with theta at -19 ps
+// (tt) and -23 ps (ss_hot) where the circuit's own curve puts it at minus the curve's zero (-4.5 and -3.5 ps), and
+// the trim sat 9 codes off to pay for the correction. S is left at 0 here: lock and relock run without ripple.
+FitFigures blocks_fit_figures(double vdd, const Figures& chain, const Figures& align) {
   FitFigures f;
   f["vdd"] = vdd;
   for (const auto& [key, value] : chain)
@@ -52,11 +57,12 @@ FitFigures blocks_fit_figures(double vdd, const Figures& chain, const Figures& d
     f[theta_key(std::round(theta * 100) / 100)] = need(align, "ptc_corr_ps_" + index, "align");
   }
   f["beta"] = need(align, "beta", "align");
-  f["ptc_zero_ps"] = need(align, "ref_to_replica_ps", "align") - need(align, "ref_to_refb_ps", "align") + zero;
-  f["strobe_delay_ps"] = need(align, "ref_to_strobe_ps", "align") - need(align, "ref_to_refb_ps", "align");
+  ModelPaths paths = model_paths(align);
+  f["ptc_zero_ps"] = paths.ptc_zero_ps;
+  f["strobe_delay_ps"] = paths.strobe_delay_ps;
+  f["div_delay_ps"] = paths.div_delay_ps;
+  f["ckdiv_lead_ps"] = paths.ckdiv_lead_ps;
   f["sampler_balance_ps"] = need(align, "sampler_balance_ps", "align");
-  f["div_delay_ps"] = need(div, "t_ck_to_div_ps", "div");
-  f["ckdiv_lead_ps"] = need(align, "ring_stage_ps", "align");
   f["trim_kick_ps"] = need(chain, "kick_ps", "chain");
   return f;
 }
@@ -98,7 +104,7 @@ int run_blocks(const Setup& s) {
   });
 
   part("model", [&] {
-    CornerFit fit = fit_from_figures(s.corner, blocks_fit_figures(vdd, chain, div, align));
+    CornerFit fit = fit_from_figures(s.corner, blocks_fit_figures(vdd, chain, align));
     write_fit(s.dir + "/fit.txt", fit);
     std::cout << "figures below from the loop model on the fit " << s.dir << "/fit.txt\n";
     model_lock_us(fit);

@@ -113,6 +113,57 @@ double last_edge(const std::vector<double>& edges, double t, double floor) {
   return *(it - 1);
 }
 
+std::vector<double> learned_shifts(const std::vector<PlacedInjection>& run, const std::vector<double>& thetas) {
+  if (run.size() < 3) throw MeasureError("placement needs an earlier run of three injections or more");
+  if (thetas.empty()) throw MeasureError("no injection to place");
+  std::vector<CurvePoint> moves;
+  double offset_rest = 0;
+  for (size_t i = 0; i < run.size(); ++i) {
+    const auto& p = run[i];
+    for (double v : {p.target, p.allowed, p.met, p.shift, p.move})
+      if (!std::isfinite(v)) throw MeasureError("an earlier injection's figures are not finite");
+    moves.push_back({p.met, p.move});
+    if (i > 0) offset_rest += (p.met - p.target - p.allowed + p.shift) / (run.size() - 1);
+  }
+  for (double t : thetas)
+    if (!std::isfinite(t)) throw MeasureError("a theta to place is not finite");
+  std::sort(moves.begin(), moves.end(), [](const CurvePoint& a, const CurvePoint& b) { return a.theta < b.theta; });
+  for (size_t i = 1; i < moves.size(); ++i)
+    if (!(moves[i].theta > moves[i - 1].theta)) throw MeasureError("two earlier injections met the same theta");
+  auto move_at = [&](double theta) {
+    const auto &lo = moves.front(), &hi = moves.back();
+    if (theta < lo.theta || theta > hi.theta) {
+      const auto& a = theta < lo.theta ? moves[0] : moves[moves.size() - 2];
+      const auto& b = theta < lo.theta ? moves[1] : moves.back();
+      return a.correction + (b.correction - a.correction) * (theta - a.theta) / (b.theta - a.theta);
+    }
+    return curve_value(moves, theta);
+  };
+  const auto& first = run.front();
+  double offset_first = first.met - first.target - first.allowed + first.shift;
+  std::vector<double> out;
+  double shift = first.shift;
+  for (size_t i = 0; i < thetas.size(); ++i) {
+    out.push_back(shift - (i == 0 ? offset_first : offset_rest));
+    shift += move_at(thetas[i]);
+  }
+  return out;
+}
+
+ModelPaths model_paths(const Figures& align) {
+  auto need = [&](const std::string& key) {
+    auto it = align.find(key);
+    if (it == align.end() || !std::isfinite(it->second)) throw MeasureError("the alignment part gave no " + key);
+    return it->second;
+  };
+  ModelPaths m;
+  m.strobe_delay_ps = need("ref_to_strobe_ps") - need("ref_to_refb_ps");
+  m.div_delay_ps = need("div_delay_ps");
+  m.ckdiv_lead_ps = need("ring_stage_ps");
+  m.ptc_zero_ps = m.strobe_delay_ps - m.div_delay_ps + m.ckdiv_lead_ps - need("ptc_zero_ps");
+  return m;
+}
+
 namespace {
 
 constexpr double kRelease = 0.4e-9;  // the ring and divider leave reset
@@ -253,46 +304,74 @@ Paths path_run(const Setup& s, const std::string& cells, double vdd, const Free&
   return p;
 }
 
-// Injections at the given thetas, four ring periods apart, in the given order, each measured against the NINJ edge the free ring
-// would have made: theta is the aligned instant (REF's strobe less the divider's delay plus a ring stage)
-// minus that edge; the phase correction is how far the edge two periods on moved, the edge correction how far
-// the injected edge itself moved (the loop bench's pull, with its sign turned)
+// Injections at the given thetas, four ring periods apart, in the given order, each measured against the NINJ
+// edge the free ring would have made: theta is the aligned instant (REF's strobe less the divider's delay plus a
+// ring stage) minus that edge; the phase correction is how far the edge two periods on moved, the edge correction
+// how far the injected edge itself moved (the loop bench's pull, with its sign turned). Each REF edge is placed on
+// the free ring's edge plus the shift allowed for it, the ring's shift from the corrections before it.
 struct Injections {
   std::vector<CurvePoint> phase, edge;  // in the order placed
+  std::vector<PlacedInjection> placed;
 };
 
+// The shifts to allow for with nothing measured yet: each injection corrects by 0.65 of its theta, within
+// -20 and +13 ps (tt); at the other corners the corrections reach further, and a run placed this way is a pilot
+std::vector<double> guessed_shifts(const std::vector<double>& thetas) {
+  std::vector<double> out;
+  double shift = 0;
+  for (double theta : thetas) {
+    out.push_back(shift);
+    shift += std::clamp(0.65 * theta, -20e-12, 13e-12);
+  }
+  return out;
+}
+
 Injections inject(const Setup& s, const std::string& cells, double vdd, const Free& tuned, const Paths& paths,
-                  const std::vector<double>& thetas, const std::string& name) {
-  const int spacing = 4, measured = 2;
+                  const std::vector<double>& thetas, const std::vector<double>& allowed, const std::string& name) {
+  const int spacing = 4, measured = 2, moved = 3;
+  if (allowed.size() != thetas.size()) throw MeasureError("a shift is needed for each injection");
   double period = tuned.period;
   double aligned_from_source =
       kSourceEdge / 2 + paths.source_to_ref + paths.ref_to_strobe - paths.div_delay + tuned.stage;
 
-  // Place the REF edges on the free edges, each moved on by the corrections expected before it
   RingPlan plan;
   plan.name = name;
   plan.itrim = tuned.itrim;
-  double edge = tuned.first_fall, shift = 0;
-  for (double theta : thetas) {
-    edge += spacing * period;
-    plan.ref_rises.push_back(edge + shift + theta - aligned_from_source);
-    shift += std::clamp(0.65 * theta, -20e-12, 13e-12);
+  std::vector<double> unshifted;  // the free ring's edge at each injection, with no injection before it
+  for (size_t i = 0; i < thetas.size(); ++i) {
+    unshifted.push_back(tuned.first_fall + spacing * (i + 1.0) * period);
+    plan.ref_rises.push_back(unshifted.back() + allowed[i] + thetas[i] - aligned_from_source);
   }
-  plan.tstop = edge + shift + (measured + 1.5) * period;
+  // half a period to spare past the last window, for the last injection's own move and any shift not allowed for
+  plan.tstop = unshifted.back() + allowed.back() + (moved + 2) * period;
   Ring g = ring_run(s, cells, vdd, plan);
 
   Injections out;
-  for (double ref : g.ref_rise) {
+  for (size_t i = 0; i < g.ref_rise.size(); ++i) {
+    double ref = g.ref_rise[i];
     double strobe = next_edge(g.strobe_rise, ref, ref + 0.2e-9);
     double aligned = strobe - paths.div_delay + tuned.stage;
     double before = last_edge(g.ninj_fall, aligned - 0.5 * period, aligned - 1.5 * period);
     double free_edge = before + period;
     double injected = next_edge(g.ninj_fall, free_edge - 0.5 * period, free_edge + 0.5 * period);
     double later = next_edge(g.ninj_fall, free_edge + (measured - 0.5) * period, free_edge + (measured + 0.5) * period);
+    double after = next_edge(g.ninj_fall, free_edge + (moved - 0.5) * period, free_edge + (moved + 0.5) * period);
     out.phase.push_back({aligned - free_edge, later - (free_edge + measured * period)});
     out.edge.push_back({aligned - free_edge, injected - free_edge});
+    PlacedInjection p;
+    p.target = thetas[i];
+    p.allowed = allowed[i];
+    p.met = aligned - free_edge;
+    p.shift = free_edge - unshifted[i];
+    p.move = after - (free_edge + moved * period);
+    out.placed.push_back(p);
   }
   return out;
+}
+
+Injections inject(const Setup& s, const std::string& cells, double vdd, const Free& tuned, const Paths& paths,
+                  const std::vector<double>& thetas, const std::string& name) {
+  return inject(s, cells, vdd, tuned, paths, thetas, guessed_shifts(thetas), name);
 }
 
 // The sampler's balance: a pilot decision, then one ramp of DIV against the strobe up and back
@@ -364,50 +443,66 @@ Figures align_blocks(const Setup& s, const std::string& cells) {
   print(f, "ref_to_refb_ps", paths.ref_to_refb * 1e12);
   print(f, "ref_to_strobe_ps", paths.ref_to_strobe * 1e12);
   print(f, "ref_to_replica_ps", paths.ref_to_replica * 1e12);
-  // The loop model needs the curve to +-40 ps about its own zero, and the zero sits some ps off the placed
-  // theta, so the outer points are placed at +-50 ps, with +-30 ps between them and +-20 ps
-  const std::vector<double> targets = {0,      2e-12,   -2e-12, 5e-12,  -5e-12,  10e-12, -10e-12,
-                                       20e-12, -20e-12, 30e-12, -30e-12, 50e-12, -50e-12};
-  auto injections = inject(s, cells, vdd, tuned, paths, targets, "ptc");
-  const auto& placed = injections.phase;
-  auto curve = sorted(placed), edge = sorted(injections.edge);
-  for (size_t i = 0; i < targets.size(); ++i) {
-    // Each injection is named by the theta it was placed for, and the theta it met is printed beside it
-    if (std::fabs(placed[i].theta - targets[i]) > 4e-12 + 0.2 * std::fabs(targets[i]))
-      throw MeasureError("the injection placed at theta " + std::to_string(targets[i] * 1e12) + " ps met " +
-                         std::to_string(placed[i].theta * 1e12) + " ps");
-    if (targets[i] == 0) continue;
-    std::string index = index_name(targets[i] * 1e12);
-    print(f, "ptc_theta_ps_" + index, placed[i].theta * 1e12);
-    print(f, "ptc_corr_ps_" + index, placed[i].correction * 1e12);
+  // The loop model needs the curve to +-40 ps about its own zero, and that zero sits some ps off theta = 0 (about
+  // 4.5 ps at tt). The corrections, and so the ring's shift at each later injection, differ by corner: guessed
+  // from tt they put the outer injections 6 to 25 ps off their thetas at ss_cold, ss_hot and ff_hot. So a pilot run
+  // finds the zero and how far each injection moves the ring, and the curve's run is placed from it: points at the
+  // pilot's zero plus offsets, two of them 1 ps either side of it, the outer ones at +-50 ps. Should any injection
+  // of that run miss its place, the run is placed once more from itself, about its own zero.
+  const std::vector<double> pilot_targets = {0, 3e-12, -3e-12, 10e-12, -10e-12, 25e-12, -25e-12, 50e-12, -50e-12};
+  Injections pilot = inject(s, cells, vdd, tuned, paths, pilot_targets, "ptc_pilot");
+  for (size_t i = 0; i < pilot.placed.size(); ++i) {
+    std::string index = i == 0 ? "0" : index_name(pilot_targets[i] * 1e12);
+    std::cout << "ptc_pilot_" << index << ": met " << pilot.placed[i].met * 1e12 << " ps, moved the ring "
+              << pilot.placed[i].move * 1e12 << " ps\n";
   }
-  double zero = curve_zero(curve);
-  // Two more injections 1 ps either side of that zero, so that the curve taken about its zero has a point
-  // within 2 ps on each side. The zero sits some ps off the placed theta (4.5 ps at tt), so the target for a
-  // wanted theta is interpolated from the first run's placed and met thetas; the run opens with an injection at
-  // 0, as the first run does, because a run's first injection meets its theta differently from the later ones
-  {
-    std::vector<CurvePoint> met;  // theta met against theta placed
-    for (size_t i = 1; i < targets.size(); ++i) met.push_back({placed[i].theta, targets[i]});
-    met = sorted(met);
-    const double wanted[] = {zero - 1e-12, zero + 1e-12};
-    auto second = inject(s, cells, vdd, tuned, paths, {0, curve_value(met, wanted[0]), curve_value(met, wanted[1])},
-                         "ptc_zero");
-    const char* names[] = {"zm", "zp"};
-    for (size_t i = 0; i < 2; ++i) {
-      const auto& point = second.phase.at(i + 1);
-      double from_zero = (point.theta - zero) * (i == 0 ? -1 : 1);
-      if (from_zero <= 0 || from_zero > 2e-12)
-        throw MeasureError("an injection placed 1 ps from the curve's zero met " +
-                           std::to_string((point.theta - zero) * 1e12) + " ps from it");
-      print(f, std::string("ptc_theta_ps_") + names[i], point.theta * 1e12);
-      print(f, std::string("ptc_corr_ps_") + names[i], point.correction * 1e12);
-      curve.push_back(point);
-      edge.push_back(second.edge.at(i + 1));
+  double pilot_zero = curve_zero(sorted(pilot.phase));
+  print(f, "ptc_pilot_zero_ps", pilot_zero * 1e12);
+  // The run opens at the zero, as a run's first injection meets its theta differently from the later ones
+  const std::vector<double> offsets = {0,      -1e-12, 1e-12,  3e-12,  -3e-12,  5e-12,  -5e-12, 10e-12,
+                                       -10e-12, 20e-12, -20e-12, 30e-12, -30e-12, 50e-12, -50e-12};
+  std::vector<double> targets;
+  for (double o : offsets) targets.push_back(pilot_zero + o);
+  const int kPlacedRuns = 2;
+  Injections run;
+  std::vector<CurvePoint> curve, edge;
+  double zero = 0;
+  std::string missed;
+  for (int attempt = 0; attempt < kPlacedRuns; ++attempt) {
+    const Injections& from = attempt == 0 ? pilot : run;
+    if (attempt > 0) {
+      // placed again about the zero the placed run found, which is nearer the final one than the pilot's
+      targets.clear();
+      for (double o : offsets) targets.push_back(zero + o);
     }
-    curve = sorted(curve);
-    edge = sorted(edge);
+    run = inject(s, cells, vdd, tuned, paths, targets, learned_shifts(from.placed, targets),
+                 attempt == 0 ? "ptc" : "ptc_again");
+    missed.clear();
+    for (size_t i = 0; i < targets.size() && missed.empty(); ++i)
+      if (std::fabs(run.phase[i].theta - targets[i]) > 4e-12 + 0.2 * std::fabs(targets[i]))
+        missed = "the injection placed at theta " + std::to_string(targets[i] * 1e12) + " ps met " +
+                 std::to_string(run.phase[i].theta * 1e12) + " ps";
+    curve = sorted(run.phase);
+    edge = sorted(run.edge);
     zero = curve_zero(curve);
+    // The two beside the zero must fall on either side of the curve's own zero, within 2 ps, for the fit
+    for (size_t i = 1; i <= 2 && missed.empty(); ++i) {
+      double from_zero = (run.phase[i].theta - zero) * (offsets[i] < 0 ? -1 : 1);
+      if (from_zero <= 0 || from_zero > 2e-12)
+        missed = "an injection placed 1 ps from the curve's zero met " +
+                 std::to_string((run.phase[i].theta - zero) * 1e12) + " ps from it";
+    }
+    print(f, "ptc_placed_runs", attempt + 1);
+    if (missed.empty()) break;
+    progress("alignment: " + missed + (attempt + 1 < kPlacedRuns ? "; placed again from that run" : ""));
+  }
+  if (!missed.empty()) throw MeasureError(missed);
+  // Each injection is named by its offset from the zero it was placed about, the two beside it zm and zp; the theta it met is
+  // printed beside its correction. The opener, at the zero itself, is in the curve but not among the figures.
+  for (size_t i = 1; i < offsets.size(); ++i) {
+    std::string index = i == 1 ? "zm" : i == 2 ? "zp" : index_name(offsets[i] * 1e12);
+    print(f, "ptc_theta_ps_" + index, run.phase[i].theta * 1e12);
+    print(f, "ptc_corr_ps_" + index, run.phase[i].correction * 1e12);
   }
   double beta = curve_slope(curve, zero, 5.5e-12);
   print(f, "ptc_zero_ps", zero * 1e12);

@@ -16,6 +16,18 @@ Figures align_at(const Setup& s, const std::string& cells, int nsel);
 // beta alone, from a few injections around the curve's zero
 double corner_beta(const Setup& s, const std::string& cells);
 
+// The loop model's path figures (model/fit.hpp) from the alignment part's. The part measures theta against the
+// aligned instant, REFB + strobe delay - div_delay_ps + ring_stage_ps: the NINJ fall whose DIV, launched from the
+// same rise of the ring's node n2, meets the strobe. So the model's reference edge is taken at that n2 rise:
+// DIV follows it by div_delay_ps and NINJ by ring_stage_ps (CKDIV and the divider's clock lie between n2 and DIV,
+// and only the difference of the two delays bears on the model). The model's injection instant after REFB is
+// where the transfer curve crosses zero: the aligned instant less the curve's zero. Throws when a figure is
+// missing or not finite
+struct ModelPaths {
+  double ptc_zero_ps = 0, strobe_delay_ps = 0, div_delay_ps = 0, ckdiv_lead_ps = 0;
+};
+ModelPaths model_paths(const Figures& align);
+
 // One sampler decision: DIV minus the strobe, and EARLY (1 when DIV rose first)
 struct Decision {
   double offset = 0;
@@ -44,6 +56,23 @@ double curve_value(const std::vector<CurvePoint>& curve, double theta);
 double curve_zero(const std::vector<CurvePoint>& curve);
 // Least-squares slope of the points within half_width of x; throws with fewer than two
 double curve_slope(const std::vector<CurvePoint>& curve, double x, double half_width);
+
+// One injection of a run, as the placement of a later run of the same ring needs it
+struct PlacedInjection {
+  double target = 0;   // the theta it was placed for
+  double allowed = 0;  // the ring's shift from the run's earlier injections that its placement allowed for
+  double met = 0;      // the theta it met
+  double shift = 0;    // the shift it met: its free edge less the free ring's edge with no injection before
+  double move = 0;     // how far it moved the ring: the edge three periods on, less that edge's free time
+};
+// The shifts to allow for in placing a new run's injections at thetas, learned from an earlier run of the same
+// ring from the same start: the ring's shift at each injection is the earlier run's at its first, plus the moves
+// of the new run's injections before it, each read off the earlier run's move against the theta it met (linear
+// between points, continued along the outer segment beyond them); less the path offset, the part of the theta
+// met that neither the target nor the shifts explain, taken from the earlier run's first injection for the first
+// and as the mean of the others for the rest. Throws on a run of fewer than three injections, a value that is
+// not finite, or two injections that met the same theta
+std::vector<double> learned_shifts(const std::vector<PlacedInjection>& run, const std::vector<double>& thetas);
 
 // The first edge of edges at or after t; throws when there is none before limit
 double next_edge(const std::vector<double>& edges, double t, double limit);

@@ -193,49 +193,50 @@ struct Table {
   double drift = 0;                             // worst relative change of period across a window's halves
 };
 
-// The bands of the list at the given trims, in runs of four bands; consecutive codes differ by at most a band
-// or the trim span, so each settles within the gap before its window
+// The bands of the list at the given trims, in runs of four bands, in the order of table_order. The windows once
+// began 1 ns after a step of the band (with the whole trim span down as well, the trims running forwards in every
+// band): at ss_hot the band DAC's output VCN was still moving there, and the window's halves differed by 0.2 to
+// 0.4% against the 0.2% the settling check allows.
 Table measure_table(const Setup& s, const std::string& cells, const std::vector<int>& bands,
                     const std::vector<int>& trims, const std::string& tag, double* scale) {
   Table table;
   table.bands = bands;
   table.trims = trims;
-  table.f.assign(bands.size(), {});
-  table.current.assign(bands.size(), {});
+  table.f.assign(bands.size(), std::vector<double>(trims.size(), 0));
+  table.current.assign(bands.size(), std::vector<double>(trims.size(), 0));
   table.duty.assign(bands.size(), 0);
   const size_t group = 4;
   for (size_t first = 0; first < bands.size(); first += group) {
     size_t last = std::min(bands.size(), first + group);
     double f_top = *scale * guess_hz(bands[last - 1]) * 1.15;
     std::vector<ChainSegment> segments;
+    std::vector<std::pair<size_t, size_t>> cell;  // each segment's band and trim index in the table
     double t = 0;
-    for (size_t b = first; b < last; ++b) {
-      for (int trim : trims) {
-        double period = 1.0 / (0.9 * *scale * guess_hz(bands[b]));
-        ChainSegment g;
-        g.band = bands[b];
-        g.trim = trim;
-        g.start = t;
-        // the ITRIM node's pole is slowest at ss_cold: a full trim span settles in 2 ns, a band step in 1 ns
-        bool span = !segments.empty() && segments.back().band == g.band;
-        g.measure_from = t + (segments.empty() ? 2.5e-9 : span ? 2.0e-9 : 1.0e-9);
-        g.end = g.measure_from + 6.5 * period;
-        t = g.end;
-        segments.push_back(g);
-      }
+    for (const auto& w : table_order(last - first, trims.size())) {
+      size_t b = first + w.band;
+      double period = 1.0 / (0.9 * *scale * guess_hz(bands[b]));
+      ChainSegment g;
+      g.band = bands[b];
+      g.trim = trims[w.trim];
+      g.start = t;
+      g.measure_from = t + w.settle;
+      g.end = g.measure_from + 6.5 * period;
+      t = g.end;
+      segments.push_back(g);
+      cell.push_back({b, w.trim});
     }
     std::string folder = s.dir + "/" + tag + "_b" + std::to_string(bands[first]) + "_" + std::to_string(bands[last - 1]);
     ChainWaves c = run_chain(s, cells, folder, segments, 1.0 / (kStepsPerCycle * f_top), 0, 0);
-    for (size_t k = 0; k < segments.size(); ++k) {
-      const auto& g = segments[k];
-      size_t b = first + k / trims.size();
+    for (size_t i = 0; i < segments.size(); ++i) {
+      const auto& g = segments[i];
+      auto [b, k] = cell[i];
       double period = fit_period(c.edges, g.measure_from, g.end);
       double mid = 0.5 * (g.measure_from + g.end);
       double early = fit_period(c.edges, g.measure_from, mid, 3), late = fit_period(c.edges, mid, g.end, 3);
       table.drift = std::max(table.drift, std::fabs(late / early - 1));
-      table.f[b].push_back(1.0 / period);
-      table.current[b].push_back(window_mean(c.wave.time, c.wave.at("itrim"), g.measure_from, g.end));
-      if (g.trim == trims.front()) table.duty[b] = duty_percent(c.ck_rise, c.ck_fall, g.measure_from, g.end);
+      table.f[b][k] = 1.0 / period;
+      table.current[b][k] = window_mean(c.wave.time, c.wave.at("itrim"), g.measure_from, g.end);
+      if (k == 0) table.duty[b] = duty_percent(c.ck_rise, c.ck_fall, g.measure_from, g.end);
     }
     *scale = table.f[last - 1][0] / guess_hz(bands[last - 1]);
     progress("chain bands " + std::to_string(bands[first]) + " to " + std::to_string(bands[last - 1]) + ": " +
@@ -293,6 +294,20 @@ std::vector<int> all_bands() {
 }
 
 }  // namespace
+
+std::vector<TableWindow> table_order(size_t bands, size_t trims) {
+  if (bands == 0 || trims == 0) throw MeasureError("a table run needs a band and a trim");
+  // A full trim span settles in 2 ns at ss_cold (the ITRIM node's pole); a band step in 2 ns at ss_hot, where VCN
+  // follows the band DAC with a time constant of about 0.45 ns and still moved 0.2 to 0.4% of the period across a
+  // window that began 1 ns after the step
+  std::vector<TableWindow> out;
+  for (size_t b = 0; b < bands; ++b)
+    for (size_t j = 0; j < trims; ++j) {
+      size_t k = b % 2 ? trims - 1 - j : j;
+      out.push_back({b, k, out.empty() ? 2.5e-9 : 2.0e-9});
+    }
+  return out;
+}
 
 double fit_period(const std::vector<double>& edges, double t0, double t1, int min_edges) {
   std::vector<double> used;
@@ -416,6 +431,7 @@ TableCode table_code(const std::vector<int>& trims, const std::vector<std::vecto
 // measured current at each trim; the 4 GHz band checks that against its own measured row.
 Figures chain_blocks(const Setup& s, const std::string& cells) {
   check_cells(s, cells, {"sl_bias", "sl_trimdac", "sl_fsdac", "sl_ring", "sl_inj", "sl_retain"});
+  double cpu = child_cpu_minutes();
   Figures figures;
   double scale = 0.75;
   Table edges = measure_table(s, cells, all_bands(), {0, 255}, "chain", &scale);
@@ -483,6 +499,7 @@ Figures chain_blocks(const Setup& s, const std::string& cells) {
   print(figures, "table_check_pct", 100 * check);
   print(figures, "itrim_band_spread_pct", 100 * current_spread);
   print(figures, "settle_drift_pct", 100 * edges.drift);
+  print(figures, "cpu_min_chain", child_cpu_minutes() - cpu);
   if (check > 0.02 || current_spread > 0.01 || edges.drift > 0.002)
     throw MeasureError("the chain table's checks failed: the derived trims, the DAC current or the settling");
   return figures;

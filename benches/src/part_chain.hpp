@@ -27,6 +27,16 @@ struct ChainSegment {
 
 // Measurements, kept apart from the runs for their tests
 
+// The table's windows in a run over some bands at some trims: each window's band and trim (as indices into the
+// lists) and the wait before it. Every other band takes its trims backwards, so that each step changes the band
+// or the trim, never both; the run's first window waits 2.5 ns, every later one 2 ns. Throws when there is no band
+// or no trim
+struct TableWindow {
+  size_t band = 0, trim = 0;
+  double settle = 0;
+};
+std::vector<TableWindow> table_order(size_t bands, size_t trims);
+
 // Period of the edges inside [t0, t1] by a least-squares line through edge time against edge count
 double fit_period(const std::vector<double>& edges, double t0, double t1, int min_edges = 6);
 

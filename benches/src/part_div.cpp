@@ -183,7 +183,7 @@ DividerTrace divider_trace(const Waveforms& w, double vdd) {
 Figures div_blocks(const Setup& s, const std::string& cells, double f_lo_hz, double f_hi_hz) {
   if (!(f_lo_hz > 0) || !(f_hi_hz > f_lo_hz)) throw MeasureError("the divider needs 0 < f_lo < f_hi");
   Figures fig;
-  double vdd = header_vdd(read_text(s.header));
+  double vdd = header_vdd(read_text(s.header)), cpu = child_cpu_minutes();
   bool ok = true;
   auto print = [&](const std::string& name, double value) {
     fig[name] = value;
@@ -198,7 +198,7 @@ Figures div_blocks(const Setup& s, const std::string& cells, double f_lo_hz, dou
     const char* tmax;
     size_t reloads;
   };
-  const Run runs[] = {{"fhi", f_hi_hz, kModulusA, kModulusB, 0, "2p", 2}, {"flo", f_lo_hz, kModulusB, kModulusA, 1, "3p", 1}};
+  const Run runs[] = {{"fhi", f_hi_hz, kModulusA, kModulusB, 0, "3p", 2}, {"flo", f_lo_hz, kModulusB, kModulusA, 1, "4p", 1}};
   int reload_index = 0;
   for (const auto& r : runs) {
     std::string folder = s.dir + "/div_" + r.where;
@@ -281,10 +281,10 @@ Figures div_blocks(const Setup& s, const std::string& cells, double f_lo_hz, dou
   print("f_lo_ghz", f_lo_hz * 1e-9);
   print("f_hi_ghz", f_hi_hz * 1e-9);
 
-  // The model takes the delay from the run with 2 ps steps
+  // The delay reported is the run at f_hi, with the finer steps (the model takes DIV's delay from the alignment part)
   if (fig.count("t_ck_to_div_fhi_ps")) print("t_ck_to_div_ps", fig["t_ck_to_div_fhi_ps"]);
   print("div_ok", ok ? 1 : 0);
-  std::cout << "cpu_min_div = " << child_cpu_minutes() << "\n";
+  std::cout << "cpu_min_div = " << child_cpu_minutes() - cpu << "\n";
   if (!ok) throw MeasureError("the divider missed a count, a reload, the pause or its delay at " + s.corner);
   return fig;
 }
