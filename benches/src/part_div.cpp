@@ -198,7 +198,7 @@ Figures div_blocks(const Setup& s, const std::string& cells, double f_lo_hz, dou
     const char* tmax;
     size_t reloads;
   };
-  const Run runs[] = {{"fhi", f_hi_hz, kModulusA, kModulusB, 0, "3p", 2}, {"flo", f_lo_hz, kModulusB, kModulusA, 1, "4p", 1}};
+  const Run runs[] = {{"fhi", f_hi_hz, kModulusA, kModulusB, 0, "3p", 2}, {"flo", f_lo_hz, kModulusB, kModulusA, 1, "3p", 1}};
   int reload_index = 0;
   for (const auto& r : runs) {
     std::string folder = s.dir + "/div_" + r.where;
