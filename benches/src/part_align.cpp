@@ -497,8 +497,9 @@ Figures align_blocks(const Setup& s, const std::string& cells) {
     progress("alignment: " + missed + (attempt + 1 < kPlacedRuns ? "; placed again from that run" : ""));
   }
   if (!missed.empty()) throw MeasureError(missed);
-  // Each injection is named by its offset from the zero it was placed about, the two beside it zm and zp; the theta it met is
-  // printed beside its correction. The opener, at the zero itself, is in the curve but not among the figures.
+  // Each injection is named by its offset from the zero it was placed about, the two beside it zm and zp; the
+  // theta it met is printed beside its correction. The opener, at the zero itself, is in the curve but not among
+  // the figures.
   for (size_t i = 1; i < offsets.size(); ++i) {
     std::string index = i == 1 ? "zm" : i == 2 ? "zp" : index_name(offsets[i] * 1e12);
     print(f, "ptc_theta_ps_" + index, run.phase[i].theta * 1e12);
