@@ -458,9 +458,13 @@ Figures align_blocks(const Setup& s, const std::string& cells) {
   }
   double pilot_zero = curve_zero(sorted(pilot.phase));
   print(f, "ptc_pilot_zero_ps", pilot_zero * 1e12);
-  // The run opens at the zero, as a run's first injection meets its theta differently from the later ones
-  const std::vector<double> offsets = {0,      -1e-12, 1e-12,  3e-12,  -3e-12,  5e-12,  -5e-12, 10e-12,
-                                       -10e-12, 20e-12, -20e-12, 30e-12, -30e-12, 50e-12, -50e-12};
+  // The run opens at the zero, as a run's first injection meets its theta differently from the later ones. On the
+  // early side (a late ring) the curve goes on to -80 and -100 ps: there the injection still advances the ring by
+  // 39 and 53 ps at ff_cold, where the model, ending the curve at -50 ps, had ramped it to nothing at half a
+  // period, and a ring restarting 114 ps late found no relock within 100 cycles. On the late side the curve has
+  // folded by +50 ps (3.7 ps at ff_cold, 7.8 at ff_hot), so it stops there.
+  const std::vector<double> offsets = {0,       -1e-12, 1e-12,   3e-12,  -3e-12,  5e-12,   -5e-12,  10e-12,  -10e-12,
+                                       20e-12, -20e-12, 30e-12, -30e-12, 50e-12, -50e-12, -80e-12, -100e-12};
   std::vector<double> targets;
   for (double o : offsets) targets.push_back(pilot_zero + o);
   const int kPlacedRuns = 2;
