@@ -99,3 +99,8 @@ commit's change, and the run that shows it is the block's bench named in doc/des
 | sl_inj's inner nets have no path to a rail with EN low; its operating point fails at ss_cold with EN low. | Its enables cut every path of up_source, window_source, gate_low and down_high. | Four one-fin ties were tried (loop at tt: locked, DJ 5.14 ps, SPE 0.52 ps) and reverted: they tip the alignment ring deck's marginal ss_cold operating point. Not mended (signoff/pending, sl_inj_cold). |
 | The loop bench had no operating point at ss_cold and ff_cold: its whole-core tuning run failed in gmin and source stepping, the log naming sl_div's nets. | With the core held, nets between two off devices had no DC path: sl_retain's p1 and d4 (RETAIN high, CKIN low) and, with injection off, sl_inj's gate_mid, gate_low, window_source, down_high, down_middle and up_source; at -40 C leakage does not define them. The divider was not the cause. | The tuning and loop decks hold those nets at 0 V by `.ic` for the operating point only (held_start in tune.cpp), each checked to exist in its cell; the loop locks at ss_cold and ff_cold. |
 | The first step comparison printed signed errors against a limit that is a maximum, so a model far too fast would have passed. | compare_step printed the model's tau and peak less the transistor run's. | settle_err_pct and peak_err_pct are magnitudes, with the signed figures printed beside them. |
+| The blocks bench failed at ss_cold, ss_hot and ff_hot on its alignment part's placement check (-50 ps placed, -75.2 and -66.4 ps met; +2 ps placed, +8.1 met). | Each injection's ring shift was planned as 0.65 x theta clipped to -20..+13 ps; at those corners the real moves reach about +-33 ps and add up over the run, and at ff_hot the curve's zero sits at +9.3 ps. | A nine-point pilot run records each injection's theta met, the ring's shift and its later move, and the curve's run is placed from it (learned_shifts), with the check's tolerance unchanged; every corner passed on the first placed run. |
+| The chain part stopped at ss_hot on its settling check (drift 0.407% against 0.2%). | Each band's first window followed a band step and the whole trim span after 1 ns, while VCN settles with about 0.45 ns; taking bands up and down alone still gave 0.439%. | The table walks every other band's trims backwards, so each step changes the band or the trim only, and waits 2 ns after every step: drift 0.081% at ss_hot. |
+| The model's relock failed at ss_hot (no relock within 100 cycles), and it locked with theta at -19 ps at tt where the curve puts it at -4.5 ps. | The fit took its path delays in three frames that did not agree: the replica's fall plus the curve's zero, DIV's delay from the divider's own bench, and NINJ one stage after n2. | Every path from the alignment part's own runs, DIV's delay and NINJ's lead both from n2's rise; the model locks at theta = -zero. |
+| With the paths mended, relock at ff_cold failed: a ring restarting 114.6 ps late drifted past the curve's unstable point. | The curve stopped at -50 ps and the model ramped it to nothing at half a period, where the ring at ff_cold is still pulled hard (-38.9 ps at -81 ps). | The curve's early side is measured on to -80 and -100 ps about its zero: relock 22 cycles at ff_cold. |
+| The divider part's low-frequency run at 4 ps steps stopped on "timestep too small" at ff_cold. | The kit's CK inverter at that step. | Back at 3 ps. |
