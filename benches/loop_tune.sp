@@ -12,7 +12,10 @@ sealock tuning run: bias, DACs and ring of sl_core free-running, injection off; 
 .include params.sp
 .include start.sp
 .include stimulus.sp
-.options method=trap
+* A 10 Gohm shunt on every node, as the noise decks have: at ss_hot the held core's operating point
+* failed in every stepping method (nets between two off devices in sl_inj and sl_div); 10 Gohm against
+* a fF node is a 10 us time constant, beside the 4 ns REF period
+.options method=trap rshunt=1e10
 
 * supplies: the core's own, and the bench cells'
 Vdd vdd 0 {vdd}

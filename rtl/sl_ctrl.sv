@@ -296,7 +296,10 @@ module sl_ctrl (
   logic [7:0] trim_result_next;
   assign band_lo_next     = band_qualifies ? band_q : band_lo_q;
   assign marginal_next    = band_qualifies ? window_count == window - 10'd1 : marginal_q;
-  assign trim_result_next = count_slow ? trim_q : trim_result_q;
+  // A count resolves one edge, so the trial at 16 codes (the last step in the bottom bin) keeps its bit unless
+  // the ring is surely fast there: a count equal to the window leaves the target anywhere within about 16
+  // codes, and taking it as fast would step the band down for a target 20 codes above the rail
+  assign trim_result_next = (trim_q == 8'd16 ? !count_surely_fast : count_slow) ? trim_q : trim_result_q;
 
   logic searching;
   assign searching = state_q == S_BAND_SEARCH || state_q == S_TRIM_SEARCH || state_q == S_INJ_SETTLE ||

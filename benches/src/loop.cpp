@@ -237,8 +237,14 @@ int run_loop(const Setup& s) {
               << "duty_pct = " << f.duty << "\n"
               << "power_mw = " << f.power_mw << "\n";
   }
-  // The model's run of the same step from the same code, on the step fit, against this run's response
-  compare_with_model(step, tp, cycle_phase_ps, step_cycle, 20.0, std::cout);
+  // The model's run of the same step from the same code, on the step fit, against this run's response. A
+  // comparison that cannot be made prints its reason and leaves settle_err_pct and peak_err_pct unprinted, so
+  // their rows fail as not measured while the loop's own figures above are still judged.
+  try {
+    compare_with_model(step, tp, cycle_phase_ps, step_cycle, 20.0, std::cout);
+  } catch (const MeasureError& e) {
+    std::cout << "step comparison not made: " << e.what() << "\n";
+  }
   std::cout << "cpu_min_bench = " << child_cpu_minutes() - cpu_start << "\n";
   return 0;
 }

@@ -151,7 +151,8 @@ and 6 use 64-cycle counts, and bit 5 a 256-cycle count, because a 64-cycle count
 codes (one LSB is about 0.04% of frequency). The trim then takes the middle of its 32 codes (bits 4 to 0 = 16),
 and the search takes 2 x 72 + 264 = 408 cycles. Only when bits 7 to 5 land in the top or bottom 32 codes is bit
 4 decided on a 256-cycle count too, the trim taking the middle of the last 16 codes (672 cycles), for the rail
-decisions below. A count resolves one DIV edge, so the trim can start up to about 28 codes from its lock code,
+decisions below; in the bottom bin the trial at 16 codes keeps its bit unless its count is surely fast (257 or
+more). A count resolves one DIV edge, so the trim can start up to about 28 codes from its lock code,
 and tracking pulls in the rest.
 
 When the trim search ends in the top 16 codes, the band steps up once and the trim is searched again, and in the

@@ -104,3 +104,6 @@ commit's change, and the run that shows it is the block's bench named in doc/des
 | The model's relock failed at ss_hot (no relock within 100 cycles), and it locked with theta at -19 ps at tt where the curve puts it at -4.5 ps. | The fit took its path delays in three frames that did not agree: the replica's fall plus the curve's zero, DIV's delay from the divider's own bench, and NINJ one stage after n2. | Every path from the alignment part's own runs, DIV's delay and NINJ's lead both from n2's rise; the model locks at theta = -zero. |
 | With the paths mended, relock at ff_cold failed: a ring restarting 114.6 ps late drifted past the curve's unstable point. | The curve stopped at -50 ps and the model ramped it to nothing at half a period, where the ring at ff_cold is still pulled hard (-38.9 ps at -81 ps). | The curve's early side is measured on to -80 and -100 ps about its zero: relock 22 cycles at ff_cold. |
 | The divider part's low-frequency run at 4 ps steps stopped on "timestep too small" at ff_cold. | The kit's CK inverter at that step. | Back at 3 ps. |
+| With the band recount in, lock took 6.89 us at ff_hot with N = 17 (blocks bench, ff_hot, the model). | The target sat 22 codes above band 10's low rail; the 256-cycle count at trim 16 read 256, one edge, which leaves the target anywhere within about 16 codes, and was taken as fast, so the search stepped down to band 9 and searched again. | The trial at 16 codes keeps its bit unless the count is surely fast (257 or more): the model routine gives 4.26 to 5.19 us on the five blocks-bench fits of that run and on the recorded tt fit. |
+| The loop bench's tuning run at ss_hot and the glitch bench's first run at ss_cold found no operating point (nets between two off devices in sl_inj, sl_div and the ring's starve node), after the band DAC's and the sampler's changes. | Marginal operating points of held dynamic nets. | A 10 Gohm shunt on every node in loop.sp, loop_tune.sp and glitch.sp, as the noise decks have; a 10 us time constant on a fF node. |
+| The loop bench gave no figure at ss_cold: the transistor run's decay fit failed ("the error leaves 15% of its peak within one cycle"), and the bench's exit voided locked, DJ and the rest. | The step comparison's failure ended the bench. | A comparison that cannot be made prints its reason and leaves settle_err_pct and peak_err_pct unprinted, so only their rows fail. |

@@ -75,7 +75,9 @@ The trim search is a successive approximation of bits 7 to 5. Bits 7 and 6 use 6
 256-cycle count, because a 64-cycle count cannot resolve steps below 64 codes. The trim then takes the middle
 of its 32 codes, within 16 codes (0.6%) of the target, which the pull-in covers in about 32 cycles where
 bit 4's count would take 264. Only when bits 7 to 5 land in the top or bottom 32 codes is bit 4 decided on a
-256-cycle count too, and the trim takes the middle of the last 16 codes, for the rail decisions below. A count
+256-cycle count too, and the trim takes the middle of the last 16 codes, for the rail decisions below. In the
+bottom bin the trial at 16 codes keeps its bit unless its count is surely fast (257 or more), since a count
+equal to the window leaves the target anywhere within about 16 codes. A count
 has a resolution of one edge, so the trim can start up to about 28 codes from its lock code. Tracking pulls
 in the rest.
 
