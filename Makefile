@@ -161,12 +161,17 @@ build/corner_table: doc/gen/corner_table.cpp
 	mkdir -p build
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
-# The five-corner table of the last whole sign-off run (make test or signoff run) into doc/corners.md
+# The five-corner table of the last whole sign-off run (make test or signoff run) into doc/corners.md, and into
+# README.md between its corners markers
 corner-table: build/corner_table
 	test -s build/signoff/sealock/spec/values.csv
 	build/corner_table --all-rows signoff/sealock.limits.toml \
 	  "signoff run signoff/sealock.toml, commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" \
 	  build/signoff/sealock/spec/values.csv > doc/corners.md
+	grep -q "^<!-- corners begin" README.md && grep -q "^<!-- corners end" README.md
+	awk 'BEGIN { while ((getline line < "doc/corners.md") > 0) table = table line "\n" } \
+	  /^<!-- corners begin/ { print; printf "%s", table; skip = 1; next } /^<!-- corners end/ { skip = 0 } !skip' \
+	  README.md > build/README.md && mv build/README.md README.md
 
 # Crossings of the ranges, outside CI: each block's shortest benches (blocks: bias, DACs, ring, injector,
 # divider, sampler; supply: the bias filter and the chain's S; glitch: sl_retain) at fast and hot on the low
