@@ -334,6 +334,21 @@ blocks, supply and glitch benches at ff_hot with VDD at 0.665 V, at ss_cold and 
 capacitors at 0.85 of nominal (the corner holds 1.15), and at ff_cold and ff_hot at 1.15 (the corner holds
 0.85). The file names its command and commit and lists every row missed or not measured there.
 
+What that run (commit fd2fd3d) showed:
+
+- Fast and hot on the low supply (ff_hot, 0.665 V): every row of the three benches met except the relock
+  stretch row (17 cycles); range 2.27 to 6.84 GHz, lock 5.19 us, supply-induced jitter 19.4 ps, no runt.
+- Slow transistors with low resistors and capacitors (0.85): the bias current follows 1/R, and the range moves
+  up. At ss_hot it starts at 2.62 GHz, above the 2.5 GHz that N = 10 needs, so the controller fails there, and
+  the divider misses its count at the 7.7 GHz band edge; at ss_cold it starts at 2.49 GHz and the model's
+  relock does not complete within 100 cycles. Supply-induced jitter (23.9, 22.9 ps) and glitches (none) met.
+  These are open in signoff/pending (crossing_ss_passives).
+- Fast transistors with high resistors and capacitors (1.15): met, thinly at ff_cold, where the range ends at
+  4.53 GHz and the band overlap is 1.01% (crossing_ff_passives).
+
+The band plan covers the process corners as the specification pairs them with the passives; it does not yet
+cover transistors and passives spreading apart.
+
 ## Typical corner
 
 Each figure below is from the sign-off bench named beside it, run by itself at tt (0.7 V, 25 C) with `signoff
