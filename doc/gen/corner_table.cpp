@@ -7,6 +7,7 @@
 // RUN names the run that made the files (command and commit); it heads the table. Columns follow the order in
 // which the corners first appear. A row with no value at a corner prints "no value"; a value outside the row's
 // limit is marked "miss"; a row that the limits file holds at named corners only prints "not held" elsewhere. Any line that does not parse stops the tool with a non-zero exit.
+#include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <iomanip>
@@ -24,6 +25,7 @@ struct Row {
   bool has_min = false, has_max = false, stretch = false;
   double min = 0, max = 0;
   std::vector<std::string> corners;  // empty: every corner
+  std::string bench, figure;         // from figure = "bench.figure"
 };
 
 std::string trim(const std::string& s) {
@@ -70,6 +72,13 @@ std::vector<Row> read_limits(const std::string& path) {
     else if (key == "max") { r.has_max = true; r.max = number(value, path); }
     else if (key == "unit") r.unit = unquote(value);
     else if (key == "about") r.about = unquote(value);
+    else if (key == "figure") {
+      std::string f = unquote(value);
+      size_t dot = f.find('.');
+      if (dot == std::string::npos) throw std::runtime_error("unparsed figure in " + path + ": " + f);
+      r.bench = f.substr(0, dot);
+      r.figure = f.substr(dot + 1);
+    }
     else if (key == "stretch") r.stretch = value == "true";
     else if (key == "corners") {
       if (value.size() < 2 || value.front() != '[' || value.back() != ']')
@@ -82,6 +91,25 @@ std::vector<Row> read_limits(const std::string& path) {
   for (const Row& r : rows)
     if (r.name.empty()) throw std::runtime_error("a [[spec]] block without a name in " + path);
   return rows;
+}
+
+// A figure as the bench printed it ("name = number") in spec/BENCH/CASE/command.log beside values.csv, the
+// case's folder named with '_' for ' ' and '='; NaN when the log or the line is not there
+double logged_figure(const std::string& spec_dir, const Row& r, const std::string& where) {
+  std::string folder = where;
+  for (char& c : folder)
+    if (c == ' ' || c == '=') c = '_';
+  std::ifstream in(spec_dir + "/" + r.bench + "/" + folder + "/command.log");
+  std::string line, head = r.figure + " = ";
+  double value = std::nan("");
+  while (std::getline(in, line)) {
+    if (line.rfind(head, 0) != 0) continue;
+    char* end = nullptr;
+    std::string t = trim(line.substr(head.size()));
+    double v = std::strtod(t.c_str(), &end);
+    if (!t.empty() && *end == '\0') value = v;
+  }
+  return value;
 }
 
 std::string format(double v) {
@@ -113,7 +141,10 @@ int main(int argc, char** argv) {
     std::vector<Row> rows = read_limits(argv[1]);
     std::map<std::string, std::map<std::string, double>> values;  // row -> where -> value
     std::vector<std::string> columns;
+    std::map<std::string, std::string> spec_dir;  // column -> the folder of the values.csv that named it
     for (int i = 3; i < argc; ++i) {
+      std::string csv = argv[i];
+      std::string dir = csv.find('/') == std::string::npos ? "." : csv.substr(0, csv.rfind('/'));
       std::ifstream in(argv[i]);
       if (!in) throw std::runtime_error(std::string("cannot read ") + argv[i]);
       std::string line;
@@ -130,6 +161,7 @@ int main(int argc, char** argv) {
         bool known = false;
         for (const auto& c : columns) known = known || c == where;
         if (!known) columns.push_back(where);
+        spec_dir.emplace(where, dir);
         values[f[0]][where] = number(f[2], argv[i]);
       }
     }
@@ -151,26 +183,40 @@ int main(int argc, char** argv) {
         if (column == c || column.rfind(c + " ", 0) == 0) return true;
       return false;
     };
+    bool logged = false;
     for (const Row& r : rows) {
       if (!all_rows && !values.count(r.name)) continue;
       std::cout << "| " << r.name << (r.stretch ? " (stretch)" : "") << " | " << limit_text(r) << " | " << r.unit
                 << " |";
       for (const auto& c : columns) {
-        auto it = values[r.name].find(c);
-        if (it == values[r.name].end() && !holds(r, c)) {
+        if (!holds(r, c)) {
           std::cout << " not held |";
           continue;
         }
-        if (it == values[r.name].end()) {
-          std::cout << " no value |";
-          continue;
+        auto it = values[r.name].find(c);
+        double v = 0;
+        std::string mark;
+        if (it != values[r.name].end()) {
+          v = it->second;
+        } else {
+          // signoff leaves a row out of values.csv when any of its runs gave no value; the other runs'
+          // figures are then read from their bench logs and marked
+          v = spec_dir.count(c) ? logged_figure(spec_dir[c], r, c) : std::nan("");
+          if (std::isnan(v)) {
+            std::cout << " no value |";
+            continue;
+          }
+          mark = " (log)";
+          logged = true;
         }
-        double v = it->second;
         bool miss = (r.has_min && v < r.min) || (r.has_max && v > r.max);
-        std::cout << " " << format(v) << (miss ? " miss" : "") << " |";
+        std::cout << " " << format(v) << (miss ? " miss" : "") << mark << " |";
       }
       std::cout << "\n";
     }
+    if (logged)
+      std::cout << "\n(log): the figure as the bench printed it; signoff judged the row as not measured, because its bench "
+                   "gave no value at another corner of the run.\n";
   } catch (const std::exception& e) {
     std::cerr << "corner_table: " << e.what() << "\n";
     return 1;
