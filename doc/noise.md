@@ -31,8 +31,9 @@ ill-posed.
 6. The model (model/rj_estimate.hpp) forms the time error gathered over one REF period from the frequency
    noise, shapes it by e(k+1) = (1 - beta) e(k) + n(k), and integrates it from 1 to 125 MHz.
 
-beta is an input of 0.68 (the injector's figure at tt) until the injector's own figure at each corner is
-wired in. The result moves little with beta: most of the error is gathered within one REF period.
+beta is the corner's own, from a few injections about the transfer curve's zero on a tuned ring
+(corner_beta, the routine the supply bench also runs). The result moves little with beta: most of the error
+is gathered within one REF period.
 
 The bench writes noise.dat (phase noise by source, free-running and injected) and noise_isf.dat (each
 node's sensitivity at its kicks) in its run folder. `make plot-noise` runs it at ss_cold and draws
@@ -40,23 +41,23 @@ doc/plots/noise.png.
 
 ## Results
 
-| corner | band, trim | ring devices (ps) | bias and DAC chain (ps) | of which sl_bias, sl_fsdac, sl_trimdac (ps) | rj_ps | bench CPU (min) |
+| corner | ring devices (ps) | bias and DAC chain (ps) | of which sl_bias, sl_fsdac, sl_trimdac (ps) | beta | rj_ps | bench CPU (min) |
 |---|---|---|---|---|---|---|
-| ss_cold | 13, 149 | 2.79 | 8.51 | 3.58, 7.52, 1.72 | 8.96 | 1.87 |
-| ss_hot | 6, 156 | 2.85 | 7.77 | 2.72, 7.16, 1.31 | 8.28 | 1.74 |
-| tt | 10, 48 | 2.57 | 7.88 | 3.33, 6.99, 1.45 | 8.28 | 1.88 |
-| ff_cold | 13, 28 | 2.32 | 7.60 | 3.87, 6.36, 1.48 | 7.94 | 2.23 |
-| ff_hot | 5, 211 | 2.41 | 6.63 | 2.89, 5.86, 1.08 | 7.05 | 2.06 |
+| ss_cold | 2.75 | 5.97 | 2.77, 5.10, 1.42 | 0.727 | 6.58 | 2.88 |
+| ss_hot | 2.87 | 6.63 | 3.26, 5.52, 1.66 | 0.661 | 7.22 | 2.82 |
 
-Each row is one run of `benches/sealock-bench noise --corner NAME`, alone on the machine, beta 0.68 at every
-corner. The free-running phase noise at 1 MHz is about -61 dBc/Hz at ss_cold, almost all from the chain.
+Each row is one run of `signoff sim signoff/sealock.toml noise --corner ss_cold,ss_hot` on the design with the
+band DAC's slvt pass gates, with other runs sharing the machine (CPU minutes under that load). The bench runs at
+the slow corners only, where the specification holds the row.
 
-The specification's limit is 4 ps rms (3 ps stretch) at the slow corner, so the row is not met. The chain
-is the larger share at every corner. At 10 MHz the largest chain sources at ss_cold are the band DAC's
-pass gates taken together (about 38%), the bias's filter resistor (20%), the band DAC's legs (11%), its VCN
-diode (9%) and its ITRIM diode (8%). The pass gates feed ITRIM to the leg gates with nothing after them, so
-their channel noise reaches the legs unfiltered. In the ring, the five NMOS starve devices carry about 60% of
-the white noise.
+The specification's limit is 4 ps rms (3 ps stretch) at the slow corner, so the row is not met. Before the band
+DAC's pass gates went from one-fin lvt to four-fin slvt, the same bench gave 7.94 ps at ss_cold and 10.07 at
+ss_hot: one-fin lvt gates with 0.21 V of drive at ss_hot (about 90 kohm) put their channel noise on the leg
+gates unfiltered, 61% of the chain's noise power there. Now the chain's largest sources are the band DAC's VCN
+diode (22% at ss_hot), its ITRIM diode (13%), the bias filter resistor (12%) and leg 0 (11%); the pass gates are
+about 2% each. Reaching 4 ps would need a larger mirror ratio or filtering at VCN, which move the supply
+sensitivity and the trim kick; that is not tried yet. In the ring, the five NMOS starve devices carry about 60%
+of the white noise (an earlier run, before the pass-gate change).
 
 ## Checks of the method
 
