@@ -107,3 +107,4 @@ commit's change, and the run that shows it is the block's bench named in doc/des
 | With the band recount in, lock took 6.89 us at ff_hot with N = 17 (blocks bench, ff_hot, the model). | The target sat 22 codes above band 10's low rail; the 256-cycle count at trim 16 read 256, one edge, which leaves the target anywhere within about 16 codes, and was taken as fast, so the search stepped down to band 9 and searched again. | The trial at 16 codes keeps its bit unless the count is surely fast (257 or more): the model routine gives 4.26 to 5.19 us on the five blocks-bench fits of that run and on the recorded tt fit. |
 | The loop bench's tuning run at ss_hot and the glitch bench's first run at ss_cold found no operating point (nets between two off devices in sl_inj, sl_div and the ring's starve node), after the band DAC's and the sampler's changes. | Marginal operating points of held dynamic nets. | A 10 Gohm shunt on every node in loop.sp, loop_tune.sp and glitch.sp, as the noise decks have; a 10 us time constant on a fF node. |
 | The loop bench gave no figure at ss_cold: the transistor run's decay fit failed ("the error leaves 15% of its peak within one cycle"), and the bench's exit voided locked, DJ and the rest. | The step comparison's failure ended the bench. | A comparison that cannot be made prints its reason and leaves settle_err_pct and peak_err_pct unprinted, so only their rows fail. |
+| At the crossing of slow transistors with low resistors and capacitors (ss, rscale = cscale = 0.85; make crossings), the range starts at 2.62 GHz at ss_hot, above N = 10's 2.5 GHz, and sl_ctrl fails there; the divider misses its count at the 7.7 GHz band edge, and at ss_cold the model's relock does not complete. | The bias current follows 1/R, so a low resistor with slow transistors moves every band up by about 17%; the band plan covers the process corners only as the specification pairs them with the passives. | Not mended: listed in signoff/pending (crossing_ss_passives), with the thin margins at ff with high passives (crossing_ff_passives). |
