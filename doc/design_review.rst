@@ -19,12 +19,17 @@ How to read the columns:
   noise, glitch, loop, sampler_mm, buffer_mm) run at the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot;
   the logic bench and the unit tests (`make unit`) have no corners. "blocks, chain part" and the like name a
   part of one bench (benches/src/part_*.cpp).
-- **Figures** holds one item a run. "signoff sim, BENCH, CORNER" is
-  `signoff sim signoff/sealock.toml BENCH --corner CORNER` on issue 6's cells, one bench at one corner a run,
-  with other runs sharing the machine. Where a run fails or has no figure at a corner, the item says
-  so and names the row of signoff/pending that carries it. The blocks bench at slow corners, the loop at the
-  cold corners, sampler_mm and the noise bench are being mended, so these figures will move: replace the item
-  of the run that moved, and leave the other columns alone.
+- **Figures** holds one item a run. "signoff sim, BENCH, CORNER" is `signoff sim signoff/sealock.toml BENCH
+  --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, the figures of each corner read from its command.log and the
+  row verdicts from the run's log, with other runs sharing the machine. The runs tabled: blocks, supply,
+  sampler_mm, buffer_mm and noise (ss_cold and ss_hot only) at commit 1223e4e; loop and glitch at af8e322,
+  the final circuits; `make crossings` at fd2fd3d (doc/crossings.md); the logic bench before af8e322's
+  change to sl_ctrl. The blocks bench's lock_us was made before that change; "lock routine, final sl_ctrl"
+  is the model's lock routine on the blocks bench's fits with the final sl_ctrl. Where a run fails, misses
+  or has no figure at a corner, the item says so and names the row of signoff/pending that carries it.
+  "Arithmetic here" marks a sum made for this table, not printed by a bench. A CI run of the final tree is
+  in progress: when its figures land, replace the item of the run that moved and leave the other columns
+  alone.
 
 The plan's first review (R1 to R12)
 -----------------------------------
@@ -52,13 +57,13 @@ The plan's first review (R1 to R12)
        (`make logic`): every divider start state, N = 10 to 18. `make unit`: test_model "SYNC aligns DIV to
        the strobe from all 16 divider start states", test_div reload cases. Loop bench: the divider leaves
        reset unaligned and is aligned only through SYNC, five corners.
-     - * signoff sim, blocks, tt and ff_cold: the bench ran whole; the divider part passed.
-       * signoff sim, blocks, ss_cold, ss_hot and ff_hot: the bench fails (sealock:spec:range_low); at
-         ss_hot the chain part gives the divider no band edges. sl_div fails to count at 6.7 GHz at ss_hot
-         and 8.5 GHz at tt (div_top_band).
-       * signoff sim, loop, tt, ss_hot and ff_hot: aligned through SYNC and locked; ss_cold and ff_cold
-         have no loop run (sealock:spec:loop_lock, cold_tuning_op).
-       * logic: 0 of 50 cases failed (README's results).
+     - * signoff sim, blocks, five corners: the divider part passed at every corner (counts at N = 10 and 18
+         at both ends of the chain's range, two SYNC reloads at the top and one after a pause at the bottom).
+         sl_div fails to count at 6.7 GHz at ss_hot and 8.5 GHz at tt (div_top_band).
+       * signoff sim, loop, five corners: aligned through SYNC and locked at every corner.
+       * logic: 0 of 50 cases failed, 0 unknown outputs (before af8e322's change to sl_ctrl).
+       * make crossings, ss_hot with rscale = cscale = 0.85: the divider misses its count at the 7.7 GHz band
+         edge (crossing_ss_passives).
    * - R2
      - The deterministic-jitter split was wrong: theta 4 ps x beta 0.6 to 0.8 gives 6.6 to 7.4 ps against
        6, and the divider's delay moves theta by about +10 / -7 ps over the corners.
@@ -66,19 +71,20 @@ The plan's first review (R1 to R12)
      - One REF buffer in sl_inj feeds the injector's replica stage and REFB; REFB clocks the sampler and
        the divider; the sampler's clock path holds a replica of the CKDIV buffer and of the divider's output
        flop; CKDIV is taken from n2, one stage before NINJ (case 2). REFB is delayed by a stage starved from
-       VCN and two inverters (L2). theta is now bounded through the pull and split as in P5. Not built:
-       theta and beta at N = 10 and 18 (part_align's align_at is written, but no bench calls it).
+       VCN and two inverters (L2). The sampler's strong-arm has an always-on NMOS between its drains (Ns12,
+       P5). theta is bounded through the pull and split as in P5. Not built: theta and beta at N = 10 and
+       18 (part_align's align_at is written, but no bench calls it: align_n10_n18).
      - blocks, alignment part (alone `make align`): sampler balance, path skew, beta at N = 16, five
        corners. Loop bench: theta_ps, pull_ps and dj_pp_ps on the whole transistor loop, five corners.
-     - * signoff sim, blocks, tt: sampler balance -0.015 ps, path skew -0.76 ps, beta 0.677.
-       * signoff sim, loop, tt: DJ 5.30 ps, pull +0.13 ps, theta -15.4 ps (theta is the replica stage's
-         fall against NINJ's free-running edge; the transfer curve's zero lies away from that fall, and
-         the pull is the figure that counts).
-       * signoff sim, loop, ss_hot: DJ 6.50 ps, missed; ff_hot: DJ 8.22 ps, missed
-         (sealock:spec:deterministic_jitter).
-       * ss_cold and ff_cold: no loop run (sealock:spec:loop_lock). Alignment part fails at ss_cold, ss_hot
-         and ff_hot (align_corners).
-       * N = 10 and 18: not run.
+     - * signoff sim, blocks, five corners: sampler balance -1.02 (tt), -1.02 (ss_cold), -1.84 (ss_hot),
+         -1.01 (ff_cold), -1.44 ps (ff_hot); path skew -0.76, -5.34, +0.62, -1.03, +3.46 ps; beta 0.676,
+         0.725, 0.661, 0.740, 0.641 (against the plan's split: P5).
+       * signoff sim, loop, five corners: DJ 3.93 (tt), 2.11 (ss_cold), 4.26 (ss_hot), 4.59 (ff_cold) ps;
+         ff_hot 6.18 ps, missed against 6 (sealock:spec:deterministic_jitter). Pull -1.19, -2.24, -0.43,
+         -1.43, +0.76 ps; theta -13.5, -17.1, -14.1, -12.5, -11.5 ps (theta is the replica stage's fall
+         against NINJ's free-running edge; the transfer curve's zero lies away from that fall, and the pull
+         is the figure that counts).
+       * N = 10 and 18: not run (align_n10_n18).
    * - R3
      - A pull-down with a short pulse only advances late edges, so early edges, and the fast half of
        dither, ripple and noise, go uncorrected.
@@ -86,33 +92,43 @@ The plan's first review (R1 to R12)
      - sl_inj pulls NINJ up (a starved pull-up mirrored from VCN) from REF's rise until the replica stage
        falls, then down (an slvt switch over a 48-fin sink on VCN) in a starved window after it: early
        edges are retarded and late ones advanced.
-     - blocks, alignment part: the transfer curve at 0, +-2, +-5, +-10, +-20, +-30 and +-50 ps and at two
-       points 1 ps either side of its zero, beta, beta_early and beta_late, five corners (`make review-r3`
-       runs it alone at tt). Supply bench: beta from four injections, five corners. Loop model: +20 and
-       -20 ps REF steps (`sealock-bench model` on a fit). Loop bench: a +20 ps REF step at cycle 8.
-       `make unit`: test_align "late REF retards, early REF advances".
-     - * signoff sim, blocks, tt: beta 0.677 (early 0.669, late 0.683).
-       * signoff sim, supply, tt: beta 0.676; ff_cold: beta 0.74.
-       * signoff sim, blocks, ff_cold: ran; its curve is not copied here.
-       * signoff sim, blocks, ss_cold, ss_hot and ff_hot: no curve; the outer injections, placed at -50 ps
-         (ss_cold, ss_hot) and +2 ps (ff_hot), met -75.2, -66.4 and +8.1 ps (align_corners,
-         sealock:spec:range_low).
+     - blocks, alignment part: the transfer curve at +-3, +-5, +-10, +-20, +-30 and +-50 ps about its zero,
+       at -80 and -100 ps, and at two points 1 ps either side of its zero, placed from a nine-point pilot
+       run; beta, beta_early and beta_late, five corners (`make review-r3` runs it alone at tt). Supply
+       bench: beta from four injections, five corners. Loop model: +20 and -20 ps REF steps (`sealock-bench
+       model` on a fit). Loop bench: a +20 ps REF step at cycle 8, and the model's run of the same step on
+       the loop's own step fit. `make unit`: test_align "late REF retards, early REF advances".
+     - * signoff sim, blocks, five corners: beta (early, late) 0.676 (0.671, 0.681) at tt, 0.725 (0.727,
+         0.724) ss_cold, 0.661 (0.665, 0.657) ss_hot, 0.740 (0.737, 0.743) ff_cold, 0.641 (0.635, 0.645)
+         ff_hot; the curve's zero at +4.50, -1.73, +3.49, +4.68 and +9.31 ps; at tt the early side still
+         pulls 51.3 ps at 92.7 ps early.
+       * signoff sim, supply, five corners: beta 0.676, 0.727, 0.661, 0.740, 0.644.
+       * signoff sim, loop, five corners: the +20 ps step is pulled back at every corner; decay 1.23 (tt),
+         0.54 (ss_cold), 0.96 (ss_hot), 1.61 (ff_cold), 1.74 cycles (ff_hot); the model's comparison is P4.
    * - R4
      - A band search at mid-trim on 64-cycle counts (1.56%) picks a band whose trim cannot reach the
        target, and 96-cycle trim counts resolve only 26 LSB, so injection starts up to 1% off.
      - High
      - sl_ctrl searches the band at trim 0 for the highest band that counts below the target: three steps
        on 64-cycle counts, the last on a 256-cycle count that a band passes only 3 or more counts below 256.
-       The trim search decides bits 7 and 6 on 64-cycle counts and bits 5 and 4 on 256-cycle counts, then
-       takes the middle of the last 16 codes. Every count waits 8 settling cycles. The sequence takes about
-       1300 REF cycles (plan 1232).
+       A band whose 64-cycle count equals its window is counted again over 256 cycles, and the recount
+       decides. The trim search decides bits 7 and 6 on 64-cycle counts and bit 5 on a 256-cycle count, and
+       stops in the middle of a 32-code bin clear of both rails, within 16 codes of the target, which the
+       pull-in covers; only in a bin at a rail is bit 4 decided (256 cycles; the trial at code 16 keeps its
+       bit unless the count is surely fast, 257 or more), then the middle of its 16 codes. Every count waits
+       8 settling cycles. From start to lock about 1040 REF cycles, about 1300 when the trim lands near a
+       rail (doc/sl_ctrl.md; plan 1232).
      - Logic bench (`make logic`, no corners): start states at N = 10 to 18 on the tt fit and on fits 15%
        slow and fast or with a 20% wider trim span, targets at band edges (edge cases). blocks, model part:
-       lock_us, the worst N from every divider start state on the corner's own fit, five corners.
-     - * signoff sim, blocks, tt: lock 5.48 us (N = 14).
-       * signoff sim, blocks, ff_cold: 7.976 us, missed against 6 (sealock:spec:lock_time).
-       * signoff sim, blocks, ss_cold, ss_hot and ff_hot: no fit, the bench fails (sealock:spec:lock_time).
-       * logic: 0 of 50 cases failed; 5.2 to 5.45 us over N on the tt fit (doc/sl_ctrl.md).
+       lock_us, the worst N from every divider start state on the corner's own fit, five corners. The same
+       model routine run on the blocks bench's fits with the final sl_ctrl.
+     - * lock routine, final sl_ctrl: 4.26 to 5.19 us at every corner, against 6: tt 4.78, ss_cold 5.19,
+         ss_hot 4.26, ff_cold 5.19, ff_hot 5.19 us.
+       * signoff sim, blocks, five corners, before af8e322's change to sl_ctrl: 4.78 (tt, N = 14), 5.19
+         (ss_cold), 4.26 (ss_hot), 5.19 us (ff_cold); ff_hot 6.89 us (N = 17), missed against 6, the bottom
+         bin's trial at 16 codes that af8e322 mends (sealock:spec:lock_time, which signoff/pending does not
+         carry: the next blocks run shows whether it must).
+       * logic: 0 of 50 cases failed (before af8e322).
    * - R5
      - The lock flag needed 64 cycles while the transistor loop ran 40 to 60, so loop.locked could never be
        1; a 100-cycle run costs over 30 minutes a corner.
@@ -121,29 +137,30 @@ The plan's first review (R1 to R12)
        over the last 16 REF cycles. The run is 28 REF cycles from the tuned code with a +20 ps REF step at
        cycle 8. sl_ctrl's lock detector is 4 windows of 8 cycles and the 64-cycle count. Not built: the
        two-run form; the bench's test does not check that every REF period holds N ring edges, which the
-       architecture's definition of locked includes.
+       architecture's definition of locked includes (loop_lock_edges).
      - Loop bench (`sealock-bench loop`, `make loop`), five corners, printing cpu_min_loop and
        cpu_min_bench. `make unit`: test_measure's locked cases.
-     - * signoff sim, loop, tt: locked, DIV within 3.5 ps of the strobe; 9.2 CPU minutes for the 28 cycles,
-         10.8 for the bench.
-       * signoff sim, loop, ss_hot and ff_hot: locked.
-       * signoff sim, loop, ss_cold and ff_cold: no operating point in the tuning run
-         (sealock:spec:loop_lock, cold_tuning_op).
+     - * signoff sim, loop, five corners: locked at every corner; DIV within 3.44 (tt), 3.92 (ss_cold), 2.94
+         (ss_hot), 5.39 (ff_cold) and 7.57 ps (ff_hot) of the strobe. 12.4 to 13.6 CPU minutes for the 28
+         cycles, 17.0 to 18.6 for the bench (loop_cpu).
+       * N ring edges in every REF period: not checked (loop_lock_edges).
    * - R6
      - Bias and DAC-chain noise is frequency noise common to all five stages: one 10 uA device gives about
        4 to 6 ps after injection at ss_hot (estimate), the whole random-jitter budget.
      - High
      - A budget line of its own (1.5 ps). ITRIM is about 100 uA at tt (Imin 83 to 126 uA over the corners);
-       VBN is filtered by 32 kohm and 600 fF to VSS, a 5.5 to 6 MHz pole with the trim DAC's gates. The
-       noise bench treats noise on VBN, ITRIM, VCP and VCN as frequency noise common to all stages, shaped
-       by the corner's beta. The line is not met: the chain's noise, mostly the band DAC's pass gates and
-       the filter resistor, is about five times its budget.
+       VBN is filtered by 32 kohm and 600 fF to VSS, a 5.5 to 6 MHz pole with the trim DAC's gates. The band
+       DAC's pass gates are slvt with 4 fins. The noise bench treats noise on VBN, ITRIM, VCP and VCN as
+       frequency noise common to all stages, shaped by the corner's beta. The line is not met: the chain's
+       noise, mostly the bias filter resistor and the band DAC's VCN device, diode and leg 0, is about four
+       times its budget.
      - Noise bench (`sealock-bench noise`; `make plot-noise` at ss_cold), judged at ss_cold and ss_hot.
        `make unit`: test_noise.
-     - * signoff sim, noise, tt: 8.26 ps (ring devices 2.57 ps, bias and DAC chain 7.85 ps).
-       * signoff sim, noise, ss_hot: 10.07 ps, missed against 4 (sealock:spec:random_jitter).
-       * signoff sim, noise, ss_cold: stops on the ring .noise run's operating point
-         (sealock:spec:random_jitter, sl_inj_cold).
+     - * signoff sim, noise, ss_cold: 6.58 ps, missed against 4 (ring devices 2.75 ps, bias and DAC chain
+         5.97 ps: band DAC 5.10, bias 2.77, trim DAC 1.42); ss_hot: 7.22 ps, missed (2.87; 6.63: 5.52, 3.26,
+         1.66) (sealock:spec:random_jitter). Largest chain sources at 10 MHz: the bias filter resistor 31 and
+         28%, the band DAC's VCN device 16%, its diode 11 and 10%, its leg 0 10 and 9%.
+       * tt: not run since the pass gates changed (the bench is judged at the slow corners).
    * - R7
      - The top of the range is short (5.9 GHz x 0.75 = 4.43 GHz at ss), and the trim span was set in
        current while overlap is judged in frequency, so a ring with g 0.6 leaves gaps.
@@ -152,10 +169,13 @@ The plan's first review (R1 to R12)
        measured in frequency, band by band, through the bias, both DACs and the ring with its loads (L7).
        The g window of 0.83 to 1 gave way to the bound on g's spread (P1); g is printed for every band.
      - blocks, chain part: fmin_ghz, fmax_ghz, overlap_pct and g_b0 to g_b15, five corners.
-     - * signoff sim, blocks, tt: 1.956 to 5.982 GHz, least overlap 1.61%.
-       * signoff sim, blocks, ff_cold: 1.969 to 5.920 GHz, least overlap 1.09%.
-       * signoff sim, blocks, ss_cold, ss_hot and ff_hot: the bench fails, so no range is judged
-         (sealock:spec:range_low, range_high, band_overlap).
+     - * signoff sim, blocks, five corners: 1.956 to 5.982 GHz, least overlap 1.64% (tt); 1.860 to 5.665
+         GHz, 1.45% (ss_cold); 1.973 to 6.040, 2.15% (ss_hot); 1.969 to 5.920, 1.11% (ff_cold); 2.143 to
+         6.488, 1.85% (ff_hot): range_low, range_high and band_overlap met. g 0.866 (ss_hot) to 0.973
+         (ss_cold).
+       * make crossings: ff with rscale = cscale = 1.15 meets thinly at ff_cold, range to 4.526 GHz and
+         overlap 1.01% (crossing_ff_passives); ss with 0.85 gives no range at ss_cold or ss_hot, the blocks
+         bench fails (crossing_ss_passives); ff_hot at 0.665 V: 2.272 to 6.844 GHz, 1.93%.
    * - R8
      - The S/beta window: SIJ needs beta high and DJ needs it low, and a lightly starved ring has S near 1
        at 0.665 V (estimate), about 100 ps p-p.
@@ -167,11 +187,14 @@ The plan's first review (R1 to R12)
        injection was not strengthened for S.
      - Supply bench (`sealock-bench supply`): S, beta, s_over_beta, then the model's 5 mV, 20 MHz ripple
        run for sij_pp_ps, five corners; the ripple run takes the corner's S and beta and the rest of the tt
-       fit. `make unit`: test_model's ripple cases, test_chain's modulation fit.
-     - * signoff sim, supply, tt: 16.7 ps (S +0.186, beta 0.676).
-       * signoff sim, supply, ss_cold: 14.0 ps; ss_hot: 21.0 ps; ff_hot: 21.5 ps.
-       * signoff sim, supply, ff_cold: 38.7 ps (S +0.518, beta 0.74, abs(S) / beta 0.70, at the plan's
-         bound).
+       fit. The fault bias_filter_cap (tests/faults, sl_bias's filter capacitor a quarter of its value) must
+       fail spec:supply_jitter. `make unit`: test_model's ripple cases, test_chain's modulation fit.
+     - * signoff sim, supply, five corners: 16.11 ps (S +0.179, beta 0.676) at tt; 13.58 (S -0.149, 0.727)
+         ss_cold; 20.56 (S -0.218, 0.661) ss_hot; 38.45 (S +0.514, 0.740, abs(S) / beta 0.70, at the plan's
+         bound) ff_cold; 20.60 (S +0.237, 0.644) ff_hot. supply_jitter met, worst 38.45 ps against 50.
+       * make crossings: 11.05 to 27.23 ps in its five cases.
+       * Fault bias_filter_cap: no signoff fault run recorded here; its patch notes a run at tt and ff_cold,
+         S 0.97 and 1.41, 97 and 150 ps against 50.
    * - R9
      - Injection can hold the ring on (N +- 1) x REF after a BAND or N write: EARLY alternates, so lock is
        declared and loss of lock never fires.
@@ -182,7 +205,7 @@ The plan's first review (R1 to R12)
        with CTRL.resume). sl_div loads a new N at its terminal count.
      - Logic bench: band_write_up, band_write_down, band_write_far, n_write_12, n_write_18 and the bad_n
        cases. The logic fault lock_count_ignored (tests/faults) must fail spec:logic_bench.
-     - * logic: 0 of 50 cases failed, 0 unknown outputs (README's results).
+     - * logic: 0 of 50 cases failed, 0 unknown outputs (before af8e322's change to sl_ctrl).
        * The fault lock_count_ignored was caught by the logic bench when it was added (commit 86fcf08).
    * - R10
      - RETAIN from the REF domain releases at a random phase of CKIN: the latch holds either level and about
@@ -193,10 +216,14 @@ The plan's first review (R1 to R12)
        is retimed inside sl_ring by a latch open while n1 is low. Open: after a ring reset with RETAIN high,
        one whole CKIN pulse passes to CKOUT.
      - Glitch bench (`sealock-bench glitch`, `make glitch`): RETAIN and PAUSE at 16 phases at 2.5 and 4.5
-       GHz and a 1 us pause, five corners. `make review-r10`: blk_retain at 16 phases at 2.5, 4.0 and 4.5
-       GHz, tt. `make unit`: test_glitch.
-     - * signoff sim, glitch, tt, ss_cold, ss_hot, ff_cold and ff_hot: 0 runt pulses.
+       GHz and a 1 us pause, five corners. The fault retain_latch_phase (tests/faults, sl_retain's enable
+       latch on the wrong phase) must fail spec:glitch_free. `make review-r10`: blk_retain at 16 phases at
+       2.5, 4.0 and 4.5 GHz, tt. `make unit`: test_glitch.
+     - * signoff sim, glitch, five corners: 0 runt pulses in 66 cases at every corner; shortest pulse 46.6%
+         of the period (ff_hot, 2.5 GHz) and more.
+       * make crossings: 0 runt pulses in its five cases.
        * blk_retain at 4 GHz, phase 0, on the static cell, five corners: 0 runts (doc/sl_retain.md).
+       * Fault retain_latch_phase: no signoff fault run recorded here.
        * The start-up pulse: sl_retain_start_pulse.
    * - R11
      - Range is judged at trims 0 and 255 while loss of lock fires at a rail: at ss, N = 18, the lock code
@@ -204,17 +231,21 @@ The plan's first review (R1 to R12)
      - High
      - In sl_ctrl a rail counts as loss of lock only while the decisions push past it for LOCKCFG cycles
        (32 after reset); with auto relock two searches are tried, then fail; before the first lock a rail
-       push or 511 cycles without lock fail the try. A trim search that ends in the top or bottom 16 codes
-       steps the band toward that rail and searches once more; at band 15 or 0 a 256-cycle count at the
-       rail decides fail. Not shown: that the locked code of every N sits 16 codes from either rail at every
-       corner; the chain part prints code_rail_margin at 4 GHz only.
+       push or 511 cycles without lock fail the try. A trim search whose bits 7 to 5 land in the top or
+       bottom 32 codes decides bit 4, and one that ends in the top or bottom 16 codes steps the band toward
+       that rail and searches once more; at band 15 or 0 a 256-cycle count at the rail decides fail. Not
+       shown: that the locked code of every N sits 16 codes from either rail at every corner; the chain part
+       prints code_rail_margin at 4 GHz only, and the band search keeps clear of the low rail only
+       (search_rail_margin).
      - Logic bench: outside_above and outside_below at 0.3% and 20%, with and without auto relock;
        rail_top_b9. blocks, chain part: code_rail_margin at 4 GHz. blocks, model part: lock at every
        N = 10 to 18 on the corner's fit.
-     - * logic: 0 of 50 cases failed.
-       * signoff sim, blocks, tt and ff_cold: the model locked every N from every divider start state.
-       * signoff sim, loop, tt: tuned to band 10, trim 80 (README).
-       * signoff sim, blocks, ss_cold, ss_hot and ff_hot: no fit (sealock:spec:lock_time).
+     - * logic: 0 of 50 cases failed (before af8e322).
+       * signoff sim, blocks, five corners: code_rail_margin at 4 GHz 81 (tt), 34 (ss_cold), 42 (ss_hot),
+         103 (ff_cold), 38 (ff_hot); the model locked every N from every divider start state on each corner's
+         fit (lock figures: R4).
+       * signoff sim, loop, five corners: tuned to band 10 at trim 80 (tt), 222 (ss_cold), 38 (ss_hot), 104
+         (ff_cold); band 9 at trim 35 (ff_hot).
    * - R12
      - In the searches and in pause the TSPC's dynamic nodes leak while CK stops, and REF pulses during a
        pause clock a stopped ring.
@@ -227,10 +258,12 @@ The plan's first review (R1 to R12)
        through a pause, then a SYNC reload. Glitch bench: the PAUSE cases and the 1 us pause. `make
        div-reset`: sl_div's operating point with RST held and no initial condition, N = 10 to 18, five
        corners. blocks, model part: relock after a pause.
-     - * logic: 0 of 50 cases failed.
-       * signoff sim, glitch, all five corners: 0 runt pulses.
-       * signoff sim, blocks, tt: relock 17 cycles, against the stretch row's 12 (model; missed).
-       * signoff sim, blocks, tt and ff_cold: divider part passed; other corners as R1.
+     - * logic: 0 of 50 cases failed (before af8e322).
+       * signoff sim, glitch, five corners: 0 runt pulses; drift of a stored node over the 1 us pause at most
+         0.012 mV (ff_hot).
+       * signoff sim, blocks, five corners: the divider part passed (DIV held low through the pause, then a
+         SYNC reload); relock 17 cycles at tt, ss_cold, ss_hot and ff_hot and 22 at ff_cold, against the
+         stretch row's 12 (model; missed).
        * `make div-reset`: its last run is not recorded here.
 
 Review of the revised plan (P1 to P5)
@@ -251,28 +284,34 @@ Review of the revised plan (P1 to P5)
      - High
      - The bound is on g's spread: the chain part prints codes_needed = g_max x (1.087^(1/g_min) - 1) /
        0.04% from the measured g of every band, with g_min, g_max and lsb_pct. slvt stage switches and
-       32-fin starve devices keep g near 0.90 to 0.94 at tt (sl_fsdac and sl_ring notes). No row judges
-       codes_needed against 255: it is printed only. The supply share is as R8: not built as a share.
+       32-fin starve devices keep g near 0.89 to 0.94 at tt (sl_fsdac and sl_ring notes). No row judges
+       codes_needed against 255: it is printed only (codes_needed_check). The supply share is as R8: not
+       built as a share.
      - blocks, chain part, five corners. `make unit`: test_chain "codes needed" cases. S: supply bench
        (R8).
-     - * signoff sim, blocks, tt and ff_cold: printed; not copied here.
-       * signoff sim, blocks, ss_hot: the chain part stops on its checks (chain_kick); ss_cold and ff_hot:
-         the bench fails on its alignment part, so nothing is judged there (sealock:spec:range_low).
+     - * signoff sim, blocks, five corners: codes_needed 230.5 (tt), 240.2 (ss_cold), 242.9 (ss_hot), 223.7
+         (ff_cold), 228.5 (ff_hot), all within 255 but not judged (codes_needed_check); g_min to g_max 0.892
+         to 0.941 at tt, 0.866 to 0.961 at ss_hot, 0.886 to 0.973 at ss_cold.
    * - P2
      - The plan's bench budgets add to 182 CPU minutes at five corners before faults, about 244 with them,
        past CI's limit on 2 cores; a loop that settles in 30 to 43 cycles must run whole.
      - Medium
      - Supply, glitch and noise are short benches of their own beside blocks; the loop takes the chain's
        code (three short chain runs), corrects it on the whole core in at most three runs, and runs 28 REF
-       cycles. The one fault built, lock_count_ignored, is aimed at the logic bench. Not built: each
-       bench's share measured with it running alone (every figure so far was taken with other runs on the
-       machine), the circuit and layout faults, and a recorded CI total against 180 minutes.
+       cycles. Three faults are built, none at the loop bench: lock_count_ignored (logic bench),
+       retain_latch_phase (glitch bench) and bias_filter_cap (supply bench, the model-row fault). Not built:
+       each bench's share measured with it running alone (every figure so far was taken with other runs on
+       the machine: cpu_alone), the layout fault (fault_layout), and a recorded CI total against 180
+       minutes.
      - cpu_min printed by every bench (signoff keeps it in each run's command.log); `make test` prints the
        sign-off run's CPU time.
-     - * signoff sim, each bench, tt, machine shared: loop 10.8 (9.2 for the 28 cycles), blocks 5.2,
-         supply 1.8, noise 2.4, glitch 2.1, buffer_mm 1.8 CPU minutes (README); shares 12, 6, 1.5, 3, 3, 2.
-       * Over their shares: blocks_cpu (divider part 3.4 against 1), supply_cpu.
-       * Faults not built: fault_circuit_model, fault_circuit, fault_layout.
+     - * CPU minutes a corner, machine shared: loop 17.0 to 18.6 (12.4 to 13.6 for the 28 cycles), blocks
+         5.83 to 6.20, glitch 3.22 to 3.52, noise 2.82 and 2.88 (slow corners), sampler_mm 1.75 to 2.13,
+         supply 1.80 to 2.01, buffer_mm 1.88 to 1.98, logic 0.21 once; shares 12, 6, 3, 3, 2, 1.5, 2, 1.
+       * Over their shares: loop_cpu, blocks_cpu, sampler_mm_cpu, supply_cpu; glitch at every corner (no row
+         of signoff/pending carries it).
+       * Arithmetic here: these runs add to about 171 CPU minutes before faults and flow; the two circuit
+         faults rerun glitch and supply at five corners, about 26 more, and flow's 8 once.
    * - P3
      - In the two-run form an unfitted divider delay starts the transistor run about 4.5 LSB off its lock
        code, and a lock test made only on the behavioural settling would pass a loop 11 ps off.
@@ -280,40 +319,50 @@ Review of the revised plan (P1 to P5)
      - The lock test is applied to the transistor run, which is the loop bench's only run: the whole
        transistor loop runs at every corner. The two-run form and its fits (the divider's delay, the
        transfer curve's zero) were not built, and the run is a fixed 28 cycles, not run until the trim holds
-       two adjacent codes.
+       two adjacent codes (loop_settled_run).
      - Loop bench: locked and pull_ps, five corners.
-     - * signoff sim, loop, tt: locked, pull +0.13 ps.
-       * signoff sim, loop, ss_hot: pull +1.54 ps; ff_hot: +2.51 ps, both over the plan's 1.5 ps
-         (sealock:spec:deterministic_jitter).
-       * ss_cold and ff_cold: no loop run (sealock:spec:loop_lock).
+     - * signoff sim, loop, five corners: locked at every corner; pull -1.19 (tt), -2.24 (ss_cold), -0.43
+         (ss_hot), -1.43 (ff_cold), +0.76 ps (ff_hot); ss_cold is over the plan's 1.5 ps (loop_pull).
    * - P4
      - The two-run form's settling run injects through the fitted transfer curve, so the comparison would
        test the model against itself; beta fitted within 10% moves the settling time constant by +20 / -17%.
      - Medium
-     - The +20 ps step is taken in the transistor run (cycle 8). The model's step response
-       (`sealock-bench model`) and the comparison (fit_decay, compare_step) are written and unit-tested, but
-       the loop bench does not run the model's step and prints no settle_err_pct or peak_err_pct. beta is
-       the measured curve's slope at its zero; no 2% fit tolerance is checked.
+     - The +20 ps step is taken in the transistor run (cycle 8). The loop bench then runs the model's step
+       from the same code on its own step fit (seven injections about the transfer curve's zero on the
+       whole core at the tuned code) and compares the two decays (fit_decay, compare_step): settle_err_pct
+       and peak_err_pct are magnitudes, the signed errors printed beside them. A comparison that cannot be
+       made prints its reason and leaves both unprinted, so only their rows fail. beta is the step fit's
+       slope at its zero; no 2% fit tolerance is checked.
      - Rows step_settling and step_peak (loop bench, five corners). `make unit`: test_model's decay fit
        and "step comparison: +20% settling, +10% peak".
-     - * No figure at any corner (sealock:spec:step_settling, sealock:spec:step_peak).
+     - * signoff sim, loop, step_settling: 5.8% (tt), 12.9% (ss_hot), 18.1% (ff_hot) against 20; ff_cold
+         27.7%, missed, the model faster; ss_cold no value, the transistor run's decay fit fails ("the error
+         leaves 15% of its peak within one cycle") (sealock:spec:step_settling).
+       * signoff sim, loop, step_peak: 1.3% (tt), 11.5% (ss_hot), 12.9% (ff_cold), 3.1% (ff_hot); ss_cold no
+         value, as above (sealock:spec:step_peak). What it measures: case 6.
    * - P5
      - The plan gave theta +-2 ps in all and the sampler another +-2 ps, leaving nothing for the REF
        buffer, the replica flop and the injector replica (7 ps in the first loop); at beta 0.8 a 2 ps theta
        is already 1.6 ps of pull.
      - High
      - sl_sampler delays D and its complement equally (an always-on pass gate beside the inverter), with
-       full precharge and buffered latch inputs; REFB's starved stage and two inverters are split so that
-       the injected edge holds still where the sampler balances. The blocks bench prints the sampler's
-       balance (DIV against its strobe), the path skew and an estimate of the pull. Not built: the runs at
-       N = 10 and 18. Open: the balance moves about 0.8 ps with the last decision (sl_sampler_memory).
+       full precharge, buffered latch inputs and an always-on NMOS between the strong-arm's drains (Ns12), so
+       a D edge under a raised strobe leaves no node floating; Ns12 moved the balance on blk_sampler by about
+       -1.2 ps at tt. REFB's starved stage and two inverters are split so that the injected edge holds still
+       where the sampler balances. The blocks bench prints the sampler's balance (DIV against its strobe),
+       the path skew and an estimate of the pull; none is judged against the plan's split. Not built: the
+       runs at N = 10 and 18 (align_n10_n18). Open: the balance's dependence on the time since the last
+       decision, not measured since Ns12 went in (sl_sampler_memory).
      - blocks, alignment part: sampler_balance_ps, path_skew_ps, pull_estimate_ps, five corners. Loop
        bench: pull_ps, five corners. `make unit`: test_align.
-     - * signoff sim, blocks, tt: sampler balance -0.015 ps (limit +-1), path skew -0.76 ps (+-0.8).
-       * signoff sim, loop, tt: pull +0.13 ps; ss_hot +1.54 ps and ff_hot +2.51 ps, over 1.5
-         (sealock:spec:deterministic_jitter).
-       * signoff sim, blocks, ff_cold: ran; not copied here. ss_cold, ss_hot and ff_hot: the alignment part
-         fails (align_corners). Loop at ss_cold and ff_cold: none (sealock:spec:loop_lock).
+     - * signoff sim, blocks, five corners: sampler balance -1.02 (tt), -1.02 (ss_cold), -1.84 (ss_hot),
+         -1.01 (ff_cold), -1.44 ps (ff_hot), all outside the plan's +-1; path skew -0.76, -5.34, +0.62,
+         -1.03, +3.46 ps, outside +-0.8 at ss_cold, ff_cold and ff_hot (no row of signoff/pending carries
+         either); pull estimate -1.21, -4.19, -0.69, -1.53, +1.32 ps.
+       * signoff sim, loop, five corners: pull -1.19 (tt), -2.24 (ss_cold, over 1.5: loop_pull), -0.43
+         (ss_hot), -1.43 (ff_cold), +0.76 ps (ff_hot).
+       * signoff sim, sampler_mm, five corners: the nominal sampler's dependence on its last decision 0.007
+         to 0.021 ps (sl_sampler_memory).
 
 The project's second review of the plan (cases 1 to 6)
 ------------------------------------------------------
@@ -352,13 +401,17 @@ The project's second review of the plan (cases 1 to 6)
      - Tracking balances the sampler, so an untrimmed sampler offset pulls every injection by beta times
        the offset, which the plan's DJ budget left out.
      - Medium
-     - sampler_mm prints dj_with_offset_ps, a recorded DJ plus 0.68 x the offset, and dj_with_offset_fits,
-       but does not fail on it; its recorded DJ (3.46 ps tt, 2.72 ss_hot, 5.51 ff_hot) are the first locked
-       loop's, not this issue's. Not done as planned.
+     - sampler_mm runs at all five corners (since the always-on drain device Ns12) and judges the offset,
+       abs mean + 3 sigma over 30 seeds, against 15 ps. It prints dj_with_offset_ps, a recorded DJ plus 0.68
+       x the offset, and dj_with_offset_fits at tt, ss_hot and ff_hot only, and does not fail on it; its
+       recorded DJ (3.46 ps tt, 2.72 ss_hot, 5.51 ff_hot) are the first locked loop's, not this issue's. Not
+       done as planned (sampler_offset_in_dj).
      - sampler_mm (`sealock-bench sampler_mm`, `make mismatch`), five corners.
-     - * signoff sim, sampler_mm, every corner: the nominal run stops on "timestep too small"
-         (sealock:spec:sampler_offset).
-       * With this issue's ff_hot DJ the sum would be worse still (sampler_offset_in_dj).
+     - * signoff sim, sampler_mm, five corners: offset 1.75 (tt), 1.85 (ss_cold), 2.92 (ss_hot), 1.16
+         (ff_cold), 1.89 ps (ff_hot); sampler_offset met, worst 2.92 ps against 15. dj_with_offset 4.65 (tt),
+         4.71 (ss_hot), 6.80 ps (ff_hot, does not fit 6); not formed at ss_cold and ff_cold.
+       * Arithmetic here, this issue's loop DJ plus the loop's beta x the offset: 5.10 (tt), 3.45 (ss_cold),
+         6.19 (ss_hot), 5.44 (ff_cold), 7.40 ps (ff_hot) against 6 (sampler_offset_in_dj).
    * - 4
      - No bench checks the trim DAC's mismatch; a 3-sigma step of several LSB at the major code transition
        would add about 13 ps of deterministic jitter.
@@ -372,21 +425,30 @@ The project's second review of the plan (cases 1 to 6)
        rail, so a second search pushes lock time to 7.2 us.
      - Medium
      - The band search's last 256-cycle count passes a band only when it counts 3 or more below 256 at trim
-       0, which keeps about 16 codes from the low rail. The upper rail is not checked in the band search: a
-       target near a band's top still ends the trim search in its top 16 codes, and the second search one
-       band up follows.
+       0, which keeps about 16 codes from the low rail, and a band whose 64-cycle count equals the target is
+       recounted over 256 cycles. The trim search stops at a 32-code bin clear of both rails, so a target
+       within 32 codes of a rail costs one 256-cycle count more, not a second search; at code 16 the trial
+       keeps its bit unless the count is surely fast. The upper rail is not checked in the band search: a
+       target in a band's top 16 codes still ends the trim search there, and the second search one band up
+       follows (search_rail_margin).
      - Logic bench: the edge cases at band edges and the start states. blocks, model part: lock_us, five
        corners.
-     - * logic: 0 of 50 cases failed.
-       * signoff sim, blocks, tt: 5.48 us; ff_cold: 7.976 us, missed (sealock:spec:lock_time).
+     - * logic: 0 of 50 cases failed (before af8e322).
+       * lock routine, final sl_ctrl: 4.26 to 5.19 us at every corner (R4).
+       * signoff sim, blocks, before af8e322: ff_hot 6.89 us, missed (R4).
    * - 6
      - The step-peak comparison takes the largest phase error, which is the applied 20 ps step in both the
        model and the transistors, so it cannot see a wrong tracking gain.
      - Medium
-     - Not built: fit_decay's peak is still the largest deviation from the step on, which is the applied
-       step (test_model checks that definition), and the comparison is not wired into the loop bench.
+     - The loop bench runs the model's step and compares its peak with the transistor run's (P4), but
+       fit_decay's peak is still the largest deviation from the settled value from the step on, which is the
+       applied step in both runs (test_model checks that definition), so the comparison still cannot see a
+       wrong tracking gain. Open (step_peak_definition).
      - Row step_peak (loop bench, five corners).
-     - * No figure at any corner (sealock:spec:step_peak).
+     - * signoff sim, loop, five corners: the transistor run's peak -21.8 (tt), -17.0 (ss_cold), -20.2
+         (ss_hot), -27.4 (ff_cold), -25.3 ps (ff_hot) after the 20 ps step, the model's -22.0, none, -17.9,
+         -23.9, -24.5 ps: the applied step in both; peak_err_pct as P4 (sealock:spec:step_peak at ss_cold,
+         step_peak_definition).
 
 Review of the first loop (L1 to L11)
 ------------------------------------
@@ -411,24 +473,23 @@ Review of the first loop (L1 to L11)
        VDD, as first planned, still kicked 26 ps at 127 to 128 (doc/failures.md).
      - blocks, chain part: kick_ps for 55/56, 63/64 and 127/128 both ways at the 4 GHz band, five corners.
        `make review-l1`: blk_trim_kick at band 10, tt. `make unit`: test_chain's kick cases.
-     - * signoff sim, blocks, tt: 0.18 to 1.82 ps.
-       * signoff sim, blocks, ff_hot: 2.44 ps, missed against 2 (chain_kick).
-       * signoff sim, blocks, ss_hot: the chain part stops on its checks (chain_kick).
-       * ss_cold and ff_cold: not copied here.
+     - * signoff sim, blocks, five corners: largest kick 1.85 (tt), 1.40 (ss_cold), 1.82 (ss_hot), 1.89
+         (ff_cold) ps, 0.15 to 1.85 ps at tt; ff_hot 2.48 ps (128 to 127), over the architecture's 2
+         (chain_kick).
    * - L2
      - The sampler balanced about 17 ps from the injection's zero, so every period was pulled -11.8 ps and
        the 10 ps lock window was missed.
      - High
      - REFB, the sampler's and divider's clock, is delayed in sl_inj by a stage starved from VCN (10 fins)
        and two inverters, so the strobe follows the ring's stage delay over the bands. sl_sampler delays D
-       and its complement equally and precharges every node of its stack. See P5 for the split.
+       and its complement equally, precharges every node of its stack and holds an always-on NMOS between
+       its strong-arm's drains (Ns12). See P5 for the split.
      - Loop bench: pull_ps, five corners. blocks, alignment part: sampler_balance_ps (what the review
        called the sampler bench's balance), five corners.
-     - * signoff sim, loop, tt: pull +0.13 ps; signoff sim, blocks, tt: balance -0.015 ps.
-       * signoff sim, loop, ss_hot: +1.54 ps; ff_hot: +2.51 ps, over 1.5
-         (sealock:spec:deterministic_jitter).
-       * ss_cold and ff_cold: no loop (sealock:spec:loop_lock); the balance at ss_cold, ss_hot and ff_hot:
-         alignment part fails (align_corners); the balance's memory (sl_sampler_memory).
+     - * signoff sim, loop, five corners: pull -1.19 (tt), -0.43 (ss_hot), -1.43 (ff_cold), +0.76 ps
+         (ff_hot); ss_cold -2.24 ps, over 1.5 (loop_pull).
+       * signoff sim, blocks, five corners: balance -1.01 to -1.84 ps (P5).
+       * The balance's memory: sl_sampler_memory.
    * - L3
      - Pull-in at one LSB a cycle overshot about 5 codes and the 8-count accumulator walked back too slowly:
        over 40 cycles to settle.
@@ -436,39 +497,45 @@ Review of the first loop (L1 to L11)
      - sl_ctrl pulls in one LSB every two cycles, backs off one LSB at the first reversal, then steps after
        four net decisions of one sign, and pulses SYNC again every 16 equal decisions while acquiring. The
        loop model exists and runs pull-ins from -16, -8, +8 and +16 codes off, but only on the recorded tt
-       fit (`sealock-bench model`, `make model-plots`); the blocks bench runs only lock and relock on each
-       corner's fit.
+       fit (`sealock-bench model`, `make model-plots`; model_pullin_corners); the blocks bench runs only
+       lock and relock on each corner's fit.
      - `make model-plots` (tt fit). Logic bench: resume_offset_m12 and resume_offset_p12. Loop bench:
        settling of the transistor loop, five corners.
      - * Model on the tt fit: 21 to 39 cycles without overshoot (doc/sl_ctrl.md).
-       * signoff sim, loop, tt, ss_hot and ff_hot: locked within the 28 cycles; no settling figure
-         (sealock:spec:step_settling).
-       * ss_cold and ff_cold: no loop (sealock:spec:loop_lock).
+       * signoff sim, loop, five corners: locked within the 28 cycles; the step's settling against the
+         model as P4.
+       * Pull-in on each corner's fit: not run (model_pullin_corners).
    * - L4
      - At ss_cold and ff_cold the operating point of the loop and tuning runs failed at inner stack nodes
        of sl_div: no cold figure existed.
      - High
      - sl_div holds every count bit at one in reset and gives each node between two off devices its own
-       reset device; sl_retain is static. No element was added inside a cell for the simulator. Not mended:
-       the whole-core tuning run still has no operating point at the cold corners (singular at sl_div's
-       inner nodes nfh and nf6), and sl_inj's inner nets have no path to a rail with EN low.
-     - `make div-reset` (five corners, N = 10 to 18); blocks, divider part; loop bench at ss_cold and
-       ff_cold.
-     - * signoff sim, loop, ss_cold and ff_cold: no operating point in the tuning run
-         (sealock:spec:loop_lock, cold_tuning_op).
-       * signoff sim, noise, ss_cold: stops on an operating point (sl_inj_cold).
-       * signoff sim, blocks, ff_cold: the bench ran whole, the divider part among its parts.
+       reset device; sl_retain is static. No element was added inside a cell for the simulator. The loop
+       bench's tuning and loop decks hold the nets that no device defines with the core held (sl_retain's p1
+       and d4; with injection off sl_inj's gate_mid, gate_low, window_source, down_high, down_middle and
+       up_source) at 0 V by `.ic` for the operating point only (held_start in tune.cpp), and loop.sp,
+       loop_tune.sp and glitch.sp put 10 Gohm on every node (`.options rshunt=1e10`), as the noise decks
+       do. Not mended: sl_inj's inner nets have no path to a rail with EN low (sl_inj_cold), and the
+       alignment ring deck's operating point at ss_cold is marginal (align_cold_op).
+     - `make div-reset` (five corners, N = 10 to 18); blocks, divider part; loop and glitch benches at
+       ss_cold and ff_cold; noise bench at ss_cold.
+     - * signoff sim, loop, ss_cold and ff_cold: tuned and locked (DJ 2.11 and 4.59 ps).
+       * signoff sim, glitch, ss_cold and ff_cold: 0 runt pulses.
+       * signoff sim, noise, ss_cold: ran, 6.58 ps (R6).
+       * signoff sim, blocks, ss_cold and ff_cold: the bench ran whole, the divider part among its parts.
    * - L5
      - The loop bench cost 45.5 CPU minutes at tt under CI's load; five corners and the other benches pass
        CI's 120 minutes on 2 cores.
      - Medium
      - Tuning runs on the bias, DAC and ring chain (three short runs), corrected on the whole core in at
-       most three runs; the transistor loop runs 28 REF cycles. Not built: running until settled where that
-       fits in 30 CPU minutes, the two-run form, and shares measured alone (P2).
+       most three runs; the transistor loop runs 28 REF cycles, then the model's step. Not built: running
+       until settled where that fits in 30 CPU minutes (loop_settled_run), the two-run form, and shares
+       measured alone (P2, cpu_alone).
      - cpu_min_loop and cpu_min_bench printed by the loop bench; `make test` prints the sign-off run's CPU
        time.
-     - * signoff sim, loop, tt: 9.2 CPU minutes for the 28 cycles, 10.8 for the bench, machine shared.
-       * CI's total: not recorded here.
+     - * signoff sim, loop, five corners: 12.4 to 13.6 CPU minutes for the 28 cycles, 17.0 to 18.6 for
+         the bench (tt 13.6 and 18.3), machine shared, against the architecture's 12 (loop_cpu).
+       * CI's total: not recorded here (a CI run is in progress).
    * - L6
      - S = -0.76 at tt and -0.80 at ss_hot with beta 0.68: SIJ about 64 to 67 ps against 50; the plan's g
        window forced heavy starving, which puts S near -1.
@@ -510,8 +577,8 @@ Review of the first loop (L1 to L11)
      - Medium
      - Static transmission-gate flops and latch, 56 devices; RETAIN sets the first flop at once.
      - Glitch bench: a 1 us pause at the 4.5 GHz setting on two lanes, one held by RETAIN, five corners.
-     - * signoff sim, glitch, all five corners: 0 runt pulses.
-       * Largest drift of a stored node over the 1 us pause: 0.012 mV at ff_hot (doc/sl_retain.md).
+     - * signoff sim, glitch, five corners: 0 runt pulses; largest drift of a stored node over the 1 us
+         pause 0.012 mV (ff_hot), 0.0004 mV at tt.
    * - L11
      - `make plots` calls gnuplot, which neither .ci/run nor the README's set-up installed.
      - Low
@@ -533,20 +600,21 @@ Smaller points of the first round
    * - sl_ctrl clocked on REF's falling edge; rising REF edges inject
      - Built (rtl/sl_ctrl.sv, sl_inj).
    * - At most 320 devices in the loop
-     - Missed: 450 (loop_devices).
+     - Missed: 451 (loop_devices).
    * - DIV about 50% duty
      - The divider part prints div_duty_dev_*_pct and fails beyond 50 / N + 2%.
    * - The logic's power from the flow added to the loop's
      - Not yet: sl_ctrl has not been through the flow (flow, sealock:spec:flow_setup).
    * - Settling compared as a fitted decay time
-     - fit_decay is built and unit-tested; the comparison is not wired (sealock:spec:step_settling).
+     - Wired in the loop bench (P4): met at tt, ss_hot and ff_hot, missed at ff_cold, no value at ss_cold
+       (sealock:spec:step_settling).
    * - Lock budget counts ring reset and DAC settling
      - The model's lock time runs the whole sequence from reset (R4).
    * - Duty split 1.5% + 2.5%
-     - signoff sim, loop, tt: 51.39%; ss_hot 50.70%, ff_hot 51.31%. signoff sim, buffer_mm, all five
-       corners: within 45 to 55% (tt 49.86 to 53.29%).
+     - signoff sim, loop, five corners: 50.68 (ss_hot) to 51.82% (ff_cold), 51.37% at tt. signoff sim,
+       buffer_mm, five corners: 49.44 to 54.06% (ff_cold), within 45 to 55 (tt 49.86 to 53.29%).
    * - theta and DJ at N = 10 and 18 as well as 16
-     - Not run (R2).
+     - Not run (R2, align_n10_n18).
    * - Counts read with a tolerance of 1
      - The lock and loss-of-lock count passes 63 to 65 of 64.
    * - RETAIN on tracking steps only with CTRL.RETAIN_TRACK
