@@ -163,10 +163,10 @@ build/corner_table: doc/gen/corner_table.cpp
 
 # The five-corner table of the last whole sign-off run (make test or signoff run) into doc/corners.md, and into
 # README.md between its corners markers
+CORNER_RUN ?= signoff run signoff/sealock.toml at commit $(shell git rev-parse --short HEAD), $(shell date -u +%Y-%m-%d)
 corner-table: build/corner_table
 	test -s build/signoff/sealock/spec/values.csv
-	build/corner_table --all-rows signoff/sealock.limits.toml \
-	  "signoff run signoff/sealock.toml, commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" \
+	build/corner_table --all-rows signoff/sealock.limits.toml "$(CORNER_RUN)" \
 	  build/signoff/sealock/spec/values.csv > doc/corners.md
 	grep -q "^<!-- corners begin" README.md && grep -q "^<!-- corners end" README.md
 	awk 'BEGIN { while ((getline line < "doc/corners.md") > 0) table = table line "\n" } \

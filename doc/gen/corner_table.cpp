@@ -7,6 +7,7 @@
 // RUN names the run that made the files (command and commit); it heads the table. Columns follow the order in
 // which the corners first appear. A row with no value at a corner prints "no value"; a value outside the row's
 // limit is marked "miss"; a row that the limits file holds at named corners only prints "not held" elsewhere. Any line that does not parse stops the tool with a non-zero exit.
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
@@ -139,7 +140,8 @@ int main(int argc, char** argv) {
   }
   try {
     std::vector<Row> rows = read_limits(argv[1]);
-    std::map<std::string, std::map<std::string, double>> values;  // row -> where -> value
+    std::map<std::string, std::map<std::string, double>> values;  // row -> where -> value (the worst sample)
+    std::map<std::string, std::map<std::string, std::pair<double, double>>> spread;  // least and greatest
     std::vector<std::string> columns;
     std::map<std::string, std::string> spec_dir;  // column -> the folder of the values.csv that named it
     for (int i = 3; i < argc; ++i) {
@@ -162,7 +164,15 @@ int main(int argc, char** argv) {
         for (const auto& c : columns) known = known || c == where;
         if (!known) columns.push_back(where);
         spec_dir.emplace(where, dir);
-        values[f[0]][where] = number(f[2], argv[i]);
+        double v = number(f[2], argv[i]);
+        auto found = spread[f[0]].find(where);
+        if (found == spread[f[0]].end()) {
+          spread[f[0]][where] = {v, v};
+        } else {
+          found->second.first = std::min(found->second.first, v);
+          found->second.second = std::max(found->second.second, v);
+        }
+        values[f[0]][where] = v;
       }
     }
     for (const auto& [name, unused] : values) {
@@ -197,6 +207,14 @@ int main(int argc, char** argv) {
         double v = 0;
         std::string mark;
         if (it != values[r.name].end()) {
+          // Mismatch rows hold many samples at a corner: the table prints their span and marks a miss when
+          // either end is outside the limit
+          auto [least, greatest] = spread[r.name][c];
+          if (least != greatest) {
+            bool miss = (r.has_min && least < r.min) || (r.has_max && greatest > r.max);
+            std::cout << " " << format(least) << " to " << format(greatest) << (miss ? " miss" : "") << " |";
+            continue;
+          }
           v = it->second;
         } else {
           // signoff leaves a row out of values.csv when any of its runs gave no value; the other runs'
