@@ -95,9 +95,7 @@ reason and best figure, and only SIGNOFF PASS, the sign-off's last line, would s
 | random jitter at tt | not held at tt; 6.58 ps at ss_cold and 7.22 at ss_hot, of which the ring's devices 2.75 and 2.87 ps | noise, estimate |
 | transistors in the loop | 451 (bias 14, trim DAC 39, band DAC 50, ring 47, injector 41, divider 154, sampler 44, retain 56) | every bench's netlist check |
 
-The loop row is from the CI run named in the table; the others from `signoff sim signoff/sealock.toml BENCH
---corner LIST` runs of the same circuits (blocks, supply and noise at commit ddf16ae), with other runs sharing
-the machine.
+These figures are read from the bench logs of the CI run named in the table (loop, blocks, supply and noise).
 
 CPU: that CI run took 199.8 CPU minutes in all (198.7 user, 1.1 system, as `make test` prints them), faults
 included, over the 180 that CI is allowed, with the five corners and the faults sharing eight cores for 41
