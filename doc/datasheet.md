@@ -410,8 +410,8 @@ The chain's range, overlap and trim kick, the injector's beta and the sampler's 
 | doc/plots/noise.png | phase noise by source and the ring's impulse sensitivity at ss_cold (estimate) | `make plot-noise` (doc/plots/noise.gp) |
 | doc/plots/mismatch.png | the sampler's offset and CKOUT's duty, seed by seed, at tt (schematic) | `make plots-mismatch` (doc/plots/mismatch.gp) |
 
-The committed lock.png is from the older 48-cycle loop run (REF step at cycle 12), made before the later changes
-to the bias, injector, divider, sampler and retain netlists, and has not been redrawn from the current 28-cycle
-run. The committed noise.png is from an earlier noise-bench run at ss_cold, where the bench now stops on the
-ring's .noise operating point (signoff/pending). mismatch.png is not committed, because the sampler's mismatch
-bench has no nominal run yet.
+The committed lock.png is drawn by doc/plots/lock.gp from the tt loop trace of the CI run named in doc/corners.md
+(`gnuplot -e "trace='.../loop/tt/loop/trace.txt'" doc/plots/lock.gp`): the injection takes the 20 ps step out
+within three cycles and the trim steps three codes down and back. The committed noise.png is from an earlier
+noise-bench run at ss_cold, before the band DAC's pass gates changed, and has not been redrawn (`make
+plot-noise` now runs there). mismatch.png is not committed; `make plots-mismatch` draws it.
