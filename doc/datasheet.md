@@ -351,34 +351,35 @@ cover transistors and passives spreading apart.
 
 ## Typical corner
 
-Each figure below is from the sign-off bench named beside it, run by itself at tt (0.7 V, 25 C) with `signoff
-sim signoff/sealock.toml BENCH --corner tt`, as recorded in the README's Results table. "Schematic" is a
+Each figure below is from the bench logs of the CI run named in doc/corners.md (`signoff run
+signoff/sealock.toml` in .ci/run on a clean clone of 6861c3d), at tt (0.7 V, 25 C). "Schematic" is a
 transistor simulation, "model" the loop model on the corner's fit from the blocks bench's own runs, and
-"estimate" the random-jitter estimate from impulse sensitivity and .noise shaped by the injection.
+"estimate" the random-jitter estimate from impulse sensitivity and .noise shaped by the injection. The other
+corners are in doc/corners.md.
 
-| figure | specification | value | run | source |
+| figure | specification | value | bench | source |
 |---|---|---|---|---|
-| transistor loop locked | locked | locked, DIV within 3.5 ps of the strobe over the last 16 cycles (window 10 ps), EARLY both ways | signoff sim, loop, tt | schematic |
-| deterministic jitter, p-p within a REF period | at most 6 ps | 5.30 ps | signoff sim, loop, tt | schematic |
-| static phase error, DIV to REFB at the sampler | at most 15 ps | 0.77 ps | signoff sim, loop, tt | schematic |
-| CKOUT duty cycle | 50 +- 4% | 51.39% | signoff sim, loop, tt | schematic |
-| power at 4.0 GHz, analog core | at most 6 mW | 0.348 mW (sl_ctrl not included) | signoff sim, loop, tt | schematic |
-| band and trim for 4.0 GHz; pull a period; theta | | band 10, trim 80 (3.9992 GHz free-running); +0.13 ps; -15.4 ps | signoff sim, loop, tt | schematic |
-| step settling and peak against the model | within 20% | not printed yet | signoff sim, loop, tt | |
-| range, band 0 trim 0 to band 15 trim 255 | 2.5 GHz or lower to 4.5 GHz or higher | 1.956 to 5.982 GHz | signoff sim, blocks, tt | schematic |
-| least band overlap | at least 1% | 1.61% | signoff sim, blocks, tt | schematic |
-| ring phase kick of a trim step, 55/56, 63/64, 127/128 both ways | | 0.18 to 1.82 ps | signoff sim, blocks, tt | schematic |
-| injector beta (early, late); sampler balance | | 0.677 (0.669, 0.683); -0.015 ps | signoff sim, blocks, tt | schematic |
-| lock from reset, searches included, worst N | at most 6 us | 5.48 us (N = 14) | signoff sim, blocks, tt | model |
-| relock after a pause (stretch) | 12 cycles | 17 cycles, missed | signoff sim, blocks, tt | model |
-| analog area | no limit | 942 um2 | signoff sim, blocks, tt | device sizes |
-| supply-induced jitter, 5 mV at 20 MHz | at most 50 ps p-p | 16.7 ps (S = +0.186, beta 0.676) | signoff sim, supply, tt | schematic S and beta, model |
-| random jitter, 1 to 125 MHz | at most 4 ps (held at ss) | 8.26 ps, missed (ring devices 2.57 ps, bias and DAC chain 7.85 ps) | signoff sim, noise, tt | estimate |
-| runt pulses as PAUSE and RETAIN move | 0 | 0 | signoff sim, glitch, tt | schematic |
-| CKOUT duty over 30 mismatch seeds | 45 to 55% | 49.86 to 53.29% | signoff sim, buffer_mm, tt | schematic |
-| sampler offset over 30 seeds | at most 15 ps | no value (the nominal run stops) | signoff sim, sampler_mm, tt | |
-| logic bench | 0 failures, 0 unknowns | 0 of 50 cases failed, 0 unknown outputs | signoff sim, logic (previous run, unchanged since) | RTL with the model |
-| transistors in the loop | | 450 | every bench's netlist check | |
+| transistor loop locked | locked | locked, DIV within 3.4 ps of the strobe over the last 16 cycles (window 10 ps), EARLY both ways | loop | schematic |
+| deterministic jitter, p-p within a REF period | at most 6 ps | 3.93 ps | loop | schematic |
+| static phase error, DIV to REFB at the sampler | at most 15 ps | 1.19 ps | loop | schematic |
+| CKOUT duty cycle | 50 +- 4% | 51.37% | loop | schematic |
+| power at 4.0 GHz, analog core | at most 6 mW | 0.348 mW (sl_ctrl not included) | loop | schematic |
+| band and trim for 4.0 GHz; pull a period; theta | | band 10, trim 80 (3.9995 GHz free-running); -1.19 ps; -13.5 ps | loop | schematic |
+| step settling and peak against the model | at most 20% | 5.8% and 1.3% (model faster, smaller) | loop | model against schematic |
+| range, band 0 trim 0 to band 15 trim 255 | 2.5 GHz or lower to 4.5 GHz or higher | 1.956 to 5.982 GHz | blocks | schematic |
+| least band overlap | at least 1% | 1.64% | blocks | schematic |
+| ring phase kick of a trim step, worst of 55/56, 63/64, 127/128 both ways | | 1.85 ps | blocks | schematic |
+| injector beta (early, late); sampler balance | | 0.676 (0.671, 0.681); -1.02 ps | blocks | schematic |
+| lock from reset, searches included, worst N | at most 6 us | 4.78 us (N = 14) | blocks | model |
+| relock after a pause (stretch) | 12 cycles | 17 cycles, missed | blocks | model |
+| analog area | no limit | 942 um2 | blocks | device sizes |
+| supply-induced jitter, 5 mV at 20 MHz | at most 50 ps p-p | 16.1 ps (S = +0.179, beta 0.676) | supply | schematic S and beta, model |
+| random jitter, 1 to 125 MHz | at most 4 ps, held at ss | not run at tt; 6.58 ps at ss_cold, 7.22 at ss_hot, missed | noise | estimate |
+| runt pulses as PAUSE and RETAIN move | 0 | 0 | glitch | schematic |
+| CKOUT duty over 30 mismatch seeds | 45 to 55% | 49.86 to 53.29% | buffer_mm | schematic |
+| sampler offset over 30 seeds, abs mean + 3 sigma | at most 15 ps | 1.75 ps | sampler_mm | schematic |
+| logic bench | 0 failures, 0 unknowns | 0 of 50 cases failed, 0 unknown outputs | logic | RTL with the model |
+| transistors in the loop | | 451 | every bench's netlist check | |
 
 ### Blocks
 
