@@ -162,16 +162,18 @@ build/corner_table: doc/gen/corner_table.cpp
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
 # The five-corner table of the last whole sign-off run (make test or signoff run) into doc/corners.md, and into
-# README.md between its corners markers
+# README.md and doc/datasheet.md between their corners markers
 CORNER_RUN ?= signoff run signoff/sealock.toml at commit $(shell git rev-parse --short HEAD), $(shell date -u +%Y-%m-%d)
 corner-table: build/corner_table
 	test -s build/signoff/sealock/spec/values.csv
 	build/corner_table --all-rows signoff/sealock.limits.toml "$(CORNER_RUN)" \
 	  build/signoff/sealock/spec/values.csv > doc/corners.md
-	grep -q "^<!-- corners begin" README.md && grep -q "^<!-- corners end" README.md
-	awk 'BEGIN { while ((getline line < "doc/corners.md") > 0) table = table line "\n" } \
-	  /^<!-- corners begin/ { print; printf "%s", table; skip = 1; next } /^<!-- corners end/ { skip = 0 } !skip' \
-	  README.md > build/README.md && mv build/README.md README.md
+	for f in README.md doc/datasheet.md; do \
+	  grep -q "^<!-- corners begin" $$f && grep -q "^<!-- corners end" $$f || exit 1; \
+	  awk 'BEGIN { while ((getline line < "doc/corners.md") > 0) table = table line "\n" } \
+	    /^<!-- corners begin/ { print; printf "%s", table; skip = 1; next } /^<!-- corners end/ { skip = 0 } !skip' \
+	    $$f > build/corners.tmp && mv build/corners.tmp $$f || exit 1; \
+	done
 
 # Crossings of the ranges, outside CI: each block's shortest benches (blocks: bias, DACs, ring, injector,
 # divider, sampler; supply: the bias filter and the chain's S; glitch: sl_retain) at fast and hot on the low
