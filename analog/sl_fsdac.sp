@@ -1,6 +1,6 @@
 * sl_fsdac: band-select current DAC and starve bias
 
-.subckt sl_fsdac VDD VSS ITRIM F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 VCP VCN
+.subckt sl_fsdac VDD VSS ITRIM F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 FILT VCP VCN
 
 * reference diode
 * rvt with 434 fins runs near 0.23 uA a fin, so the smallest leg still has

@@ -19,7 +19,7 @@ rpause pause_source pause 2k
 * band code 10; an ideal trim current sets the frequency, because only VCN
 * and VCP reach the ring and the injector, and any band and code that give
 * the ring its current give the same VCN
-xdac vdd 0 itrim vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 vcp vcn sl_fsdac
+xdac vdd 0 itrim vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 vcp vcn sl_fsdac
 xring vdd 0 vcp vcn pause rst ninj ckdiv ckbuf sl_ring
 
 * REF through two kit inverters, as the loop bench drives it

@@ -45,7 +45,7 @@ Vpause pausein 0 pwl(
 + 28.555n 0)
 Rpause pausein pause 2k
 
-Xdac vddd vss itrim f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vcp vcn sl_fsdac
+Xdac vddd vss itrim f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 0 vcp vcn sl_fsdac
 Xring vddr vss vcp vcn pause rst ninj ckdiv ckbuf sl_ring
 
 * injector's pull devices on n3, held off

@@ -29,7 +29,7 @@ rsource source out 1k
 .subckt chain vdd en rst f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 t0 t1 t2 t3 t4 t5 t6 t7 ninj
 xbias vdd 0 en vbn sl_bias
 xtrim vdd 0 vbn t0 t1 t2 t3 t4 t5 t6 t7 itrim sl_trimdac
-xfsdac vdd 0 itrim f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vcp vcn sl_fsdac
+xfsdac vdd 0 itrim f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 0 vcp vcn sl_fsdac
 xring vdd 0 vcp vcn rst rst ninj ckdiv ckbuf sl_ring
 xdivload 0 vdd ckdiv divload INVx2_ASAP7_75t_R
 xbufload 0 vdd ckbuf bufload INVx2_ASAP7_75t_R

@@ -4,7 +4,7 @@ sealock glitch bench's ring bias: the band DAC's VCP and VCN against a bench cur
 
 Vdd vdd 0 {vdd}
 Itrim itrim 0 100u
-Xfsdac vdd 0 itrim f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vcp vcn sl_fsdac
+Xfsdac vdd 0 itrim f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 0 vcp vcn sl_fsdac
 
 * band 8, thermometer code
 VF1 f1 0 {vdd}

@@ -64,7 +64,7 @@ Rrst rstsrc rst 1k
 Rpause rstsrc pause 1k
 
 Xcore vdd 0 ref ckout div early bias_en t0 t1 t2 t3 t4 t5 t6 t7
-+ f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 n0 n1 n2 n3 n4 sync pause rst inj_en retain sl_core
++ f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 n0 n1 n2 n3 n4 sync pause rst inj_en retain 0 sl_core
 
 * loads: the PHY's clock input, the logic's inputs
 Cload ckout 0 20f

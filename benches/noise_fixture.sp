@@ -52,7 +52,7 @@ Rrst rstsrc rst 1k
 * bias and tuning chain, ring, injector
 Xbias vdd 0 bias_en vbn sl_bias
 Xtrim vdd 0 vbn t0 t1 t2 t3 t4 t5 t6 t7 itrim sl_trimdac
-Xfsdac vdd 0 itrim f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vcp vcn sl_fsdac
+Xfsdac vdd 0 itrim f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 0 vcp vcn sl_fsdac
 Xring vdd 0 vcp vcn pause rst ninj ckdiv ckbuf sl_ring
 Xinj vdd 0 ref inj_en vcn ninj refb sl_inj
 

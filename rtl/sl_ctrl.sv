@@ -15,6 +15,7 @@ module sl_ctrl (
   output logic        retain,
   output logic        inj_en,
   output logic        div_sync,
+  output logic        filt,
   output logic [14:0] band_therm,
   output logic [7:0]  trim,
   output logic [4:0]  nsel,
@@ -739,6 +740,8 @@ module sl_ctrl (
     inj_en   = (state_q == S_INJ_SETTLE || state_q == S_SYNC || state_q == S_SYNC_WAIT || state_q == S_TRACK)
                && !ref_lost_div_q;
     div_sync = state_q == S_SYNC || resync_q != 0;
+    // Starve-line filter in once pull-in has ended; the bypass is closed through searches and pull-in
+    filt     = state_q == S_TRACK && settled_q && !ref_lost_div_q;
     retain   = ctrl_q[CTRL_RETAIN] || !released || lol_q || ref_lost_div_q || hold_q != 0 || resume_hold_q
                || (ctrl_q[CTRL_RETAIN_TRACK] && trim_step_q);
     for (int i = 0; i < 15; i++) band_therm[i] = band_q > 4'(i);

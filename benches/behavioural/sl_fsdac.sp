@@ -1,5 +1,5 @@
 * band DAC stand-in
-.subckt sl_fsdac VDD VSS ITRIM F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 VCP VCN ratio=1.07 scale=0.32
+.subckt sl_fsdac VDD VSS ITRIM F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 FILT VCP VCN ratio=1.07 scale=0.32
 * ITRIM node as a square-law PMOS diode, 100 uA at 0.35 V
 Bdiode VDD ITRIM I = 4.44e-3 * pow(max(V(VDD,ITRIM) - 0.2, 0), 2)
 * band current: ITRIM x scale x ratio^band, thermometer code

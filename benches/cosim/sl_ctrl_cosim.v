@@ -18,7 +18,7 @@ module sl_ctrl_cosim #(
 (
   input  logic [4:0]  din,
   output logic [27:0] codes,
-  output logic [9:0]  controls
+  output logic [10:0] controls
 );
   logic ref_clk, early, div, div_ck, div_refb, div_out;
   assign {ref_clk, early, div, div_ck, div_refb} = din;
@@ -26,7 +26,7 @@ module sl_ctrl_cosim #(
 (
   input  logic [2:0]  din,
   output logic [27:0] codes,
-  output logic [8:0]  controls
+  output logic [9:0]  controls
 );
   logic ref_clk, early, div;
   assign {ref_clk, early, div} = din;
@@ -37,7 +37,7 @@ module sl_ctrl_cosim #(
   logic [15:0] reg_wdata, reg_rdata;
   logic        reg_we;
 
-  logic bias_en, ring_rst, pause, retain, inj_en, div_sync, locked, lol, fail;
+  logic bias_en, ring_rst, pause, retain, inj_en, div_sync, filt, locked, lol, fail;
   logic [14:0] band_therm;
   logic [7:0]  trim;
   logic [4:0]  nsel;
@@ -46,7 +46,7 @@ module sl_ctrl_cosim #(
     .clk(prologue ? prologue_clk : ref_clk), .rst_n,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .early, .div,
-    .bias_en, .ring_rst, .pause, .retain, .inj_en, .div_sync,
+    .bias_en, .ring_rst, .pause, .retain, .inj_en, .div_sync, .filt,
     .band_therm, .trim, .nsel, .locked, .lol, .fail
   );
 
@@ -54,14 +54,14 @@ module sl_ctrl_cosim #(
   logic [14:0] preset_therm;
   always_comb for (int i = 0; i < 15; i++) preset_therm[i] = BAND > i;
 
-  logic [8:0] control_out;
+  logic [9:0] control_out;
   always_comb begin
     if (prologue) begin
       codes       = {preset_therm, 8'(TRIM), 5'(NSEL)};
-      control_out = {1'b1, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 3'b000};
+      control_out = {1'b1, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 3'b000};
     end else begin
       codes       = {band_therm, trim, nsel};
-      control_out = {bias_en, ring_rst, pause, retain, inj_en, div_sync, locked, lol, fail};
+      control_out = {bias_en, ring_rst, pause, retain, inj_en, div_sync, filt, locked, lol, fail};
     end
   end
 
@@ -72,7 +72,7 @@ module sl_ctrl_cosim #(
   logic armed = 1'b0, reload = 1'b0;
   always @(posedge div_refb or posedge reload) begin
     if (reload) armed <= 1'b0;
-    else        armed <= control_out[3];
+    else        armed <= control_out[4];
   end
   always @(negedge div_ck) reload <= armed;
 
@@ -81,8 +81,8 @@ module sl_ctrl_cosim #(
   logic [4:0] modulus;
   assign modulus = codes[4:0];
   assign next_count = reload ? 5'd1 : (count == modulus - 5'd1) ? 5'd0 : count + 5'd1;
-  always @(posedge div_ck or posedge control_out[6]) begin
-    if (control_out[6]) begin
+  always @(posedge div_ck or posedge control_out[7]) begin
+    if (control_out[7]) begin
       count   <= 5'd0;
       div_out <= 1'b0;
     end else begin

@@ -7,16 +7,16 @@ module sl_ctrl_cosim_tb;
 
   logic        ref_clk, early, div;
   logic [27:0] codes;
-  logic [8:0]  controls;
+  logic [9:0]  controls;
 
   sl_ctrl_cosim #(.NSEL(NSEL), .BAND(BAND), .TRIM(TRIM)) fixture (.din({ref_clk, early, div}), .codes, .controls);
 
   logic [14:0] therm;
   logic [7:0]  trim;
   logic [4:0]  nsel;
-  logic        bias_en, ring_rst, pause, retain, inj_en, div_sync, locked, lol, fail;
+  logic        bias_en, ring_rst, pause, retain, inj_en, div_sync, filt, locked, lol, fail;
   assign {therm, trim, nsel} = codes;
-  assign {bias_en, ring_rst, pause, retain, inj_en, div_sync, locked, lol, fail} = controls;
+  assign {bias_en, ring_rst, pause, retain, inj_en, div_sync, filt, locked, lol, fail} = controls;
 
   localparam logic [14:0] PRESET_THERM = 15'((32'd1 << BAND) - 1);
 

@@ -6,15 +6,15 @@ module sl_ctrl_reset_tb;
   logic        clk, rst_n, reg_we, early, div;
   logic [3:0]  reg_addr;
   logic [15:0] reg_wdata, reg_rdata;
-  logic        bias_en, ring_rst, pause, retain, inj_en, div_sync, locked, lol, fail;
+  logic        bias_en, ring_rst, pause, retain, inj_en, div_sync, filt, locked, lol, fail;
   logic [14:0] band_therm;
   logic [7:0]  trim;
   logic [4:0]  nsel;
 
   sl_ctrl dut (.*);
 
-  logic [52:0] outputs, seen_unknown;
-  assign outputs = {reg_rdata, bias_en, ring_rst, pause, retain, inj_en, div_sync, band_therm, trim, nsel,
+  logic [53:0] outputs, seen_unknown;
+  assign outputs = {reg_rdata, bias_en, ring_rst, pause, retain, inj_en, div_sync, filt, band_therm, trim, nsel,
                     locked, lol, fail};
 
   // Flag every output bit that is ever unknown once reset has been applied

@@ -38,7 +38,7 @@ std::string logic_deck(const std::string& outputs_h, bool stand_in_div, const st
   for (int k = 15; k >= 1; --k) ports["codes"].push_back("f" + std::to_string(k));
   for (int k = 7; k >= 0; --k) ports["codes"].push_back("t" + std::to_string(k));
   for (int k = 4; k >= 0; --k) ports["codes"].push_back("n" + std::to_string(k));
-  ports["controls"] = {"bias_en", "ring_rst", "pause", "retain", "inj_en", "sync", "locked", "lol", "fail"};
+  ports["controls"] = {"bias_en", "ring_rst", "pause", "retain", "inj_en", "sync", "filt", "locked", "lol", "fail"};
   if (stand_in_div) ports["controls"].push_back("div_out");
 
   std::vector<std::string> order;
@@ -137,7 +137,7 @@ int run_loop(const Setup& s) {
   compile_logic(s, folder, tp);
   // The operating point is solved with the ring and divider in reset; the logic releases them at 100 ps
   std::map<std::string, int> preset = {{"bias_en", 1}, {"ring_rst", 1}, {"pause", 1}, {"retain", 1},
-                                       {"inj_en", 1},  {"sync", 0},     {"locked", 0}, {"lol", 0}, {"fail", 0}};
+                                       {"inj_en", 1},  {"sync", 0},     {"filt", 0},   {"locked", 0}, {"lol", 0}, {"fail", 0}};
   for (int k = 1; k <= 15; ++k) preset["f" + std::to_string(k)] = tp.band >= k;
   for (int k = 0; k < 8; ++k) preset["t" + std::to_string(k)] = (tp.trim >> k) & 1;
   for (int k = 0; k < 5; ++k) preset["n" + std::to_string(k)] = (kNsel >> k) & 1;
