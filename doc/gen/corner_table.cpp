@@ -94,25 +94,6 @@ std::vector<Row> read_limits(const std::string& path) {
   return rows;
 }
 
-// A figure as the bench printed it ("name = number") in spec/BENCH/CASE/command.log beside values.csv, the
-// case's folder named with '_' for ' ' and '='; NaN when the log or the line is not there
-double logged_figure(const std::string& spec_dir, const Row& r, const std::string& where) {
-  std::string folder = where;
-  for (char& c : folder)
-    if (c == ' ' || c == '=') c = '_';
-  std::ifstream in(spec_dir + "/" + r.bench + "/" + folder + "/command.log");
-  std::string line, head = r.figure + " = ";
-  double value = std::nan("");
-  while (std::getline(in, line)) {
-    if (line.rfind(head, 0) != 0) continue;
-    char* end = nullptr;
-    std::string t = trim(line.substr(head.size()));
-    double v = std::strtod(t.c_str(), &end);
-    if (!t.empty() && *end == '\0') value = v;
-  }
-  return value;
-}
-
 std::string format(double v) {
   std::ostringstream o;
   o << std::setprecision(4) << v;
@@ -143,10 +124,8 @@ int main(int argc, char** argv) {
     std::map<std::string, std::map<std::string, double>> values;  // row -> where -> value (the worst sample)
     std::map<std::string, std::map<std::string, std::pair<double, double>>> spread;  // least and greatest
     std::vector<std::string> columns;
-    std::map<std::string, std::string> spec_dir;  // column -> the folder of the values.csv that named it
     for (int i = 3; i < argc; ++i) {
       std::string csv = argv[i];
-      std::string dir = csv.find('/') == std::string::npos ? "." : csv.substr(0, csv.rfind('/'));
       std::ifstream in(argv[i]);
       if (!in) throw std::runtime_error(std::string("cannot read ") + argv[i]);
       std::string line;
@@ -163,7 +142,6 @@ int main(int argc, char** argv) {
         bool known = false;
         for (const auto& c : columns) known = known || c == where;
         if (!known) columns.push_back(where);
-        spec_dir.emplace(where, dir);
         double v = number(f[2], argv[i]);
         auto found = spread[f[0]].find(where);
         if (found == spread[f[0]].end()) {
@@ -193,7 +171,6 @@ int main(int argc, char** argv) {
         if (column == c || column.rfind(c + " ", 0) == 0) return true;
       return false;
     };
-    bool logged = false;
     for (const Row& r : rows) {
       if (!all_rows && !values.count(r.name)) continue;
       std::cout << "| " << r.name << (r.stretch ? " (stretch)" : "") << " | " << limit_text(r) << " | " << r.unit
@@ -205,7 +182,6 @@ int main(int argc, char** argv) {
         }
         auto it = values[r.name].find(c);
         double v = 0;
-        std::string mark;
         if (it != values[r.name].end()) {
           // Mismatch rows hold many samples at a corner: the table prints their span and marks a miss when
           // either end is outside the limit
@@ -217,24 +193,16 @@ int main(int argc, char** argv) {
           }
           v = it->second;
         } else {
-          // signoff leaves a row out of values.csv when any of its runs gave no value; the other runs'
-          // figures are then read from their bench logs and marked
-          v = spec_dir.count(c) ? logged_figure(spec_dir[c], r, c) : std::nan("");
-          if (std::isnan(v)) {
-            std::cout << " no value |";
-            continue;
-          }
-          mark = " (log)";
-          logged = true;
+          // signoff leaves a row out of values.csv when any of its runs gave no value: the table shows only
+          // what the sign-off judged, so such a row reads "no value" at every corner
+          std::cout << " no value |";
+          continue;
         }
         bool miss = (r.has_min && v < r.min) || (r.has_max && v > r.max);
-        std::cout << " " << format(v) << (miss ? " miss" : "") << mark << " |";
+        std::cout << " " << format(v) << (miss ? " miss" : "") << " |";
       }
       std::cout << "\n";
     }
-    if (logged)
-      std::cout << "\n(log): the figure as the bench printed it; signoff judged the row as not measured, because its bench "
-                   "gave no value at another corner of the run.\n";
   } catch (const std::exception& e) {
     std::cerr << "corner_table: " << e.what() << "\n";
     return 1;
