@@ -79,7 +79,9 @@ logic: benches/sealock-bench
 test: all unit lint
 	@bash -c 'signoff run signoff/sealock.toml; status=$$?; \
 	  echo "--- CPU time of the sign-off run, its benches included (user and system, the shell then its children):"; \
-	  times; echo "--- signoff/pending"; cat signoff/pending; exit $$status'
+	  times > build/ci_times.txt; cat build/ci_times.txt; \
+	  tail -n 1 build/ci_times.txt | tr "ms" "  " | awk "{ printf \"ci_cpu_min = %.1f\\n\", \$$1 + \$$2 / 60 + \$$3 + \$$4 / 60 }"; \
+	  echo "--- signoff/pending"; cat signoff/pending; exit $$status'
 
 # Alignment at one corner: the sampler's balance, the path skew and the injector's transfer curve
 align: benches/sealock-bench
