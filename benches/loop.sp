@@ -31,10 +31,31 @@ Cload ckout 0 20f
 Xdivload 0 vddb div divload_y INVx2_ASAP7_75t_R
 Xearlyload 0 vddb early earlyload_y INVx2_ASAP7_75t_R
 
+* saved vectors: only what the bench reads, which keeps the run's memory small
+.save v(ref) v(xcore.refb) v(div) v(early) v(ckout) v(xcore.ninj) vdd#branch
++ v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(xcore.xinj.replica)
+
 .tran {tmax} {tstop} 0 {tmax}
 .control
+* run.sp sets run_stop, run_first (the first REF rise), run_period and run_every (cycles a stage)
+.include run.sp
+* run in stages, echoing the REF cycle reached after each; a stop pauses the run and resume goes on
+* from the same state
+let next = run_first + run_every * run_period
+stop when time > $&next
 run
-wrdata loop.txt v(ref) v(xcore.xsampler.strobe) v(div) v(early) v(ckout) v(xcore.ninj) v(xcore.ckdiv) vdd#branch v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(xcore.xinj.replica)
+while next < run_stop
+  let cycle = floor((next - run_first) / run_period + 0.5)
+  let cycles = floor((run_stop - run_first) / run_period + 0.5)
+  echo "sealock_progress: REF cycle $&cycle of $&cycles"
+  delete all
+  let next = next + run_every * run_period
+  if next < run_stop
+    stop when time > $&next
+  end
+  resume
+end
+wrdata loop.txt v(ref) v(xcore.refb) v(div) v(early) v(ckout) v(xcore.ninj) vdd#branch v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(xcore.xinj.replica)
 let t_end = time[length(time) - 1]
 print t_end
 echo sealock_deck_done

@@ -5,9 +5,14 @@
 #include <sys/stat.h>
 #include <unistd.h>
 
+#include <atomic>
+#include <cstdio>
 #include <cctype>
+#include <chrono>
+#include <fstream>
 #include <iostream>
 #include <sstream>
+#include <thread>
 
 namespace sealock {
 
@@ -16,6 +21,52 @@ const std::vector<std::string> kCells = {"sl_bias", "sl_trimdac", "sl_fsdac", "s
 const char* kKitNetlist = "/asap7/netlist/asap7sc7p5t_28_R.sp";
 
 void progress(const std::string& text) { std::cerr << "sealock-bench: " << text << std::endl; }
+
+RunResult run_ngspice_relayed(const std::string& folder, const std::string& deck) {
+  const std::string marker = "sealock_progress:";
+  std::string log_path = folder + "/" + deck.substr(deck.find_last_of('/') + 1) + ".log";
+  // Drop an older run's log, or its lines would be relayed as this run's
+  std::remove(log_path.c_str());
+  std::atomic<bool> done{false};
+  std::thread watcher([&] {
+    std::streamoff read = 0;
+    std::string partial;
+    auto poll = [&] {
+      std::ifstream in(log_path, std::ios::binary);
+      if (!in) return;
+      in.seekg(0, std::ios::end);
+      std::streamoff size = in.tellg();
+      if (size <= read) return;
+      in.seekg(read);
+      std::string chunk(static_cast<size_t>(size - read), '\0');
+      in.read(&chunk[0], size - read);
+      read = size;
+      partial += chunk;
+      size_t end;
+      while ((end = partial.find('\n')) != std::string::npos) {
+        std::string line = partial.substr(0, end);
+        partial.erase(0, end + 1);
+        size_t at = line.find(marker);
+        if (at != std::string::npos) progress(line.substr(at + marker.size() + (line.size() > at + marker.size() ? 1 : 0)));
+      }
+    };
+    // Poll every two seconds; a last poll after the run ends catches the final lines
+    while (!done) {
+      for (int i = 0; i < 20 && !done; ++i) std::this_thread::sleep_for(std::chrono::milliseconds(100));
+      poll();
+    }
+  });
+  try {
+    RunResult r = run_ngspice(folder, deck);
+    done = true;
+    watcher.join();
+    return r;
+  } catch (...) {
+    done = true;
+    watcher.join();
+    throw;
+  }
+}
 
 void make_dirs(const std::string& path) {
   std::string partial;

@@ -28,6 +28,9 @@ struct Setup {
 };
 
 void progress(const std::string& text);
+// run_ngspice for a long run: while ngspice runs, relays each line of its log that begins with
+// "sealock_progress:" (a deck echoes them between stages of its transient) through progress()
+RunResult run_ngspice_relayed(const std::string& folder, const std::string& deck);
 void make_dirs(const std::string& path);
 // CPU minutes of every finished child process (ngspice runs) so far
 double child_cpu_minutes();

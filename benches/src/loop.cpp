@@ -16,13 +16,30 @@ namespace sealock {
 
 namespace {
 
-// REF as a PWL: 50% duty, 15 ps edges, first rise at 1 ns, every edge from step_cycle on delayed by step
-std::string ref_source(double vdd, int cycles, int step_cycle, double step) {
+// The first REF rise of the transient, at the source
+constexpr double kFirstRise = 1e-9;
+
+// The transient's REF cycles (cycle k rises at 1 ns + k REF periods): SYNC and tracking's pull-in, the +20 ps
+// step at cycle up, the -20 ps step back at cycle back, then to the end. A step's transient is its first
+// transient cycles; the settled cycles are the rest after each step. Each step keeps 8 cycles for its decay fit.
+struct StepPlan {
+  int cycles = 24, up = 8, back = 16, transient = 5;
+  double step = 20e-12;
+  std::vector<int> settled() const {
+    std::vector<int> out;
+    for (int k = up + transient; k < back; ++k) out.push_back(k);
+    for (int k = back + transient; k < cycles; ++k) out.push_back(k);
+    return out;
+  }
+};
+
+// REF as a PWL: 50% duty, 15 ps edges, first rise at 1 ns; the edges of cycles [from, to) moved by step
+std::string ref_source(double vdd, int cycles, int from, int to, double step) {
   std::ostringstream w;
   w << "Vrefsrc refsrc 0 PWL(0 0";
   const double edge = 15e-12;
   for (int k = 0; k < cycles; ++k) {
-    double t = 1e-9 + k * kRefPeriod + (k >= step_cycle ? step : 0.0);
+    double t = kFirstRise + k * kRefPeriod + (k >= from && k < to ? step : 0.0);
     w << "\n+ " << t << " 0 " << t + edge << " " << vdd << " " << t + kRefPeriod / 2 << " " << vdd << " "
       << t + kRefPeriod / 2 + edge << " 0";
   }
@@ -101,11 +118,6 @@ void compile_logic(const Setup& s, const std::string& folder, const TunePoint& t
     throw MeasureError("vlnggen failed, see " + folder + "/vlnggen.log");
 }
 
-struct LoopFigures {
-  bool locked = false;
-  double dj_ps = 0, spe_ps = 0, duty = 0, power_mw = 0, pull_ps = 0;
-};
-
 }  // namespace
 
 
@@ -116,6 +128,7 @@ int run_loop(const Setup& s) {
 
   TunePoint tp = tune_near_chain(s, cells);
   double vdd = header_vdd(read_text(s.header));
+  double cpu_tune = child_cpu_minutes() - cpu_start;
 
   // The model's step fit at the tuned code (loop_fit.cpp says what it holds and where each number comes from)
   double cpu_fit = child_cpu_minutes();
@@ -123,18 +136,24 @@ int run_loop(const Setup& s) {
   double balance = sampler_balance(s, cells);
   CornerFit step = step_fit(s.corner, vdd, tp, tp.lsb_log, curve, balance);
   write_fit(s.dir + "/step_fit.txt", step);
-  std::cout << "cpu_min_step_fit = " << child_cpu_minutes() - cpu_fit << "\n";
+  cpu_fit = child_cpu_minutes() - cpu_fit;
 
+  // Write the closed loop's run folder
+  const StepPlan plan;
   std::string folder = s.dir + "/loop";
-  const int cycles = 28, step_cycle = 8;
-  const double f_ring = kTarget;
   std::ostringstream p;
-  double tstop = 1e-9 + cycles * kRefPeriod;
-  p << ".param tstop=" << tstop << " tmax=" << 1.0 / (200.0 * f_ring) << "\n";
+  double tstop = kFirstRise + plan.cycles * kRefPeriod;
+  p << ".param tstop=" << tstop << " tmax=" << 1.0 / (200.0 * kTarget) << "\n";
   prepare_folder(s, folder, cells, p.str());
+  std::ostringstream run;
+  run << "let run_stop = " << tstop << "\nlet run_first = " << kFirstRise << "\nlet run_period = " << kRefPeriod
+      << "\nlet run_every = 2\n";
+  write_text(folder + "/run.sp", run.str());
   write_text(folder + "/start.sp", held_start(cells, true));
-  write_text(folder + "/ref.sp", ref_source(vdd, cycles + 1, step_cycle, 20e-12));
+  write_text(folder + "/ref.sp", ref_source(vdd, plan.cycles + 1, plan.up, plan.back, plan.step));
+  double cpu_logic = child_cpu_minutes();
   compile_logic(s, folder, tp);
+  cpu_logic = child_cpu_minutes() - cpu_logic;
   // The operating point is solved with the ring and divider in reset; the logic releases them at 100 ps
   std::map<std::string, int> preset = {{"bias_en", 1}, {"ring_rst", 1}, {"pause", 1}, {"retain", 1},
                                        {"inj_en", 1},  {"sync", 0},     {"filt", 0},   {"locked", 0}, {"lol", 0}, {"fail", 0}};
@@ -144,108 +163,113 @@ int run_loop(const Setup& s) {
   write_text(folder + "/logic.sp",
              logic_deck(folder + "/sl_ctrl_cosim_obj_dir/outputs.h", s.stand_ins.count("div") > 0, preset));
 
-  progress("closed loop, " + std::to_string(cycles) + " REF cycles");
+  // Run the transient, relaying the REF cycle it has reached
+  progress("closed loop, " + std::to_string(plan.cycles) + " REF cycles");
   double cpu_loop = child_cpu_minutes();
-  auto loop_run = run_ngspice(folder, s.root + "/benches/loop.sp");
+  auto loop_run = run_ngspice_relayed(folder, s.root + "/benches/loop.sp");
   cpu_loop = child_cpu_minutes() - cpu_loop;
   if (!loop_run.figures.count("t_end") || loop_run.figures["t_end"] < tstop * 0.9999)
     throw MeasureError("the loop run ended before its stop time");
 
-  std::vector<std::string> names = {"ref", "strobe", "div", "early", "ckout", "ninj", "ckdiv", "idd",
+  std::vector<std::string> names = {"ref", "refb", "div", "early", "ckout", "ninj", "idd",
                                     "t0", "t1", "t2", "t3", "t4", "t5", "t6", "t7", "replica"};
   Waveforms w = read_wrdata(folder + "/loop.txt", names);
   double half = vdd / 2;
-  auto refb = crossings(w.time, w.at("strobe"), half, Edge::rising);
-  auto ref_fall = crossings(w.time, w.at("ref"), half, Edge::falling);
-  auto div = crossings(w.time, w.at("div"), half, Edge::rising);
-  auto ck_rise = crossings(w.time, w.at("ckout"), half, Edge::rising);
-  auto ck_fall = crossings(w.time, w.at("ckout"), half, Edge::falling);
+  LoopEdges e = loop_edges(w, vdd);
+  // One edge a REF cycle; REF's falls, where sl_ctrl samples EARLY and moves its codes, half a period on
+  auto ref = edge_by_cycle(e.ref_rise, kFirstRise, kRefPeriod, plan.cycles);
+  auto refb = edge_by_cycle(e.refb_rise, kFirstRise, kRefPeriod, plan.cycles);
+  auto div = edge_by_cycle(e.div_rise, kFirstRise, kRefPeriod, plan.cycles);
+  auto ref_fall = edge_by_cycle(crossings(w.time, w.at("ref"), half, Edge::falling), kFirstRise + kRefPeriod / 2,
+                                kRefPeriod, plan.cycles);
 
-  // Settled periods: the last 16 REF periods
-  const int settled = 16;
-  if (refb.size() < static_cast<size_t>(settled + 2)) throw MeasureError("too few REFB edges");
-  std::vector<double> windows;
-  for (size_t k = refb.size() - settled - 1; k < refb.size(); ++k) windows.push_back(refb[k] - kRefPeriod / 2);
-
-  // Per-cycle trim code and decisions at REF's falling edges
+  // Trace by REF cycle: trim code and decision at REF's fall, DIV minus REFB
+  const std::vector<int> settled = plan.settled();
   std::vector<int> decisions;
+  std::vector<double> cycle_phase_ps(plan.cycles, std::nan(""));
   std::ostringstream trace;
-  // DIV minus strobe by REF cycle (cycle k rises at 1 ns + k REF periods), for the step comparison
-  std::vector<double> cycle_phase_ps(cycles, std::nan(""));
-  for (double t : ref_fall) {
-    if (t < 1e-9) continue;
-    int code = 0;
-    for (int b = 0; b < 8; ++b)
-      if (sample(w.time, w.at("t" + std::to_string(b)), t) > half) code |= 1 << b;
-    int early = sample(w.time, w.at("early"), t - 10e-12) > half ? 1 : 0;
-    if (t >= windows.front()) decisions.push_back(early);
-
-    // DIV against the sampler's strobe in this cycle, when both are there
-    auto strobe = std::upper_bound(refb.begin(), refb.end(), t);
-    double phase_ps = std::nan("");
-    if (strobe != refb.begin()) {
-      double c = *(strobe - 1);
-      auto d = std::lower_bound(div.begin(), div.end(), c - kRefPeriod / 2);
-      if (d != div.end() && *d < c + kRefPeriod / 2) phase_ps = (*d - c) * 1e12;
+  trace << "# cycle, REF fall (ns), trim, EARLY, DIV minus REFB (ps)\n";
+  for (int k = 0; k < plan.cycles; ++k) {
+    if (std::isfinite(refb[k]) && std::isfinite(div[k])) cycle_phase_ps[k] = (div[k] - refb[k]) * 1e12;
+    int code = -1, early = -1;
+    if (std::isfinite(ref_fall[k])) {
+      code = 0;
+      for (int b = 0; b < 8; ++b)
+        if (sample(w.time, w.at("t" + std::to_string(b)), ref_fall[k]) > half) code |= 1 << b;
+      early = sample(w.time, w.at("early"), ref_fall[k] - 10e-12) > half ? 1 : 0;
     }
-    trace << t * 1e9 << " " << code << " " << early << " " << phase_ps << "\n";
-    long k = std::lround((t - 1e-9 - kRefPeriod / 2) / kRefPeriod);
-    if (k >= 0 && k < cycles) cycle_phase_ps[k] = phase_ps;
+    if (std::find(settled.begin(), settled.end(), k) != settled.end()) {
+      if (early < 0) throw MeasureError("settled cycle " + std::to_string(k) + " has no REF fall for its decision");
+      decisions.push_back(early);
+    }
+    trace << k << " " << ref_fall[k] * 1e9 << " " << code << " " << early << " " << cycle_phase_ps[k] << "\n";
   }
   write_text(folder + "/trace.txt", trace.str());
 
-  // DIV against REFB at the sampler: the sampler's clock path cancels the divider's output flop and CKDIV buffer
-  std::vector<double> div_windows = windows;
-  PhaseStats phase = phase_error(refb, div, div_windows);
-  LoopFigures f;
-  f.locked = locked(phase, decisions, 10e-12, settled);
+  // SPE and the lock window on DIV minus REFB at the sampler's ports over the settled cycles; N ring edges in
+  // every REF period from the first step on
+  SettledPhase phase = settled_phase(ref, refb, div, settled);
+  auto misses = ring_count_misses(e.ring_fall, refb, plan.up, plan.cycles - 1, kNsel);
+  bool is_locked = loop_locked(phase, decisions, misses, 10e-12);
+  std::cout << "settled_cycles = " << settled.size() << "\n"
+            << "settled_from_p20 = " << plan.up + plan.transient << "\n"
+            << "settled_to_p20 = " << plan.back - 1 << "\n"
+            << "settled_from_m20 = " << plan.back + plan.transient << "\n"
+            << "settled_to_m20 = " << plan.cycles - 1 << "\n"
+            << "ring_count_misses = " << misses.size() << "\n"
+            << "div_refb_max_ps = " << phase.max_abs * 1e12 << "\n"
+            << "spe_signed_ps = " << phase.mean * 1e12 << "\n"
+            << "spe_ps = " << std::fabs(phase.mean) * 1e12 << "\n"
+            << "insertion_ps = " << phase.insertion * 1e12 << "\n"
+            << "locked = " << (is_locked ? 1 : 0) << "\n";
+  for (int k : misses) std::cout << "REF cycle " << k << " holds other than " << kNsel << " ring edges\n";
+
   // Alignment: the injection instant (the injector's replica stage falling, where its pull turns from up to
-  // down) and the pull, against NINJ's free-running edge extrapolated from the two falling edges before it
-  auto ninj_fall = crossings(w.time, w.at("ninj"), half, Edge::falling);
+  // down) and the pull, against NINJ's free-running edge extrapolated from the two falling edges before it,
+  // over the settled cycles
   auto instant = crossings(w.time, w.at("replica"), half, Edge::falling);
   double theta_sum = 0, pull_sum = 0;
   int aligned = 0;
-  for (double t : instant) {
-    if (t < windows.front() || t >= windows.back()) continue;
-    auto after = std::lower_bound(ninj_fall.begin(), ninj_fall.end(), t - kRefPeriod / (4.0 * kNsel));
-    if (after == ninj_fall.end() || after - ninj_fall.begin() < 2) throw MeasureError("no NINJ edge at an injection");
+  for (int k : settled) {
+    double t = next_edge(instant, refb[k] - 0.1e-9, refb[k] + 0.3e-9);
+    auto after = std::lower_bound(e.ring_fall.begin(), e.ring_fall.end(), t - kRefPeriod / (4.0 * kNsel));
+    if (after == e.ring_fall.end() || after - e.ring_fall.begin() < 2) throw MeasureError("no NINJ edge at an injection");
     double previous = *(after - 1), before = *(after - 2);
     double free_running = previous + (previous - before);
     theta_sum += t - free_running;
     pull_sum += free_running - *after;
     ++aligned;
   }
-  if (aligned == 0) throw MeasureError("no injection instant in the settled periods");
-  std::cout << "theta_ps = " << theta_sum / aligned * 1e12 << "\n";
-  std::cout << "pull_ps = " << pull_sum / aligned * 1e12 << "\n";
-  std::cout << "cpu_min_loop = " << cpu_loop << "\n";
-  std::cout << "div_refb_max_ps = " << phase.max_abs * 1e12 << "\n";
-  std::cout << "locked = " << (f.locked ? 1 : 0) << "\n";
-  if (f.locked) {
-    f.dj_ps = deterministic_jitter(ck_rise, windows, kRefPeriod / kNsel) * 1e12;
-    f.spe_ps = std::fabs(phase.mean) * 1e12;
-    f.duty = duty_percent(ck_rise, ck_fall, windows.front(), windows.back());
-    double energy = 0;
-    const auto& idd = w.at("idd");
-    for (size_t i = 1; i < w.time.size(); ++i) {
-      if (w.time[i] < windows.front() || w.time[i] > windows.back()) continue;
-      energy += -0.5 * (idd[i] + idd[i - 1]) * vdd * (w.time[i] - w.time[i - 1]);
-    }
-    f.power_mw = energy / (windows.back() - windows.front()) * 1e3;
-    std::cout << "dj_pp_ps = " << f.dj_ps << "\n"
-              << "spe_ps = " << f.spe_ps << "\n"
-              << "duty_pct = " << f.duty << "\n"
-              << "power_mw = " << f.power_mw << "\n";
+  std::cout << "theta_ps = " << theta_sum / aligned * 1e12 << "\n"
+            << "pull_ps = " << pull_sum / aligned * 1e12 << "\n";
+
+  // DJ, duty and power over the settled cycles, only for a locked loop
+  if (is_locked) {
+    SpanFigures f = span_figures(e, refb, settled, kRefPeriod, kRefPeriod / kNsel, w.time, w.at("idd"), vdd);
+    std::cout << "dj_pp_ps = " << f.dj * 1e12 << "\n"
+              << "duty_pct = " << f.duty_pct << "\n"
+              << "power_mw = " << f.power_w * 1e3 << "\n";
   }
-  // The model's run of the same step from the same code, on the step fit, against this run's response. A
+
+  // The model's run of each step from the same code, on the step fit, against this run's response. A
   // comparison that cannot be made prints its reason and leaves settle_err_pct and peak_err_pct unprinted, so
   // their rows fail as not measured while the loop's own figures above are still judged.
   try {
-    compare_with_model(step, tp, cycle_phase_ps, step_cycle, 20.0, std::cout);
+    StepComparison up = compare_with_model(step, tp, cycle_phase_ps, 0, plan.back, plan.up, plan.step * 1e12, "_p20",
+                                           std::cout);
+    StepComparison back = compare_with_model(step, tp, cycle_phase_ps, plan.back - plan.up, plan.cycles, plan.back,
+                                             -plan.step * 1e12, "_m20", std::cout);
+    double settle = worse(up.settle_err_pct, back.settle_err_pct), peak = worse(up.peak_err_pct, back.peak_err_pct);
+    std::cout << "settle_err_signed_pct = " << settle << "\n" << "peak_err_signed_pct = " << peak << "\n"
+              << "settle_err_pct = " << std::fabs(settle) << "\n" << "peak_err_pct = " << std::fabs(peak) << "\n";
   } catch (const MeasureError& e) {
     std::cout << "step comparison not made: " << e.what() << "\n";
   }
-  std::cout << "cpu_min_bench = " << child_cpu_minutes() - cpu_start << "\n";
+  std::cout << "cpu_min_tune = " << cpu_tune << "\n"
+            << "cpu_min_step_fit = " << cpu_fit << "\n"
+            << "cpu_min_logic_build = " << cpu_logic << "\n"
+            << "cpu_min_loop = " << cpu_loop << "\n"
+            << "cpu_min_bench = " << child_cpu_minutes() - cpu_start << "\n";
   return 0;
 }
 

@@ -3,15 +3,15 @@
 // The full corner fit (the blocks bench's chain, divider and alignment parts) costs about 5 CPU minutes, more
 // than the loop bench's 12-minute budget leaves. The step needs far less: the model runs the tuned code with
 // sl_ctrl on the resume path, so it reads one band of the tuning table near one trim, the injector's transfer
-// curve over the thetas the step visits (0 to about +20 ps, and a little below 0), and the paths that place
+// curve over the thetas the steps visit (0 to about +20 ps and 0 to about -20 ps), and the paths that place
 // the injection, DIV and the strobe in the cycle. The bench's fit holds exactly these (step_fit):
 //   f at the tuned band: the whole core's free-running frequency at the tuned code (tune_near_chain's last
 //     run) and its step a code in ln f, from its last two runs at different trims where it made two, else the
 //     tuning table's mid-band step (0.034%); the five table points lie on that line. Other bands are NaN.
 //   the transfer curve, its zero, and the paths REFB to strobe, CKDIV to DIV and CKDIV to NINJ: one more run
 //     of the whole core at the tuned code with injection on (loop_tune.sp, at the tuning runs' time step),
-//     seven REF edges placed three ring periods apart at thetas from -14 to +24 ps against the tuning run's
-//     free edges (core_curve);
+//     twelve REF edges placed three ring periods apart at thetas from -36 to +36 ps against the tuning run's
+//     free edges (core_curve), at least 10 ps beyond either 20 ps step;
 //   the sampler's balance: a pilot decision and one ramp of DIV against the strobe, as the blocks bench's
 //     alignment part runs it (blk_align_sampler.sp), in 0.8 ps steps where that part takes 0.4.
 // Left at 0, with the reason: S (no ripple in the step run), the trim kick (the blocks bench measures it, at
@@ -148,21 +148,41 @@ CornerFit step_fit(const std::string& corner, double vdd, const TunePoint& tp, d
 }
 
 StepComparison compare_with_model(const CornerFit& fit, const TunePoint& tp, const std::vector<double>& transistor_ps,
-                                  int step_cycle, double step_ps, std::ostream& out) {
-  DecayFit transistor = fit_decay(transistor_ps, step_cycle);
-  out << "transistor_step_tau_cycles = " << transistor.tau_cycles << "\n"
-      << "transistor_step_peak_ps = " << transistor.peak_ps << "\n";
+                                  int from, int to, int step_cycle, double step_ps, const std::string& suffix,
+                                  std::ostream& out) {
+  if (from < 0 || to > static_cast<int>(transistor_ps.size()) || step_cycle <= from || step_cycle >= to)
+    throw MeasureError("step comparison: the step lies outside its stretch of the run");
+  std::vector<double> stretch(transistor_ps.begin() + from, transistor_ps.begin() + to);
+  DecayFit transistor = fit_decay(stretch, step_cycle - from);
+  out << "transistor_step_tau_cycles" << suffix << " = " << transistor.tau_cycles << "\n"
+      << "transistor_step_peak_ps" << suffix << " = " << transistor.peak_ps << "\n";
   StepSetup setup;
   setup.band = tp.band;
   setup.trim = tp.trim;
   setup.n = kNsel;
   setup.step_ps = step_ps;
-  setup.step_cycle = step_cycle;
-  setup.cycles = static_cast<int>(transistor_ps.size());
+  setup.step_cycle = step_cycle - from;
+  setup.cycles = to - from;
   setup.logic = true;
   setup.aligned_start = true;
+  setup.suffix = suffix;
   StepResponse model = model_step_response(fit, setup, out);
-  return compare_step(model.decay, transistor, out);
+  // compare_step prints names of its own: give them the suffix
+  std::ostringstream comparison;
+  StepComparison c = compare_step(model.decay, transistor, comparison);
+  std::istringstream lines(comparison.str());
+  std::string line;
+  while (std::getline(lines, line)) {
+    size_t at = line.find(" = ");
+    out << (at == std::string::npos ? line : line.substr(0, at) + suffix + line.substr(at)) << "\n";
+  }
+  return c;
+}
+
+StepComparison compare_with_model(const CornerFit& fit, const TunePoint& tp, const std::vector<double>& transistor_ps,
+                                  int step_cycle, double step_ps, std::ostream& out) {
+  return compare_with_model(fit, tp, transistor_ps, 0, static_cast<int>(transistor_ps.size()), step_cycle, step_ps, "",
+                            out);
 }
 
 CoreCurve core_curve(const Setup& s, const std::string& cells, const TunePoint& tp) {
@@ -184,13 +204,15 @@ CoreCurve core_curve(const Setup& s, const std::string& cells, const TunePoint& 
   if (settled.size() < 10) throw MeasureError("step fit: too few free edges in the tuning run");
   double period = (settled.back() - settled.front()) / (settled.size() - 1);
 
-  // Seven injections three periods apart from the tenth free edge on (the free periods before the first give
+  // Twelve injections three periods apart from the tenth free edge on (the free periods before the first give
   // the period), placed for thetas about the curve's zero as tt puts it, 13 ps before the replica's fall
   // (measured on this run at tt; at ss_cold it sits 19 ps before); each moves the later edges by about
-  // 0.6 theta. Where the zero sits at the corner only moves the thetas met, which are measured: the spread of
-  // -14 to +24 ps keeps two points within 5.5 ps of the zero and the step's 0 to +20 ps inside the curve for a
-  // zero up to 6 ps either side of tt's.
-  const std::vector<double> thetas = {2e-12, -3e-12, 8e-12, 14e-12, 24e-12, -8e-12, -14e-12};
+  // 0.6 theta, which the placing assumes. Where the zero sits at the corner only moves the thetas met, which
+  // are measured: -36 to +36 ps covers both 20 ps steps and 10 ps beyond them for a zero up to 6 ps either side
+  // of tt's, and keeps two points within 5.5 ps of the zero. Signs alternate and the outer points come last, so
+  // the placing's error at a saturating correction cancels in part and reaches few points.
+  const std::vector<double> thetas = {2e-12,   -3e-12,  8e-12,  -8e-12,  14e-12, -14e-12,
+                                      20e-12, -20e-12, 27e-12, -27e-12, 36e-12, -36e-12};
   const double zero_from_replica = -13e-12;
   const int first = 10, spacing = 3;
   std::vector<double> rises;

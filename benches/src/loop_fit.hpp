@@ -1,4 +1,4 @@
-// The loop bench's step fit: what the loop model needs for the +20 ps REF step, measured at the corner on the
+// The loop bench's step fit: what the loop model needs for the +20 and -20 ps REF steps, measured at the corner on the
 // whole core at the tuned code, and the model's step against the transistor run's
 #pragma once
 
@@ -43,10 +43,16 @@ CoreCurve measure_core_curve(const CoreEdges& e, double free_from);
 CornerFit step_fit(const std::string& corner, double vdd, const TunePoint& tp, double lsb_log,
                    const CoreCurve& c, double sampler_balance);
 
-// The model's run of the transistor run's step (the same codes, N = 16, step and cycle count, sl_ctrl on the
-// resume path from an aligned start), both fitted by fit_decay from the step's cycle; prints the transistor
-// run's transistor_step_tau_cycles and transistor_step_peak_ps, the model's figures, then compare_step's
-// settle_err_pct and peak_err_pct. Throws when either run has a cycle without a phase after the step.
+// The model's run of one of the transistor run's steps (the same codes, N = 16 and step, sl_ctrl on the resume
+// path from an aligned start), against the transistor run's cycles [from, to) with the step at step_cycle, both
+// fitted by fit_decay; the model's run is as long as that stretch with the step at the same place in it. Prints,
+// each name ending in suffix, the transistor run's transistor_step_tau_cycles and transistor_step_peak_ps, the
+// model's figures, and compare_step's settle_err_pct and peak_err_pct, signed and not. Every call of the model's
+// step functions is here. Throws when either run has a cycle without a phase after the step.
+StepComparison compare_with_model(const CornerFit& fit, const TunePoint& tp, const std::vector<double>& transistor_ps,
+                                  int from, int to, int step_cycle, double step_ps, const std::string& suffix,
+                                  std::ostream& out);
+// The same over the whole run, names without a suffix
 StepComparison compare_with_model(const CornerFit& fit, const TunePoint& tp, const std::vector<double>& transistor_ps,
                                   int step_cycle, double step_ps, std::ostream& out);
 

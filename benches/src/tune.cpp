@@ -89,7 +89,8 @@ std::string ref_stimulus(const std::vector<double>& rises, double high, double v
 
 double tune_point(const Setup& s, const std::string& cells, int band, int trim, double f_guess) {
   std::string folder = tune_folder(s, band, trim);
-  double tstop = 30.0 / (0.8 * f_guess) + 0.5e-9;
+  // The deck measures falls 6 to 18: room for them at 20% below the guess, then the REF edge
+  double tstop = 20.0 / (0.8 * f_guess) + 0.5e-9;
   double tmax = 1.0 / (100.0 * 6e9);
   std::ostringstream p;
   p << ".param band=" << band << " trim=" << trim << " nsel=" << kNsel << "\n"
