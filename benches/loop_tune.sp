@@ -78,11 +78,12 @@ Vhalf half 0 {vdd/2}
 .control
 run
 
-* frequency over 12 periods of the injected node, and the core's supply current; the ring's period is
-* within 0.01 ps of its last from the sixth fall on, so 12 periods give f within a few ppm of 20
+* frequency over 8 periods of the injected node, and the core's supply current; the ring's period is
+* within 0.01 ps of its last from the sixth fall on (tt), so 8 periods give f within about 5 ppm of 20,
+* against a trim step of about 350 ppm
 meas tran t_first when v(xcore.ninj)=v(half) fall=6
-meas tran t_last when v(xcore.ninj)=v(half) fall=18
-let f_ghz = 12 / (t_last - t_first) * 1e-9
+meas tran t_last when v(xcore.ninj)=v(half) fall=14
+let f_ghz = 8 / (t_last - t_first) * 1e-9
 print f_ghz
 meas tran i_core_ua avg vdd#branch from=$&t_first to=$&t_last
 wrdata tune.txt v(xcore.ninj) v(xcore.ckdiv) v(ref) v(xcore.refb) v(xcore.xsampler.strobe) v(div) v(xcore.xinj.replica)

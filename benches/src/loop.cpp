@@ -19,11 +19,13 @@ namespace {
 // The first REF rise of the transient, at the source
 constexpr double kFirstRise = 1e-9;
 
-// The transient's REF cycles (cycle k rises at 1 ns + k REF periods): SYNC and tracking's pull-in, the +20 ps
-// step at cycle up, the -20 ps step back at cycle back, then to the end. A step's transient is its first
-// transient cycles; the settled cycles are the rest after each step. Each step keeps 8 cycles for its decay fit.
+// The transient's REF cycles (cycle k rises at 1 ns + k REF periods): SYNC (its DIV lands near REFB from cycle
+// 5), the +20 ps step at cycle up, the -20 ps step back at cycle back, then to the end. A step's transient is
+// its first transient cycles (the decay's time constant is 1 to 1.7 cycles at tt, so 5 leave about 5% of
+// the step); the settled cycles are the rest after each step. Each step keeps 8 cycles for its decay fit, so
+// 22 cycles hold both steps; the first step meets tracking's first decisions, in the model's run as in this.
 struct StepPlan {
-  int cycles = 24, up = 8, back = 16, transient = 5;
+  int cycles = 22, up = 6, back = 14, transient = 5;
   double step = 20e-12;
   std::vector<int> settled() const {
     std::vector<int> out;

@@ -206,13 +206,15 @@ CoreCurve core_curve(const Setup& s, const std::string& cells, const TunePoint& 
 
   // Twelve injections three periods apart from the tenth free edge on (the free periods before the first give
   // the period), placed for thetas about the curve's zero as tt puts it, 13 ps before the replica's fall
-  // (measured on this run at tt; at ss_cold it sits 19 ps before); each moves the later edges by about
-  // 0.6 theta, which the placing assumes. Where the zero sits at the corner only moves the thetas met, which
-  // are measured: -36 to +36 ps covers both 20 ps steps and 10 ps beyond them for a zero up to 6 ps either side
-  // of tt's, and keeps two points within 5.5 ps of the zero. Signs alternate and the outer points come last, so
-  // the placing's error at a saturating correction cancels in part and reaches few points.
-  const std::vector<double> thetas = {2e-12,   -3e-12,  8e-12,  -8e-12,  14e-12, -14e-12,
-                                      20e-12, -20e-12, 27e-12, -27e-12, 36e-12, -36e-12};
+  // (measured on this run at tt; at ss_cold it sits 19 ps before); each moves the later edges by the correction
+  // tt's curve gives, about 0.6 theta early and 0.65 late of the zero and no more than 15 ps late. Where the zero
+  // and the curve sit at the corner only moves the thetas met, which are measured: -40 to +40 ps covers both
+  // 20 ps steps and 10 ps beyond them for a zero up to 6 ps either side of tt's, and keeps two points within
+  // 5.5 ps of the zero. The outer points come last, the early side's before the late side's, so the placing's
+  // error where the late side saturates reaches only the last point (placing them alternately, as first done,
+  // met -25 to +39 ps at tt).
+  const std::vector<double> thetas = {2e-12,   -3e-12,  8e-12,   -8e-12,  14e-12, -14e-12,
+                                      20e-12, -20e-12, -28e-12, -40e-12, 28e-12, 40e-12};
   const double zero_from_replica = -13e-12;
   const int first = 10, spacing = 3;
   std::vector<double> rises;
@@ -221,7 +223,7 @@ CoreCurve core_curve(const Setup& s, const std::string& cells, const TunePoint& 
     size_t i = first + spacing * j;
     free_edge = i < falls.size() ? falls[i] : falls.back() + (i + 1 - falls.size()) * period;
     rises.push_back(free_edge + shift + thetas[j] + zero_from_replica - source_to_replica);
-    shift += 0.6 * thetas[j];
+    shift += thetas[j] > 0 ? std::min(0.6 * thetas[j], 15e-12) : 0.65 * thetas[j];
   }
   double tstop = free_edge + shift + 3.5 * period;
 

@@ -87,10 +87,10 @@ std::string ref_stimulus(const std::vector<double>& rises, double high, double v
   return w.str();
 }
 
-double tune_point(const Setup& s, const std::string& cells, int band, int trim, double f_guess) {
+double tune_point(const Setup& s, const std::string& cells, int band, int trim, double f_slowest) {
   std::string folder = tune_folder(s, band, trim);
-  // The deck measures falls 6 to 18: room for them at 20% below the guess, then the REF edge
-  double tstop = 20.0 / (0.8 * f_guess) + 0.5e-9;
+  // The deck measures falls 6 to 14: room for 15 periods at the slowest frequency, then the REF edge
+  double tstop = 15.0 / f_slowest + 0.5e-9;
   double tmax = 1.0 / (100.0 * 6e9);
   std::ostringstream p;
   p << ".param band=" << band << " trim=" << trim << " nsel=" << kNsel << "\n"
@@ -125,7 +125,8 @@ double tune_point(const Setup& s, const std::string& cells, int band, int trim, 
 TunePoint tune(const Setup& s, const std::string& cells) {
   int lo = 0, hi = 15;
   std::map<int, double> mid;
-  auto guess = [](int band) { return 2.0e9 * std::pow(1.07, band); };
+  // the slowest a band runs at any trim, from a rough band plan
+  auto guess = [](int band) { return 0.8 * 2.0e9 * std::pow(1.07, band); };
   while (lo < hi) {
     int b = (lo + hi + 1) / 2;
     mid[b] = tune_point(s, cells, b, 128, guess(b));
@@ -160,9 +161,11 @@ TunePoint tune(const Setup& s, const std::string& cells) {
 // the full search takes eight or more. A code off by more than 0.1% after them fails the bench.
 TunePoint tune_near_chain(const Setup& s, const std::string& cells) {
   TunePoint c = chain_code(s, cells, kTarget);
+  // The whole core runs within about 1% of the chain at the chain's code (0.4% at tt): room for 5%
+  const double slowest = 0.95 * c.f;
   const double per_code = std::log(1.00034);  // the trim's step at mid-band, from the tuning table
   int trim = c.trim;
-  double f = tune_point(s, cells, c.band, trim, c.f);
+  double f = tune_point(s, cells, c.band, trim, slowest);
   // The step a code on the whole core, from the last two runs at different trims, when there are two
   double lsb = per_code;
   bool measured = false;
@@ -172,7 +175,7 @@ TunePoint tune_near_chain(const Setup& s, const std::string& cells) {
     double f_before = f;
     int trim_before = trim;
     trim = refined;
-    f = tune_point(s, cells, c.band, trim, c.f);
+    f = tune_point(s, cells, c.band, trim, slowest);
     lsb = std::log(f / f_before) / (trim - trim_before);
     measured = true;
     if (!(lsb > 0)) throw MeasureError("the whole core's frequency does not rise with the trim");

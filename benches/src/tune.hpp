@@ -23,7 +23,8 @@ std::string held_start(const std::string& cells, bool injection_on);
 std::string tune_folder(const Setup& s, int band, int trim);
 // REF through the deck's two kit inverters, from a PWL source with 15 ps edges rising at each time given
 std::string ref_stimulus(const std::vector<double>& rises, double high, double vdd);
-double tune_point(const Setup& s, const std::string& cells, int band, int trim, double f_guess);
+// f_slowest: the lowest frequency the run leaves room for
+double tune_point(const Setup& s, const std::string& cells, int band, int trim, double f_slowest);
 // Band and trim for the target; prints tune_band, tune_trim, tune_f_ghz, tune_lsb_pct
 TunePoint tune(const Setup& s, const std::string& cells);
 // The chain's code, checked and corrected on the whole core; prints tune_band, tune_trim, tune_f_ghz
