@@ -187,7 +187,7 @@ int run_loop(const Setup& s) {
 
   // Trace by REF cycle: trim code and decision at REF's fall, DIV minus REFB
   const std::vector<int> settled = plan.settled();
-  std::vector<int> decisions;
+  std::vector<int> decisions, trims(plan.cycles, -1);
   std::vector<double> cycle_phase_ps(plan.cycles, std::nan(""));
   std::ostringstream trace;
   trace << "# cycle, REF fall (ns), trim, EARLY, DIV minus REFB (ps)\n";
@@ -204,6 +204,7 @@ int run_loop(const Setup& s) {
       if (early < 0) throw MeasureError("settled cycle " + std::to_string(k) + " has no REF fall for its decision");
       decisions.push_back(early);
     }
+    trims[k] = code;
     trace << k << " " << ref_fall[k] * 1e9 << " " << code << " " << early << " " << cycle_phase_ps[k] << "\n";
   }
   write_text(folder + "/trace.txt", trace.str());
@@ -245,12 +246,22 @@ int run_loop(const Setup& s) {
   std::cout << "theta_ps = " << theta_sum / aligned * 1e12 << "\n"
             << "pull_ps = " << pull_sum / aligned * 1e12 << "\n";
 
+  // The trim at each step and its spread over each settled span, for the run-until-settled question (P3)
+  std::cout << "trim_start = " << trims[0] << "\n" << "trim_at_p20 = " << trims[plan.up] << "\n"
+            << "trim_at_m20 = " << trims[plan.back] << "\n" << "trim_end = " << trims[plan.cycles - 1] << "\n";
+  for (const auto& [first, last] : cycle_spans(settled)) {
+    auto [low, high] = std::minmax_element(trims.begin() + first, trims.begin() + last);
+    std::cout << "trim_spread_codes_c" << first << " = " << *high - *low << "\n";
+  }
+
   // DJ, duty and power over the settled cycles, only for a locked loop
   if (is_locked) {
     SpanFigures f = span_figures(e, refb, settled, kRefPeriod, kRefPeriod / kNsel, w.time, w.at("idd"), vdd);
     std::cout << "dj_pp_ps = " << f.dj * 1e12 << "\n"
               << "duty_pct = " << f.duty_pct << "\n"
               << "power_mw = " << f.power_w * 1e3 << "\n";
+  } else {
+    std::cout << "dj_pp_ps, duty_pct and power_mw not taken: the loop did not lock\n";
   }
 
   // The model's run of each step from the same code, on the step fit, against this run's response. A

@@ -10,7 +10,7 @@
 //     tuning table's mid-band step (0.034%); the five table points lie on that line. Other bands are NaN.
 //   the transfer curve, its zero, and the paths REFB to strobe, CKDIV to DIV and CKDIV to NINJ: one more run
 //     of the whole core at the tuned code with injection on (loop_tune.sp, at the tuning runs' time step),
-//     twelve REF edges placed three ring periods apart at thetas from -36 to +36 ps against the tuning run's
+//     twelve REF edges placed three ring periods apart at thetas from -46 to +46 ps against the tuning run's
 //     free edges (core_curve), at least 10 ps beyond either 20 ps step;
 //   the sampler's balance: a pilot decision and one ramp of DIV against the strobe, as the blocks bench's
 //     alignment part runs it (blk_align_sampler.sp), in 0.8 ps steps where that part takes 0.4.
@@ -208,13 +208,13 @@ CoreCurve core_curve(const Setup& s, const std::string& cells, const TunePoint& 
   // the period), placed for thetas about the curve's zero as tt puts it, 13 ps before the replica's fall
   // (measured on this run at tt; at ss_cold it sits 19 ps before); each moves the later edges by the correction
   // tt's curve gives, about 0.6 theta early and 0.65 late of the zero and no more than 15 ps late. Where the zero
-  // and the curve sit at the corner only moves the thetas met, which are measured: -40 to +40 ps covers both
-  // 20 ps steps and 10 ps beyond them for a zero up to 6 ps either side of tt's, and keeps two points within
-  // 5.5 ps of the zero. The outer points come last, the early side's before the late side's, so the placing's
+  // and the curve sit at the corner only moves the thetas met, which are measured: -46 to +46 ps covers both
+  // 20 ps steps and 10 ps beyond them with room for a zero well off tt's, reaches the model's full fit's
+  // +-40 ps at tt, and keeps two points within 5.5 ps of the zero. The outer points come last, the early side's before the late side's, so the placing's
   // error where the late side saturates reaches only the last point (placing them alternately, as first done,
   // met -25 to +39 ps at tt).
   const std::vector<double> thetas = {2e-12,   -3e-12,  8e-12,   -8e-12,  14e-12, -14e-12,
-                                      20e-12, -20e-12, -28e-12, -40e-12, 28e-12, 40e-12};
+                                      20e-12, -20e-12, -28e-12, -46e-12, 28e-12, 46e-12};
   const double zero_from_replica = -13e-12;
   const int first = 10, spacing = 3;
   std::vector<double> rises;
