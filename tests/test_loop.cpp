@@ -171,6 +171,8 @@ int main() {
     std::vector<double> doubled = e.div_rise;
     doubled.insert(doubled.begin() + 1, doubled[0] + 1e-9);
     check(throws([&] { edge_by_cycle(doubled, kFirst, kPeriod, 3); }), "two DIV edges in one REF cycle fail");
+    auto later = edge_by_cycle(doubled, kFirst, kPeriod, 3, 1);
+    check(std::isnan(later[0]) && near(later[1], div[1], 1e-18), "a cycle before the first read is left unread");
     check(throws([&] { ring_count_misses(e.ring_fall, refb, 0, 3, 16); }), "a ring count past the last REFB fails");
     check(throws([&] { edge_by_cycle(e.div_rise, kFirst, 0, 3); }), "no REF period fails");
   }

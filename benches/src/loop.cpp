@@ -178,10 +178,11 @@ int run_loop(const Setup& s) {
   Waveforms w = read_wrdata(folder + "/loop.txt", names);
   double half = vdd / 2;
   LoopEdges e = loop_edges(w, vdd);
-  // One edge a REF cycle; REF's falls, where sl_ctrl samples EARLY and moves its codes, half a period on
+  // One edge a REF cycle (DIV's from the cycle before the first step: SYNC may reload the divider within a
+  // cycle before then); REF's falls, where sl_ctrl samples EARLY and moves its codes, half a period on
   auto ref = edge_by_cycle(e.ref_rise, kFirstRise, kRefPeriod, plan.cycles);
   auto refb = edge_by_cycle(e.refb_rise, kFirstRise, kRefPeriod, plan.cycles);
-  auto div = edge_by_cycle(e.div_rise, kFirstRise, kRefPeriod, plan.cycles);
+  auto div = edge_by_cycle(e.div_rise, kFirstRise, kRefPeriod, plan.cycles, plan.up - 1);
   auto ref_fall = edge_by_cycle(crossings(w.time, w.at("ref"), half, Edge::falling), kFirstRise + kRefPeriod / 2,
                                 kRefPeriod, plan.cycles);
 

@@ -169,10 +169,11 @@ LoopEdges loop_edges(const Waveforms& w, double vdd) {
   return e;
 }
 
-std::vector<double> edge_by_cycle(const std::vector<double>& edges, double first_rise, double period, int cycles) {
-  if (!(period > 0) || cycles < 1) throw MeasureError("edge by cycle: no period or no cycle");
+std::vector<double> edge_by_cycle(const std::vector<double>& edges, double first_rise, double period, int cycles,
+                                  int from) {
+  if (!(period > 0) || cycles < 1 || from < 0) throw MeasureError("edge by cycle: no period or no cycle");
   std::vector<double> out(cycles, std::nan(""));
-  for (int k = 0; k < cycles; ++k) {
+  for (int k = from; k < cycles; ++k) {
     double from = first_rise + (k - 0.5) * period, to = from + period;
     auto it = std::lower_bound(edges.begin(), edges.end(), from);
     if (it == edges.end() || *it >= to) continue;

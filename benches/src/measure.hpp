@@ -57,8 +57,10 @@ struct LoopEdges {
 LoopEdges loop_edges(const Waveforms& w, double vdd);
 
 // One edge a REF cycle: cycle k takes the one edge within half a REF period of first_rise + k period
-// (NaN where there is none; two edges in one cycle fail)
-std::vector<double> edge_by_cycle(const std::vector<double>& edges, double first_rise, double period, int cycles);
+// (NaN where there is none; two edges in one cycle fail); cycles before from are left NaN unread, for a
+// signal that may pulse twice in a cycle before then (DIV as SYNC reloads the divider)
+std::vector<double> edge_by_cycle(const std::vector<double>& edges, double first_rise, double period, int cycles,
+                                  int from = 0);
 
 // DIV minus REFB over the settled cycles (the sampler's ports), and DIV minus REF (the insertion delay)
 struct SettledPhase {
