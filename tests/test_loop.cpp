@@ -1,9 +1,13 @@
 // Loop measurement tests
+#include "bench.hpp"
 #include "measure.hpp"
 
 #include <cmath>
+#include <cstdlib>
+#include <fstream>
 #include <functional>
 #include <iostream>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -175,6 +179,29 @@ int main() {
     check(std::isnan(later[0]) && near(later[1], div[1], 1e-18), "a cycle before the first read is left unread");
     check(throws([&] { ring_count_misses(e.ring_fall, refb, 0, 3, 16); }), "a ring count past the last REFB fails");
     check(throws([&] { edge_by_cycle(e.div_rise, kFirst, 0, 3); }), "no REF period fails");
+  }
+
+  // A staged run's progress lines are relayed as it runs, and its figures read as run_ngspice reads them
+  {
+    const std::string folder = "build/tests/relay";
+    std::system(("mkdir -p " + folder).c_str());
+    std::ofstream(folder + "/run.sp") << "let run_stop = 12e-9\nlet run_first = 0\nlet run_period = 4e-9\nlet run_every = 1\n";
+    std::ofstream(folder + "/staged.sp")
+        << "staged\nv1 a 0 sin(0 1 1e9)\nr1 a b 1k\nc1 b 0 1p\n.tran 1p 12n 0 1p\n.control\n.include run.sp\n"
+           "let next = run_first + run_every * run_period\nstop when time > $&next\nrun\nwhile next < run_stop\n"
+           "let cycle = floor((next - run_first) / run_period + 0.5)\necho \"sealock_progress: cycle $&cycle\"\n"
+           "delete all\nlet next = next + run_every * run_period\nif next < run_stop\nstop when time > $&next\nend\n"
+           "resume\nend\nlet t_end = time[length(time) - 1]\nprint t_end\necho sealock_deck_done\n.endc\n.end\n";
+    std::ostringstream captured;
+    auto* saved = std::cerr.rdbuf(captured.rdbuf());
+    RunResult r;
+    bool ran = !throws([&] { r = run_ngspice_relayed(folder, "staged.sp"); });
+    std::cerr.rdbuf(saved);
+    check(ran && r.figures.count("t_end") && near(r.figures["t_end"], 12e-9, 1e-12), "a staged run ends at its stop time");
+    check(captured.str().find("sealock-bench: cycle 1\n") != std::string::npos &&
+              captured.str().find("sealock-bench: cycle 2\n") != std::string::npos,
+          "a staged run's progress lines are relayed");
+    check(throws([&] { run_ngspice_relayed(folder, "none.sp"); }), "a relayed run of a missing deck fails");
   }
 
   std::cout << passed << " passed, " << failed << " failed" << std::endl;
