@@ -23,7 +23,7 @@ const char* kPtcPrefix = "ptc_corr_ps_";
 const std::vector<std::string> kScalars = {"vdd", "s_vdd", "beta", "ptc_zero_ps", "strobe_delay_ps",
                                            "sampler_balance_ps", "div_delay_ps", "ckdiv_lead_ps",
                                            "trim_kick_ps"};
-const std::vector<std::string> kOptional = {"restart_delay_ps", "jitter_sigma_ps", "freq_noise_psd"};
+const std::vector<std::string> kOptional = {"restart_delay_ps", "jitter_sigma_ps", "freq_noise_psd", "starve_tau_ns"};
 
 std::string table_key(int band, int trim) {
   return "f_ghz_b" + std::to_string(band) + "_t" + std::to_string(trim);
@@ -150,6 +150,8 @@ CornerFit fit_from_figures(const std::string& corner, const FitFigures& figures)
   optional("restart_delay_ps", fit.restart_delay_ps);
   optional("jitter_sigma_ps", fit.jitter_sigma_ps);
   optional("freq_noise_psd", fit.freq_noise_psd);
+  optional("starve_tau_ns", fit.starve_tau_ns);
+  if (!(fit.starve_tau_ns > 0 && fit.starve_tau_ns < 10000)) throw MeasureError("fit: starve_tau_ns out of range");
 
   for (const auto& [key, value] : figures)
     if (!used.count(key)) throw MeasureError("fit: unknown key " + key);
@@ -190,6 +192,7 @@ FitFigures fit_figures(const CornerFit& fit) {
   figures["restart_delay_ps"] = fit.restart_delay_ps;
   figures["jitter_sigma_ps"] = fit.jitter_sigma_ps;
   figures["freq_noise_psd"] = fit.freq_noise_psd;
+  figures["starve_tau_ns"] = fit.starve_tau_ns;
   return figures;
 }
 
@@ -249,8 +252,9 @@ double fit_correction(const CornerFit& fit, double theta_ps, double ring_period_
   const auto& y = fit.ptc_corr_ps;
   double half = ring_period_ps / 2;
   if (std::fabs(theta_ps) >= half) return 0;
-  if (theta_ps < x.front()) return y.front() * (theta_ps + half) / (x.front() + half);
-  if (theta_ps > x.back()) return y.back() * (half - theta_ps) / (half - x.back());
+  // Hold the end's correction, no more than theta
+  if (theta_ps < x.front()) return std::max(y.front(), theta_ps);
+  if (theta_ps > x.back()) return std::min(y.back(), theta_ps);
   size_t i = std::upper_bound(x.begin(), x.end(), theta_ps) - x.begin();
   if (i == x.size()) return y.back();
   double a = (theta_ps - x[i - 1]) / (x[i] - x[i - 1]);

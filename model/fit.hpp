@@ -37,6 +37,10 @@ struct CornerFit {
   double restart_delay_ps = 0;    // PAUSE falling to the ring's first edge
   double jitter_sigma_ps = 0;     // phase-increment sigma per ring cycle, the ring's own devices
   double freq_noise_psd = 0;      // common frequency noise, one-sided white PSD of df/f, 1/Hz
+
+  // Starve-line filter: with its bypass open the ring's frequency follows the codes through this pole.
+  // The filter's writers set it from the circuit's R and C; without the key it is the plan's 160 ns.
+  double starve_tau_ns = 160;
 };
 
 // One fit as figures under the file's keys; the corner name rides outside
@@ -45,7 +49,7 @@ using FitFigures = std::map<std::string, double>;
 // Keys: vdd, f_ghz_b<band>_t<trim>, g_b<band>, s_vdd, ptc_corr_ps_m<theta> and ptc_corr_ps_p<theta>
 // (theta in ps, so ptc_corr_ps_m20 is theta = -20 ps), beta, ptc_zero_ps, strobe_delay_ps,
 // sampler_balance_ps, div_delay_ps, ckdiv_lead_ps, trim_kick_ps, and the optional restart_delay_ps,
-// jitter_sigma_ps, freq_noise_psd. Throws MeasureError when a required key is missing or a value is
+// jitter_sigma_ps, freq_noise_psd and starve_tau_ns. Throws MeasureError when a required key is missing or a value is
 // out of reason (a table not rising in trim, a curve without both signs out to 40 ps).
 CornerFit fit_from_figures(const std::string& corner, const FitFigures& figures);
 
@@ -62,8 +66,9 @@ void write_fit(const std::string& path, const CornerFit& fit);
 // Free-running frequency in Hz at a band and trim, interpolated in log f between the table's trims
 double fit_frequency(const CornerFit& fit, int band, int trim);
 
-// Correction of the curve at theta in ps, linear between points; past either end it falls linearly to
-// zero at half a ring period, where the injection has no preferred side
+// Correction of the curve at theta in ps, linear between points. Past either end it holds the end's
+// correction (the curve is used whole, and the bench measures it to +-100 ps), never more than theta
+// itself; at half a ring period or more the injection takes the other edge, so it is 0 there.
 double fit_correction(const CornerFit& fit, double theta_ps, double ring_period_ps);
 
 }  // namespace sealock

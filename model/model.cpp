@@ -26,11 +26,16 @@ constexpr int kCtrlStart = 0x01, kCtrlPause = 0x02, kCtrlTrack = 0x10, kCtrlResu
 // What sl_ctrl drives into the analog core
 struct Outputs {
   bool bias_en = false, ring_rst = false, pause = false, retain = true, inj_en = false, div_sync = false;
+  bool filt = false;
   bool locked = false, lol = false, fail = false;
   int band = 0, trim = 0, nsel = 16, state = 0, status = 0;
 };
 
-// Ring phase in cycles: phase(t) = phase_a + f0 [(t - t_a) + (S / VDD) integral of v from t_a to t]
+// Ring phase in cycles. The free-running frequency relaxes from f_a at t_a toward the codes' f_t with the
+// starve-line filter's tau (tau 0: at once, the bypass closed):
+//   f(t) = [f_t + (f_a - f_t) exp(-(t - t_a) / tau)] (1 + S v(t) / VDD)
+//   phase(t) = phase_a + f_t (t - t_a) + (f_a - f_t) tau (1 - exp(-(t - t_a) / tau)) + f_t (S / VDD) integral of v
+// The ripple term takes f_t: the difference is the trim's few LSB times the ripple's, below 1e-5.
 class Ring {
  public:
   Ring(const CornerFit& fit, const Ripple& ripple) : fit_(fit), ripple_(ripple) {}
@@ -45,23 +50,34 @@ class Ring {
     return ripple_.amplitude_v / w * (std::cos(w * a + ripple_.phase_rad) - std::cos(w * b + ripple_.phase_rad));
   }
 
-  double phase(double t) const {
-    return phase_a_ + f0_ * ((t - t_a_) + fit_.s_vdd / fit_.vdd * ripple_integral(t_a_, t));
+  // Free-running frequency without the ripple
+  double base_frequency(double t) const {
+    if (tau_ <= 0) return f_t_;
+    return f_t_ + (f_a_ - f_t_) * std::exp(-(t - t_a_) / tau_);
   }
 
-  double frequency(double t) const { return f0_ * (1 + fit_.s_vdd * ripple_v(t) / fit_.vdd); }
+  double phase(double t) const {
+    double relax = tau_ > 0 ? (f_a_ - f_t_) * tau_ * (1 - std::exp(-(t - t_a_) / tau_)) : 0;
+    return phase_a_ + f_t_ * (t - t_a_) + relax + f_t_ * fit_.s_vdd / fit_.vdd * ripple_integral(t_a_, t);
+  }
 
-  // Restart the integral at t, at a new free-running frequency
-  void anchor(double t, double f0) {
+  double frequency(double t) const { return base_frequency(t) * (1 + fit_.s_vdd * ripple_v(t) / fit_.vdd); }
+
+  // Restart the integral at t toward a new frequency, through the pole tau (0: at once)
+  void anchor(double t, double f_target, double tau) {
+    double f_now = base_frequency(t);
     phase_a_ = phase(t);
     t_a_ = t;
-    f0_ = f0;
+    tau_ = tau;
+    f_a_ = tau > 0 ? f_now : f_target;
+    f_t_ = f_target;
   }
 
-  // Start from a stop: the first edge after delay
+  // Start from a stop: the first edge after delay, at the codes' frequency
   void start(double t, double f0, double delay) {
     t_a_ = t;
-    f0_ = f0;
+    f_a_ = f_t_ = f0;
+    tau_ = 0;
     phase_a_ = next_edge_ - f0 * delay;
     running_ = true;
   }
@@ -70,25 +86,27 @@ class Ring {
 
   // Move the phase: positive advances the ring (edges earlier), in seconds of the current period
   void shift(double t, double seconds) {
-    anchor(t, f0_);
-    phase_a_ += seconds * f0_;
+    double f_now = base_frequency(t);
+    anchor(t, f_t_, tau_);
+    phase_a_ += seconds * f_now;
   }
 
   // Time of the next integer phase, by Newton's method from the linear guess
   double next_edge_time(double now) const {
-    double t = t_a_ + (next_edge_ - phase_a_) / f0_;
+    double t = t_a_ + (next_edge_ - phase_a_) / base_frequency(t_a_);
     for (int i = 0; i < 6; ++i) t -= (phase(t) - next_edge_) / frequency(t);
     return std::max(t, now);
   }
 
   void advance() { ++next_edge_; }
   bool running() const { return running_; }
-  double f0() const { return f0_; }
+  double f0() const { return f_t_; }
+  double tau() const { return tau_; }
 
  private:
   const CornerFit& fit_;
   Ripple ripple_;
-  double t_a_ = 0, phase_a_ = 0, f0_ = 1;
+  double t_a_ = 0, phase_a_ = 0, f_a_ = 1, f_t_ = 1, tau_ = 0;
   long next_edge_ = 1;
   bool running_ = false;
 };
@@ -220,6 +238,7 @@ class Simulation {
     fixed.band = o_.band;
     fixed.trim = o_.trim;
     fixed.nsel = o_.n;
+    fixed.filt = o_.filter;
     apply(fixed, 0);
   }
 
@@ -231,6 +250,7 @@ class Simulation {
     out.retain = ctrl_->retain;
     out.inj_en = ctrl_->inj_en;
     out.div_sync = ctrl_->div_sync;
+    out.filt = ctrl_->filt;
     out.locked = ctrl_->locked;
     out.lol = ctrl_->lol;
     out.fail = ctrl_->fail;
@@ -256,10 +276,12 @@ class Simulation {
     } else if (!was_running && run_now) {
       ring_.start(t, f0, (fit_.restart_delay_ps + o_.ring_start_ps) * kPs);
       schedule_ring();
-    } else if (run_now && (next.band != out_.band || next.trim != out_.trim)) {
-      ring_.anchor(t, f0);
-      // Kick a trim step's way: a step up advances the ring
-      if (next.trim != out_.trim) ring_.shift(t, (next.trim > out_.trim ? 1 : -1) * fit_.trim_kick_ps * kPs);
+    } else if (run_now && (next.band != out_.band || next.trim != out_.trim || next.filt != out_.filt)) {
+      // Through the starve-line filter while its bypass is open; closing the bypass brings the codes' frequency at once
+      ring_.anchor(t, f0, next.filt ? fit_.starve_tau_ns * 1e-9 : 0.0);
+      // Kick a trim step's way, a step up advancing the ring; the filter turns the kick into its ramp
+      if (next.trim != out_.trim && !next.filt)
+        ring_.shift(t, (next.trim > out_.trim ? 1 : -1) * fit_.trim_kick_ps * kPs);
       schedule_ring();
     }
 
@@ -313,6 +335,10 @@ class Simulation {
       Outputs next = read_outputs();
       if (next.locked && run_.lock_cycle < 0) run_.lock_cycle = k;
       apply(next, e.t);
+    } else if (!o_.logic && k == o_.trim_step_cycle) {
+      Outputs next = out_;
+      next.trim = o_.trim_step_to;
+      apply(next, e.t);
     }
     if (o_.stop_after_lock >= 0 && run_.lock_cycle >= 0 && k >= run_.lock_cycle + o_.stop_after_lock) {
       stopped_ = true;
@@ -332,6 +358,7 @@ class Simulation {
     c.trim = out_.trim;
     c.inj_en = out_.inj_en;
     c.retain = out_.retain;
+    c.filt = out_.filt;
     c.locked = out_.locked;
     c.lol = out_.lol;
     c.fail = out_.fail;
@@ -364,6 +391,7 @@ class Simulation {
       }
     }
     if (!o_.logic && k == 0) out_.div_sync = false;
+
     if (ctrl_) {
       ctrl_->clk = 1;
       eval();
@@ -505,13 +533,15 @@ Codes nearest_codes(const CornerFit& fit, double f_hz) {
 
 bool model_locked(const ModelRun& run, int from, int to, int n, double tol_ps) {
   if (from < 0 || to > static_cast<int>(run.cycles.size()) || to - from < 2) return false;
-  bool early = false, late = false;
+  bool early = false, late = false, filtered = true;
   for (int k = from; k < to; ++k) {
     const auto& c = run.cycles[k];
     if (!(std::fabs(c.phase_ps) <= tol_ps) || c.ring_edges != n) return false;
     (c.early ? early : late) = true;
+    filtered &= c.filt;
   }
-  return early && late;
+  // With the starve-line filter in, a quiet loop one code from balance keeps EARLY one-sided for a window
+  return (early && late) || filtered;
 }
 
 DecayFit fit_decay(const std::vector<double>& error_ps, int step_index) {
@@ -768,6 +798,93 @@ OffsetRun model_offset_run(const CornerFit& fit, int code_offset, std::ostream& 
   out << "offset_settle_cycles_" << name << " = " << r.settle_cycles << "\n"
       << "offset_overshoot_codes_" << name << " = " << r.overshoot_codes << "\n"
       << "offset_final_trim_" << name << " = " << r.final_trim << "\n";
+  return r;
+}
+
+double window_dj(const std::vector<double>& edges, const std::vector<double>& windows, double period) {
+  if (windows.size() < 2 || !(period > 0)) throw MeasureError("window jitter: no window or no period");
+  auto first = std::lower_bound(edges.begin(), edges.end(), windows.front());
+  auto last = std::lower_bound(edges.begin(), edges.end(), windows.back());
+  if (last - first < 4) throw MeasureError("window jitter: too few edges");
+  // Grid phase: the mean residue against the first edge's grid
+  double t0 = *first, sum = 0;
+  for (auto it = first; it != last; ++it) sum += *it - (t0 + std::round((*it - t0) / period) * period);
+  double phase = t0 + sum / (last - first);
+  double worst = 0;
+  int filled = 0;
+  auto it = first;
+  for (size_t w = 0; w + 1 < windows.size(); ++w) {
+    double low = 1e300, high = -1e300;
+    int count = 0;
+    for (; it != last && *it < windows[w + 1]; ++it) {
+      if (*it < windows[w]) continue;
+      double tie = *it - (phase + std::round((*it - phase) / period) * period);
+      low = std::min(low, tie);
+      high = std::max(high, tie);
+      ++count;
+    }
+    if (count < 2) continue;
+    worst = std::max(worst, high - low);
+    ++filled;
+  }
+  if (filled == 0) throw MeasureError("window jitter: no window holds two edges");
+  return worst;
+}
+
+LongRun model_long_run(const CornerFit& fit, std::ostream& out, int cycles, int quiet_cycles, std::uint64_t seed) {
+  const int n = 16, lock_limit = 1000, lock_settle = 1000;
+  CornerFit noisy = fit;
+  // The ring's budget share as phase increments a ring cycle: sigma^2 N / (1 - (1 - beta)^2) = (2.5 ps)^2
+  if (noisy.jitter_sigma_ps == 0 && noisy.freq_noise_psd == 0) {
+    double beta = std::clamp(fit.beta, 0.2, 1.0);
+    noisy.jitter_sigma_ps = 2.5 * std::sqrt((1 - (1 - beta) * (1 - beta)) / n);
+  }
+  LongRun r;
+  for (int quiet = 0; quiet < 2; ++quiet) {
+    ModelOptions o = resume_options(quiet ? fit : noisy, n);
+    o.cycles = quiet ? quiet_cycles : cycles;
+    o.noise = !quiet;
+    o.seed = seed;
+    ModelRun run = run_model(quiet ? fit : noisy, o);
+    if (run.lock_cycle < 0 || run.lock_cycle > lock_limit)
+      throw MeasureError(std::string("model: the ") + (quiet ? "quiet" : "long") + " run did not lock within " +
+                         std::to_string(lock_limit) + " cycles");
+    int from = run.lock_cycle + lock_settle, size = static_cast<int>(run.cycles.size()) - 1;
+    if (size - from < 100) throw MeasureError("model: the long run is too short to judge");
+    int low = 255, high = 0, steps = 0, lol = 0;
+    double square = 0;
+    for (int k = run.lock_cycle + 1; k < size; ++k) {
+      const CycleRecord& c = run.cycles[k];
+      if (c.lol && !run.cycles[k - 1].lol) ++lol;
+      if (c.trim != run.cycles[k - 1].trim) ++steps;
+      if (k < from) continue;
+      low = std::min(low, c.trim);
+      high = std::max(high, c.trim);
+      if (!std::isfinite(c.phase_ps)) throw MeasureError("model: a settled cycle has no phase");
+      square += c.phase_ps * c.phase_ps;
+    }
+    std::vector<double> windows;
+    for (int k = from; k <= size; ++k) windows.push_back(run.cycles[k].t_ref - kRef / (2 * n));
+    double dj = window_dj(run.ring_edges, windows, kRef / n) / kPs;
+    if (quiet) {
+      r.nominal_dj_pp_ps = dj;
+      out << "model_dj_pp_ps = " << dj << "\n" << "model_dj_trim_span = " << high - low << "\n";
+    } else {
+      r.cycles = o.cycles;
+      r.lol_events = lol;
+      r.trim_span = high - low;
+      r.steps = steps;
+      r.dj_pp_ps = dj;
+      r.phase_rms_ps = std::sqrt(square / (size - from));
+      out << "model_long_cycles = " << r.cycles << "\n"
+          << "model_long_sigma_ps = " << noisy.jitter_sigma_ps << "\n"
+          << "model_long_lol = " << r.lol_events << "\n"
+          << "model_long_trim_span = " << r.trim_span << "\n"
+          << "model_long_steps = " << r.steps << "\n"
+          << "model_long_dj_pp_ps = " << r.dj_pp_ps << "\n"
+          << "model_long_phase_rms_ps = " << r.phase_rms_ps << "\n";
+    }
+  }
   return r;
 }
 

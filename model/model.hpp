@@ -33,6 +33,9 @@ struct ModelOptions {
   bool logic = true;
   int band = 0, trim = 0;              // fixed codes, or what the preset writes load
   bool injection = true;               // without the logic: injection on, or a free-running ring
+  bool filter = false;                 // without the logic: the starve-line filter in (its bypass open)
+  int trim_step_cycle = -1;            // without the logic: the trim moves to trim_step_to on this REF falling edge
+  int trim_step_to = 0;
   std::vector<RegisterWrite> writes;   // with the logic; cycle 0 is the first REF falling edge
 
   // With the logic: before REF starts, write NSEL, BAND, TRIM and preset_ctrl on a private clock and
@@ -65,7 +68,7 @@ struct CycleRecord {
   int ring_edges = 0;         // ring edges of this REF period, from half a ring period before the injected one
   int early = 0;
   int band = 0, trim = 0;
-  bool inj_en = false, retain = true, locked = false, lol = false, fail = false;
+  bool inj_en = false, retain = true, filt = false, locked = false, lol = false, fail = false;
   int state = 0;              // sl_ctrl's STATUS state field
   int status = 0;             // sl_ctrl's whole STATUS word
   bool ref = true;            // REF had its edges in this cycle
@@ -87,7 +90,8 @@ struct Codes {
 Codes nearest_codes(const CornerFit& fit, double f_hz);
 
 // The bench's lock test on the cycles [from, to): every phase within tol_ps, EARLY both ways and n
-// ring edges each REF period
+// ring edges each REF period. With sl_ctrl's starve-line filter in through all the cycles, EARLY may
+// keep one value: a quiet loop one trim code from its balance holds it for a tracking window.
 bool model_locked(const ModelRun& run, int from, int to, int n, double tol_ps = 10.0);
 
 // Decay of a phase error after a step at step_index: tau from a log-linear fit of the error against
@@ -159,5 +163,24 @@ struct OffsetRun {
 };
 OffsetRun model_offset_run(const CornerFit& fit, int code_offset, std::ostream& out = std::cout,
                            int cycles = 256);
+
+// The settled loop over a long run with noise at N = 16, on the resume path from the 4 GHz codes. When the fit
+// holds no noise terms the ring takes the random-jitter budget's ring share (2.5 ps at the sampler), printed as
+// model_long_sigma_ps. Prints model_long_cycles, model_long_lol (loss-of-lock events after lock),
+// model_long_trim_span (the trim's highest less its lowest code from lock_settle cycles after lock; two adjacent
+// codes is 1), model_long_steps (trim steps after lock), model_long_dj_pp_ps (the largest p-p time-interval error
+// of the ring's edges within one REF period over the same cycles) and model_long_phase_rms_ps (DIV minus strobe).
+// Then a quiet run of quiet_cycles: model_dj_pp_ps, the nominal DJ, and model_dj_trim_span. Throws MeasureError
+// when the loop does not lock within 1000 cycles.
+struct LongRun {
+  int cycles = 0, lol_events = 0, trim_span = 0, steps = 0;
+  double dj_pp_ps = 0, phase_rms_ps = 0, nominal_dj_pp_ps = 0;
+};
+LongRun model_long_run(const CornerFit& fit, std::ostream& out = std::cout, int cycles = 100000,
+                       int quiet_cycles = 4000, std::uint64_t seed = 1);
+
+// The largest peak-to-peak time-interval error of edges against a grid of the given period within each window
+// [windows[w], windows[w + 1]), the grid's phase taken over all edges in the windows
+double window_dj(const std::vector<double>& edges, const std::vector<double>& windows, double period);
 
 }  // namespace sealock

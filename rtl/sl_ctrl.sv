@@ -91,6 +91,22 @@ module sl_ctrl (
   localparam int PULL_IN_CYCLES = 2;
   localparam int ACC_LIMIT      = 3;
 
+  // With the starve-line filter in (tau about 40 cycles), a step's ramp is left to settle for
+  // BLANK_CYCLES, then WINDOW_CYCLES of decisions step the trim only when STEP_MARGIN more of them
+  // fall on one side than the other: at most one code in 160 cycles, four time constants.
+  localparam int BLANK_CYCLES  = 96;
+  localparam int WINDOW_CYCLES = 64;
+  localparam int STEP_MARGIN   = 40;
+
+  // Phase window: a third step asked the same way as the two steps before it. Each code moves the
+  // settled phase by about LSB x T / beta (2.2 ps), so the phase stayed on one side across two codes.
+  localparam int PHASE_STEPS = 2;
+
+  // After a pause RETAIN waits for the first reversal or this many cycles of tracking, whichever comes
+  // first: with the filter in, a quiet loop one code from balance may not reverse for a whole window,
+  // while injection pulls the restart phase in within about ten cycles of injection on.
+  localparam int RESUME_CYCLES = 15;
+
   // The watchdog counts DIV edges with no REF activity; DIV runs at 0.3 to 2.5 times REF's rate.
   localparam int WATCHDOG_EDGES = 8;
 
@@ -121,6 +137,7 @@ module sl_ctrl (
   logic [3:0] hold_q;
   logic [1:0] resync_q;
   logic       from_pause_q, resume_hold_q;
+  logic [3:0] resume_timer_q;
 
   // Tracking filter
 
@@ -130,6 +147,10 @@ module sl_ctrl (
   logic signed [5:0] frac_q;
   logic        last_early_q;
   logic        trim_step_q;
+  logic [7:0]  window_timer_q;
+  logic signed [7:0] window_sum_q;
+  logic [1:0]  step_run_q;
+  logic        last_down_q;
 
   // Lock and loss-of-lock detectors
 
@@ -283,9 +304,22 @@ module sl_ctrl (
     return run != 0 && run >= lockcfg_q;
   endfunction
 
+  // Filter in once locked; its tracking window and phase window
+  logic              filter_in, window_done, window_step, window_down, phase_out;
+  logic signed [7:0] window_sum_next;
+  localparam logic signed [7:0] STEP_SUM = 8'(STEP_MARGIN);
+  assign filter_in       = in_track && locked_q;
+  assign window_sum_next = window_sum_q + (early_q ? -8'sd1 : 8'sd1);
+  assign window_done     = window_timer_q == 8'(BLANK_CYCLES + WINDOW_CYCLES - 1);
+  assign window_step     = window_sum_next >= STEP_SUM || window_sum_next <= -STEP_SUM;
+  assign window_down     = window_sum_next < 0;
+  assign phase_out       = tracking && settled_q && filter_in && window_done && window_step &&
+                           step_run_q == 2'(PHASE_STEPS) && window_down == last_down_q;
+
+  // Equal decisions count only with the filter out: with it in, one-sided runs of a window are normal
   logic lose_lock, acquire_fail, gain_lock;
   assign lose_lock = in_track && locked_q &&
-                     ((count_end && !count_in_range) || run_limit(same_run_q) ||
+                     ((count_end && !count_in_range) || phase_out || (!filter_in && run_limit(same_run_q)) ||
                       (tracking && run_limit(rail_run_q)) || ref_lost_event);
   assign acquire_fail = in_track && acquiring_q && ctrl_q[CTRL_TRACK] &&
                         (run_limit(rail_run_q) || lock_timer_q == 9'(LOCK_TIMEOUT) || ref_lost_event);
@@ -344,12 +378,17 @@ module sl_ctrl (
       resync_q       <= '0;
       from_pause_q   <= 1'b0;
       resume_hold_q  <= 1'b0;
+      resume_timer_q <= '0;
       settled_q      <= 1'b0;
       decided_q      <= 1'b0;
       pull_count_q   <= '0;
       frac_q         <= '0;
       last_early_q   <= 1'b0;
       trim_step_q    <= 1'b0;
+      window_timer_q <= '0;
+      window_sum_q   <= '0;
+      step_run_q     <= '0;
+      last_down_q    <= 1'b0;
       win_cycle_q    <= '0;
       win_count_q    <= '0;
       seen_early_q   <= 1'b0;
@@ -568,6 +607,7 @@ module sl_ctrl (
           state_q       <= S_TRACK;
           settled_q     <= from_pause_q;
           resume_hold_q <= from_pause_q;
+          resume_timer_q <= 4'(RESUME_CYCLES);
           from_pause_q  <= 1'b0;
           decided_q     <= 1'b0;
           pull_count_q  <= '0;
@@ -596,7 +636,13 @@ module sl_ctrl (
         default: state_q <= S_IDLE;
       endcase
 
-      // Step the trim: pull-in, a back-off on the first reversal, then the accumulator
+      // Step the trim: pull-in, a back-off on the first reversal, the accumulator, then with the filter
+      // in one window's decisions after each step's ramp
+      if (!(tracking && settled_q && filter_in)) begin
+        window_timer_q <= '0;
+        window_sum_q   <= '0;
+        step_run_q     <= '0;
+      end
       if (tracking) begin
         last_early_q <= early_q;
         decided_q    <= 1'b1;
@@ -611,6 +657,22 @@ module sl_ctrl (
             trim_q       <= trim_stepped(trim_q, early_q);
           end else begin
             pull_count_q <= pull_count_q + 1'b1;
+          end
+        end else if (filter_in) begin
+          window_timer_q <= window_timer_q + 8'd1;
+          if (window_timer_q >= 8'(BLANK_CYCLES)) window_sum_q <= window_sum_next;
+          if (window_done) begin
+            window_sum_q   <= '0;
+            window_timer_q <= window_step ? 8'd0 : 8'(BLANK_CYCLES);
+            if (window_step) begin
+              trim_step_q <= 1'b1;
+              trim_q      <= trim_stepped(trim_q, window_down);
+              last_down_q <= window_down;
+              if (step_run_q == 0 || window_down != last_down_q) step_run_q <= 2'd1;
+              else if (step_run_q != 2'd3)                         step_run_q <= step_run_q + 2'd1;
+            end else begin
+              step_run_q <= '0;
+            end
           end
         end else if (early_q && frac_q == -6'(ACC_LIMIT)) begin
           frac_q      <= '0;
@@ -656,6 +718,8 @@ module sl_ctrl (
         if (!tracking) last_early_q <= early_q;
 
         if (same_run_q != 0 && early_q != last_early_q) resume_hold_q <= 1'b0;
+        if (resume_timer_q != 0) resume_timer_q <= resume_timer_q - 4'd1;
+        if (resume_timer_q == 4'd1) resume_hold_q <= 1'b0;
 
         if (resync_q != 0) resync_q <= resync_q - 2'd1;
         else if (tracking && acquiring_q && same_run_q != 0 && same_run_q % 8'(RESYNC_EVERY) == 0)
@@ -740,8 +804,8 @@ module sl_ctrl (
     inj_en   = (state_q == S_INJ_SETTLE || state_q == S_SYNC || state_q == S_SYNC_WAIT || state_q == S_TRACK)
                && !ref_lost_div_q;
     div_sync = state_q == S_SYNC || resync_q != 0;
-    // Starve-line filter in once pull-in has ended; the bypass is closed through searches and pull-in
-    filt     = state_q == S_TRACK && settled_q && !ref_lost_div_q;
+    // Starve-line filter in from lock; the bypass is closed through searches, pull-in and a lost REF
+    filt     = filter_in && !ref_lost_div_q;
     retain   = ctrl_q[CTRL_RETAIN] || !released || lol_q || ref_lost_div_q || hold_q != 0 || resume_hold_q
                || (ctrl_q[CTRL_RETAIN_TRACK] && trim_step_q);
     for (int i = 0; i < 15; i++) band_therm[i] = band_q > 4'(i);

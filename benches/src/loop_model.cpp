@@ -42,6 +42,7 @@ int run_model_bench(const Setup& s) {
   };
   part("lock from reset, N = 10 to 18", [&] { model_lock_us(fit); });
   part("relock after a pause", [&] { model_relock_cycles(fit); });
+  part("100,000 cycles settled with noise, and the nominal DJ", [&] { model_long_run(fit); });
   part("supply ripple, 5 mV at 20 MHz", [&] { model_sij_pp_ps(fit); });
   for (double step : {20.0, -20.0}) {
     part((step > 0 ? "+" : "") + std::to_string(static_cast<int>(step)) + " ps REF step", [&] {
