@@ -91,10 +91,11 @@ module sl_ctrl (
   localparam int PULL_IN_CYCLES = 2;
   localparam int ACC_LIMIT      = 3;
 
-  // With the starve-line filter in (tau about 40 cycles), a step's ramp is left to settle for
+  // With the starve-line filter in (tau 160 ns, 40 cycles), a step's ramp is left to settle for
   // BLANK_CYCLES, then WINDOW_CYCLES of decisions step the trim only when STEP_MARGIN more of them
-  // fall on one side than the other: at most one code in 160 cycles, four time constants.
-  localparam int BLANK_CYCLES  = 96;
+  // fall on one side than the other: at most one code in 192 cycles, 4.8 time constants. On the
+  // model a quiet loop keeps to two adjacent codes for a filter of up to 240 ns.
+  localparam int BLANK_CYCLES  = 128;
   localparam int WINDOW_CYCLES = 64;
   localparam int STEP_MARGIN   = 40;
 
@@ -105,7 +106,7 @@ module sl_ctrl (
   // After a pause RETAIN waits for the first reversal or this many cycles of tracking, whichever comes
   // first: with the filter in, a quiet loop one code from balance may not reverse for a whole window,
   // while injection pulls the restart phase in within about ten cycles of injection on.
-  localparam int RESUME_CYCLES = 15;
+  localparam int RESUME_CYCLES = 6;
 
   // The watchdog counts DIV edges with no REF activity; DIV runs at 0.3 to 2.5 times REF's rate.
   localparam int WATCHDOG_EDGES = 8;
@@ -606,7 +607,7 @@ module sl_ctrl (
         S_SYNC_WAIT: if (timer_q == 0) begin
           state_q       <= S_TRACK;
           settled_q     <= from_pause_q;
-          resume_hold_q <= from_pause_q;
+          resume_hold_q  <= from_pause_q;
           resume_timer_q <= 4'(RESUME_CYCLES);
           from_pause_q  <= 1'b0;
           decided_q     <= 1'b0;

@@ -109,6 +109,9 @@ int run_blocks(const Setup& s) {
     std::cout << "figures below from the loop model on the fit " << s.dir << "/fit.txt\n";
     model_lock_us(fit);
     model_relock_cycles(fit);
+    // The settled loop with noise, and the nominal DJ beside the plan's 4.5 ps
+    model_long_run(fit);
+    std::cout << "model_dj_plan_ps = 4.5\n";
   });
 
   std::cout << "cpu_min = " << child_cpu_minutes() - cpu << "\n";
