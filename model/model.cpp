@@ -167,7 +167,11 @@ class Simulation {
   bool ref_missing(int k) const {
     return o_.ref_stop_cycle >= 0 && k >= o_.ref_stop_cycle && k < o_.ref_stop_cycle + o_.ref_stop_cycles;
   }
-  double step(int k) const { return o_.ref_step_cycle >= 0 && k >= o_.ref_step_cycle ? o_.ref_step_ps * kPs : 0; }
+  double step(int k) const {
+    double first = o_.ref_step_cycle >= 0 && k >= o_.ref_step_cycle ? o_.ref_step_ps : 0;
+    double second = o_.ref_step2_cycle >= 0 && k >= o_.ref_step2_cycle ? o_.ref_step2_ps : 0;
+    return (first + second) * kPs;
+  }
   double ref_fall(int k) const { return k * kRef + step(k); }
   double ref_rise(int k) const { return (k + 0.5) * kRef + step(k); }
 
@@ -372,6 +376,7 @@ class Simulation {
       if (ctrl_) {
         Outputs now = read_outputs();
         c.retain = now.retain;
+        c.filt = now.filt;
         c.inj_en = now.inj_en;
         c.locked = now.locked;
         c.lol = now.lol;
@@ -544,36 +549,73 @@ bool model_locked(const ModelRun& run, int from, int to, int n, double tol_ps) {
   return (early && late) || filtered;
 }
 
-DecayFit fit_decay(const std::vector<double>& error_ps, int step_index) {
-  int size = static_cast<int>(error_ps.size());
-  if (step_index < 0 || size - step_index < 8) throw MeasureError("decay fit: too few cycles after the step");
-  for (int k = step_index; k < size; ++k)
+// Cycles of the decay fit: the injection's decay and the tracking's first answer, before later steps
+constexpr int kDecayCycles = 8;
+
+DecayFit fit_decay(const std::vector<double>& error_ps, int step_index, int end_index) {
+  int end = end_index < 0 ? static_cast<int>(error_ps.size()) : end_index;
+  if (step_index < 0 || end > static_cast<int>(error_ps.size()) || end - step_index < 8)
+    throw MeasureError("decay fit: too few cycles after the step");
+  for (int k = step_index; k < end; ++k)
     if (!std::isfinite(error_ps[k])) throw MeasureError("decay fit: a cycle after the step has no phase");
 
+  // Least squares of S + A exp(-x / tau) over kDecayCycles from the second edge after the step: S and A in
+  // closed form for each tau, tau by a log scan then golden sections. S is where the injection settles the
+  // error; the tracking's later steps move it, and the peak below sees them.
   DecayFit fit;
-  int tail = std::max(2, (size - step_index) / 4);
-  for (int k = size - tail; k < size; ++k) fit.settled_ps += error_ps[k] / tail;
-  int peak_index = step_index;
-  for (int k = step_index; k < size; ++k)
+  int from = step_index + 1, fit_end = std::min(end, from + kDecayCycles);
+  fit.points = fit_end - from;
+  double amplitude = 0;
+  auto residual = [&](double tau) {
+    double n = 0, sw = 0, sww = 0, se = 0, sew = 0;
+    for (int k = from; k < fit_end; ++k) {
+      double w = std::exp(-(k - from) / tau);
+      n += 1;
+      sw += w;
+      sww += w * w;
+      se += error_ps[k];
+      sew += error_ps[k] * w;
+    }
+    double det = n * sww - sw * sw;
+    amplitude = (n * sew - sw * se) / det;
+    fit.settled_ps = (se - amplitude * sw) / n;
+    double r = 0;
+    for (int k = from; k < fit_end; ++k) {
+      double e = error_ps[k] - fit.settled_ps - amplitude * std::exp(-(k - from) / tau);
+      r += e * e;
+    }
+    return r;
+  };
+  const double low = std::log(0.05), high = std::log(4.0 * fit.points);
+  const int steps = 200;
+  int best = 0;
+  double best_r = 1e300;
+  for (int i = 0; i <= steps; ++i) {
+    double r = residual(std::exp(low + (high - low) * i / steps));
+    if (r < best_r) {
+      best_r = r;
+      best = i;
+    }
+  }
+  if (best == steps) throw MeasureError("decay fit: the error does not decay within the fit's cycles");
+  if (best == 0) throw MeasureError("decay fit: the error settles within one cycle, too fast to fit");
+  double a = low + (high - low) * (best - 1) / steps, b = low + (high - low) * (best + 1) / steps;
+  const double golden = 0.5 * (std::sqrt(5.0) - 1);
+  for (int i = 0; i < 60; ++i) {
+    double c = b - golden * (b - a), d = a + golden * (b - a);
+    if (residual(std::exp(c)) < residual(std::exp(d))) b = d;
+    else a = c;
+  }
+  fit.tau_cycles = std::exp(0.5 * (a + b));
+  residual(fit.tau_cycles);
+  if (!(amplitude * (error_ps[from] - fit.settled_ps) > 0))
+    throw MeasureError("decay fit: the fitted decay runs against the error it starts from");
+
+  // Peak from the second edge after the step, against the settled value
+  int peak_index = from;
+  for (int k = from; k < end; ++k)
     if (std::fabs(error_ps[k] - fit.settled_ps) > std::fabs(error_ps[peak_index] - fit.settled_ps)) peak_index = k;
   fit.peak_ps = error_ps[peak_index] - fit.settled_ps;
-
-  // Least squares of ln|deviation| against the cycle, from the peak while above 15% of it
-  double sx = 0, sy = 0, sxx = 0, sxy = 0;
-  for (int k = peak_index; k < size; ++k) {
-    double d = error_ps[k] - fit.settled_ps;
-    if (std::fabs(d) < 0.15 * std::fabs(fit.peak_ps) || d * fit.peak_ps < 0) break;
-    double x = k - peak_index, y = std::log(std::fabs(d));
-    sx += x;
-    sy += y;
-    sxx += x * x;
-    sxy += x * y;
-    ++fit.points;
-  }
-  if (fit.points < 2) throw MeasureError("decay fit: the error leaves 15% of its peak within one cycle");
-  double slope = (fit.points * sxy - sx * sy) / (fit.points * sxx - sx * sx);
-  if (!(slope < 0)) throw MeasureError("decay fit: the error does not decay");
-  fit.tau_cycles = -1.0 / slope;
   return fit;
 }
 
@@ -728,6 +770,11 @@ StepResponse model_step_response(const CornerFit& fit, const StepSetup& setup, s
   o.preset_ctrl = kCtrlStart | kCtrlTrack | kCtrlResume;
   o.ref_step_ps = setup.step_ps;
   o.ref_step_cycle = setup.step_cycle;
+  o.ref_step2_ps = setup.second_step_ps;
+  o.ref_step2_cycle = setup.second_step_cycle;
+  bool two = setup.second_step_cycle >= 0;
+  if (two && setup.second_step_cycle <= setup.step_cycle) throw MeasureError("model step: the second step comes first");
+  if (setup.fit_second && !two) throw MeasureError("model step: no second step to fit");
   o.cycles = setup.cycles;
   o.ring_start_ps = setup.ring_start_ps;
   if (setup.aligned_start) {
@@ -739,7 +786,8 @@ StepResponse model_step_response(const CornerFit& fit, const StepSetup& setup, s
   ModelRun run = run_model(fit, o);
   StepResponse response;
   for (const auto& c : run.cycles) response.phase_ps.push_back(c.phase_ps);
-  response.decay = fit_decay(response.phase_ps, setup.step_cycle);
+  if (setup.fit_second) response.decay = fit_decay(response.phase_ps, setup.second_step_cycle);
+  else response.decay = fit_decay(response.phase_ps, setup.step_cycle, two ? setup.second_step_cycle : -1);
   const std::string& x = setup.suffix;
   for (size_t k = 0; k < response.phase_ps.size(); ++k)
     out << "model_step_phase_ps_k" << k << x << " = " << response.phase_ps[k] << "\n";

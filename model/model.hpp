@@ -49,6 +49,8 @@ struct ModelOptions {
   Ripple ripple;
   double ref_step_ps = 0;     // every REF edge from ref_step_cycle on is this much later
   int ref_step_cycle = -1;
+  double ref_step2_ps = 0;    // and from ref_step2_cycle on this much more (a second step in the same run)
+  int ref_step2_cycle = -1;
   int ref_stop_cycle = -1;    // REF stops: no edges in the cycles [ref_stop_cycle, ref_stop_cycle + ref_stop_cycles)
   int ref_stop_cycles = 0;
 
@@ -94,15 +96,20 @@ Codes nearest_codes(const CornerFit& fit, double f_hz);
 // keep one value: a quiet loop one trim code from its balance holds it for a tracking window.
 bool model_locked(const ModelRun& run, int from, int to, int n, double tol_ps = 10.0);
 
-// Decay of a phase error after a step at step_index: tau from a log-linear fit of the error against
-// its settled value (the mean of the last quarter), peak the largest deviation, signed
+// Decay of the phase error after a REF step whose first edge is cycle step_index, over the cycles
+// [step_index, end_index) (end_index -1: to the series' end). The error is taken against its settled value,
+// the mean of the last quarter of those cycles. From the second REF edge after the step on (step_index + 1:
+// what the first correction leaves, then the tracking's answer), peak is the largest error, signed, and tau
+// the time constant of A exp(-(k - step_index - 1) / tau) fitted by least squares to every cycle up to
+// end_index. Throws MeasureError when fewer than 8 cycles follow the step (the fit then spans fewer than 4
+// after the settled quarter), a cycle has no phase, or the error does not decay.
 struct DecayFit {
   double tau_cycles = 0;
   double peak_ps = 0;
   double settled_ps = 0;
-  int points = 0;
+  int points = 0;  // cycles in the fit
 };
-DecayFit fit_decay(const std::vector<double>& error_ps, int step_index);
+DecayFit fit_decay(const std::vector<double>& error_ps, int step_index, int end_index = -1);
 
 // Lock from reset, searches included, for N = 10 to 18 and every divider start state. Prints
 // lock_us_n<N> (worst over start states), lock_us (worst over N) and lock_worst_n. Throws MeasureError
@@ -123,13 +130,18 @@ double model_sij_pp_ps(const CornerFit& fit, std::ostream& out = std::cout, doub
                        double freq_hz = 20e6);
 
 // A REF step from the given codes, as the transistor loop bench runs it: sl_ctrl on the resume path
-// (or fixed codes with logic false), the step at step_cycle. Prints model_step_tau_cycles,
-// model_step_tau_ns, model_step_peak_ps and model_step_phase_ps_k<cycle> for each cycle, each name
-// followed by the setup's suffix.
+// (or fixed codes with logic false), the step at step_cycle, and optionally a second step in the same run
+// (e.g. +20 ps at one cycle and -20 ps, REF back, at a later one). The decay is fitted on the first step's
+// cycles up to the second step, or with fit_second on the second step's to the run's end. Prints
+// model_step_tau_cycles, model_step_tau_ns, model_step_peak_ps and model_step_phase_ps_k<cycle> for each
+// cycle, each name followed by the setup's suffix.
 struct StepSetup {
   int band = 0, trim = 0, n = 16;
   double step_ps = 20;
   int step_cycle = 12;
+  double second_step_ps = 0;
+  int second_step_cycle = -1;
+  bool fit_second = false;
   int cycles = 48;
   bool logic = true;
   double ring_start_ps = 0;

@@ -17,7 +17,7 @@ namespace sealock {
 
 const std::vector<std::string> kLogicKinds = {"start_states", "edge",   "outside", "band_write", "n_write",
                                               "bad_n",        "rail",   "pause",   "ref_stop",   "retain_track",
-                                              "resume",       "trim_write"};
+                                              "resume",       "trim_write", "ref_step"};
 
 namespace {
 
@@ -27,6 +27,9 @@ constexpr int kStateRingReset = 2, kStateBandSearch = 3, kStateInjSettle = 4, kS
 constexpr int kStateTrack = 7, kStatePauseInj = 8, kStatePaused = 9, kStateFail = 12;
 constexpr int kStatusBadN = 0x80, kStatusRefLost = 0x100;
 constexpr double kRefHz = 250e6;
+
+// Two starve-line filter time constants (160 ns) in REF cycles: the fastest tracking step with the filter in
+constexpr int kFilterStepCycles = 80;
 
 std::string trimmed(const std::string& text) {
   size_t a = text.find_first_not_of(" \t\r");
@@ -136,14 +139,23 @@ std::vector<std::string> sequence_errors(const ModelRun& run) {
   auto add = [&](int k, const std::string& what) {
     if (errors.size() < 4) errors.push_back("cycle " + std::to_string(k) + ": " + what);
   };
+  int filtered_step = -1;
   for (size_t k = 0; k < run.cycles.size(); ++k) {
     const CycleRecord& c = run.cycles[k];
     if (c.inj_en && (c.state < kStateInjSettle || c.state > kStateTrack))
       add(k, "injection on in state " + std::to_string(c.state));
+    // The filter's bypass is closed through searches and pull-in: FILT high only while tracking in lock
+    if (c.filt && !(c.state == kStateTrack && c.locked)) add(k, "FILT high out of lock (state " + std::to_string(c.state) + ")");
     if (c.fail && (c.inj_en || !c.retain)) add(k, "fail without injection off and RETAIN held");
     if (k == 0) continue;
     const CycleRecord& p = run.cycles[k - 1];
     bool band_moved = c.band != p.band, trim_moved = c.trim != p.trim;
+    // With the filter in, a trim step at most once in two time constants
+    if (trim_moved && c.filt && p.filt) {
+      if (filtered_step >= 0 && static_cast<int>(k) - filtered_step < kFilterStepCycles)
+        add(k, "a trim step " + std::to_string(k - filtered_step) + " cycles after the last with the filter in");
+      filtered_step = static_cast<int>(k);
+    }
     bool tracking_step = c.state == kStateTrack && p.state == kStateTrack && !band_moved &&
                          std::abs(c.trim - p.trim) == 1;
     if ((band_moved || trim_moved) && !tracking_step && !c.retain)
@@ -411,6 +423,35 @@ Verdict run_case(const CornerFit& base, const LogicCase& c) {
       v.expect(search > 0, "no relock search after the loss of lock");
       v.note = "loss of lock at cycle " + std::to_string(lost) + ", " + std::to_string(lost - at - length) +
                " after REF returned";
+    }
+    v.add(lock_errors(run, n));
+    return v;
+  }
+
+  if (c.kind == "ref_step") {
+    // REF steps once in lock. A step past half a ring period moves the injection onto the ring's neighbouring
+    // edge, so DIV sits a ring period from REFB and EARLY stays one-sided: the phase window must end the lock.
+    // A small step must not.
+    ModelOptions o = start_options(n, ctrl, 0);
+    int lock = lock_cycle_of(base, o, v);
+    if (lock < 0) return v;
+    int at = lock + static_cast<int>(c.number("after", 400)), within = static_cast<int>(c.number("within", 0));
+    o.ref_step_ps = c.number("step_ps");
+    o.ref_step_cycle = at;
+    o.cycles = at + static_cast<int>(c.number("cycles", 3000));
+    ModelRun run = run_model(base, o);
+    v.add(sequence_errors(run));
+    v.expect(run.cycles[at - 1].filt, "the filter not in before the step");
+    int lost = first_cycle(run, at, [](const CycleRecord& r) { return r.lol; });
+    if (c.text("expect", "lost") == "lost") {
+      v.expect(lost > 0 && lost - at <= within, "no loss of lock within " + std::to_string(within) + " cycles of the step");
+      if (lost > 0) v.expect(run.cycles[lost].retain, "RETAIN low at the loss of lock");
+      int search = first_cycle(run, std::max(lost, at), [](const CycleRecord& r) { return r.state == kStateBandSearch; });
+      v.expect(search > 0, "no relock search after the loss of lock");
+      v.note = "loss of lock " + std::to_string(lost - at) + " cycles after the step";
+    } else {
+      v.expect(lost < 0, "loss of lock at cycle " + std::to_string(lost) + ", " + std::to_string(lost - at) + " after the step");
+      v.note = "lock held through the step";
     }
     v.add(lock_errors(run, n));
     return v;
