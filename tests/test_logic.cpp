@@ -131,6 +131,30 @@ int main() {
     check(!sequence_errors(run).empty(), "fail with RETAIN low is caught");
   }
 
+  {
+    // FILT: only while tracking in lock, and with it high a trim step at most once in 80 cycles
+    ModelRun run = tracking_run(400, 10, 51);
+    for (auto& c : run.cycles) c.filt = true;
+    for (int k = 100; k < 400; ++k) run.cycles[k].trim = 52;
+    for (int k = 180; k < 400; ++k) run.cycles[k].trim = 51;
+    check(sequence_errors(run).empty(), "filter in: steps 80 cycles apart pass");
+    for (int k = 179; k < 400; ++k) run.cycles[k].trim = 51;
+    check(!sequence_errors(run).empty(), "filter in: steps 79 cycles apart are caught");
+    run = tracking_run(40, 10, 51);
+    for (auto& c : run.cycles) c.filt = true;
+    run.cycles[10].locked = false;
+    check(!sequence_errors(run).empty(), "FILT high out of lock is caught");
+    run = tracking_run(40, 10, 51);
+    run.cycles[10].filt = true;
+    run.cycles[10].state = 11;
+    run.cycles[10].inj_en = false;
+    run.cycles[10].retain = true;
+    check(!sequence_errors(run).empty(), "FILT high in a search is caught");
+    run = tracking_run(40, 10, 51);
+    for (int k = 10; k < 40; ++k) run.cycles[k].trim = 51 + (k % 2);
+    check(sequence_errors(run).empty(), "with the filter out, steps every cycle pass");
+  }
+
   // Lock at the end of a run
   std::cout << "--- lock at the end" << std::endl;
   check(lock_errors(tracking_run(40, 10, 51), 16).empty(), "a locked run passes");
@@ -148,6 +172,10 @@ int main() {
     run = tracking_run(40, 10, 51);
     for (auto& c : run.cycles) c.early = 0;
     check(!lock_errors(run, 16).empty(), "decisions one way only fail");
+    for (auto& c : run.cycles) c.filt = true;
+    check(lock_errors(run, 16).empty(), "decisions one way pass with the filter in throughout");
+    run.cycles[35].filt = false;
+    check(!lock_errors(run, 16).empty(), "but not when the filter was out in the last 16 cycles");
     check(!lock_errors(tracking_run(10, 10, 51), 16).empty(), "a run too short fails");
   }
 

@@ -85,8 +85,24 @@ int main() {
   check(near(fit_correction(tt, 20, 250), 12.25, 1e-9) && near(fit_correction(tt, -20, 250), -13.63, 1e-9),
         "transfer curve: +20 ps -> +12.25, -20 ps -> -13.63");
   check(near(fit_correction(tt, 3.5, 250), 0.5 * (1.35 + 3.38), 1e-9), "transfer curve linear between points");
-  check(near(fit_correction(tt, 82.5, 250), 13.54 / 2, 1e-9) && fit_correction(tt, 125, 250) == 0,
-        "transfer curve falls to zero at half a ring period past its end");
+  check(near(fit_correction(tt, 82.5, 250), 13.54, 1e-9) && near(fit_correction(tt, -100, 250), -22.66, 1e-9),
+        "past its ends the curve holds the end's correction (no roll-off to zero)");
+  check(near(fit_correction(tt, -60, 400), -22.66, 1e-9) && fit_correction(tt, 125, 250) == 0 &&
+            fit_correction(tt, -125, 250) == 0,
+        "and is zero from half a ring period, where the injection takes the other edge");
+  {
+    CornerFit small = tt;
+    small.ptc_corr_ps.back() = 50.0;
+    check(near(fit_correction(small, 30, 250), 0.5 * (12.25 + 50.0), 1e-9) && near(fit_correction(small, 45, 250), 45.0, 1e-9) &&
+              near(fit_correction(small, 60, 250), 50.0, 1e-9),
+          "a curve's end is held past it, never more than theta");
+  }
+  check(near(tt.starve_tau_ns, 160, 1e-12), "a fit without starve_tau_ns takes 160 ns");
+  check(near(read_fit(edited_fit("beta", "beta = 0.68\nstarve_tau_ns = 240")).starve_tau_ns, 240, 1e-12),
+        "starve_tau_ns read from the fit");
+  check(throws([] { read_fit(edited_fit("beta", "beta = 0.68\nstarve_tau_ns = 0")); }) &&
+            throws([] { read_fit(edited_fit("beta", "beta = 0.68\nstarve_tau_ns = -5")); }),
+        "a starve_tau_ns not positive fails");
   Codes codes = nearest_codes(tt, 4e9);
   check(codes.band == 10 && codes.trim == 51, "4 GHz codes: band 10, trim 51");
 
@@ -196,8 +212,9 @@ int main() {
       std::vector<double> phase;
       for (const auto& c : run.cycles) phase.push_back(c.phase_ps);
       DecayFit decay = fit_decay(phase, 20);
-      check(near(decay.tau_cycles, -1 / std::log(0.32), 0.01) && near(decay.peak_ps, -step, 0.01),
-            "decay fit: tau " + std::to_string(decay.tau_cycles) + " cycles, peak " + std::to_string(decay.peak_ps));
+      check(near(decay.tau_cycles, -1 / std::log(0.32), 0.01) && near(decay.peak_ps, -0.32 * step, 0.01),
+            "decay fit: tau " + std::to_string(decay.tau_cycles) + " cycles (0.878), peak " + std::to_string(decay.peak_ps) +
+                " ps, what the first correction leaves");
     }
   }
 
@@ -309,6 +326,47 @@ int main() {
     check(a.ring_edges == b.ring_edges && a.ring_edges != c.ring_edges, "the seed fixes the noise");
   }
 
+  std::cout << "--- starve-line filter" << std::endl;
+  // Free-running, trim 51 to 91 at cycle 20 (REF falling edge at 80 ns). Bypass closed: the new frequency at
+  // once; filter in: f_new + (f_old - f_new) exp(-t / tau), with tau 160 ns and 80 ns
+  for (double tau : {0.0, 160.0, 80.0}) {
+    CornerFit fit = tt;
+    fit.trim_kick_ps = 0;
+    if (tau > 0) fit.starve_tau_ns = tau;
+    ModelOptions o = fixed_codes(10, 51, 140);
+    o.injection = false;
+    o.filter = tau > 0;
+    o.trim_step_cycle = 20;
+    o.trim_step_to = 91;
+    ModelRun run = run_model(fit, o);
+    double f_old = fit_frequency(fit, 10, 51), f_new = fit_frequency(fit, 10, 91), t_step = 20 * kRef;
+    bool ok = run.ring_edges.size() > 100;
+    double worst = 0;
+    for (double after : {10e-9, 80e-9, 160e-9, 320e-9}) {
+      size_t j = 0;
+      while (j + 1 < run.ring_edges.size() && run.ring_edges[j] < t_step + after) ++j;
+      double f = 1 / (run.ring_edges[j] - run.ring_edges[j - 1]);
+      double t_mid = 0.5 * (run.ring_edges[j] + run.ring_edges[j - 1]) - t_step;
+      double expected = tau > 0 ? f_new + (f_old - f_new) * std::exp(-t_mid / (tau * 1e-9)) : f_new;
+      worst = std::max(worst, std::fabs(f - expected) / (f_new - f_old));
+    }
+    ok &= worst < 0.01;
+    check(ok, "trim 51 to 91, " + (tau > 0 ? "filter in, tau " + std::to_string(static_cast<int>(tau)) + " ns" : std::string("bypass closed")) +
+                  ": the ring's frequency within " + std::to_string(worst * 100) + "% of the step from the pole's");
+  }
+  {
+    // The filter in turns the trim kick into the ramp: no edge moves at the step
+    ModelOptions o = fixed_codes(10, 51, 30);
+    o.injection = false;
+    o.filter = true;
+    o.trim_step_cycle = 20;
+    o.trim_step_to = 52;
+    CornerFit quiet = tt;
+    quiet.trim_kick_ps = 0;
+    ModelRun kicked = run_model(tt, o), plain = run_model(quiet, o);
+    check(kicked.ring_edges == plain.ring_edges, "with the filter in a trim step has no kick");
+  }
+
   std::cout << "--- lock from reset" << std::endl;
   // The worst over N is the largest of the printed N, and lies between the fixed waits and the run's limit
   {
@@ -344,20 +402,116 @@ int main() {
     check(out.str().find("lock_us = ") == std::string::npos, "and prints no lock_us");
   }
 
+  std::cout << "--- long settled run" << std::endl;
+  {
+    // Edges on a 250 ps grid, one 2 ps late in the third REF window and one 1 ps early in the fifth
+    std::vector<double> edges, windows;
+    for (int j = 0; j < 16 * 8; ++j) edges.push_back(1e-9 + j * 250e-12 + (j == 40 ? 2e-12 : 0) + (j == 70 ? -1e-12 : 0));
+    for (int w = 0; w <= 8; ++w) windows.push_back(1e-9 - 125e-12 + w * 4e-9);
+    check(near(window_dj(edges, windows, 250e-12), 2e-12, 0.05e-12), "window jitter: 2 ps, the largest p-p within a window");
+    check(throws([&] { window_dj({}, windows, 250e-12); }) && throws([&] { window_dj(edges, {1e-9}, 250e-12); }),
+          "window jitter without edges or windows fails");
+    std::ostringstream out;
+    LongRun r = model_long_run(tt, out);
+    std::cout << out.str();
+    check(r.cycles == 100000 && r.lol_events == 0 && r.trim_span <= 1 && r.steps > 0,
+          "100,000 cycles with noise: no loss of lock, the trim within two adjacent codes");
+    check(r.nominal_dj_pp_ps > 0.1 && r.nominal_dj_pp_ps < 4.5 && out.str().find("model_dj_pp_ps = ") != std::string::npos &&
+              out.str().find("model_long_trim_span = ") != std::string::npos,
+          "the nominal DJ printed, within the plan's 4.5 ps on the typical fit");
+    check(throws([&] { model_long_run(tt, out, 600, 600); }), "a run too short to judge fails");
+  }
+
   std::cout << "--- decay fit" << std::endl;
   {
+    // Step at cycle 10; from cycle 11 on the error is 2 + 15 exp(-(k - 11) / 1.5), a tracking dither after 18
     std::vector<double> e(30, 2.0);
-    for (int k = 10; k < 30; ++k) e[k] = 2.0 + 15.0 * std::exp(-(k - 10) / 1.5);
+    e[10] = 30;
+    for (int k = 11; k < 30; ++k) e[k] = 2.0 + 15.0 * std::exp(-(k - 11) / 1.5);
     DecayFit d = fit_decay(e, 10);
-    check(near(d.tau_cycles, 1.5, 0.01) && near(d.peak_ps, 15, 0.01), "known decay: tau 1.5 cycles, peak +15 ps");
+    check(near(d.tau_cycles, 1.5, 0.001) && near(d.peak_ps, 15, 0.001) && near(d.settled_ps, 2, 0.001) && d.points == 8,
+          "known decay: tau 1.5 cycles, peak +15 ps from the second edge (the first edge's 28 ps left out), 8 cycles fitted");
     std::vector<double> g(60, 2.0);
-    for (int k = 10; k < 60; ++k) g[k] = 2.0 - 15.0 * std::exp(-(k - 10) / 3.0);
+    for (int k = 11; k < 60; ++k) g[k] = 2.0 - 15.0 * std::exp(-(k - 11) / 3.0) + ((k / 3) % 2 ? 1.0 : -1.0) * (k > 22);
     DecayFit n = fit_decay(g, 10);
-    check(near(n.tau_cycles, 3.0, 0.02) && near(n.peak_ps, -15, 0.01), "known decay: tau 3 cycles, peak -15 ps");
+    check(near(n.tau_cycles, 3.0, 0.02) && near(n.peak_ps, -15, 0.01),
+          "known decay: tau 3 cycles, peak -15 ps, a later +-1 ps dither outside the fit: " + std::to_string(n.tau_cycles));
+    // The peak is the largest error from the second edge on: a tracking answer larger than the first edge's
+    std::vector<double> h = e;
+    h[24] = -20;
+    check(near(fit_decay(h, 10).peak_ps, -22, 0.01), "a later error larger than the decay's is the peak");
+    std::vector<double> end_cut = e;
+    for (int k = 20; k < 30; ++k) end_cut[k] = 100;
+    check(near(fit_decay(end_cut, 10, 20).tau_cycles, 1.5, 0.001), "the fit ends at end_index (a second step's cycle)");
+    check(throws([&] { fit_decay(end_cut, 10, 17); }), "fewer than 8 cycles after the step fail");
+    check(throws([&] { fit_decay(std::vector<double>(e.begin(), e.begin() + 17), 10); }), "a series too short fails");
     e[14] = std::nan("");
     check(throws([&] { fit_decay(e, 10); }), "a cycle without a phase fails the decay fit");
     std::vector<double> flat(30, 2.0);
     check(throws([&] { fit_decay(flat, 10); }), "no decay fails the decay fit");
+    std::vector<double> growing(30, 2.0);
+    for (int k = 11; k < 30; ++k) growing[k] = 2.0 + 0.5 * std::exp((k - 11) / 3.0);
+    check(throws([&] { fit_decay(growing, 10); }), "a growing error fails the decay fit");
+  }
+
+  std::cout << "--- step comparison sees the injection and the tracking (C6)" << std::endl;
+  {
+    // The loop bench's run on the model: resume path from the 4 GHz codes, aligned start, a step at cycle 8 of
+    // 28, +20 and -20 ps each in its own run. Against the nominal model, beta times 0.8 (every correction of
+    // the curve), or half the tracking gain (the trim's LSB halved about the start code), moves the figures.
+    Codes start = nearest_codes(tt, 4e9);
+    auto variant = [&](int kind) {
+      CornerFit v = tt;
+      if (kind == 1)
+        for (auto& c : v.ptc_corr_ps) c *= 0.8;
+      if (kind == 2) {
+        double at = std::log(fit_frequency(tt, start.band, start.trim) * 1e-9);
+        for (auto& row : v.f_ghz)
+          for (auto& f : row) f = std::exp(at + 0.5 * (std::log(f) - at));
+      }
+      return v;
+    };
+    double worst[3][2] = {{0, 0}, {0, 0}, {0, 0}};
+    for (int sign = 0; sign < 2; ++sign) {
+      StepSetup setup;
+      setup.band = start.band;
+      setup.trim = start.trim;
+      setup.step_ps = sign ? -20 : 20;
+      setup.step_cycle = 8;
+      setup.cycles = 28;
+      setup.aligned_start = true;
+      std::ostringstream quiet;
+      DecayFit nominal = model_step_response(tt, setup, quiet).decay;
+      for (int kind = 1; kind < 3; ++kind) {
+        StepComparison c = compare_step(model_step_response(variant(kind), setup, quiet).decay, nominal, quiet);
+        worst[kind][sign] = std::max(std::fabs(c.settle_err_pct), std::fabs(c.peak_err_pct));
+        std::cout << "  " << (kind == 1 ? "beta x 0.8" : "half tracking gain") << ", step " << setup.step_ps
+                  << " ps: settle_err_pct " << c.settle_err_pct << ", peak_err_pct " << c.peak_err_pct << "\n";
+      }
+    }
+    check(worst[1][0] > 20 && worst[1][1] > 20, "beta x 0.8 moves a figure past 20% at both signs");
+    // The tracking answers with a code or two on top of the injection's decay, and where the step falls in the
+    // trim's dither sets how much: at this start it shows at one sign only, which the bench's two signs cover
+    check(std::max(worst[2][0], worst[2][1]) > 20, "half the tracking gain moves a figure past 20% at one sign at least");
+    {
+      // Both steps in one run: +20 ps at 8, -20 ps (REF back) at 18
+      StepSetup two;
+      two.band = start.band;
+      two.trim = start.trim;
+      two.step_cycle = 8;
+      two.second_step_ps = -20;
+      two.second_step_cycle = 18;
+      two.cycles = 28;
+      two.aligned_start = true;
+      std::ostringstream quiet;
+      StepResponse first = model_step_response(tt, two, quiet);
+      two.fit_second = true;
+      StepResponse second = model_step_response(tt, two, quiet);
+      check(first.phase_ps == second.phase_ps && first.decay.peak_ps < 0 && second.decay.peak_ps > 0,
+            "two steps in one run: the first fitted up to the second, the second to the end, signs opposite");
+      two.second_step_cycle = 6;
+      check(throws([&] { model_step_response(tt, two, quiet); }), "a second step before the first fails");
+    }
   }
 
   {
@@ -481,25 +635,22 @@ int main() {
           "the comparison prints settle_err_pct, peak_err_pct and the transistor run's decay");
 
     // A transistor response twice as deep about its settled value: the model's peak, of the same sign, is half
-    // as deep, +50%; one that decays twice as slowly (its deviation square-rooted in ratio) makes the model's tau short
+    // as deep, +50%; one that decays with twice the model's tau from the same first error makes the model's tau
+    // short by half, -50%
     DecayFit base = fit_decay(reference, 8);
     std::vector<double> deeper = reference, slower = reference;
     for (int k = 8; k < 28; ++k) {
       double d = reference[k] - base.settled_ps;
       deeper[k] = base.settled_ps + 2 * d;
     }
-    DecayFit ref_fit = fit_decay(reference, 8);
-    for (int k = 8; k < 28; ++k) {
-      double d = reference[k] - ref_fit.settled_ps;
-      slower[k] = ref_fit.settled_ps + (d >= 0 ? 1 : -1) * std::sqrt(std::fabs(d) * std::fabs(ref_fit.peak_ps));
-    }
+    for (int k = 9; k < 28; ++k)
+      slower[k] = base.settled_ps + (reference[9] - base.settled_ps) * std::exp(-(k - 9) / (2 * base.tau_cycles));
     StepComparison deep = compare_with_model(step, tp, deeper, 8, 20, quiet);
     check(near(deep.peak_err_pct, 50, 1e-6),
           "a transistor peak twice as deep, the model's half as deep: peak_err_pct +" + std::to_string(deep.peak_err_pct));
     DecayFit slow_fit = fit_decay(slower, 8);
     StepComparison slow = compare_with_model(step, tp, slower, 8, 20, quiet);
-    check(slow_fit.tau_cycles > 1.5 * base.tau_cycles && near(slow.settle_err_pct, 100 * (base.tau_cycles - slow_fit.tau_cycles) / slow_fit.tau_cycles, 1e-6) &&
-              slow.settle_err_pct < -25,
+    check(near(slow_fit.tau_cycles, 2 * base.tau_cycles, 1e-3) && near(slow.settle_err_pct, -50, 0.1),
           "a transistor decay slower than the model's: settle_err_pct " + std::to_string(slow.settle_err_pct));
     std::vector<double> holed = reference;
     holed[12] = std::nan("");
