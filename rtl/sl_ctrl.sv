@@ -99,9 +99,15 @@ module sl_ctrl (
   localparam int WINDOW_CYCLES = 64;
   localparam int STEP_MARGIN   = 40;
 
-  // Phase window: a third step asked the same way as the two steps before it. Each code moves the
-  // settled phase by about LSB x T / beta (2.2 ps), so the phase stayed on one side across two codes.
-  localparam int PHASE_STEPS = 2;
+  // After two steps the same way the ring is drifting: the next steps come as fast as two time
+  // constants allow (80 cycles), with the same share of one-sided decisions (39 of 48).
+  localparam int FAST_BLANK_CYCLES  = 32;
+  localparam int FAST_WINDOW_CYCLES = 48;
+  localparam int FAST_STEP_MARGIN   = 30;
+
+  // Phase window: a fourth step asked the same way as the three steps before it. Each code moves the
+  // settled phase by about LSB x T / beta (2.2 ps), so the phase stayed on one side across three codes.
+  localparam int PHASE_STEPS = 3;
 
   // After a pause RETAIN waits for the first reversal or this many cycles of tracking, whichever comes
   // first: with the filter in, a quiet loop one code from balance may not reverse for a whole window,
@@ -151,6 +157,7 @@ module sl_ctrl (
   logic [7:0]  window_timer_q;
   logic signed [7:0] window_sum_q;
   logic [1:0]  step_run_q;
+  logic        fast_q;
   logic        last_down_q;
 
   // Lock and loss-of-lock detectors
@@ -308,11 +315,15 @@ module sl_ctrl (
   // Filter in once locked; its tracking window and phase window
   logic              filter_in, window_done, window_step, window_down, phase_out;
   logic signed [7:0] window_sum_next;
-  localparam logic signed [7:0] STEP_SUM = 8'(STEP_MARGIN);
+  logic        [7:0] blank_end, window_last;
+  logic signed [7:0] step_sum;
   assign filter_in       = in_track && locked_q;
+  assign blank_end       = fast_q ? 8'(FAST_BLANK_CYCLES) : 8'(BLANK_CYCLES);
+  assign window_last     = fast_q ? 8'(FAST_BLANK_CYCLES + FAST_WINDOW_CYCLES - 1) : 8'(BLANK_CYCLES + WINDOW_CYCLES - 1);
+  assign step_sum        = fast_q ? 8'(FAST_STEP_MARGIN) : 8'(STEP_MARGIN);
   assign window_sum_next = window_sum_q + (early_q ? -8'sd1 : 8'sd1);
-  assign window_done     = window_timer_q == 8'(BLANK_CYCLES + WINDOW_CYCLES - 1);
-  assign window_step     = window_sum_next >= STEP_SUM || window_sum_next <= -STEP_SUM;
+  assign window_done     = window_timer_q == window_last;
+  assign window_step     = window_sum_next >= step_sum || window_sum_next <= -step_sum;
   assign window_down     = window_sum_next < 0;
   assign phase_out       = tracking && settled_q && filter_in && window_done && window_step &&
                            step_run_q == 2'(PHASE_STEPS) && window_down == last_down_q;
@@ -389,6 +400,7 @@ module sl_ctrl (
       window_timer_q <= '0;
       window_sum_q   <= '0;
       step_run_q     <= '0;
+      fast_q         <= 1'b0;
       last_down_q    <= 1'b0;
       win_cycle_q    <= '0;
       win_count_q    <= '0;
@@ -643,6 +655,7 @@ module sl_ctrl (
         window_timer_q <= '0;
         window_sum_q   <= '0;
         step_run_q     <= '0;
+        fast_q         <= 1'b0;
       end
       if (tracking) begin
         last_early_q <= early_q;
@@ -661,7 +674,7 @@ module sl_ctrl (
           end
         end else if (filter_in) begin
           window_timer_q <= window_timer_q + 8'd1;
-          if (window_timer_q >= 8'(BLANK_CYCLES)) window_sum_q <= window_sum_next;
+          if (window_timer_q >= blank_end) window_sum_q <= window_sum_next;
           if (window_done) begin
             window_sum_q   <= '0;
             window_timer_q <= window_step ? 8'd0 : 8'(BLANK_CYCLES);
@@ -669,10 +682,12 @@ module sl_ctrl (
               trim_step_q <= 1'b1;
               trim_q      <= trim_stepped(trim_q, window_down);
               last_down_q <= window_down;
+              fast_q      <= step_run_q != 0 && window_down == last_down_q;
               if (step_run_q == 0 || window_down != last_down_q) step_run_q <= 2'd1;
               else if (step_run_q != 2'd3)                         step_run_q <= step_run_q + 2'd1;
             end else begin
               step_run_q <= '0;
+              fast_q     <= 1'b0;
             end
           end
         end else if (early_q && frac_q == -6'(ACC_LIMIT)) begin

@@ -20,6 +20,7 @@ into the DIV domain, where a watchdog clocked by DIV sets ref_lost after 8 DIV e
 | early | in | sampler output, 1 when DIV rose before the strobe |
 | div | in | the divided ring clock |
 | bias_en, ring_rst, pause, inj_en, div_sync | out | sl_bias enable, ring reset, ring pause (also the divider's reset), injection enable, divider SYNC |
+| filt | out | starve-line filter in: high opens the filter's bypass switch. High only while tracking in lock with REF present |
 | retain | out | holds CKOUT low |
 | band_therm[14:0], trim[7:0], nsel[4:0] | out | band DAC (thermometer), trim DAC and divider modulus |
 | locked, lol, fail | out | status flags, also in STATUS |
@@ -88,10 +89,28 @@ band 0 and trim 0 (257 or more), the target is outside every band and the contro
 
 ## Tracking
 
-The tracking filter is bang-bang. On entering tracking it pulls in by one LSB every 2 cycles in the
-direction of the decisions (early steps the trim down). At the first reversal it backs off one LSB and
-switches to an accumulator that steps one LSB after four net decisions of one sign. Near lock the trim
-wanders between two adjacent codes.
+The ring's starve lines pass through a low-pass near 1 MHz (tau about 160 ns, 40 REF cycles) whose bypass
+switch FILT controls. The bypass is closed through the searches and pull-in, so that their steps reach the
+ring at once, and opened when lock is declared. The tracking filter is bang-bang in three modes:
+
+| mode | when | filter | step |
+|---|---|---|---|
+| pull-in | from the start of tracking to the first reversal | bypassed | one LSB every 2 cycles in the direction of the decisions (early steps the trim down), no faster than the sampled phase answers a step; at the first reversal it backs off one LSB |
+| settling | from the first reversal to lock | bypassed | one LSB after four net decisions of one sign |
+| filtered | from lock | in | after each step 128 cycles are left for the filter's ramp, then a window of 64 decisions steps one LSB only when 52 or more of them (a margin of 40) fall on one side; a window that does not step is followed at once by the next |
+
+With the filter in, a step takes at least 192 cycles, 4.8 time constants: the review of the plan after the
+corners asks for at most one code per two (Q1). Each step's effect on the sampled phase ramps in with the
+filter, and the 128 cycles let it settle before the decisions count, so that a step is not asked again on the
+strength of the old code. The margin keeps decision noise from moving the trim: with the phase balanced, a
+window steps by chance only when its sum of 64 decisions of one sign is 5 of its standard deviations from
+zero. A quiet loop whose balance falls between two codes steps between them once a window; with noise the
+trim holds the nearer code.
+
+Designed on the model (the long run below): through 100,000 REF cycles with the ring's phase noise at 0 to
+4.1 ps rms at the sampler, on the typical fits, and at tau 80 to 240 ns, no loss of lock and the trim within
+two adjacent codes (at 300 ns a quiet loop visits three). The landed design before this one (an accumulator
+of four net decisions acting through the filter's pole) falls into a limit cycle of about +-6 codes (Q1).
 
 While the loop is acquiring, every 16 equal decisions pulse SYNC again. A pull-in from 10 to 20 codes off
 can slip the ring by whole periods before injection holds it, and the divider would then stay one ring
@@ -109,9 +128,28 @@ where the decisions still alternate.
 Once locked, loss of lock is declared on any of these:
 
 - a 64-cycle DIV count off by more than 1,
-- LOCKCFG equal decisions in a row (32 after reset),
+- the phase window: a third tracking step asked the same way as the two steps before it, with no window
+  between them that held or turned back (filter in),
+- LOCKCFG equal decisions in a row (32 after reset), with the filter out only,
 - decisions pushing past a rail of the trim for LOCKCFG cycles,
 - REF missing (the watchdog).
+
+With the filter in, a run of equal decisions says little: a loop one code from its balance keeps EARLY
+one-sided through a whole window, up to about 200 cycles. The logic sees only EARLY's sign and the DIV count,
+so the phase window is measured with the trim as its ruler. One code moves the settled phase by about
+LSB x T / beta (0.0375% x 4 ns / 0.68, 2.2 ps). A step toward the balance brings the phase through zero
+within the filter's ramp, and the next window turns back or holds. A third step asked the same way after two
+means that the decisions stayed on one side across two codes: the phase is more than about 4.4 ps from
+the balance and is not coming back, as after a slip that leaves DIV a whole ring period from REFB, where EARLY
+stays one-sided for ever and the trim would walk to a rail. It cannot fire falsely in lock for three
+reasons. A tracking step needs 52 of 64 decisions of one sign, so noise alone steps a balanced loop once in
+about 10^6 windows, and a second step the same way must then go against a phase 2.2 ps over the balance. Real
+drifts of the ring (temperature, supply) move the balance far slower than a code in 192 cycles, so windows
+that hold come between their steps. And a quiet loop between two codes steps back and forth, never twice
+the same way. A slip is caught within three windows, about 400 to 600 cycles (1.6 to 2.4 us; the logic
+cases ref_step_slip, 560 and 368 cycles), while the count catches a slip of two DIV periods in 64 cycles.
+The earlier rule, 32 equal decisions, caught a slip within 32 cycles but fires every 1.3 to 130 us with the
+filter in (Q1); C9's 32 cycles after a slip are therefore not met with the filter in.
 
 Loss of lock sets lol and RETAIN. With CTRL.auto_relock set, a full search follows. Two relock searches are
 tried, and a third loss before lock sets fail. Without auto relock, the loop keeps tracking with lol set
@@ -136,8 +174,11 @@ CTRL.resume is set.
 Setting CTRL.pause while tracking drops inj_en for one cycle, then raises pause, which stops the ring and
 holds the divider in reset. The codes, the lock flag and the tracking filter are frozen. Clearing
 CTRL.pause releases the ring, waits 2 cycles with injection off, turns injection on for 4 cycles, pulses SYNC
-for 2, waits 2 and resumes tracking from the held codes with the filter already settled. RETAIN stays high
-until the first reversal of the decisions, which shows that injection has pulled in the ring's restart phase.
+for 2, waits 2 and resumes tracking from the held codes, locked, with the starve-line filter in (the bypass
+is closed during the pause, and the filter's capacitor holds the codes' level). RETAIN stays high until the
+first reversal of the decisions or 6 cycles of tracking, whichever comes first: injection has pulled in the
+ring's restart phase within about 11 cycles of the release on the model, and with the filter in a quiet loop
+one code from its balance may not reverse for a whole window.
 
 A pause is taken only in tracking. A request made during a search waits for tracking.
 
@@ -157,7 +198,7 @@ it high regardless.
 | 2 | BAND | 3:0 band |
 | 3 | TRIM | 7:0 trim. Written when idle or in manual mode (tracking with track enable clear); refused otherwise |
 | 4 | STATUS | 3:0 state, 4 locked, 5 lol, 6 fail, 7 bad_n, 8 ref_lost; a write clears ref_lost |
-| 5 | LOCKCFG | 7:0 the run length of equal decisions and of rail pushes that counts as a loss (32 after reset, at least 1) |
+| 5 | LOCKCFG | 7:0 the run length of equal decisions (with the filter out) and of rail pushes that counts as a loss (32 after reset, at least 1) |
 
 Clearing CTRL.start returns the controller to idle from any state, which also clears fail. A legal NSEL
 write or a BAND write also leaves fail, because it reruns the sequence.
@@ -168,9 +209,12 @@ write or a BAND write also leaves fail, because it reruns the sequence.
 the loop model on the typical-corner fit and runs the cases of tests/cases/logic_cases.txt: every divider
 start state at N = 10 to 18 and on corner-like fits, targets at band edges, targets outside every band,
 BAND and N written while locked, refused N values, a trim pushed to its rail, pause and resume, REF
-stopped, RETAIN on tracking steps, TRIM writes and the resume path. Every run is also checked cycle by
-cycle: a code that moves outside a one-LSB tracking step must move under RETAIN, injection is on only from
-injection settling through tracking, and fail holds injection off and RETAIN high. The bench also runs the
+stopped, RETAIN on tracking steps, TRIM writes and the resume path. Cases ref_step step REF in lock with the filter
+in: 150 ps either way (the injection takes the neighbouring ring edge) must end the lock through the phase
+window within 700 cycles, and 20 or 60 ps must leave it alone. Every run is also checked cycle by cycle: a
+code that moves outside a one-LSB tracking step must move under RETAIN, injection is on only from injection
+settling through tracking, fail holds injection off and RETAIN high, FILT is high only while tracking in lock,
+and with FILT high the trim steps at most once in 80 cycles (two filter time constants). The bench also runs the
 transistor bench's d_cosim fixture alone in Icarus and in Verilator, and a reset test in Icarus that flags
 every output bit that is unknown once reset has been applied. It prints each case, `failures` (failed
 cases, each listed), `unknown_outputs` and `cpu_min`.
