@@ -98,18 +98,23 @@ ring at once, and opened when lock is declared. The tracking filter is bang-bang
 | pull-in | from the start of tracking to the first reversal | bypassed | one LSB every 2 cycles in the direction of the decisions (early steps the trim down), no faster than the sampled phase answers a step; at the first reversal it backs off one LSB |
 | settling | from the first reversal to lock | bypassed | one LSB after four net decisions of one sign |
 | filtered | from lock | in | after each step 128 cycles are left for the filter's ramp, then a window of 64 decisions steps one LSB only when 52 or more of them (a margin of 40) fall on one side; a window that does not step is followed at once by the next |
+| drifting | after two filtered steps the same way, until a window holds or turns back | in | 32 cycles for the ramp, then 48 decisions, 39 of them on one side: a step in 80 cycles, two time constants |
 
-With the filter in, a step takes at least 192 cycles, 4.8 time constants: the review of the plan after the
-corners asks for at most one code per two (Q1). Each step's effect on the sampled phase ramps in with the
+With the filter in, a step takes at least 192 cycles, 4.8 time constants, and 80 cycles, two time constants,
+while the ring drifts: the review of the plan after the corners asks for at most one code per two (Q1). Each step's effect on the sampled phase ramps in with the
 filter, and the 128 cycles let it settle before the decisions count, so that a step is not asked again on the
 strength of the old code. The margin keeps decision noise from moving the trim: with the phase balanced, a
 window steps by chance only when its sum of 64 decisions of one sign is 5 of its standard deviations from
 zero. A quiet loop whose balance falls between two codes steps between them once a window; with noise the
 trim holds the nearer code.
 
-Designed on the model (the long run below): through 100,000 REF cycles with the ring's phase noise at 0 to
-4.1 ps rms at the sampler, on the typical fits, and at tau 80 to 240 ns, no loss of lock and the trim within
-two adjacent codes (at 300 ns a quiet loop visits three). The landed design before this one (an accumulator
+Designed on the model (model_long_run, `sealock-bench model`): through 100,000 REF cycles with the ring's
+phase noise at 0 to 4.1 ps rms at the sampler, on the blocks-bench fits at tt and ss_cold and the typed-in tt
+fit, at tau 80, 160 and 240 ns, two seeds each, no loss of lock and the trim within two adjacent codes (at
+300 ns a quiet loop visits three). A supply ripple that swings the tracked trim over +-9 codes at 5 kHz, or
++-5 codes at 20 kHz (S -0.5, 4.2 and 2.1 mV), is followed without loss of lock; at 20 kHz and +-9 codes, or
+50 kHz, the quiet loop's phase window ends the lock (a drift of more than about one code in 250 cycles; at the
+specification's low-frequency S of 0.15, +-5 codes at 20 kHz takes a ripple of about 9 mV). The landed design before this one (an accumulator
 of four net decisions acting through the filter's pole) falls into a limit cycle of about +-6 codes (Q1).
 
 While the loop is acquiring, every 16 equal decisions pulse SYNC again. A pull-in from 10 to 20 codes off
@@ -128,7 +133,7 @@ where the decisions still alternate.
 Once locked, loss of lock is declared on any of these:
 
 - a 64-cycle DIV count off by more than 1,
-- the phase window: a third tracking step asked the same way as the two steps before it, with no window
+- the phase window: a fourth tracking step asked the same way as the three steps before it, with no window
   between them that held or turned back (filter in),
 - LOCKCFG equal decisions in a row (32 after reset), with the filter out only,
 - decisions pushing past a rail of the trim for LOCKCFG cycles,
@@ -138,18 +143,19 @@ With the filter in, a run of equal decisions says little: a loop one code from i
 one-sided through a whole window, up to about 200 cycles. The logic sees only EARLY's sign and the DIV count,
 so the phase window is measured with the trim as its ruler. One code moves the settled phase by about
 LSB x T / beta (0.0375% x 4 ns / 0.68, 2.2 ps). A step toward the balance brings the phase through zero
-within the filter's ramp, and the next window turns back or holds. A third step asked the same way after two
-means that the decisions stayed on one side across two codes: the phase is more than about 4.4 ps from
-the balance and is not coming back, as after a slip that leaves DIV a whole ring period from REFB, where EARLY
-stays one-sided for ever and the trim would walk to a rail. It cannot fire falsely in lock for three
-reasons. A tracking step needs 52 of 64 decisions of one sign, so noise alone steps a balanced loop once in
-about 10^6 windows, and a second step the same way must then go against a phase 2.2 ps over the balance. Real
-drifts of the ring (temperature, supply) move the balance far slower than a code in 192 cycles, so windows
-that hold come between their steps. And a quiet loop between two codes steps back and forth, never twice
-the same way. A slip is caught within three windows, about 400 to 600 cycles (1.6 to 2.4 us; the logic
-cases ref_step_slip, 560 and 368 cycles), while the count catches a slip of two DIV periods in 64 cycles.
-The earlier rule, 32 equal decisions, caught a slip within 32 cycles but fires every 1.3 to 130 us with the
-filter in (Q1); C9's 32 cycles after a slip are therefore not met with the filter in.
+within the filter's ramp, and the next window turns back or holds. A fourth step asked the same way after three
+means that the decisions stayed on one side across three codes: the phase is more than about 6.6 ps from
+the balance (the lock test's window is 10 ps) and is not coming back, as after a slip that leaves DIV a whole
+ring period from REFB, where EARLY stays one-sided for ever and the trim would walk to a rail. It does not
+fire falsely in lock. A tracking step needs 52 of 64 decisions of one sign, so noise alone steps a balanced
+loop once in about 10^6 windows, and a second step the same way must then go against a phase 2.2 ps past the
+balance. A quiet loop between two codes steps back and forth, never twice the same way. A drift of the ring
+slower than about one code in 250 cycles is followed in the drifting mode, which catches up and turns back
+before the fourth step (temperature moves the ring far slower; see above for the supply). A slip is caught
+in about 340 to 530 cycles (1.4 to 2.1 us; the logic cases ref_step_slip and ref_step_slip_back), while the
+count catches a slip of two DIV periods in 64 cycles. The earlier rule, 32 equal decisions, caught a slip
+within 32 cycles but fires every 1.3 to 130 us with the filter in (Q1), so the 32 cycles after a slip that
+C9 asks for are not met with the filter in.
 
 Loss of lock sets lol and RETAIN. With CTRL.auto_relock set, a full search follows. Two relock searches are
 tried, and a third loss before lock sets fail. Without auto relock, the loop keeps tracking with lol set
