@@ -112,6 +112,8 @@ int run_blocks(const Setup& s) {
     // The settled loop with noise, and the nominal DJ beside the plan's 4.5 ps
     model_long_run(fit);
     std::cout << "model_dj_plan_ps = 4.5\n";
+    // The tracking filter's pull-in from 8 and 16 codes off, on this corner's fit
+    for (int offset : {-16, -8, 8, 16}) model_offset_run(fit, offset);
   });
 
   std::cout << "cpu_min = " << child_cpu_minutes() - cpu << "\n";

@@ -13,18 +13,21 @@ moves it through the measured sensitivity.
 
 | quantity | model |
 |---|---|
-| ring frequency | f = f(band, trim) (1 + S v(t) / VDD), with v(t) the supply ripple |
+| ring frequency | f = f0(t) (1 + S v(t) / VDD), with v(t) the supply ripple; f0 is f(band, trim) at once while sl_ctrl's FILT is low (the starve-line filter bypassed), and follows it through the filter's pole while FILT is high: f0(t) = f_code + (f0(t_a) - f_code) exp(-(t - t_a) / tau) from each change at t_a |
+| ring phase | phase(t) = phase(t_a) + f_code (t - t_a) + (f0(t_a) - f_code) tau (1 - exp(-(t - t_a) / tau)) + f_code (S / VDD) integral of v |
 | ring edge | the time at which the integral of f reaches the next whole cycle (CKDIV's rise) |
 | injection | on each rising REF edge with INJ_EN high, theta = t(REFB) + zero - t(NINJ), and the ring's phase is retarded by PTC(theta) |
 | divider | an integer count of ring edges from any start state; DIV high for the first N/2 counts, DIV_DELAY after the edge |
 | SYNC | armed by REFB while SYNC is high; the ring edge nearest REFB then counts as zero |
 | sampler | EARLY = 1 when DIV is already high at t(REFB) + strobe delay + balance |
-| trim kick | a trim step moves the ring's phase by the fit's kick, earlier for a step up |
+| trim kick | a trim step with the filter bypassed moves the ring's phase by the fit's kick, earlier for a step up; with the filter in, the kick is part of the ramp |
 | noise | a seeded Gaussian phase increment each ring cycle, the ring's own sigma and the common white frequency noise combined |
 
-The transfer curve is used as measured on both sides of zero and interpolated linearly. Past its last point
-on either side it falls linearly to zero at half a ring period, which is an assumption, because the injector
-bench measures to 40 ps only. sl_ctrl runs on REF's falling edge with the EARLY and DIV that the model feeds
+The transfer curve is used whole, as measured on both sides of zero (the blocks bench measures it to about
++-100 ps), and interpolated linearly. Past its last point on either side it holds the end's correction, never
+more than theta itself, and at half a ring period or more it is zero, where the injection takes the
+neighbouring edge. It no longer falls to zero past its end, which hid any hold range wider than the measured
+span (Q3). sl_ctrl runs on REF's falling edge with the EARLY and DIV that the model feeds
 it, and the model follows its band, trim, N, bias enable, ring reset, pause, injection enable and SYNC. The
 ring stops while PAUSE or ring reset is high and restarts after the fit's restart delay, and the divider is
 held in reset by PAUSE. The bias is taken as settled as soon as it is enabled.
@@ -56,6 +59,7 @@ does not rise with trim, or a transfer curve that does not correct toward the in
 | restart_delay_ps | PAUSE falling to the ring's first edge (optional) |
 | jitter_sigma_ps | phase-increment sigma per ring cycle (optional) |
 | freq_noise_psd | common frequency noise, one-sided white PSD of df/f in 1/Hz (optional) |
+| starve_tau_ns | the starve-line filter's time constant, R x C of the circuit (optional, 160 ns without it) |
 
 ## Figures
 
@@ -71,16 +75,43 @@ others.
 | sij_dj_pp_ps, sij_phase_pp_ps, sij_quiet_pp_ps | the same run's largest p-p within one REF period, DIV minus strobe p-p, and the p-p with no ripple |
 | model_step_phase_ps_k<cycle>, model_step_tau_cycles, model_step_tau_ns, model_step_peak_ps | a +20 ps REF step at cycle 24 of a loop started in phase at the 4 GHz codes, and the same names ending in _m20 for a -20 ps step |
 | offset_settle_cycles, offset_overshoot_codes, offset_final_trim (suffixes m16, m8, p8, p16) | the tracking filter's pull-in from 16 and 8 codes below and above the 4 GHz trim |
+| model_long_cycles, model_long_sigma_ps, model_long_lol, model_long_trim_span, model_long_steps, model_long_dj_pp_ps, model_long_phase_rms_ps | 100,000 REF cycles at N = 16 on the resume path, with noise: the fit's noise terms, or, when the fit has none, phase increments of sigma a ring cycle (printed) that give the random-jitter budget's ring share, 2.5 ps rms, after injection; loss-of-lock events after lock, the trim's highest less lowest code from 1000 cycles after lock (two adjacent codes is 1), trim steps, the largest p-p time-interval error within one REF period (random jitter included) and the rms of DIV minus strobe |
+| model_dj_pp_ps, model_dj_trim_span | the nominal DJ: the same start without noise for 4000 cycles, the largest p-p time-interval error of the ring's edges within one REF period from 1000 cycles after lock, beside the plan's 4.5 ps, and the trim's span there |
 | cpu_min | CPU minutes of the command |
 
 The lock test is the transistor loop bench's: DIV within 10 ps of the strobe in every cycle, EARLY taking both
-values, and N ring edges in every REF period. The loop bench compares its transistor step with the model's
-through `fit_decay` and `compare_step`, which print settle_err_pct and peak_err_pct.
+values, and N ring edges in every REF period. With sl_ctrl's FILT high through all 16 cycles EARLY may keep one
+value, because a quiet loop one code from its balance holds it for a tracking window.
+
+The blocks bench prints the lock, relock, long-run and nominal DJ figures from its own fit at each corner.
+
+## Step comparison
+
+The loop bench compares its transistor step with the model's through `fit_decay` and `compare_step`, which
+print settle_err_pct and peak_err_pct, for +20 and -20 ps. `fit_decay(error, step, end)` takes the cycles
+from the step's first REF edge to end (a second step's cycle, or the run's end). From the second REF edge
+after the step (what the first correction leaves) it fits S + A exp(-x / tau) by least squares over 8 cycles,
+S being where the injection settles; the peak is the largest error against S from that edge to end, so a
+tracking answer larger than the first correction's remainder is the peak. Both figures see the injection's
+strength and the tracking's: on the typed-in tt fit, the loop bench's run (resume path, a step at cycle 8 of
+28) with every correction times 0.8 moves settle_err_pct or peak_err_pct by 30 to 63% at both signs, and half
+the trim's LSB by 31% at -20 ps but by only 4 and 14% at +20 ps. The tracking answers with a code or two on
+top of the injection's decay, and where the step falls in the trim's dither sets how much, so one sign can
+miss it: the two signs are needed. Before, the peak was the largest deviation from the settled value, which
+is the applied step in both runs, and the fit rested on two points (C6, C11).
+
+`model_step_response` runs one step, or two in one run (StepSetup's second_step_ps and second_step_cycle,
+e.g. +20 ps at one cycle and -20 ps, REF back, at a later one), and fits the first up to the second or, with
+fit_second, the second to the run's end.
 
 `make model-plots` draws doc/plots/model_pullin.png from the pull-in runs on the typical-corner fit in
 tests/cases/fit_tt.txt, which was typed in from recorded block figures.
 
 ## What the model shows at the typical corner
+
+On the blocks bench's tt fit (commit before this section's date; scratch runs of `sealock-bench model`), lock
+takes at most 4.39 us over N = 10 to 18, relock 17 cycles after a pause, and the long run gives no loss of
+lock, the trim on two adjacent codes and a nominal DJ of 2.29 ps; at ss_cold 5.19 us, 17 cycles, and 2.58 ps.
 
 On the recorded transfer curve the injection can hold a ring at most 13.5 ps a REF period early (0.34% in
 frequency, about 9 trim codes) and 22.7 ps late (0.57%, about 15 codes). A ring further off slips whole
