@@ -319,7 +319,8 @@ module sl_ctrl (
   logic signed [7:0] step_sum;
   assign filter_in       = in_track && locked_q;
   assign blank_end       = fast_q ? 8'(FAST_BLANK_CYCLES) : 8'(BLANK_CYCLES);
-  assign window_last     = fast_q ? 8'(FAST_BLANK_CYCLES + FAST_WINDOW_CYCLES - 1) : 8'(BLANK_CYCLES + WINDOW_CYCLES - 1);
+  assign window_last     = fast_q ? 8'(FAST_BLANK_CYCLES + FAST_WINDOW_CYCLES - 1)
+                                  : 8'(BLANK_CYCLES + WINDOW_CYCLES - 1);
   assign step_sum        = fast_q ? 8'(FAST_STEP_MARGIN) : 8'(STEP_MARGIN);
   assign window_sum_next = window_sum_q + (early_q ? -8'sd1 : 8'sd1);
   assign window_done     = window_timer_q == window_last;
@@ -617,14 +618,14 @@ module sl_ctrl (
         // After a pause the codes are the lock codes: the filter stays settled, and RETAIN waits for
         // the first reversal, once injection has pulled in the ring's restart phase
         S_SYNC_WAIT: if (timer_q == 0) begin
-          state_q       <= S_TRACK;
-          settled_q     <= from_pause_q;
+          state_q        <= S_TRACK;
+          settled_q      <= from_pause_q;
           resume_hold_q  <= from_pause_q;
           resume_timer_q <= 4'(RESUME_CYCLES);
-          from_pause_q  <= 1'b0;
-          decided_q     <= 1'b0;
-          pull_count_q  <= '0;
-          frac_q        <= '0;
+          from_pause_q   <= 1'b0;
+          decided_q      <= 1'b0;
+          pull_count_q   <= '0;
+          frac_q         <= '0;
           if (!locked_q) acquiring_q <= 1'b1;
         end
 
