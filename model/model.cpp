@@ -684,32 +684,38 @@ ModelOptions resume_options(const CornerFit& fit, int n) {
 }  // namespace
 
 int model_relock_cycles(const CornerFit& fit, std::ostream& out) {
-  const int n = 16, pause_at = 150, pause_cycles = 250, after = 100;
+  const int pause_at = 150, pause_cycles = 250, after = 100;
   const int release = pause_at + pause_cycles;
   int worst = -1, worst_retain = -1, worst_phase = -1;
-  double period_ps = 1e12 / (n * kRefHz);
-  for (int phase = 0; phase < 8; ++phase) {
-    ModelOptions o = resume_options(fit, n);
-    o.writes = {{pause_at, kAddrCtrl, o.preset_ctrl | kCtrlPause}, {release, kAddrCtrl, o.preset_ctrl}};
-    o.ring_start_ps = phase * period_ps / 8;
-    o.cycles = release + after;
-    o.noise = true;
-    ModelRun run = run_model(fit, o);
-    if (!model_locked(run, pause_at - 16, pause_at, n))
-      throw MeasureError("model: not locked before the pause");
-    int relock = -1, retain = -1, phase_only = -1;
-    for (int k = release; k + 16 <= o.cycles && relock < 0; ++k) {
-      if (retain < 0 && !run.cycles[k].retain) retain = k - release;
-      bool in_lock = model_locked(run, k, k + 16, n);
-      if (phase_only < 0 && in_lock) phase_only = k - release;
-      bool held = true;
-      for (int j = k; j < k + 16; ++j) held &= !run.cycles[j].retain;
-      if (held && in_lock) relock = k - release;
+  for (int n : {10, 16, 18}) {
+    int worst_here = -1;
+    double period_ps = 1e12 / (n * kRefHz);
+    for (int phase = 0; phase < 8; ++phase) {
+      ModelOptions o = resume_options(fit, n);
+      o.writes = {{pause_at, kAddrCtrl, o.preset_ctrl | kCtrlPause}, {release, kAddrCtrl, o.preset_ctrl}};
+      o.ring_start_ps = phase * period_ps / 8;
+      o.cycles = release + after;
+      o.noise = true;
+      ModelRun run = run_model(fit, o);
+      std::string where = " at N = " + std::to_string(n);
+      if (!model_locked(run, pause_at - 16, pause_at, n)) throw MeasureError("model: not locked before the pause" + where);
+      int relock = -1, retain = -1, phase_only = -1;
+      for (int k = release; k + 16 <= o.cycles && relock < 0; ++k) {
+        if (retain < 0 && !run.cycles[k].retain) retain = k - release;
+        bool in_lock = model_locked(run, k, k + 16, n);
+        if (phase_only < 0 && in_lock) phase_only = k - release;
+        bool held = true;
+        for (int j = k; j < k + 16; ++j) held &= !run.cycles[j].retain;
+        if (held && in_lock) relock = k - release;
+      }
+      if (relock < 0)
+        throw MeasureError("model: no relock within " + std::to_string(after) + " cycles of a pause" + where);
+      worst_here = std::max(worst_here, relock);
+      worst_retain = std::max(worst_retain, retain);
+      worst_phase = std::max(worst_phase, phase_only);
     }
-    if (relock < 0) throw MeasureError("model: no relock within " + std::to_string(after) + " cycles of a pause");
-    worst = std::max(worst, relock);
-    worst_retain = std::max(worst_retain, retain);
-    worst_phase = std::max(worst_phase, phase_only);
+    out << "relock_cycles_n" << n << " = " << worst_here << "\n";
+    worst = std::max(worst, worst_here);
   }
   out << "relock_cycles = " << worst << "\n"
       << "relock_retain_cycles = " << worst_retain << "\n"

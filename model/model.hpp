@@ -118,9 +118,9 @@ DecayFit fit_decay(const std::vector<double>& error_ps, int step_index, int end_
 double model_lock_us(const CornerFit& fit, std::ostream& out = std::cout, int max_cycles = 4000);
 
 // Cycles from a pause's release to the first of 16 cycles that pass the lock test with RETAIN low,
-// after locking at N = 16 on the resume path from the 4 GHz codes and a 250-cycle pause. Prints
-// relock_cycles (worst over the ring's restart phases), relock_retain_cycles (RETAIN's fall) and
-// relock_phase_cycles (the lock test alone, whatever RETAIN does).
+// after locking on the resume path from the codes for N x REF and a 250-cycle pause, at N = 10, 16 and 18.
+// Prints relock_cycles_n<N> and relock_cycles (worst over the ring's restart phases and N),
+// relock_retain_cycles (RETAIN's fall) and relock_phase_cycles (the lock test alone, whatever RETAIN does).
 int model_relock_cycles(const CornerFit& fit, std::ostream& out = std::cout);
 
 // Supply-induced jitter at N = 16 with the loop settled: the peak-to-peak time-interval error of the

@@ -110,9 +110,10 @@ module sl_ctrl (
   localparam int PHASE_STEPS = 3;
 
   // After a pause RETAIN waits for the first reversal or this many cycles of tracking, whichever comes
-  // first: with the filter in, a quiet loop one code from balance may not reverse for a whole window,
-  // while injection pulls the restart phase in within about ten cycles of injection on.
-  localparam int RESUME_CYCLES = 6;
+  // first: with the filter in, a quiet loop one code from balance may not reverse for a whole window.
+  // On the model the restart phase is within 6 ps of balance 3 cycles into tracking at N = 10 to 18,
+  // and still 23 ps off after 1 at N = 10.
+  localparam int RESUME_CYCLES = 3;
 
   // The watchdog counts DIV edges with no REF activity; DIV runs at 0.3 to 2.5 times REF's rate.
   localparam int WATCHDOG_EDGES = 8;

@@ -70,7 +70,7 @@ others.
 | figure | run |
 |---|---|
 | lock_us, lock_us_n<N>, lock_worst_n | lock from reset, searches included, worst over the divider's start states for each N = 10 to 18; fails when a start does not lock within 4000 cycles or sl_ctrl locks where the phase or count is wrong |
-| relock_cycles, relock_retain_cycles, relock_phase_cycles | cycles from releasing a 250-cycle pause to the first of 16 cycles that pass the lock test with RETAIN low, worst over 8 restart phases; the cycle RETAIN fell; the first of 16 cycles that pass the lock test whatever RETAIN does |
+| relock_cycles, relock_cycles_n<N>, relock_retain_cycles, relock_phase_cycles | cycles from releasing a 250-cycle pause to the first of 16 cycles that pass the lock test with RETAIN low, worst over 8 restart phases and N = 10, 16 and 18 (each N beside); the cycle RETAIN fell; the first of 16 cycles that pass the lock test whatever RETAIN does |
 | sij_pp_ps | peak-to-peak time-interval error of the output edges against N x REF, 5 mV at 20 MHz on VDD, loop settled at N = 16, over 8 ripple periods |
 | sij_dj_pp_ps, sij_phase_pp_ps, sij_quiet_pp_ps | the same run's largest p-p within one REF period, DIV minus strobe p-p, and the p-p with no ripple |
 | model_step_phase_ps_k<cycle>, model_step_tau_cycles, model_step_tau_ns, model_step_peak_ps | a +20 ps REF step at cycle 24 of a loop started in phase at the 4 GHz codes, and the same names ending in _m20 for a -20 ps step |

@@ -182,9 +182,10 @@ holds the divider in reset. The codes, the lock flag and the tracking filter are
 CTRL.pause releases the ring, waits 2 cycles with injection off, turns injection on for 4 cycles, pulses SYNC
 for 2, waits 2 and resumes tracking from the held codes, locked, with the starve-line filter in (the bypass
 is closed during the pause, and the filter's capacitor holds the codes' level). RETAIN stays high until the
-first reversal of the decisions or 6 cycles of tracking, whichever comes first: injection has pulled in the
-ring's restart phase within about 11 cycles of the release on the model, and with the filter in a quiet loop
-one code from its balance may not reverse for a whole window.
+first reversal of the decisions or 3 cycles of tracking, whichever comes first: with the filter in, a quiet
+loop one code from its balance may not reverse for a whole window. On the model, at N = 10 to 18 and 16
+restart phases, the phase is within 6 ps of balance when RETAIN falls, 14 cycles after the release; released
+a cycle into tracking it was still 23 ps off at N = 10 (tt), and waiting for the reversal took 17 cycles.
 
 A pause is taken only in tracking. A request made during a search waits for tracking.
 
