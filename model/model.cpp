@@ -668,6 +668,18 @@ double model_lock_us(const CornerFit& fit, std::ostream& out, int max_cycles) {
 
 namespace {
 
+// The fit, or when it has no noise terms phase increments a ring cycle that leave rms_ps at the sampler
+// after injection: sigma^2 N / (1 - (1 - beta)^2) = rms^2. A loop without noise keeps EARLY one-sided
+// wherever it settles, which no circuit does.
+CornerFit with_noise(const CornerFit& fit, int n, double rms_ps) {
+  CornerFit noisy = fit;
+  if (noisy.jitter_sigma_ps == 0 && noisy.freq_noise_psd == 0) {
+    double beta = std::clamp(fit.beta, 0.2, 1.0);
+    noisy.jitter_sigma_ps = rms_ps * std::sqrt((1 - (1 - beta) * (1 - beta)) / n);
+  }
+  return noisy;
+}
+
 // Resume-path options from the codes for n x REF
 ModelOptions resume_options(const CornerFit& fit, int n) {
   ModelOptions o;
@@ -696,9 +708,11 @@ int model_relock_cycles(const CornerFit& fit, std::ostream& out) {
       o.ring_start_ps = phase * period_ps / 8;
       o.cycles = release + after;
       o.noise = true;
+      o.seed = 1 + phase;
       ModelRun run = run_model(fit, o);
       std::string where = " at N = " + std::to_string(n);
-      if (!model_locked(run, pause_at - 16, pause_at, n)) throw MeasureError("model: not locked before the pause" + where);
+      if (!run.cycles[pause_at - 1].locked || !model_locked(run, pause_at - 16, pause_at, n))
+        throw MeasureError("model: not locked before the pause" + where);
       int relock = -1, retain = -1, phase_only = -1;
       for (int k = release; k + 16 <= o.cycles && relock < 0; ++k) {
         if (retain < 0 && !run.cycles[k].retain) retain = k - release;
@@ -887,12 +901,8 @@ double window_dj(const std::vector<double>& edges, const std::vector<double>& wi
 
 LongRun model_long_run(const CornerFit& fit, std::ostream& out, int cycles, int quiet_cycles, std::uint64_t seed) {
   const int n = 16, lock_limit = 1000, lock_settle = 1000;
-  CornerFit noisy = fit;
-  // The ring's budget share as phase increments a ring cycle: sigma^2 N / (1 - (1 - beta)^2) = (2.5 ps)^2
-  if (noisy.jitter_sigma_ps == 0 && noisy.freq_noise_psd == 0) {
-    double beta = std::clamp(fit.beta, 0.2, 1.0);
-    noisy.jitter_sigma_ps = 2.5 * std::sqrt((1 - (1 - beta) * (1 - beta)) / n);
-  }
+  // The ring's share of the random-jitter budget
+  CornerFit noisy = with_noise(fit, n, 2.5);
   LongRun r;
   for (int quiet = 0; quiet < 2; ++quiet) {
     ModelOptions o = resume_options(quiet ? fit : noisy, n);

@@ -121,6 +121,7 @@ double model_lock_us(const CornerFit& fit, std::ostream& out = std::cout, int ma
 // after locking on the resume path from the codes for N x REF and a 250-cycle pause, at N = 10, 16 and 18.
 // Prints relock_cycles_n<N> and relock_cycles (worst over the ring's restart phases and N),
 // relock_retain_cycles (RETAIN's fall) and relock_phase_cycles (the lock test alone, whatever RETAIN does).
+// The runs take the fit's noise terms, seeded.
 int model_relock_cycles(const CornerFit& fit, std::ostream& out = std::cout);
 
 // Supply-induced jitter at N = 16 with the loop settled: the peak-to-peak time-interval error of the

@@ -109,11 +109,11 @@ module sl_ctrl (
   // settled phase by about LSB x T / beta (2.2 ps), so the phase stayed on one side across three codes.
   localparam int PHASE_STEPS = 3;
 
-  // After a pause RETAIN waits for the first reversal or this many cycles of tracking, whichever comes
-  // first: with the filter in, a quiet loop one code from balance may not reverse for a whole window.
-  // On the model the restart phase is within 6 ps of balance 3 cycles into tracking at N = 10 to 18,
-  // and still 23 ps off after 1 at N = 10.
-  localparam int RESUME_CYCLES = 3;
+  // After a pause RETAIN and the filter wait for the first reversal, which shows that injection has
+  // pulled in the ring's restart phase, or at most this many cycles of tracking. The filter stays out
+  // until then, so that the settling accumulator's dither brings the reversal: with the filter in, a
+  // loop one code from balance need not reverse for a whole window.
+  localparam int RESUME_CYCLES = 63;
 
   // The watchdog counts DIV edges with no REF activity; DIV runs at 0.3 to 2.5 times REF's rate.
   localparam int WATCHDOG_EDGES = 8;
@@ -145,7 +145,7 @@ module sl_ctrl (
   logic [3:0] hold_q;
   logic [1:0] resync_q;
   logic       from_pause_q, resume_hold_q;
-  logic [3:0] resume_timer_q;
+  logic [5:0] resume_timer_q;
 
   // Tracking filter
 
@@ -313,12 +313,12 @@ module sl_ctrl (
     return run != 0 && run >= lockcfg_q;
   endfunction
 
-  // Filter in once locked; its tracking window and phase window
+  // Filter in once locked, after a pause once RETAIN falls; its tracking window and phase window
   logic              filter_in, window_done, window_step, window_down, phase_out;
   logic signed [7:0] window_sum_next;
   logic        [7:0] blank_end, window_last;
   logic signed [7:0] step_sum;
-  assign filter_in       = in_track && locked_q;
+  assign filter_in       = in_track && locked_q && !resume_hold_q;
   assign blank_end       = fast_q ? 8'(FAST_BLANK_CYCLES) : 8'(BLANK_CYCLES);
   assign window_last     = fast_q ? 8'(FAST_BLANK_CYCLES + FAST_WINDOW_CYCLES - 1)
                                   : 8'(BLANK_CYCLES + WINDOW_CYCLES - 1);
@@ -622,7 +622,7 @@ module sl_ctrl (
           state_q        <= S_TRACK;
           settled_q      <= from_pause_q;
           resume_hold_q  <= from_pause_q;
-          resume_timer_q <= 4'(RESUME_CYCLES);
+          resume_timer_q <= 6'(RESUME_CYCLES);
           from_pause_q   <= 1'b0;
           decided_q      <= 1'b0;
           pull_count_q   <= '0;
@@ -736,8 +736,8 @@ module sl_ctrl (
         if (!tracking) last_early_q <= early_q;
 
         if (same_run_q != 0 && early_q != last_early_q) resume_hold_q <= 1'b0;
-        if (resume_timer_q != 0) resume_timer_q <= resume_timer_q - 4'd1;
-        if (resume_timer_q == 4'd1) resume_hold_q <= 1'b0;
+        if (resume_timer_q != 0) resume_timer_q <= resume_timer_q - 6'd1;
+        if (resume_timer_q == 6'd1) resume_hold_q <= 1'b0;
 
         if (resync_q != 0) resync_q <= resync_q - 2'd1;
         else if (tracking && acquiring_q && same_run_q != 0 && same_run_q % 8'(RESYNC_EVERY) == 0)

@@ -180,12 +180,15 @@ CTRL.resume is set.
 Setting CTRL.pause while tracking drops inj_en for one cycle, then raises pause, which stops the ring and
 holds the divider in reset. The codes, the lock flag and the tracking filter are frozen. Clearing
 CTRL.pause releases the ring, waits 2 cycles with injection off, turns injection on for 4 cycles, pulses SYNC
-for 2, waits 2 and resumes tracking from the held codes, locked, with the starve-line filter in (the bypass
-is closed during the pause, and the filter's capacitor holds the codes' level). RETAIN stays high until the
-first reversal of the decisions or 3 cycles of tracking, whichever comes first: with the filter in, a quiet
-loop one code from its balance may not reverse for a whole window. On the model, at N = 10 to 18 and 16
-restart phases, the phase is within 6 ps of balance when RETAIN falls, 14 cycles after the release; released
-a cycle into tracking it was still 23 ps off at N = 10 (tt), and waiting for the reversal took 17 cycles.
+for 2, waits 2 and resumes tracking from the held codes, still locked, in the settling mode with the
+starve-line filter bypassed. RETAIN stays high, and the filter out, until the first reversal of the
+decisions, which shows that injection has pulled in the ring's restart phase, or 63 cycles of tracking,
+whichever comes first; then the filter goes in. The settling accumulator's dither brings the reversal: with
+the filter in, a quiet loop one code from its balance need not reverse for a whole window. On the model
+(blocks-bench fits at tt, ss_cold, ss_hot and ff_cold, N = 10, 13, 16 and 18, 16 restart phases each) RETAIN
+falls 17 to 26 cycles after the release with the phase within 5.3 ps of balance. The longest, at ff_cold and
+N = 10, follows from the injector's late side there (3.7 ps of correction at +49 ps). A fixed wait of 1
+cycle of tracking left the phase 23 ps off at N = 10 (tt) and 106 ps at ff_cold; 3 cycles, 106 ps at ff_cold.
 
 A pause is taken only in tracking. A request made during a search waits for tracking.
 
