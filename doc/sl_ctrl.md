@@ -188,7 +188,7 @@ the filter in, a quiet loop one code from its balance need not reverse for a who
 (blocks-bench fits at tt, ss_cold, ss_hot and ff_cold, N = 10, 13, 16 and 18, 16 restart phases each) RETAIN
 falls 17 to 26 cycles after the release with the phase within 5.3 ps of balance. The longest, at ff_cold and
 N = 10, follows from the injector's late side there (3.7 ps of correction at +49 ps). A fixed wait of 1
-cycle of tracking left the phase 23 ps off at N = 10 (tt) and 106 ps at ff_cold; 3 cycles, 106 ps at ff_cold.
+cycle of tracking left the phase 23 ps off at N = 10 (tt), and one of 3 cycles 106 ps at ff_cold.
 
 A pause is taken only in tracking. A request made during a search waits for tracking.
 
