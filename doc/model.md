@@ -109,9 +109,25 @@ tests/cases/fit_tt.txt, which was typed in from recorded block figures.
 
 ## What the model shows at the typical corner
 
-On the blocks bench's tt fit (commit before this section's date; scratch runs of `sealock-bench model`), lock
-takes at most 4.39 us over N = 10 to 18, relock 17 cycles after a pause, and the long run gives no loss of
-lock, the trim on two adjacent codes and a nominal DJ of 2.29 ps; at ss_cold 5.19 us, 17 cycles, and 2.58 ps.
+## The starve-line filter's tracking on the corners' fits
+
+`sealock-bench model` on the fits that the blocks bench wrote at each corner (its circuits as of the filter's
+control landing; the fits hold no noise terms, so the long run takes the ring's budget share):
+
+| corner | lock_us (worst N) | relock_cycles | model_long_lol | model_long_trim_span | model_dj_pp_ps | pull-in settle, 16 codes off (cycles) |
+|---|---|---|---|---|---|---|
+| tt | 4.39 (14) | 18 | 0 | 1 | 2.30 | 43 / 41 |
+| ss_cold | 5.19 (14) | 17 | 0 | 1 | 2.58 | 41 / 35 |
+| ss_hot | 4.26 (10) | 17 | 0 | 1 | 1.99 | 37 / 39 |
+| ff_cold | 5.19 (18) | 25 | 0 | 1 | 3.54 | 33 / 49 |
+| ff_hot | 5.19 (13) | 21 | 0 | 1 | 5.86 | 31 / 45 |
+
+The nominal DJ at ff_hot passes the plan's 4.5 ps because the loop settles where the sampler balances while
+the injection pulls each period by 4.8 to 6.3 ps (theta -7.4 to -9.7 ps): the trim sits about 3.5 codes from
+the free-running code, an alignment of the sampler and injection paths, not of the tracking. The relock at
+ff_cold waits for the restart phase, which the injector's late side (3.7 ps of correction at +49 ps) pulls in
+slowly. Over 100,000 cycles at tau 80, 160 and 240 ns and phase noise of 0 to 4.1 ps rms at the sampler, two
+seeds each, no fit gave a loss of lock or a trim beyond two adjacent codes.
 
 On the recorded transfer curve the injection can hold a ring at most 13.5 ps a REF period early (0.34% in
 frequency, about 9 trim codes) and 22.7 ps late (0.57%, about 15 codes). A ring further off slips whole
