@@ -107,11 +107,9 @@ fit_second, the second to the run's end.
 `make model-plots` draws doc/plots/model_pullin.png from the pull-in runs on the typical-corner fit in
 tests/cases/fit_tt.txt, which was typed in from recorded block figures.
 
-## What the model shows at the typical corner
-
 ## The starve-line filter's tracking on the corners' fits
 
-`sealock-bench model` on the fits that the blocks bench wrote at each corner (its circuits as of the filter's
+`sealock-bench model` on the fits that the blocks bench wrote at each corner (the circuits as of the filter's
 control landing; the fits hold no noise terms, so the long run takes the ring's budget share):
 
 | corner | lock_us (worst N) | relock_cycles | model_long_lol | model_long_trim_span | model_dj_pp_ps | pull-in settle, 16 codes off (cycles) |
@@ -122,12 +120,14 @@ control landing; the fits hold no noise terms, so the long run takes the ring's 
 | ff_cold | 5.19 (18) | 25 | 0 | 1 | 3.54 | 33 / 49 |
 | ff_hot | 5.19 (13) | 21 | 0 | 1 | 5.86 | 31 / 45 |
 
-The nominal DJ at ff_hot passes the plan's 4.5 ps because the loop settles where the sampler balances while
+The nominal DJ at ff_hot exceeds the plan's 4.5 ps because the loop settles where the sampler balances while
 the injection pulls each period by 4.8 to 6.3 ps (theta -7.4 to -9.7 ps): the trim sits about 3.5 codes from
 the free-running code, an alignment of the sampler and injection paths, not of the tracking. The relock at
 ff_cold waits for the restart phase, which the injector's late side (3.7 ps of correction at +49 ps) pulls in
 slowly. Over 100,000 cycles at tau 80, 160 and 240 ns and phase noise of 0 to 4.1 ps rms at the sampler, two
 seeds each, no fit gave a loss of lock or a trim beyond two adjacent codes.
+
+## What the model shows at the typical corner
 
 On the recorded transfer curve the injection can hold a ring at most 13.5 ps a REF period early (0.34% in
 frequency, about 9 trim codes) and 22.7 ps late (0.57%, about 15 codes). A ring further off slips whole
