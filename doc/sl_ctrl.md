@@ -109,8 +109,8 @@ zero. A quiet loop whose balance falls between two codes steps between them once
 trim holds the nearer code.
 
 Designed on the model (model_long_run, `sealock-bench model`): through 100,000 REF cycles with the ring's
-phase noise at 0 to 4.1 ps rms at the sampler, on the blocks-bench fits at tt and ss_cold and the typed-in tt
-fit, at tau 80, 160 and 240 ns, two seeds each, no loss of lock and the trim within two adjacent codes (at
+phase noise at 0 to 4.1 ps rms at the sampler, on the blocks-bench fits of all five corners and the typed-in
+tt fit, at tau 80, 160 and 240 ns, two seeds each, no loss of lock and the trim within two adjacent codes (at
 300 ns a quiet loop visits three). A supply ripple that swings the tracked trim over +-9 codes at 5 kHz, or
 +-5 codes at 20 kHz (S -0.5, 4.2 and 2.1 mV), is followed without loss of lock; at 20 kHz and +-9 codes, or
 50 kHz, the quiet loop's phase window ends the lock (a drift of more than about one code in 250 cycles; at the
