@@ -112,7 +112,7 @@ Designed on the model (model_long_run, `sealock-bench model`): through 100,000 R
 phase noise at 0 to 4.1 ps rms at the sampler, on the blocks-bench fits of all five corners and the typed-in
 tt fit, at tau 80, 160 and 240 ns, two seeds each, no loss of lock and the trim within two adjacent codes (at
 300 ns a quiet loop visits three). A supply ripple that swings the tracked trim over +-9 codes at 5 kHz, or
-+-5 codes at 20 kHz (S -0.5, 4.2 and 2.1 mV), is followed without loss of lock; at 20 kHz and +-9 codes, or
++-5 codes at 20 kHz (S -0.5, 4.2 and 2.1 mV, the tt fit), is followed without loss of lock; at 20 kHz and +-9 codes, or
 50 kHz, the quiet loop's phase window ends the lock (a drift of more than about one code in 250 cycles; at the
 specification's low-frequency S of 0.15, +-5 codes at 20 kHz takes a ripple of about 9 mV). The landed design before this one (an accumulator
 of four net decisions acting through the filter's pole) falls into a limit cycle of about +-6 codes (Q1).
