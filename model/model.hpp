@@ -33,6 +33,9 @@ struct ModelOptions {
   bool logic = true;
   int band = 0, trim = 0;              // fixed codes, or what the preset writes load
   bool injection = true;               // without the logic: injection on, or a free-running ring
+  bool filter = false;                 // without the logic: the starve-line filter in (its bypass open)
+  int trim_step_cycle = -1;            // without the logic: the trim moves to trim_step_to on this REF falling edge
+  int trim_step_to = 0;
   std::vector<RegisterWrite> writes;   // with the logic; cycle 0 is the first REF falling edge
 
   // With the logic: before REF starts, write NSEL, BAND, TRIM and preset_ctrl on a private clock and
@@ -46,6 +49,8 @@ struct ModelOptions {
   Ripple ripple;
   double ref_step_ps = 0;     // every REF edge from ref_step_cycle on is this much later
   int ref_step_cycle = -1;
+  double ref_step2_ps = 0;    // and from ref_step2_cycle on this much more (a second step in the same run)
+  int ref_step2_cycle = -1;
   int ref_stop_cycle = -1;    // REF stops: no edges in the cycles [ref_stop_cycle, ref_stop_cycle + ref_stop_cycles)
   int ref_stop_cycles = 0;
 
@@ -65,7 +70,7 @@ struct CycleRecord {
   int ring_edges = 0;         // ring edges of this REF period, from half a ring period before the injected one
   int early = 0;
   int band = 0, trim = 0;
-  bool inj_en = false, retain = true, locked = false, lol = false, fail = false;
+  bool inj_en = false, retain = true, filt = false, locked = false, lol = false, fail = false;
   int state = 0;              // sl_ctrl's STATUS state field
   int status = 0;             // sl_ctrl's whole STATUS word
   bool ref = true;            // REF had its edges in this cycle
@@ -87,18 +92,24 @@ struct Codes {
 Codes nearest_codes(const CornerFit& fit, double f_hz);
 
 // The bench's lock test on the cycles [from, to): every phase within tol_ps, EARLY both ways and n
-// ring edges each REF period
+// ring edges each REF period. With sl_ctrl's starve-line filter in through all the cycles, EARLY may
+// keep one value: a quiet loop one trim code from its balance holds it for a tracking window.
 bool model_locked(const ModelRun& run, int from, int to, int n, double tol_ps = 10.0);
 
-// Decay of a phase error after a step at step_index: tau from a log-linear fit of the error against
-// its settled value (the mean of the last quarter), peak the largest deviation, signed
+// Decay of the phase error after a REF step whose first edge is cycle step_index, over the cycles
+// [step_index, end_index) (end_index -1: to the series' end). The error is taken against its settled value,
+// the mean of the last quarter of those cycles. From the second REF edge after the step on (step_index + 1:
+// what the first correction leaves, then the tracking's answer), peak is the largest error, signed, and tau
+// the time constant of A exp(-(k - step_index - 1) / tau) fitted by least squares to every cycle up to
+// end_index. Throws MeasureError when fewer than 8 cycles follow the step (the fit then spans fewer than 4
+// after the settled quarter), a cycle has no phase, or the error does not decay.
 struct DecayFit {
   double tau_cycles = 0;
   double peak_ps = 0;
   double settled_ps = 0;
-  int points = 0;
+  int points = 0;  // cycles in the fit
 };
-DecayFit fit_decay(const std::vector<double>& error_ps, int step_index);
+DecayFit fit_decay(const std::vector<double>& error_ps, int step_index, int end_index = -1);
 
 // Lock from reset, searches included, for N = 10 to 18 and every divider start state. Prints
 // lock_us_n<N> (worst over start states), lock_us (worst over N) and lock_worst_n. Throws MeasureError
@@ -107,9 +118,10 @@ DecayFit fit_decay(const std::vector<double>& error_ps, int step_index);
 double model_lock_us(const CornerFit& fit, std::ostream& out = std::cout, int max_cycles = 4000);
 
 // Cycles from a pause's release to the first of 16 cycles that pass the lock test with RETAIN low,
-// after locking at N = 16 on the resume path from the 4 GHz codes and a 250-cycle pause. Prints
-// relock_cycles (worst over the ring's restart phases), relock_retain_cycles (RETAIN's fall) and
-// relock_phase_cycles (the lock test alone, whatever RETAIN does).
+// after locking on the resume path from the codes for N x REF and a 250-cycle pause, at N = 10, 16 and 18.
+// Prints relock_cycles_n<N> and relock_cycles (worst over the ring's restart phases and N),
+// relock_retain_cycles (RETAIN's fall) and relock_phase_cycles (the lock test alone, whatever RETAIN does).
+// The runs take the fit's noise terms, seeded.
 int model_relock_cycles(const CornerFit& fit, std::ostream& out = std::cout);
 
 // Supply-induced jitter at N = 16 with the loop settled: the peak-to-peak time-interval error of the
@@ -119,13 +131,18 @@ double model_sij_pp_ps(const CornerFit& fit, std::ostream& out = std::cout, doub
                        double freq_hz = 20e6);
 
 // A REF step from the given codes, as the transistor loop bench runs it: sl_ctrl on the resume path
-// (or fixed codes with logic false), the step at step_cycle. Prints model_step_tau_cycles,
-// model_step_tau_ns, model_step_peak_ps and model_step_phase_ps_k<cycle> for each cycle, each name
-// followed by the setup's suffix.
+// (or fixed codes with logic false), the step at step_cycle, and optionally a second step in the same run
+// (e.g. +20 ps at one cycle and -20 ps, REF back, at a later one). The decay is fitted on the first step's
+// cycles up to the second step, or with fit_second on the second step's to the run's end. Prints
+// model_step_tau_cycles, model_step_tau_ns, model_step_peak_ps and model_step_phase_ps_k<cycle> for each
+// cycle, each name followed by the setup's suffix.
 struct StepSetup {
   int band = 0, trim = 0, n = 16;
   double step_ps = 20;
   int step_cycle = 12;
+  double second_step_ps = 0;
+  int second_step_cycle = -1;
+  bool fit_second = false;
   int cycles = 48;
   bool logic = true;
   double ring_start_ps = 0;
@@ -159,5 +176,24 @@ struct OffsetRun {
 };
 OffsetRun model_offset_run(const CornerFit& fit, int code_offset, std::ostream& out = std::cout,
                            int cycles = 256);
+
+// The settled loop over a long run with noise at N = 16, on the resume path from the 4 GHz codes. When the fit
+// holds no noise terms the ring takes the random-jitter budget's ring share (2.5 ps at the sampler), printed as
+// model_long_sigma_ps. Prints model_long_cycles, model_long_lol (loss-of-lock events after lock),
+// model_long_trim_span (the trim's highest less its lowest code from lock_settle cycles after lock; two adjacent
+// codes is 1), model_long_steps (trim steps after lock), model_long_dj_pp_ps (the largest p-p time-interval error
+// of the ring's edges within one REF period over the same cycles) and model_long_phase_rms_ps (DIV minus strobe).
+// Then a quiet run of quiet_cycles: model_dj_pp_ps, the nominal DJ, and model_dj_trim_span. Throws MeasureError
+// when the loop does not lock within 1000 cycles.
+struct LongRun {
+  int cycles = 0, lol_events = 0, trim_span = 0, steps = 0;
+  double dj_pp_ps = 0, phase_rms_ps = 0, nominal_dj_pp_ps = 0;
+};
+LongRun model_long_run(const CornerFit& fit, std::ostream& out = std::cout, int cycles = 100000,
+                       int quiet_cycles = 4000, std::uint64_t seed = 1);
+
+// The largest peak-to-peak time-interval error of edges against a grid of the given period within each window
+// [windows[w], windows[w + 1]), the grid's phase taken over all edges in the windows
+double window_dj(const std::vector<double>& edges, const std::vector<double>& windows, double period);
 
 }  // namespace sealock

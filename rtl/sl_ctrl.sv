@@ -91,6 +91,30 @@ module sl_ctrl (
   localparam int PULL_IN_CYCLES = 2;
   localparam int ACC_LIMIT      = 3;
 
+  // With the starve-line filter in (tau 160 ns, 40 cycles), a step's ramp is left to settle for
+  // BLANK_CYCLES, then WINDOW_CYCLES of decisions step the trim only when STEP_MARGIN more of them
+  // fall on one side than the other: at most one code in 192 cycles, 4.8 time constants. On the
+  // model a quiet loop keeps to two adjacent codes for a filter of up to 240 ns.
+  localparam int BLANK_CYCLES  = 128;
+  localparam int WINDOW_CYCLES = 64;
+  localparam int STEP_MARGIN   = 40;
+
+  // After two steps the same way the ring is drifting: the next steps come as fast as two time
+  // constants allow (80 cycles), with the same share of one-sided decisions (39 of 48).
+  localparam int FAST_BLANK_CYCLES  = 32;
+  localparam int FAST_WINDOW_CYCLES = 48;
+  localparam int FAST_STEP_MARGIN   = 30;
+
+  // Phase window: a fourth step asked the same way as the three steps before it. Each code moves the
+  // settled phase by about LSB x T / beta (2.2 ps), so the phase stayed on one side across three codes.
+  localparam int PHASE_STEPS = 3;
+
+  // After a pause RETAIN and the filter wait for the first reversal, which shows that injection has
+  // pulled in the ring's restart phase, or at most this many cycles of tracking. The filter stays out
+  // until then, so that the settling accumulator's dither brings the reversal: with the filter in, a
+  // loop one code from balance need not reverse for a whole window.
+  localparam int RESUME_CYCLES = 63;
+
   // The watchdog counts DIV edges with no REF activity; DIV runs at 0.3 to 2.5 times REF's rate.
   localparam int WATCHDOG_EDGES = 8;
 
@@ -121,6 +145,7 @@ module sl_ctrl (
   logic [3:0] hold_q;
   logic [1:0] resync_q;
   logic       from_pause_q, resume_hold_q;
+  logic [5:0] resume_timer_q;
 
   // Tracking filter
 
@@ -130,6 +155,11 @@ module sl_ctrl (
   logic signed [5:0] frac_q;
   logic        last_early_q;
   logic        trim_step_q;
+  logic [7:0]  window_timer_q;
+  logic signed [7:0] window_sum_q;
+  logic [1:0]  step_run_q;
+  logic        fast_q;
+  logic        last_down_q;
 
   // Lock and loss-of-lock detectors
 
@@ -283,9 +313,27 @@ module sl_ctrl (
     return run != 0 && run >= lockcfg_q;
   endfunction
 
+  // Filter in once locked, after a pause once RETAIN falls; its tracking window and phase window
+  logic              filter_in, window_done, window_step, window_down, phase_out;
+  logic signed [7:0] window_sum_next;
+  logic        [7:0] blank_end, window_last;
+  logic signed [7:0] step_sum;
+  assign filter_in       = in_track && locked_q && !resume_hold_q;
+  assign blank_end       = fast_q ? 8'(FAST_BLANK_CYCLES) : 8'(BLANK_CYCLES);
+  assign window_last     = fast_q ? 8'(FAST_BLANK_CYCLES + FAST_WINDOW_CYCLES - 1)
+                                  : 8'(BLANK_CYCLES + WINDOW_CYCLES - 1);
+  assign step_sum        = fast_q ? 8'(FAST_STEP_MARGIN) : 8'(STEP_MARGIN);
+  assign window_sum_next = window_sum_q + (early_q ? -8'sd1 : 8'sd1);
+  assign window_done     = window_timer_q == window_last;
+  assign window_step     = window_sum_next >= step_sum || window_sum_next <= -step_sum;
+  assign window_down     = window_sum_next < 0;
+  assign phase_out       = tracking && settled_q && filter_in && window_done && window_step &&
+                           step_run_q == 2'(PHASE_STEPS) && window_down == last_down_q;
+
+  // Equal decisions count only with the filter out: with it in, one-sided runs of a window are normal
   logic lose_lock, acquire_fail, gain_lock;
   assign lose_lock = in_track && locked_q &&
-                     ((count_end && !count_in_range) || run_limit(same_run_q) ||
+                     ((count_end && !count_in_range) || phase_out || (!filter_in && run_limit(same_run_q)) ||
                       (tracking && run_limit(rail_run_q)) || ref_lost_event);
   assign acquire_fail = in_track && acquiring_q && ctrl_q[CTRL_TRACK] &&
                         (run_limit(rail_run_q) || lock_timer_q == 9'(LOCK_TIMEOUT) || ref_lost_event);
@@ -344,12 +392,18 @@ module sl_ctrl (
       resync_q       <= '0;
       from_pause_q   <= 1'b0;
       resume_hold_q  <= 1'b0;
+      resume_timer_q <= '0;
       settled_q      <= 1'b0;
       decided_q      <= 1'b0;
       pull_count_q   <= '0;
       frac_q         <= '0;
       last_early_q   <= 1'b0;
       trim_step_q    <= 1'b0;
+      window_timer_q <= '0;
+      window_sum_q   <= '0;
+      step_run_q     <= '0;
+      fast_q         <= 1'b0;
+      last_down_q    <= 1'b0;
       win_cycle_q    <= '0;
       win_count_q    <= '0;
       seen_early_q   <= 1'b0;
@@ -565,13 +619,14 @@ module sl_ctrl (
         // After a pause the codes are the lock codes: the filter stays settled, and RETAIN waits for
         // the first reversal, once injection has pulled in the ring's restart phase
         S_SYNC_WAIT: if (timer_q == 0) begin
-          state_q       <= S_TRACK;
-          settled_q     <= from_pause_q;
-          resume_hold_q <= from_pause_q;
-          from_pause_q  <= 1'b0;
-          decided_q     <= 1'b0;
-          pull_count_q  <= '0;
-          frac_q        <= '0;
+          state_q        <= S_TRACK;
+          settled_q      <= from_pause_q;
+          resume_hold_q  <= from_pause_q;
+          resume_timer_q <= 6'(RESUME_CYCLES);
+          from_pause_q   <= 1'b0;
+          decided_q      <= 1'b0;
+          pull_count_q   <= '0;
+          frac_q         <= '0;
           if (!locked_q) acquiring_q <= 1'b1;
         end
 
@@ -596,7 +651,14 @@ module sl_ctrl (
         default: state_q <= S_IDLE;
       endcase
 
-      // Step the trim: pull-in, a back-off on the first reversal, then the accumulator
+      // Step the trim: pull-in, a back-off on the first reversal, the accumulator, then with the filter
+      // in one window's decisions after each step's ramp
+      if (!(tracking && settled_q && filter_in)) begin
+        window_timer_q <= '0;
+        window_sum_q   <= '0;
+        step_run_q     <= '0;
+        fast_q         <= 1'b0;
+      end
       if (tracking) begin
         last_early_q <= early_q;
         decided_q    <= 1'b1;
@@ -611,6 +673,24 @@ module sl_ctrl (
             trim_q       <= trim_stepped(trim_q, early_q);
           end else begin
             pull_count_q <= pull_count_q + 1'b1;
+          end
+        end else if (filter_in) begin
+          window_timer_q <= window_timer_q + 8'd1;
+          if (window_timer_q >= blank_end) window_sum_q <= window_sum_next;
+          if (window_done) begin
+            window_sum_q   <= '0;
+            window_timer_q <= window_step ? 8'd0 : 8'(BLANK_CYCLES);
+            if (window_step) begin
+              trim_step_q <= 1'b1;
+              trim_q      <= trim_stepped(trim_q, window_down);
+              last_down_q <= window_down;
+              fast_q      <= step_run_q != 0 && window_down == last_down_q;
+              if (step_run_q == 0 || window_down != last_down_q) step_run_q <= 2'd1;
+              else if (step_run_q != 2'd3)                         step_run_q <= step_run_q + 2'd1;
+            end else begin
+              step_run_q <= '0;
+              fast_q     <= 1'b0;
+            end
           end
         end else if (early_q && frac_q == -6'(ACC_LIMIT)) begin
           frac_q      <= '0;
@@ -656,6 +736,8 @@ module sl_ctrl (
         if (!tracking) last_early_q <= early_q;
 
         if (same_run_q != 0 && early_q != last_early_q) resume_hold_q <= 1'b0;
+        if (resume_timer_q != 0) resume_timer_q <= resume_timer_q - 6'd1;
+        if (resume_timer_q == 6'd1) resume_hold_q <= 1'b0;
 
         if (resync_q != 0) resync_q <= resync_q - 2'd1;
         else if (tracking && acquiring_q && same_run_q != 0 && same_run_q % 8'(RESYNC_EVERY) == 0)
@@ -740,8 +822,8 @@ module sl_ctrl (
     inj_en   = (state_q == S_INJ_SETTLE || state_q == S_SYNC || state_q == S_SYNC_WAIT || state_q == S_TRACK)
                && !ref_lost_div_q;
     div_sync = state_q == S_SYNC || resync_q != 0;
-    // Starve-line filter in once pull-in has ended; the bypass is closed through searches and pull-in
-    filt     = state_q == S_TRACK && settled_q && !ref_lost_div_q;
+    // Starve-line filter in from lock; the bypass is closed through searches, pull-in and a lost REF
+    filt     = filter_in && !ref_lost_div_q;
     retain   = ctrl_q[CTRL_RETAIN] || !released || lol_q || ref_lost_div_q || hold_q != 0 || resume_hold_q
                || (ctrl_q[CTRL_RETAIN_TRACK] && trim_step_q);
     for (int i = 0; i < 15; i++) band_therm[i] = band_q > 4'(i);
