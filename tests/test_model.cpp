@@ -657,6 +657,31 @@ int main() {
     check(throws([&] { compare_with_model(step, tp, holed, 8, 20, quiet); }), "a transistor cycle without a phase fails");
     check(throws([&] { compare_with_model(step, tp, std::vector<double>(reference.begin(), reference.begin() + 12), 8, 20, quiet); }),
           "a transistor run too short after the step fails");
+
+    // Both steps in one run, as the loop bench runs them: the full fit's schedule as the transistor run gives
+    // errors 0; a second step twice as deep on the transistor side is the worse of the two, +50% each way
+    StepSetup two = setup;
+    two.step_cycle = 8;
+    two.second_step_ps = -20;
+    two.second_step_cycle = 18;
+    std::vector<double> both = model_step_response(full, two, quiet).phase_ps;
+    std::ostringstream both_out;
+    StepComparison none = compare_steps_with_model(step, tp, both, 8, 18, 20, both_out);
+    check(near(none.settle_err_pct, 0, 1e-6) && near(none.peak_err_pct, 0, 1e-6),
+          "both steps of the full fit repeat on the step fit: " + std::to_string(none.settle_err_pct) + "%, " +
+              std::to_string(none.peak_err_pct) + "%");
+    check(both_out.str().find("settle_err_pct_p20 = ") != std::string::npos &&
+              both_out.str().find("peak_err_pct_m20 = ") != std::string::npos,
+          "each step's comparison prints with its sign's suffix");
+    DecayFit second = fit_decay(both, 18);
+    std::vector<double> deeper_back = both;
+    for (int k = 18; k < 28; ++k) deeper_back[k] = second.settled_ps + 2 * (both[k] - second.settled_ps);
+    StepComparison back_worse = compare_steps_with_model(step, tp, deeper_back, 8, 18, 20, quiet);
+    check(near(std::fabs(back_worse.peak_err_pct), 50, 1e-6) && near(back_worse.settle_err_pct, 0, 1e-6),
+          "a second step twice as deep is the worse figure: peak " + std::to_string(back_worse.peak_err_pct) + "%");
+    check(throws([&] { compare_steps_with_model(step, tp, both, 18, 8, 20, quiet); }) &&
+              throws([&] { compare_steps_with_model(step, tp, both, 8, 24, 20, quiet); }),
+          "steps out of order, or a second step too near the end, fail");
   }
 
   std::cout << "--- loop bench: the held core's start" << std::endl;

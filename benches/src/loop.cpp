@@ -265,15 +265,13 @@ int run_loop(const Setup& s) {
     std::cout << "dj_pp_ps, duty_pct and power_mw not taken: the loop did not lock\n";
   }
 
-  // The model's run of each step from the same code, on the step fit, against this run's response. A
+  // The model's run of both steps from the same code, on the step fit, against this run's response. A
   // comparison that cannot be made prints its reason and leaves settle_err_pct and peak_err_pct unprinted, so
   // their rows fail as not measured while the loop's own figures above are still judged.
   try {
-    StepComparison up = compare_with_model(step, tp, cycle_phase_ps, 0, plan.back, plan.up, plan.step * 1e12, "_p20",
-                                           std::cout);
-    StepComparison back = compare_with_model(step, tp, cycle_phase_ps, plan.back - plan.up, plan.cycles, plan.back,
-                                             -plan.step * 1e12, "_m20", std::cout);
-    double settle = worse(up.settle_err_pct, back.settle_err_pct), peak = worse(up.peak_err_pct, back.peak_err_pct);
+    StepComparison both = compare_steps_with_model(step, tp, cycle_phase_ps, plan.up, plan.back, plan.step * 1e12,
+                                                   std::cout);
+    double settle = both.settle_err_pct, peak = both.peak_err_pct;
     std::cout << "settle_err_signed_pct = " << settle << "\n" << "peak_err_signed_pct = " << peak << "\n"
               << "settle_err_pct = " << std::fabs(settle) << "\n" << "peak_err_pct = " << std::fabs(peak) << "\n";
   } catch (const MeasureError& e) {

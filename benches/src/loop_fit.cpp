@@ -185,6 +185,63 @@ StepComparison compare_with_model(const CornerFit& fit, const TunePoint& tp, con
                             out);
 }
 
+StepComparison compare_steps_with_model(const CornerFit& fit, const TunePoint& tp,
+                                        const std::vector<double>& transistor_ps, int up, int back, double step_ps,
+                                        std::ostream& out) {
+  int cycles = static_cast<int>(transistor_ps.size());
+  if (up <= 0 || back <= up || back >= cycles) throw MeasureError("step comparison: steps outside the run");
+
+  // Run the model through the same schedule
+  StepSetup setup;
+  setup.band = tp.band;
+  setup.trim = tp.trim;
+  setup.n = kNsel;
+  setup.step_ps = step_ps;
+  setup.step_cycle = up;
+  setup.second_step_ps = -step_ps;
+  setup.second_step_cycle = back;
+  setup.cycles = cycles;
+  setup.logic = true;
+  setup.aligned_start = true;
+  std::ostringstream model_log;
+  StepResponse model = model_step_response(fit, setup, model_log);
+  if (static_cast<int>(model.phase_ps.size()) < cycles) throw MeasureError("step comparison: the model run is short");
+
+  // Fit each step over the same cycles in both runs
+  std::ostringstream suffix_up, suffix_back;
+  suffix_up << "_p" << std::lround(std::fabs(step_ps));
+  suffix_back << "_m" << std::lround(std::fabs(step_ps));
+  struct Span {
+    int step, end;
+    std::string suffix;
+  };
+  StepComparison worst;
+  bool first = true;
+  for (const Span& span : {Span{up, back, suffix_up.str()}, Span{back, cycles, suffix_back.str()}}) {
+    DecayFit transistor = fit_decay(transistor_ps, span.step, span.end == cycles ? -1 : span.end);
+    DecayFit modelled = fit_decay(model.phase_ps, span.step, span.end == cycles ? -1 : span.end);
+    const std::string& x = span.suffix;
+    out << "transistor_step_tau_cycles" << x << " = " << transistor.tau_cycles << "\n"
+        << "transistor_step_peak_ps" << x << " = " << transistor.peak_ps << "\n"
+        << "model_step_tau_cycles" << x << " = " << modelled.tau_cycles << "\n"
+        << "model_step_peak_ps" << x << " = " << modelled.peak_ps << "\n";
+    for (int k = span.step; k < span.end; ++k)
+      out << "model_step_phase_ps_k" << k << x << " = " << model.phase_ps[k] << "\n";
+    std::ostringstream comparison;
+    StepComparison c = compare_step(modelled, transistor, comparison);
+    std::istringstream lines(comparison.str());
+    std::string line;
+    while (std::getline(lines, line)) {
+      size_t at = line.find(" = ");
+      out << (at == std::string::npos ? line : line.substr(0, at) + x + line.substr(at)) << "\n";
+    }
+    worst.settle_err_pct = first ? c.settle_err_pct : worse(worst.settle_err_pct, c.settle_err_pct);
+    worst.peak_err_pct = first ? c.peak_err_pct : worse(worst.peak_err_pct, c.peak_err_pct);
+    first = false;
+  }
+  return worst;
+}
+
 CoreCurve core_curve(const Setup& s, const std::string& cells, const TunePoint& tp) {
   double vdd = header_vdd(read_text(s.header));
   double half = vdd / 2;

@@ -56,6 +56,15 @@ StepComparison compare_with_model(const CornerFit& fit, const TunePoint& tp, con
 StepComparison compare_with_model(const CornerFit& fit, const TunePoint& tp, const std::vector<double>& transistor_ps,
                                   int step_cycle, double step_ps, std::ostream& out);
 
+// Both steps of the transistor run (+step_ps at up, back by -step_ps at back) against one model run of the same
+// schedule from the same code: each step is fitted by fit_decay over the same cycles in both runs, from its own
+// cycle to the next step or the run's end, so the second step starts from wherever each loop's first step left it.
+// Prints each step's figures with the suffixes _p20 and _m20 (step_ps 20) and returns the worse of the two for
+// each figure. Throws when either run has a cycle without a phase after a step.
+StepComparison compare_steps_with_model(const CornerFit& fit, const TunePoint& tp,
+                                        const std::vector<double>& transistor_ps, int up, int back, double step_ps,
+                                        std::ostream& out);
+
 // The bench's runs: the injector's curve on the whole core at the tuned code, from the tuning run's free edges
 CoreCurve core_curve(const Setup& s, const std::string& cells, const TunePoint& tp);
 // The sampler's balance, DIV against its strobe (a pilot decision and one ramp up and back)
