@@ -1,34 +1,22 @@
 * sealock phase sampler
 .subckt sl_sampler VDD VSS CLK D Q
 
-* CKDIV buffer replica, tap and buffer of the ring
-Nb1 clock_tap CLK VDD VDD pmos_lvt l=20n nfin=3
-Nb2 clock_tap CLK VSS VSS nmos_lvt l=20n nfin=3
-Nb3 clock_div clock_tap VDD VDD pmos_lvt l=20n nfin=3
-Nb4 clock_div clock_tap VSS VSS nmos_lvt l=20n nfin=3
-* rest of sl_div's CK load: 13 fins of gate there, 8 in the flop replica
-Nb5 clock_load clock_div VDD VDD pmos_lvt l=20n nfin=2
-Nb6 clock_load clock_div VSS VSS nmos_lvt l=20n nfin=3
-
-* divider output flop replica, rising CK to DIV, at twice sl_div's size
-* The latch's clock and precharge gates are about twice DIV's load, so the
-* replica's last two stages are doubled and keep the divider's delay.
-* precharge on the clock stands in for Nf7, Nf9 held on as with D high
-Nf7 flop_qb clock_div VDD VDD pmos_lvt l=20n nfin=4
-Nf8 flop_qb clock_div flop_c VSS nmos_lvt l=20n nfin=4
-Nf9 flop_c VDD VSS VSS nmos_lvt l=20n nfin=4
-* drain of sl_div's reset hold on its flop output, held off here
-Nf13 flop_qb VDD VDD VDD pmos_lvt l=20n nfin=2
-Nf10 strobe flop_qb VDD VDD pmos_lvt l=20n nfin=6
-Nf11 strobe flop_qb VSS VSS nmos_lvt l=20n nfin=6
+* strobe, CLK through an always-on pass gate like D's true side
+* No delay of its own: the strobe and data_true cross the same kind of gate.
+* The latch looks at D a few ps after its tail opens, longer when cold; an
+* slvt strobe gate with a weak n side, against rvt drivers on D, takes that
+* look-ahead out and its drift over temperature with it (balance -0.1 to
+* +0.7 ps over the five corners with equal drivers on CLK and D).
+Nk1 strobe VDD CLK VSS nmos_slvt l=20n nfin=1
+Nk2 strobe VSS CLK VDD pmos_slvt l=20n nfin=3
 
 * D and its complement, equally delayed
 * An always-on pass gate matches the inverter's delay, so the pair
-* crosses where D does.
-Nt1 data_true VDD D VSS nmos_lvt l=20n nfin=1
-Nt2 data_true VSS D VDD pmos_lvt l=20n nfin=1
-Nc1 data_bar D VDD VDD pmos_lvt l=20n nfin=1
-Nc2 data_bar D VSS VSS nmos_lvt l=20n nfin=1
+* crosses where D does; rvt, see the strobe.
+Nt1 data_true VDD D VSS nmos_rvt l=20n nfin=1
+Nt2 data_true VSS D VDD pmos_rvt l=20n nfin=1
+Nc1 data_bar D VDD VDD pmos_rvt l=20n nfin=1
+Nc2 data_bar D VSS VSS nmos_rvt l=20n nfin=1
 
 * equal gate loads on both, n and p so the load is flat over the swing
 Nd1 VSS data_true VSS VSS nmos_lvt l=20n nfin=1
@@ -70,11 +58,6 @@ Nl7 q_bar set_b VSS VSS nmos_lvt l=20n nfin=2
 Nl8 q_bar Q VSS VSS nmos_lvt l=20n nfin=2
 
 * wire loads
-Cclock_tap clock_tap VSS {cwire}
-Cclock_div clock_div VSS {cwire}
-Cclock_load clock_load VSS {cwire}
-Cflop_qb flop_qb VSS {cwire}
-Cflop_c flop_c VSS {cwire}
 Cstrobe strobe VSS {cwire}
 Cdata_true data_true VSS {cwire}
 Cdata_bar data_bar VSS {cwire}
