@@ -7,20 +7,57 @@ Na2 ref_n REF VSS VSS nmos_lvt l=20n nfin=2
 Na3 ref_buf ref_n VDD VDD pmos_lvt l=20n nfin=3
 Na4 ref_buf ref_n VSS VSS nmos_lvt l=20n nfin=3
 
-* sampler and divider clock: a starved stage after the buffer, then logic
-* The injected edge must not move where the sampler balances. The part of
-* REFB's delay starved from VCN (ten fins) follows the ring's stage delay
-* over the bands, and the two inverters after it follow the divider's logic
-* delay over the corners; this split was set by the alignment bench.
-Nk1 refb_b ref_buf VDD VDD pmos_slvt l=20n nfin=6
-Nk2 refb_b ref_buf refb_tail VSS nmos_slvt l=20n nfin=8
-Nk3 refb_tail VCN VSS VSS nmos_lvt l=20n nfin=10
-Nk6 refb_c refb_b VDD VDD pmos_lvt l=20n nfin=2
-Nk7 refb_c refb_b VSS VSS nmos_lvt l=20n nfin=2
-Nk8 refb_d refb_c VDD VDD pmos_lvt l=20n nfin=3
-Nk9 refb_d refb_c VSS VSS nmos_lvt l=20n nfin=3
-Nk4 REFB refb_d VDD VDD pmos_lvt l=20n nfin=3
-Nk5 REFB refb_d VSS VSS nmos_lvt l=20n nfin=3
+* REFB, a copy of DIV's path, so DIV lands on REFB where the injection is
+* neutral: the injection instant (copy of the replica), the ring stage from
+* NINJ to n4, n4's tap and the CKDIV buffer, sl_div's clock load and output
+* flop. The stage is a quarter of a ring stage, starved on both sides from
+* VCN and a quarter copy of sl_fsdac's VCP diode, so it follows the ring's
+* stage delay over the bands; the tap, buffer and flop are full copies.
+* injection instant: the replica at twice its size with a starve a tenth
+* stronger (11 fins against 2 x 5), behind two inverters. NINJ's free edge
+* is not pulled where it crosses mid-rail some ps after the replica's fall:
+* a part of that follows the stage delay, a part is fixed.
+Nj1 ref_late_b ref_buf VDD VDD pmos_lvt l=20n nfin=2
+Nj2 ref_late_b ref_buf VSS VSS nmos_lvt l=20n nfin=2
+Nj3 ref_late ref_late_b VDD VDD pmos_lvt l=20n nfin=4
+Nj4 ref_late ref_late_b VSS VSS nmos_lvt l=20n nfin=4
+Nk1 inst ref_late VDD VDD pmos_slvt l=20n nfin=12
+Nk2 inst ref_late inst_tail VSS nmos_slvt l=20n nfin=16
+Nk3 inst_tail VCN VSS VSS nmos_lvt l=20n nfin=11
+* the replica's load doubled with it
+Nk24 VDD inst VDD VDD pmos_slvt l=20n nfin=6
+Nk25 VSS inst VSS VSS nmos_slvt l=20n nfin=6
+* VCP for the stage, sl_fsdac's copy and diode at a quarter
+Nv1 vcp_copy VCN VSS VSS nmos_lvt l=20n nfin=8
+Nv2 vcp_copy vcp_copy VDD VDD pmos_lvt l=20n nfin=8
+* ring stage NINJ to n4 at a quarter
+Nk4 stage_p vcp_copy VDD VDD pmos_lvt l=20n nfin=8
+Nk5 stage inst stage_p VDD pmos_slvt l=20n nfin=6
+Nk6 stage inst stage_n VSS nmos_slvt l=20n nfin=6
+Nk7 stage_n VCN VSS VSS nmos_lvt l=20n nfin=8
+* next stage's gates at a quarter, less the full tap's excess
+Nk8 VDD stage VDD VDD pmos_slvt l=20n nfin=4
+Nk9 VSS stage VSS VSS nmos_slvt l=20n nfin=4
+* tap and CKDIV buffer, as sl_ring's
+Nk10 tap stage VDD VDD pmos_lvt l=20n nfin=3
+Nk11 tap stage VSS VSS nmos_lvt l=20n nfin=3
+Nk12 clock tap VDD VDD pmos_lvt l=20n nfin=3
+Nk13 clock tap VSS VSS nmos_lvt l=20n nfin=3
+* sl_div's clock inverter on CK, as a load
+Nk14 clock_b clock VDD VDD pmos_lvt l=20n nfin=2
+Nk15 clock_b clock VSS VSS nmos_lvt l=20n nfin=3
+* sl_div's output flop from CK, its first two stages' clock gates as loads
+* The precharge on the clock stands in for the first stage's clock gate
+* and recharges flop_qb each REF period, where sl_div's does it from fy.
+Nk16 VDD clock VDD VDD pmos_lvt l=20n nfin=2
+Nk17 VSS clock VSS VSS nmos_lvt l=20n nfin=2
+Nk18 flop_qb clock VDD VDD pmos_lvt l=20n nfin=2
+Nk19 flop_qb clock flop_c VSS nmos_lvt l=20n nfin=2
+Nk20 flop_c VDD VSS VSS nmos_lvt l=20n nfin=2
+* drain of sl_div's reset hold on its flop output, held off here
+Nk21 flop_qb VDD VDD VDD pmos_lvt l=20n nfin=1
+Nk22 REFB flop_qb VDD VDD pmos_lvt l=20n nfin=3
+Nk23 REFB flop_qb VSS VSS nmos_lvt l=20n nfin=3
 
 * replica starved stage, scaled from a ring stage
 * The replica node carries about a quarter of a ring node's fins and its
@@ -84,10 +121,19 @@ Nm4 bias_p EN VDD VDD pmos_lvt l=20n nfin=1
 Cref_n ref_n VSS {cwire}
 CREFB REFB VSS {cwire}
 Cref_buf ref_buf VSS {cwire}
-Crefb_b refb_b VSS {cwire}
-Crefb_tail refb_tail VSS {cwire}
-Crefb_c refb_c VSS {cwire}
-Crefb_d refb_d VSS {cwire}
+Cref_late_b ref_late_b VSS {cwire}
+Cref_late ref_late VSS {cwire}
+Cinst inst VSS {cwire}
+Cinst_tail inst_tail VSS {cwire}
+Cvcp_copy vcp_copy VSS {cwire}
+Cstage_p stage_p VSS {cwire}
+Cstage stage VSS {cwire}
+Cstage_n stage_n VSS {cwire}
+Ctap tap VSS {cwire}
+Cclock clock VSS {cwire}
+Cclock_b clock_b VSS {cwire}
+Cflop_qb flop_qb VSS {cwire}
+Cflop_c flop_c VSS {cwire}
 Creplica replica VSS {cwire}
 Creplica_tail replica_tail VSS {cwire}
 Cen_b en_b VSS {cwire}

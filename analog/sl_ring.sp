@@ -59,10 +59,12 @@ Ntp5 t5 n5 VDD VDD pmos_lvt l=20n nfin=3
 Ntn5 t5 n5 VSS VSS nmos_lvt l=20n nfin=3
 
 * output buffers
-Nbp2 CKDIV t2 VDD VDD pmos_lvt l=20n nfin=3
-Nbn2 CKDIV t2 VSS VSS nmos_lvt l=20n nfin=3
-Nbp4 CKBUF t4 VDD VDD pmos_lvt l=20n nfin=3
-Nbn4 CKBUF t4 VSS VSS nmos_lvt l=20n nfin=3
+* CKDIV follows n4, one stage after the injected node, so that sl_inj's copy
+* of DIV's path starts at the injection instant; CKBUF takes n2's tap.
+Nbp2 CKBUF t2 VDD VDD pmos_lvt l=20n nfin=3
+Nbn2 CKBUF t2 VSS VSS nmos_lvt l=20n nfin=3
+Nbp4 CKDIV t4 VDD VDD pmos_lvt l=20n nfin=3
+Nbn4 CKDIV t4 VSS VSS nmos_lvt l=20n nfin=3
 
 * pause retiming latch: stopb = not(RST or PAUSE and (t1 or stop))
 * PAUSE is taken only while n1 is low (t1 high). That window opens after n5

@@ -209,29 +209,47 @@ int main() {
     check(throws([&] { learned_shifts(run, {0, NAN}); }), "a theta not finite fails");
   }
 
-  // The model's paths from the alignment figures (tt's): the injection instant is the aligned instant less the
-  // curve's zero, so at DIV on the strobe the model's theta is minus the zero, for either sign of the zero
+  // The model's paths from the alignment figures: the model's REF edge is REF at sl_inj, its ring edge n2's rise;
+  // the injection instant is the aligned instant (REFB less NINJ's delay to DIV) less the curve's zero, so at DIV
+  // on REFB the model's theta is minus the zero, for either sign of the zero
   {
-    Figures a = {{"ref_to_refb_ps", 38.885}, {"ref_to_strobe_ps", 56.096}, {"div_delay_ps", 25.672},
-                 {"ring_stage_ps", 25.818}, {"ptc_zero_ps", 4.502}};
+    Figures a = {{"ref_to_refb_ps", 70.0}, {"ninj_to_div_ps", 60.0}, {"ring_stage_ps", 25.0}, {"ptc_zero_ps", 4.5}};
     ModelPaths m = model_paths(a);
-    check(near(m.strobe_delay_ps, 17.211, 1e-9) && near(m.div_delay_ps, 25.672, 1e-9) &&
-              near(m.ckdiv_lead_ps, 25.818, 1e-9) && near(m.ptc_zero_ps, 12.855, 1e-9),
-          "model paths at tt: injection instant 12.855 ps after REFB");
+    check(near(m.strobe_delay_ps, 70.0, 1e-9) && near(m.div_delay_ps, 85.0, 1e-9) &&
+              near(m.ckdiv_lead_ps, 25.0, 1e-9) && near(m.ptc_zero_ps, 5.5, 1e-9),
+          "model paths: injection instant 5.5 ps after REF, strobe 70 ps after it");
     auto theta_at_lock = [](const ModelPaths& p) {
       return p.ptc_zero_ps - p.strobe_delay_ps + p.div_delay_ps - p.ckdiv_lead_ps;
     };
-    check(near(theta_at_lock(m), -4.502, 1e-9), "theta at DIV on the strobe is minus the zero");
+    check(near(theta_at_lock(m), -4.5, 1e-9), "theta at DIV on REFB is minus the zero");
     a["ptc_zero_ps"] = -1.733;
-    a["div_delay_ps"] = 30.509;
-    check(near(theta_at_lock(model_paths(a)), 1.733, 1e-9) && near(model_paths(a).ptc_zero_ps, 14.253, 1e-9),
+    a["ninj_to_div_ps"] = 62.0;
+    check(near(theta_at_lock(model_paths(a)), 1.733, 1e-9) && near(model_paths(a).ptc_zero_ps, 9.733, 1e-9),
           "a negative zero puts theta at lock above zero");
     auto missing = a;
     missing.erase("ring_stage_ps");
     check(throws([&] { model_paths(missing); }), "a missing path figure fails");
     auto garbled = a;
-    garbled["ref_to_strobe_ps"] = NAN;
+    garbled["ninj_to_div_ps"] = NAN;
     check(throws([&] { model_paths(garbled); }), "a path figure not finite fails");
+  }
+
+  // The hold range: a curve with its zero at +2 ps, largest retard 26 ps at +60, largest advance 31 ps at -70;
+  // the points past the span about the zero are not counted
+  {
+    const double ps = 1e-12;
+    std::vector<CurvePoint> curve = {{-120 * ps, -40 * ps}, {-98 * ps, -20 * ps}, {-70 * ps, -31 * ps},
+                                     {-20 * ps, -15 * ps},  {2 * ps, 0},          {20 * ps, 12 * ps},
+                                     {60 * ps, 26 * ps},    {102 * ps, 18 * ps},  {130 * ps, 35 * ps}};
+    HoldRange h = hold_range(curve, 100 * ps);
+    check(near(h.zero_ps, 2, 1e-9) && near(h.early_ps, 26, 1e-9) && near(h.late_ps, 31, 1e-9),
+          "hold range: 26 ps early, 31 ps late, about a zero at +2 ps");
+    check(near(h.early_pct, 0.65, 1e-9) && near(h.late_pct, 0.775, 1e-9), "hold range as a share of 4 ns");
+    auto short_curve = curve;
+    short_curve.pop_back();
+    short_curve.pop_back();
+    check(throws([&] { hold_range(short_curve, 100 * ps); }), "a curve short of the span on one side fails");
+    check(throws([&] { hold_range({}, 100 * ps); }), "an empty curve fails");
   }
 
   // Edges around a time

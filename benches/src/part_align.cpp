@@ -101,6 +101,22 @@ double curve_slope(const std::vector<CurvePoint>& curve, double x, double half_w
   return (n * sxy - sx * sy) / det;
 }
 
+HoldRange hold_range(const std::vector<CurvePoint>& curve, double span) {
+  HoldRange h;
+  double zero = curve_zero(curve);
+  if (curve.front().theta > zero - span || curve.back().theta < zero + span)
+    throw MeasureError("the transfer curve does not reach the hold range's span on both sides");
+  for (const auto& p : curve) {
+    if (p.theta > zero + span || p.theta < zero - span) continue;
+    if (p.theta > zero) h.early_ps = std::max(h.early_ps, p.correction * 1e12);
+    if (p.theta < zero) h.late_ps = std::max(h.late_ps, -p.correction * 1e12);
+  }
+  h.zero_ps = zero * 1e12;
+  h.early_pct = h.early_ps * 1e-12 / kRefPeriod * 100;
+  h.late_pct = h.late_ps * 1e-12 / kRefPeriod * 100;
+  return h;
+}
+
 double next_edge(const std::vector<double>& edges, double t, double limit) {
   auto it = std::lower_bound(edges.begin(), edges.end(), t);
   if (it == edges.end() || *it > limit) throw MeasureError("an expected edge is missing");
@@ -157,10 +173,11 @@ ModelPaths model_paths(const Figures& align) {
     return it->second;
   };
   ModelPaths m;
-  m.strobe_delay_ps = need("ref_to_strobe_ps") - need("ref_to_refb_ps");
-  m.div_delay_ps = need("div_delay_ps");
-  m.ckdiv_lead_ps = need("ring_stage_ps");
-  m.ptc_zero_ps = m.strobe_delay_ps - m.div_delay_ps + m.ckdiv_lead_ps - need("ptc_zero_ps");
+  double to_refb = need("ref_to_refb_ps"), to_div = need("ninj_to_div_ps"), stage = need("ring_stage_ps");
+  m.strobe_delay_ps = to_refb;
+  m.ckdiv_lead_ps = stage;
+  m.div_delay_ps = stage + to_div;
+  m.ptc_zero_ps = to_refb - to_div - need("ptc_zero_ps");
   return m;
 }
 
@@ -185,7 +202,7 @@ std::string pulse_train(const std::string& name, const std::vector<double>& rise
 
 struct Ring {
   Waveforms w;
-  std::vector<double> ninj_fall, n2_rise, ref_rise, refb_rise, replica_fall, div_rise, strobe_rise;
+  std::vector<double> ninj_fall, n2_rise, ref_rise, refb_rise, replica_fall, div_rise;
 };
 
 struct RingPlan {
@@ -226,7 +243,7 @@ Ring ring_run(const Setup& s, const std::string& cells, double vdd, const RingPl
   if (!r.figures.count("t_end") || r.figures["t_end"] < plan.tstop * 0.9999)
     throw MeasureError("the alignment run " + plan.name + " ended before its stop time");
   Ring g;
-  g.w = read_wrdata(folder + "/ring.txt", {"ninj", "n2", "ref", "refb", "replica", "div", "strobe"});
+  g.w = read_wrdata(folder + "/ring.txt", {"ninj", "n2", "ref", "refb", "replica", "div"});
   double half = vdd / 2;
   g.ninj_fall = crossings(g.w.time, g.w.at("ninj"), half, Edge::falling);
   g.n2_rise = crossings(g.w.time, g.w.at("n2"), half, Edge::rising);
@@ -234,7 +251,6 @@ Ring ring_run(const Setup& s, const std::string& cells, double vdd, const RingPl
   g.refb_rise = crossings(g.w.time, g.w.at("refb"), half, Edge::rising);
   g.replica_fall = crossings(g.w.time, g.w.at("replica"), half, Edge::falling);
   g.div_rise = crossings(g.w.time, g.w.at("div"), half, Edge::rising);
-  g.strobe_rise = crossings(g.w.time, g.w.at("strobe"), half, Edge::rising);
   if (g.ref_rise.size() != plan.ref_rises.size())
     throw MeasureError("the alignment run " + plan.name + " shows the wrong number of REF edges");
   return g;
@@ -279,7 +295,8 @@ Free tune_ring(const Setup& s, const std::string& cells, double vdd, double targ
 
 // Delays of the paths, from a free run with the divider and one REF edge at its end
 struct Paths {
-  double div_delay = 0, source_to_ref = 0, ref_to_refb = 0, ref_to_strobe = 0, ref_to_replica = 0, stage = 0;
+  // div_delay: NINJ's fall to DIV's rise, through the ring stage to n4, CKDIV and the divider's output flop
+  double div_delay = 0, source_to_ref = 0, ref_to_refb = 0, ref_to_replica = 0, stage = 0;
 };
 
 Paths path_run(const Setup& s, const std::string& cells, double vdd, const Free& tuned, double target,
@@ -295,18 +312,17 @@ Paths path_run(const Setup& s, const std::string& cells, double vdd, const Free&
   Paths p;
   double ref = g.ref_rise.front();
   double div = next_edge(g.div_rise, kRelease, ref);
-  p.div_delay = div - last_edge(g.n2_rise, div, div - 0.5 / target);
+  p.div_delay = div - last_edge(g.ninj_fall, div, div - 0.5 / target);
   p.source_to_ref = ref - (source + kSourceEdge / 2);
   p.ref_to_refb = next_edge(g.refb_rise, ref, ref + 0.2e-9) - ref;
-  p.ref_to_strobe = next_edge(g.strobe_rise, ref, ref + 0.2e-9) - ref;
   p.ref_to_replica = next_edge(g.replica_fall, ref, ref + 0.2e-9) - ref;
   p.stage = free_edges(g, kRelease + 4.0 / target, ref).stage;
   return p;
 }
 
 // Injections at the given thetas, four ring periods apart, in the given order, each measured against the NINJ
-// edge the free ring would have made: theta is the aligned instant (REF's strobe less the divider's delay plus a
-// ring stage) minus that edge; the phase correction is how far the edge two periods on moved, the edge correction
+// edge the free ring would have made: theta is the aligned instant (REFB less NINJ's delay to DIV, the NINJ edge
+// whose DIV meets REFB) minus that edge; the phase correction is how far the edge two periods on moved, the edge correction
 // how far the injected edge itself moved (the loop bench's pull, with its sign turned). Each REF edge is placed on
 // the free ring's edge plus the shift allowed for it, the ring's shift from the corrections before it.
 struct Injections {
@@ -332,7 +348,7 @@ Injections inject(const Setup& s, const std::string& cells, double vdd, const Fr
   if (allowed.size() != thetas.size()) throw MeasureError("a shift is needed for each injection");
   double period = tuned.period;
   double aligned_from_source =
-      kSourceEdge / 2 + paths.source_to_ref + paths.ref_to_strobe - paths.div_delay + tuned.stage;
+      kSourceEdge / 2 + paths.source_to_ref + paths.ref_to_refb - paths.div_delay;
 
   RingPlan plan;
   plan.name = name;
@@ -347,10 +363,9 @@ Injections inject(const Setup& s, const std::string& cells, double vdd, const Fr
   Ring g = ring_run(s, cells, vdd, plan);
 
   Injections out;
-  for (size_t i = 0; i < g.ref_rise.size(); ++i) {
+  for (size_t i = 0; i < g.ref_rise.size(); ++i) try {
     double ref = g.ref_rise[i];
-    double strobe = next_edge(g.strobe_rise, ref, ref + 0.2e-9);
-    double aligned = strobe - paths.div_delay + tuned.stage;
+    double aligned = next_edge(g.refb_rise, ref, ref + 0.3e-9) - paths.div_delay;
     double before = last_edge(g.ninj_fall, aligned - 0.5 * period, aligned - 1.5 * period);
     double free_edge = before + period;
     double injected = next_edge(g.ninj_fall, free_edge - 0.5 * period, free_edge + 0.5 * period);
@@ -365,6 +380,8 @@ Injections inject(const Setup& s, const std::string& cells, double vdd, const Fr
     p.shift = free_edge - unshifted[i];
     p.move = after - (free_edge + moved * period);
     out.placed.push_back(p);
+  } catch (const MeasureError& e) {
+    throw MeasureError(std::string(e.what()) + " at injection " + std::to_string(i) + " of " + name);
   }
   return out;
 }
@@ -374,7 +391,7 @@ Injections inject(const Setup& s, const std::string& cells, double vdd, const Fr
   return inject(s, cells, vdd, tuned, paths, thetas, guessed_shifts(thetas), name);
 }
 
-// The sampler's balance: a pilot decision, then one ramp of DIV against the strobe up and back
+// The sampler's balance: a pilot decision, then one ramp of DIV against CLK up and back
 Balance sampler_ramp(const Setup& s, const std::string& cells, double vdd) {
   const double period = 250e-12, tstart = 0.4e-9, step = 0.4e-12, span = 3.2e-12;
   auto run = [&](const std::string& name, const std::vector<double>& offsets) {
@@ -390,11 +407,11 @@ Balance sampler_ramp(const Setup& s, const std::string& cells, double vdd) {
     auto r = run_ngspice(folder, s.root + "/benches/blk_align_sampler.sp");
     if (!r.figures.count("t_end") || r.figures["t_end"] < tstop * 0.9999)
       throw MeasureError("the sampler run " + name + " ended before its stop time");
-    Waveforms w = read_wrdata(folder + "/sampler.txt", {"strobe", "div", "early"});
-    auto strobe = crossings(w.time, w.at("strobe"), vdd / 2, Edge::rising);
+    Waveforms w = read_wrdata(folder + "/sampler.txt", {"clock", "div", "early"});
+    auto clock = crossings(w.time, w.at("clock"), vdd / 2, Edge::rising);
     auto div = crossings(w.time, w.at("div"), vdd / 2, Edge::rising);
     // The first decision follows the supply's ramp: drop it
-    auto all = read_decisions(strobe, div, w.time, w.at("early"), vdd / 2, period / 2);
+    auto all = read_decisions(clock, div, w.time, w.at("early"), vdd / 2, period / 2);
     if (all.size() != offsets.size()) throw MeasureError("the sampler run " + name + " lost a decision");
     return std::vector<Decision>(all.begin() + 1, all.end());
   };
@@ -424,12 +441,47 @@ std::string index_name(double theta_ps) {
 
 }  // namespace
 
+namespace {
+
+// Thetas of the run at one N, about theta = 0 for the zero, beta and the path skew, placed by guess (each
+// injection's theta is read as met). Out at +-100 ps an injection moves the ring by up to 70 ps, which a guess
+// cannot place, so the hold range takes a pilot and a placed run.
+const std::vector<double> kNearThetas = {-10e-12, -6e-12, -2e-12, 2e-12, 6e-12, 10e-12, 25e-12, -25e-12};
+constexpr double kHoldSpan = 100e-12;
+const std::vector<double> kHoldPilot = {0, 10e-12, -10e-12, 30e-12, -30e-12, 60e-12, -60e-12, 105e-12, -105e-12};
+const std::vector<double> kHoldOffsets = {0,        10e-12,  -10e-12, 20e-12, -20e-12, 30e-12,  -30e-12,
+                                          50e-12,  -50e-12, 80e-12,  -80e-12, 105e-12, -105e-12};
+
+struct AtN {
+  Free tuned;
+  Paths paths;
+  Injections injections;
+};
+
+AtN run_at(const Setup& s, const std::string& cells, double vdd, int nsel, const std::string& name) {
+  double target = nsel * 250e6;
+  AtN r;
+  r.tuned = tune_ring(s, cells, vdd, target, 100e-6 * std::pow(target / kTarget, 1 / 0.9), name);
+  r.paths = path_run(s, cells, vdd, r.tuned, target, name);
+  r.injections = inject(s, cells, vdd, r.tuned, r.paths, kNearThetas, name + "_ptc");
+  return r;
+}
+
+void print_hold(Figures& f, const std::string& prefix, const HoldRange& h) {
+  print(f, prefix + "hold_ps_early", h.early_ps);
+  print(f, prefix + "hold_ps_late", h.late_ps);
+  print(f, prefix + "hold_pct_early", h.early_pct);
+  print(f, prefix + "hold_pct_late", h.late_pct);
+}
+
+}  // namespace
+
 Figures align_blocks(const Setup& s, const std::string& cells) {
   double vdd = header_vdd(read_text(s.header));
   double cpu = child_cpu_minutes();
   Figures f;
 
-  // Sampler's own balance, DIV against its strobe
+  // Sampler's own balance, DIV against CLK
   Balance b = sampler_ramp(s, cells, vdd);
   print(f, "sampler_balance_ps", b.balance * 1e12);
   print(f, "sampler_hysteresis_ps", b.hysteresis * 1e12);
@@ -438,10 +490,9 @@ Figures align_blocks(const Setup& s, const std::string& cells) {
   Free tuned = tune_ring(s, cells, vdd, kTarget, 100e-6, "n16");
   Paths paths = path_run(s, cells, vdd, tuned, kTarget, "n16");
   print(f, "align_f_ghz", 1e-9 / tuned.period);
-  print(f, "div_delay_ps", paths.div_delay * 1e12);
+  print(f, "ninj_to_div_ps", paths.div_delay * 1e12);
   print(f, "ring_stage_ps", tuned.stage * 1e12);
   print(f, "ref_to_refb_ps", paths.ref_to_refb * 1e12);
-  print(f, "ref_to_strobe_ps", paths.ref_to_strobe * 1e12);
   print(f, "ref_to_replica_ps", paths.ref_to_replica * 1e12);
   // The loop model needs the curve to +-40 ps about its own zero, and that zero sits some ps off theta = 0 (about
   // 4.5 ps at tt). The corrections, and so the ring's shift at each later injection, differ by corner: guessed
@@ -461,10 +512,11 @@ Figures align_blocks(const Setup& s, const std::string& cells) {
   // The run opens at the zero, as a run's first injection meets its theta differently from the later ones. On the
   // early side (a late ring) the curve goes on to -80 and -100 ps: there the injection still advances the ring by
   // 39 and 53 ps at ff_cold, where the model, ending the curve at -50 ps, had ramped it to nothing at half a
-  // period, and a ring restarting 114 ps late found no relock within 100 cycles. On the late side the curve has
-  // folded by +50 ps (3.7 ps at ff_cold, 7.8 at ff_hot), so it stops there.
-  const std::vector<double> offsets = {0,       -1e-12, 1e-12,   3e-12,  -3e-12,  5e-12,   -5e-12,  10e-12,  -10e-12,
-                                       20e-12, -20e-12, 30e-12, -30e-12, 50e-12, -50e-12, -80e-12, -100e-12};
+  // period, and a ring restarting 114 ps late found no relock within 100 cycles. Both sides go on past 100 ps for
+  // the hold range.
+  const std::vector<double> offsets = {0,       -1e-12,  1e-12,   3e-12,   -3e-12, 5e-12,   -5e-12,
+                                       10e-12,  -10e-12, 20e-12,  -20e-12, 30e-12, -30e-12, 50e-12,
+                                       -50e-12, -80e-12, -105e-12, 80e-12, 105e-12};
   std::vector<double> targets;
   for (double o : offsets) targets.push_back(pilot_zero + o);
   const int kPlacedRuns = 2;
@@ -521,27 +573,53 @@ Figures align_blocks(const Setup& s, const std::string& cells) {
   print(f, "path_skew_ps", skew * 1e12);
   print(f, "align_theta_ps", (b.balance + skew) * 1e12);
   print(f, "pull_estimate_ps", -curve_value(edge, -b.balance) * 1e12);
+  print_hold(f, "", hold_range(curve, kHoldSpan));
+  print(f, "cpu_min_align_n16", child_cpu_minutes() - cpu);
+
+  // The alignment at the band's ends of N, where a ring stage is 40 and 22 ps
+  for (int nsel : {10, 18}) {
+    Figures at = align_at(s, cells, nsel, b.balance);
+    f.insert(at.begin(), at.end());
+  }
   print(f, "cpu_min_align", child_cpu_minutes() - cpu);
   return f;
 }
 
-Figures align_at(const Setup& s, const std::string& cells, int nsel) {
+Figures align_at(const Setup& s, const std::string& cells, int nsel, double balance) {
   double vdd = header_vdd(read_text(s.header));
-  double target = nsel * 250e6, cpu = child_cpu_minutes();
+  double cpu = child_cpu_minutes();
   std::string n = "n" + std::to_string(nsel);
-  Free tuned = tune_ring(s, cells, vdd, target, 100e-6 * std::pow(target / kTarget, 1 / 0.9), n);
-  Paths paths = path_run(s, cells, vdd, tuned, target, n);
-  auto injections = inject(s, cells, vdd, tuned, paths, {-10e-12, -6e-12, -2e-12, 2e-12, 6e-12, 10e-12}, n + "_ptc");
-  auto curve = sorted(injections.phase), edge = sorted(injections.edge);
+  AtN r = run_at(s, cells, vdd, nsel, n);
+  auto curve = sorted(r.injections.phase), edge = sorted(r.injections.edge);
   double zero = curve_zero(curve), skew = curve_zero(edge);
   Figures f;
-  print(f, n + "_f_ghz", 1e-9 / tuned.period);
-  print(f, n + "_div_delay_ps", paths.div_delay * 1e12);
-  print(f, n + "_ring_stage_ps", tuned.stage * 1e12);
+  print(f, n + "_f_ghz", 1e-9 / r.tuned.period);
+  print(f, n + "_ninj_to_div_ps", r.paths.div_delay * 1e12);
+  print(f, n + "_ring_stage_ps", r.tuned.stage * 1e12);
   print(f, n + "_ptc_zero_ps", zero * 1e12);
   print(f, n + "_beta", curve_slope(curve, zero, 5.5e-12));
   print(f, n + "_path_skew_ps", skew * 1e12);
+  if (std::isfinite(balance)) {
+    print(f, n + "_align_theta_ps", (balance + skew) * 1e12);
+    print(f, n + "_pull_estimate_ps", -curve_value(edge, -balance) * 1e12);
+  }
   print(f, n + "_cpu_min", child_cpu_minutes() - cpu);
+  return f;
+}
+
+Figures hold_range_at(const Setup& s, const std::string& cells, int nsel, const std::string& prefix) {
+  double vdd = header_vdd(read_text(s.header)), target = nsel * 250e6;
+  std::string name = prefix + "hold_n" + std::to_string(nsel);
+  Free tuned = tune_ring(s, cells, vdd, target, 100e-6 * std::pow(target / kTarget, 1 / 0.9), name);
+  Paths paths = path_run(s, cells, vdd, tuned, target, name);
+  // A pilot for the zero and each injection's move, then the curve placed about that zero from it
+  Injections pilot = inject(s, cells, vdd, tuned, paths, kHoldPilot, name + "_pilot");
+  double zero = curve_zero(sorted(pilot.phase));
+  std::vector<double> targets;
+  for (double o : kHoldOffsets) targets.push_back(zero + o);
+  Injections run = inject(s, cells, vdd, tuned, paths, targets, learned_shifts(pilot.placed, targets), name);
+  Figures f;
+  print_hold(f, prefix, hold_range(sorted(run.phase), kHoldSpan));
   return f;
 }
 

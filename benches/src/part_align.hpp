@@ -3,6 +3,7 @@
 
 #include "bench.hpp"
 
+#include <cmath>
 #include <string>
 #include <vector>
 
@@ -11,18 +12,18 @@ namespace sealock {
 // The blocks bench's alignment figures: the injector's transfer curve, its zero and beta, the sampler's
 // balance and the path skew at the 4 GHz setting
 Figures align_blocks(const Setup& s, const std::string& cells);
-// The curve's zero against the aligned instant (the path skew) and beta at N times 250 MHz
-Figures align_at(const Setup& s, const std::string& cells, int nsel);
+// At N times 250 MHz: the curve's zero, beta, the path skew (the edge curve's zero against the aligned instant) and
+// the hold range; with the sampler's balance (DIV minus CLK, s) theta and the pull estimate too
+Figures align_at(const Setup& s, const std::string& cells, int nsel, double balance = NAN);
 // beta alone, from a few injections around the curve's zero
 double corner_beta(const Setup& s, const std::string& cells);
 
-// The loop model's path figures (model/fit.hpp) from the alignment part's. The part measures theta against the
-// aligned instant, REFB + strobe delay - div_delay_ps + ring_stage_ps: the NINJ fall whose DIV, launched from the
-// same rise of the ring's node n2, meets the strobe. So the model's reference edge is taken at that n2 rise:
-// DIV follows it by div_delay_ps and NINJ by ring_stage_ps (CKDIV and the divider's clock lie between n2 and DIV,
-// and only the difference of the two delays bears on the model). The model's injection instant after REFB is
-// where the transfer curve crosses zero: the aligned instant less the curve's zero. Throws when a figure is
-// missing or not finite
+// The loop model's path figures (model/fit.hpp) from the alignment part's. The model's REF edge is REF at sl_inj's
+// input and its ring edge the rise of n2, one stage before NINJ: the strobe follows REF by ref_to_refb_ps (the
+// sampler has no delay of its own, so its CLK is its strobe), NINJ follows n2 by ring_stage_ps, DIV follows n2 by
+// that stage plus ninj_to_div_ps (NINJ's fall through n4, CKDIV and the divider's flop). The injection instant
+// after REF is the aligned instant (REFB less NINJ's delay to DIV) less the transfer curve's zero. Taken from REF,
+// not REFB, every delay is positive, as the model's events need. Throws when a figure is missing or not finite
 struct ModelPaths {
   double ptc_zero_ps = 0, strobe_delay_ps = 0, div_delay_ps = 0, ckdiv_lead_ps = 0;
 };
@@ -56,6 +57,18 @@ double curve_value(const std::vector<CurvePoint>& curve, double theta);
 double curve_zero(const std::vector<CurvePoint>& curve);
 // Least-squares slope of the points within half_width of x; throws with fewer than two
 double curve_slope(const std::vector<CurvePoint>& curve, double x, double half_width);
+
+// The hold range: the largest correction on each side of the curve's zero within span of it, early (theta above the
+// zero, the ring early, corrected by a retard, positive) and late (below, an advance, given as a magnitude), and each
+// as a share of the REF period in percent, the frequency error the injection alone holds. Throws unless the curve
+// reaches span on both sides of its zero
+struct HoldRange {
+  double zero_ps = 0, early_ps = 0, late_ps = 0, early_pct = 0, late_pct = 0;
+};
+HoldRange hold_range(const std::vector<CurvePoint>& curve, double span);
+// The injector's hold range at N times 250 MHz: the ring tuned there, the transfer curve to +-100 ps about its zero;
+// prints hold_ps_early, hold_ps_late, hold_pct_early and hold_pct_late under the prefix
+Figures hold_range_at(const Setup& s, const std::string& cells, int nsel, const std::string& prefix);
 
 // One injection of a run, as the placement of a later run of the same ring needs it
 struct PlacedInjection {

@@ -60,7 +60,7 @@ Search search(const Setup& s, const std::string& folder, const std::string& cell
   std::ostringstream p;
   p << ".param trial_period=" << kTrialPeriod << " t_first=" << kFirstTrial << " trials=" << trials
     << " tmax=40p\n"
-    << ".param x_early=-10 x_late=45 x_win_start=" << x_win << " x_loss_start=" << x_loss << " x_step=" << x_step << "\n";
+    << ".param x_early=-40 x_late=40 x_win_start=" << x_win << " x_loss_start=" << x_loss << " x_step=" << x_step << "\n";
   prepare_folder(s, folder, cells, p.str());
   write_text(folder + "/pace.sp", pace_source(trials));
   auto r = run_ngspice(folder, s.root + "/benches/sampler_mm.sp");
@@ -100,24 +100,24 @@ int run_sampler_mm(const Setup& s) {
   double vdd = header_vdd(read_text(s.header));
   check_delvtrand(s, s.dir + "/delvtrand");
 
-  // Nominal balance over +-32 ps (it moves 6 ps over the corners), and the strobe's delay that every seed is
-  // held to
+  // Nominal balance over +-32 ps. The sampler balances at equal arrival of CLK and D by design, so every offset is
+  // D minus CLK at balance; the strobe's delay behind CLK (its pass gate) is printed beside it
   progress("sampler without mismatch");
-  Search nominal = search(s, s.dir + "/sampler_nominal", cells, vdd, 15, 15, 16, 24);
+  Search nominal = search(s, s.dir + "/sampler_nominal", cells, vdd, 0, 0, 16, 24);
   double replica_ps = nominal.replica * 1e12;
   std::cout << "balance_after_win_nominal_ps = " << nominal.after_win.point * 1e12 << "\n"
             << "balance_after_loss_nominal_ps = " << nominal.after_loss.point * 1e12 << "\n"
             << "hysteresis_nominal_ps = " << (nominal.after_win.point - nominal.after_loss.point) * 1e12 << "\n"
             << "bracket_nominal_ps = " << std::max(nominal.after_win.bracket, nominal.after_loss.bracket) * 1e12 << "\n"
-            << "replica_nominal_ps = " << replica_ps << "\n"
-            << "offset_nominal_ps = " << nominal.offset() * 1e12 - replica_ps << "\n";
+            << "strobe_delay_nominal_ps = " << replica_ps << "\n"
+            << "offset_nominal_ps = " << nominal.offset() * 1e12 << "\n";
 
   // Each seed from the nominal balance, over a wide range again when a balance lies outside. A 1 ps step reaches
   // +-1.4 ps (the steps shrink as they are taken, 0.72 of x_step at the first) and closes within 0.4 ps in 10
   // trials; seed sigma is 0.2 to 0.4 ps at the five corners, so no seed needs the wide run it needed at 0.5 ps
   std::vector<double> offsets;
   std::ostringstream table;
-  table << "# seed, offset (ps), balance after a win and after a loss (ps, DIV minus the nominal strobe), corner "
+  table << "# seed, offset (ps), balance after a win and after a loss (ps, DIV minus CLK), corner "
         << s.corner << "\n";
   for (int seed = 1; seed <= kSeeds; ++seed) {
     auto mismatch = with_mismatch(cells, {"sl_sampler"}, seed);
@@ -130,20 +130,20 @@ int run_sampler_mm(const Setup& s) {
       progress("seed " + std::to_string(seed) + ": a search did not close within +-1.4 ps, searching +-11 ps");
       found = search(s, folder + "_wide", mismatch.text, vdd, nominal.x_after_win, nominal.x_after_loss, 8, 24);
     }
-    double offset = found.offset() * 1e12 - replica_ps;
+    double offset = found.offset() * 1e12;
     offsets.push_back(offset);
-    table << seed << " " << offset << " " << found.after_win.point * 1e12 - replica_ps << " "
-          << found.after_loss.point * 1e12 - replica_ps << "\n";
+    table << seed << " " << offset << " " << found.after_win.point * 1e12 << " " << found.after_loss.point * 1e12
+          << "\n";
     std::cout << "offset_ps_s" << seed << " = " << offset << "\n"
               << "hysteresis_ps_s" << seed << " = " << (found.after_win.point - found.after_loss.point) * 1e12 << "\n"
-              << "replica_ps_s" << seed << " = " << found.replica * 1e12 << "\n"
+              << "strobe_delay_ps_s" << seed << " = " << found.replica * 1e12 << "\n"
               << "bracket_ps_s" << seed << " = "
               << std::max(found.after_win.bracket, found.after_loss.bracket) * 1e12 << "\n";
   }
   if (offsets.size() != kSeeds) throw MeasureError("a seed is missing");
   write_text(s.dir + "/sampler_seeds.txt", table.str());
 
-  // abs(mean) + 3 sigma of DIV against the nominal strobe at balance
+  // abs(mean) + 3 sigma of DIV against CLK at balance
   auto stat = mean_plus_3sigma(offsets);
   std::cout << "offset_mean_ps = " << stat.mean << "\n"
             << "offset_sigma_ps = " << stat.sigma << "\n"
