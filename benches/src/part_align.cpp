@@ -102,6 +102,7 @@ double curve_slope(const std::vector<CurvePoint>& curve, double x, double half_w
 }
 
 HoldRange hold_range(const std::vector<CurvePoint>& curve, double span) {
+  if (curve.size() < 2) throw MeasureError("a hold range needs a transfer curve");
   HoldRange h;
   double zero = curve_zero(curve);
   if (curve.front().theta > zero - span || curve.back().theta < zero + span)
