@@ -450,8 +450,8 @@ namespace {
 const std::vector<double> kNearThetas = {-10e-12, -6e-12, -2e-12, 2e-12, 6e-12, 10e-12, 25e-12, -25e-12};
 constexpr double kHoldSpan = 100e-12;
 const std::vector<double> kHoldPilot = {0, 10e-12, -10e-12, 30e-12, -30e-12, 60e-12, -60e-12, 105e-12, -105e-12};
-const std::vector<double> kHoldOffsets = {0,        10e-12,  -10e-12, 20e-12, -20e-12, 30e-12,  -30e-12,
-                                          50e-12,  -50e-12, 80e-12,  -80e-12, 105e-12, -105e-12};
+const std::vector<double> kHoldOffsets = {0,       10e-12,  -10e-12,  20e-12,  -20e-12, 30e-12,   -30e-12,  50e-12,
+                                          -50e-12, 80e-12, -80e-12, 105e-12, -105e-12, 130e-12, -130e-12};
 
 struct AtN {
   Free tuned;
@@ -514,10 +514,11 @@ Figures align_blocks(const Setup& s, const std::string& cells) {
   // early side (a late ring) the curve goes on to -80 and -100 ps: there the injection still advances the ring by
   // 39 and 53 ps at ff_cold, where the model, ending the curve at -50 ps, had ramped it to nothing at half a
   // period, and a ring restarting 114 ps late found no relock within 100 cycles. Both sides go on past 100 ps for
-  // the hold range.
+  // the hold range; the outer ones are placed from moves the pilot never met and can land 25 ps short, so they
+  // run on to 130 ps.
   const std::vector<double> offsets = {0,       -1e-12,  1e-12,   3e-12,   -3e-12, 5e-12,   -5e-12,
                                        10e-12,  -10e-12, 20e-12,  -20e-12, 30e-12, -30e-12, 50e-12,
-                                       -50e-12, -80e-12, -105e-12, 80e-12, 105e-12};
+                                       -50e-12, -80e-12, -105e-12, -130e-12, 80e-12, 105e-12, 130e-12};
   std::vector<double> targets;
   for (double o : offsets) targets.push_back(pilot_zero + o);
   const int kPlacedRuns = 2;
