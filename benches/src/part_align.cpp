@@ -203,7 +203,7 @@ std::string pulse_train(const std::string& name, const std::vector<double>& rise
 
 struct Ring {
   Waveforms w;
-  std::vector<double> ninj_fall, n2_rise, ref_rise, refb_rise, replica_fall, div_rise;
+  std::vector<double> ninj_fall, n2_rise, ref_rise, refb_rise, replica_fall, div_rise, inst_fall, clock_rise, ckdiv_rise;
 };
 
 struct RingPlan {
@@ -244,7 +244,7 @@ Ring ring_run(const Setup& s, const std::string& cells, double vdd, const RingPl
   if (!r.figures.count("t_end") || r.figures["t_end"] < plan.tstop * 0.9999)
     throw MeasureError("the alignment run " + plan.name + " ended before its stop time");
   Ring g;
-  g.w = read_wrdata(folder + "/ring.txt", {"ninj", "n2", "ref", "refb", "replica", "div"});
+  g.w = read_wrdata(folder + "/ring.txt", {"ninj", "n2", "ref", "refb", "replica", "div", "inst", "clock", "ckdiv"});
   double half = vdd / 2;
   g.ninj_fall = crossings(g.w.time, g.w.at("ninj"), half, Edge::falling);
   g.n2_rise = crossings(g.w.time, g.w.at("n2"), half, Edge::rising);
@@ -252,6 +252,9 @@ Ring ring_run(const Setup& s, const std::string& cells, double vdd, const RingPl
   g.refb_rise = crossings(g.w.time, g.w.at("refb"), half, Edge::rising);
   g.replica_fall = crossings(g.w.time, g.w.at("replica"), half, Edge::falling);
   g.div_rise = crossings(g.w.time, g.w.at("div"), half, Edge::rising);
+  g.inst_fall = crossings(g.w.time, g.w.at("inst"), half, Edge::falling);
+  g.clock_rise = crossings(g.w.time, g.w.at("clock"), half, Edge::rising);
+  g.ckdiv_rise = crossings(g.w.time, g.w.at("ckdiv"), half, Edge::rising);
   if (g.ref_rise.size() != plan.ref_rises.size())
     throw MeasureError("the alignment run " + plan.name + " shows the wrong number of REF edges");
   return g;
@@ -298,6 +301,9 @@ Free tune_ring(const Setup& s, const std::string& cells, double vdd, double targ
 struct Paths {
   // div_delay: NINJ's fall to DIV's rise, through the ring stage to n4, CKDIV and the divider's output flop
   double div_delay = 0, source_to_ref = 0, ref_to_refb = 0, ref_to_replica = 0, stage = 0;
+  // the two paths element by element: NINJ to CKDIV and CKDIV to DIV; REF to the copy's injection instant, on
+  // to its CKDIV and to REFB
+  double ninj_to_ckdiv = 0, ckdiv_to_div = 0, ref_to_inst = 0, inst_to_clock = 0, clock_to_refb = 0;
 };
 
 Paths path_run(const Setup& s, const std::string& cells, double vdd, const Free& tuned, double target,
@@ -313,10 +319,17 @@ Paths path_run(const Setup& s, const std::string& cells, double vdd, const Free&
   Paths p;
   double ref = g.ref_rise.front();
   double div = next_edge(g.div_rise, kRelease, ref);
-  p.div_delay = div - last_edge(g.ninj_fall, div, div - 0.5 / target);
+  double ninj = last_edge(g.ninj_fall, div, div - 0.5 / target), ckdiv = last_edge(g.ckdiv_rise, div, ninj);
+  p.div_delay = div - ninj;
+  p.ninj_to_ckdiv = ckdiv - ninj;
+  p.ckdiv_to_div = div - ckdiv;
   p.source_to_ref = ref - (source + kSourceEdge / 2);
   p.ref_to_refb = next_edge(g.refb_rise, ref, ref + 0.2e-9) - ref;
   p.ref_to_replica = next_edge(g.replica_fall, ref, ref + 0.2e-9) - ref;
+  double inst = next_edge(g.inst_fall, ref, ref + 0.2e-9), clock = next_edge(g.clock_rise, inst, inst + 0.2e-9);
+  p.ref_to_inst = inst - ref;
+  p.inst_to_clock = clock - inst;
+  p.clock_to_refb = ref + p.ref_to_refb - clock;
   p.stage = free_edges(g, kRelease + 4.0 / target, ref).stage;
   return p;
 }
@@ -450,8 +463,8 @@ namespace {
 const std::vector<double> kNearThetas = {-10e-12, -6e-12, -2e-12, 2e-12, 6e-12, 10e-12, 25e-12, -25e-12};
 constexpr double kHoldSpan = 100e-12;
 const std::vector<double> kHoldPilot = {0, 10e-12, -10e-12, 30e-12, -30e-12, 60e-12, -60e-12, 105e-12, -105e-12};
-const std::vector<double> kHoldOffsets = {0,       10e-12,  -10e-12,  20e-12,  -20e-12, 30e-12,   -30e-12,  50e-12,
-                                          -50e-12, 80e-12, -80e-12, 105e-12, -105e-12, 130e-12, -130e-12};
+const std::vector<double> kHoldOffsets = {0,       10e-12, -10e-12, 20e-12,  -20e-12, 30e-12, -30e-12,
+                                          50e-12,  -50e-12, 80e-12, -80e-12, 105e-12, -105e-12};
 
 struct AtN {
   Free tuned;
@@ -466,6 +479,14 @@ AtN run_at(const Setup& s, const std::string& cells, double vdd, int nsel, const
   r.paths = path_run(s, cells, vdd, r.tuned, target, name);
   r.injections = inject(s, cells, vdd, r.tuned, r.paths, kNearThetas, name + "_ptc");
   return r;
+}
+
+void print_paths(Figures& f, const std::string& prefix, const Paths& p) {
+  print(f, prefix + "ninj_to_ckdiv_ps", p.ninj_to_ckdiv * 1e12);
+  print(f, prefix + "ckdiv_to_div_ps", p.ckdiv_to_div * 1e12);
+  print(f, prefix + "ref_to_inst_ps", p.ref_to_inst * 1e12);
+  print(f, prefix + "inst_to_clock_ps", p.inst_to_clock * 1e12);
+  print(f, prefix + "clock_to_refb_ps", p.clock_to_refb * 1e12);
 }
 
 void print_hold(Figures& f, const std::string& prefix, const HoldRange& h) {
@@ -495,13 +516,15 @@ Figures align_blocks(const Setup& s, const std::string& cells) {
   print(f, "ring_stage_ps", tuned.stage * 1e12);
   print(f, "ref_to_refb_ps", paths.ref_to_refb * 1e12);
   print(f, "ref_to_replica_ps", paths.ref_to_replica * 1e12);
+  print_paths(f, "", paths);
   // The loop model needs the curve to +-40 ps about its own zero, and that zero sits some ps off theta = 0 (about
   // 4.5 ps at tt). The corrections, and so the ring's shift at each later injection, differ by corner: guessed
   // from tt they put the outer injections 6 to 25 ps off their thetas at ss_cold, ss_hot and ff_hot. So a pilot run
   // finds the zero and how far each injection moves the ring, and the curve's run is placed from it: points at the
   // pilot's zero plus offsets, two of them 1 ps either side of it, the outer ones at +-50 ps. Should any injection
   // of that run miss its place, the run is placed once more from itself, about its own zero.
-  const std::vector<double> pilot_targets = {0, 3e-12, -3e-12, 10e-12, -10e-12, 25e-12, -25e-12, 50e-12, -50e-12};
+  const std::vector<double> pilot_targets = {0,       3e-12,  -3e-12, 10e-12,  -10e-12, 25e-12,
+                                             -25e-12, 50e-12, -50e-12, 100e-12, -100e-12};
   Injections pilot = inject(s, cells, vdd, tuned, paths, pilot_targets, "ptc_pilot");
   for (size_t i = 0; i < pilot.placed.size(); ++i) {
     std::string index = i == 0 ? "0" : index_name(pilot_targets[i] * 1e12);
@@ -514,11 +537,11 @@ Figures align_blocks(const Setup& s, const std::string& cells) {
   // early side (a late ring) the curve goes on to -80 and -100 ps: there the injection still advances the ring by
   // 39 and 53 ps at ff_cold, where the model, ending the curve at -50 ps, had ramped it to nothing at half a
   // period, and a ring restarting 114 ps late found no relock within 100 cycles. Both sides go on past 100 ps for
-  // the hold range; the outer ones are placed from moves the pilot never met and can land 25 ps short, so they
-  // run on to 130 ps.
+  // the hold range. The pilot goes out to +-100 ps too, so that the outer injections are placed from moves it met:
+  // placed from its moves at +-50 ps they landed 20 ps short at tt, and past half a ring period a point wraps.
   const std::vector<double> offsets = {0,       -1e-12,  1e-12,   3e-12,   -3e-12, 5e-12,   -5e-12,
                                        10e-12,  -10e-12, 20e-12,  -20e-12, 30e-12, -30e-12, 50e-12,
-                                       -50e-12, -80e-12, -105e-12, -130e-12, 80e-12, 105e-12, 130e-12};
+                                       -50e-12, -80e-12, -105e-12, 80e-12, 105e-12};
   std::vector<double> targets;
   for (double o : offsets) targets.push_back(pilot_zero + o);
   const int kPlacedRuns = 2;
@@ -597,6 +620,7 @@ Figures align_at(const Setup& s, const std::string& cells, int nsel, double bala
   Figures f;
   print(f, n + "_f_ghz", 1e-9 / r.tuned.period);
   print(f, n + "_ninj_to_div_ps", r.paths.div_delay * 1e12);
+  print_paths(f, n + "_", r.paths);
   print(f, n + "_ring_stage_ps", r.tuned.stage * 1e12);
   print(f, n + "_ptc_zero_ps", zero * 1e12);
   print(f, n + "_beta", curve_slope(curve, zero, 5.5e-12));

@@ -40,8 +40,8 @@ std::string pace_source(int trials) {
   long first = std::lround(kFirstTrial * 1e12), period = std::lround(kTrialPeriod * 1e12);
   for (int k = 0; k < trials; ++k) {
     long start = first + k * period;
-    for (long t = start + 28; t <= start + 165; t += 3) point(t);
-    for (long t = start + period / 2 + 40; t <= start + period / 2 + 140; t += 5) point(t);
+    for (long t = start + 4; t <= start + 165; t += 3) point(t);
+    for (long t = start + period / 2 + 10; t <= start + period / 2 + 140; t += 5) point(t);
   }
   out << ")\nrpace pace 0 1k\n";
   return out.str();
@@ -60,7 +60,7 @@ Search search(const Setup& s, const std::string& folder, const std::string& cell
   std::ostringstream p;
   p << ".param trial_period=" << kTrialPeriod << " t_first=" << kFirstTrial << " trials=" << trials
     << " tmax=40p\n"
-    << ".param x_early=-40 x_late=40 x_win_start=" << x_win << " x_loss_start=" << x_loss << " x_step=" << x_step << "\n";
+    << ".param x_early=-20 x_late=45 x_win_start=" << x_win << " x_loss_start=" << x_loss << " x_step=" << x_step << "\n";
   prepare_folder(s, folder, cells, p.str());
   write_text(folder + "/pace.sp", pace_source(trials));
   auto r = run_ngspice(folder, s.root + "/benches/sampler_mm.sp");
