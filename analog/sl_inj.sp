@@ -8,32 +8,42 @@ Na3 ref_buf ref_n VDD VDD pmos_lvt l=20n nfin=3
 Na4 ref_buf ref_n VSS VSS nmos_lvt l=20n nfin=3
 
 * REFB, a copy of DIV's path, so DIV lands on REFB where the injection is
-* neutral: the injection instant (copy of the replica), the ring stage from
-* NINJ to n4, n4's tap and the CKDIV buffer, sl_div's clock load and output
-* flop. The stage is a quarter of a ring stage, starved on both sides from
-* VCN and a quarter copy of sl_fsdac's VCP diode, so it follows the ring's
-* stage delay over the bands; the tap, buffer and flop are full copies.
-* injection instant: the replica at twice its size with a starve a tenth
-* stronger (11 fins against 2 x 5), behind two inverters. NINJ's free edge
-* is not pulled where it crosses mid-rail some ps after the replica's fall:
-* a part of that follows the stage delay, a part is fixed.
-Nj1 ref_late_b ref_buf VDD VDD pmos_lvt l=20n nfin=2
-Nj2 ref_late_b ref_buf VSS VSS nmos_lvt l=20n nfin=2
-Nj3 ref_late ref_late_b VDD VDD pmos_lvt l=20n nfin=4
-Nj4 ref_late ref_late_b VSS VSS nmos_lvt l=20n nfin=4
-Nk1 inst ref_late VDD VDD pmos_slvt l=20n nfin=12
-Nk2 inst ref_late inst_tail VSS nmos_slvt l=20n nfin=16
-Nk3 inst_tail VCN VSS VSS nmos_lvt l=20n nfin=11
-* the replica's load doubled with it
-Nk24 VDD inst VDD VDD pmos_slvt l=20n nfin=6
-Nk25 VSS inst VSS VSS nmos_slvt l=20n nfin=6
+* neutral. NINJ's free edge is not pulled where it crosses mid-rail about
+* 2 ps after the pull-down gate rises through mid-rail, at every corner,
+* while it lags the replica's mid-rail by 7 to 23 ps (the slow replica
+* opens the pull-down through a pmos threshold). So the copy starts with
+* the replica and the pull-down gate, copied with their loads, then an
+* inverter stands for NINJ's fall, then the ring stage from NINJ to n4,
+* n4's tap and the CKDIV buffer, sl_div's clock load and output flop.
+* The stage is a quarter of a ring stage, starved on both sides from VCN
+* and a quarter copy of sl_fsdac's VCP diode, so it follows the ring's stage
+* delay over the bands; the gates, tap, buffer and flop are full copies.
+* replica, with the replica's gate loads
+Nk1 inst ref_buf VDD VDD pmos_slvt l=20n nfin=6
+Nk2 inst ref_buf inst_tail VSS nmos_slvt l=20n nfin=8
+Nk3 inst_tail VCN VSS VSS nmos_lvt l=20n nfin=5
+Nk24 VDD inst VDD VDD pmos_slvt l=20n nfin=3
+Nk25 VSS inst VSS VSS nmos_lvt l=20n nfin=2
+Nk26 VDD inst VDD VDD pmos_lvt l=20n nfin=1
+Nk27 VSS inst VSS VSS nmos_lvt l=20n nfin=1
+* pull-down gate, with EN high and the window low
+Nq1 down_high_copy VSS VDD VDD pmos_lvt l=20n nfin=3
+Nq2 down_middle_copy VSS down_high_copy VDD pmos_lvt l=20n nfin=3
+Nq3 down_copy inst down_middle_copy VDD pmos_lvt l=20n nfin=3
+Nq4 down_copy inst VSS VSS nmos_lvt l=20n nfin=1
+Nq5 down_copy VSS VSS VSS nmos_lvt l=20n nfin=1
+Nq6 down_copy VSS VSS VSS nmos_lvt l=20n nfin=1
+* NINJ's fall: the pull-down switch's copy (slvt, 4 fins) turns as the
+* switch does, so this node falls where the pull-down opens
+Nj1 ninj_copy down_copy VDD VDD pmos_lvt l=20n nfin=1
+Nj2 ninj_copy down_copy VSS VSS nmos_slvt l=20n nfin=4
 * VCP for the stage, sl_fsdac's copy and diode at a quarter
 Nv1 vcp_copy VCN VSS VSS nmos_lvt l=20n nfin=8
 Nv2 vcp_copy vcp_copy VDD VDD pmos_lvt l=20n nfin=8
 * ring stage NINJ to n4 at a quarter
 Nk4 stage_p vcp_copy VDD VDD pmos_lvt l=20n nfin=8
-Nk5 stage inst stage_p VDD pmos_slvt l=20n nfin=6
-Nk6 stage inst stage_n VSS nmos_slvt l=20n nfin=6
+Nk5 stage ninj_copy stage_p VDD pmos_slvt l=20n nfin=6
+Nk6 stage ninj_copy stage_n VSS nmos_slvt l=20n nfin=6
 Nk7 stage_n VCN VSS VSS nmos_lvt l=20n nfin=8
 * next stage's gates at a quarter, less the full tap's excess
 Nk8 VDD stage VDD VDD pmos_slvt l=20n nfin=4
@@ -121,10 +131,12 @@ Nm4 bias_p EN VDD VDD pmos_lvt l=20n nfin=1
 Cref_n ref_n VSS {cwire}
 CREFB REFB VSS {cwire}
 Cref_buf ref_buf VSS {cwire}
-Cref_late_b ref_late_b VSS {cwire}
-Cref_late ref_late VSS {cwire}
 Cinst inst VSS {cwire}
 Cinst_tail inst_tail VSS {cwire}
+Cdown_high_copy down_high_copy VSS {cwire}
+Cdown_middle_copy down_middle_copy VSS {cwire}
+Cdown_copy down_copy VSS {cwire}
+Cninj_copy ninj_copy VSS {cwire}
 Cvcp_copy vcp_copy VSS {cwire}
 Cstage_p stage_p VSS {cwire}
 Cstage stage VSS {cwire}

@@ -58,7 +58,7 @@ cckbuf_load ckbuf_load 0 {cwire}
 .tran {tmax} {tstop} 0 {tmax}
 .control
 run
-wrdata ring.txt v(ninj) v(xring.n2) v(ref) v(refb) v(xinj.replica) v(div) v(xinj.inst) v(xinj.clock) v(ckdiv)
+wrdata ring.txt v(ninj) v(xring.n2) v(ref) v(refb) v(xinj.replica) v(div) v(xinj.ninj_copy) v(xinj.clock) v(ckdiv)
 let t_end = time[length(time)-1]
 print t_end
 echo sealock_deck_done

@@ -203,7 +203,7 @@ std::string pulse_train(const std::string& name, const std::vector<double>& rise
 
 struct Ring {
   Waveforms w;
-  std::vector<double> ninj_fall, n2_rise, ref_rise, refb_rise, replica_fall, div_rise, inst_fall, clock_rise, ckdiv_rise;
+  std::vector<double> ninj_fall, n2_rise, ref_rise, refb_rise, replica_fall, div_rise, copy_fall, clock_rise, ckdiv_rise;
 };
 
 struct RingPlan {
@@ -244,7 +244,7 @@ Ring ring_run(const Setup& s, const std::string& cells, double vdd, const RingPl
   if (!r.figures.count("t_end") || r.figures["t_end"] < plan.tstop * 0.9999)
     throw MeasureError("the alignment run " + plan.name + " ended before its stop time");
   Ring g;
-  g.w = read_wrdata(folder + "/ring.txt", {"ninj", "n2", "ref", "refb", "replica", "div", "inst", "clock", "ckdiv"});
+  g.w = read_wrdata(folder + "/ring.txt", {"ninj", "n2", "ref", "refb", "replica", "div", "ninj_copy", "clock", "ckdiv"});
   double half = vdd / 2;
   g.ninj_fall = crossings(g.w.time, g.w.at("ninj"), half, Edge::falling);
   g.n2_rise = crossings(g.w.time, g.w.at("n2"), half, Edge::rising);
@@ -252,7 +252,7 @@ Ring ring_run(const Setup& s, const std::string& cells, double vdd, const RingPl
   g.refb_rise = crossings(g.w.time, g.w.at("refb"), half, Edge::rising);
   g.replica_fall = crossings(g.w.time, g.w.at("replica"), half, Edge::falling);
   g.div_rise = crossings(g.w.time, g.w.at("div"), half, Edge::rising);
-  g.inst_fall = crossings(g.w.time, g.w.at("inst"), half, Edge::falling);
+  g.copy_fall = crossings(g.w.time, g.w.at("ninj_copy"), half, Edge::falling);
   g.clock_rise = crossings(g.w.time, g.w.at("clock"), half, Edge::rising);
   g.ckdiv_rise = crossings(g.w.time, g.w.at("ckdiv"), half, Edge::rising);
   if (g.ref_rise.size() != plan.ref_rises.size())
@@ -301,9 +301,9 @@ Free tune_ring(const Setup& s, const std::string& cells, double vdd, double targ
 struct Paths {
   // div_delay: NINJ's fall to DIV's rise, through the ring stage to n4, CKDIV and the divider's output flop
   double div_delay = 0, source_to_ref = 0, ref_to_refb = 0, ref_to_replica = 0, stage = 0;
-  // the two paths element by element: NINJ to CKDIV and CKDIV to DIV; REF to the copy's injection instant, on
+  // the two paths element by element: NINJ to CKDIV and CKDIV to DIV; REF to the copy's NINJ fall (its neutral edge), on
   // to its CKDIV and to REFB
-  double ninj_to_ckdiv = 0, ckdiv_to_div = 0, ref_to_inst = 0, inst_to_clock = 0, clock_to_refb = 0;
+  double ninj_to_ckdiv = 0, ckdiv_to_div = 0, ref_to_copy = 0, copy_to_clock = 0, clock_to_refb = 0;
 };
 
 Paths path_run(const Setup& s, const std::string& cells, double vdd, const Free& tuned, double target,
@@ -326,9 +326,9 @@ Paths path_run(const Setup& s, const std::string& cells, double vdd, const Free&
   p.source_to_ref = ref - (source + kSourceEdge / 2);
   p.ref_to_refb = next_edge(g.refb_rise, ref, ref + 0.2e-9) - ref;
   p.ref_to_replica = next_edge(g.replica_fall, ref, ref + 0.2e-9) - ref;
-  double inst = next_edge(g.inst_fall, ref, ref + 0.2e-9), clock = next_edge(g.clock_rise, inst, inst + 0.2e-9);
-  p.ref_to_inst = inst - ref;
-  p.inst_to_clock = clock - inst;
+  double copy = next_edge(g.copy_fall, ref, ref + 0.2e-9), clock = next_edge(g.clock_rise, copy, copy + 0.2e-9);
+  p.ref_to_copy = copy - ref;
+  p.copy_to_clock = clock - copy;
   p.clock_to_refb = ref + p.ref_to_refb - clock;
   p.stage = free_edges(g, kRelease + 4.0 / target, ref).stage;
   return p;
@@ -484,8 +484,8 @@ AtN run_at(const Setup& s, const std::string& cells, double vdd, int nsel, const
 void print_paths(Figures& f, const std::string& prefix, const Paths& p) {
   print(f, prefix + "ninj_to_ckdiv_ps", p.ninj_to_ckdiv * 1e12);
   print(f, prefix + "ckdiv_to_div_ps", p.ckdiv_to_div * 1e12);
-  print(f, prefix + "ref_to_inst_ps", p.ref_to_inst * 1e12);
-  print(f, prefix + "inst_to_clock_ps", p.inst_to_clock * 1e12);
+  print(f, prefix + "ref_to_copy_ps", p.ref_to_copy * 1e12);
+  print(f, prefix + "copy_to_clock_ps", p.copy_to_clock * 1e12);
   print(f, prefix + "clock_to_refb_ps", p.clock_to_refb * 1e12);
 }
 
