@@ -31,15 +31,20 @@ Nq3 down_copy inst down_middle_copy VDD pmos_lvt l=20n nfin=3
 Nq4 down_copy inst VSS VSS nmos_lvt l=20n nfin=1
 Nq5 down_copy VSS VSS VSS nmos_lvt l=20n nfin=1
 Nq6 down_copy VSS VSS VSS nmos_lvt l=20n nfin=1
-* NINJ's fall: the pull-down switch's copy (slvt, 4 fins) turns as the
-* switch does, so this node falls where the pull-down opens
+* NINJ's fall: the pull-down switch's copy (slvt) opens as the switch does
+* into a quarter of NINJ's sinks (ring stage and pull-down, 80 fins on VCN),
+* so this node falls with NINJ's slope into the stage after it
 Nj1 ninj_copy down_copy VDD VDD pmos_lvt l=20n nfin=1
-Nj2 ninj_copy down_copy VSS VSS nmos_slvt l=20n nfin=6
+Nj2 ninj_copy down_copy ninj_sink VSS nmos_slvt l=20n nfin=6
+Nj3 ninj_sink VCN VSS VSS nmos_lvt l=20n nfin=20
+* a quarter of NINJ's drains: the ring stage's switches
+Nj4 ninj_copy VDD VDD VDD pmos_slvt l=20n nfin=6
+Nj5 ninj_copy VSS VSS VSS nmos_slvt l=20n nfin=6
 * VCP for the stage, sl_fsdac's copy and diode at a quarter
 Nv1 vcp_copy VCN VSS VSS nmos_lvt l=20n nfin=16
 Nv2 vcp_copy vcp_copy VDD VDD pmos_lvt l=20n nfin=16
 * ring stage NINJ to n4 at a quarter
-Nk4 stage_p vcp_copy VDD VDD pmos_lvt l=20n nfin=6
+Nk4 stage_p vcp_copy VDD VDD pmos_lvt l=20n nfin=8
 Nk5 stage ninj_copy stage_p VDD pmos_slvt l=20n nfin=6
 Nk6 stage ninj_copy stage_n VSS nmos_slvt l=20n nfin=6
 Nk7 stage_n VCN VSS VSS nmos_lvt l=20n nfin=8
@@ -49,8 +54,8 @@ Nk9 VSS stage VSS VSS nmos_slvt l=20n nfin=4
 * tap and CKDIV buffer, as sl_ring's
 Nk10 tap stage VDD VDD pmos_lvt l=20n nfin=3
 Nk11 tap stage VSS VSS nmos_lvt l=20n nfin=3
-Nk12 clock tap VDD VDD pmos_lvt l=20n nfin=4
-Nk13 clock tap VSS VSS nmos_lvt l=20n nfin=4
+Nk12 clock tap VDD VDD pmos_lvt l=20n nfin=3
+Nk13 clock tap VSS VSS nmos_lvt l=20n nfin=3
 * sl_div's clock inverter on CK, as a load
 Nk14 clock_b clock VDD VDD pmos_lvt l=20n nfin=2
 Nk15 clock_b clock VSS VSS nmos_lvt l=20n nfin=3
@@ -60,11 +65,12 @@ Nk15 clock_b clock VSS VSS nmos_lvt l=20n nfin=3
 Nk16 VDD clock VDD VDD pmos_lvt l=20n nfin=2
 Nk17 VSS clock VSS VSS nmos_lvt l=20n nfin=2
 Nk18 flop_qb clock VDD VDD pmos_lvt l=20n nfin=2
-Nk19 flop_qb clock VSS VSS nmos_lvt l=20n nfin=4
+Nk19 flop_qb clock flop_c VSS nmos_lvt l=20n nfin=2
+Nk20 flop_c VDD VSS VSS nmos_lvt l=20n nfin=2
 * drain of sl_div's reset hold on its flop output, held off here
 Nk21 flop_qb VDD VDD VDD pmos_lvt l=20n nfin=1
-Nk22 REFB flop_qb VDD VDD pmos_lvt l=20n nfin=7
-Nk23 REFB flop_qb VSS VSS nmos_lvt l=20n nfin=7
+Nk22 REFB flop_qb VDD VDD pmos_lvt l=20n nfin=3
+Nk23 REFB flop_qb VSS VSS nmos_lvt l=20n nfin=3
 
 * replica starved stage, scaled from a ring stage
 * The replica node carries about a quarter of a ring node's fins and its
@@ -134,6 +140,7 @@ Cdown_high_copy down_high_copy VSS {cwire}
 Cdown_middle_copy down_middle_copy VSS {cwire}
 Cdown_copy down_copy VSS {cwire}
 Cninj_copy ninj_copy VSS {cwire}
+Cninj_sink ninj_sink VSS {cwire}
 Cvcp_copy vcp_copy VSS {cwire}
 Cstage_p stage_p VSS {cwire}
 Cstage stage VSS {cwire}
@@ -142,6 +149,7 @@ Ctap tap VSS {cwire}
 Cclock clock VSS {cwire}
 Cclock_b clock_b VSS {cwire}
 Cflop_qb flop_qb VSS {cwire}
+Cflop_c flop_c VSS {cwire}
 Creplica replica VSS {cwire}
 Creplica_tail replica_tail VSS {cwire}
 Cen_b en_b VSS {cwire}
