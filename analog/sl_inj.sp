@@ -25,9 +25,9 @@ Nk3 inst_tail VCN VSS VSS nmos_lvt l=20n nfin=5
 Nk24 VDD inst VDD VDD pmos_slvt l=20n nfin=3
 Nk25 VSS inst VSS VSS nmos_lvt l=20n nfin=2
 * pull-down gate, with EN high and the window low
-Nq1 down_high_copy VSS VDD VDD pmos_lvt l=20n nfin=3
-Nq2 down_middle_copy VSS down_high_copy VDD pmos_lvt l=20n nfin=3
-Nq3 down_copy inst down_middle_copy VDD pmos_lvt l=20n nfin=3
+Nq1 down_high_copy VSS VDD VDD pmos_lvt l=20n nfin=4
+Nq2 down_middle_copy VSS down_high_copy VDD pmos_lvt l=20n nfin=4
+Nq3 down_copy inst down_middle_copy VDD pmos_lvt l=20n nfin=4
 Nq4 down_copy inst VSS VSS nmos_lvt l=20n nfin=1
 Nq5 down_copy VSS VSS VSS nmos_lvt l=20n nfin=1
 Nq6 down_copy VSS VSS VSS nmos_lvt l=20n nfin=1
@@ -35,7 +35,7 @@ Nq6 down_copy VSS VSS VSS nmos_lvt l=20n nfin=1
 * into a quarter of NINJ's sinks (ring stage and pull-down, 80 fins on VCN),
 * so this node falls with NINJ's slope into the stage after it
 Nj1 ninj_copy down_copy VDD VDD pmos_lvt l=20n nfin=1
-Nj2 ninj_copy down_copy ninj_sink VSS nmos_slvt l=20n nfin=6
+Nj2 ninj_copy down_copy ninj_sink VSS nmos_slvt l=20n nfin=8
 Nj3 ninj_sink VCN VSS VSS nmos_lvt l=20n nfin=20
 * a quarter of NINJ's drains: the ring stage's switches
 Nj4 ninj_copy VDD VDD VDD pmos_slvt l=20n nfin=6
