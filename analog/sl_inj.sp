@@ -11,13 +11,14 @@ Na4 ref_buf ref_n VSS VSS nmos_lvt l=20n nfin=3
 * neutral. NINJ's free edge is not pulled where it crosses mid-rail about
 * 2 ps after the pull-down gate rises through mid-rail, at every corner,
 * while it lags the replica's mid-rail by 7 to 23 ps (the slow replica
-* opens the pull-down through a pmos threshold). So the copy starts with
-* the replica and the pull-down gate, copied with their loads, then an
-* inverter stands for NINJ's fall, then the ring stage from NINJ to n4,
-* n4's tap and the CKDIV buffer, sl_div's clock load and output flop.
-* The stage is a quarter of a ring stage, starved on both sides from VCN
-* and a quarter copy of sl_fsdac's VCP diode, so it follows the ring's stage
-* delay over the bands; the gates, tap, buffer and flop are full copies.
+* opens the pull-down through a pmos threshold). So the copy takes the
+* replica and the pull-down gate with their loads, a copy of NINJ's fall,
+* then the ring stage from NINJ to n4, n4's tap and the CKDIV buffer,
+* sl_div's clock load and output flop. NINJ's fall and the stage are
+* quarters, starved from VCN and a copy of sl_fsdac's VCP diode, so they
+* follow the ring over the bands; the gates, tap, buffer and flop are full
+* copies. The pull-down gate copy and its switch are a fin wider than the
+* originals, which puts the copy's fall on the neutral edge at tt.
 * replica, with the replica's gate loads
 Nk1 inst ref_buf VDD VDD pmos_slvt l=20n nfin=6
 Nk2 inst ref_buf inst_tail VSS nmos_slvt l=20n nfin=8
