@@ -17,8 +17,8 @@ Na4 ref_buf ref_n VSS VSS nmos_lvt l=20n nfin=3
 * sl_div's clock load and output flop. NINJ's fall and the stage are
 * quarters, starved from VCN and a copy of sl_fsdac's VCP diode, so they
 * follow the ring over the bands; the gates, tap, buffer and flop are full
-* copies. The pull-down gate copy and its switch are a fin wider than the
-* originals, which puts the copy's fall on the neutral edge at tt.
+* copies. The pull-down gate copy is a fin wider than the original and its
+* switch twice as wide, which puts the copy's fall near the neutral edge.
 * replica, with the replica's gate loads
 Nk1 inst ref_buf VDD VDD pmos_slvt l=20n nfin=6
 Nk2 inst ref_buf inst_tail VSS nmos_slvt l=20n nfin=8
