@@ -209,22 +209,22 @@ int main() {
     check(throws([&] { learned_shifts(run, {0, NAN}); }), "a theta not finite fails");
   }
 
-  // The model's paths from the alignment figures: the model's REF edge is REF at sl_inj, its ring edge n2's rise;
-  // the injection instant is the aligned instant (REFB less NINJ's delay to DIV) less the curve's zero, so at DIV
-  // on REFB the model's theta is minus the zero, for either sign of the zero
+  // The model's paths from the alignment figures: the model's REF edge is REFB, its ring edge n2's rise; the
+  // injection instant is the aligned instant (REFB less NINJ's delay to DIV) less the curve's zero, so at DIV on
+  // REFB the model's theta is minus the zero, for either sign of the zero
   {
-    Figures a = {{"ref_to_refb_ps", 70.0}, {"ninj_to_div_ps", 60.0}, {"ring_stage_ps", 25.0}, {"ptc_zero_ps", 4.5}};
+    Figures a = {{"ninj_to_div_ps", 60.0}, {"ring_stage_ps", 25.0}, {"ptc_zero_ps", 4.5}};
     ModelPaths m = model_paths(a);
-    check(near(m.strobe_delay_ps, 70.0, 1e-9) && near(m.div_delay_ps, 85.0, 1e-9) &&
-              near(m.ckdiv_lead_ps, 25.0, 1e-9) && near(m.ptc_zero_ps, 5.5, 1e-9),
-          "model paths: injection instant 5.5 ps after REF, strobe 70 ps after it");
+    check(near(m.strobe_delay_ps, 0.0, 1e-9) && near(m.div_delay_ps, 85.0, 1e-9) &&
+              near(m.ckdiv_lead_ps, 25.0, 1e-9) && near(m.ptc_zero_ps, -64.5, 1e-9),
+          "model paths: injection instant 64.5 ps before REFB, the strobe on REFB");
     auto theta_at_lock = [](const ModelPaths& p) {
       return p.ptc_zero_ps - p.strobe_delay_ps + p.div_delay_ps - p.ckdiv_lead_ps;
     };
     check(near(theta_at_lock(m), -4.5, 1e-9), "theta at DIV on REFB is minus the zero");
     a["ptc_zero_ps"] = -1.733;
     a["ninj_to_div_ps"] = 62.0;
-    check(near(theta_at_lock(model_paths(a)), 1.733, 1e-9) && near(model_paths(a).ptc_zero_ps, 9.733, 1e-9),
+    check(near(theta_at_lock(model_paths(a)), 1.733, 1e-9) && near(model_paths(a).ptc_zero_ps, -60.267, 1e-9),
           "a negative zero puts theta at lock above zero");
     auto missing = a;
     missing.erase("ring_stage_ps");

@@ -174,11 +174,11 @@ ModelPaths model_paths(const Figures& align) {
     return it->second;
   };
   ModelPaths m;
-  double to_refb = need("ref_to_refb_ps"), to_div = need("ninj_to_div_ps"), stage = need("ring_stage_ps");
-  m.strobe_delay_ps = to_refb;
+  double to_div = need("ninj_to_div_ps"), stage = need("ring_stage_ps");
+  m.strobe_delay_ps = 0;
   m.ckdiv_lead_ps = stage;
   m.div_delay_ps = stage + to_div;
-  m.ptc_zero_ps = to_refb - to_div - need("ptc_zero_ps");
+  m.ptc_zero_ps = -to_div - need("ptc_zero_ps");
   return m;
 }
 

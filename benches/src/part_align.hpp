@@ -18,12 +18,14 @@ Figures align_at(const Setup& s, const std::string& cells, int nsel, double bala
 // beta alone, from a few injections around the curve's zero
 double corner_beta(const Setup& s, const std::string& cells);
 
-// The loop model's path figures (model/fit.hpp) from the alignment part's. The model's REF edge is REF at sl_inj's
-// input and its ring edge the rise of n2, one stage before NINJ: the strobe follows REF by ref_to_refb_ps (the
-// sampler has no delay of its own, so its CLK is its strobe), NINJ follows n2 by ring_stage_ps, DIV follows n2 by
-// that stage plus ninj_to_div_ps (NINJ's fall through n4, CKDIV and the divider's flop). The injection instant
-// after REF is the aligned instant (REFB less NINJ's delay to DIV) less the transfer curve's zero. Taken from REF,
-// not REFB, every delay is positive, as the model's events need. Throws when a figure is missing or not finite
+// The loop model's path figures (model/fit.hpp) from the alignment part's. The model's REF edge is REFB, where
+// sl_div's SYNC is taken as well, and its ring edge the rise of n2, one stage before NINJ: the sampler has no delay
+// of its own, so its strobe is REFB (strobe_delay_ps 0, and the model decides at REFB plus the sampler's balance);
+// NINJ follows n2 by ring_stage_ps and DIV follows n2 by that stage plus ninj_to_div_ps (NINJ's fall through n4,
+// CKDIV and the divider's flop). The injection instant is the aligned instant (REFB less NINJ's delay to DIV) less
+// the transfer curve's zero, so it lies before REFB. Taken from REF at sl_inj's input instead, the model armed
+// SYNC a REFB delay early and at N = 18 at tt did not lock from 8 of 18 divider states. Throws when a figure is
+// missing or not finite
 struct ModelPaths {
   double ptc_zero_ps = 0, strobe_delay_ps = 0, div_delay_ps = 0, ckdiv_lead_ps = 0;
 };
