@@ -7,20 +7,71 @@ Na2 ref_n REF VSS VSS nmos_lvt l=20n nfin=2
 Na3 ref_buf ref_n VDD VDD pmos_lvt l=20n nfin=3
 Na4 ref_buf ref_n VSS VSS nmos_lvt l=20n nfin=3
 
-* sampler and divider clock: a starved stage after the buffer, then logic
-* The injected edge must not move where the sampler balances. The part of
-* REFB's delay starved from VCN (ten fins) follows the ring's stage delay
-* over the bands, and the two inverters after it follow the divider's logic
-* delay over the corners; this split was set by the alignment bench.
-Nk1 refb_b ref_buf VDD VDD pmos_slvt l=20n nfin=6
-Nk2 refb_b ref_buf refb_tail VSS nmos_slvt l=20n nfin=8
-Nk3 refb_tail VCN VSS VSS nmos_lvt l=20n nfin=10
-Nk6 refb_c refb_b VDD VDD pmos_lvt l=20n nfin=2
-Nk7 refb_c refb_b VSS VSS nmos_lvt l=20n nfin=2
-Nk8 refb_d refb_c VDD VDD pmos_lvt l=20n nfin=3
-Nk9 refb_d refb_c VSS VSS nmos_lvt l=20n nfin=3
-Nk4 REFB refb_d VDD VDD pmos_lvt l=20n nfin=3
-Nk5 REFB refb_d VSS VSS nmos_lvt l=20n nfin=3
+* REFB, a copy of DIV's path, so DIV lands on REFB where the injection is
+* neutral. NINJ's free edge is not pulled where it crosses mid-rail about
+* 2 ps after the pull-down gate rises through mid-rail, at every corner,
+* while it lags the replica's mid-rail by 7 to 23 ps (the slow replica
+* opens the pull-down through a pmos threshold). So the copy takes the
+* replica and the pull-down gate with their loads, a copy of NINJ's fall,
+* then the ring stage from NINJ to n4, n4's tap and the CKDIV buffer,
+* sl_div's clock load and output flop. NINJ's fall and the stage are
+* quarters, starved from VCN and a copy of sl_fsdac's VCP diode, so they
+* follow the ring over the bands; the gates, tap, buffer and flop are full
+* copies. The pull-down gate copy is a fin wider than the original and its
+* switch twice as wide, which puts the copy's fall near the neutral edge.
+* replica, with the replica's gate loads
+Nk1 inst ref_buf VDD VDD pmos_slvt l=20n nfin=6
+Nk2 inst ref_buf inst_tail VSS nmos_slvt l=20n nfin=8
+Nk3 inst_tail VCN VSS VSS nmos_lvt l=20n nfin=5
+Nk24 VDD inst VDD VDD pmos_slvt l=20n nfin=3
+Nk25 VSS inst VSS VSS nmos_lvt l=20n nfin=2
+* pull-down gate, with EN high and the window low
+Nq1 down_high_copy VSS VDD VDD pmos_lvt l=20n nfin=4
+Nq2 down_middle_copy VSS down_high_copy VDD pmos_lvt l=20n nfin=4
+Nq3 down_copy inst down_middle_copy VDD pmos_lvt l=20n nfin=4
+Nq4 down_copy inst VSS VSS nmos_lvt l=20n nfin=1
+Nq5 down_copy VSS VSS VSS nmos_lvt l=20n nfin=1
+Nq6 down_copy VSS VSS VSS nmos_lvt l=20n nfin=1
+* NINJ's fall: the pull-down switch's copy (slvt) opens as the switch does
+* into a quarter of NINJ's sinks (ring stage and pull-down, 80 fins on VCN),
+* so this node falls with NINJ's slope into the stage after it
+Nj1 ninj_copy down_copy VDD VDD pmos_lvt l=20n nfin=1
+Nj2 ninj_copy down_copy ninj_sink VSS nmos_slvt l=20n nfin=8
+Nj3 ninj_sink VCN VSS VSS nmos_lvt l=20n nfin=20
+* a quarter of NINJ's drains: the ring stage's switches
+Nj4 ninj_copy VDD VDD VDD pmos_slvt l=20n nfin=6
+Nj5 ninj_copy VSS VSS VSS nmos_slvt l=20n nfin=6
+* VCP for the stage, sl_fsdac's copy and diode at a quarter
+Nv1 vcp_copy VCN VSS VSS nmos_lvt l=20n nfin=16
+Nv2 vcp_copy vcp_copy VDD VDD pmos_lvt l=20n nfin=16
+* ring stage NINJ to n4 at a quarter
+Nk4 stage_p vcp_copy VDD VDD pmos_lvt l=20n nfin=8
+Nk5 stage ninj_copy stage_p VDD pmos_slvt l=20n nfin=6
+Nk6 stage ninj_copy stage_n VSS nmos_slvt l=20n nfin=6
+Nk7 stage_n VCN VSS VSS nmos_lvt l=20n nfin=8
+* next stage's gates at a quarter, less the full tap's excess
+Nk8 VDD stage VDD VDD pmos_slvt l=20n nfin=4
+Nk9 VSS stage VSS VSS nmos_slvt l=20n nfin=4
+* tap and CKDIV buffer, as sl_ring's
+Nk10 tap stage VDD VDD pmos_lvt l=20n nfin=3
+Nk11 tap stage VSS VSS nmos_lvt l=20n nfin=3
+Nk12 clock tap VDD VDD pmos_lvt l=20n nfin=3
+Nk13 clock tap VSS VSS nmos_lvt l=20n nfin=3
+* sl_div's clock inverter on CK, as a load
+Nk14 clock_b clock VDD VDD pmos_lvt l=20n nfin=2
+Nk15 clock_b clock VSS VSS nmos_lvt l=20n nfin=3
+* sl_div's output flop from CK, its first two stages' clock gates as loads
+* The precharge on the clock stands in for the first stage's clock gate
+* and recharges flop_qb each REF period, where sl_div's does it from fy.
+Nk16 VDD clock VDD VDD pmos_lvt l=20n nfin=2
+Nk17 VSS clock VSS VSS nmos_lvt l=20n nfin=2
+Nk18 flop_qb clock VDD VDD pmos_lvt l=20n nfin=2
+Nk19 flop_qb clock flop_c VSS nmos_lvt l=20n nfin=2
+Nk20 flop_c VDD VSS VSS nmos_lvt l=20n nfin=2
+* drain of sl_div's reset hold on its flop output, held off here
+Nk21 flop_qb VDD VDD VDD pmos_lvt l=20n nfin=1
+Nk22 REFB flop_qb VDD VDD pmos_lvt l=20n nfin=3
+Nk23 REFB flop_qb VSS VSS nmos_lvt l=20n nfin=3
 
 * replica starved stage, scaled from a ring stage
 * The replica node carries about a quarter of a ring node's fins and its
@@ -84,10 +135,22 @@ Nm4 bias_p EN VDD VDD pmos_lvt l=20n nfin=1
 Cref_n ref_n VSS {cwire}
 CREFB REFB VSS {cwire}
 Cref_buf ref_buf VSS {cwire}
-Crefb_b refb_b VSS {cwire}
-Crefb_tail refb_tail VSS {cwire}
-Crefb_c refb_c VSS {cwire}
-Crefb_d refb_d VSS {cwire}
+Cinst inst VSS {cwire}
+Cinst_tail inst_tail VSS {cwire}
+Cdown_high_copy down_high_copy VSS {cwire}
+Cdown_middle_copy down_middle_copy VSS {cwire}
+Cdown_copy down_copy VSS {cwire}
+Cninj_copy ninj_copy VSS {cwire}
+Cninj_sink ninj_sink VSS {cwire}
+Cvcp_copy vcp_copy VSS {cwire}
+Cstage_p stage_p VSS {cwire}
+Cstage stage VSS {cwire}
+Cstage_n stage_n VSS {cwire}
+Ctap tap VSS {cwire}
+Cclock clock VSS {cwire}
+Cclock_b clock_b VSS {cwire}
+Cflop_qb flop_qb VSS {cwire}
+Cflop_c flop_c VSS {cwire}
 Creplica replica VSS {cwire}
 Creplica_tail replica_tail VSS {cwire}
 Cen_b en_b VSS {cwire}
