@@ -8,7 +8,7 @@
 Ndiode ITRIM ITRIM VDD VDD pmos_rvt l=20n nfin=434
 
 * always-on leg, band 0
-Nleg0 VCN ITRIM VDD VDD pmos_rvt l=20n nfin=120
+Nleg0 dn ITRIM VDD VDD pmos_rvt l=20n nfin=120
 
 * gated legs
 * Each leg adds 7.0 to 7.7% to the sum below it, rounded to whole fins, so
@@ -21,67 +21,111 @@ Nleg0 VCN ITRIM VDD VDD pmos_rvt l=20n nfin=120
 * 61% of the chain's noise from 1 to 125 MHz at ss_hot (43% at ss_cold);
 * four slvt fins have 124 uS (ss_hot) and 319 uS (ss_cold). An off gate
 * sits 0.35 V or more below its source, so its leakage stays small.
-Nleg1 VCN g1 VDD VDD pmos_rvt l=20n nfin=8
+Nleg1 dn g1 VDD VDD pmos_rvt l=20n nfin=8
 Npass1 g1 F1 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff1 g1 F1 VDD VDD pmos_lvt l=20n nfin=1
-Nleg2 VCN g2 VDD VDD pmos_rvt l=20n nfin=9
+Nleg2 dn g2 VDD VDD pmos_rvt l=20n nfin=9
 Npass2 g2 F2 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff2 g2 F2 VDD VDD pmos_lvt l=20n nfin=1
-Nleg3 VCN g3 VDD VDD pmos_rvt l=20n nfin=10
+Nleg3 dn g3 VDD VDD pmos_rvt l=20n nfin=10
 Npass3 g3 F3 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff3 g3 F3 VDD VDD pmos_lvt l=20n nfin=1
-Nleg4 VCN g4 VDD VDD pmos_rvt l=20n nfin=11
+Nleg4 dn g4 VDD VDD pmos_rvt l=20n nfin=11
 Npass4 g4 F4 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff4 g4 F4 VDD VDD pmos_lvt l=20n nfin=1
-Nleg5 VCN g5 VDD VDD pmos_rvt l=20n nfin=11
+Nleg5 dn g5 VDD VDD pmos_rvt l=20n nfin=11
 Npass5 g5 F5 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff5 g5 F5 VDD VDD pmos_lvt l=20n nfin=1
-Nleg6 VCN g6 VDD VDD pmos_rvt l=20n nfin=12
+Nleg6 dn g6 VDD VDD pmos_rvt l=20n nfin=12
 Npass6 g6 F6 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff6 g6 F6 VDD VDD pmos_lvt l=20n nfin=1
-Nleg7 VCN g7 VDD VDD pmos_rvt l=20n nfin=13
+Nleg7 dn g7 VDD VDD pmos_rvt l=20n nfin=13
 Npass7 g7 F7 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff7 g7 F7 VDD VDD pmos_lvt l=20n nfin=1
-Nleg8 VCN g8 VDD VDD pmos_rvt l=20n nfin=14
+Nleg8 dn g8 VDD VDD pmos_rvt l=20n nfin=14
 Npass8 g8 F8 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff8 g8 F8 VDD VDD pmos_lvt l=20n nfin=1
-Nleg9 VCN g9 VDD VDD pmos_rvt l=20n nfin=16
+Nleg9 dn g9 VDD VDD pmos_rvt l=20n nfin=16
 Npass9 g9 F9 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff9 g9 F9 VDD VDD pmos_lvt l=20n nfin=1
-Nleg10 VCN g10 VDD VDD pmos_rvt l=20n nfin=16
+Nleg10 dn g10 VDD VDD pmos_rvt l=20n nfin=16
 Npass10 g10 F10 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff10 g10 F10 VDD VDD pmos_lvt l=20n nfin=1
-Nleg11 VCN g11 VDD VDD pmos_rvt l=20n nfin=18
+Nleg11 dn g11 VDD VDD pmos_rvt l=20n nfin=18
 Npass11 g11 F11 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff11 g11 F11 VDD VDD pmos_lvt l=20n nfin=1
-Nleg12 VCN g12 VDD VDD pmos_rvt l=20n nfin=19
+Nleg12 dn g12 VDD VDD pmos_rvt l=20n nfin=19
 Npass12 g12 F12 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff12 g12 F12 VDD VDD pmos_lvt l=20n nfin=1
-Nleg13 VCN g13 VDD VDD pmos_rvt l=20n nfin=21
+Nleg13 dn g13 VDD VDD pmos_rvt l=20n nfin=21
 Npass13 g13 F13 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff13 g13 F13 VDD VDD pmos_lvt l=20n nfin=1
-Nleg14 VCN g14 VDD VDD pmos_rvt l=20n nfin=22
+Nleg14 dn g14 VDD VDD pmos_rvt l=20n nfin=22
 Npass14 g14 F14 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff14 g14 F14 VDD VDD pmos_lvt l=20n nfin=1
-Nleg15 VCN g15 VDD VDD pmos_rvt l=20n nfin=24
+Nleg15 dn g15 VDD VDD pmos_rvt l=20n nfin=24
 Npass15 g15 F15 ITRIM VSS nmos_slvt l=20n nfin=4
 Noff15 g15 F15 VDD VDD pmos_lvt l=20n nfin=1
 
 * starve bias
 * Both diodes match the ring's starve devices (lvt, 32 fins) one to one.
-Nvcn VCN VCN VSS VSS nmos_lvt l=20n nfin=32
-Ncopy VCP VCN VSS VSS nmos_lvt l=20n nfin=32
-Nvcp VCP VCP VDD VDD pmos_lvt l=20n nfin=32
+Nvcn dn dn VSS VSS nmos_lvt l=20n nfin=32
+Ncopy dp dn VSS VSS nmos_lvt l=20n nfin=32
+Nvcp dp dp VDD VDD pmos_lvt l=20n nfin=32
 
 * decoupling to the rail each node follows
-Cvcn VCN VSS {200f*cscale}
-Cvcp VCP VDD {200f*cscale}
+Cvcn dn VSS {200f*cscale}
+Cvcp dp VDD {200f*cscale}
 Citrim ITRIM VDD {500f*cscale}
+
+* filter control
+Nfilt_p filtb FILT VDD VDD pmos_lvt l=20n nfin=2
+Nfilt_n filtb FILT VSS VSS nmos_lvt l=20n nfin=2
+
+* starve-line filter, one pole near 1 MHz
+* Injection corrects phase but not frequency, so the chain's noise passes as y T / beta; 10 pF a line keeps
+* the filter's own kT/C near 1.2 ps at the slow corners. R feeds each line from its diode.
+Rfn dn VCN {16k*rscale}
+Rfp dp VCP {16k*rscale}
+
+* bypass, closed while FILT is low
+* The line is then the diode node, as fast as an unfiltered line: 24 slvt fins a side are about 0.5 to
+* 1 kohm at mid-rail, small beside the diode's 1/gm.
+Nbyn_n VCN filtb dn VSS nmos_slvt l=20n nfin=24
+Nbyn_p VCN FILT dn VDD pmos_slvt l=20n nfin=24
+Nbyp_n VCP filtb dp VSS nmos_slvt l=20n nfin=24
+Nbyp_p VCP FILT dp VDD pmos_slvt l=20n nfin=24
+
+* filter capacitors, switched at their rail plates
+* Anything in series with a capacitor sets a white floor 4kT Rsw on the line above the pole, so the switch
+* sits at the rail plate with full gate drive: 320 slvt fins are about 21 ohm at ss_hot. Each split
+* capacitor to the other rail makes the line follow VDD by its share above the pole (supply compensation).
+* While FILT is low the plates float on Rb, which keeps the capacitors charged to the line (320 ns) and
+* loads the bypassed line by only Rb through the capacitor.
+Ccn VCN bn {9p*cscale}
+Nswn bn FILT VSS VSS nmos_slvt l=20n nfin=288
+Rbn bn VSS {32k*rscale}
+Ccn_split VCN bns {1p*cscale}
+Nswn_split bns filtb VDD VDD pmos_slvt l=20n nfin=48
+Rbn_split bns VDD {288k*rscale}
+Ccp VCP bp {9p*cscale}
+Nswp bp filtb VDD VDD pmos_slvt l=20n nfin=432
+Rbp bp VDD {32k*rscale}
+Ccp_split VCP bps {1p*cscale}
+Nswp_split bps FILT VSS VSS nmos_slvt l=20n nfin=32
+Rbp_split bps VSS {288k*rscale}
 
 * wire loads
 Cwitrim ITRIM VSS {cwire}
 Cwvcn VCN VSS {cwire}
 Cwvcp VCP VSS {cwire}
+Cwdn dn VSS {cwire}
+Cwdp dp VSS {cwire}
+Cwfiltb filtb VSS {cwire}
+Cwbn bn VSS {cwire}
+Cwbns bns VSS {cwire}
+Cwbp bp VSS {cwire}
+Cwbps bps VSS {cwire}
 Cg1 g1 VSS {cwire}
 Cg2 g2 VSS {cwire}
 Cg3 g3 VSS {cwire}

@@ -2,23 +2,31 @@
 .subckt sl_trimdac VDD VSS VBN T0 T1 T2 T3 T4 T5 T6 T7 ITRIM
 
 * minimum leg
-* four times the unit density, so 100 uA fits in 5264 fins; the drop across the resistor
-* shrinks by the PTAT term n*UT*ln(4) that the beta multiplier also produces, so Imin tracks the bits
+* four times the unit density, 57 uA in 3000 fins; the drop across the resistor shrinks by the PTAT
+* term n*UT*ln(4) that the beta multiplier also produces, so Imin tracks the bits
 * switch tied on, same current per fin as bit 7, to match the bits' drain voltage
-Nmin_switch drain_min VDD ITRIM VSS nmos_rvt l=20n nfin=164
-Nmin_1 drain_min VBN mid_min VSS nmos_rvt l=20n nfin=5264
-Nmin_2 mid_min VBN source_min VSS nmos_rvt l=20n nfin=5264
-Rmin source_min VSS {815*rscale}
+Nmin_switch drain_min VDD ITRIM VSS nmos_rvt l=20n nfin=94
+Nmin_1 drain_min VBN mid_min VSS nmos_rvt l=20n nfin=3000
+Nmin_2 mid_min VBN source_min VSS nmos_rvt l=20n nfin=3000
+Rmin source_min VSS {1430*rscale}
+
+* supply share of the minimum current
+* ITRIM sits a diode's drop below VDD, so this resistor's 43 uA (tt) rises with VDD, about 2.3% for 1% of
+* VDD. It carries 41% of the band DAC's current at mid trim, which moves the starve current 0.95% for 1%
+* of VDD and cancels the ring's slowing as its swing grows (S at DC near -0.6 without it). The split
+* capacitors on the filtered starve lines do the same above the filter's pole.
+Rshare ITRIM VSS {10k*rscale}
 
 * dump node
-* An off bit's current goes here instead of ITRIM. A quarter-size copy of the minimum leg keeps
-* a quarter-size reference diode at ITRIM's current density, so the dump sits within a few mV of
-* ITRIM at every code and a bit's drain does not move when it is switched.
+* An off bit's current goes here instead of ITRIM. A quarter-size copy of the minimum leg and its
+* share keeps a quarter-size reference diode at ITRIM's current density, so the dump sits within a
+* few mV of ITRIM at every code and a bit's drain does not move when it is switched.
 Ndump_diode dump dump VDD VDD pmos_rvt l=20n nfin=108
-Nbase_switch drain_base VDD dump VSS nmos_rvt l=20n nfin=41
-Nbase_1 drain_base VBN mid_base VSS nmos_rvt l=20n nfin=1316
-Nbase_2 mid_base VBN source_base VSS nmos_rvt l=20n nfin=1316
-Rbase source_base VSS {3260*rscale}
+Nbase_switch drain_base VDD dump VSS nmos_rvt l=20n nfin=23
+Nbase_1 drain_base VBN mid_base VSS nmos_rvt l=20n nfin=750
+Nbase_2 mid_base VBN source_base VSS nmos_rvt l=20n nfin=750
+Rbase source_base VSS {5720*rscale}
+Rshare_base dump VSS {40k*rscale}
 
 * bit 7
 * unit is the bias's degenerated stack at 4.75 nA per fin; with 0.12 V on the resistor a 10 mV

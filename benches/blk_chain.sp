@@ -19,6 +19,9 @@ Rbias_en vdd bias_en 1k
 Rref 0 ref 1k
 Rinj_en 0 inj_en 1k
 Rpause 0 pause 1k
+* starve-line filter: bypassed (filt=0) for the tables, in (filt=1) for the supply runs
+Vfilt filt_source 0 {filt*vdd}
+Rfilt filt_source filt 1k
 
 * ring reset released after 200 ps
 Vrst rst_code 0 PWL(0 1 200p 1 215p 0)
@@ -29,7 +32,7 @@ Rrst rst_source rst 1k
 Xbias vdd 0 bias_en vbn sl_bias
 Xtrim vdd 0 vbn t0 t1 t2 t3 t4 t5 t6 t7 itrim_dac sl_trimdac
 Vitrim itrim itrim_dac 0
-Xfsdac vdd 0 itrim f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 0 vcp vcn sl_fsdac
+Xfsdac vdd 0 itrim f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 filt vcp vcn sl_fsdac
 
 * ring and the cells it drives
 Xring vdd 0 vcp vcn pause rst ninj ckdiv ckbuf sl_ring

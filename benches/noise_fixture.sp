@@ -1,4 +1,4 @@
-* noise bench fixture: bias, trim DAC, band DAC, ring and injector at one code
+* noise bench fixture: bias, trim DAC, band DAC, ring and injector at one code, the starve-line filter in
 * Included by noise_isf.sp and noise_chain.sp. The divider and retain gate are left out because their
 * dynamic nodes leave the cold operating point ill-posed; the ring's taps keep their inputs off the ring
 * nodes, so their clock gates alone load CKDIV and CKBUF.
@@ -19,6 +19,9 @@ Xpause pause noise_pin level=0
 * With EN low its inner nets have no path to a rail, and the operating point at ss_cold ends in NaN.
 Xref ref noise_pin level=0
 Xinj_en inj_en noise_pin level={vdd}
+
+* starve-line filter in, as in a tracking loop
+Xfilt filt noise_pin level={vdd}
 
 * trim and band codes
 Xt0 t0 noise_pin level={vdd*(floor(trim/1)-2*floor(trim/2))}
@@ -52,7 +55,7 @@ Rrst rstsrc rst 1k
 * bias and tuning chain, ring, injector
 Xbias vdd 0 bias_en vbn sl_bias
 Xtrim vdd 0 vbn t0 t1 t2 t3 t4 t5 t6 t7 itrim sl_trimdac
-Xfsdac vdd 0 itrim f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 0 vcp vcn sl_fsdac
+Xfsdac vdd 0 itrim f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 filt vcp vcn sl_fsdac
 Xring vdd 0 vcp vcn pause rst ninj ckdiv ckbuf sl_ring
 Xinj vdd 0 ref inj_en vcn ninj refb sl_inj
 

@@ -15,7 +15,7 @@ sealock noise bench: free-running ring with charge kicks, for its impulse sensit
 .tran {tmax} {tstop} 0 {tmax}
 .control
 run
-wrdata waves.txt v(xring.n1) v(xring.n2) v(ninj) v(xring.n4) v(xring.n5) v(vcn) v(vcp)
+wrdata waves.txt v(xring.n1) v(xring.n2) v(ninj) v(xring.n4) v(xring.n5) v(vcn) v(vcp) i(vdd)
 let t_end = time[length(time) - 1]
 print t_end
 echo sealock_deck_done

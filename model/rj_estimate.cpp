@@ -82,6 +82,18 @@ double locked_jitter(const std::function<double(double)>& s_y, double beta, doub
   return integrated_rms(shaped, f1, f2);
 }
 
+double pole_share(double pole_hz, double f1, double f2) {
+  if (!(pole_hz > 0) || !(f1 >= 0 && f2 > f1)) throw MeasureError("the pole's band is not ascending");
+  return 2 / kPi * (std::atan(f2 / pole_hz) - std::atan(f1 / pole_hz));
+}
+
+double ktc_jitter(double t_ref, double beta, double kelvin, double c, double kn, double kp, double share) {
+  if (!(t_ref > 0 && beta > 0 && beta <= 1 && kelvin > 0 && c > 0 && share >= 0 && share <= 1))
+    throw MeasureError("the kT/C estimate needs a positive period, temperature and capacitance, beta in (0, 1]");
+  const double boltzmann = 1.380649e-23;
+  return t_ref / beta * std::sqrt(share * boltzmann * kelvin / c * (kn * kn + kp * kp));
+}
+
 double phase_noise_dbc(double time_psd, double f0) {
   double w0 = 2 * kPi * f0;
   return 10 * std::log10(0.5 * w0 * w0 * time_psd);

@@ -46,6 +46,14 @@ double integrated_rms(const std::function<double(double)>& psd, double f1, doubl
 // Integrated random jitter in s of the injected ring, free-running frequency noise s_y, over f1..f2
 double locked_jitter(const std::function<double(double)>& s_y, double beta, double t_ref, double f1, double f2);
 
+// Share of a one-pole filter's kT/C noise power that falls between f1 and f2: (2/pi)(atan(f2/fp) - atan(f1/fp))
+double pole_share(double pole_hz, double f1, double f2);
+
+// Random jitter of the injected ring from a starve-line filter's kT/C, common to every stage:
+//   x^2 = (T / beta)^2 x share x kT/C x (kn^2 + kp^2)
+// kn and kp the fractional frequency change per volt on each line (1/V), C a line, share from pole_share
+double ktc_jitter(double t_ref, double beta, double kelvin, double c, double kn, double kp, double share);
+
 // Single-sideband phase noise in dBc/Hz of a time-error PSD (s^2/Hz) at carrier f0
 double phase_noise_dbc(double time_psd, double f0);
 

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <complex>
 #include <functional>
 #include <iostream>
 #include <string>
@@ -178,6 +179,60 @@ int main() {
           "an unexpected parameter fails");
     check(throws([&] { gate_loads(cells, "sl_z", "CK", "ckdiv"); }), "a missing cell fails");
     check(throws([&] { gate_loads(cells, "sl_x", "CLK", "ckdiv"); }), "a port with no device fails");
+  }
+
+  // Supply sensitivity at DC from frequencies at the supply 1% up and 1% down
+  {
+    double f = 4e9, s_true = -0.5;
+    double up = f * std::pow(1.01, s_true), down = f * std::pow(0.99, s_true);
+    check(near(sensitivity_from_pair(up, down, 0.01), -0.5, 1e-9), "S at DC of -0.5 from the pair, with its sign");
+    check(near(sensitivity_from_pair(down, up, 0.01), 0.5, 1e-9), "the pair swapped gives +0.5");
+    check(throws([] { sensitivity_from_pair(0, 4e9, 0.01); }), "a run with no frequency fails");
+    check(throws([] { sensitivity_from_pair(4e9, 4e9, 0); }), "a zero step fails");
+  }
+
+  // S at 1 MHz between DC and 20 MHz through the filter's one pole: a chain whose S is s_high above the pole and
+  // s_dc below it, sampled at 20 MHz, gives back s_high + (s_dc - s_high) / (1 + j f / pole) at 1 MHz
+  {
+    const double pole = 1e6;
+    auto model = [&](double s_dc, std::complex<double> s_high, double f) {
+      return s_high + (s_dc - s_high) / std::complex<double>(1.0, f / pole);
+    };
+    std::complex<double> s_high(-0.1, 0.05);
+    double s_dc = 0.4;
+    auto at20 = model(s_dc, s_high, 20e6);
+    auto got = sensitivity_between(s_dc, at20, 20e6, pole, 1e6);
+    auto expected = model(s_dc, s_high, 1e6);
+    check(std::abs(got - expected) < 1e-12, "S at 1 MHz from DC, 20 MHz and the pole");
+    check(near(got.real(), 0.125, 1e-12) && near(got.imag(), -0.225, 1e-12) && near(got.imag(), -0.25 + 0.075, 1e-12),
+          "S at the pole: s_high plus half of the step, 45 degrees late (0.125 - 0.225 j)");
+    check(near(std::abs(sensitivity_between(s_dc, at20, 20e6, pole, 1e-3) - s_dc), 0, 1e-6), "S near DC is s_dc");
+    auto flat = sensitivity_between(-0.3, std::complex<double>(-0.3, 0), 20e6, pole, 1e6);
+    check(near(flat.real(), -0.3, 1e-12) && near(flat.imag(), 0, 1e-12), "a flat S stays flat");
+    check(throws([&] { sensitivity_between(s_dc, at20, 20e6, 0, 1e6); }), "a pole of zero fails");
+  }
+
+  // SPICE numbers and the filter's pole from the netlist and the corner header
+  {
+    check(near(spice_number("16k"), 16e3, 1e-9) && near(spice_number("9.55p"), 9.55e-12, 1e-24) &&
+              near(spice_number("1meg"), 1e6, 1e-6) && near(spice_number("0.45P"), 0.45e-12, 1e-24),
+          "SPICE numbers with suffixes");
+    check(throws([] { spice_number("16q"); }), "an unknown suffix fails");
+    check(throws([] { spice_number("k16"); }), "a word fails");
+    std::string header = "* tt\n.temp 27\n.param vdd=0.7\n.param rscale=1.15\n.param cscale=0.85\n";
+    std::string cells = ".subckt sl_fsdac VDD VSS ITRIM FILT VCP VCN\nRfn dn VCN {16k*rscale}\nCcn VCN bn {9.55p*cscale}\n"
+                        "Ccn_split VCN bns {0.45p*cscale}\n.ends sl_fsdac\n";
+    FilterValues v = filter_values(cells, header);
+    check(near(v.r, 18.4e3, 1e-6) && near(v.c, 8.5e-12, 1e-20) && near(v.kelvin, 300.15, 1e-9),
+          "the filter's R and C scaled by the corner, and its temperature");
+    check(near(filter_pole_hz(cells, header), 1 / (2 * M_PI * 18.4e3 * 8.5e-12), 1e-6), "the filter's pole");
+    std::string no_split = ".subckt sl_fsdac VDD VSS\nRfn dn VCN {16k*rscale}\nCcn VCN bn {9.55p*cscale}\n.ends\n";
+    check(throws([&] { filter_pole_hz(no_split, header); }), "a missing capacitor fails");
+    check(throws([&] { filter_pole_hz(cells, "* tt\n.temp 27\n.param rscale=1.15\n"); }), "a missing scale fails");
+    std::string garbled = ".subckt sl_fsdac VDD VSS\nRfn dn VCN 16k*rscale\nCcn VCN bn {9.55p*cscale}\n"
+                          "Ccn_split VCN bns {0.45p*cscale}\n.ends\n";
+    check(throws([&] { filter_pole_hz(garbled, header); }), "a value without braces fails");
+    check(throws([&] { filter_values(cells, ".param rscale=1.15\n.param cscale=0.85\n"); }), "a header with no .temp fails");
   }
 
   std::cout << passed << " passed, " << failed << " failed" << std::endl;

@@ -172,6 +172,20 @@ int main() {
     check(throws([&] { read_table(empty); }), "an empty table fails");
   }
 
+  // The filter's kT/C: a one-pole share of 0.495 from 1 to 125 MHz at a 1 MHz pole, and the jitter of 10 pF at
+  // kn 14.6 /V and kp -9.49 /V, beta 0.727, 233 K: (T / beta) sqrt(share kT/C (kn^2 + kp^2)) = 1.21 ps
+  {
+    check(near(pole_share(1e6, 1e6, 125e6), 0.4949, 2e-4), "a 1 MHz pole leaves 0.495 of kT/C in 1 to 125 MHz");
+    check(near(pole_share(1e6, 0, 1e12), 1, 1e-6), "the whole band holds all of kT/C");
+    double x = ktc_jitter(4e-9, 0.727, 233.15, 10e-12, 14.6, -9.49, pole_share(1e6, 1e6, 125e6));
+    check(near(x, 1.209e-12, 1e-3), "kT/C jitter of 10 pF at ss_cold's sensitivities");
+    double quarter = ktc_jitter(4e-9, 0.727, 233.15, 40e-12, 14.6, -9.49, 0.4949);
+    check(near(quarter, x / 2, 1e-9), "four times the capacitance halves it");
+    check(throws([] { ktc_jitter(4e-9, 0, 300, 1e-11, 14.6, -9.5, 0.5); }), "beta of zero fails");
+    check(throws([] { ktc_jitter(4e-9, 0.7, 300, 0, 14.6, -9.5, 0.5); }), "no capacitance fails");
+    check(throws([] { pole_share(1e6, 2e6, 1e6); }), "a band that does not ascend fails");
+  }
+
   std::cout << passed << " passed, " << failed << " failed" << std::endl;
   return failed == 0 ? 0 : 1;
 }

@@ -2,6 +2,7 @@
 #include "commands.hpp"
 #include "noise.hpp"
 #include "part_align.hpp"
+#include "part_chain.hpp"
 #include "rj_estimate.hpp"
 
 #include <algorithm>
@@ -23,7 +24,11 @@ const std::vector<std::string> kNoiseCells = {"sl_bias", "sl_trimdac", "sl_fsdac
 
 // Ring nodes in stage order, as the decks name them (n3 is the injected port)
 const std::vector<std::string> kRingNodes = {"xring.n1", "xring.n2", "ninj", "xring.n4", "xring.n5"};
-const std::vector<std::string> kWaves = {"n1", "n2", "n3", "n4", "n5", "vcn", "vcp"};
+const std::vector<std::string> kWaves = {"n1", "n2", "n3", "n4", "n5", "vcn", "vcp", "idd"};
+constexpr size_t kHeldWaves = 7;  // the ring nodes and the starve lines, held at each .noise point
+
+// sl_fsdac's starve-line filter: its resistors and the switches at its capacitors' rail plates
+const std::set<std::string> kFilterDevices = {"rfn", "rfp", "nswn", "nswn_split", "nswp", "nswp_split"};
 
 // Instances of noise_ring.sp: top-level nets on each cell's ports, in port order
 const std::map<std::string, std::vector<std::string>> kRingInstances = {
@@ -455,6 +460,21 @@ int run_noise(const Setup& s) {
     if (n3.size() < 3) throw MeasureError("the check run has too few n3 edges");
     t_clean = n3[n3.size() - 2];
   }
+  // Core power at the code: the fixture's core supply (bias, DACs, ring, injector) over the last three whole
+  // periods of the check run; the loads run from their own supply
+  double core_power = 0;
+  {
+    double t0 = t_clean - 3 * period, sum = 0;
+    if (t0 < clean.time.front()) throw MeasureError("the check run is too short for the core's current");
+    const auto& idd = clean.at("idd");
+    for (size_t i = 1; i < clean.time.size(); ++i) {
+      double a = std::max(clean.time[i - 1], t0), b = std::min(clean.time[i], t_clean);
+      if (b > a) sum += -0.5 * (idd[i - 1] + idd[i]) * (b - a);
+    }
+    core_power = vdd * sum / (t_clean - t0);
+    if (!(core_power > 0)) throw MeasureError("the core draws no current at the code");
+    std::cout << "core_power_mw = " << core_power * 1e3 << "\n";
+  }
   std::vector<double> fall_x(5), rise_x(5);
   for (const auto& series : clean_series) {
     double x = -1;
@@ -574,7 +594,7 @@ int run_noise(const Setup& s) {
   points << ".control\n";
   std::vector<double> phase(kBiasPoints);
   for (int i = 0; i < kBiasPoints; ++i) phase[i] = static_cast<double>(i) / kBiasPoints;
-  for (size_t c = 0; c < kWaves.size(); ++c) {
+  for (size_t c = 0; c < kHeldWaves; ++c) {
     std::string name = c < 5 ? "point_n" + std::to_string(c + 1) : "point_" + kWaves[c];
     // One assignment a value: compose reads "0.004 -0.002" as a difference
     points << "let " << name << " = vector(" << kBiasPoints << ")\n";
@@ -661,6 +681,7 @@ int run_noise(const Setup& s) {
     if (name.rfind("onoise_", 0) != 0 || name == "onoise_spectrum") continue;
     if (!devices.count(name)) continue;
     std::string instance = name.substr(9, name.find('.', 9) - 9);
+    if (instance == "xfsdac" && kFilterDevices.count(name.substr(name.find('.', 9) + 1))) instance = "filter";
     chain_rank.push_back({values[at_10mhz] * values[at_10mhz], name.substr(7)});
     auto& sum = by_cell[instance];
     sum.resize(chain_f.size(), 0.0);
@@ -671,7 +692,7 @@ int run_noise(const Setup& s) {
   for (size_t i = 0; i < chain_f.size(); ++i) {
     double cells_sum = 0;
     for (const auto& [instance, sum] : by_cell)
-      if (instance != "xring") cells_sum += sum[i];
+      if (instance != "xring" && instance != "filter") cells_sum += sum[i];
     chain.psd.push_back(cells_sum);
     total[i] = spectrum[i] * spectrum[i];
   }
@@ -683,6 +704,11 @@ int run_noise(const Setup& s) {
     std::cout << " " << chain_rank[i].second << " " << std::lround(100 * chain_rank[i].first / chain.psd[at_10mhz]) << "%";
   std::cout << "\n";
 
+  // The filter's own noise, its resistors and rail-plate switches
+  if (!by_cell.count("filter")) throw MeasureError("no noise from the starve-line filter's devices");
+  Spectrum filter{chain_f, by_cell["filter"]};
+  check_spectrum(filter, "the filter's frequency noise");
+
   // Each cell of the chain on its own
   std::map<std::string, Spectrum> cell_spectrum;
   for (const std::string instance : {"xbias", "xtrim", "xfsdac"}) {
@@ -691,13 +717,20 @@ int run_noise(const Setup& s) {
     check_spectrum(cell_spectrum[instance], "the noise of " + kInstanceCell.at(instance));
   }
 
+  // The filter's kT/C by its closed form, beside its .noise figure
+  FilterValues filter_rc = filter_values(cells, read_text(s.header));
+  double ktc_estimate = ktc_jitter(kRefPeriod, beta, filter_rc.kelvin, filter_rc.c, kn, kp,
+                                   pole_share(1 / (2 * M_PI * filter_rc.r * filter_rc.c), kBandLow, kBandHigh));
+
   // Shape by the injection and integrate
   double t_ring = 1.0 / code.f;
   auto ring_sy = [&](double f) { return ring_white + ring_flicker / f; };
   auto chain_sy = [&](double f) { return chain.at(f); };
-  auto total_sy = [&](double f) { return ring_sy(f) + chain.at(f); };
+  auto filter_sy = [&](double f) { return filter.at(f); };
+  auto total_sy = [&](double f) { return ring_sy(f) + chain.at(f) + filter.at(f); };
   double rj_ring = locked_jitter(ring_sy, beta, kRefPeriod, kBandLow, kBandHigh);
   double rj_chain = locked_jitter(chain_sy, beta, kRefPeriod, kBandLow, kBandHigh);
+  double rj_filter = locked_jitter(filter_sy, beta, kRefPeriod, kBandLow, kBandHigh);
   double rj = locked_jitter(total_sy, beta, kRefPeriod, kBandLow, kBandHigh);
   for (const auto& [instance, spectrum] : cell_spectrum) {
     auto cell_sy = [&](double f) { return spectrum.at(f); };
@@ -709,13 +742,17 @@ int run_noise(const Setup& s) {
             << "pn_free_1mhz_dbc = " << phase_noise_dbc(total_sy(1e6) / std::pow(2 * M_PI * 1e6, 2), code.f) << "\n"
             << "rj_ring_ps = " << rj_ring * 1e12 << "\n"
             << "rj_chain_ps = " << rj_chain * 1e12 << "\n"
+            << "rj_filter_ps = " << rj_filter * 1e12 << "\n"
+            << "rj_filter_ktc_estimate_ps = " << ktc_estimate * 1e12 << "\n"
             << "rj_ps = " << rj * 1e12 << "\n"
+            << "fom_db = " << 10 * std::log10(rj * rj * core_power / 1e-3) << "\n"
+            << "core power from the check run's core supply current at the code, rj_ps over 1 to 125 MHz\n"
             << "random jitter, 1 to 125 MHz, is an estimate from the ring's impulse sensitivity and .noise (schematic, corner "
             << s.corner << ")\n";
 
   Table table;
   table.columns = {"f_hz",          "ring_free_dbc",   "chain_free_dbc",  "ring_locked_dbc", "chain_locked_dbc",
-                   "bias_locked_dbc", "trim_locked_dbc", "band_locked_dbc", "total_locked_dbc"};
+                   "bias_locked_dbc", "trim_locked_dbc", "band_locked_dbc", "total_locked_dbc", "filter_locked_dbc"};
   for (int i = 0; i <= 40; ++i) {
     double f = kBandLow * std::pow(kBandHigh / kBandLow, i / 40.0);
     double free = 1.0 / std::pow(2 * M_PI * f, 2), shape = injection_shaping(f, beta, kRefPeriod);
@@ -727,7 +764,7 @@ int run_noise(const Setup& s) {
     };
     table.rows.push_back({f, phase_noise_dbc(ring_sy(f) * free, code.f), phase_noise_dbc(chain_sy(f) * free, code.f),
                           locked(ring_sy), locked(chain_sy), cell("xbias"), cell("xtrim"), cell("xfsdac"),
-                          locked(total_sy)});
+                          locked(total_sy), locked(filter_sy)});
   }
   std::ostringstream comment;
   comment << "phase noise by source at " << code.f * 1e-9 << " GHz, free-running and injected (beta " << beta

@@ -5,6 +5,7 @@
 #include <array>
 #include <cctype>
 #include <cmath>
+#include <complex>
 #include <iostream>
 #include <map>
 #include <sstream>
@@ -120,7 +121,7 @@ struct ChainWaves {
 // One run of blk_chain.sp over the segments; edges are NINJ's falls through half the supply
 ChainWaves run_chain(const Setup& s, const std::string& cells, const std::string& folder,
                      const std::vector<ChainSegment>& segments, double tmax, double ripple, double t_ripple,
-                     double longest = kLongestStep) {
+                     double longest = kLongestStep, bool filter = false, double vdd_scale = 1) {
   for (const auto& g : segments)
     if (g.band < 0 || g.band > 15 || g.trim < 0 || g.trim > 255 || !(g.start < g.measure_from && g.measure_from < g.end))
       throw MeasureError("a chain segment is out of range");
@@ -129,7 +130,10 @@ ChainWaves run_chain(const Setup& s, const std::string& cells, const std::string
   auto params = [&](double step) {
     std::ostringstream p;
     p << ".param tstop=" << tstop << " tmax=" << step << "\n"
-      << ".param ripple=" << ripple << " fripple=" << kRippleFrequency << " tripple=" << t_ripple << "\n";
+      << ".param ripple=" << ripple << " fripple=" << kRippleFrequency << " tripple=" << t_ripple << "\n"
+      << ".param filt=" << (filter ? 1 : 0) << "\n";
+    // A later .param replaces the corner's supply: the deck reads params.sp after corner.sp
+    if (vdd_scale != 1) p << ".param vdd=" << header_vdd(read_text(s.header)) * vdd_scale << "\n";
     return p.str();
   };
   prepare_folder(s, folder, cells, params(tmax));
@@ -533,23 +537,134 @@ TunePoint chain_code(const Setup& s, const std::string& cells, double target_hz)
   return {band, trim, f_band};
 }
 
-double supply_sensitivity(const Setup& s, const std::string& cells, int band, int trim) {
+SupplySensitivity supply_sensitivity(const Setup& s, const std::string& cells, int band, int trim) {
   double vdd = header_vdd(read_text(s.header));
+  std::string tag = "_b" + std::to_string(band) + "_t" + std::to_string(trim);
+  double tmax = 1.0 / (kStepsPerCycle * kTarget * 1.12);
+  SupplySensitivity out;
+
+  // DC: the supply 1% up and 1% down, each from its own operating point, the filter in
+  // The ring's start puts the same small charge on the filtered lines in both runs, so it cancels in the ratio.
+  const double t_dc_from = 3e-9, t_dc_to = 8e-9, step = 0.01;
+  std::vector<double> f_dc;
+  for (double scale : {1 + step, 1 - step}) {
+    ChainSegment g{band, trim, 0, t_dc_from, t_dc_to};
+    std::string folder = s.dir + "/chain_supply_dc" + (scale > 1 ? std::string("_up") : std::string("_down")) + tag;
+    ChainWaves c = run_chain(s, cells, folder, {g}, tmax, 0, 0, 4e-12, true, scale);
+    f_dc.push_back(1.0 / fit_period(c.edges, t_dc_from, t_dc_to));
+  }
+  out.dc = sensitivity_from_pair(f_dc[0], f_dc[1], step);
+
+  // 20 MHz: a 5 mV ripple on the nominal supply, the filter in
   const double t_ripple = 0, t_fit = 5e-9;
   double t_stop = t_fit + 1.0 / kRippleFrequency;
   ChainSegment g{band, trim, 0, t_fit, t_stop};
-  ChainWaves c = run_chain(s, cells, s.dir + "/chain_supply_b" + std::to_string(band) + "_t" + std::to_string(trim),
-                           {g}, 1.0 / (kStepsPerCycle * kTarget * 1.12), kRippleAmplitude, t_ripple, 4e-12);
+  ChainWaves c = run_chain(s, cells, s.dir + "/chain_supply" + tag, {g}, tmax, kRippleAmplitude, t_ripple, 4e-12, true);
   Modulation m = fit_modulation(c.edges, t_fit, t_stop, kRippleFrequency, t_ripple);
   if (std::fabs(std::log(m.f0 / kTarget)) > 0.04)
     throw MeasureError("the supply run's code is " + fixed(m.f0 * 1e-9) + " GHz, not near 4 GHz");
   double relative = kRippleAmplitude / vdd;
-  double magnitude = std::hypot(m.in_phase, m.quadrature) / relative;
-  double s_vdd = m.in_phase < 0 ? -magnitude : magnitude;
-  std::cout << "s_vdd_in_phase = " << m.in_phase / relative << "\n"
-            << "s_vdd_quadrature = " << m.quadrature / relative << "\n"
-            << "s_vdd_f_ghz = " << m.f0 * 1e-9 << "\n";
-  return s_vdd;
+  out.in_phase = m.in_phase / relative;
+  out.quadrature = m.quadrature / relative;
+  out.f0 = m.f0;
+  out.pole_hz = filter_pole_hz(cells, read_text(s.header));
+  auto at_1mhz = sensitivity_between(out.dc, {out.in_phase, out.quadrature}, kRippleFrequency, out.pole_hz, 1e6);
+  out.at_1mhz = at_1mhz.real() < 0 ? -std::abs(at_1mhz) : std::abs(at_1mhz);
+  return out;
+}
+
+double SupplySensitivity::at_ripple() const {
+  double magnitude = std::hypot(in_phase, quadrature);
+  return in_phase < 0 ? -magnitude : magnitude;
+}
+
+double sensitivity_from_pair(double f_up, double f_down, double step) {
+  if (!(f_up > 0 && f_down > 0) || !(step > 0 && step < 0.5)) throw MeasureError("the DC supply runs found no frequency");
+  return std::log(f_up / f_down) / std::log((1 + step) / (1 - step));
+}
+
+std::complex<double> sensitivity_between(double s_dc, std::complex<double> s_measured, double f_measured, double pole_hz,
+                                         double f) {
+  if (!(pole_hz > 0) || !(f_measured > 0) || !(f > 0)) throw MeasureError("the filter's pole and the frequencies must be positive");
+  auto low_pass = [&](double x) { return 1.0 / std::complex<double>(1.0, x / pole_hz); };
+  std::complex<double> h = low_pass(f_measured);
+  std::complex<double> s_high = (s_measured - s_dc * h) / (1.0 - h);
+  return s_high + (s_dc - s_high) * low_pass(f);
+}
+
+double spice_number(const std::string& text) {
+  static const std::vector<std::pair<std::string, double>> suffixes = {
+      {"meg", 1e6}, {"t", 1e12}, {"g", 1e9}, {"k", 1e3}, {"m", 1e-3}, {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}};
+  size_t used = 0;
+  double value = 0;
+  try {
+    value = std::stod(text, &used);
+  } catch (const std::exception&) {
+    throw MeasureError("'" + text + "' is not a number");
+  }
+  std::string rest = text.substr(used);
+  for (auto& ch : rest) ch = static_cast<char>(std::tolower(ch));
+  if (rest.empty()) return value;
+  for (const auto& [name, scale] : suffixes)
+    if (rest == name) return value * scale;
+  throw MeasureError("'" + text + "' has an unknown suffix");
+}
+
+FilterValues filter_values(const std::string& cells, const std::string& header) {
+  // corner scales from the header's .param lines
+  std::map<std::string, double> params;
+  std::istringstream h(header);
+  for (std::string line; std::getline(h, line);) {
+    std::istringstream f(line);
+    std::string first, item;
+    f >> first;
+    if (first == ".temp" && f >> item) params["temp"] = spice_number(item);
+    if (first != ".param") continue;
+    while (f >> item) {
+      auto eq = item.find('=');
+      if (eq != std::string::npos) params[item.substr(0, eq)] = spice_number(item.substr(eq + 1));
+    }
+  }
+  // a value {number*scale} of a named element of sl_fsdac
+  std::map<std::string, double> values;
+  std::istringstream in(cells);
+  bool inside = false;
+  for (std::string line; std::getline(in, line);) {
+    std::istringstream f(line);
+    std::vector<std::string> w;
+    for (std::string x; f >> x;) w.push_back(x);
+    if (w.empty()) continue;
+    std::string first = w[0];
+    for (auto& ch : first) ch = static_cast<char>(std::tolower(ch));
+    if (first == ".subckt") inside = w.size() > 1 && w[1] == "sl_fsdac";
+    if (first.rfind(".ends", 0) == 0) inside = false;
+    if (!inside || w.size() != 4) continue;
+    if (first != "rfn" && first != "ccn" && first != "ccn_split") continue;
+    std::string v = w[3];
+    if (v.size() < 3 || v.front() != '{' || v.back() != '}') throw MeasureError("sl_fsdac " + w[0] + ": value not {number*scale}");
+    v = v.substr(1, v.size() - 2);
+    auto star = v.find('*');
+    double value = spice_number(v.substr(0, star));
+    if (star != std::string::npos) {
+      std::string scale = v.substr(star + 1);
+      if (!params.count(scale)) throw MeasureError("sl_fsdac " + w[0] + ": no corner value of " + scale);
+      value *= params[scale];
+    }
+    values[first] = value;
+  }
+  for (const char* name : {"rfn", "ccn", "ccn_split"})
+    if (!values.count(name)) throw MeasureError(std::string("sl_fsdac has no filter element ") + name);
+  if (!params.count("temp")) throw MeasureError("the corner header has no .temp");
+  FilterValues out;
+  out.r = values["rfn"];
+  out.c = values["ccn"] + values["ccn_split"];
+  out.kelvin = params["temp"] + 273.15;
+  return out;
+}
+
+double filter_pole_hz(const std::string& cells, const std::string& header) {
+  FilterValues v = filter_values(cells, header);
+  return 1.0 / (2 * M_PI * v.r * v.c);
 }
 
 }  // namespace sealock

@@ -4,6 +4,7 @@
 #include "bench.hpp"
 #include "tune.hpp"
 
+#include <complex>
 #include <string>
 #include <vector>
 
@@ -16,8 +17,36 @@ TunePoint chain_tune(const Setup& s, const std::string& cells, double target_hz)
 // Band and trim for a target from a quick scan: bands 4, 8 and 12 at mid trim, the band between them by
 // ln f, and the trim from the table's step a code; within about a dozen codes of the table's choice
 TunePoint chain_code(const Setup& s, const std::string& cells, double target_hz);
-// S = (df/f)/(dV/V) at one code, through bias, DACs and ring on a 5 mV, 20 MHz supply ripple
-double supply_sensitivity(const Setup& s, const std::string& cells, int band, int trim);
+// S = (df/f)/(dV/V) at one code through bias, DACs and ring, the starve-line filter in: at DC from the supply 1%
+// up and down, and on a 5 mV, 20 MHz supply ripple (in phase and in quadrature, ahead positive)
+struct SupplySensitivity {
+  double dc = 0, in_phase = 0, quadrature = 0, f0 = 0;
+  double pole_hz = 0;   // the filter's pole from its R and C
+  double at_1mhz = 0;   // magnitude, signed by the in-phase part, from dc, the ripple and the pole
+  double at_ripple() const;  // magnitude at 20 MHz, signed by the in-phase part
+};
+SupplySensitivity supply_sensitivity(const Setup& s, const std::string& cells, int band, int trim);
+
+// S from the frequencies at the supply scaled by 1 + step and 1 - step
+double sensitivity_from_pair(double f_up, double f_down, double step);
+
+// S at f between DC and a measured point above the filter's pole, taking S = s_high + (s_dc - s_high) / (1 + j f / pole):
+// s_high from the measured point, then S at f. Throws on a pole or frequency that is not positive
+std::complex<double> sensitivity_between(double s_dc, std::complex<double> s_measured, double f_measured, double pole_hz,
+                                         double f);
+
+// A SPICE number with an optional scale suffix (f p n u m k meg g t); throws on anything else
+double spice_number(const std::string& text);
+
+// The starve-line filter's R and C a line, from sl_fsdac's Rfn, Ccn and Ccn_split in the netlist, each
+// {number*scale} with the scale from the corner header's .param lines, and the corner's temperature (.temp);
+// throws when one is missing or unparsed
+struct FilterValues {
+  double r = 0, c = 0, kelvin = 0;
+};
+FilterValues filter_values(const std::string& cells, const std::string& header);
+// Its pole, 1 / (2 pi R C)
+double filter_pole_hz(const std::string& cells, const std::string& header);
 
 // One code held over [start, end); figures are taken from measure_from on
 struct ChainSegment {
