@@ -82,38 +82,57 @@ Citrim ITRIM VDD {500f*cscale}
 Nfilt_p filtb FILT VDD VDD pmos_lvt l=20n nfin=2
 Nfilt_n filtb FILT VSS VSS nmos_lvt l=20n nfin=2
 
+* engagement ramps, 8 us, reset at once when FILT falls
+* The capacitors' charge must come through the bypassed line, never through R: a stale 1 mV bled
+* through R would hold the line off by 1 mV for 160 ns, 2 ns of phase. So the rail-plate switches
+* turn on slowly while the bypass is still closed, and the bypass opens last, at mid-ramp (5.5 us).
+Rramp FILT ramp {4meg*rscale}
+Cramp ramp VSS {2p*cscale}
+Nramp_reset ramp filtb VSS VSS nmos_lvt l=20n nfin=1
+Rrampb filtb rampb {4meg*rscale}
+Crampb rampb VDD {2p*cscale}
+Nrampb_reset rampb FILT VDD VDD pmos_lvt l=20n nfin=1
+
+* bypass drive, closed while the ramp is below mid-rail
+Nbyp_drive_p byp ramp VDD VDD pmos_lvt l=20n nfin=1
+Nbyp_drive_n byp ramp VSS VSS nmos_lvt l=20n nfin=1
+Nbypb_drive_p bypb byp VDD VDD pmos_lvt l=20n nfin=2
+Nbypb_drive_n bypb byp VSS VSS nmos_lvt l=20n nfin=2
+
 * starve-line filter, one pole near 1 MHz
 * Injection corrects phase but not frequency, so the chain's noise passes as y T / beta; 10 pF a line keeps
 * the filter's own kT/C near 1.2 ps at the slow corners. R feeds each line from its diode.
 Rfn dn VCN {16k*rscale}
 Rfp dp VCP {16k*rscale}
 
-* bypass, closed while FILT is low
+* bypass
 * The line is then the diode node, as fast as an unfiltered line: 24 slvt fins a side are about 0.5 to
 * 1 kohm at mid-rail, small beside the diode's 1/gm.
-Nbyn_n VCN filtb dn VSS nmos_slvt l=20n nfin=24
-Nbyn_p VCN FILT dn VDD pmos_slvt l=20n nfin=24
-Nbyp_n VCP filtb dp VSS nmos_slvt l=20n nfin=24
-Nbyp_p VCP FILT dp VDD pmos_slvt l=20n nfin=24
+Nbyn_n VCN byp dn VSS nmos_slvt l=20n nfin=24
+Nbyn_p VCN bypb dn VDD pmos_slvt l=20n nfin=24
+Nbyp_n VCP byp dp VSS nmos_slvt l=20n nfin=24
+Nbyp_p VCP bypb dp VDD pmos_slvt l=20n nfin=24
 
 * filter capacitors, switched at their rail plates
 * Anything in series with a capacitor sets a white floor 4kT Rsw on the line above the pole, so the switch
-* sits at the rail plate with full gate drive: 320 slvt fins are about 21 ohm at ss_hot. Each split
-* capacitor to the other rail makes the line follow VDD by its share above the pole (supply compensation).
-* While FILT is low the plates float on Rb, which keeps the capacitors charged to the line (320 ns) and
-* loads the bypassed line by only Rb through the capacitor.
+* sits at the rail plate with full gate drive: 360 rvt fins are about 23 ohm at ss_hot (540 for the PMOS).
+* rvt, since slvt's leakage at 125 C (4 nA a fin at 20 mV) tied the floating plates to the rail within
+* 130 ns and loaded the bypassed line by 9% of a band step. Each split
+* capacitor to the other rail makes the line follow VDD by its 10% above the pole (supply compensation).
+* While bypassed the plates float on Rb: a loose hold on the capacitors' charge that loads the line by
+* only 0.2% of a step (1 Mohm against the diode's 1/gm and the bypass).
 Ccn VCN bn {9p*cscale}
-Nswn bn FILT VSS VSS nmos_slvt l=20n nfin=288
-Rbn bn VSS {32k*rscale}
+Nswn bn ramp VSS VSS nmos_rvt l=20n nfin=360
+Rbn bn VSS {1meg*rscale}
 Ccn_split VCN bns {1p*cscale}
-Nswn_split bns filtb VDD VDD pmos_slvt l=20n nfin=48
-Rbn_split bns VDD {288k*rscale}
+Nswn_split bns rampb VDD VDD pmos_rvt l=20n nfin=60
+Rbn_split bns VDD {9meg*rscale}
 Ccp VCP bp {9p*cscale}
-Nswp bp filtb VDD VDD pmos_slvt l=20n nfin=432
-Rbp bp VDD {32k*rscale}
+Nswp bp rampb VDD VDD pmos_rvt l=20n nfin=540
+Rbp bp VDD {1meg*rscale}
 Ccp_split VCP bps {1p*cscale}
-Nswp_split bps FILT VSS VSS nmos_slvt l=20n nfin=32
-Rbp_split bps VSS {288k*rscale}
+Nswp_split bps ramp VSS VSS nmos_rvt l=20n nfin=40
+Rbp_split bps VSS {9meg*rscale}
 
 * wire loads
 Cwitrim ITRIM VSS {cwire}
@@ -126,6 +145,10 @@ Cwbn bn VSS {cwire}
 Cwbns bns VSS {cwire}
 Cwbp bp VSS {cwire}
 Cwbps bps VSS {cwire}
+Cwramp ramp VSS {cwire}
+Cwrampb rampb VSS {cwire}
+Cwbyp byp VSS {cwire}
+Cwbypb bypb VSS {cwire}
 Cg1 g1 VSS {cwire}
 Cg2 g2 VSS {cwire}
 Cg3 g3 VSS {cwire}

@@ -545,7 +545,8 @@ SupplySensitivity supply_sensitivity(const Setup& s, const std::string& cells, i
 
   // DC: the supply 1% up and 1% down, each from its own operating point, the filter in
   // The ring's start puts the same small charge on the filtered lines in both runs, so it cancels in the ratio.
-  const double t_dc_from = 3e-9, t_dc_to = 8e-9, step = 0.01;
+  // The period settles within about eight cycles of the reset's release at 0.2 ns
+  const double t_dc_from = 2.5e-9, t_dc_to = 5e-9, step = 0.01;
   std::vector<double> f_dc;
   for (double scale : {1 + step, 1 - step}) {
     ChainSegment g{band, trim, 0, t_dc_from, t_dc_to};
@@ -556,7 +557,7 @@ SupplySensitivity supply_sensitivity(const Setup& s, const std::string& cells, i
   out.dc = sensitivity_from_pair(f_dc[0], f_dc[1], step);
 
   // 20 MHz: a 5 mV ripple on the nominal supply, the filter in
-  const double t_ripple = 0, t_fit = 5e-9;
+  const double t_ripple = 0, t_fit = 3e-9;
   double t_stop = t_fit + 1.0 / kRippleFrequency;
   ChainSegment g{band, trim, 0, t_fit, t_stop};
   ChainWaves c = run_chain(s, cells, s.dir + "/chain_supply" + tag, {g}, tmax, kRippleAmplitude, t_ripple, 4e-12, true);
