@@ -204,7 +204,7 @@ int main() {
     auto got = sensitivity_between(s_dc, at20, 20e6, pole, 1e6);
     auto expected = model(s_dc, s_high, 1e6);
     check(std::abs(got - expected) < 1e-12, "S at 1 MHz from DC, 20 MHz and the pole");
-    check(near(got.real(), 0.125, 1e-12) && near(got.imag(), -0.225, 1e-12) && near(got.imag(), -0.25 + 0.075, 1e-12),
+    check(near(got.real(), 0.125, 1e-12) && near(got.imag(), -0.225, 1e-12),
           "S at the pole: s_high plus half of the step, 45 degrees late (0.125 - 0.225 j)");
     check(near(std::abs(sensitivity_between(s_dc, at20, 20e6, pole, 1e-3) - s_dc), 0, 1e-6), "S near DC is s_dc");
     auto flat = sensitivity_between(-0.3, std::complex<double>(-0.3, 0), 20e6, pole, 1e6);

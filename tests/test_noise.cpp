@@ -179,7 +179,7 @@ int main() {
     check(near(pole_share(1e6, 0, 1e12), 1, 1e-6), "the whole band holds all of kT/C");
     double x = ktc_jitter(4e-9, 0.727, 233.15, 10e-12, 14.6, -9.49, pole_share(1e6, 1e6, 125e6));
     check(near(x, 1.209e-12, 1e-3), "kT/C jitter of 10 pF at ss_cold's sensitivities");
-    double quarter = ktc_jitter(4e-9, 0.727, 233.15, 40e-12, 14.6, -9.49, 0.4949);
+    double quarter = ktc_jitter(4e-9, 0.727, 233.15, 40e-12, 14.6, -9.49, pole_share(1e6, 1e6, 125e6));
     check(near(quarter, x / 2, 1e-9), "four times the capacitance halves it");
     check(throws([] { ktc_jitter(4e-9, 0, 300, 1e-11, 14.6, -9.5, 0.5); }), "beta of zero fails");
     check(throws([] { ktc_jitter(4e-9, 0.7, 300, 0, 14.6, -9.5, 0.5); }), "no capacitance fails");

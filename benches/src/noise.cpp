@@ -699,9 +699,11 @@ int run_noise(const Setup& s) {
   check_spectrum(chain, "the chain's frequency noise");
   std::cout << "chain_cells_pct = " << 100 * chain.psd[0] / total[0] << "\n";
   std::sort(chain_rank.rbegin(), chain_rank.rend());
-  std::cout << "largest chain sources at 10 MHz:";
+  double filter_at_10mhz = by_cell.count("filter") ? by_cell.at("filter")[at_10mhz] : 0.0;
+  std::cout << "largest chain and filter sources at 10 MHz:";
   for (size_t i = 0; i < 4 && i < chain_rank.size(); ++i)
-    std::cout << " " << chain_rank[i].second << " " << std::lround(100 * chain_rank[i].first / chain.psd[at_10mhz]) << "%";
+    std::cout << " " << chain_rank[i].second << " "
+              << std::lround(100 * chain_rank[i].first / (chain.psd[at_10mhz] + filter_at_10mhz)) << "%";
   std::cout << "\n";
 
   // The filter's own noise, its resistors and rail-plate switches
