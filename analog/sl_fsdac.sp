@@ -99,9 +99,10 @@ Nbyp_drive_n byp ramp VSS VSS nmos_lvt l=20n nfin=1
 Nbypb_drive_p bypb byp VDD VDD pmos_lvt l=20n nfin=2
 Nbypb_drive_n bypb byp VSS VSS nmos_lvt l=20n nfin=2
 
-* starve-line filter, one pole near 1 MHz
-* Injection corrects phase but not frequency, so the chain's noise passes as y T / beta; 10 pF a line keeps
-* the filter's own kT/C near 1.2 ps at the slow corners. R feeds each line from its diode.
+* starve-line filter, one pole near 0.66 MHz (0.5 MHz at the slow corners)
+* Injection corrects phase but not frequency, so the chain's noise passes as y T / beta. 15 pF a line
+* holds the filter's own kT/C near 0.75 ps at the slow corners (1.0 ps at 10 pF and 1 MHz left ss_hot
+* at 3.09 ps against the 3 ps stretch row). R feeds each line from its diode.
 Rfn dn VCN {16k*rscale}
 Rfp dp VCP {16k*rscale}
 
@@ -121,16 +122,16 @@ Nbyp_p VCP bypb dp VDD pmos_slvt l=20n nfin=24
 * capacitor to the other rail makes the line follow VDD by its 10% above the pole (supply compensation).
 * While bypassed the plates float on Rb: a loose hold on the capacitors' charge that loads the line by
 * only 0.2% of a step (1 Mohm against the diode's 1/gm and the bypass).
-Ccn VCN bn {9p*cscale}
+Ccn VCN bn {13.5p*cscale}
 Nswn bn ramp VSS VSS nmos_rvt l=20n nfin=360
 Rbn bn VSS {1meg*rscale}
-Ccn_split VCN bns {1p*cscale}
+Ccn_split VCN bns {1.5p*cscale}
 Nswn_split bns rampb VDD VDD pmos_rvt l=20n nfin=60
 Rbn_split bns VDD {9meg*rscale}
-Ccp VCP bp {9p*cscale}
+Ccp VCP bp {13.5p*cscale}
 Nswp bp rampb VDD VDD pmos_rvt l=20n nfin=540
 Rbp bp VDD {1meg*rscale}
-Ccp_split VCP bps {1p*cscale}
+Ccp_split VCP bps {1.5p*cscale}
 Nswp_split bps ramp VSS VSS nmos_rvt l=20n nfin=40
 Rbp_split bps VSS {9meg*rscale}
 
