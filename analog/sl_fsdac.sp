@@ -82,14 +82,15 @@ Citrim ITRIM VDD {500f*cscale}
 Nfilt_p filtb FILT VDD VDD pmos_lvt l=20n nfin=2
 Nfilt_n filtb FILT VSS VSS nmos_lvt l=20n nfin=2
 
-* engagement ramps, 8 us, reset at once when FILT falls
-* The capacitors' charge must come through the bypassed line, never through R: a stale 1 mV bled
-* through R would hold the line off by 1 mV for 160 ns, 2 ns of phase. So the rail-plate switches
-* turn on slowly while the bypass is still closed, and the bypass opens last, at mid-ramp (5.5 us).
-Rramp FILT ramp {4meg*rscale}
+* engagement ramps, 32 us, reset at once when FILT falls
+* While bypassed, the capacitors keep what the line held microseconds before. Their charge must come
+* through the bypassed line, never through R: a stale 1 mV bled through R would hold the line off by
+* 1 mV for 240 ns, 3 ns of phase. So the rail-plate switches turn on slowly while the bypass is still
+* closed (a 41 mV stale charge bleeds over 1 to 8 us), and the bypass opens last, at mid-ramp (30 us).
+Rramp FILT ramp {16meg*rscale}
 Cramp ramp VSS {2p*cscale}
 Nramp_reset ramp filtb VSS VSS nmos_lvt l=20n nfin=1
-Rrampb filtb rampb {4meg*rscale}
+Rrampb filtb rampb {16meg*rscale}
 Crampb rampb VDD {2p*cscale}
 Nrampb_reset rampb FILT VDD VDD pmos_lvt l=20n nfin=1
 
