@@ -29,6 +29,9 @@ Rbase source_base VSS {5720*rscale}
 Rshare_base dump VSS {40k*rscale}
 
 * bit 7
+* The bits' resistors are 7% below the unit's drop: the supply share's resistor gives back about 3.5% of
+* each bit's step as ITRIM falls with the current (nUT over its 1 V), which had taken 0.3 to 0.5% off
+* the band overlap (0.64% at ff_cold); the rest widens the overlap (1.2% at ff_cold, bands 8 and 9).
 * unit is the bias's degenerated stack at 4.75 nA per fin; with 0.12 V on the resistor a 10 mV
 * offset moves a leg 7%, so bit 0 gets 16 fins of gate area and bit 7 2048
 * drain switch, so its resistance sets no ratio; a PMOS of the same size steers the bit to the
@@ -40,56 +43,56 @@ Nswitch7 drain7 T7 ITRIM VSS nmos_slvt l=20n nfin=8
 Ndump7 drain7 T7 dump VDD pmos_slvt l=20n nfin=8
 Nbit7_1 drain7 VBN mid7 VSS nmos_rvt l=20n nfin=1024
 Nbit7_2 mid7 VBN source7 VSS nmos_rvt l=20n nfin=1024
-Rbit7 source7 VSS {24.0328k*rscale}
+Rbit7 source7 VSS {22.351k*rscale}
 
 * bit 6
 Nswitch6 drain6 T6 ITRIM VSS nmos_slvt l=20n nfin=4
 Ndump6 drain6 T6 dump VDD pmos_slvt l=20n nfin=4
 Nbit6_1 drain6 VBN mid6 VSS nmos_rvt l=20n nfin=512
 Nbit6_2 mid6 VBN source6 VSS nmos_rvt l=20n nfin=512
-Rbit6 source6 VSS {48.0656k*rscale}
+Rbit6 source6 VSS {44.701k*rscale}
 
 * bit 5
 Nswitch5 drain5 T5 ITRIM VSS nmos_slvt l=20n nfin=2
 Ndump5 drain5 T5 dump VDD pmos_slvt l=20n nfin=2
 Nbit5_1 drain5 VBN mid5 VSS nmos_rvt l=20n nfin=256
 Nbit5_2 mid5 VBN source5 VSS nmos_rvt l=20n nfin=256
-Rbit5 source5 VSS {96.1312k*rscale}
+Rbit5 source5 VSS {89.402k*rscale}
 
 * bit 4
 Nswitch4 drain4 T4 ITRIM VSS nmos_slvt l=20n nfin=1
 Ndump4 drain4 T4 dump VDD pmos_slvt l=20n nfin=1
 Nbit4_1 drain4 VBN mid4 VSS nmos_rvt l=20n nfin=128
 Nbit4_2 mid4 VBN source4 VSS nmos_rvt l=20n nfin=128
-Rbit4 source4 VSS {192.262k*rscale}
+Rbit4 source4 VSS {178.8k*rscale}
 
 * bit 3
 Nswitch3 drain3 T3 ITRIM VSS nmos_slvt l=20n nfin=1
 Ndump3 drain3 T3 dump VDD pmos_slvt l=20n nfin=1
 Nbit3_1 drain3 VBN mid3 VSS nmos_rvt l=20n nfin=64
 Nbit3_2 mid3 VBN source3 VSS nmos_rvt l=20n nfin=64
-Rbit3 source3 VSS {384.525k*rscale}
+Rbit3 source3 VSS {357.61k*rscale}
 
 * bit 2
 Nswitch2 drain2 T2 ITRIM VSS nmos_slvt l=20n nfin=1
 Ndump2 drain2 T2 dump VDD pmos_slvt l=20n nfin=1
 Nbit2_1 drain2 VBN mid2 VSS nmos_rvt l=20n nfin=32
 Nbit2_2 mid2 VBN source2 VSS nmos_rvt l=20n nfin=32
-Rbit2 source2 VSS {769.05k*rscale}
+Rbit2 source2 VSS {715.22k*rscale}
 
 * bit 1
 Nswitch1 drain1 T1 ITRIM VSS nmos_slvt l=20n nfin=1
 Ndump1 drain1 T1 dump VDD pmos_slvt l=20n nfin=1
 Nbit1_1 drain1 VBN mid1 VSS nmos_rvt l=20n nfin=16
 Nbit1_2 mid1 VBN source1 VSS nmos_rvt l=20n nfin=16
-Rbit1 source1 VSS {1.5381meg*rscale}
+Rbit1 source1 VSS {1.4304meg*rscale}
 
 * bit 0
 Nswitch0 drain0 T0 ITRIM VSS nmos_slvt l=20n nfin=1
 Ndump0 drain0 T0 dump VDD pmos_slvt l=20n nfin=1
 Nbit0_1 drain0 VBN mid0 VSS nmos_rvt l=20n nfin=8
 Nbit0_2 mid0 VBN source0 VSS nmos_rvt l=20n nfin=8
-Rbit0 source0 VSS {3.0762meg*rscale}
+Rbit0 source0 VSS {2.8609meg*rscale}
 
 * wire loads
 Cw_drain_min drain_min VSS {cwire}
