@@ -11,10 +11,10 @@ Nmin_2 mid_min VBN source_min VSS nmos_rvt l=20n nfin=3000
 Rmin source_min VSS {1430*rscale}
 
 * supply share of the minimum current
-* ITRIM sits a diode's drop below VDD, so this resistor's 43 uA (tt) rises with VDD, about 2.3% for 1% of
-* VDD. It carries 41% of the band DAC's current at mid trim, which moves the starve current 0.95% for 1%
-* of VDD and cancels the ring's slowing as its swing grows (S at DC near -0.6 without it). The split
-* capacitors on the filtered starve lines do the same above the filter's pole.
+* ITRIM sits a diode's drop below VDD, so this resistor's 43 uA (tt) rises about 1.6% for 1% of VDD. It
+* carries 41% of the band DAC's current at mid trim, which moves the starve current about 0.67% for 1%
+* of VDD and offsets the ring's slowing as its swing grows: S at DC went from -0.64 to -0.08 at tt. The
+* split capacitors on the filtered starve lines do the same above the filter's pole.
 Rshare ITRIM VSS {10k*rscale}
 
 * dump node

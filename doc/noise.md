@@ -92,8 +92,12 @@ brought it to -0.64 at DC.
 - Above the pole, each line carries a split capacitor to the other rail, 10% of its capacitance: VCN follows
   VDD by 10% and VCP by 90%, which adds about +1.44 to S at tt.
 - Below the pole, sl_trimdac takes 43 uA (tt) of the band DAC's current through a resistor from ITRIM to VSS.
-  ITRIM sits a diode's drop below VDD, so that current rises about 2.3% for 1% of VDD; the minimum leg is
-  reduced by the same 43 uA, so the current at every code and the trim bits are as before.
+  ITRIM sits a diode's drop below VDD, so that current rises about 1.6% for 1% of VDD, and the band DAC's
+  current about 0.67%; the minimum leg is reduced by the same 43 uA, so the current at trim 0 is as
+  before. The share's resistor gives back about 3.5% of each trim step (ITRIM falls as the current rises,
+  nUT over the 1 V the resistor would drop at the whole current), which took the band overlap at ff_cold
+  from 1.11% to about 0.64% (bands 8 and 9, single runs); the trim bits' resistors are 7% lower to return
+  it with some margin: the blocks bench then gives 1.81% at tt and 1.26% at ff_cold.
 
 The supply bench prints S at DC (the supply 1% up and down, each from its operating point), at 20 MHz (a 5 mV
 ripple, in phase and in quadrature), and at 1 MHz derived from the two and the filter's pole, taking
