@@ -54,8 +54,8 @@ and draws doc/plots/noise.png.
 Injection corrects phase but not frequency: a frequency error y of the free-running ring leaves a phase error
 of about y T / beta, so the bias and DAC chain's low-frequency noise, common to all five stages, passed as
 flat phase noise (5.97 and 6.63 ps of 6.58 and 7.22 at ss_cold and ss_hot before the filter). sl_fsdac now
-feeds each starve line from its diode through 16 kohm, with 15 pF on the line (a pole at 0.66 MHz, 0.50 MHz
-at the slow corners, where rscale and cscale are both 1.15).
+feeds each starve line from its diode through 16 kohm, with 15 pF on the line (a pole at 0.66 MHz; 0.50 MHz
+at the slow corners, where rscale and cscale are both 1.15, and 0.92 MHz at the fast ones, both 0.85).
 
 - Capacitance. The filter's own kT/C is common to every stage too. At 10 pF and 1 MHz it gave 1.01 and
   0.97 ps at ss_cold and ss_hot, and the total 2.99 and 3.09 ps; at 15 pF it gives 0.75 and 0.73 ps.
@@ -105,14 +105,14 @@ S = S_high + (S_dc - S_high) / (1 + j f / fp).
 
 | corner | S at DC | S at 20 MHz (in phase, quadrature) | S at 1 MHz (derived) | pole (MHz) | beta | sij_pp_ps | bench CPU (min) |
 |---|---|---|---|---|---|---|---|
-| tt | -0.077 | -0.021, -0.0005 | -0.044 | 0.66 | 0.679 | 3.9 | 2.26 |
-| ss_cold | -0.074 | +0.130, -0.0005 | +0.119 | 0.50 | 0.726 | 12.1 | 2.62 |
-| ss_hot | -0.222 | -0.232, -0.0002 | -0.230 | 0.50 | 0.664 | 21.7 | 2.31 |
-| ff_cold | +0.142 | +0.258, -0.004 | +0.216 | 0.50 | 0.747 | 20.0 | 2.43 |
-| ff_hot | -0.104 | -0.161, -0.007 | -0.136 | 0.50 | 0.651 | 14.6 | 2.45 |
+| tt | -0.076 | -0.022, -0.0004 | -0.044 | 0.66 | 0.679 | 3.9 | 2.20 |
+| ss_cold | -0.073 | +0.129, +0.003 | +0.119 | 0.50 | 0.726 | 12.0 | 2.43 |
+| ss_hot | -0.223 | -0.232, -0.002 | -0.230 | 0.50 | 0.664 | 21.7 | 2.36 |
+| ff_cold | +0.143 | +0.258, -0.003 | +0.216 | 0.92 | 0.747 | 20.0 | 2.49 |
+| ff_hot | -0.103 | -0.161, -0.008 | -0.136 | 0.92 | 0.651 | 14.5 | 2.41 |
 
-Each row is one run of `benches/sealock-bench supply --corner ...` at commit 0520201, two benches at most
-sharing the machine with other runs. The window of abs(S) at most 0.15 at DC and 0.2 at 20 MHz holds at tt,
+Each row is one run of `benches/sealock-bench supply --corner ...` on the netlists of commit 1903c52, two
+benches at most sharing the machine with other runs. The window of abs(S) at most 0.15 at DC and 0.2 at 20 MHz holds at tt,
 ss_cold and ff_hot, not at ss_hot (DC and 20 MHz) or ff_cold (20 MHz). The split capacitors act through kn
 and kp, whose sum falls from 23.8 /V at ss_cold to 16.1 at ss_hot (the starve devices' gm/I falls with
 temperature), so the cold corners sit high and the hot ones low; a share that tracks gm/I, or a starve
@@ -123,12 +123,12 @@ device with less of it, is what would close the window. The first split, 4.5% a 
 
 | corner | ring devices (ps) | bias and DAC chain (ps) | filter (ps) | of which sl_bias, sl_fsdac, sl_trimdac (ps) | kn, kp (/V) | beta | rj_ps | core power (mW) | FOM (dB) | bench CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 2.75 | 0.41 | 0.75 (kT/C closed form 0.70) | 0.27, 0.29, 0.07 | 14.6, -9.25 | 0.727 | 2.88 | 0.205 | -237.7 | 3.07 |
-| ss_hot | 2.86 | 0.44 | 0.73 (0.68) | 0.30, 0.32, 0.08 | 9.95, -6.11 | 0.664 | 2.99 | 0.247 | -236.6 | 3.02 |
+| ss_cold | 2.75 | 0.41 | 0.75 (kT/C closed form 0.70) | 0.28, 0.29, 0.07 | 14.6, -9.25 | 0.727 | 2.88 | 0.206 | -237.7 | 2.80 |
+| ss_hot | 2.86 | 0.44 | 0.74 (0.68) | 0.30, 0.32, 0.08 | 9.95, -6.11 | 0.664 | 2.99 | 0.247 | -236.6 | 2.66 |
 
-Each row is one run of `benches/sealock-bench noise --corner ss_cold` (and ss_hot) at commit 0520201's
-netlists, with other helpers' runs sharing the machine. At tt, with 10 pF and a 1 MHz pole, the bench gave
-2.94 ps (ring 2.57, chain 0.74, filter 1.21). Before the filter the same bench gave 6.58 and 7.22 ps.
+Each row is one run of `benches/sealock-bench noise --corner ss_cold` (and ss_hot) on the netlists of commit
+1903c52, with other runs sharing the machine. At tt, with 10 pF and a 1 MHz pole, the bench gave 2.94 ps
+(ring 2.57, chain 0.74, filter 1.21). Before the filter the same bench gave 6.58 and 7.22 ps.
 
 The limit is 4 ps rms at the slow corner, 3 ps stretch: both are met, the stretch row by 0.01 ps at ss_hot.
 The ring's own devices are now nearly all of it: its five NMOS starve devices carry about 60% of its white
