@@ -58,7 +58,8 @@ feeds each starve line from its diode through 16 kohm, with 15 pF on the line (a
 at the slow corners, where rscale and cscale are both 1.15, and 0.92 MHz at the fast ones, both 0.85).
 
 - Capacitance. The filter's own kT/C is common to every stage too. At 10 pF and 1 MHz it gave 1.01 and
-  0.97 ps at ss_cold and ss_hot, and the total 2.99 and 3.09 ps; at 15 pF it gives 0.75 and 0.73 ps.
+  0.97 ps at ss_cold and ss_hot, and the total 2.99 and 3.09 ps; at 15 pF it gives 0.75 and 0.74 ps. The
+  cost is area: the blocks bench's analog_area is 18966 um2 at tt against 942 before the filter.
 - Switches at the rail plates. Any resistance in series with the capacitor sets a white floor of 4kT Rsw on
   the line above the pole, seen in full by the ring: with kn near 15 /V, a series switch of 1 kohm would
   alone give about 12 ps. The capacitors therefore sit on the line itself, and the switch is at the plate on
@@ -96,7 +97,7 @@ brought it to -0.64 at DC.
   current about 0.67%; the minimum leg is reduced by the same 43 uA, so the current at trim 0 is as
   before. The share's resistor gives back about 3.5% of each trim step (ITRIM falls as the current rises,
   nUT over the 1 V the resistor would drop at the whole current), which took the band overlap at ff_cold
-  from 1.11% to about 0.64% (bands 8 and 9, single runs); the trim bits' resistors are 7% lower to return
+  (1.11% in CI's blocks run before) to about 0.64% (bands 8 and 9, two single-code runs); the trim bits' resistors are 7% lower to return
   it with some margin: the blocks bench then gives 1.81% at tt and 1.26% at ff_cold.
 
 The supply bench prints S at DC (the supply 1% up and down, each from its operating point), at 20 MHz (a 5 mV
