@@ -113,6 +113,9 @@ class Ring {
 
 enum class Kind { ref_fall, ref_rise, sample, ring_edge, div_edge };
 
+// How far before REFB a fit may put the sampler's decision
+constexpr double kMaxEarlyDecisionPs = 20;
+
 struct Event {
   double t;
   long order;
@@ -128,8 +131,9 @@ class Simulation {
       : fit_(fit), o_(options), ring_(fit, options.ripple), random_(options.seed) {
     if (o_.n < 2 || o_.n > 31) throw MeasureError("model: N out of range");
     if (o_.div_start < 0 || o_.div_start >= o_.n) throw MeasureError("model: divider start state out of range");
-    if (fit_.strobe_delay_ps + fit_.sampler_balance_ps <= 0 || fit_.div_delay_ps < 0)
-      throw MeasureError("model: the fit puts the sampler's decision or DIV before its clock");
+    // A sampler that balances at equal arrival decides at REFB, within its balance of a picosecond either way
+    if (fit_.strobe_delay_ps + fit_.sampler_balance_ps < -kMaxEarlyDecisionPs || fit_.div_delay_ps < 0)
+      throw MeasureError("model: the fit puts the sampler's decision well before its clock, or DIV before its clock");
     for (const auto& w : o_.writes)
       if (w.cycle < 0 || w.cycle >= o_.cycles) throw MeasureError("model: register write outside the run");
   }
@@ -310,6 +314,7 @@ class Simulation {
   }
 
   void set_div(bool level) {
+    if (level && !div_level_) div_rise_time_ = now_;
     div_level_ = level;
     if (ctrl_) {
       ctrl_->div = level;
@@ -401,14 +406,16 @@ class Simulation {
       ctrl_->clk = 1;
       eval();
     }
-    push(e.t + (fit_.strobe_delay_ps + fit_.sampler_balance_ps) * kPs, Kind::sample, k, 0);
+    // Decide at REFB plus the balance; a decision just before REFB is taken at REFB against DIV's last rise
+    sample_time_ = e.t + (fit_.strobe_delay_ps + fit_.sampler_balance_ps) * kPs;
+    push(std::max(sample_time_, e.t), Kind::sample, k, 0);
     if (k + 1 < o_.cycles) push(ref_fall(k + 1), Kind::ref_fall, k + 1, 0);
   }
 
   // EARLY: DIV already high where the sampler balances
   void on_sample(const Event& e) {
     now_ = e.t;
-    early_ = div_level_ ? 1 : 0;
+    early_ = div_level_ && div_rise_time_ <= sample_time_ ? 1 : 0;
     cycle(e.index).early = early_;
   }
 
@@ -500,6 +507,7 @@ class Simulation {
   double now_ = 0, last_edge_ = -1, armed_at_ = 0;
   int ring_generation_ = 0, div_generation_ = 0;
   int count_ = 0, early_ = 0, last_injected_ = -1, last_cycle_ = -1;
+  double sample_time_ = 0, div_rise_time_ = -1;
   bool div_level_ = false, div_target_ = false, div_reset_ = false, armed_ = false, first_apply_ = true;
   bool stopped_ = false;
 };

@@ -152,6 +152,33 @@ int main() {
     check(ok && near(spacing, 1 / f, 1e-16), name.str());
   }
 
+  std::cout << "--- sampler deciding at or before its clock" << std::endl;
+  {
+    // A sampler that balances 0.5 ps before REFB runs and reads DIV against that instant: a slow free-running
+    // ring whose DIV drifts through it turns EARLY on where DIV passes the decision, not REFB
+    CornerFit early_fit = tt;
+    early_fit.strobe_delay_ps = 0;
+    early_fit.sampler_balance_ps = -0.5;
+    ModelOptions o = fixed_codes(10, 41, 40);
+    o.injection = false;
+    ModelRun run = run_model(early_fit, o);
+    bool ok = true;
+    int early = 0, late = 0;
+    for (size_t k = 1; k < run.cycles.size(); ++k) {
+      const auto& c = run.cycles[k];
+      if (!std::isfinite(c.phase_ps) || std::fabs(c.phase_ps + 0.5) < 0.2) continue;
+      // phase is DIV minus the strobe (REFB here); EARLY when DIV rose before REFB - 0.5 ps
+      ok &= c.early == (c.phase_ps < -0.5 ? 1 : 0);
+      (c.early ? early : late) += 1;
+    }
+    check(ok && early > 0 && late > 0, "EARLY follows DIV against REFB less 0.5 ps (" + std::to_string(early) +
+                                           " early, " + std::to_string(late) + " late)");
+    CornerFit far = tt;
+    far.strobe_delay_ps = 0;
+    far.sampler_balance_ps = -25;
+    check(throws([&] { run_model(far, fixed_codes(10, 61, 4)); }), "a decision 25 ps before its clock fails");
+  }
+
   std::cout << "--- divider start states" << std::endl;
   {
     bool same = true;
