@@ -392,9 +392,9 @@ class Simulation {
     }
 
     if (out_.div_sync && !div_reset_) {
-      // Reload on the ring's falling edge after REFB: the nearest rising edge counts as zero
+      // Reload on the ring's falling edge after REFB: the rising edge whose DIV lands nearest REFB counts as zero
       double half = 0.5 / ring_.f0();
-      if (last_edge_ > e.t - half) count_ = 0;
+      if (last_edge_ + fit_.div_delay_ps * kPs > e.t - half) count_ = 0;
       else {
         armed_ = true;
         armed_at_ = e.t;
@@ -437,7 +437,7 @@ class Simulation {
       int modulus = out_.nsel;
       count_ = count_ + 1 >= modulus ? 0 : count_ + 1;
       bool level = count_ < modulus / 2;
-      if (armed_ && t > armed_at_ - period / 2) {
+      if (armed_ && t + fit_.div_delay_ps * kPs > armed_at_ - period / 2) {
         count_ = 0;
         armed_ = false;
       }
