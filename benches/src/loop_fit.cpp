@@ -218,15 +218,22 @@ StepComparison compare_steps_with_model(const CornerFit& fit, const TunePoint& t
   StepComparison worst;
   bool first = true;
   for (const Span& span : {Span{up, back, suffix_up.str()}, Span{back, cycles, suffix_back.str()}}) {
-    DecayFit transistor = fit_decay(transistor_ps, span.step, span.end == cycles ? -1 : span.end);
-    DecayFit modelled = fit_decay(model.phase_ps, span.step, span.end == cycles ? -1 : span.end);
     const std::string& x = span.suffix;
+    for (int k = span.step; k < span.end; ++k)
+      out << "model_step_phase_ps_k" << k << x << " = " << model.phase_ps[k] << "\n";
+    auto fitted = [&](const std::vector<double>& series, const std::string& run) {
+      try {
+        return fit_decay(series, span.step, span.end == cycles ? -1 : span.end);
+      } catch (const MeasureError& e) {
+        throw MeasureError("the " + run + " run's step" + x + ": " + e.what());
+      }
+    };
+    DecayFit transistor = fitted(transistor_ps, "transistor");
+    DecayFit modelled = fitted(model.phase_ps, "model");
     out << "transistor_step_tau_cycles" << x << " = " << transistor.tau_cycles << "\n"
         << "transistor_step_peak_ps" << x << " = " << transistor.peak_ps << "\n"
         << "model_step_tau_cycles" << x << " = " << modelled.tau_cycles << "\n"
         << "model_step_peak_ps" << x << " = " << modelled.peak_ps << "\n";
-    for (int k = span.step; k < span.end; ++k)
-      out << "model_step_phase_ps_k" << k << x << " = " << model.phase_ps[k] << "\n";
     std::ostringstream comparison;
     StepComparison c = compare_step(modelled, transistor, comparison);
     std::istringstream lines(comparison.str());
