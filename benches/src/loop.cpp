@@ -188,6 +188,13 @@ int run_loop(const Setup& s) {
 
   // Trace by REF cycle: trim code and decision at REF's fall, DIV minus REFB
   const std::vector<int> settled = plan.settled();
+  // The lock test's window is the architecture's, the last 16 REF cycles, with the steps' transients in it; the
+  // two cycles whose REF edge itself jumps by 20 ps are left out of the phase and decision test (the applied step,
+  // not the loop's state), and every one of the 16 must hold N ring edges
+  const int lock_window = 16;
+  std::vector<int> window;
+  for (int k = plan.cycles - lock_window; k < plan.cycles; ++k)
+    if (k != plan.up && k != plan.back) window.push_back(k);
   std::vector<int> decisions, trims(plan.cycles, -1);
   std::vector<double> cycle_phase_ps(plan.cycles, std::nan(""));
   std::ostringstream trace;
@@ -201,8 +208,8 @@ int run_loop(const Setup& s) {
         if (sample(w.time, w.at("t" + std::to_string(b)), ref_fall[k]) > half) code |= 1 << b;
       early = sample(w.time, w.at("early"), ref_fall[k] - 10e-12) > half ? 1 : 0;
     }
-    if (std::find(settled.begin(), settled.end(), k) != settled.end()) {
-      if (early < 0) throw MeasureError("settled cycle " + std::to_string(k) + " has no REF fall for its decision");
+    if (std::find(window.begin(), window.end(), k) != window.end()) {
+      if (early < 0) throw MeasureError("lock-window cycle " + std::to_string(k) + " has no REF fall for its decision");
       decisions.push_back(early);
     }
     trims[k] = code;
@@ -210,12 +217,15 @@ int run_loop(const Setup& s) {
   }
   write_text(folder + "/trace.txt", trace.str());
 
-  // SPE and the lock window on DIV minus REFB at the sampler's ports over the settled cycles; N ring edges in
-  // every REF period from the first step on
+  // SPE on DIV minus REFB at the sampler's ports over the settled cycles; the lock test on the same difference,
+  // EARLY and N ring edges in every REF period over the lock window
   SettledPhase phase = settled_phase(ref, refb, div, settled);
-  auto misses = ring_count_misses(e.ring_fall, refb, plan.up, plan.cycles - 1, kNsel);
-  bool is_locked = loop_locked(phase, decisions, misses, 10e-12);
-  std::cout << "settled_cycles = " << settled.size() << "\n"
+  SettledPhase window_phase = settled_phase(ref, refb, div, window);
+  auto misses = ring_count_misses(e.ring_fall, refb, plan.cycles - lock_window, plan.cycles - 1, kNsel);
+  bool is_locked = loop_locked(window_phase, decisions, misses, 10e-12);
+  std::cout << "lock_window_from = " << plan.cycles - lock_window << "\n"
+            << "lock_window_div_refb_max_ps = " << window_phase.max_abs * 1e12 << "\n"
+            << "settled_cycles = " << settled.size() << "\n"
             << "settled_from_p20 = " << plan.up + plan.transient << "\n"
             << "settled_to_p20 = " << plan.back - 1 << "\n"
             << "settled_from_m20 = " << plan.back + plan.transient << "\n"

@@ -108,3 +108,34 @@ commit's change, and the run that shows it is the block's bench named in doc/des
 | The loop bench's tuning run at ss_hot and the glitch bench's first run at ss_cold found no operating point (nets between two off devices in sl_inj, sl_div and the ring's starve node), after the band DAC's and the sampler's changes. | Marginal operating points of held dynamic nets. | A 10 Gohm shunt on every node in loop.sp, loop_tune.sp and glitch.sp, as the noise decks have; a 10 us time constant on a fF node. |
 | The loop bench gave no figure at ss_cold: the transistor run's decay fit failed ("the error leaves 15% of its peak within one cycle"), and the bench's exit voided locked, DJ and the rest. | The step comparison's failure ended the bench. | A comparison that cannot be made prints its reason and leaves settle_err_pct and peak_err_pct unprinted, so only their rows fail. |
 | At the crossing of slow transistors with low resistors and capacitors (ss, rscale = cscale = 0.85; make crossings), the range starts at 2.62 GHz at ss_hot, above N = 10's 2.5 GHz, and sl_ctrl fails there; the divider misses its count at the 7.7 GHz band edge, and at ss_cold the model's relock does not complete. | The bias current follows 1/R, so a low resistor with slow transistors moves every band up by about 17%; the band plan covers the process corners only as the specification pairs them with the passives. | Not mended: listed in signoff/pending (crossing_ss_passives), with the thin margins at ff with high passives (crossing_ff_passives). |
+
+## DIV on REFB, the starve-line filter and tracking through it
+
+These came with the repairs of the review of the corners (C1 to C11, Q1 to Q5). Runs are at tt unless named.
+
+| failure | cause | fix |
+|---|---|---|
+| Static phase error, measured as the plan defines it (DIV minus REFB at the sampler's ports), was 15.5 ps against 15, and the loop did not lock: DIV sat up to 16.5 ps from REFB against the 10 ps window (loop bench with the new measurement on the corners landing's cells). | The sampler's clock was REFB delayed by a replica of the divider's output flop and CKDIV buffer, so the loop balanced with DIV one flop delay after REFB. The old figure was taken against that internal strobe and could not fail. | The sampler balances at equal arrival of CLK and D, and REFB is a copy of DIV's path built in sl_inj. See the rows below. |
+| The sampler with its strobe pass gate at 2 + 2 fins balanced 2.1 to 4.2 ps late over the corners; at 1 fin, 4.9 to 6.9 ps; with 2-fin data loads and a 3-fin strobe, -0.1 to +1.75 ps with the cold corners 1.8 ps high; with slvt latch devices, -4 to -5.5 ps and 1.35 ps between ss_cold and ss_hot (alignment part, five corners). | The strong-arm latch looks ahead of its tail, and a slower strobe looks later. | An slvt strobe pass gate (1 n fin, 3 p fins) with rvt D drivers: -0.1 to +0.7 ps at all five corners. |
+| REFB built from a copy of the replica and a quarter stage gave a path skew of -4.4 ps at tt, moving 12.6 ps a starve fin; with two inverters and a doubled copy, flat over N at tt but -3.0 ps at ss_cold and +4.6 ps at ff_hot. | NINJ's free edge is not pulled where it crosses mid-rail about 2 ps after the pull-down gate rises, while it lags the replica's mid-rail by 7 to 23 ps over the corners (the slow replica opens the pull-down through a PMOS threshold). | The copy starts from the replica and the pull-down gate with their loads, then a copy of NINJ's fall with a quarter of its sinks and drains, a quarter of the ring stage to n4, and full copies of the tap, the CKDIV buffer, sl_div's clock load and its output flop; CKDIV moved to n4, one stage after NINJ. Path skew 1.2 to 1.7 ps at tt over N = 10, 16 and 18; 2.5 to 2.9 ps at ss_cold (over the plan's 0.8). |
+| With the copy built, the whole transistor loop at tt settled with DIV 5.3 ps before REFB, EARLY one-sided and the loop not locked in its 22 cycles, while the alignment part predicted +1.5 ps (merged tree, loop and blocks benches at tt). | The alignment part measures NINJ to DIV on a free-running edge (51.1 ps), but in the loop the injected edge falls faster (47.3 ps, read from the loop's waveform), because the pull-down adds its current during the fall. | The copy's quarter stage starved by 10 fins each side instead of 8, which moves REFB 5.8 ps earlier (alignment runs at tt of three variants: the NINJ-fall copy's sink at 26 and 32 fins moved REFB only 1.1 and 1.4 ps). The alignment part's free-edge reference is listed in signoff/pending (align_injected_edge). |
+| Random jitter 6.58 ps at ss_cold and 7.22 at ss_hot, 5.97 and 6.63 of it from the bias and DAC chain (noise bench, the corners landing). | Injection corrects phase but not frequency, so the chain's frequency noise passes as y T / beta; nothing filtered the starve lines below about 1 GHz. | A 16 kohm, 15 pF low-pass on each starve line in sl_fsdac with a bypass switch on FILT: 2.88 ps at ss_cold and 2.99 at ss_hot (ring 2.75 and 2.86, chain 0.41 and 0.44, filter 0.75 and 0.74). |
+| A filter of 10 pF at 1 MHz left 2.99 and 3.09 ps, ss_hot over the 3 ps stretch row. | The filter's own kT/C, about 1.0 ps. | 15 pF a line: 0.75 ps. |
+| A capacitor on a node of its own with a series switch to the line was rejected on paper. | Anything in series with the capacitor adds 4kT R of white noise above the pole (a 1 kohm switch alone about 12 ps), and charging it through R loads the diode by about 8% of each step. | The switches sit at the capacitors' rail plates with full gate drive (about 23 ohm). |
+| With the plates tracking the line through 32 kohm while bypassed, the supply bench's 4 GHz code came out at 4.39 GHz at ss_hot. | Bypassed band steps fell short in the code scan: the tracking current came from the bypassed line. | The plates float on 1 Mohm while bypassed. |
+| slvt plate switches held a band step 9% short for about 0.5 us at ss_hot. | 4 nA a fin of leakage at 125 C tied the floating plates to their rail. | rvt plate switches. |
+| Joining the capacitors to the line at once would pull it by their stale charge through R, about 2 to 3 ns of phase a mV. | The capacitors keep their charge while bypassed. | The plate switches turn on along a ramp while the bypass is still closed, and the bypass opens last: 8 us with 10 pF gave 0.17% for 15 mV of stale charge, 32 us no excursion for 41 mV (hand run, ss_hot, ring held in reset). The filter is then in about 30 us after FILT rises (signoff/pending, filter_engage). |
+| A supply-compensating split of 4.5% a line gave S of -0.81 at 20 MHz at tt. | With the lines held, the ring's own S is -1.46, not -0.76. | A 10% split (1.5 pF to the other rail) and a 10 kohm share resistor on ITRIM: S -0.08 at DC and -0.02 at 20 MHz at tt. |
+| With the DC share in, band overlap at ff_cold fell to 0.64% between bands 8 and 9. | The share resistor takes about 3.5% of each trim step back as ITRIM falls. | Trim DAC bit resistors 7% lower: 1.26% at ff_cold. |
+| S misses its window at ss_hot (-0.22 at DC, -0.23 at 20 MHz) and at ff_cold (+0.26 at 20 MHz). | The split acts through kn + abs(kp), which changes 1.5 times from ss_cold to ss_hot. | Not mended (signoff/pending, supply_s_window); the supply-induced jitter row is met at every corner. |
+| The landed bang-bang tracking acting through the filter's pole would fall into a limit cycle of about +-6 codes (model). | The pole's lag. | Tracking with the filter in steps on windows: 128 cycles for the ramp after each step, then 64 decisions of which 52 must fall one way. |
+| A 96-cycle wait after each step let a noise-free loop visit three codes with a filter of 240 ns or more (model). | Part of the step's ramp was still in the window. | A 128-cycle wait. |
+| A phase window at a third same-way step, with no drift mode, gave 12 to 98 false losses of lock in 100,000 cycles under 20 to 50 kHz ripple (model). | At one step in 192 cycles, tracking cannot follow a drift faster than about one code in 400 cycles. | A drifting mode (a step every 80 cycles after two steps the same way) and the phase window at the fourth step. |
+| With RETAIN after a pause waiting for the first reversal alone, the model did not relock within 100 cycles; fixed waits of 1 and 3 cycles released with the phase 23 to 106 ps off. | With the filter in, a noise-free loop one code off balance never reverses. | The filter stays out after a pause until the first reversal, so the settling accumulator's dither brings it (or 63 cycles): relock 17 to 25 cycles, over the 12 of the stretch row. |
+| A decay fit against the mean of the last quarter, then a three-parameter fit over every cycle, failed at -20 ps at tt. | Tracking steps and dither in the tail. | The three-parameter fit over 8 cycles from the second edge after the step. |
+| The model's lock test reported false locks at N = 17 and 18 when it required EARLY both ways. | With the filter in, EARLY stays one-sided for a window in a noise-free loop. | The lock test allows a one-sided EARLY while the filter is in. |
+| The model did not lock at N = 17 on the merged tt fit (blocks bench). | Its SYNC took the ring edge nearest REFB as zero, which held while REFB sat near the injected edge; REFB now sits a whole DIV path after the model's reference edge. | SYNC's zero edge is the ring edge whose DIV lands nearest REFB: lock 5.19 us, relock 17 cycles on that fit. |
+| The model refused a fit whose sampler balanced 0.19 ps before REFB (ss_hot). | Its check required the decision after the clock. | A decision up to 20 ps before REFB is taken at REFB against DIV's last rise. |
+| The loop bench at 24 REF cycles took 12.3 CPU minutes. | About 0.40 CPU minutes a cycle. | 22 cycles with the steps at 6 and 14, tuning runs of 8 periods and only the read vectors saved (-10% on a 13 ns deck): 9.2 to 9.7. `.options klu` was slower (81 s against 66.7 s on 13 ns) and is not used. |
+| The loop's own transfer curve reached only -25 to +39 ps at tt with +-36 ps targets. | The placement assumed a 0.6 theta correction while the late side saturates near 14 ps, and the error piled onto later points. | Outer points last, the early side first, placement following the saturating curve, targets at +-46 ps: -45.5 to +42.2 ps. |
+| The -20 ps step's comparison missed at 24.4% when the model ran it from the tuned code. | The transistor run's trim had walked 80 to 77 during the first step, so the step back started 3 codes from the model's start. | The model runs both steps in one run of the same schedule, and each step is fitted over the same cycles in both runs. |
