@@ -14,22 +14,22 @@ This is a pre-layout design. Every figure below comes from schematic netlists (n
 ```
  REF ──► sl_inj ──REFB──┬──────────────► sl_sampler CLK ──EARLY──► sl_ctrl (SystemVerilog, REF's falling edge)
            ▲ INJ_EN     │                    ▲ D = DIV                 │
-           │ NINJ (n3)  └──► sl_div REFB      │                        │ BIAS_EN T0..T7 F1..F15 N0..N4
- sl_bias ─VBN─► sl_trimdac ─ITRIM─► sl_fsdac ─VCP,VCN─► sl_ring ─CKDIV (n2)─► sl_div ─DIV─┘    SYNC PAUSE RST
-   ▲ EN            ▲ T0..T7            ▲ F1..F15           │ PAUSE RST        ▲ N0..N4 SYNC     INJ_EN RETAIN
-                                                           └─CKBUF─► sl_retain ─► CKOUT (20 fF)
-                                                                        ▲ RETAIN
+           │ NINJ (n3)  └──► sl_div REFB      │                        │ BIAS_EN T0..T7 F1..F15 FILT N0..N4
+ sl_bias ─VBN─► sl_trimdac ─ITRIM─► sl_fsdac ─VCP,VCN─► sl_ring ─CKDIV (n4)─► sl_div ─DIV─┘  SYNC PAUSE RST
+   ▲ EN            ▲ T0..T7            ▲ F1..F15 FILT      │ PAUSE RST        ▲ N0..N4 SYNC   INJ_EN RETAIN
+                                        (starve-line       └─CKBUF (n2)─► sl_retain ─► CKOUT (20 fF)
+                                         filter)                             ▲ RETAIN
 ```
 
 | block | file | what it is |
 |---|---|---|
 | sl_bias | analog/sl_bias.sp | beta-multiplier bias with start-up, VBN filtered at about 5 MHz |
-| sl_trimdac | analog/sl_trimdac.sp | 8-bit binary trim DAC: ITRIM = Imin + code x Ilsb, about 100 uA + code x 38 nA; an off bit's current is steered to a dump node held at ITRIM's voltage |
-| sl_fsdac | analog/sl_fsdac.sp | band DAC: always-on leg and 15 gate-switched legs, about 7% a band |
-| sl_ring | analog/sl_ring.sp | five starved stages, stage 5 the glitch-free pause latch |
-| sl_inj | analog/sl_inj.sp | REF buffer and edge-to-pulse injector that corrects early and late edges; REFB, the sampler's and divider's clock, follows a stage starved like the ring |
+| sl_trimdac | analog/sl_trimdac.sp | 8-bit binary trim DAC: ITRIM = Imin + code x Ilsb, about 100 uA + code x 38 nA; an off bit's current is steered to a dump node held at ITRIM's voltage; a resistor share of ITRIM follows VDD (supply compensation at low frequency) |
+| sl_fsdac | analog/sl_fsdac.sp | band DAC: always-on leg and 15 gate-switched legs, about 7% a band; the starve-line filter (16 kohm, 15 pF a line) with its bypass on FILT and a split capacitor for supply compensation above the pole |
+| sl_ring | analog/sl_ring.sp | five starved stages, stage 5 the glitch-free pause latch; CKDIV from n4, one stage after the injected node |
+| sl_inj | analog/sl_inj.sp | REF buffer and edge-to-pulse injector that corrects early and late edges; REFB, the sampler's and divider's clock, is a copy of DIV's path from the injection instant (ring stage, tap, CKDIV buffer, divider clock load and output flop), so DIV lands on REFB where the injection is neutral |
 | sl_div | analog/sl_div.sp | TSPC divider, N = 10 to 18, realigned by SYNC at REFB |
-| sl_sampler | analog/sl_sampler.sp | strong-arm sampler with the divider's output flop replicated in its clock path |
+| sl_sampler | analog/sl_sampler.sp | strong-arm sampler that balances at equal arrival of CLK and D |
 | sl_retain | analog/sl_retain.sp | clock-retain gate and output buffer |
 | sl_core | analog/sl_core.sp | wires the eight cells |
 | sl_ctrl | rtl/sl_ctrl.sv | sequencer, tracking filter, lock detector, registers |
@@ -42,8 +42,8 @@ row: range, overlap and the trim kick come from the blocks bench's transistor ru
 time and relock from the loop model on the corner's own fit from those runs (model); supply-induced jitter from
 the model with the corner's S and beta from transistor runs (model); random jitter is an estimate (impulse
 sensitivity and .noise shaped by the injection); the loop rows (locked, DJ, SPE, duty, power) from the whole
-transistor loop with sl_ctrl; step settling and peak compare the model's run of the +20 ps step with the
-transistor loop's; the mismatch rows from 30 fixed seeds; logic from the RTL around the model. "miss" marks a
+transistor loop with sl_ctrl; step settling and peak compare the model's run of the +20 ps and -20 ps steps with the
+transistor loop's, the worse of the two; the mismatch rows from 30 fixed seeds; logic from the RTL around the model. "miss" marks a
 figure outside its limit and "no value" a bench that gave none there; each is in signoff/pending with its
 reason and best figure, and only SIGNOFF PASS, the sign-off's last line, would sign the design off.
 
@@ -84,19 +84,6 @@ reason and best figure, and only SIGNOFF PASS, the sign-off's last line, would s
 (log): the figure as the bench printed it; signoff judged the row as not measured, because its bench gave no value at another corner of the run.
 <!-- corners end -->
 
-### More at the typical corner
-
-| figure | value | bench, source |
-|---|---|---|
-| band and trim for 4.0 GHz; mean injection pull a period; theta | band 10, trim 80; -1.19 ps; -13.5 ps | loop, schematic |
-| trim kick, 55/56, 63/64, 127/128 both ways | up to 1.85 ps (2.48 ps at ff_hot) | blocks, schematic |
-| injector beta | 0.676 (0.726 ss_cold, 0.661 ss_hot, 0.740 ff_cold, 0.644 ff_hot) | supply, schematic |
-| chain supply sensitivity S | +0.179 (-0.149 to +0.514 over the corners) | supply, schematic |
-| random jitter at tt | not held at tt; 6.58 ps at ss_cold and 7.22 at ss_hot, of which the ring's devices 2.75 and 2.87 ps | noise, estimate |
-| transistors in the loop | 451 (bias 14, trim DAC 39, band DAC 50, ring 47, injector 41, divider 154, sampler 44, retain 56) | every bench's netlist check |
-
-These figures are read from the bench logs of the CI run named in the table (loop, blocks, supply and noise).
-
 CPU: that CI run took 199.8 CPU minutes in all (198.7 user, 1.1 system, as `make test` prints them), faults
 included, over the 180 that CI is allowed, with the five corners and the faults sharing eight cores for 41
 minutes. Each bench's own figure there, a corner each, tt to ff_hot: loop 14.6, 13.9, 14.5, 13.8, 15.0; blocks
@@ -109,10 +96,13 @@ misses with slow transistors and low resistors (range above 2.5 GHz at ss_hot).
 
 The loop bench, `sealock-bench loop`, is the command of signoff's `loop` bench. At each corner it takes the band
 and trim for 4.0 GHz from three short runs of the bias, DAC and ring chain, checks and corrects the trim on the
-whole core, measures the injector's transfer curve and the sampler's balance at that code for the model, builds
-sl_ctrl for ngspice's d_cosim, and runs the whole transistor core with sl_ctrl for 28 REF cycles: the ring and
-divider start in reset, the controller's resume path turns injection on and aligns the divider through SYNC, and
-REF steps by +20 ps at cycle 8; figures are taken over the last 16 cycles, and the model runs the same step. It
+whole core, measures the injector's transfer curve at that code out to +-46 ps for the model, builds sl_ctrl for
+ngspice's d_cosim, and runs the whole transistor core with sl_ctrl for 22 REF cycles, printing the REF cycle it has
+reached as it goes: the ring and divider start in reset, the controller's resume path turns injection on and
+aligns the divider through SYNC, REF steps by +20 ps at cycle 6 and back at cycle 14, and the model runs the same
+schedule. DIV minus REFB at the sampler's ports gives the static phase error (over cycles 11 to 13 and 19 to 21,
+printed whether or not the loop locked) and the lock test (the last 16 cycles, less the two cycles whose REF
+edge jumps); each step's settling and peak are compared with the model's, and the worse of the two is judged. It
 fails when any of the eight cells is missing, has no transistors or holds a behavioural element.
 How the loop was brought up block by block is in doc/bringup.md, the design failures on the way in
 doc/failures.md, the review table in doc/design_review.rst, and the register map and integration notes in

@@ -32,12 +32,13 @@ sl_ctrl drives the core's control pins, and the core returns DIV and EARLY:
 | band_therm[14:0] | F15..F1 | band DAC, thermometer code, band_therm[i] = (band > i) to F(i+1) |
 | nsel[4:0] | N4..N0 | divider modulus, binary |
 | div_sync | SYNC | realigns the divider on the ring edge after the injected one |
+| filt | FILT | puts the starve-line filter in: low closes its bypass, high engages its capacitors over about 32 us and then opens the bypass |
 | pause | PAUSE | stops the ring in its pause latch and holds the divider in reset |
 | ring_rst | RST | ring reset |
 | inj_en | INJ_EN | injection enable |
 | retain | RETAIN | holds CKOUT low |
 | div | DIV | divided ring clock, about REF's rate |
-| early | EARLY | sampler decision, 1 when DIV rose before REF's strobe |
+| early | EARLY | sampler decision, 1 when DIV rose before REFB |
 
 ## Supply and conditions
 
@@ -172,10 +173,24 @@ ff_cold with N = 18 (7.98 us before the recount).
 
 ## Tracking
 
+The ring's starve lines pass through a low-pass near 0.66 MHz (0.5 MHz at the slow corners) in sl_fsdac, which
+keeps the bias and DAC chain's noise out of the ring: injection corrects the ring's phase but not its frequency,
+so any frequency noise below the pole would pass as jitter. The filter's bypass is closed through the searches and
+pull-in, so that each search step reaches the ring at once, and sl_ctrl raises FILT once lock is declared. The
+capacitors then engage along a 32 us ramp and the bypass opens last, about 30 us after FILT rises, so that their
+stale charge bleeds away through the bypassed line. The random-jitter figures hold once the filter is in.
+
 The tracking filter is bang-bang and runs in tracking while CTRL.track is set. An early decision steps the trim
-down and a late one steps it up, and the trim holds at its rails. On entering tracking it pulls in by one LSB
-every 2 cycles. At the first reversal of the decisions it steps one LSB back and changes to an accumulator that
-steps one LSB after four net decisions of one sign. Near lock the trim wanders over two or three adjacent codes.
+down and a late one steps it up, and the trim holds at its rails. It has three modes:
+
+| mode | when | step |
+|---|---|---|
+| pull-in | from the start of tracking to the first reversal | one LSB every 2 cycles in the direction of the decisions; one LSB back at the first reversal |
+| settling | from the first reversal to lock | one LSB after four net decisions of one sign |
+| filtered | from lock | 128 cycles after each step for the filter's ramp, then a window of 64 decisions that steps one LSB only when 52 or more fall one way; after two steps the same way, a step can follow in 80 cycles |
+
+With the filter in, a step takes at least 80 cycles, two of the filter's time constants. The design and its runs
+on the model are in doc/sl_ctrl.md.
 
 While the loop is acquiring (tracking and not yet locked), every 16 equal decisions pulse SYNC again for 2
 cycles. A pull-in from 10 to 20 codes off can slip the ring by whole periods before injection holds it, and a
@@ -193,7 +208,9 @@ decisions still alternate. The windows and the count start when tracking starts.
 Once locked, the controller declares a loss of lock on any of these:
 
 - a 64-cycle DIV count outside 63 to 65,
-- LOCKCFG equal decisions in a row (32 after reset),
+- with the filter in, the phase window: a fourth tracking step asked the same way as the three before it (the
+  decisions stayed on one side across three codes, more than about 6.6 ps of phase),
+- with the filter out, LOCKCFG equal decisions in a row (32 after reset),
 - decisions pushing past a trim rail for LOCKCFG cycles (with CTRL.track set),
 - REF missing, once REF returns.
 
@@ -234,11 +251,12 @@ flag and the tracking filter are held. STATUS.locked stays set while paused, tho
 written during a search waits for tracking.
 
 Clearing CTRL.pause lowers PAUSE, waits 2 cycles with injection off, turns injection on for 4, pulses SYNC for 2,
-waits 2 and resumes tracking with the filter already settled, 11 cycles after the write. RETAIN stays high
-until the first reversal of the decisions, which shows that injection has pulled in the ring's restart phase.
-On the loop model at tt, 17 cycles pass from the write that clears CTRL.pause until RETAIN stays low and the lock
-test holds for 16 cycles (worst of 8 ring phases), against the 12 cycles of the specification's stretch row. The
-fixed sequence alone takes 11 of them.
+waits 2 and resumes tracking from the held codes, still locked, in the settling mode with the starve-line filter
+bypassed, 11 cycles after the write. RETAIN stays high, and FILT low, until the first reversal of the decisions,
+which shows that injection has pulled in the ring's restart phase, or 63 cycles of tracking; then the filter goes
+in. The stretch row's relock figure (cycles from the write until RETAIN stays low and the lock test holds for 16
+cycles, worst over N = 10, 16 and 18 and the ring's restart phases) is in the five-corner table; it misses the 12
+cycles of the stretch row, and the fixed sequence alone takes 11 of them.
 
 ## Start from held codes
 
@@ -369,7 +387,9 @@ blocks, supply and glitch benches at ff_hot with VDD at 0.665 V, at ss_cold and 
 capacitors at 0.85 of nominal (the corner holds 1.15), and at ff_cold and ff_hot at 1.15 (the corner holds
 0.85). The file names its command and commit and lists every row missed or not measured there.
 
-What that run (commit fd2fd3d) showed:
+What that run (commit fd2fd3d) showed, on cells that have changed since (the starve-line filter, the supply
+share in the trim DAC, REFB as a copy of DIV's path and the sampler); the crossings have not been run again on
+the present cells:
 
 - Fast and hot on the low supply (ff_hot, 0.665 V): every row of the three benches met except the relock
   stretch row (17 cycles); range 2.27 to 6.84 GHz, lock 5.19 us, supply-induced jitter 19.4 ps, no runt.
@@ -384,57 +404,13 @@ What that run (commit fd2fd3d) showed:
 The band plan covers the process corners as the specification pairs them with the passives; it does not yet
 cover transistors and passives spreading apart.
 
-## Typical corner
+## Design figures
 
-Each figure below is from the bench logs of the CI run named in doc/corners.md (`signoff run
-signoff/sealock.toml` in .ci/run on a clean clone of 6861c3d), at tt (0.7 V, 25 C). "Schematic" is a
-transistor simulation, "model" the loop model on the corner's fit from the blocks bench's own runs, and
-"estimate" the random-jitter estimate from impulse sensitivity and .noise shaped by the injection. The other
-corners are in doc/corners.md.
-
-| figure | specification | value | bench | source |
-|---|---|---|---|---|
-| transistor loop locked | locked | locked, DIV within 3.4 ps of the strobe over the last 16 cycles (window 10 ps), EARLY both ways | loop | schematic |
-| deterministic jitter, p-p within a REF period | at most 6 ps | 3.93 ps | loop | schematic |
-| static phase error, DIV to REFB at the sampler | at most 15 ps | 1.19 ps | loop | schematic |
-| CKOUT duty cycle | 50 +- 4% | 51.37% | loop | schematic |
-| power at 4.0 GHz, analog core | at most 6 mW | 0.348 mW (sl_ctrl not included) | loop | schematic |
-| band and trim for 4.0 GHz; pull a period; theta | | band 10, trim 80 (3.9995 GHz free-running); -1.19 ps; -13.5 ps | loop | schematic |
-| step settling and peak against the model | at most 20% | 5.8% and 1.3% (model faster, smaller) | loop | model against schematic |
-| range, band 0 trim 0 to band 15 trim 255 | 2.5 GHz or lower to 4.5 GHz or higher | 1.956 to 5.982 GHz | blocks | schematic |
-| least band overlap | at least 1% | 1.64% | blocks | schematic |
-| ring phase kick of a trim step, worst of 55/56, 63/64, 127/128 both ways | | 1.85 ps | blocks | schematic |
-| injector beta (early, late); sampler balance | | 0.676 (0.671, 0.681); -1.02 ps | blocks | schematic |
-| lock from reset, searches included, worst N | at most 6 us | 4.78 us (N = 14) | blocks | model |
-| relock after a pause (stretch) | 12 cycles | 17 cycles, missed | blocks | model |
-| analog area | no limit | 942 um2 | blocks | device sizes |
-| supply-induced jitter, 5 mV at 20 MHz | at most 50 ps p-p | 16.1 ps (S = +0.179, beta 0.676) | supply | schematic S and beta, model |
-| random jitter, 1 to 125 MHz | at most 4 ps, held at ss | not run at tt; 6.58 ps at ss_cold, 7.22 at ss_hot, missed | noise | estimate |
-| runt pulses as PAUSE and RETAIN move | 0 | 0 | glitch | schematic |
-| CKOUT duty over 30 mismatch seeds | 45 to 55% | 49.86 to 53.29% | buffer_mm | schematic |
-| sampler offset over 30 seeds, abs mean + 3 sigma | at most 15 ps | 1.75 ps | sampler_mm | schematic |
-| logic bench | 0 failures, 0 unknowns | 0 of 50 cases failed, 0 unknown outputs | logic | RTL with the model |
-| transistors in the loop | | 451 | every bench's netlist check | |
-
-### Blocks
-
-The ring rows were measured at tt on 2026-12-21 on the sl_ring and sl_fsdac netlists, which have not changed
-since, with ITRIM from an ideal current source of 100 uA x (1 + 0.00038 x trim) in place of the trim DAC. The
-supply sensitivity that counts for jitter is the chain's S above, through bias, DACs and ring. The divider row
-is from the blocks bench at tt. All are schematic.
-
-| block | figure | value | run |
-|---|---|---|---|
-| sl_fsdac and sl_ring | band step | 6.6 to 7.6% | blk_ring_tune, tt |
-| sl_ring | g = dln f / dln I over the trim span | 0.895 to 0.94 | blk_ring_tune, tt |
-| sl_ring | CKBUF duty | 50.8 to 51.3% | blk_ring_tune, tt |
-| sl_ring | pause: runt pulses, restart delay | 0, 156 ps | blk_ring_pause, tt |
-| sl_ring | S of the ring and band DAC alone, band 10, trim 48 | -0.76 | blk_ring_supply, tt |
-| sl_div | highest frequency counted right | 6.7 GHz (fails at 8.5 GHz) | signoff sim, blocks (divider part), tt, as recorded in signoff/pending |
-
-The previous edition's figures of sl_bias, sl_trimdac, sl_inj, sl_div, sl_sampler and sl_retain, and the ring's
-coverage and overlap with the ideal ITRIM, were measured on netlists that have changed since, and are dropped.
-The chain's range, overlap and trim kick, the injector's beta and the sampler's balance above replace them.
+The table above holds only figures that the sign-off judged. The benches print many more at each corner (the
+injector's beta and hold range, the sampler's balance, the path skew at N = 10, 16 and 18, the chain's supply
+sensitivity at DC, 1 MHz and 20 MHz, the noise shares and the figure of merit, the trim kick, the model's long
+run), in each run's build/signoff/sealock/spec/BENCH/CORNER/command.log. They are design data: doc/design_review.rst
+quotes them with the run that made them, and this datasheet does not.
 
 ## Plots
 
