@@ -36,8 +36,9 @@ int log_count(const std::string& log, const std::string& name, const std::string
 CornerFit scaled_fit(const CornerFit& fit, double factor);
 
 // What every run must hold, cycle by cycle: a code that moves outside a one-LSB tracking step moves
-// under RETAIN, injection is on only from injection settling through tracking, and fail holds
-// injection off and RETAIN high
+// under RETAIN, injection is on only from injection settling through tracking, fail holds injection
+// off and RETAIN high, FILT is high only while tracking in lock, and with the filter in the trim steps
+// at most once in two filter time constants
 std::vector<std::string> sequence_errors(const ModelRun& run);
 
 // Lock at the end of a run: sl_ctrl's flag, no fail, and the model's own lock test at n over the
