@@ -19,12 +19,14 @@ Na4 ref_buf ref_n VSS VSS nmos_lvt l=20n nfin=3
 * follow the ring over the bands; the gates, tap, buffer and flop are full
 * copies. The pull-down gate copy is a fin wider than the original and its
 * switch twice as wide, which puts the copy's fall near the neutral edge.
+* Gate loads here are inverters into a node of their own: a load device with
+* its drain on its source left the ss_hot operating point singular.
 * replica, with the replica's gate loads
 Nk1 inst ref_buf VDD VDD pmos_slvt l=20n nfin=6
 Nk2 inst ref_buf inst_tail VSS nmos_slvt l=20n nfin=8
 Nk3 inst_tail VCN VSS VSS nmos_lvt l=20n nfin=5
-Nk24 VDD inst VDD VDD pmos_slvt l=20n nfin=3
-Nk25 VSS inst VSS VSS nmos_lvt l=20n nfin=2
+Nk24 inst_load inst VDD VDD pmos_slvt l=20n nfin=3
+Nk25 inst_load inst VSS VSS nmos_lvt l=20n nfin=2
 * pull-down gate, with EN high and the window low
 Nq1 down_high_copy VSS VDD VDD pmos_lvt l=20n nfin=4
 Nq2 down_middle_copy VSS down_high_copy VDD pmos_lvt l=20n nfin=4
@@ -53,8 +55,8 @@ Nk5 stage ninj_copy stage_p VDD pmos_slvt l=20n nfin=6
 Nk6 stage ninj_copy stage_n VSS nmos_slvt l=20n nfin=6
 Nk7 stage_n VCN VSS VSS nmos_lvt l=20n nfin=10
 * next stage's gates at a quarter, less the full tap's excess
-Nk8 VDD stage VDD VDD pmos_slvt l=20n nfin=4
-Nk9 VSS stage VSS VSS nmos_slvt l=20n nfin=4
+Nk8 stage_load stage VDD VDD pmos_slvt l=20n nfin=4
+Nk9 stage_load stage VSS VSS nmos_slvt l=20n nfin=4
 * tap and CKDIV buffer, as sl_ring's
 Nk10 tap stage VDD VDD pmos_lvt l=20n nfin=3
 Nk11 tap stage VSS VSS nmos_lvt l=20n nfin=3
@@ -66,8 +68,8 @@ Nk15 clock_b clock VSS VSS nmos_lvt l=20n nfin=3
 * sl_div's output flop from CK, its first two stages' clock gates as loads
 * The precharge on the clock stands in for the first stage's clock gate
 * and recharges flop_qb each REF period, where sl_div's does it from fy.
-Nk16 VDD clock VDD VDD pmos_lvt l=20n nfin=2
-Nk17 VSS clock VSS VSS nmos_lvt l=20n nfin=2
+Nk16 clock_load clock VDD VDD pmos_lvt l=20n nfin=2
+Nk17 clock_load clock VSS VSS nmos_lvt l=20n nfin=2
 Nk18 flop_qb clock VDD VDD pmos_lvt l=20n nfin=2
 Nk19 flop_qb clock flop_c VSS nmos_lvt l=20n nfin=2
 Nk20 flop_c VDD VSS VSS nmos_lvt l=20n nfin=2
@@ -135,6 +137,9 @@ Nm3 mirror VCN VSS VSS nmos_lvt l=20n nfin=8
 Nm4 bias_p EN VDD VDD pmos_lvt l=20n nfin=1
 
 * wire loads
+Cinst_load inst_load VSS {cwire}
+Cstage_load stage_load VSS {cwire}
+Cclock_load clock_load VSS {cwire}
 Cref_n ref_n VSS {cwire}
 CREFB REFB VSS {cwire}
 Cref_buf ref_buf VSS {cwire}

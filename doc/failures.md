@@ -139,3 +139,4 @@ These came with the repairs of the review of the corners (C1 to C11, Q1 to Q5). 
 | The loop bench at 24 REF cycles took 12.3 CPU minutes. | About 0.40 CPU minutes a cycle. | 22 cycles with the steps at 6 and 14, tuning runs of 8 periods and only the read vectors saved (-10% on a 13 ns deck): 9.2 to 9.7. `.options klu` was slower (81 s against 66.7 s on 13 ns) and is not used. |
 | The loop's own transfer curve reached only -25 to +39 ps at tt with +-36 ps targets. | The placement assumed a 0.6 theta correction while the late side saturates near 14 ps, and the error piled onto later points. | Outer points last, the early side first, placement following the saturating curve, targets at +-46 ps: -45.5 to +42.2 ps. |
 | The -20 ps step's comparison missed at 24.4% when the model ran it from the tuned code. | The transistor run's trim had walked 80 to 77 during the first step, so the step back started 3 codes from the model's start. | The model runs both steps in one run of the same schedule, and each step is fitted over the same cycles in both runs. |
+| The loop and supply benches' chain runs found no operating point at ss_hot (gmin and source stepping failed), singular-matrix warnings naming the internal nodes of sl_inj's REFB copy's gate-load devices; at ff_cold the same deck needed the 10 Gohm shunt (CI run on a clean clone of 61a1d4f; the failing deck run again by hand). | The copy's gate loads were devices with drain and source on one rail, whose internal nodes BSIM-CMG leaves ill-posed at the operating point with injection off. | Each load is an inverter into a node of its own with its wire load: the same deck solved at ss_hot. |
