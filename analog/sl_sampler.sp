@@ -19,10 +19,12 @@ Nc1 data_bar D VDD VDD pmos_rvt l=20n nfin=1
 Nc2 data_bar D VSS VSS nmos_rvt l=20n nfin=1
 
 * equal gate loads on both, n and p so the load is flat over the swing
-Nd1 VSS data_true VSS VSS nmos_lvt l=20n nfin=1
-Nd2 VDD data_true VDD VDD pmos_lvt l=20n nfin=1
-Nd3 VSS data_bar VSS VSS nmos_lvt l=20n nfin=1
-Nd4 VDD data_bar VDD VDD pmos_lvt l=20n nfin=1
+* inverters into nodes of their own: load devices with drain on source left
+* the ss_cold operating point of the alignment deck singular
+Nd1 true_load data_true VSS VSS nmos_lvt l=20n nfin=1
+Nd2 true_load data_true VDD VDD pmos_lvt l=20n nfin=1
+Nd3 bar_load data_bar VSS VSS nmos_lvt l=20n nfin=1
+Nd4 bar_load data_bar VDD VDD pmos_lvt l=20n nfin=1
 
 * strong-arm latch
 Ns1 tail strobe VSS VSS nmos_lvt l=20n nfin=8
@@ -58,6 +60,8 @@ Nl7 q_bar set_b VSS VSS nmos_lvt l=20n nfin=2
 Nl8 q_bar Q VSS VSS nmos_lvt l=20n nfin=2
 
 * wire loads
+Ctrue_load true_load VSS {cwire}
+Cbar_load bar_load VSS {cwire}
 Cstrobe strobe VSS {cwire}
 Cdata_true data_true VSS {cwire}
 Cdata_bar data_bar VSS {cwire}
