@@ -46,16 +46,16 @@ Nj5 ninj_copy VSS VSS VSS nmos_slvt l=20n nfin=6
 * VCP for the stage, sl_fsdac's copy and diode at a quarter
 Nv1 vcp_copy VCN VSS VSS nmos_lvt l=20n nfin=16
 Nv2 vcp_copy vcp_copy VDD VDD pmos_lvt l=20n nfin=16
-* ring stage NINJ to n4 at a quarter, starved harder than a quarter
+* ring stage NINJ to n4 at a quarter, starved a little harder than a quarter
 * The injected NINJ fall is about 4 ps faster through to DIV than a free one
-* (the pull-down adds its current), and the inverter gate loads below carry
-* their Miller load, so the stage copy runs 12 fins a side where a true
-* quarter has 8. Set on the loop at tt: DIV 0.5 ps before REFB (10 fins left
-* it 4.6 ps before).
-Nk4 stage_p vcp_copy VDD VDD pmos_lvt l=20n nfin=12
+* (the pull-down adds its current), so the stage copy runs 10 fins a side
+* where a true quarter has 8: REFB 5.8 ps earlier at tt, measured with the
+* earlier drain-on-source gate loads. The inverter loads below put REFB about
+* 5 ps later again, and the loop at tt then settled with DIV 4.6 ps early.
+Nk4 stage_p vcp_copy VDD VDD pmos_lvt l=20n nfin=10
 Nk5 stage ninj_copy stage_p VDD pmos_slvt l=20n nfin=6
 Nk6 stage ninj_copy stage_n VSS nmos_slvt l=20n nfin=6
-Nk7 stage_n VCN VSS VSS nmos_lvt l=20n nfin=12
+Nk7 stage_n VCN VSS VSS nmos_lvt l=20n nfin=10
 * next stage's gates at a quarter, less the full tap's excess
 Nk8 stage_load stage VDD VDD pmos_slvt l=20n nfin=4
 Nk9 stage_load stage VSS VSS nmos_slvt l=20n nfin=4
