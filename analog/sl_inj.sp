@@ -51,7 +51,9 @@ Nv2 vcp_copy vcp_copy VDD VDD pmos_lvt l=20n nfin=16
 * (the pull-down adds its current), so the stage copy runs 10 fins a side
 * where a true quarter has 8: REFB 5.8 ps earlier at tt, measured with the
 * earlier drain-on-source gate loads. The inverter loads below put REFB about
-* 5 ps later again, and the loop at tt then settled with DIV 4.6 ps early.
+* 5 ps later again, and the loop at tt then settled with DIV 4.6 ps early;
+* 12 fins put it within 0.5 ps at tt but left the cold corners' alignment
+* deck without an operating point.
 Nk4 stage_p vcp_copy VDD VDD pmos_lvt l=20n nfin=10
 Nk5 stage ninj_copy stage_p VDD pmos_slvt l=20n nfin=6
 Nk6 stage ninj_copy stage_n VSS nmos_slvt l=20n nfin=6
