@@ -48,7 +48,7 @@ $(VERILATED)/stamp: rtl/sl_ctrl.sv
 	$(MAKE) -C $(VERILATED) -f Vsl_ctrl.mk
 	touch $@
 
-build/tests/%: tests/%.cpp $(LIBRARY)
+build/tests/%: tests/%.cpp tests/check.hpp $(LIBRARY)
 	mkdir -p build/tests
 	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ $< $(LIBRARY) $(LINK)
 

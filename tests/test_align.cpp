@@ -1,4 +1,5 @@
 // Alignment measurement tests
+#include "check.hpp"
 #include "part_align.hpp"
 
 #include <algorithm>
@@ -8,26 +9,10 @@
 #include <string>
 
 using namespace sealock;
+using namespace sealock_test;
 
 namespace {
 
-int passed = 0, failed = 0;
-
-void check(bool ok, const std::string& name) {
-  std::cout << (ok ? "pass " : "FAIL ") << name << std::endl;
-  (ok ? passed : failed)++;
-}
-
-bool near(double a, double b, double tol) { return std::fabs(a - b) <= tol; }
-
-bool throws(const std::function<void()>& f) {
-  try {
-    f();
-  } catch (const MeasureError&) {
-    return true;
-  }
-  return false;
-}
 
 // A sampler that says early whenever DIV leads its balance point, ramped up and back in 0.4 ps steps;
 // a sticky sampler keeps its last answer until the offset passes it by the given amount

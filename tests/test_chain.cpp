@@ -1,4 +1,5 @@
 // Tests of the oscillator chain's measurements
+#include "check.hpp"
 #include "part_chain.hpp"
 
 #include <algorithm>
@@ -10,26 +11,10 @@
 #include <vector>
 
 using namespace sealock;
+using namespace sealock_test;
 
 namespace {
 
-int passed = 0, failed = 0;
-
-void check(bool ok, const std::string& name) {
-  std::cout << (ok ? "pass " : "FAIL ") << name << std::endl;
-  (ok ? passed : failed)++;
-}
-
-bool near(double a, double b, double tol) { return std::fabs(a - b) <= tol; }
-
-bool throws(const std::function<void()>& f) {
-  try {
-    f();
-  } catch (const MeasureError&) {
-    return true;
-  }
-  return false;
-}
 
 // Edges of a clock whose frequency is f0 (1 + depth sin(w (t - t_zero) + phase)), by integrating its phase
 std::vector<double> modulated_edges(double f0, double depth, double f_mod, double t_zero, double phase, double t_end) {

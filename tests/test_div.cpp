@@ -1,4 +1,5 @@
 // Divider measurement tests
+#include "check.hpp"
 #include "part_div.hpp"
 
 #include <cmath>
@@ -7,26 +8,10 @@
 #include <string>
 
 using namespace sealock;
+using namespace sealock_test;
 
 namespace {
 
-int passed = 0, failed = 0;
-
-void check(bool ok, const std::string& name) {
-  std::cout << (ok ? "pass " : "FAIL ") << name << std::endl;
-  (ok ? passed : failed)++;
-}
-
-bool near(double a, double b, double tol) { return std::fabs(a - b) <= tol; }
-
-bool throws(const std::function<void()>& f) {
-  try {
-    f();
-  } catch (const MeasureError&) {
-    return true;
-  }
-  return false;
-}
 
 constexpr double kT = 250e-12;
 constexpr double kDelay = 16e-12;

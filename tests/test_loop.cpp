@@ -1,4 +1,5 @@
 // Loop measurement tests
+#include "check.hpp"
 #include "bench.hpp"
 #include "measure.hpp"
 
@@ -12,26 +13,10 @@
 #include <vector>
 
 using namespace sealock;
+using namespace sealock_test;
 
 namespace {
 
-int passed = 0, failed = 0;
-
-void check(bool ok, const std::string& name) {
-  std::cout << (ok ? "pass " : "FAIL ") << name << std::endl;
-  (ok ? passed : failed)++;
-}
-
-bool near(double a, double b, double tol) { return std::fabs(a - b) <= tol; }
-
-bool throws(const std::function<void()>& f) {
-  try {
-    f();
-  } catch (const MeasureError&) {
-    return true;
-  }
-  return false;
-}
 
 const double kPeriod = 4e-9, kFirst = 1e-9, kRing = 250e-12;
 

@@ -1,4 +1,5 @@
 // Measurement tests
+#include "check.hpp"
 #include "measure.hpp"
 #include "spice.hpp"
 
@@ -11,26 +12,10 @@
 #include <string>
 
 using namespace sealock;
+using namespace sealock_test;
 
 namespace {
 
-int passed = 0, failed = 0;
-
-void check(bool ok, const std::string& name) {
-  std::cout << (ok ? "pass " : "FAIL ") << name << std::endl;
-  (ok ? passed : failed)++;
-}
-
-bool near(double a, double b, double tol) { return std::fabs(a - b) <= tol; }
-
-bool throws(const std::function<void()>& f) {
-  try {
-    f();
-  } catch (const MeasureError&) {
-    return true;
-  }
-  return false;
-}
 
 // A clock of the given period and duty with linear 10 ps edges, sampled every 1 ps
 void clock(double period, double duty, double delay, int cycles, std::vector<double>& t, std::vector<double>& v) {

@@ -1,4 +1,5 @@
 // Mismatch bench tests
+#include "check.hpp"
 #include "mismatch.hpp"
 
 #include <algorithm>
@@ -10,26 +11,10 @@
 #include <string>
 
 using namespace sealock;
+using namespace sealock_test;
 
 namespace {
 
-int passed = 0, failed = 0;
-
-void check(bool ok, const std::string& name) {
-  std::cout << (ok ? "pass " : "FAIL ") << name << std::endl;
-  (ok ? passed : failed)++;
-}
-
-bool near(double a, double b, double tol) { return std::fabs(a - b) <= tol; }
-
-bool throws(const std::function<void()>& f) {
-  try {
-    f();
-  } catch (const MeasureError&) {
-    return true;
-  }
-  return false;
-}
 
 // delvtrand values of a netlist, in order
 std::vector<double> offsets_in(const std::string& text) {
