@@ -24,7 +24,7 @@ LINK          := $(VERILATED_LIB) -pthread
 LIBRARY       := build/libsealock.a
 LIB_OBJECTS   := $(patsubst %.cpp,build/obj/%.o,$(BENCH_LIB) $(MODEL_SOURCES))
 
-.PHONY: all loop logic glitch mismatch align div div-reset test unit lint plots model-plots plots-mismatch \
+.PHONY: all loop logic glitch mismatch align hold div div-reset test unit lint plots model-plots plots-mismatch \
         plot-noise crossings corner-table review-r3 review-r10 review-l1 clean
 
 all: benches/sealock-bench
@@ -86,6 +86,15 @@ test: all unit lint
 # Alignment at one corner: the sampler's balance, the path skew and the injector's transfer curve
 align: benches/sealock-bench
 	benches/sealock-bench align --corner $(CORNER)
+
+# The injector's hold range at N = 10, 16 and 18 at every corner, the corners side by side (one ngspice thread
+# each); each corner's figures in build/hold/CORNER.log, a corner that fails named at the end and the target failed
+HOLD_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
+hold: benches/sealock-bench
+	mkdir -p build/hold
+	@bash -c 'for c in $(HOLD_CORNERS); do benches/sealock-bench hold --corner $$c --dir build/hold/$$c > build/hold/$$c.log 2>&1 & done; wait; \
+	  failed=0; for c in $(HOLD_CORNERS); do echo "--- $$c"; grep -E "hold_(ps|pct)_|cpu_min|failed" build/hold/$$c.log; \
+	    grep -q "^cpu_min = " build/hold/$$c.log || { echo "hold: $$c failed"; failed=1; }; done; exit $$failed'
 
 # Review runs at tt: the injector's phase-transfer curve on both sides (R3), and RETAIN moved at 16 phases of
 # CKIN (R10)

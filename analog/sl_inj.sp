@@ -48,16 +48,18 @@ Nv1 vcp_copy VCN VSS VSS nmos_lvt l=20n nfin=16
 Nv2 vcp_copy vcp_copy VDD VDD pmos_lvt l=20n nfin=16
 * ring stage NINJ to n4 at a quarter, starved a little harder than a quarter
 * The injected NINJ fall is about 4 ps faster through to DIV than a free one
-* (the pull-down adds its current), so the stage copy runs 10 fins a side
-* where a true quarter has 8: REFB 5.8 ps earlier at tt, measured with the
-* earlier drain-on-source gate loads. The inverter loads below put REFB about
-* 5 ps later again, and the loop at tt then settled with DIV 4.6 ps early;
-* 12 fins put it within 0.5 ps at tt but left the cold corners' alignment
-* deck without an operating point.
-Nk4 stage_p vcp_copy VDD VDD pmos_lvt l=20n nfin=10
+* (the pull-down adds its current), and the inverter gate loads below carry
+* their Miller charge, so the stage copy's rising edge, set by its pmos
+* starve, runs 13 fins where a true quarter has 8: at 10 the loop settled
+* with DIV 4.6 to 6.5 ps before REFB at tt and the cold corners; at 12, 0.3
+* to 1.5 ps before it, on the early side of the sampler's balance, so EARLY
+* stayed one-sided at ff_cold; at 13 the settled DIV sits -1.2 to +0.4 ps
+* from REFB and the loop locks at all five corners (loop bench). The nmos
+* starve shapes only the stage's other edge; 12 fins, as tried.
+Nk4 stage_p vcp_copy VDD VDD pmos_lvt l=20n nfin=13
 Nk5 stage ninj_copy stage_p VDD pmos_slvt l=20n nfin=6
 Nk6 stage ninj_copy stage_n VSS nmos_slvt l=20n nfin=6
-Nk7 stage_n VCN VSS VSS nmos_lvt l=20n nfin=10
+Nk7 stage_n VCN VSS VSS nmos_lvt l=20n nfin=12
 * next stage's gates at a quarter, less the full tap's excess
 Nk8 stage_load stage VDD VDD pmos_slvt l=20n nfin=4
 Nk9 stage_load stage VSS VSS nmos_slvt l=20n nfin=4

@@ -17,6 +17,7 @@ int run_model_bench(const Setup& s);   // loop_model.cpp
 int run_supply(const Setup& s);        // supply.cpp
 int run_chain_blocks(const Setup& s);  // chain.cpp
 int run_align(const Setup& s);         // align.cpp
+int run_hold(const Setup& s);          // hold.cpp
 int run_glitch(const Setup& s);        // glitch.cpp
 int run_sampler_mm(const Setup& s);    // sampler_mm.cpp
 int run_buffer_mm(const Setup& s);     // buffer_mm.cpp

@@ -11,6 +11,7 @@ int main(int argc, char** argv) {
   const std::map<std::string, std::function<int(const Setup&)>> commands = {
       {"logic", run_logic},
       {"align", run_align},
+      {"hold", run_hold},
       {"glitch", run_glitch},
       {"blocks", run_blocks},
       {"loop", run_loop},

@@ -141,4 +141,5 @@ These came with the repairs of the review of the corners (C1 to C11, Q1 to Q5). 
 | The -20 ps step's comparison missed at 24.4% when the model ran it from the tuned code. | The transistor run's trim had walked 80 to 77 during the first step, so the step back started 3 codes from the model's start. | The model runs both steps in one run of the same schedule, and each step is fitted over the same cycles in both runs. |
 | The loop and supply benches' chain runs found no operating point at ss_hot (gmin and source stepping failed), singular-matrix warnings naming the internal nodes of sl_inj's REFB copy's gate-load devices; at ff_cold the same deck needed the 10 Gohm shunt (CI run on a clean clone of 61a1d4f; the failing deck run again by hand). | The copy's gate loads were devices with drain and source on one rail, whose internal nodes BSIM-CMG leaves ill-posed at the operating point with injection off. | Each load is an inverter into a node of its own with its wire load: the same deck solved at ss_hot. |
 | In the next clean-clone CI run (31abec5), the alignment deck found no operating point at ss_cold (singular-matrix warnings on the sampler's data gate loads), so the blocks bench lost its alignment and model parts there and the supply bench its beta; the supply bench's DC run at 1% over VDD, ss_hot, band 9, found none with the filter in, despite the 10 Gohm shunt. | The sampler's four data gate loads were devices with drain on source, as the copy's had been; the chain deck's operating point with the filter's capacitors in is marginal at the hot corner. | The sampler's loads are inverters into nodes of their own (the ss_cold alignment deck then solved, run again by hand), and the chain deck's shunt is 1 Gohm (that DC run then solved; `.options noopiter` also solved it, but gives up Newton's first try everywhere). |
-| With the copy's and the sampler's gate loads as inverters, the transistor loop did not lock at tt, ss_cold and ff_cold: DIV settled 4.6, 6.5 and 5.3 ps before REFB with EARLY one-sided in the 22 cycles, while ss_hot and ff_hot locked (CI run on a clean clone of 7fbbe23). | An inverter's input carries its Miller load where a drain-on-source device does not, so the copy's tap, stage and clock loads grew and REFB moved about 5 ps later, undoing the 10-fin starve set at tt. | Not mended. Tried: the copy's quarter stage at 12 fins a side locked the tt loop with DIV 0.49 ps before REFB, DJ 3.33 ps and pull -0.62 ps (signoff sim, loop, tt, in a copy of 7fbbe23 with that change), but in the next clean-clone CI run (ce53e27, stopped before its end) the alignment deck then found no operating point at ss_cold and ff_cold, so the change was reverted (signoff/pending, loop_lock and cell_operating_points). |
+| With the copy's and the sampler's gate loads as inverters, the transistor loop did not lock at tt, ss_cold and ff_cold: DIV settled 4.6, 6.5 and 5.3 ps before REFB with EARLY one-sided in the 22 cycles, while ss_hot and ff_hot locked (CI run on a clean clone of 7fbbe23). | An inverter's input carries its Miller load where a drain-on-source device does not, so the copy's tap, stage and clock loads grew and REFB moved about 5 ps later, undoing the 10-fin starve set at tt. | Mended at the third attempt. Attempt 1: the copy's quarter stage at 12 fins a side locked the tt loop (DIV 0.49 ps before REFB, DJ 3.33 ps), but in the next clean-clone CI run (ce53e27, stopped before its end) the alignment deck found no operating point at ss_cold (N = 10) and ff_cold, and the change was reverted. Attempt 2: 12 fins again, with the alignment deck's 10 Gohm shunt (next row): tt and ss_cold locked (SPE -0.49 and -1.75 ps), ff_cold did not: DIV settled 1.2 ps before REFB, and the one LATE-side cycle after the step back read +0.53 ps, short of the sampler's 0.6 ps balance, so EARLY stayed one-sided (signoff sim, loop, in a copy of 1da9516 with that change). Attempt 3: the stage's pmos starve, which sets the edge REFB follows, at 13 fins (nmos 12): the loop locked at all five corners with SPE -0.28 to +0.54 ps and DJ 1.79 to 2.95 ps (signoff sim, loop, the five corners side by side, branch lock). |
+| The alignment deck (blk_align_ring.sp) found no operating point at ss_cold for N = 10 with the 12-fin copy (gmin and source stepping failed, singular-matrix warnings at sl_fsdac's band-pass gates g2, g9 and g14) (sealock-bench align, ss_cold). | The warnings name the gates of sl_fsdac's legs, fed from the deck's ideal trim current through the band passes; the deck had no shunt where the loop, tuning, glitch and noise decks have one. The 10-fin copy had solved there, so the operating point is marginal rather than missing (align_cold_op). | `.option rshunt=1e10` in the alignment deck, as in the loop deck: the ss_cold alignment (N = 16, 10 and 18) then ran to its end (sealock-bench align, ss_cold, 12-fin copy); the 13-fin copy's runs are in the blocks bench at every corner (signoff/pending, cell_operating_points). |
