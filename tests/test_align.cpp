@@ -235,6 +235,13 @@ int main() {
     short_curve.pop_back();
     check(throws([&] { hold_range(short_curve, 100 * ps); }), "a curve short of the span on one side fails");
     check(throws([&] { hold_range({}, 100 * ps); }), "an empty curve fails");
+    // A curve that turns over at +30 ps and corrects more again at +80 (the pulse meeting the next ring edge)
+    // holds only up to its first peak
+    std::vector<CurvePoint> turned = {{-100 * ps, -51 * ps}, {-50 * ps, -25 * ps}, {-10 * ps, -7 * ps},
+                                      {0, 0},                 {10 * ps, 6 * ps},    {30 * ps, 13 * ps},
+                                      {50 * ps, 7 * ps},      {80 * ps, 22 * ps},   {105 * ps, 53 * ps}};
+    HoldRange t = hold_range(turned, 100 * ps);
+    check(near(t.early_ps, 13, 1e-9) && near(t.late_ps, 51, 1e-9), "hold range: 13 ps early, up to the turn at +30 ps");
   }
 
   // Edges around a time

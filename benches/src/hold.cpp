@@ -5,13 +5,18 @@
 
 #include <iostream>
 #include <string>
+#include <vector>
 
 namespace sealock {
 
 int run_hold(const Setup& s) {
   std::string cells = cells_text(s);
   check_cells(s, cells, {"sl_fsdac", "sl_ring", "sl_inj", "sl_div", "sl_sampler"});
-  for (int nsel : {10, 16, 18}) {
+  // SEALOCK_HOLD_N runs one N alone, for a trial of the injector
+  std::vector<int> ns = {10, 16, 18};
+  std::string only = env_or("SEALOCK_HOLD_N", "");
+  if (!only.empty()) ns = {std::stoi(only)};
+  for (int nsel : ns) {
     double cpu = child_cpu_minutes();
     std::string n = "n" + std::to_string(nsel) + "_";
     hold_range_at(s, cells, nsel, n);

@@ -107,11 +107,24 @@ HoldRange hold_range(const std::vector<CurvePoint>& curve, double span) {
   double zero = curve_zero(curve);
   if (curve.front().theta > zero - span || curve.back().theta < zero + span)
     throw MeasureError("the transfer curve does not reach the hold range's span on both sides");
-  for (const auto& p : curve) {
-    if (p.theta > zero + span || p.theta < zero - span) continue;
-    if (p.theta > zero) h.early_ps = std::max(h.early_ps, p.correction * 1e12);
-    if (p.theta < zero) h.late_ps = std::max(h.late_ps, -p.correction * 1e12);
-  }
+  // Outward from the zero on each side, the largest correction before the curve turns over: past its peak a
+  // larger frequency error pushes theta further and the correction falls, so the lock slips there, whatever a
+  // point further out (the pulse meeting another ring edge) may correct
+  auto side = [&](int sign) {
+    double largest = 0;
+    std::vector<CurvePoint> points;
+    for (const auto& p : curve)
+      if (sign * (p.theta - zero) > 0 && std::fabs(p.theta - zero) <= span) points.push_back(p);
+    if (sign < 0) std::reverse(points.begin(), points.end());
+    for (const auto& p : points) {
+      double c = sign * p.correction * 1e12;
+      if (c < kHoldTurn * largest) break;
+      largest = std::max(largest, c);
+    }
+    return largest;
+  };
+  h.early_ps = side(+1);
+  h.late_ps = side(-1);
   h.zero_ps = zero * 1e12;
   h.early_pct = h.early_ps * 1e-12 / kRefPeriod * 100;
   h.late_pct = h.late_ps * 1e-12 / kRefPeriod * 100;
@@ -645,7 +658,11 @@ Figures hold_range_at(const Setup& s, const std::string& cells, int nsel, const 
   for (double o : kHoldOffsets) targets.push_back(zero + o);
   Injections run = inject(s, cells, vdd, tuned, paths, targets, learned_shifts(pilot.placed, targets), name);
   Figures f;
-  print_hold(f, prefix, hold_range(sorted(run.phase), kHoldSpan));
+  auto curve = sorted(run.phase);
+  for (const auto& p : curve)
+    std::cout << prefix << "hold_curve: theta " << p.theta * 1e12 << " ps, correction " << p.correction * 1e12
+              << " ps\n";
+  print_hold(f, prefix, hold_range(curve, kHoldSpan));
   return f;
 }
 

@@ -60,10 +60,12 @@ double curve_zero(const std::vector<CurvePoint>& curve);
 // Least-squares slope of the points within half_width of x; throws with fewer than two
 double curve_slope(const std::vector<CurvePoint>& curve, double x, double half_width);
 
-// The hold range: the largest correction on each side of the curve's zero within span of it, early (theta above the
+// The hold range: on each side of the curve's zero, within span of it, the largest correction reached outward from
+// the zero before the curve turns over (a point below kHoldTurn of the largest before it), early (theta above the
 // zero, the ring early, corrected by a retard, positive) and late (below, an advance, given as a magnitude), and each
 // as a share of the REF period in percent, the frequency error the injection alone holds. Throws unless the curve
 // reaches span on both sides of its zero
+constexpr double kHoldTurn = 0.9;
 struct HoldRange {
   double zero_ps = 0, early_ps = 0, late_ps = 0, early_pct = 0, late_pct = 0;
 };

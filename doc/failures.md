@@ -127,7 +127,7 @@ These came with the repairs of the review of the corners (C1 to C11, Q1 to Q5). 
 | Joining the capacitors to the line at once would pull it by their stale charge through R, about 2 to 3 ns of phase a mV. | The capacitors keep their charge while bypassed. | The plate switches turn on along a ramp while the bypass is still closed, and the bypass opens last: 8 us with 10 pF gave 0.17% for 15 mV of stale charge, 32 us no excursion for 41 mV (hand run, ss_hot, ring held in reset). The filter is then in about 30 us after FILT rises (signoff/pending, filter_engage). |
 | A supply-compensating split of 4.5% a line gave S of -0.81 at 20 MHz at tt. | With the lines held, the ring's own S is -1.46, not -0.76. | A 10% split (1.5 pF to the other rail) and a 10 kohm share resistor on ITRIM: S -0.08 at DC and -0.02 at 20 MHz at tt. |
 | With the DC share in, band overlap at ff_cold fell to 0.64% between bands 8 and 9. | The share resistor takes about 3.5% of each trim step back as ITRIM falls. | Trim DAC bit resistors 7% lower: 1.26% at ff_cold. |
-| S misses its window at ss_hot (-0.22 at DC, -0.23 at 20 MHz) and at ff_cold (+0.26 at 20 MHz). | The split acts through kn + abs(kp), which changes 1.5 times from ss_cold to ss_hot. | Not mended (signoff/pending, supply_s_window); the supply-induced jitter row is met at every corner. |
+| S misses its window at ss_hot (-0.22 at DC, -0.23 at 20 MHz) and at ff_cold (+0.26 at 20 MHz). | The split acts through kn + abs(kp), which changes 1.5 times from ss_cold to ss_hot. | Not mended after three attempts (signoff/pending, supply_s_window); the supply-induced jitter row is met at every corner. Attempt 1, the 4.5% split, and attempt 2, the 10% split with the share resistor (as built), are the rows above. Attempt 3, the split capacitors 10% smaller (1.35 pF): S at 20 MHz +0.093 at ff_cold but -0.329 at ss_hot, DC unchanged (-0.222 ss_hot, +0.144 ff_cold), supply-induced jitter 27.4 ps at ss_hot (supply bench at ss_hot and ff_cold, branch sw, not kept). So the split moves S at 20 MHz by +1.66 (ff_cold) and +0.97 (ss_hot) per unit of relative size: ff_cold within +0.2 needs a split 3.5% smaller and ss_hot within -0.2 one 3.3% larger, and no one size meets both. At DC, set by the share resistor, the corners spread over 0.37 (-0.222 to +0.144) against a window 0.30 wide. A share that follows the ring's own sensitivity over temperature is the way left open. |
 | The landed bang-bang tracking acting through the filter's pole would fall into a limit cycle of about +-6 codes (model). | The pole's lag. | Tracking with the filter in steps on windows: 128 cycles for the ramp after each step, then 64 decisions of which 52 must fall one way. |
 | A 96-cycle wait after each step let a noise-free loop visit three codes with a filter of 240 ns or more (model). | Part of the step's ramp was still in the window. | A 128-cycle wait. |
 | A phase window at a third same-way step, with no drift mode, gave 12 to 98 false losses of lock in 100,000 cycles under 20 to 50 kHz ripple (model). | At one step in 192 cycles, tracking cannot follow a drift faster than about one code in 400 cycles. | A drifting mode (a step every 80 cycles after two steps the same way) and the phase window at the fourth step. |
@@ -141,5 +141,5 @@ These came with the repairs of the review of the corners (C1 to C11, Q1 to Q5). 
 | The -20 ps step's comparison missed at 24.4% when the model ran it from the tuned code. | The transistor run's trim had walked 80 to 77 during the first step, so the step back started 3 codes from the model's start. | The model runs both steps in one run of the same schedule, and each step is fitted over the same cycles in both runs. |
 | The loop and supply benches' chain runs found no operating point at ss_hot (gmin and source stepping failed), singular-matrix warnings naming the internal nodes of sl_inj's REFB copy's gate-load devices; at ff_cold the same deck needed the 10 Gohm shunt (CI run on a clean clone of 61a1d4f; the failing deck run again by hand). | The copy's gate loads were devices with drain and source on one rail, whose internal nodes BSIM-CMG leaves ill-posed at the operating point with injection off. | Each load is an inverter into a node of its own with its wire load: the same deck solved at ss_hot. |
 | In the next clean-clone CI run (31abec5), the alignment deck found no operating point at ss_cold (singular-matrix warnings on the sampler's data gate loads), so the blocks bench lost its alignment and model parts there and the supply bench its beta; the supply bench's DC run at 1% over VDD, ss_hot, band 9, found none with the filter in, despite the 10 Gohm shunt. | The sampler's four data gate loads were devices with drain on source, as the copy's had been; the chain deck's operating point with the filter's capacitors in is marginal at the hot corner. | The sampler's loads are inverters into nodes of their own (the ss_cold alignment deck then solved, run again by hand), and the chain deck's shunt is 1 Gohm (that DC run then solved; `.options noopiter` also solved it, but gives up Newton's first try everywhere). |
-| With the copy's and the sampler's gate loads as inverters, the transistor loop did not lock at tt, ss_cold and ff_cold: DIV settled 4.6, 6.5 and 5.3 ps before REFB with EARLY one-sided in the 22 cycles, while ss_hot and ff_hot locked (CI run on a clean clone of 7fbbe23). | An inverter's input carries its Miller load where a drain-on-source device does not, so the copy's tap, stage and clock loads grew and REFB moved about 5 ps later, undoing the 10-fin starve set at tt. | Mended at the third attempt. Attempt 1: the copy's quarter stage at 12 fins a side locked the tt loop (DIV 0.49 ps before REFB, DJ 3.33 ps), but in the next clean-clone CI run (ce53e27, stopped before its end) the alignment deck found no operating point at ss_cold (N = 10) and ff_cold, and the change was reverted. Attempt 2: 12 fins again, with the alignment deck's 10 Gohm shunt (next row): tt and ss_cold locked (SPE -0.49 and -1.75 ps), ff_cold did not: DIV settled 1.2 ps before REFB, and the one LATE-side cycle after the step back read +0.53 ps, short of the sampler's 0.6 ps balance, so EARLY stayed one-sided (signoff sim, loop, in a copy of 1da9516 with that change). Attempt 3: the stage's pmos starve, which sets the edge REFB follows, at 13 fins (nmos 12): the loop locked at all five corners with SPE -0.28 to +0.54 ps and DJ 1.79 to 2.95 ps (signoff sim, loop, the five corners side by side, branch lock). |
+| With the copy's and the sampler's gate loads as inverters, the transistor loop did not lock at tt, ss_cold and ff_cold: DIV settled 4.6, 6.5 and 5.3 ps before REFB with EARLY one-sided in the 22 cycles, while ss_hot and ff_hot locked (CI run on a clean clone of 7fbbe23). | An inverter's input carries its Miller load where a drain-on-source device does not, so the copy's tap, stage and clock loads grew and REFB moved about 5 ps later, undoing the 10-fin starve set at tt. | Mended at the third attempt. Attempt 1: the copy's quarter stage at 12 fins a side locked the tt loop (DIV 0.49 ps before REFB, DJ 3.33 ps), but in the next clean-clone CI run (ce53e27, stopped before its end) the alignment deck found no operating point at ss_cold (N = 10) and ff_cold, and the change was reverted. Attempt 2: 12 fins again, with the alignment deck's 10 Gohm shunt (next row): tt and ss_cold locked (SPE -0.49 and -1.75 ps), ff_cold did not: DIV settled 1.2 ps before REFB, and the one LATE-side cycle after the step back read +0.53 ps, short of the sampler's 0.6 ps balance, so EARLY stayed one-sided (signoff sim, loop, in a copy of 1da9516 with that change). Attempt 3: the stage's pmos starve, which sets the edge REFB follows, at 13 fins (nmos 12): the loop locked at all five corners with SPE -0.28 to +0.54 ps and DJ 1.79 to 2.95 ps (signoff sim, loop, the five corners side by side, at 5a767dc). |
 | The alignment deck (blk_align_ring.sp) found no operating point at ss_cold for N = 10 with the 12-fin copy (gmin and source stepping failed, singular-matrix warnings at sl_fsdac's band-pass gates g2, g9 and g14) (sealock-bench align, ss_cold). | The warnings name the gates of sl_fsdac's legs, fed from the deck's ideal trim current through the band passes; the deck had no shunt where the loop, tuning, glitch and noise decks have one. The 10-fin copy had solved there, so the operating point is marginal rather than missing (align_cold_op). | `.option rshunt=1e10` in the alignment deck, as in the loop deck: the ss_cold alignment (N = 16, 10 and 18) then ran to its end (sealock-bench align, ss_cold, 12-fin copy); the 13-fin copy's runs are in the blocks bench at every corner (signoff/pending, cell_operating_points). |
