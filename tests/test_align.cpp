@@ -233,7 +233,7 @@ int main() {
     auto short_curve = curve;
     short_curve.pop_back();
     short_curve.pop_back();
-    check(throws([&] { hold_range(short_curve, 100 * ps); }), "a curve short of the span on one side fails");
+    check(near(hold_range(short_curve, 100 * ps).early_open_ps, 58, 1e-9), "a curve short of the span on one side is open there");
     check(throws([&] { hold_range({}, 100 * ps); }), "an empty curve fails");
     // A curve that turns over at +30 ps and corrects more again at +80 (the pulse meeting the next ring edge)
     // holds only up to its first peak
@@ -242,6 +242,16 @@ int main() {
                                       {50 * ps, 7 * ps},      {80 * ps, 22 * ps},   {105 * ps, 53 * ps}};
     HoldRange t = hold_range(turned, 100 * ps);
     check(near(t.early_ps, 13, 1e-9) && near(t.late_ps, 51, 1e-9), "hold range: 13 ps early, up to the turn at +30 ps");
+    // A side that turns over needs no points out to the span; one that does not, does
+    auto turned_short = turned;
+    turned_short.pop_back();
+    turned_short.pop_back();
+    check(near(hold_range(turned_short, 100 * ps).early_ps, 13, 1e-9), "a side that turns needs no points past the turn");
+    auto late_short = turned;
+    late_short.erase(late_short.begin());
+    HoldRange open = hold_range(late_short, 100 * ps);
+    check(near(open.late_ps, 25, 1e-9) && near(open.late_open_ps, 50, 1e-9) && open.early_open_ps == 0,
+          "a side that neither turns nor reaches the span is a lower bound, with its reach");
   }
 
   // Edges around a time

@@ -105,11 +105,10 @@ HoldRange hold_range(const std::vector<CurvePoint>& curve, double span) {
   if (curve.size() < 2) throw MeasureError("a hold range needs a transfer curve");
   HoldRange h;
   double zero = curve_zero(curve);
-  if (curve.front().theta > zero - span || curve.back().theta < zero + span)
-    throw MeasureError("the transfer curve does not reach the hold range's span on both sides");
   // Outward from the zero on each side, the largest correction before the curve turns over: past its peak a
   // larger frequency error pushes theta further and the correction falls, so the lock slips there, whatever a
-  // point further out (the pulse meeting another ring edge) may correct
+  // point further out (the pulse meeting another ring edge) may correct. A side that has not turned within its
+  // points and stops short of the span gives only a lower bound, and says how far it reached.
   auto side = [&](int sign) {
     double largest = 0;
     std::vector<CurvePoint> points;
@@ -118,9 +117,11 @@ HoldRange hold_range(const std::vector<CurvePoint>& curve, double span) {
     if (sign < 0) std::reverse(points.begin(), points.end());
     for (const auto& p : points) {
       double c = sign * p.correction * 1e12;
-      if (c < kHoldTurn * largest) break;
+      if (c < kHoldTurn * largest) return largest;
       largest = std::max(largest, c);
     }
+    double reach = sign > 0 ? curve.back().theta - zero : zero - curve.front().theta;
+    if (reach < span) (sign > 0 ? h.early_open_ps : h.late_open_ps) = reach * 1e12;
     return largest;
   };
   h.early_ps = side(+1);
@@ -507,6 +508,10 @@ void print_hold(Figures& f, const std::string& prefix, const HoldRange& h) {
   print(f, prefix + "hold_ps_late", h.late_ps);
   print(f, prefix + "hold_pct_early", h.early_pct);
   print(f, prefix + "hold_pct_late", h.late_pct);
+  for (auto [name, reach] : {std::pair<const char*, double>{"early", h.early_open_ps}, {"late", h.late_open_ps}})
+    if (reach > 0)
+      std::cout << prefix << "hold_ps_" << name << " is a lower bound: the curve had not turned at its last point, "
+                << reach << " ps from its zero\n";
 }
 
 }  // namespace

@@ -63,11 +63,12 @@ double curve_slope(const std::vector<CurvePoint>& curve, double x, double half_w
 // The hold range: on each side of the curve's zero, within span of it, the largest correction reached outward from
 // the zero before the curve turns over (a point below kHoldTurn of the largest before it), early (theta above the
 // zero, the ring early, corrected by a retard, positive) and late (below, an advance, given as a magnitude), and each
-// as a share of the REF period in percent, the frequency error the injection alone holds. Throws unless the curve
-// reaches span on both sides of its zero
+// as a share of the REF period in percent, the frequency error the injection alone holds. A side that neither turns
+// over nor reaches span from the zero is a lower bound, its reach from the zero in early_open_ps or late_open_ps
+// (zero where the side is whole)
 constexpr double kHoldTurn = 0.9;
 struct HoldRange {
-  double zero_ps = 0, early_ps = 0, late_ps = 0, early_pct = 0, late_pct = 0;
+  double zero_ps = 0, early_ps = 0, late_ps = 0, early_pct = 0, late_pct = 0, early_open_ps = 0, late_open_ps = 0;
 };
 HoldRange hold_range(const std::vector<CurvePoint>& curve, double span);
 // The injector's hold range at N times 250 MHz: the ring tuned there, the transfer curve to +-100 ps about its zero;

@@ -42,7 +42,9 @@ int run_supply(const Setup& s) {
   std::cout << "figures below from the loop model: S and beta of this corner, the rest of the fit recorded at tt\n";
   model_sij_pp_ps(fit);
 
-  // Hold range on each side: measured by the injector's bench, printed here as hold_pct_early and hold_pct_late
+  // The hold range on each side is not taken here: the blocks bench prints it at N = 16 (hold_ps_early and
+  // hold_ps_late, from the transfer curve it takes to +-105 ps for the model), and `make hold` at N = 10, 16 and
+  // 18. Repeating that curve here would cost about 2 CPU minutes a corner, twice over with the supply fault's rerun.
 
   std::cout << "cpu_min = " << child_cpu_minutes() << "\n";
   return 0;

@@ -124,6 +124,7 @@ means the design is signed off; SIGNOFF OPEN means every failing item is on the 
 | `make loop` | the main job: the transistor loop at the typical corner (CORNER=name for another), printing its figures |
 | `make plots` | redraws the tuning curves and the lock transient of the last `make loop` at tt (doc/plots) |
 | `make review-l1`, `make review-r3`, `make review-r10` | the review runs at tt: trim kick, the injector's transfer curve, RETAIN at 16 phases |
+| `make hold` | outside CI: the injector's hold range at N = 10, 16 and 18 at every corner (about 7 CPU minutes a corner, the corners side by side), recorded in doc/hold_range.md |
 | `make crossings` | outside CI: the blocks, supply and glitch benches at the crossings of the ranges (ff at 125 C on 0.665 V; passives against transistors), recorded in doc/crossings.md |
 | `make corner-table` | after `make test`: the five-corner table of that sign-off run into doc/corners.md |
 | `make test` | builds everything from source, runs the measurement tests, lints the RTL, runs `signoff run signoff/sealock.toml` whole and prints signoff/pending |

@@ -54,8 +54,8 @@ local net carries 0.15 fF.
 | ff_cold | ff | 0.735 V | -40 C | -15% |
 | ff_hot | ff | 0.735 V | 125 C | -15% |
 
-The analog core draws 0.348 mW at 4.0 GHz at tt (below). sl_ctrl's supply, area and power come with the logic
-flow, which has not been run yet.
+The analog core's power at 4.0 GHz is the power row of the table below (the transistor loop at tt). sl_ctrl's
+supply, area and power come with the logic flow, which has not been run yet.
 
 The benches drive REF from a 50% source with 15 ps edges through two ASAP7 INVx2 cells on their own supply at
 the corner's VDD, and load CKOUT with 20 fF.

@@ -143,3 +143,5 @@ These came with the repairs of the review of the corners (C1 to C11, Q1 to Q5). 
 | In the next clean-clone CI run (31abec5), the alignment deck found no operating point at ss_cold (singular-matrix warnings on the sampler's data gate loads), so the blocks bench lost its alignment and model parts there and the supply bench its beta; the supply bench's DC run at 1% over VDD, ss_hot, band 9, found none with the filter in, despite the 10 Gohm shunt. | The sampler's four data gate loads were devices with drain on source, as the copy's had been; the chain deck's operating point with the filter's capacitors in is marginal at the hot corner. | The sampler's loads are inverters into nodes of their own (the ss_cold alignment deck then solved, run again by hand), and the chain deck's shunt is 1 Gohm (that DC run then solved; `.options noopiter` also solved it, but gives up Newton's first try everywhere). |
 | With the copy's and the sampler's gate loads as inverters, the transistor loop did not lock at tt, ss_cold and ff_cold: DIV settled 4.6, 6.5 and 5.3 ps before REFB with EARLY one-sided in the 22 cycles, while ss_hot and ff_hot locked (CI run on a clean clone of 7fbbe23). | An inverter's input carries its Miller load where a drain-on-source device does not, so the copy's tap, stage and clock loads grew and REFB moved about 5 ps later, undoing the 10-fin starve set at tt. | Mended at the third attempt. Attempt 1: the copy's quarter stage at 12 fins a side locked the tt loop (DIV 0.49 ps before REFB, DJ 3.33 ps), but in the next clean-clone CI run (ce53e27, stopped before its end) the alignment deck found no operating point at ss_cold (N = 10) and ff_cold, and the change was reverted. Attempt 2: 12 fins again, with the alignment deck's 10 Gohm shunt (next row): tt and ss_cold locked (SPE -0.49 and -1.75 ps), ff_cold did not: DIV settled 1.2 ps before REFB, and the one LATE-side cycle after the step back read +0.53 ps, short of the sampler's 0.6 ps balance, so EARLY stayed one-sided (signoff sim, loop, in a copy of 1da9516 with that change). Attempt 3: the stage's pmos starve, which sets the edge REFB follows, at 13 fins (nmos 12): the loop locked at all five corners with SPE -0.28 to +0.54 ps and DJ 1.79 to 2.95 ps (signoff sim, loop, the five corners side by side, at 5a767dc). |
 | The alignment deck (blk_align_ring.sp) found no operating point at ss_cold for N = 10 with the 12-fin copy (gmin and source stepping failed, singular-matrix warnings at sl_fsdac's band-pass gates g2, g9 and g14) (sealock-bench align, ss_cold). | The warnings name the gates of sl_fsdac's legs, fed from the deck's ideal trim current through the band passes; the deck had no shunt where the loop, tuning, glitch and noise decks have one. The 10-fin copy had solved there, so the operating point is marginal rather than missing (align_cold_op). | `.option rshunt=1e10` in the alignment deck, as in the loop deck: the ss_cold alignment (N = 16, 10 and 18) then ran to its end (sealock-bench align, ss_cold, 12-fin copy); the 13-fin copy's runs are in the blocks bench at every corner (signoff/pending, cell_operating_points). |
+| The hold range took the largest correction within +-100 ps of the curve's zero, so at ff_hot its early side read 21.9 ps from a point at theta +69 ps, past the curve's turn at +29 ps (12.8 ps there, 7.5 ps at +49) (blocks bench, ff_hot, at 5a767dc). | Past the peak of the transfer curve a larger frequency error pushes theta further while the correction falls, so the lock slips there; a point beyond, where the pulse meets the next ring edge, is not reachable from the zero. | The hold is the largest correction outward from the zero before the curve falls below 90% of it; a side that neither turns nor reaches 100 ps is printed as a lower bound with its reach (tests/test_align.cpp). |
+| On that measure the early side holds 12.8 ps at ff_hot, N = 16, against the 24 ps (0.6%) asked (hold-only run, sealock-bench hold, SEALOCK_HOLD_N=16). | The pull-up pulse runs from the buffered REF's rise to the replica's fall, about 28 ps of theta, and three quarters of a ring starve retards an early edge by at most about 13 ps within it. | Not mended after four attempts, each a copy of d8e5ee2 not kept (hold-only runs at N = 16, ff_hot, unless named). Attempt 1, pull-up 10 and 6 fins (source and switch, from 6 and 4): 19.6 ps (tt 21.9). Attempt 2, 12 and 8 fins: 22.7 ps. Attempt 3, 8 and 5 fins with the pull-up gate on the REF pin, two inverters ahead of the buffered REF: 21.6 ps at +27 ps, then flat. Attempt 4, 12 and 8 fins with the gate on the REF pin: 37.4 ps, and 33.8 to 56.9 ps early, 31.4 to 47.6 ps late at N = 10, 16 and 18 at ff_hot (sealock-bench hold); but the stiffer early side moved the loop's balance. With the copy's stage at 13 fins DIV ended 1.4 to 3.7 ps after REFB with every decision late at every corner; at 11 fins tt, ss_hot and ff_cold locked, ss_cold and ff_hot did not, and DJ at ss_hot was 7.06 ps; at 10 fins tt, ss_hot and ff_hot locked, ss_cold and ff_cold did not (loop bench, five corners each). The injector stays as it was; the hold range stays in signoff/pending (hold_range) with its figures from `make hold`. |
