@@ -625,7 +625,7 @@ Review of the corners and of the plan after it (C1 to C11, Q1 to Q5)
 
 C4, C5, C7 and C10 (relock without auto relock, the mismatch benches on the real chain, operating points in the
 cells, every N) are not built yet and stand in signoff/pending; C9's supply step in the model and its LOL within
-32 cycles are not built either. The rows below are the parts built. "Figures" quote the CI run on a clean clone of 7fbbe23 (signoff run, five corners side by side); every figure is
+32 cycles are not built either. The rows below are the parts built. "Figures" quote the CI run on a clean clone of 115fcd6; every figure is
 schematic except where the bench is the model (lock, relock, the long run) or the estimate (random jitter).
 
 .. list-table::
@@ -646,17 +646,18 @@ schematic except where the bench is the model (lock, relock, the long run) or th
        pass gate with rvt D drivers). REFB is built in sl_inj as a copy of DIV's path from the injection
        instant: the replica and pull-down gate, a copy of NINJ's fall, a quarter of the ring stage to n4 (CKDIV
        now comes from n4), and full copies of the tap, the CKDIV buffer, sl_div's clock load and output flop.
-       The quarter stage is starved by 10 fins a side, set from the loop at tt, because the injected NINJ edge
-       reaches DIV about 4 ps sooner than the free edge the alignment part measures. The copy's gate loads then
-       became inverters (for the ss_hot operating point), which moved REFB about 5 ps later: in the run quoted the
-       loop did not lock at tt, ss_cold and ff_cold (signoff/pending, loop_lock).
+       The quarter stage's pmos starve, which sets the edge REFB follows, is 13 fins where a true quarter has 8
+       (nmos 12), set on the whole loop at all five corners, because the injected NINJ edge reaches DIV about 4
+       ps sooner than the free edge the alignment part measures and the copy's inverter gate loads (taken for
+       the ss_hot operating point) carry their Miller load; at 10 and 12 fins the loop failed to lock at three
+       and at one corner (doc/failures.md).
      - Loop bench: spe_ps and spe_signed_ps (DIV minus REFB at the sampler's ports, printed locked or not),
        insertion_ps, locked, five corners. `make unit`: test_loop, DIV 17 ps after REFB on the strobe reads 17
        ps.
-     - * the CI run on a clean clone of 7fbbe23 (signoff run, five corners side by side), loop: spe_ps 4.63 (tt), 6.47
-         (ss_cold), 3.08 (ss_hot), 5.28 (ff_cold), 2.94 (ff_hot) ps; spe_signed_ps -4.63 (tt), -6.47 (ss_cold),
-         -3.08 (ss_hot), -5.28 (ff_cold), -2.94 (ff_hot); insertion_ps 104 (tt), 117 (ss_cold), 117 (ss_hot),
-         94.2 (ff_cold), 94.5 (ff_hot); locked 0 (tt), 0 (ss_cold), 1 (ss_hot), 0 (ff_cold), 1 (ff_hot)
+     - * the CI run on a clean clone of 115fcd6, loop: spe_ps 0.484 (tt), 0.066 (ss_cold), 0.285 (ss_hot), 0.269
+         (ff_cold), 0.54 (ff_hot) ps; spe_signed_ps 0.484 (tt), 0.066 (ss_cold), -0.285 (ss_hot), 0.269
+         (ff_cold), 0.54 (ff_hot); insertion_ps 103 (tt), 117 (ss_cold), 114 (ss_hot), 94.1 (ff_cold), 92.7
+         (ff_hot); locked 1 (tt), 1 (ss_cold), 1 (ss_hot), 1 (ff_cold), 1 (ff_hot)
    * - C2
      - Random jitter 6.58 ps at ss_cold and 7.22 at ss_hot against 4; injection corrects phase but not frequency, so
        the bias and DAC chain's noise passed as y T / beta.
@@ -667,12 +668,12 @@ schematic except where the bench is the model (lock, relock, the long run) or th
        filtered lines. The ring itself is unchanged.
      - noise bench at ss_cold and ss_hot: rj_ps with rj_ring_ps, rj_chain_ps, rj_filter_ps, fom_db. `make unit`:
        test_noise's kT/C share.
-     - * the CI run on a clean clone of 7fbbe23 (signoff run, five corners side by side), noise: rj_ps 2.87 (ss_cold),
-         2.98 (ss_hot) ps; ring 2.74 (ss_cold), 2.85 (ss_hot); chain 0.4 (ss_cold), 0.437 (ss_hot); filter 0.737
-         (ss_cold), 0.731 (ss_hot); fom_db -237 (ss_cold), -236 (ss_hot)
-       * the CI run on a clean clone of 7fbbe23 (signoff run, five corners side by side), supply: sij_pp_ps 1.66 (tt),
-         9.73 (ss_cold), 19.2 (ss_hot), 17.6 (ff_cold), 12.1 (ff_hot) ps; blocks: lock_us 5.19 (tt), 4.39
-         (ss_cold), 5.19 (ss_hot), 5.19 (ff_cold), 7.88 (ff_hot) us
+     - * the CI run on a clean clone of 115fcd6, noise: rj_ps 2.87 (ss_cold), 2.97 (ss_hot) ps; ring 2.74 (ss_cold), 2.85
+         (ss_hot); chain 0.399 (ss_cold), 0.434 (ss_hot); filter 0.736 (ss_cold), 0.727 (ss_hot); fom_db -237
+         (ss_cold), -236 (ss_hot)
+       * the CI run on a clean clone of 115fcd6, supply: sij_pp_ps 1.66 (tt), 9.72 (ss_cold), 19.1 (ss_hot), 17.7
+         (ff_cold), 12.1 (ff_hot) ps; blocks: lock_us 5.19 (tt), 4.39 (ss_cold), 5.19 (ss_hot), 5.19 (ff_cold),
+         7.88 (ff_hot) us
    * - C3
      - DJ 6.18 ps at ff_hot; nominal DJ plus beta times the sampler's 3-sigma offset 7.40 ps at ff_hot and 6.19 at
        ss_hot; every trim step reached the ring within one REF period.
@@ -680,12 +681,12 @@ schematic except where the bench is the model (lock, relock, the long run) or th
      - With the filter in, a trim step ramps in over the filter's time constant, and tracking steps at most once in 80
        cycles. Nominal DJ is the loop's dj_pp_ps; the sampler's offset comes from sampler_mm.
      - Loop bench dj_pp_ps at every corner; sampler_mm offset_ps; blocks bench's model part model_dj_pp_ps.
-     - * the CI run on a clean clone of 7fbbe23 (signoff run, five corners side by side), loop: dj_pp_ps no value (tt), none
-         (ss_cold), 3.58 (ss_hot), no value (ff_cold), 3.02 (ff_hot) ps (printed only when locked); pull_ps -0.317
-         (tt), 0.0464 (ss_cold), 1.17 (ss_hot), -2.46 (ff_cold), -1.16 (ff_hot)
-       * the CI run on a clean clone of 7fbbe23 (signoff run, five corners side by side), sampler_mm: offset_ps 2.18
-         (tt), 2.89 (ss_cold), 1.95 (ss_hot), 1.78 (ff_cold), 1.36 (ff_hot) ps; blocks: model_dj_pp_ps 4.97
-         (tt), 5.47 (ss_cold), 2.74 (ss_hot), 5.4 (ff_cold), 3.88 (ff_hot)
+     - * the CI run on a clean clone of 115fcd6, loop: dj_pp_ps 2.83 (tt), 2.56 (ss_cold), 2.95 (ss_hot), 1.79 (ff_cold),
+         1.93 (ff_hot) ps (printed only when locked); pull_ps -2.08 (tt), -0.359 (ss_cold), -2.98 (ss_hot),
+         -2.75 (ff_cold), -4.29 (ff_hot)
+       * the CI run on a clean clone of 115fcd6, sampler_mm: offset_ps 2.18 (tt), 2.89 (ss_cold), 1.95 (ss_hot), 1.78
+         (ff_cold), 1.36 (ff_hot) ps; blocks: model_dj_pp_ps 0.789 (tt), 1.48 (ss_cold), 2.41 (ss_hot), 1.48
+         (ff_cold), 1.21 (ff_hot)
    * - C6
      - The step comparison's peak was the applied 20 ps in both runs, so it could not see a wrong beta or tracking
        gain; settling missed at ff_cold and had no value at ss_cold, and the README printed both rows from bench
@@ -696,9 +697,9 @@ schematic except where the bench is the model (lock, relock, the long run) or th
        values.csv (doc/gen/corner_table.cpp no longer reads bench logs).
      - `make unit`: test_model's comparison cases (beta times 0.8 moves both errors past 20% at both signs; half the
        tracking gain at one sign); loop bench settle_err_pct and peak_err_pct at every corner.
-     - * the CI run on a clean clone of 7fbbe23 (signoff run, five corners side by side), loop: settle_err_pct 23.2 (tt),
-         no value (ss_cold), 31.5 (ss_hot), no value (ff_cold), 42.3 (ff_hot); peak_err_pct 18.7 (tt), no value (ss_cold),
-         24.7 (ss_hot), no value (ff_cold), 13.8 (ff_hot)
+     - * the CI run on a clean clone of 115fcd6, loop: settle_err_pct 31.6 (tt), 51.4 (ss_cold), 279 (ss_hot), 117
+         (ff_cold), 141 (ff_hot); peak_err_pct 23.7 (tt), 25.4 (ss_cold), 50.8 (ss_hot), 42.7 (ff_cold), 20.3
+         (ff_hot)
    * - C8
      - CI took 173.6 CPU minutes with three faults, the loop bench 13 to 14 a corner; the flow and a fourth fault would
        leave a 2-core machine near CI's 120 minutes.
@@ -706,28 +707,29 @@ schematic except where the bench is the model (lock, relock, the long run) or th
      - The loop bench runs 22 REF cycles with both steps in one transient, tuning runs of 8 periods and only the read
        vectors saved; make test prints ci_cpu_min.
      - cpu_min_bench of every bench; ci_cpu_min printed by make test.
-     - * the CI run on a clean clone of 7fbbe23 (signoff run, five corners side by side): loop cpu_min_bench 12.1 (tt),
-         11.9 (ss_cold), 11.1 (ss_hot), 11.9 (ff_cold), 11.4 (ff_hot); blocks cpu_min 12.6 (tt), 14.5 (ss_cold),
-         13.7 (ss_hot), 14.2 (ff_cold), 13.5 (ff_hot); supply cpu_min 3.21 (tt), 4.21 (ss_cold), 3.53 (ss_hot),
-         3.89 (ff_cold), 3.89 (ff_hot) (five corners sharing eight cores, not alone)
+     - * the CI run on a clean clone of 115fcd6: loop cpu_min_bench 10.5 (tt), 10.6 (ss_cold), 10.1 (ss_hot), 10.8
+         (ff_cold), 10.7 (ff_hot); blocks cpu_min 10.1 (tt), 11.9 (ss_cold), 10.5 (ss_hot), 10.7 (ff_cold), 10.5
+         (ff_hot); supply cpu_min 2.79 (tt), 3.02 (ss_cold), 2.83 (ss_hot), 2.9 (ff_cold), 2.71 (ff_hot) (five
+         corners sharing eight cores, not alone)
    * - C9
      - The injection held only about 0.35% of frequency error while the chain's low-frequency S was about -0.5: a 20 mV
        supply step in the tt loop broke lock with nothing flagged.
      - High
      - A 10 kohm share resistor on ITRIM makes part of the starve current follow VDD (the trim DAC's minimum and dump
        legs cut by the same share, its bit resistors 7% lower), and a 1.5 pF split from each filtered line to
-       the other rail matches it above the pole. The injector was not widened, so the hold range is as measured
-       below. Loss of lock with the filter in is judged on the DIV count and a phase window (a fourth tracking
-       step the same way).
+       the other rail matches it above the pole. The injector was not widened (four attempts, not kept:
+       doc/failures.md), so the hold range is as measured below. Loss of lock with the filter in is judged on
+       the DIV count and a phase window (a fourth tracking step the same way).
      - supply bench: s_vdd_dc, s_vdd_20mhz, s_vdd_1mhz, sij_pp_ps at every corner; blocks bench: hold_ps_early and
-       hold_ps_late; logic bench's ref_step cases.
-     - * the CI run on a clean clone of 7fbbe23 (signoff run, five corners side by side), supply: s_vdd_dc -0.0747 (tt),
-         -0.0727 (ss_cold), -0.222 (ss_hot), 0.144 (ff_cold), -0.103 (ff_hot); s_vdd_20mhz -0.0218 (tt), 0.129
-         (ss_cold), -0.232 (ss_hot), 0.258 (ff_cold), -0.161 (ff_hot); s_vdd_1mhz -0.0431 (tt), 0.119 (ss_cold),
-         -0.23 (ss_hot), 0.217 (ff_cold), -0.136 (ff_hot)
-       * the CI run on a clean clone of 7fbbe23 (signoff run, five corners side by side), blocks: hold_ps_early 62.5
-         (tt), 36.3 (ss_cold), 70.2 (ss_hot), 46.1 (ff_cold), 22.2 (ff_hot); hold_ps_late 35.9 (tt), 38.7
-         (ss_cold), 35.3 (ss_hot), 38.7 (ff_cold), 35.4 (ff_hot) (not trusted near +-100 ps)
+       hold_ps_late at N = 16; `make hold` at N = 10, 16 and 18 (doc/hold_range.md); logic bench's ref_step
+       cases.
+     - * the CI run on a clean clone of 115fcd6, supply: s_vdd_dc -0.0747 (tt), -0.0727 (ss_cold), -0.222 (ss_hot), 0.144
+         (ff_cold), -0.103 (ff_hot); s_vdd_20mhz -0.0218 (tt), 0.129 (ss_cold), -0.232 (ss_hot), 0.258
+         (ff_cold), -0.161 (ff_hot); s_vdd_1mhz -0.0431 (tt), 0.119 (ss_cold), -0.23 (ss_hot), 0.217 (ff_cold),
+         -0.136 (ff_hot)
+       * the CI run on a clean clone of 115fcd6, blocks: hold_ps_early 62.4 (tt), 67 (ss_cold), 70.2 (ss_hot), 16.8
+         (ff_cold), 12.8 (ff_hot); hold_ps_late 35.9 (tt), 37.3 (ss_cold), 35.2 (ss_hot), 38.6 (ff_cold), 35.4
+         (ff_hot) at N = 16, up to the curve's first turn
    * - C11
      - With the step reversed (-20 ps) the comparison gave 175%: the loop's own fit measured the curve over only -13 to
        +23 ps about its zero, and each decay fit rested on two points.
@@ -737,11 +739,10 @@ schematic except where the bench is the model (lock, relock, the long run) or th
        take the worse.
      - Loop bench at every corner; `make unit`: test_model, both steps of the full fit repeat on the step fit with
        errors 0, a second step twice as deep is the worse figure.
-     - * the CI run on a clean clone of 7fbbe23 (signoff run, five corners side by side), loop: settle_err_pct_p20 23.2
-         (tt), 52.2 (ss_cold), 31.5 (ss_hot), 110 (ff_cold), 42.3 (ff_hot); settle_err_pct_m20 4.86 (tt), none
-         (ss_cold), 22.4 (ss_hot), no value (ff_cold), 26.6 (ff_hot); peak_err_pct_p20 18.7 (tt), 13.8 (ss_cold),
-         2.8 (ss_hot), 40.1 (ff_cold), 2.85 (ff_hot); peak_err_pct_m20 7.64 (tt), no value (ss_cold), 24.7 (ss_hot),
-         no value (ff_cold), 13.8 (ff_hot)
+     - * the CI run on a clean clone of 115fcd6, loop: settle_err_pct_p20 31.6 (tt), 51.4 (ss_cold), 279 (ss_hot), 117
+         (ff_cold), 141 (ff_hot); settle_err_pct_m20 23.2 (tt), 20.7 (ss_cold), 33.8 (ss_hot), 3.67 (ff_cold),
+         3.84 (ff_hot); peak_err_pct_p20 23.7 (tt), 15.7 (ss_cold), 50.8 (ss_hot), 42.7 (ff_cold), 20.3
+         (ff_hot); peak_err_pct_m20 7.61 (tt), 25.4 (ss_cold), 13.7 (ss_hot), 2.35 (ff_cold), 8.59 (ff_hot)
    * - Q1
      - The landed bang-bang tracking acting through a 40-cycle pole falls into a +-6 code limit cycle, and runs of 32
        equal decisions (the loss-of-lock test) occur every 1.3 to 130 us.
@@ -753,48 +754,50 @@ schematic except where the bench is the model (lock, relock, the long run) or th
        (starve_tau_ns) and FILT.
      - blocks bench's model part at every corner: model_long_lol and model_long_trim_span over 100,000 cycles with
        noise, lock_us; logic bench (filtered step spacing checked every cycle of every case).
-     - * the CI run on a clean clone of 7fbbe23 (signoff run, five corners side by side), blocks: model_long_lol 0 (tt),
-         0 (ss_cold), 0 (ss_hot), 0 (ff_cold), 0 (ff_hot); model_long_trim_span 1 (tt), 1 (ss_cold), 1 (ss_hot),
-         1 (ff_cold), 0 (ff_hot) codes; lock_us 5.19 (tt), 4.39 (ss_cold), 5.19 (ss_hot), 5.19 (ff_cold), 7.88
-         (ff_hot); relock_cycles 17 (tt), 17 (ss_cold), 17 (ss_hot), 17 (ff_cold), 17 (ff_hot)
+     - * the CI run on a clean clone of 115fcd6, blocks: model_long_lol 0 (tt), 0 (ss_cold), 0 (ss_hot), 0 (ff_cold), 0
+         (ff_hot); model_long_trim_span 1 (tt), 1 (ss_cold), 1 (ss_hot), 1 (ff_cold), 1 (ff_hot) codes; lock_us
+         5.19 (tt), 4.39 (ss_cold), 5.19 (ss_hot), 5.19 (ff_cold), 7.88 (ff_hot); relock_cycles 17 (tt), 17
+         (ss_cold), 17 (ss_hot), 17 (ff_cold), 17 (ff_hot)
    * - Q2
      - The random-jitter totals left out the filter's own kT/C, 8.6 ps at 200 fF and 3.8 at 1 pF at ss_cold.
      - High
      - 15 pF a line (10 pF at 1 MHz left ss_hot at 3.09 ps); the plate switches are rvt at full gate drive, about 23
        ohm.
      - noise bench: rj_filter_ps from .noise and rj_filter_ktc_estimate_ps in closed form.
-     - * the CI run on a clean clone of 7fbbe23 (signoff run, five corners side by side), noise: rj_filter_ps 0.737
-         (ss_cold), 0.731 (ss_hot); rj_filter_ktc_estimate_ps 0.689 (ss_cold), 0.671 (ss_hot)
+     - * the CI run on a clean clone of 115fcd6, noise: rj_filter_ps 0.736 (ss_cold), 0.727 (ss_hot);
+         rj_filter_ktc_estimate_ps 0.688 (ss_cold), 0.667 (ss_hot)
    * - Q3
      - A pull never moves an edge past the injection instant, so the landed injector held about 0.44% early and 0.35%
        late.
      - High
-     - Not built: the injector's pull-up and window are unchanged. The alignment part now measures the curve to +-100
-       ps about its zero and prints the largest correction each side; those figures near +-100 ps may include
-       the neighbouring ring edge and are not trusted (signoff/pending, hold_range).
-     - blocks bench alignment part: hold_ps_early, hold_ps_late at every corner.
-     - * the CI run on a clean clone of 7fbbe23 (signoff run, five corners side by side), blocks: hold_ps_early 62.5
-         (tt), 36.3 (ss_cold), 70.2 (ss_hot), 46.1 (ff_cold), 22.2 (ff_hot); hold_ps_late 35.9 (tt), 38.7
-         (ss_cold), 35.3 (ss_hot), 38.7 (ff_cold), 35.4 (ff_hot); 24 ps asked each side (hold_range)
+     - Not mended: the injector's pull-up and window are unchanged after four attempts (a stronger pull-up, and its
+       gate on the REF pin: 37.4 ps early at ff_hot, N = 16, but the loop then no longer locked at every corner;
+       doc/failures.md). The hold is taken outward from the curve's zero up to its first turn (a side that never
+       turns short of 100 ps is a lower bound); the early side misses at ff_cold and ff_hot (signoff/pending,
+       hold_range; doc/hold_range.md).
+     - blocks bench alignment part: hold_ps_early, hold_ps_late at N = 16, every corner; `make hold` at N = 10, 16 and
+       18 (doc/hold_range.md); `make unit`: test_align's hold cases (a curve that turns, a side that stays
+       open).
+     - * the CI run on a clean clone of 115fcd6, blocks: hold_ps_early 62.4 (tt), 67 (ss_cold), 70.2 (ss_hot), 16.8
+         (ff_cold), 12.8 (ff_hot); hold_ps_late 35.9 (tt), 37.3 (ss_cold), 35.2 (ss_hot), 38.6 (ff_cold), 35.4
+         (ff_hot) at N = 16; 24 ps asked each side (hold_range); N = 10 and 18 in doc/hold_range.md (make hold)
    * - Q4
      - No way of C1's fitted the paths' +-0.8 ps share: the divider's delay runs 20 to 33 ps over the corners.
      - High
      - REFB is a copy of each element on DIV's path (C1).
      - blocks bench alignment part: path_skew_ps at N = 10, 16 and 18 and sampler_balance_ps, every corner; loop bench
        spe_signed_ps and pull_ps.
-     - * the CI run on a clean clone of 7fbbe23 (signoff run, five corners side by side), blocks: path_skew_ps at N = 16
-         0.553 (tt), 3.12 (ss_cold), 0.514 (ss_hot), -0.122 (ff_cold), -1.75 (ff_hot); N = 10 0.177 (tt), 3.37
-         (ss_cold), -0.882 (ss_hot), -0.448 (ff_cold), -3.22 (ff_hot); N = 18 0.755 (tt), 3.14 (ss_cold), 0.911
-         (ss_hot), 0.0196 (ff_cold), -1.36 (ff_hot); sampler_balance_ps 0.604 (tt), 1 (ss_cold), -0.189
-         (ss_hot), 0.596 (ff_cold), 0.202 (ff_hot); the part's NINJ to DIV is a free edge's
-         (align_injected_edge)
-       * the CI run on a clean clone of 7fbbe23 (signoff run, five corners side by side), loop: pull_ps -0.317 (tt),
-         0.0464 (ss_cold), 1.17 (ss_hot), -2.46 (ff_cold), -1.16 (ff_hot)
+     - * the CI run on a clean clone of 115fcd6, blocks: path_skew_ps at N = 16 -5.39 (tt), -3.63 (ss_cold), -5.34
+         (ss_hot), -5.78 (ff_cold), -6.94 (ff_hot); N = 10 -8.67 (tt), -6.73 (ss_cold), -9.77 (ss_hot), -8.79
+         (ff_cold), -11 (ff_hot); N = 18 -4.59 (tt), -2.95 (ss_cold), -4.35 (ss_hot), -5.09 (ff_cold), -6.05
+         (ff_hot); sampler_balance_ps 0.604 (tt), 1 (ss_cold), -0.189 (ss_hot), 0.596 (ff_cold), 0.202 (ff_hot);
+         the part's NINJ to DIV is a free edge's (align_injected_edge)
+       * the CI run on a clean clone of 115fcd6, loop: pull_ps -2.08 (tt), -0.359 (ss_cold), -2.98 (ss_hot), -2.75
+         (ff_cold), -4.29 (ff_hot)
    * - Q5
      - The plan's shares came to about 164 CPU minutes with faults; the loop bench cost 0.37 to 0.40 CPU minutes a REF
        cycle.
      - Medium
      - As C8; the three N of the alignment part run as three transients, not one.
      - ci_cpu_min from make test; each bench's cpu_min.
-     - * the CI run on a clean clone of 7fbbe23 (signoff run, five corners side by side): see C8; the CI total is in
-         signoff/pending (ci_cpu)
+     - * the CI run on a clean clone of 115fcd6: see C8; the CI total is in signoff/pending (ci_cpu)
