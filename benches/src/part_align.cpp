@@ -109,23 +109,29 @@ HoldRange hold_range(const std::vector<CurvePoint>& curve, double span) {
   // larger frequency error pushes theta further and the correction falls, so the lock slips there, whatever a
   // point further out (the pulse meeting another ring edge) may correct. A side that has not turned within its
   // points and stops short of the span gives only a lower bound, and says how far it reached.
+  struct Side {
+    double largest = 0, open = 0;
+  };
   auto side = [&](int sign) {
-    double largest = 0;
+    Side out;
     std::vector<CurvePoint> points;
     for (const auto& p : curve)
       if (sign * (p.theta - zero) > 0 && std::fabs(p.theta - zero) <= span) points.push_back(p);
     if (sign < 0) std::reverse(points.begin(), points.end());
     for (const auto& p : points) {
       double c = sign * p.correction * 1e12;
-      if (c < kHoldTurn * largest) return largest;
-      largest = std::max(largest, c);
+      if (c < kHoldTurn * out.largest) return out;
+      out.largest = std::max(out.largest, c);
     }
     double reach = sign > 0 ? curve.back().theta - zero : zero - curve.front().theta;
-    if (reach < span) (sign > 0 ? h.early_open_ps : h.late_open_ps) = reach * 1e12;
-    return largest;
+    if (reach < span) out.open = reach * 1e12;
+    return out;
   };
-  h.early_ps = side(+1);
-  h.late_ps = side(-1);
+  Side early = side(+1), late = side(-1);
+  h.early_ps = early.largest;
+  h.early_open_ps = early.open;
+  h.late_ps = late.largest;
+  h.late_open_ps = late.open;
   h.zero_ps = zero * 1e12;
   h.early_pct = h.early_ps * 1e-12 / kRefPeriod * 100;
   h.late_pct = h.late_ps * 1e-12 / kRefPeriod * 100;
