@@ -82,13 +82,11 @@ reason and best figure, and only SIGNOFF PASS, the sign-off's last line, would s
 | logic_area (stretch) | none | um2 | no value | not held | not held | not held | not held |
 <!-- corners end -->
 
-CPU: that CI run took 184.9 CPU minutes in all (ci_cpu_min, as `make test` prints it), faults included, over the
-175 that CI is allowed, with the five corners and the faults sharing eight cores for about 31 minutes (the
-sign-off's spec group 1285 s, its faults 512 s). Each bench's own figure there, a corner each, tt to ff_hot: loop
-10.5, 10.6, 10.1, 10.8, 10.7; blocks 10.1, 11.9, 10.5, 10.7, 10.5; supply 2.8, 3.0, 2.8, 2.9, 2.7; glitch 2.1, 2.2,
-2.1, 2.2, 2.1; sampler_mm 1.5, 1.9, 1.8, 1.6, 1.5; buffer_mm 1.8, 1.8, 1.8, 1.9, 1.9; noise 3.61, 3.45 (slow
-corners); logic 0.18. No bench has been measured running alone on these cells; the overrun, the blocks bench at
-about twice its share, is listed in signoff/pending (ci_cpu and the per-bench rows).
+CPU: that CI run took 184.9 CPU minutes in all (ci_cpu_min, as `make test` printed it at its end), faults
+included, over the 175 that CI is allowed, with the five corners and the faults sharing eight cores for about 31
+minutes. Each bench prints its own CPU minutes; the benches over their share in that run, and by how much, are
+listed in signoff/pending (ci_cpu and the per-bench rows). No bench has been measured running alone on these
+cells (cpu_alone).
 
 Crossings of the ranges (`make crossings`, outside CI) are in doc/crossings.md and the datasheet: the design
 missed with slow transistors and low resistors (range above 2.5 GHz at ss_hot), on cells that have changed since;

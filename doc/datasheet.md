@@ -332,10 +332,10 @@ STATUS.locked stays set and CKOUT is held.
 - Some rows miss: the model's step comparison (settling and peak) at every corner, lock time at ff_hot, and the
   relock stretch row everywhere. signoff/pending lists each with its reason and best figure.
 - The injection's hold range on its early side (the ring fast) is under the 24 ps a REF period (0.6%) that the
-  design review asks for at ff_cold and ff_hot, 12.8 to 23.4 ps at some N (doc/hold_range.md); a supply or
-  temperature drift that moves the ring faster than that between two tracking steps can slip the lock there.
-- The supply sensitivity S with the filter in is outside the design review's window at ss_hot (-0.22 at DC and
-  20 MHz) and ff_cold (+0.26 at 20 MHz); the supply-jitter row is met at every corner.
+  design review asks for at ff_cold and ff_hot (signoff/pending, hold_range; doc/hold_range.md records `make
+  hold`); a frequency error beyond it, before tracking corrects it, can slip the lock there.
+- The supply sensitivity with the filter in is outside the design review's window at ss_hot and ff_cold
+  (signoff/pending, supply_s_window); the supply-jitter row is met at every corner.
 - The REF input has been driven only by the benches' clean clock. REF jitter, a REF duty cycle other than 50%
   and loads on CKOUT other than 20 fF have not been run.
 
