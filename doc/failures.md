@@ -145,4 +145,4 @@ These came with the repairs of the review of the corners (C1 to C11, Q1 to Q5). 
 | The alignment deck (blk_align_ring.sp) found no operating point at ss_cold for N = 10 with the 12-fin copy (gmin and source stepping failed, singular-matrix warnings at sl_fsdac's band-pass gates g2, g9 and g14) (sealock-bench align, ss_cold). | The warnings name the gates of sl_fsdac's legs, fed from the deck's ideal trim current through the band passes; the deck had no shunt where the loop, tuning, glitch and noise decks have one. The 10-fin copy had solved there, so the operating point is marginal rather than missing (align_cold_op). | `.option rshunt=1e10` in the alignment deck, as in the loop deck: the ss_cold alignment (N = 16, 10 and 18) then ran to its end (sealock-bench align, ss_cold, 12-fin copy); the 13-fin copy's runs are in the blocks bench at every corner (signoff/pending, cell_operating_points). |
 | The hold range took the largest correction within +-100 ps of the curve's zero, so at ff_hot its early side read 21.9 ps from a point at theta +69 ps, past the curve's turn at +29 ps (12.8 ps there, 7.5 ps at +49) (blocks bench, ff_hot, at 5a767dc). | Past the peak of the transfer curve a larger frequency error pushes theta further while the correction falls, so the lock slips there; a point beyond, where the pulse meets the next ring edge, is not reachable from the zero. | The hold is the largest correction outward from the zero before the curve falls below 90% of it; a side that neither turns nor reaches 100 ps is printed as a lower bound with its reach (tests/test_align.cpp). |
 | On that measure the early side holds 12.8 ps at ff_hot, N = 16, against the 24 ps (0.6%) asked (hold-only run, sealock-bench hold, SEALOCK_HOLD_N=16). | The pull-up pulse runs from the buffered REF's rise to the replica's fall, about 28 ps of theta, and three quarters of a ring starve retards an early edge by at most about 13 ps within it. | Not mended after four attempts, each a copy of d8e5ee2 not kept (hold-only runs at N = 16, ff_hot, unless named). Attempt 1, pull-up 10 and 6 fins (source and switch, from 6 and 4): 19.6 ps (tt 21.9). Attempt 2, 12 and 8 fins: 22.7 ps. Attempt 3, 8 and 5 fins with the pull-up gate on the REF pin, two inverters ahead of the buffered REF: 21.6 ps at +27 ps, then flat. Attempt 4, 12 and 8 fins with the gate on the REF pin: 37.4 ps, and 33.8 to 56.9 ps early, 31.4 to 47.6 ps late at N = 10, 16 and 18 at ff_hot (sealock-bench hold); but the stiffer early side moved the loop's balance. With the copy's stage at 13 fins DIV ended 1.4 to 3.7 ps after REFB with every decision late at every corner; at 11 fins tt, ss_hot and ff_cold locked, ss_cold and ff_hot did not, and DJ at ss_hot was 7.06 ps; at 10 fins tt, ss_hot and ff_hot locked, ss_cold and ff_cold did not (loop bench, five corners each). The injector stays as it was; the hold range stays in signoff/pending (hold_range) with its figures from `make hold`. |
-| `make hold` failed at ss_cold for N = 18: its pilot run lost the NINJ edge it expected at the eighth injection (make hold on the circuits of 5a767dc, doc/hold_range.md). | Not read further: the pilot places its injections from guessed shifts, and at N = 18 a ring stage is 22 ps, so a far injection can move the ring past the window the measure looks in. | Not mended; that corner has no hold figure at N = 18, as doc/hold_range.md says. |
+| `make hold` failed at ss_cold for N = 18: its pilot run lost the NINJ edge it expected at the eighth injection (make hold on the circuits of 5a767dc, doc/hold_range.md). | Not read yet. The pilot places its injections from guessed shifts and at N = 18 a ring stage is 22 ps; whether one injection moved the ring past the window the measure looks in has not been checked. | Not mended; that corner has no hold figure at N = 18, as doc/hold_range.md says. |
