@@ -7,107 +7,17 @@
 // RUN names the run that made the files (command and commit); it heads the table. Columns follow the order in
 // which the corners first appear. A row with no value at a corner prints "no value"; a value outside the row's
 // limit is marked "miss"; a row that the limits file holds at named corners only prints "not held" elsewhere. Any line that does not parse stops the tool with a non-zero exit.
+#include "spec_files.hpp"
+
 #include <algorithm>
-#include <cmath>
-#include <cstdlib>
-#include <fstream>
-#include <iomanip>
 #include <iostream>
 #include <map>
-#include <sstream>
-#include <stdexcept>
 #include <string>
 #include <vector>
 
-namespace {
-
-struct Row {
-  std::string name, unit, about;
-  bool has_min = false, has_max = false, stretch = false;
-  double min = 0, max = 0;
-  std::vector<std::string> corners;  // empty: every corner
-  std::string bench, figure;         // from figure = "bench.figure"
-};
-
-std::string trim(const std::string& s) {
-  size_t a = s.find_first_not_of(" \t\r"), b = s.find_last_not_of(" \t\r");
-  return a == std::string::npos ? "" : s.substr(a, b - a + 1);
-}
-
-std::string unquote(const std::string& s) {
-  std::string t = trim(s);
-  if (t.size() >= 2 && t.front() == '"' && t.back() == '"') return t.substr(1, t.size() - 2);
-  return t;
-}
-
-double number(const std::string& s, const std::string& where) {
-  char* end = nullptr;
-  std::string t = trim(s);
-  double v = std::strtod(t.c_str(), &end);
-  if (t.empty() || *end != '\0') throw std::runtime_error("not a number in " + where + ": '" + s + "'");
-  return v;
-}
-
-// The [[spec]] blocks of the limits file: name, min, max, unit, about, stretch
-std::vector<Row> read_limits(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error("cannot read " + path);
-  std::vector<Row> rows;
-  bool in_spec = false;
-  std::string line;
-  while (std::getline(in, line)) {
-    std::string t = trim(line);
-    if (t.empty() || t[0] == '#') continue;
-    if (t[0] == '[') {
-      in_spec = t == "[[spec]]";
-      if (in_spec) rows.emplace_back();
-      continue;
-    }
-    if (!in_spec) continue;
-    size_t eq = t.find('=');
-    if (eq == std::string::npos) throw std::runtime_error("unparsed line in " + path + ": " + t);
-    std::string key = trim(t.substr(0, eq)), value = trim(t.substr(eq + 1));
-    Row& r = rows.back();
-    if (key == "name") r.name = unquote(value);
-    else if (key == "min") { r.has_min = true; r.min = number(value, path); }
-    else if (key == "max") { r.has_max = true; r.max = number(value, path); }
-    else if (key == "unit") r.unit = unquote(value);
-    else if (key == "about") r.about = unquote(value);
-    else if (key == "figure") {
-      std::string f = unquote(value);
-      size_t dot = f.find('.');
-      if (dot == std::string::npos) throw std::runtime_error("unparsed figure in " + path + ": " + f);
-      r.bench = f.substr(0, dot);
-      r.figure = f.substr(dot + 1);
-    }
-    else if (key == "stretch") r.stretch = value == "true";
-    else if (key == "corners") {
-      if (value.size() < 2 || value.front() != '[' || value.back() != ']')
-        throw std::runtime_error("unparsed corners in " + path + ": " + value);
-      std::stringstream ss(value.substr(1, value.size() - 2));
-      std::string c;
-      while (std::getline(ss, c, ',')) r.corners.push_back(unquote(c));
-    }
-  }
-  for (const Row& r : rows)
-    if (r.name.empty()) throw std::runtime_error("a [[spec]] block without a name in " + path);
-  return rows;
-}
-
-std::string format(double v) {
-  std::ostringstream o;
-  o << std::setprecision(4) << v;
-  return o.str();
-}
-
-std::string limit_text(const Row& r) {
-  if (r.has_min && r.has_max) return format(r.min) + " to " + format(r.max);
-  if (r.has_min) return "at least " + format(r.min);
-  if (r.has_max) return "at most " + format(r.max);
-  return "none";
-}
-
-}  // namespace
+using spec_files::format;
+using spec_files::limit_text;
+using spec_files::Row;
 
 int main(int argc, char** argv) {
   bool all_rows = argc > 1 && std::string(argv[1]) == "--all-rows";
@@ -120,37 +30,25 @@ int main(int argc, char** argv) {
     return 2;
   }
   try {
-    std::vector<Row> rows = read_limits(argv[1]);
+    std::vector<Row> rows = spec_files::read_limits(argv[1]).rows;
     std::map<std::string, std::map<std::string, double>> values;  // row -> where -> value (the worst sample)
     std::map<std::string, std::map<std::string, std::pair<double, double>>> spread;  // least and greatest
     std::vector<std::string> columns;
     for (int i = 3; i < argc; ++i) {
-      std::string csv = argv[i];
-      std::ifstream in(argv[i]);
-      if (!in) throw std::runtime_error(std::string("cannot read ") + argv[i]);
-      std::string line;
-      if (!std::getline(in, line) || trim(line) != "row,where,value,unit,netlist")
-        throw std::runtime_error(std::string("no values.csv header in ") + argv[i]);
-      while (std::getline(in, line)) {
-        if (trim(line).empty()) continue;
-        std::vector<std::string> f;
-        std::stringstream ss(line);
-        std::string cell;
-        while (std::getline(ss, cell, ',')) f.push_back(cell);
-        if (f.size() < 3) throw std::runtime_error(std::string("unparsed line in ") + argv[i] + ": " + line);
-        std::string where = f[1];
+      for (const spec_files::Value& line : spec_files::read_values(argv[i])) {
+        const std::string& where = line.where;
         bool known = false;
         for (const auto& c : columns) known = known || c == where;
         if (!known) columns.push_back(where);
-        double v = number(f[2], argv[i]);
-        auto found = spread[f[0]].find(where);
-        if (found == spread[f[0]].end()) {
-          spread[f[0]][where] = {v, v};
+        double v = line.value;
+        auto found = spread[line.row].find(where);
+        if (found == spread[line.row].end()) {
+          spread[line.row][where] = {v, v};
         } else {
           found->second.first = std::min(found->second.first, v);
           found->second.second = std::max(found->second.second, v);
         }
-        values[f[0]][where] = v;
+        values[line.row][where] = v;
       }
     }
     for (const auto& [name, unused] : values) {
