@@ -52,6 +52,9 @@ build/tests/%: tests/%.cpp tests/check.hpp $(LIBRARY)
 	mkdir -p build/tests
 	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ $< $(LIBRARY) $(LINK)
 
+# The wire-load table's test compiles its generator's header
+build/tests/test_wire_loads: doc/gen/wire_loads.hpp doc/gen/spec_files.hpp
+
 # Main job: the transistor loop at one corner, printing its figures
 loop: benches/sealock-bench
 	benches/sealock-bench loop --corner $(CORNER)
@@ -169,6 +172,11 @@ plot-noise: benches/sealock-bench
 
 # The table generator for the datasheet's corner, crossing and wire-load tables (doc/gen/corner_table.cpp)
 build/corner_table: doc/gen/corner_table.cpp doc/gen/spec_files.hpp
+	mkdir -p build
+	$(CXX) $(CXXFLAGS) -o $@ $<
+
+# The wire-load margin table (doc/gen/wire_loads.cpp, sharing corner_table's readers)
+build/wire_loads: doc/gen/wire_loads.cpp doc/gen/wire_loads.hpp doc/gen/spec_files.hpp
 	mkdir -p build
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
