@@ -24,7 +24,7 @@ LINK          := $(VERILATED_LIB) -pthread
 LIBRARY       := build/libsealock.a
 LIB_OBJECTS   := $(patsubst %.cpp,build/obj/%.o,$(BENCH_LIB) $(MODEL_SOURCES))
 
-.PHONY: all loop logic glitch mismatch align hold div div-reset test unit lint plots model-plots plots-mismatch \
+.PHONY: all loop logic glitch mismatch align hold div div-reset test unit lint plots model-plots plots-mismatch wires \
         plot-noise crossings corner-table review-r3 review-r10 review-l1 clean
 
 all: benches/sealock-bench
@@ -180,6 +180,15 @@ build/wire_loads: doc/gen/wire_loads.cpp doc/gen/wire_loads.hpp doc/gen/spec_fil
 	mkdir -p build
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
+# A document's markers for a generated table, and the table copied in between them (corners, wire-loads):
+# $(call markers,NAME,DOCUMENT) fails unless DOCUMENT has "<!-- NAME begin" and "<!-- NAME end" lines;
+# $(call splice,NAME,TABLE,DOCUMENT) puts TABLE's lines between them in place of what was there
+markers = { grep -q "^<!-- $(1) begin" $(2) && grep -q "^<!-- $(1) end" $(2) || \
+            { echo "$(2) has no <!-- $(1) begin --> and <!-- $(1) end --> markers"; exit 1; }; }
+splice  = $(call markers,$(1),$(3)) && awk 'BEGIN { while ((getline line < "$(2)") > 0) table = table line "\n" } \
+            /^<!-- $(1) begin/ { print; printf "%s", table; skip = 1; next } /^<!-- $(1) end/ { skip = 0 } !skip' \
+            $(3) > build/splice.tmp && mv build/splice.tmp $(3)
+
 # The five-corner table of the last whole sign-off run (make test or signoff run) into doc/corners.md, and into
 # README.md and doc/datasheet.md between their corners markers
 CORNER_RUN ?= signoff run signoff/sealock.toml at commit $(shell git rev-parse --short HEAD), $(shell date -u +%Y-%m-%d)
@@ -187,12 +196,7 @@ corner-table: build/corner_table
 	test -s build/signoff/sealock/spec/values.csv
 	build/corner_table --all-rows signoff/sealock.limits.toml "$(CORNER_RUN)" \
 	  build/signoff/sealock/spec/values.csv > doc/corners.md
-	for f in README.md doc/datasheet.md; do \
-	  grep -q "^<!-- corners begin" $$f && grep -q "^<!-- corners end" $$f || exit 1; \
-	  awk 'BEGIN { while ((getline line < "doc/corners.md") > 0) table = table line "\n" } \
-	    /^<!-- corners begin/ { print; printf "%s", table; skip = 1; next } /^<!-- corners end/ { skip = 0 } !skip' \
-	    $$f > build/corners.tmp && mv build/corners.tmp $$f || exit 1; \
-	done
+	for f in README.md doc/datasheet.md; do $(call splice,corners,doc/corners.md,$$f) || exit 1; done
 
 # Crossings of the ranges, outside CI: each block's shortest benches (blocks: bias, DACs, ring, injector,
 # divider, sampler; supply: the bias filter and the chain's S; glitch: sl_retain) at fast and hot on the low
@@ -227,3 +231,72 @@ crossings: benches/sealock-bench build/corner_table
 
 clean:
 	rm -rf build benches/sealock-bench
+
+# The wire-load study, outside CI (ASAP7 draws no analog layout, so the doubled wire load stands in for it):
+# every bench of signoff/sealock.toml at every corner with every local net's wire load cwire at WIRES_LOAD, by
+# signoff itself: signoff sim signoff/sealock.toml BENCH -j J --corner WIRES_CORNERS --at cwire=WIRES_LOAD
+# --out build/wires/BENCH, each bench's log in build/wires/BENCH.log. Benches go side by side, the longest
+# first, each taking as many cores (-j, one ngspice run a core) as it has corners and are free, at most
+# WIRES_JOBS in all. About 180 CPU minutes. A bench that fails, crashes or leaves a row not measured is named at
+# the end and fails the target after all have run; a row missed at the doubled load is a result, not a failure.
+# The margin table doc/wire_loads.md (doc/gen/wire_loads.cpp) then sets these values beside the normal run's:
+# the last whole sign-off's values.csv (make test or .ci/run) or NORMAL_VALUES=path, with NORMAL_RUN naming
+# its command and commit; it is copied into doc/datasheet.md between its wire-loads markers, whose absence
+# stops the target before any run.
+WIRES_JOBS    ?= 8
+WIRES_LOAD    ?= 0.3e-15
+WIRES_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
+# Each [[bench]] of signoff/sealock.toml: minutes, name, and 1 where no corner bears on it (no_corners)
+WIRES_LIST    := $(shell awk 'function out() { if (n != "") print m + 0, n, c + 0; n = ""; m = 0; c = 0 } \
+                   /^\[/ { out(); b = ($$0 == "[[bench]]") } b && $$1 == "name" { gsub(/"/, "", $$3); n = $$3 } \
+                   b && $$1 == "minutes" { m = $$3 } b && $$1 == "no_corners" { c = 1 } END { out() }' \
+                   signoff/sealock.toml | sort -k1,1nr)
+WIRES_BENCHES ?= $(shell echo "$(WIRES_LIST)" | awk '{ for (i = 2; i <= NF; i += 3) print $$i }')
+WIRES_SINGLE  := $(shell echo "$(WIRES_LIST)" | awk '{ for (i = 2; i <= NF; i += 3) if ($$(i + 1) == 1) print $$i }')
+NORMAL_VALUES ?= build/signoff/sealock/spec/values.csv
+NORMAL_RUN    ?= signoff run signoff/sealock.toml, the last whole sign-off in this checkout (make test or .ci/run), \
+                 values of $(shell date -u -r $(NORMAL_VALUES) +%Y-%m-%d\ %H:%M 2>/dev/null) UTC, checkout at commit \
+                 $(shell git rev-parse --short HEAD) when make wires ran
+WIRES_RUN      = make wires at commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . || echo \
+                 " with uncommitted changes"), $(shell date -u +%Y-%m-%d): signoff sim signoff/sealock.toml BENCH \
+                 --corner $(WIRES_CORNERS) --at cwire=$(WIRES_LOAD) for $(WIRES_BENCHES), schematic netlists
+wires: benches/sealock-bench build/wire_loads
+	@test -s "$(NORMAL_VALUES)" || { echo "wires: no normal run's values at $(NORMAL_VALUES): run make test or" \
+	  ".ci/run first, or give NORMAL_VALUES=path (and NORMAL_RUN=\"command, commit\")"; exit 1; }
+	@test "$(origin NORMAL_VALUES)" = file -o "$(origin NORMAL_RUN)" != file || { echo "wires: NORMAL_VALUES" \
+	  "given without NORMAL_RUN=\"command, commit\" naming the run that wrote it"; exit 1; }
+	@test "$(WIRES_JOBS)" -ge 1 || { echo "wires: WIRES_JOBS must be 1 or more"; exit 1; }
+	@$(call markers,wire-loads,doc/datasheet.md)
+	rm -rf build/wires
+	mkdir -p build/wires
+	@bash -c 'free=$(WIRES_JOBS); declare -A slots; corners=$$(echo $(WIRES_CORNERS) | tr , " " | wc -w); \
+	  for b in $(WIRES_BENCHES); do \
+	    want=$$corners; case " $(WIRES_SINGLE) " in *" $$b "*) want=1 ;; esac; \
+	    while [ $$free -lt 1 ]; do wait -n -p done_pid; free=$$((free + slots[$$done_pid])); done; \
+	    j=$$want; [ $$j -gt $$free ] && j=$$free; \
+	    echo "wires: $$b on $$j cores, log in build/wires/$$b.log"; \
+	    { signoff sim signoff/sealock.toml $$b -j $$j --corner $(WIRES_CORNERS) --at cwire=$(WIRES_LOAD) \
+	        --out build/wires/$$b > build/wires/$$b.log 2>&1; echo $$? > build/wires/$$b.rc; } & \
+	    slots[$$!]=$$j; free=$$((free - j)); \
+	  done; wait; \
+	  failed=""; \
+	  for b in $(WIRES_BENCHES); do \
+	    log=build/wires/$$b.log; rc=$$(cat build/wires/$$b.rc 2>/dev/null || echo none); \
+	    echo "--- $$b (exit $$rc)"; grep -E "^row " $$log; \
+	    why=""; \
+	    grep -q "^Not a sign-off" $$log || why="signoff did not finish"; \
+	    grep -qE "^row [^,]*, not measured" $$log && why="a row not measured"; \
+	    [ "$$rc" = 0 ] || { [ "$$rc" = 1 ] && grep -qE "^row [^,]*, missed" $$log; } || why="$${why:-exit $$rc}"; \
+	    [ $$(tail -n +2 build/wires/$$b/spec/values.csv 2>/dev/null | grep -c .) -gt 0 ] || why="$${why:-no value}"; \
+	    [ -z "$$why" ] || { echo "wires: $$b failed ($$why), see $$log"; failed="$$failed $$b"; }; \
+	  done; \
+	  [ -z "$$failed" ] || { echo "wires: failed:$$failed"; exit 1; }'
+	{ echo "row,where,value,unit,netlist"; for b in $(WIRES_BENCHES); do tail -n +2 build/wires/$$b/spec/values.csv; done; } \
+	  > build/wires/values.csv
+	build/wire_loads signoff/sealock.limits.toml "$(NORMAL_RUN)" $(NORMAL_VALUES) "$(WIRES_RUN)" build/wires/values.csv \
+	  > build/wires/wire_loads.md
+	cp build/wires/wire_loads.md doc/wire_loads.md
+	sed -e 1,2d -e 's/^## /### /' doc/wire_loads.md > build/wires/datasheet.md
+	$(call splice,wire-loads,build/wires/datasheet.md,doc/datasheet.md)
+	@echo "wires: doc/wire_loads.md written and copied into doc/datasheet.md"
+	@sed -n '/^## Rows that hold/,/^## Rows that fail at both/p' doc/wire_loads.md
