@@ -170,7 +170,7 @@ plot-noise: benches/sealock-bench
 	benches/sealock-bench noise --corner ss_cold --dir build/bench/ss_cold
 	gnuplot doc/plots/noise.gp
 
-# The table generator for the datasheet's corner, crossing and wire-load tables (doc/gen/corner_table.cpp)
+# The table generator for the datasheet's corner and crossing tables (doc/gen/corner_table.cpp)
 build/corner_table: doc/gen/corner_table.cpp doc/gen/spec_files.hpp
 	mkdir -p build
 	$(CXX) $(CXXFLAGS) -o $@ $<
