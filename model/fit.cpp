@@ -8,6 +8,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <iomanip>
+#include <limits>
 #include <set>
 #include <sstream>
 
@@ -60,7 +61,7 @@ double required(const FitFigures& figures, const std::string& key) {
 
 }  // namespace
 
-CornerFit fit_from_figures(const std::string& corner, const FitFigures& figures) {
+CornerFit fit_from_figures(const std::string& corner, const FitFigures& figures, bool step_fit) {
   if (corner.empty()) throw MeasureError("fit: no corner name");
   CornerFit fit;
   fit.corner = corner;
@@ -73,9 +74,19 @@ CornerFit fit_from_figures(const std::string& corner, const FitFigures& figures)
   fit.vdd = take("vdd");
   if (!(fit.vdd > 0.3 && fit.vdd < 1.5)) throw MeasureError("fit: vdd out of range");
 
-  // Tuning table, rising in trim in every band
+  // Tuning table, rising in trim in every band. A band whose five points are all NaN is absent (the loop bench's
+  // step fit holds only the tuned band) and fails the model if it reaches it; a band partly NaN is an error.
   fit.f_ghz.assign(kBands, std::vector<double>(CornerFit::kTrimPoints.size()));
+  int whole = 0;
   for (int band = 0; band < kBands; ++band) {
+    int absent = 0;
+    for (int trim : CornerFit::kTrimPoints) absent += std::isnan(take(table_key(band, trim)));
+    if (step_fit && absent == static_cast<int>(CornerFit::kTrimPoints.size())) {
+      for (double& f : fit.f_ghz[band]) f = std::numeric_limits<double>::quiet_NaN();
+      continue;
+    }
+    if (absent > 0) throw MeasureError("fit: band " + std::to_string(band) + " has NaN in its table");
+    ++whole;
     for (size_t i = 0; i < CornerFit::kTrimPoints.size(); ++i) {
       double f = take(table_key(band, CornerFit::kTrimPoints[i]));
       if (!(f > 0.1 && f < 20)) throw MeasureError("fit: " + table_key(band, CornerFit::kTrimPoints[i]) + " out of range");
@@ -84,6 +95,7 @@ CornerFit fit_from_figures(const std::string& corner, const FitFigures& figures)
       fit.f_ghz[band][i] = f;
     }
   }
+  if (whole == 0) throw MeasureError("fit: no band of the tuning table is whole");
   for (int band = 0; band < kBands; ++band) {
     auto it = figures.find(gain_key(band));
     if (it == figures.end()) continue;
@@ -114,14 +126,18 @@ CornerFit fit_from_figures(const std::string& corner, const FitFigures& figures)
   std::sort(curve.begin(), curve.end());
   for (size_t i = 1; i < curve.size(); ++i)
     if (curve[i].first == curve[i - 1].first) throw MeasureError("fit: transfer curve repeats a theta");
-  if (curve.empty() || curve.front().first > -40 || curve.back().first < 40)
-    throw MeasureError("fit: transfer curve does not reach -40 and +40 ps");
+  // The step fit's curve covers the thetas the steps visit, both signs past 20 ps
+  double reach = step_fit ? 20 : 40;
+  if (curve.empty() || curve.front().first > -reach || curve.back().first < reach)
+    throw MeasureError("fit: transfer curve does not reach -" + std::to_string(static_cast<int>(reach)) + " and +" +
+                       std::to_string(static_cast<int>(reach)) + " ps");
   bool near_negative = false, near_positive = false;
   for (const auto& [theta, value] : curve) {
     near_negative |= theta < 0 && theta >= -2;
     near_positive |= theta > 0 && theta <= 2;
   }
-  if (!near_negative || !near_positive) throw MeasureError("fit: transfer curve has no point within 2 ps of zero");
+  if (!step_fit && (!near_negative || !near_positive))
+    throw MeasureError("fit: transfer curve has no point within 2 ps of zero");
   for (const auto& [theta, value] : curve) {
     fit.ptc_theta_ps.push_back(theta);
     fit.ptc_corr_ps.push_back(value);
@@ -136,7 +152,10 @@ CornerFit fit_from_figures(const std::string& corner, const FitFigures& figures)
   fit.ckdiv_lead_ps = take("ckdiv_lead_ps");
   fit.trim_kick_ps = take("trim_kick_ps");
   for (const char* key : {"ptc_zero_ps", "strobe_delay_ps", "sampler_balance_ps", "div_delay_ps", "ckdiv_lead_ps"})
-    if (!(std::fabs(figures.at(key)) < 200)) throw MeasureError(std::string("fit: ") + key + " out of range");
+    if (!(std::fabs(figures.at(key)) < 200) && !(step_fit && std::string(key) == "ckdiv_lead_ps"))
+      throw MeasureError(std::string("fit: ") + key + " out of range");
+  // The step fit takes CKDIV's lead on the NINJ fall after it, up to a ring period (at 2.5 GHz, 400 ps)
+  if (step_fit && !(fit.ckdiv_lead_ps >= 0 && fit.ckdiv_lead_ps < 400)) throw MeasureError("fit: ckdiv_lead_ps out of range");
   if (!(fit.trim_kick_ps >= 0 && fit.trim_kick_ps < 50)) throw MeasureError("fit: trim_kick_ps out of range");
 
   // Optional terms
@@ -196,7 +215,7 @@ FitFigures fit_figures(const CornerFit& fit) {
   return figures;
 }
 
-CornerFit read_fit(const std::string& path) {
+CornerFit read_fit(const std::string& path, bool step_fit) {
   std::ifstream in(path);
   if (!in) throw MeasureError("fit: cannot read " + path);
   std::string line, corner;
@@ -217,11 +236,14 @@ CornerFit read_fit(const std::string& path) {
       continue;
     }
     double number_value = 0;
-    if (key.empty() || !parse_number(value, number_value)) throw MeasureError("fit: unparsed line " + where);
+    // The tuning table alone may hold NaN, for a band the fit does not hold
+    bool table = step_fit && key.rfind("f_ghz_b", 0) == 0 && value == "nan";
+    if (table) number_value = std::numeric_limits<double>::quiet_NaN();
+    else if (key.empty() || !parse_number(value, number_value)) throw MeasureError("fit: unparsed line " + where);
     if (!figures.emplace(key, number_value).second) throw MeasureError("fit: repeated key " + key + " at " + where);
   }
   if (in.bad()) throw MeasureError("fit: read error in " + path);
-  return fit_from_figures(corner, figures);
+  return fit_from_figures(corner, figures, step_fit);
 }
 
 void write_fit(const std::string& path, const CornerFit& fit) {

@@ -50,8 +50,11 @@ using FitFigures = std::map<std::string, double>;
 // (theta in ps, so ptc_corr_ps_m20 is theta = -20 ps), beta, ptc_zero_ps, strobe_delay_ps,
 // sampler_balance_ps, div_delay_ps, ckdiv_lead_ps, trim_kick_ps, and the optional restart_delay_ps,
 // jitter_sigma_ps, freq_noise_psd and starve_tau_ns. Throws MeasureError when a required key is missing or a value is
-// out of reason (a table not rising in trim, a curve without both signs out to 40 ps).
-CornerFit fit_from_figures(const std::string& corner, const FitFigures& figures);
+// out of reason (a table not rising in trim, a curve without both signs out to 40 ps or without a point within
+// 2 ps of zero on each side). With step_fit, for the loop bench's step fit (loop_fit.cpp): a band whose five table
+// points are all NaN is absent (the fit holds only its tuned band) and at least one must be whole, and the curve
+// need reach only 20 ps each way, the steps' thetas, with no point required near zero.
+CornerFit fit_from_figures(const std::string& corner, const FitFigures& figures, bool step_fit = false);
 
 // The figures among a bench's that the fit knows by name, for fit_from_figures
 FitFigures select_fit_figures(const FitFigures& figures);
@@ -59,8 +62,8 @@ FitFigures fit_figures(const CornerFit& fit);
 
 // The fit file: `corner = NAME`, then `key = value` lines; `#` starts a comment line.
 // read_fit throws MeasureError on a missing file, an unparsed line, a repeated or unknown key, or any
-// reason fit_from_figures gives.
-CornerFit read_fit(const std::string& path);
+// reason fit_from_figures gives; with step_fit `nan` is read as a tuning-table value.
+CornerFit read_fit(const std::string& path, bool step_fit = false);
 void write_fit(const std::string& path, const CornerFit& fit);
 
 // Free-running frequency in Hz at a band and trim, interpolated in log f between the table's trims

@@ -814,6 +814,7 @@ StepResponse model_step_response(const CornerFit& fit, const StepSetup& setup, s
   ModelRun run = run_model(fit, o);
   StepResponse response;
   for (const auto& c : run.cycles) response.phase_ps.push_back(c.phase_ps);
+  response.cycles = run.cycles;
   if (setup.fit_second) response.decay = fit_decay(response.phase_ps, setup.second_step_cycle);
   else response.decay = fit_decay(response.phase_ps, setup.step_cycle, two ? setup.second_step_cycle : -1);
   const std::string& x = setup.suffix;

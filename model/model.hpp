@@ -152,6 +152,7 @@ struct StepSetup {
 struct StepResponse {
   std::vector<double> phase_ps;  // DIV minus strobe per REF cycle
   DecayFit decay;
+  std::vector<CycleRecord> cycles;  // the run's cycles, for the step's trace (trim, EARLY, theta, correction)
 };
 StepResponse model_step_response(const CornerFit& fit, const StepSetup& setup, std::ostream& out = std::cout);
 

@@ -14,6 +14,7 @@ int run_tune(const Setup& s);          // tune.cpp
 int run_tuning_table(const Setup& s);  // tune.cpp
 int run_logic(const Setup& s);         // logic.cpp
 int run_model_bench(const Setup& s);   // loop_model.cpp
+int run_loop_model(const Setup& s);    // loop_replay.cpp
 int run_supply(const Setup& s);        // supply.cpp
 int run_chain_blocks(const Setup& s);  // chain.cpp
 int run_align(const Setup& s);         // align.cpp

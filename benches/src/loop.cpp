@@ -19,22 +19,6 @@ namespace {
 // The first REF rise of the transient, at the source
 constexpr double kFirstRise = 1e-9;
 
-// The transient's REF cycles (cycle k rises at 1 ns + k REF periods): SYNC (its DIV lands near REFB from cycle
-// 5), the +20 ps step at cycle up, the -20 ps step back at cycle back, then to the end. A step's transient is
-// its first transient cycles (the decay's time constant is 1 to 1.7 cycles at tt, so 5 leave about 5% of
-// the step); the settled cycles are the rest after each step. Each step keeps 8 cycles for its decay fit, so
-// 22 cycles hold both steps; the first step meets tracking's first decisions, in the model's run as in this.
-struct StepPlan {
-  int cycles = 22, up = 6, back = 14, transient = 5;
-  double step = 20e-12;
-  std::vector<int> settled() const {
-    std::vector<int> out;
-    for (int k = up + transient; k < back; ++k) out.push_back(k);
-    for (int k = back + transient; k < cycles; ++k) out.push_back(k);
-    return out;
-  }
-};
-
 // REF as a PWL: 50% duty, 15 ps edges, first rise at 1 ns; the edges of cycles [from, to) moved by step
 std::string ref_source(double vdd, int cycles, int from, int to, double step) {
   std::ostringstream w;

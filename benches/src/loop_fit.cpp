@@ -187,7 +187,7 @@ StepComparison compare_with_model(const CornerFit& fit, const TunePoint& tp, con
 
 StepComparison compare_steps_with_model(const CornerFit& fit, const TunePoint& tp,
                                         const std::vector<double>& transistor_ps, int up, int back, double step_ps,
-                                        std::ostream& out) {
+                                        std::ostream& out, StepResponse* model_run) {
   int cycles = static_cast<int>(transistor_ps.size());
   if (up <= 0 || back <= up || back >= cycles) throw MeasureError("step comparison: steps outside the run");
 
@@ -206,6 +206,7 @@ StepComparison compare_steps_with_model(const CornerFit& fit, const TunePoint& t
   std::ostringstream model_log;
   StepResponse model = model_step_response(fit, setup, model_log);
   if (static_cast<int>(model.phase_ps.size()) < cycles) throw MeasureError("step comparison: the model run is short");
+  if (model_run) *model_run = model;
 
   // Fit each step over the same cycles in both runs
   std::ostringstream suffix_up, suffix_back;

@@ -14,6 +14,23 @@
 
 namespace sealock {
 
+// The transient's REF cycles (cycle k rises at 1 ns + k REF periods): SYNC (its DIV lands near REFB from cycle
+// 5), the +20 ps step at cycle up, the -20 ps step back at cycle back, then to the end. A step's transient is
+// its first transient cycles (the decay's time constant is 1 to 1.7 cycles at tt, so 5 leave about 5% of
+// the step); the settled cycles are the rest after each step. Each step keeps 8 cycles for its decay fit, so
+// 22 cycles hold both steps; the first step meets tracking's first decisions, in the model's run as in this.
+// The loop bench runs it, and loop_model replays the model against a recorded run of it.
+struct StepPlan {
+  int cycles = 22, up = 6, back = 14, transient = 5;
+  double step = 20e-12;
+  std::vector<int> settled() const {
+    std::vector<int> out;
+    for (int k = up + transient; k < back; ++k) out.push_back(k);
+    for (int k = back + transient; k < cycles; ++k) out.push_back(k);
+    return out;
+  }
+};
+
 // Edges of the injection run on the whole core (loop_tune.sp with injection on), in s
 struct CoreEdges {
   std::vector<double> ninj_fall, ckdiv_rise, refb_rise, strobe_rise, div_rise, replica_fall;
@@ -61,9 +78,10 @@ StepComparison compare_with_model(const CornerFit& fit, const TunePoint& tp, con
 // cycle to the next step or the run's end, so the second step starts from wherever each loop's first step left it.
 // Prints each step's figures with the suffixes _p20 and _m20 (step_ps 20) and returns the worse of the two for
 // each figure. Throws when either run has a cycle without a phase after a step.
+// When model_run is given, the model's run is left there (its phases and cycle records) for a trace.
 StepComparison compare_steps_with_model(const CornerFit& fit, const TunePoint& tp,
                                         const std::vector<double>& transistor_ps, int up, int back, double step_ps,
-                                        std::ostream& out);
+                                        std::ostream& out, StepResponse* model_run = nullptr);
 
 // The bench's runs: the injector's curve on the whole core at the tuned code, from the tuning run's free edges
 CoreCurve core_curve(const Setup& s, const std::string& cells, const TunePoint& tp);

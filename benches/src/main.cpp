@@ -19,6 +19,7 @@ int main(int argc, char** argv) {
       {"tune", run_tune},
       {"tuning", run_tuning_table},
       {"model", run_model_bench},
+      {"loop_model", run_loop_model},
       {"supply", run_supply},
       {"chain", run_chain_blocks},
       {"sampler_mm", run_sampler_mm},
