@@ -5,6 +5,8 @@
 //   step_fit.txt      the model's step fit at the tuned code (read_fit; the bands other than the tuned one are NaN)
 //   command.log       the bench's printed figures: tune_band and tune_trim, the code the steps ran from
 //   loop/trace.txt    the transistor run's DIV minus REFB for each REF cycle
+// The fit is rebuilt from those measurements by this build's step_fit, so a change to the step fit or the model is
+// judged on the recorded transistor run; each figure the rebuilt fit changes is printed.
 // It prints the same step figures as the bench (settle_err_pct, peak_err_pct and each step's own), then a trace
 // of both runs a cycle a line. Nothing in the folder is written.
 #include "commands.hpp"
@@ -70,14 +72,36 @@ std::vector<TraceRow> read_trace(const std::string& path, int cycles) {
 
 int run_loop_model(const Setup& s) {
   const StepPlan plan;
-  CornerFit fit = read_fit(s.dir + "/step_fit.txt", true);
-  if (fit.corner != s.corner) throw MeasureError("the step fit is for corner " + fit.corner + ", not " + s.corner);
+  CornerFit recorded = read_fit(s.dir + "/step_fit.txt", true);
+  if (recorded.corner != s.corner)
+    throw MeasureError("the step fit is for corner " + recorded.corner + ", not " + s.corner);
   auto printed = printed_figures(s.dir + "/command.log");
   for (const char* key : {"tune_band", "tune_trim"})
     if (!printed.count(key)) throw MeasureError(std::string("no ") + key + " in " + s.dir + "/command.log");
   TunePoint tp;
   tp.band = static_cast<int>(printed["tune_band"]);
   tp.trim = static_cast<int>(printed["tune_trim"]);
+
+  // The fit as this build's step_fit makes it from the recorded measurements: the code's frequency and the trim's
+  // step from the tuned band's line, the curve and the paths as measured
+  tp.f = fit_frequency(recorded, tp.band, tp.trim);
+  const auto& line = recorded.f_ghz.at(tp.band);
+  double lsb_log = std::log(line.back() / line.front()) / (CornerFit::kTrimPoints.back() - CornerFit::kTrimPoints.front());
+  CoreCurve curve;
+  for (size_t i = 0; i < recorded.ptc_theta_ps.size(); ++i)
+    curve.curve.push_back({recorded.ptc_theta_ps[i] * 1e-12, recorded.ptc_corr_ps[i] * 1e-12});
+  curve.ptc_zero = recorded.ptc_zero_ps * 1e-12;
+  curve.beta = recorded.beta;
+  curve.strobe_delay = recorded.strobe_delay_ps * 1e-12;  // REFB to the sampler's strobe node, as the run measured it
+  curve.div_delay = recorded.div_delay_ps * 1e-12;
+  curve.ckdiv_lead = recorded.ckdiv_lead_ps * 1e-12;
+  CornerFit fit = step_fit(recorded.corner, recorded.vdd, tp, lsb_log, curve, recorded.sampler_balance_ps * 1e-12);
+  FitFigures was = fit_figures(recorded), now = fit_figures(fit);
+  for (const auto& [key, value] : now) {
+    double before = was.count(key) ? was[key] : std::nan("");
+    bool same = (std::isnan(value) && std::isnan(before)) || std::fabs(value - before) <= 1e-6 * std::fabs(before);
+    if (!same) std::cout << "fit rebuilt: " << key << " " << before << " recorded, " << value << " now\n";
+  }
   auto trace = read_trace(s.dir + "/loop/trace.txt", plan.cycles);
   std::vector<double> transistor_ps;
   for (const auto& row : trace) transistor_ps.push_back(row.phase_ps);
