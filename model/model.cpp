@@ -815,11 +815,12 @@ StepResponse model_step_response(const CornerFit& fit, const StepSetup& setup, s
   StepResponse response;
   for (const auto& c : run.cycles) response.phase_ps.push_back(c.phase_ps);
   response.cycles = run.cycles;
-  if (setup.fit_second) response.decay = fit_decay(response.phase_ps, setup.second_step_cycle);
-  else response.decay = fit_decay(response.phase_ps, setup.step_cycle, two ? setup.second_step_cycle : -1);
   const std::string& x = setup.suffix;
   for (size_t k = 0; k < response.phase_ps.size(); ++k)
     out << "model_step_phase_ps_k" << k << x << " = " << response.phase_ps[k] << "\n";
+  if (!setup.fit) return response;
+  if (setup.fit_second) response.decay = fit_decay(response.phase_ps, setup.second_step_cycle);
+  else response.decay = fit_decay(response.phase_ps, setup.step_cycle, two ? setup.second_step_cycle : -1);
   out << "model_step_tau_cycles" << x << " = " << response.decay.tau_cycles << "\n"
       << "model_step_tau_ns" << x << " = " << response.decay.tau_cycles * kRef * 1e9 << "\n"
       << "model_step_peak_ps" << x << " = " << response.decay.peak_ps << "\n";

@@ -148,6 +148,7 @@ struct StepSetup {
   double ring_start_ps = 0;
   bool aligned_start = false;  // start the ring where its first injected edge meets the injection
   std::string suffix;          // appended to every printed name
+  bool fit = true;             // fit the decay and print it; without, only the phases (a caller fitting each step)
 };
 struct StepResponse {
   std::vector<double> phase_ps;  // DIV minus strobe per REF cycle

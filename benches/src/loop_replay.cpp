@@ -107,13 +107,22 @@ int run_loop_model(const Setup& s) {
   for (const auto& row : trace) transistor_ps.push_back(row.phase_ps);
   std::cout << "replay of " << s.dir << ": band " << tp.band << " trim " << tp.trim << "\n";
 
+  // As the bench: a comparison that cannot be made prints its reason and leaves the two figures unprinted; the
+  // command then fails, after the trace
   StepResponse model;
-  StepComparison both = compare_steps_with_model(fit, tp, transistor_ps, plan.up, plan.back, plan.step * 1e12,
-                                                 std::cout, &model);
-  std::cout << "settle_err_signed_pct = " << both.settle_err_pct << "\n"
-            << "peak_err_signed_pct = " << both.peak_err_pct << "\n"
-            << "settle_err_pct = " << std::fabs(both.settle_err_pct) << "\n"
-            << "peak_err_pct = " << std::fabs(both.peak_err_pct) << "\n";
+  bool compared = true;
+  try {
+    StepComparison both = compare_steps_with_model(fit, tp, transistor_ps, plan.up, plan.back, plan.step * 1e12,
+                                                   std::cout, &model);
+    std::cout << "settle_err_signed_pct = " << both.settle_err_pct << "\n"
+              << "peak_err_signed_pct = " << both.peak_err_pct << "\n"
+              << "settle_err_pct = " << std::fabs(both.settle_err_pct) << "\n"
+              << "peak_err_pct = " << std::fabs(both.peak_err_pct) << "\n";
+  } catch (const MeasureError& e) {
+    std::cout << "step comparison not made: " << e.what() << "\n";
+    compared = false;
+  }
+  if (model.cycles.size() < static_cast<size_t>(plan.cycles)) throw MeasureError("the model's run is short");
 
   // Both runs a cycle a line: the transistor's trim, EARLY and DIV minus REFB; the model's trim, EARLY, DIV minus
   // strobe, and the theta and correction of its injection
@@ -124,6 +133,7 @@ int run_loop_model(const Setup& s) {
     std::cout << "trace " << k << " | " << trace[k].trim << " " << trace[k].early << " " << trace[k].phase_ps << " | "
               << c.trim << " " << c.early << " " << c.phase_ps << " " << c.theta_ps << " " << c.correction_ps << "\n";
   }
+  if (!compared) throw MeasureError("the step comparison was not made");
   return 0;
 }
 
