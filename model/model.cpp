@@ -432,6 +432,11 @@ class Simulation {
     while (period_index >= 0 && t < ref_rise(period_index) + offset) --period_index;
     if (period_index >= 0 && period_index < o_.cycles) ++cycle(period_index).ring_edges;
 
+    // The divider's clock edge in an injection's ring cycle has seen only part of the pull (fit_ckdiv_correction);
+    // the ring's phase, and every later edge, the whole correction
+    double div_launch = t + ckdiv_lag_;
+    ckdiv_lag_ = 0;
+
     // Divider: count, reload after an armed SYNC, DIV high for the first half of the count
     if (!div_reset_) {
       int modulus = out_.nsel;
@@ -443,7 +448,7 @@ class Simulation {
       }
       if (level != div_target_) {
         div_target_ = level;
-        push(t + fit_.div_delay_ps * kPs, Kind::div_edge, level ? 1 : 0, div_generation_);
+        push(div_launch + fit_.div_delay_ps * kPs, Kind::div_edge, level ? 1 : 0, div_generation_);
       }
     }
 
@@ -457,6 +462,8 @@ class Simulation {
         if (std::fabs(theta) >= period / 2) continue;
         double correction = fit_correction(fit_, theta / kPs, period / kPs) * kPs;
         ring_.shift(t, -correction);
+        // The next edge, CKDIV's after the injected NINJ edge, lags the ring's phase by what the pull still owes
+        ckdiv_lag_ = (fit_ckdiv_correction(fit_, theta / kPs, period / kPs) * kPs) - correction;
         CycleRecord& c = cycle(j);
         c.theta_ps = theta / kPs;
         c.correction_ps = correction / kPs;
@@ -508,6 +515,7 @@ class Simulation {
   int ring_generation_ = 0, div_generation_ = 0;
   int count_ = 0, early_ = 0, last_injected_ = -1, last_cycle_ = -1;
   double sample_time_ = 0, div_rise_time_ = -1;
+  double ckdiv_lag_ = 0;  // the next ring edge's own move against the ring's phase, s (after an injection)
   bool div_level_ = false, div_target_ = false, div_reset_ = false, armed_ = false, first_apply_ = true;
   bool stopped_ = false;
 };

@@ -60,7 +60,7 @@ CoreCurve measure_core_curve(const CoreEdges& e, double free_from) {
 
   // Each injection: the instant (the replica's fall), the free edge it meets, and the edge two periods on
   std::vector<CurvePoint> by_instant;  // replica instant minus the free edge, correction
-  std::vector<double> x, replica_delay, strobe_delay;
+  std::vector<double> x, replica_delay, strobe_delay, ckdiv_move;
   double last_measured = -1;
   for (double r : e.refb_rise) {
     // the replica falls with REFB's rise, 3 ps after it at tt and a fraction of a ps before it at ss_cold
@@ -79,6 +79,9 @@ CoreCurve measure_core_curve(const CoreEdges& e, double free_from) {
     if (std::fabs(later - e.ninj_fall[after] - 2 * c.period) > c.period / 4)
       throw MeasureError("step fit: the ring lost or gained an edge after an injection");
     by_instant.push_back({instant - free_edge, correction});
+    // The CKDIV rise after the injected fall, against the free ring's: free edge, then a period less the lead
+    double ckdiv = next_edge(e.ckdiv_rise, e.ninj_fall[after], e.ninj_fall[after] + c.period);
+    ckdiv_move.push_back(ckdiv - (free_edge + c.period - c.ckdiv_lead));
     x.push_back(r - free_edge);
     replica_delay.push_back(instant - r);
     strobe_delay.push_back(next_edge(e.strobe_rise, r, r + 0.3e-9) - r);
@@ -90,8 +93,13 @@ CoreCurve measure_core_curve(const CoreEdges& e, double free_from) {
   // The zero in replica-instant terms, then in REFB terms: REFB to the instant that is not pulled
   double u0 = curve_zero(sorted_instant);
   c.ptc_zero = mean(replica_delay) - u0;
-  for (size_t i = 0; i < x.size(); ++i) c.curve.push_back({x[i] + c.ptc_zero, by_instant[i].correction});
-  std::sort(c.curve.begin(), c.curve.end(), [](const CurvePoint& a, const CurvePoint& b) { return a.theta < b.theta; });
+  for (size_t i = 0; i < x.size(); ++i) {
+    c.curve.push_back({x[i] + c.ptc_zero, by_instant[i].correction});
+    c.ckdiv_curve.push_back({x[i] + c.ptc_zero, ckdiv_move[i]});
+  }
+  auto by_theta = [](const CurvePoint& a, const CurvePoint& b) { return a.theta < b.theta; };
+  std::sort(c.curve.begin(), c.curve.end(), by_theta);
+  std::sort(c.ckdiv_curve.begin(), c.ckdiv_curve.end(), by_theta);
   for (size_t i = 1; i < c.curve.size(); ++i)
     if (c.curve[i].theta - c.curve[i - 1].theta < 0.2e-12) throw MeasureError("step fit: two injections met the same theta");
   // beta, reported only: the slope within 5.5 ps of the zero as the blocks bench takes it; where fewer than two
@@ -136,6 +144,11 @@ CornerFit step_fit(const std::string& corner, double vdd, const TunePoint& tp, d
   for (const auto& p : c.curve) {
     fit.ptc_theta_ps.push_back(p.theta * 1e12);
     fit.ptc_corr_ps.push_back(p.correction * 1e12);
+  }
+  // The divider's clock edge in the injection's cycle, where the run measured it (a curve without it: none)
+  if (!c.ckdiv_curve.empty()) {
+    if (c.ckdiv_curve.size() != c.curve.size()) throw MeasureError("step fit: the CKDIV curve's points differ");
+    for (const auto& p : c.ckdiv_curve) fit.ptc_ckdiv_ps.push_back(p.correction * 1e12);
   }
   fit.beta = c.beta;
   fit.ptc_zero_ps = c.ptc_zero * 1e12;
@@ -308,19 +321,13 @@ CoreCurve core_curve(const Setup& s, const std::string& cells, const TunePoint& 
   auto r = run_ngspice(folder, s.root + "/benches/loop_tune.sp");
   if (!r.figures.count("t_end") || r.figures["t_end"] < tstop * 0.9999)
     throw MeasureError("the injection run ended before its stop time");
-  Waveforms w = read_wrdata(folder + "/tune.txt", {"ninj", "ckdiv", "ref", "refb", "strobe", "div", "replica"});
-  CoreEdges e;
-  e.ninj_fall = crossings(w.time, w.at("ninj"), half, Edge::falling);
-  e.ckdiv_rise = crossings(w.time, w.at("ckdiv"), half, Edge::rising);
-  e.refb_rise = crossings(w.time, w.at("refb"), half, Edge::rising);
-  e.strobe_rise = crossings(w.time, w.at("strobe"), half, Edge::rising);
-  e.div_rise = crossings(w.time, w.at("div"), half, Edge::rising);
-  e.replica_fall = crossings(w.time, w.at("replica"), half, Edge::falling);
+  CoreEdges e = read_core_edges(folder, vdd);
   if (e.refb_rise.size() != thetas.size()) throw MeasureError("the injection run shows the wrong number of REFB edges");
-  CoreCurve c = measure_core_curve(e, 0.7e-9);
+  CoreCurve c = measure_core_curve(e, kCurveFreeFrom);
   for (size_t i = 0; i < c.curve.size(); ++i)
     std::cout << "step_fit_ptc_theta_ps_" << i << " = " << c.curve[i].theta * 1e12 << "\n"
-              << "step_fit_ptc_corr_ps_" << i << " = " << c.curve[i].correction * 1e12 << "\n";
+              << "step_fit_ptc_corr_ps_" << i << " = " << c.curve[i].correction * 1e12 << "\n"
+              << "step_fit_ptc_ckdiv_ps_" << i << " = " << c.ckdiv_curve[i].correction * 1e12 << "\n";
   std::cout << "step_fit_beta = " << c.beta << "\n"
             << "step_fit_beta_span_ps = " << c.beta_span * 1e12 << "\n"
             << "step_fit_ptc_zero_ps = " << c.ptc_zero * 1e12 << "\n"
@@ -330,6 +337,19 @@ CoreCurve core_curve(const Setup& s, const std::string& cells, const TunePoint& 
             << "step_fit_period_ps = " << c.period * 1e12 << "\n"
             << "step_fit_tuning_period_ps = " << period * 1e12 << "\n";
   return c;
+}
+
+CoreEdges read_core_edges(const std::string& folder, double vdd) {
+  double half = vdd / 2;
+  Waveforms w = read_wrdata(folder + "/tune.txt", {"ninj", "ckdiv", "ref", "refb", "strobe", "div", "replica"});
+  CoreEdges e;
+  e.ninj_fall = crossings(w.time, w.at("ninj"), half, Edge::falling);
+  e.ckdiv_rise = crossings(w.time, w.at("ckdiv"), half, Edge::rising);
+  e.refb_rise = crossings(w.time, w.at("refb"), half, Edge::rising);
+  e.strobe_rise = crossings(w.time, w.at("strobe"), half, Edge::rising);
+  e.div_rise = crossings(w.time, w.at("div"), half, Edge::rising);
+  e.replica_fall = crossings(w.time, w.at("replica"), half, Edge::falling);
+  return e;
 }
 
 // As the blocks bench's alignment part runs it (part_align.cpp, sampler_ramp), which keeps it private

@@ -39,6 +39,9 @@ struct CoreEdges {
 // The injector's transfer curve and the paths, from that run
 struct CoreCurve {
   std::vector<CurvePoint> curve;  // theta about the curve's zero, correction (a later edge positive), s
+  // The same thetas, the move of the first CKDIV rise after the injected NINJ fall (the edge that clocks the
+  // divider in the injection's ring cycle) against its free-running place: the pull it has seen by then
+  std::vector<CurvePoint> ckdiv_curve;
   double ptc_zero = 0;            // REFB's rise to the injection instant that is not pulled, s
   double beta = 0;                // the curve's slope within 5.5 ps of its zero (reported only)
   double beta_span = 0;           // 5.5 ps, or how far from the zero the two points the slope took lie
@@ -85,6 +88,10 @@ StepComparison compare_steps_with_model(const CornerFit& fit, const TunePoint& t
 
 // The bench's runs: the injector's curve on the whole core at the tuned code, from the tuning run's free edges
 CoreCurve core_curve(const Setup& s, const std::string& cells, const TunePoint& tp);
+// The edges of that run's recorded waveforms (its folder's tune.txt), read at vdd / 2
+CoreEdges read_core_edges(const std::string& folder, double vdd);
+// The injection run's first free NINJ edge taken for the period (the ring has settled from its release)
+constexpr double kCurveFreeFrom = 0.7e-9;
 // The sampler's balance, DIV against its strobe (a pilot decision and one ramp up and back)
 double sampler_balance(const Setup& s, const std::string& cells);
 

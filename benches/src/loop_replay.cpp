@@ -5,7 +5,8 @@
 //   step_fit.txt      the model's step fit at the tuned code (read_fit; the bands other than the tuned one are NaN)
 //   command.log       the bench's printed figures: tune_band and tune_trim, the code the steps ran from
 //   loop/trace.txt    the transistor run's DIV minus REFB for each REF cycle
-// The fit is rebuilt from those measurements by this build's step_fit, so a change to the step fit or the model is
+//   loop_ptc/tune.txt the injection run's waveforms, from which this build measures the curve and the paths
+// The fit is rebuilt from those measurements by this build's measure_core_curve and step_fit, so a change to the step fit or the model is
 // judged on the recorded transistor run; each figure the rebuilt fit changes is printed.
 // It prints the same step figures as the bench (settle_err_pct, peak_err_pct and each step's own), then a trace
 // of both runs a cycle a line. Nothing in the folder is written.
@@ -87,14 +88,8 @@ int run_loop_model(const Setup& s) {
   tp.f = fit_frequency(recorded, tp.band, tp.trim);
   const auto& line = recorded.f_ghz.at(tp.band);
   double lsb_log = std::log(line.back() / line.front()) / (CornerFit::kTrimPoints.back() - CornerFit::kTrimPoints.front());
-  CoreCurve curve;
-  for (size_t i = 0; i < recorded.ptc_theta_ps.size(); ++i)
-    curve.curve.push_back({recorded.ptc_theta_ps[i] * 1e-12, recorded.ptc_corr_ps[i] * 1e-12});
-  curve.ptc_zero = recorded.ptc_zero_ps * 1e-12;
-  curve.beta = recorded.beta;
-  curve.strobe_delay = recorded.strobe_delay_ps * 1e-12;  // REFB to the sampler's strobe node, as the run measured it
-  curve.div_delay = recorded.div_delay_ps * 1e-12;
-  curve.ckdiv_lead = recorded.ckdiv_lead_ps * 1e-12;
+  // The injector's curve and the paths: measured again by this build from the recorded injection run's waveforms
+  CoreCurve curve = measure_core_curve(read_core_edges(s.dir + "/loop_ptc", recorded.vdd), kCurveFreeFrom);
   CornerFit fit = step_fit(recorded.corner, recorded.vdd, tp, lsb_log, curve, recorded.sampler_balance_ps * 1e-12);
   FitFigures was = fit_figures(recorded), now = fit_figures(fit);
   for (const auto& [key, value] : now) {
