@@ -326,7 +326,9 @@ class Simulation {
   void on_ref_fall(const Event& e) {
     now_ = e.t;
     int k = e.index;
-    if (ctrl_ && !ref_missing(k)) {
+    // Cycle k's fall comes half a period before its rise; a REF that starts low has no fall before its first rise
+    bool edge = !(k == 0 && o_.ref_rises_first);
+    if (ctrl_ && !ref_missing(k) && edge) {
       int writes = 0;
       for (const auto& w : o_.writes) {
         if (w.cycle != k) continue;
@@ -808,6 +810,7 @@ StepResponse model_step_response(const CornerFit& fit, const StepSetup& setup, s
   o.ref_step_cycle = setup.step_cycle;
   o.ref_step2_ps = setup.second_step_ps;
   o.ref_step2_cycle = setup.second_step_cycle;
+  o.ref_rises_first = setup.ref_rises_first;
   bool two = setup.second_step_cycle >= 0;
   if (two && setup.second_step_cycle <= setup.step_cycle) throw MeasureError("model step: the second step comes first");
   if (setup.fit_second && !two) throw MeasureError("model step: no second step to fit");

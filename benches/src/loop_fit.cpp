@@ -221,6 +221,7 @@ StepComparison compare_steps_with_model(const CornerFit& fit, const TunePoint& t
   setup.logic = true;
   setup.aligned_start = true;
   setup.fit = false;  // each step is fitted below, over its own cycles
+  setup.ref_rises_first = true;  // the bench's REF rises first, at 1 ns, and falls half a period later
   std::ostringstream model_log;
   StepResponse model = model_step_response(fit, setup, model_log);
   if (static_cast<int>(model.phase_ps.size()) < cycles) throw MeasureError("step comparison: the model run is short");
