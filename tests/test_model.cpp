@@ -599,6 +599,24 @@ int main() {
     check(curve_ok && near(c.curve.front().theta, -17e-12, 1e-16) && near(c.curve.back().theta, 21e-12, 1e-16),
           "theta about the zero, -17 to +21 ps, a later edge for a positive theta");
     check(near(c.strobe_delay, 60e-12, 1e-16) && near(c.div_delay, 25e-12, 1e-16), "strobe 60 ps after REFB, DIV 25 ps after CKDIV");
+    bool ckdiv_ok = c.ckdiv_curve.size() == c.curve.size();
+    for (size_t i = 0; ckdiv_ok && i < c.curve.size(); ++i)
+      ckdiv_ok = near(c.ckdiv_curve[i].theta, c.curve[i].theta, 1e-16) &&
+                 near(c.ckdiv_curve[i].correction, c.curve[i].correction, 1e-16);
+    check(ckdiv_ok, "a ring that takes the whole pull at the injected edge: the CKDIV edge after it moves by the correction");
+    {
+      // A CKDIV edge after each injected NINJ edge that has seen 2 ps less of the pull than the ring's later edges
+      CoreEdges lagging = synthetic({0, 4, -4, 10, 18, 26, -12}, false);
+      for (double r : lagging.replica_fall) {
+        auto fall = std::lower_bound(lagging.ninj_fall.begin(), lagging.ninj_fall.end(), r - 62.5e-12);
+        *std::lower_bound(lagging.ckdiv_rise.begin(), lagging.ckdiv_rise.end(), *fall) -= 2e-12;
+      }
+      CoreCurve l = measure_core_curve(lagging, 0.2e-9);
+      bool lag_ok = l.ckdiv_curve.size() == l.curve.size();
+      for (size_t i = 0; lag_ok && i < l.curve.size(); ++i)
+        lag_ok = near(l.ckdiv_curve[i].correction, l.curve[i].correction - 2e-12, 1e-16);
+      check(lag_ok, "a CKDIV edge 2 ps short of the pull after each injection: the CKDIV curve 2 ps below the correction");
+    }
     check(throws([&] { measure_core_curve(synthetic({0, 4, -4, 10, 18, 26, -12}, true), 0.2e-9); }),
           "a NINJ edge missing after an injection fails");
     check(throws([&] { measure_core_curve(CoreEdges{}, 0.2e-9); }), "an injection run without REFB fails");
@@ -642,6 +660,24 @@ int main() {
     check(throws([&] { fit_frequency(step, 9, 51); }) && throws([&] { fit_frequency(step, 11, 51); }),
           "the step fit holds no other band, and reading one fails");
     check(throws([&] { step_fit("tt", tt.vdd, tp, 0, c, 0); }), "a step fit without the trim's step fails");
+
+    // The step fit's file reads back as a step fit (the loop_model command reads it), its other bands absent
+    {
+      std::string path = "build/tests/step_fit_readback.txt";
+      write_fit(path, step);
+      CornerFit back = read_fit(path, true);
+      check(near(fit_frequency(back, 10, 51), tp.f, 1) && throws([&] { fit_frequency(back, 9, 51); }) &&
+                back.ptc_theta_ps == step.ptc_theta_ps,
+            "the step fit's file reads back as a step fit: band 10 as written, band 9 absent, the same curve");
+      check(throws([&] { read_fit(path, false); }), "read as a full fit, the step fit's file fails (its NaN bands)");
+      FitFigures partly = fit_figures(step);
+      partly["f_ghz_b9_t64"] = 4.0;
+      check(throws([&] { fit_from_figures("tt", partly, true); }), "a step fit with a band NaN at some trims only fails");
+      FitFigures none = fit_figures(step);
+      for (int t : CornerFit::kTrimPoints) none["f_ghz_b10_t" + std::to_string(t)] = std::nan("");
+      check(throws([&] { fit_from_figures("tt", none, true); }), "a step fit without a whole band fails");
+      std::remove(path.c_str());
+    }
 
     // The full fit's step as the transistor run: the step fit gives the same response, errors 0
     StepSetup setup;
