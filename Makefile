@@ -24,7 +24,7 @@ LINK          := $(VERILATED_LIB) -pthread
 LIBRARY       := build/libsealock.a
 LIB_OBJECTS   := $(patsubst %.cpp,build/obj/%.o,$(BENCH_LIB) $(MODEL_SOURCES))
 
-.PHONY: all loop logic glitch mismatch align hold div div-reset test unit lint plots model-plots plots-mismatch \
+.PHONY: all loop loop-model logic glitch mismatch align hold div div-reset test unit lint plots model-plots plots-mismatch \
         plot-noise crossings corner-table review-r3 review-r10 review-l1 clean
 
 all: benches/sealock-bench
@@ -55,6 +55,17 @@ build/tests/%: tests/%.cpp tests/check.hpp $(LIBRARY)
 # Main job: the transistor loop at one corner, printing its figures
 loop: benches/sealock-bench
 	benches/sealock-bench loop --corner $(CORNER)
+
+# The loop bench's model part alone against recorded loop bench runs, LOOP_RUNS/<corner> for the five corners
+# (each a run folder: step_fit.txt, command.log, loop/trace.txt, loop_ptc/tune.txt); seconds a corner. The replay
+# reads no corner header, so none is written into the recorded folders. Logs in build/loop_model/.
+LOOP_RUNS ?= build/signoff/sealock/spec/loop
+loop-model: benches/sealock-bench
+	@mkdir -p build/loop_model; status=0; for c in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  SIGNOFF_HEADER=/dev/null benches/sealock-bench loop_model --corner $$c --dir $(LOOP_RUNS)/$$c \
+	    > build/loop_model/$$c.log 2>&1 || status=1; \
+	  echo "$$c: $$(grep -E '^(settle_err_signed_pct_p20|settle_err_signed_pct_m20|peak_err_signed_pct_p20|peak_err_signed_pct_m20|trace_step_rms_ps|trace_trim_cycles_off) =|failed' build/loop_model/$$c.log | tr '\n' ' ')"; \
+	done; exit $$status
 
 # PAUSE and RETAIN at 16 phases at 2.5 and 4.5 GHz, and a 1 us pause, at one corner (R10, L10)
 glitch: benches/sealock-bench

@@ -9,7 +9,8 @@
 // The fit is rebuilt from those measurements by this build's measure_core_curve and step_fit, so a change to the step fit or the model is
 // judged on the recorded transistor run; each figure the rebuilt fit changes is printed.
 // It prints the same step figures as the bench (settle_err_pct, peak_err_pct and each step's own), then a trace
-// of both runs a cycle a line. Nothing in the folder is written.
+// of both runs a cycle a line, and how closely the model follows (trace_step_rms_ps: each cycle's phase from the
+// first step on, against the cycle before its step, the model's less the run's, rms; trace_trim_cycles_off). Nothing in the folder is written.
 #include "commands.hpp"
 #include "loop_fit.hpp"
 
@@ -128,6 +129,22 @@ int run_loop_model(const Setup& s) {
     std::cout << "trace " << k << " | " << trace[k].trim << " " << trace[k].early << " " << trace[k].phase_ps << " | "
               << c.trim << " " << c.early << " " << c.phase_ps << " " << c.theta_ps << " " << c.correction_ps << "\n";
   }
+  // How closely the model follows the run, cycle by cycle after each step: each phase against the cycle before
+  // its step, the model's less the transistor run's (rms), and the cycles whose trim differs
+  double square = 0;
+  int counted = 0, trims_off = 0;
+  for (int k = plan.up; k < plan.cycles; ++k) {
+    int before = (k < plan.back ? plan.up : plan.back) - 1;
+    double m = model.cycles.at(k).phase_ps - model.cycles.at(before).phase_ps;
+    double t = trace[k].phase_ps - trace[before].phase_ps;
+    if (!std::isfinite(m) || !std::isfinite(t)) throw MeasureError("a cycle after a step has no phase");
+    square += (m - t) * (m - t);
+    ++counted;
+    trims_off += model.cycles.at(k).trim != trace[k].trim;
+  }
+  std::cout << std::defaultfloat << "trace_step_rms_ps = " << std::sqrt(square / counted) << "\n"
+            << "trace_trim_cycles_off = " << trims_off << "\n"
+            << "trace_cycles = " << counted << "\n";
   if (!compared) throw MeasureError("the step comparison was not made");
   return 0;
 }
