@@ -107,6 +107,63 @@ fit_second, the second to the run's end.
 `make model-plots` draws doc/plots/model_pullin.png from the pull-in runs on the typical-corner fit in
 tests/cases/fit_tt.txt, which was typed in from recorded block figures.
 
+## The step comparison against the recorded transistor runs
+
+`sealock-bench loop_model --corner C --dir RUN` reruns only the loop bench's model part against a finished loop
+bench run folder (`make loop-model LOOP_RUNS=DIR` for the five corners, seconds each): it measures the
+injector's curve and the paths again from the recorded injection run (loop_ptc/tune.txt), rebuilds the step fit
+with this build's `step_fit`, runs the model on the bench's schedule (`StepPlan`) and prints the bench's step
+figures, then both runs a cycle a line (trim, EARLY, phase; the model's theta and correction) and
+trace_step_rms_ps and trace_trim_cycles_off. On the CI runs of a clean clone of 115fcd6 it repeats the bench's
+figures to the printed digits. `read_fit(path, true)` reads the step fit's file, its untuned bands NaN.
+
+What the transistor loop does after the +20 ps step that the model did not (all from those runs):
+
+- The injection's first corrections agree: the phase against the cycle before the step is -7.08, -2.15, -0.51
+  ps at tt (cycles 6 to 8) in the transistor run and -7.29, -2.33, -0.74 in the model. The curve is not where
+  the two part.
+- The sampler: the transistor run's EARLY turns over at DIV - REFB between 0.30 and 0.62 ps at tt (0.53 to 1.28
+  ss_cold, -0.34 to 0.02 ss_hot, 0.53 to 1.00 ff_cold, 0.21 to 0.47 ff_hot), within 0.2 ps of the sampler's
+  balance (DIV against CLK, that is REFB at the sampler's port). The step fit adds REFB's delay to the latch's
+  strobe node (3.2, 3.4, 4.1, 2.7, 3.2 ps) on top, so the model decides 2.7 to 4.1 ps late: its EARLY holds 1
+  through the whole first step and the pull-in steps the trim three codes down (60, 59, 58, 57 at tt) where the
+  transistor's reverses after two. The blocks bench's fit takes the strobe delay as 0 for this reason.
+- The divider's clock edge: DIV is clocked by the CKDIV rise 37 ps after the injected NINJ fall, which has seen
+  only part of the pull. On the step fit's own injection run that edge moves 0.1 to 0.5 ps less than the
+  correction two periods on at tt and ff, 1.0 to 3.4 ps less at ss_cold and 1.0 to 5.2 ps less at ss_hot on the
+  late side; the model gives it the whole correction, so its DIV sits 0.5 to 2.4 ps late when settled and its
+  first answer to the +20 ps step at ss_hot is 2.5 ps short (-6.54 ps against -9.08).
+- The tracking's first decisions: the model's REF falls before its first rise, the bench's rises first (at
+  1 ns), so with the same prologue sl_ctrl has one more REF clock before each REFB in the model: SYNC lands DIV
+  in cycle 4 instead of 5, and the pull-in's trim steps come a cycle early (cycle 9 against 10 at every corner).
+- The trim through the starve line: the filter is out (not locked yet), and the ring's period follows a code
+  within the next REF cycle in the transistor run (250.050 to 250.151 ps at tt), as the model's does.
+- The start: the transistor ring is released at 100 ps and pulled in from about 100 ps off (NINJ 144 to 156 ps
+  before REFB at cycle 0); far from the curve's zero the pull is 4 to 10 ps a cycle, so at ff_cold and ff_hot
+  the pull-in is unfinished at the +20 ps step (DIV - REFB -12.0 and -2.9 ps at cycle 5, settled near +0.4 and
+  +1.1). The model starts aligned. This is most of ff_cold's +20 ps miss and part of ff_hot's.
+- The fitted tau: 7 cycles of a decay and the tracking's ramp fit S + A exp(-x / tau) poorly; at ss_cold 0.1 ps
+  at one of the 7 cycles moves the transistor run's tau by up to 12% (2.69 to 2.44 or 3.01 cycles).
+
+Three attempts, each judged with loop_model on the five recorded runs (settle_err_signed_pct +20/-20 ps,
+peak_err_signed_pct +20/-20 ps, trace_step_rms_ps, trace_trim_cycles_off of 16):
+
+| corner | the model at 115fcd6 | 1: strobe delay 0 (ec4e074) | 1 and 2: the divider edge's pull (a94bb12) | 1 to 3: REF rises first (a26a0d3) |
+|---|---|---|---|---|
+| tt | 31.6/-23.2, -23.7/-7.6; 0.97, 11 | -54.9/-37.1, 25.5/-11.9; 0.46, 12 | -54.0/-1.8, 26.0/8.8; 0.47, 12 | -39.6/-27.6, 22.7/7.4; 0.39, 10 |
+| ss_cold | 51.4/-20.7, -15.7/-25.4; 0.67, 10 | 51.4/62.6, -15.7/-3.0; 0.87, 9 | 58.9/76.6, -41.7/6.8; 0.39, 8 | 82.7/10.7, -30.8/3.1; 0.18, 0 |
+| ss_hot | 278.7/-33.8, -50.8/-13.7; 1.10, 13 | not made (the model's +20 ps error settles within a cycle); 0.93, 4 | 79.7/-2.6, -32.5/9.5; 0.43, 13 | -21.5/-2.4, 7.8/6.3; 0.36, 0 |
+| ff_cold | 117.3/-3.7, 42.7/2.3; 7.15, 10 | 55.1/33.8, 50.7/12.0; 7.21, 11 | 150.0/50.7, 42.0/31.4; 7.14, 9 | 150.3/44.6, 48.8/32.4; 7.26, 4 |
+| ff_hot | 141.0/3.8, -20.3/8.6; 2.08, 12 | -13.4/18.3, 27.5/1.1; 2.48, 4 | -3.7/-5.3, 27.6/8.9; 2.36, 1 | 4.4/-5.3, 30.3/8.8; 2.44, 0 |
+
+With all three the model follows the transistor run within 0.18 to 0.39 ps rms at tt, ss_cold and ss_hot and
+makes the same trim decisions at ss_cold, ss_hot and ff_hot, and ss_hot's and ff_hot's settling come within
+the limit; but settle_err_pct moves further off at tt, ss_cold and ff_cold and ff_hot's peak from 20.3 to 30.3%.
+None of the three is kept (c2dc596 takes them out); the CKDIV curve is still measured and printed
+(step_fit_ptc_ckdiv_ps_<i>). What is left: at tt a 0.3 to 0.5 ps residue in where the model's loop settles
+against the sampler's turn-over decides the trim at cycle 10; at ff the start's pull-in, which the model would
+need the curve out to half a ring period and the ring's release time to follow.
+
 ## The starve-line filter's tracking on the corners' fits
 
 `sealock-bench model` on the fits that the blocks bench wrote at each corner (the circuits as of the filter's
