@@ -123,23 +123,25 @@ What the transistor loop does after the +20 ps step that the model did not (all 
   ps at tt (cycles 6 to 8) in the transistor run and -7.29, -2.33, -0.74 in the model. The curve is not where
   the two part.
 - The sampler: the transistor run's EARLY turns over at DIV - REFB between 0.30 and 0.62 ps at tt (0.53 to 1.28
-  ss_cold, -0.34 to 0.02 ss_hot, 0.53 to 1.00 ff_cold, 0.21 to 0.47 ff_hot), within 0.2 ps of the sampler's
-  balance (DIV against CLK, that is REFB at the sampler's port). The step fit adds REFB's delay to the latch's
+  ss_cold, -0.34 to 0.02 ss_hot, 0.53 to 1.00 ff_cold, 0.21 to 0.47 ff_hot), at or within 0.15 ps of the
+  sampler's balance (DIV against CLK, that is REFB at the sampler's port). The step fit adds REFB's delay to the latch's
   strobe node (3.2, 3.4, 4.1, 2.7, 3.2 ps) on top, so the model decides 2.7 to 4.1 ps late: its EARLY holds 1
   through the whole first step and the pull-in steps the trim three codes down (60, 59, 58, 57 at tt) where the
   transistor's reverses after two. The blocks bench's fit takes the strobe delay as 0 for this reason.
 - The divider's clock edge: DIV is clocked by the CKDIV rise 37 ps after the injected NINJ fall, which has seen
   only part of the pull. On the step fit's own injection run that edge moves 0.1 to 0.5 ps less than the
-  correction two periods on at tt and ff, 1.0 to 3.4 ps less at ss_cold and 1.0 to 5.2 ps less at ss_hot on the
-  late side; the model gives it the whole correction, so its DIV sits 0.5 to 2.4 ps late when settled and its
-  first answer to the +20 ps step at ss_hot is 2.5 ps short (-6.54 ps against -9.08).
+  correction two periods on at tt and ff, 1.4 to 3.4 ps less at ss_cold and 2.7 to 5.2 ps less at ss_hot on the
+  late side (1.0 to 1.9 ps near the zero). The model gives it the whole correction: with the strobe mended its
+  DIV still settles 0.9, 1.2 and 2.4 ps late of the transistor run's at tt, ss_cold and ss_hot (0.5, 0.3 and 0.5
+  with the partial pull), and its first answer to the +20 ps step at ss_hot is 2.5 ps short (-6.54 ps against
+  -9.08).
 - The tracking's first decisions: the model's REF falls before its first rise, the bench's rises first (at
   1 ns), so with the same prologue sl_ctrl has one more REF clock before each REFB in the model: SYNC lands DIV
   in cycle 4 instead of 5, and the pull-in's trim steps come a cycle early (cycle 9 against 10 at every corner).
 - The trim through the starve line: the filter is out (not locked yet), and the ring's period follows a code
   within the next REF cycle in the transistor run (250.050 to 250.151 ps at tt), as the model's does.
-- The start: the transistor ring is released at 100 ps and pulled in from about 100 ps off (NINJ 144 to 156 ps
-  before REFB at cycle 0); far from the curve's zero the pull is 4 to 10 ps a cycle, so at ff_cold and ff_hot
+- The start: the transistor ring is released at 100 ps and pulled in from about 100 ps off (NINJ 144 to 160 ps
+  before REFB at cycle 0); far from the curve's zero the pull is 3 to 9 ps a cycle, so at ff_cold and ff_hot
   the pull-in is unfinished at the +20 ps step (DIV - REFB -12.0 and -2.9 ps at cycle 5, settled near +0.4 and
   +1.1). The model starts aligned. This is most of ff_cold's +20 ps miss and part of ff_hot's.
 - The fitted tau: 7 cycles of a decay and the tracking's ramp fit S + A exp(-x / tau) poorly; at ss_cold 0.1 ps
