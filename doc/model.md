@@ -150,7 +150,7 @@ What the transistor loop does after the +20 ps step that the model did not (all 
 Three attempts, each judged with loop_model on the five recorded runs (settle_err_signed_pct +20/-20 ps,
 peak_err_signed_pct +20/-20 ps, trace_step_rms_ps, trace_trim_cycles_off of 16):
 
-| corner | the model at 115fcd6 | 1: strobe delay 0 (ec4e074) | 1 and 2: the divider edge's pull (a94bb12) | 1 to 3: REF rises first (a26a0d3) |
+| corner | the model at 5786aac (the CI runs' own figures) | 1: strobe delay 0 (ec4e074) | 1 and 2: the divider edge's pull (a94bb12) | 1 to 3: REF rises first (a26a0d3) |
 |---|---|---|---|---|
 | tt | 31.6/-23.2, -23.7/-7.6; 0.97, 11 | -54.9/-37.1, 25.5/-11.9; 0.46, 12 | -54.0/-1.8, 26.0/8.8; 0.47, 12 | -39.6/-27.6, 22.7/7.4; 0.39, 10 |
 | ss_cold | 51.4/-20.7, -15.7/-25.4; 0.67, 10 | 51.4/62.6, -15.7/-3.0; 0.87, 9 | 58.9/76.6, -41.7/6.8; 0.39, 8 | 82.7/10.7, -30.8/3.1; 0.18, 0 |
