@@ -146,3 +146,9 @@ These came with the repairs of the review of the corners (C1 to C11, Q1 to Q5). 
 | The hold range took the largest correction within +-100 ps of the curve's zero, so at ff_hot its early side read 21.9 ps from a point at theta +69 ps, past the curve's turn at +29 ps (12.8 ps there, 7.5 ps at +49) (blocks bench, ff_hot, at 5a767dc). | Past the peak of the transfer curve a larger frequency error pushes theta further while the correction falls, so the lock slips there; a point beyond, where the pulse meets the next ring edge, is not reachable from the zero. | The hold is the largest correction outward from the zero before the curve falls below 90% of it; a side that neither turns nor reaches 100 ps is printed as a lower bound with its reach (tests/test_align.cpp). |
 | On that measure the early side holds 12.8 ps at ff_hot, N = 16, against the 24 ps (0.6%) asked (hold-only run, sealock-bench hold, SEALOCK_HOLD_N=16). | The pull-up pulse runs from the buffered REF's rise to the replica's fall, about 28 ps of theta, and three quarters of a ring starve retards an early edge by at most about 13 ps within it. | Not mended after four attempts, each a copy of d8e5ee2 not kept (hold-only runs at N = 16, ff_hot, unless named). Attempt 1, pull-up 10 and 6 fins (source and switch, from 6 and 4): 19.6 ps (tt 21.9). Attempt 2, 12 and 8 fins: 22.7 ps. Attempt 3, 8 and 5 fins with the pull-up gate on the REF pin, two inverters ahead of the buffered REF: 21.6 ps at +27 ps, then flat. Attempt 4, 12 and 8 fins with the gate on the REF pin: 37.4 ps, and 33.8 to 56.9 ps early, 31.4 to 47.6 ps late at N = 10, 16 and 18 at ff_hot (sealock-bench hold); but the stiffer early side moved the loop's balance. With the copy's stage at 13 fins DIV ended 1.4 to 3.7 ps after REFB with every decision late at every corner; at 11 fins tt, ss_hot and ff_cold locked, ss_cold and ff_hot did not, and DJ at ss_hot was 7.06 ps; at 10 fins tt, ss_hot and ff_hot locked, ss_cold and ff_cold did not (loop bench, five corners each). The injector stays as it was; the hold range stays in signoff/pending (hold_range) with its figures from `make hold`. |
 | `make hold` failed at ss_cold for N = 18: its pilot run lost the NINJ edge it expected at the eighth injection (make hold on the circuits of 5a767dc, doc/hold_range.md). | Not read yet. The pilot places its injections from guessed shifts and at N = 18 a ring stage is 22 ps; whether one injection moved the ring past the window the measure looks in has not been checked. | Not mended; that corner has no hold figure at N = 18, as doc/hold_range.md says. |
+
+## Lock that holds, every N and the step comparison (issue 14)
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The model against the transistor loop after the +20 ps REF step: settling 31.6 (tt), 51.4 (ss_cold), 278.7 (ss_hot), 117.3 (ff_cold) and 141.0% (ff_hot), peak 20.3 to 50.8% (loop bench, CI run on a clean clone of 115fcd6). | Read from the recorded runs with `make loop-model` (the model part alone on each corner's recorded run): the step fit counted the sampler's strobe delay, 2.7 to 4.1 ps, on top of a balance that already holds it, so the model decided late; the divider's clock edge, 37 ps after the injected NINJ edge, has felt only part of the pull (0.1 to 5.2 ps less, ss_hot the most), where the model gave it the whole; the model's REF fell before its first rise, so sl_ctrl ran a clock ahead; and at ff_cold and ff_hot the transistor loop is still pulling in from its start when the step comes (DIV -12.0 and -2.9 ps at cycle 5) while the model starts aligned. | Three attempts, each replayed on the five recorded runs (settling +20/-20, peak +20/-20 in %; trace rms in ps). Attempt 1, strobe delay 0 (ec4e074): tt -54.9/-37.1, 25.5/-11.9; ss_hot comparison not made (the model settled within a cycle). Attempt 2, with the divider edge's measured partial pull (a94bb12): ss_hot 79.7/-2.6, static offset 2.4 to 0.5 ps; tt, ss_cold, ff_cold worse. Attempt 3, with REF rising first (a26a0d3): settling 39.6 (tt), 82.7 (ss_cold), 21.5 (ss_hot), 150.3 (ff_cold), 5.3% (ff_hot) at the worse step, peak 22.7, 30.8, 7.8, 48.8, 30.3%; the model's cycles within 0.18 to 0.39 ps rms of the transistor's at tt, ss_cold and ss_hot (0.67 to 1.10 before) and the same trim decisions at ss_cold, ss_hot and ff_hot. All three are kept, as corrections of the model's equations; the rows stay missed (signoff/pending). Left: the start's pull-in at ff (the curve to half a ring period and the ring's release time), and at tt a 0.3 to 0.5 ps residue against the sampler's turn-over that decides the trim at cycle 10; the fitted decay moves up to 12% for 0.1 ps at one cycle (ss_cold). doc/model.md has the table. |
