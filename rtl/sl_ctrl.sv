@@ -118,6 +118,16 @@ module sl_ctrl (
   // The watchdog counts DIV edges with no REF activity; DIV runs at 0.3 to 2.5 times REF's rate.
   localparam int WATCHDOG_EDGES = 8;
 
+  // A loss of lock or of REF while tracking relocks from the held codes: injection settles for 8 cycles, as the
+  // watchdog's flag takes up to 4 of them to clear through the DIV domain and the ring then needs its 4
+  localparam int RELOCK_SETTLE_CYCLES = 8;
+
+  // Slip ahead: REF's rising edge, sampled at each DIV rise, lies between DIV's place in lock (the insertion
+  // delay after REF: 93 to 117 ps on transistors, 29.6 ps in the tt fit, within +-10 ps in lock) and a ring
+  // period earlier (222 to 400 ps before it). A DIV ahead of REF's rise for 4 edges in a row has slipped at
+  // least a ring period early; a REF step of 60 ps puts it ahead for one edge at most in the tt fit.
+  localparam int AHEAD_EDGES = 4;
+
   // Registers
 
   logic [6:0] ctrl_q;
@@ -172,6 +182,7 @@ module sl_ctrl (
   logic        locked_q, lol_q;
   logic [7:0]  same_run_q, rail_run_q;
   logic [8:0]  lock_timer_q;
+  logic [2:0]  ahead_q;
 
   // Trim one LSB down for an early decision, up for a late one, held at the rails
   function automatic logic [7:0] trim_stepped(input logic [7:0] code, input logic down);
@@ -281,6 +292,23 @@ module sl_ctrl (
   logic ref_lost_event;
   assign ref_lost_event = ref_lost_sync_q && !ref_ack_q;
 
+  // REF's level at each DIV rise: 0 when DIV rose ahead of REF's rising edge. The sample is two REF falling
+  // edges old when the REF domain reads it, well clear of DIV's edge (about 2 ns before the first of them).
+  logic ref_at_div_q, ref_at_div_meta_q, ref_at_div_sync_q;
+  always_ff @(posedge div or negedge rst_n) begin
+    if (!rst_n) ref_at_div_q <= 1'b1;
+    else        ref_at_div_q <= clk;
+  end
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ref_at_div_meta_q <= 1'b1;
+      ref_at_div_sync_q <= 1'b1;
+    end else begin
+      ref_at_div_meta_q <= ref_at_div_q;
+      ref_at_div_sync_q <= ref_at_div_meta_q;
+    end
+  end
+
   // Capture EARLY on the falling edge
 
   logic early_q;
@@ -330,11 +358,16 @@ module sl_ctrl (
   assign phase_out       = tracking && settled_q && filter_in && window_done && window_step &&
                            step_run_q == 2'(PHASE_STEPS) && window_down == last_down_q;
 
+  // A slip ahead: DIV ahead of REF's rise for AHEAD_EDGES DIV edges in a row, with the filter in
+  logic slip_ahead;
+  assign slip_ahead = filter_in && !ref_at_div_sync_q && ahead_q == 3'(AHEAD_EDGES - 1);
+
   // Equal decisions count only with the filter out: with it in, one-sided runs of a window are normal
   logic lose_lock, acquire_fail, gain_lock;
   assign lose_lock = in_track && locked_q &&
-                     ((count_end && !count_in_range) || phase_out || (!filter_in && run_limit(same_run_q)) ||
-                      (tracking && run_limit(rail_run_q)) || ref_lost_event);
+                     ((count_end && !count_in_range) || phase_out || slip_ahead ||
+                      (!filter_in && run_limit(same_run_q)) || (tracking && run_limit(rail_run_q)) ||
+                      ref_lost_event);
   assign acquire_fail = in_track && acquiring_q && ctrl_q[CTRL_TRACK] &&
                         (run_limit(rail_run_q) || lock_timer_q == 9'(LOCK_TIMEOUT) || ref_lost_event);
   assign gain_lock = in_track && !locked_q && decisions_ok_q && count_ok_q;
@@ -416,6 +449,7 @@ module sl_ctrl (
       same_run_q     <= '0;
       rail_run_q     <= '0;
       lock_timer_q   <= '0;
+      ahead_q        <= '0;
     end else begin
       trim_step_q <= 1'b0;
       if (timer_q != 0) timer_q <= timer_q - 9'd1;
@@ -730,6 +764,7 @@ module sl_ctrl (
           div_mark_q <= div_count;
         end
 
+        ahead_q      <= (filter_in && !ref_at_div_sync_q && ahead_q != 3'(AHEAD_EDGES - 1)) ? ahead_q + 3'd1 : 3'd0;
         same_run_q   <= (same_run_q != 0 && early_q == last_early_q) ? saturated_increment(same_run_q) : 8'd1;
         rail_run_q   <= (tracking && rail_push) ? saturated_increment(rail_run_q) : 8'd0;
         lock_timer_q <= (lock_timer_q == 9'(LOCK_TIMEOUT)) ? lock_timer_q : lock_timer_q + 9'd1;
@@ -753,6 +788,7 @@ module sl_ctrl (
         same_run_q     <= '0;
         rail_run_q     <= '0;
         lock_timer_q   <= '0;
+        ahead_q        <= '0;
         resync_q       <= '0;
         if (state_q != S_PAUSE_INJ && state_q != S_PAUSED && state_q != S_RESTART && state_q != S_INJ_SETTLE &&
             state_q != S_SYNC && state_q != S_SYNC_WAIT)
@@ -760,7 +796,9 @@ module sl_ctrl (
         if (state_q != S_BAND_SEARCH && state_q != S_TRIM_SEARCH) div_mark_q <= div_count;
       end
 
-      // Lock, and what follows its loss or a failed acquisition: relock by a search, two tries, then fail
+      // Lock, and what follows its loss or a failed acquisition. A loss of lock, or of REF while tracking,
+      // relocks from the held codes (injection settle, SYNC), with or without auto relock; an acquisition
+      // that fails after it, or after a search, searches again with auto relock (two tries), else fails
       if (gain_lock && !lose_lock && !acquire_fail) begin
         locked_q    <= 1'b1;
         lol_q       <= 1'b0;
@@ -772,12 +810,15 @@ module sl_ctrl (
         lol_q       <= lol_q || lose_lock;
         trusted_q   <= 1'b0;
         acquiring_q <= 1'b0;
-        if (ctrl_q[CTRL_RELOCK] && tries_q != 2'(RELOCK_TRIES)) begin
+        if (lose_lock || ref_lost_event) begin
+          state_q <= S_INJ_SETTLE;
+          timer_q <= 9'(RELOCK_SETTLE_CYCLES - 1);
+        end else if (ctrl_q[CTRL_RELOCK] && tries_q != 2'(RELOCK_TRIES)) begin
           tries_q <= tries_q + 2'd1;
           state_q <= S_RING_RST;
           timer_q <= 9'(RING_CYCLES - 1);
           run_q   <= RUN_FULL;
-        end else if (ctrl_q[CTRL_RELOCK] || acquire_fail) begin
+        end else begin
           state_q <= S_FAIL;
         end
       end
