@@ -17,13 +17,13 @@ namespace sealock {
 
 const std::vector<std::string> kLogicKinds = {"start_states", "edge",   "outside", "band_write", "n_write",
                                               "bad_n",        "rail",   "pause",   "ref_stop",   "retain_track",
-                                              "resume",       "trim_write", "ref_step"};
+                                              "resume",       "trim_write", "ref_step",  "div_slip"};
 
 namespace {
 
 constexpr int kAddrCtrl = 0, kAddrNsel = 1, kAddrBand = 2, kAddrTrim = 3;
 constexpr int kStart = 0x01, kPause = 0x02, kTrack = 0x10, kResume = 0x20, kRelock = 0x40;
-constexpr int kStateRingReset = 2, kStateBandSearch = 3, kStateInjSettle = 4, kStateSyncWait = 6;
+constexpr int kStateRingReset = 2, kStateBandSearch = 3, kStateInjSettle = 4, kStateSyncWait = 6, kStateTrimSearch = 11;
 constexpr int kStateTrack = 7, kStatePauseInj = 8, kStatePaused = 9, kStateFail = 12;
 constexpr int kStatusBadN = 0x80, kStatusRefLost = 0x100;
 constexpr double kRefHz = 250e6;
@@ -222,6 +222,32 @@ int lock_cycle_of(const CornerFit& fit, ModelOptions o, Verdict& v) {
 
 double target_hz(int n) { return n * kRefHz; }
 
+// After a loss of lock at cycle `lost` (or REF's return after a stop): RETAIN held until the relock, the held-code
+// path (injection settle, then SYNC) with no ring reset and no search, and lock again. Returns the relock cycle.
+int expect_held_relock(const ModelRun& run, int lost, Verdict& v) {
+  int size = static_cast<int>(run.cycles.size());
+  int relock = first_cycle(run, lost, [](const CycleRecord& r) { return r.locked; });
+  int settle = first_cycle(run, lost, [](const CycleRecord& r) { return r.state == kStateInjSettle; });
+  int sync = first_cycle(run, std::max(settle, lost), [](const CycleRecord& r) { return r.state == kStateSyncWait; });
+  v.expect(relock > 0, "no relock after the loss");
+  int end = relock > 0 ? relock : size;
+  v.expect(settle >= 0 && settle < end && sync > settle && sync < end,
+           "no injection settle and SYNC between the loss and the relock");
+  for (int k = lost; k < end; ++k) {
+    const CycleRecord& r = run.cycles[k];
+    if (r.state == kStateRingReset || r.state == kStateBandSearch || r.state == kStateTrimSearch) {
+      v.errors.push_back("cycle " + std::to_string(k) + ": a ring reset or search (state " + std::to_string(r.state) +
+                         ") before the relock, not the held-code path");
+      break;
+    }
+    if (!r.retain) {
+      v.errors.push_back("cycle " + std::to_string(k) + ": RETAIN low between the loss and the relock");
+      break;
+    }
+  }
+  return relock;
+}
+
 Verdict run_case(const CornerFit& base, const LogicCase& c) {
   Verdict v;
   int n = static_cast<int>(c.number("n", 16));
@@ -396,39 +422,56 @@ Verdict run_case(const CornerFit& base, const LogicCase& c) {
   }
 
   if (c.kind == "ref_stop") {
-    ModelOptions o = start_options(n, ctrl, 0);
-    int lock = lock_cycle_of(base, o, v);
-    if (lock < 0) return v;
-    int at = lock + 100, length = static_cast<int>(c.number("cycles"));
-    o.ref_stop_cycle = at;
-    o.ref_stop_cycles = length;
-    o.cycles = at + length + 3000;
-    ModelRun run = run_model(base, o);
-    v.add(sequence_errors(run));
-    const CycleRecord& stopped = run.cycles[at + length - 1];
-    v.expect(!stopped.ref, "the model ran REF through the stop");
-    int search = first_cycle(run, at + length, [](const CycleRecord& r) { return r.state == kStateBandSearch; });
-    if (c.text("expect", "lost") == "lost") {
-      v.expect(stopped.retain && stopped.lol && !stopped.locked && (stopped.status & kStatusRefLost),
-               "by the end of the stop RETAIN, lol and STATUS.ref_lost are not all set, or locked still is");
-      v.expect(search > 0, "no relock search after REF returned");
-      v.expect(run.cycles[run.cycles.size() - 2].status & kStatusRefLost, "STATUS.ref_lost not held after the relock");
-      v.note = "search from cycle " + std::to_string(search) + ", " + std::to_string(search - at - length) +
-               " after REF returned";
-    } else {
-      // A stop shorter than the watchdog's count: the 64-cycle count, which spans it, loses lock
-      int lost = first_cycle(run, at, [](const CycleRecord& r) { return r.lol; });
-      v.expect(lost > 0 && lost <= at + length + 64, "no loss of lock from the count within 64 cycles");
-      v.expect(!(run.cycles[at + length - 1].status & kStatusRefLost), "ref_lost set by a stop shorter than the watchdog's");
-      v.expect(search > 0, "no relock search after the loss of lock");
-      v.note = "loss of lock at cycle " + std::to_string(lost) + ", " + std::to_string(lost - at - length) +
-               " after REF returned";
+    // REF stops while locked; with states=all from every divider start state (the stop placed one cycle later
+    // for each, so that it meets the tracking at a different point). Whether or not CTRL.RELOCK is set, the
+    // relock takes the held-code path.
+    bool all = c.text("states", "one") == "all";
+    int length = static_cast<int>(c.number("cycles"));
+    bool expect_lost = c.text("expect", "lost") == "lost";
+    int worst = -1, worst_state = -1, missed = 0;
+    for (int state = 0; state < (all ? n : 1); ++state) {
+      Verdict here;
+      ModelOptions o = start_options(n, ctrl, state);
+      int lock = lock_cycle_of(base, o, here);
+      if (lock >= 0) {
+        int at = lock + 100 + state;
+        o.ref_stop_cycle = at;
+        o.ref_stop_cycles = length;
+        o.cycles = at + length + 3000;
+        ModelRun run = run_model(base, o);
+        here.add(sequence_errors(run));
+        const CycleRecord& stopped = run.cycles[at + length - 1];
+        here.expect(!stopped.ref, "the model ran REF through the stop");
+        int lost = first_cycle(run, at, [](const CycleRecord& r) { return r.lol; });
+        if (expect_lost) {
+          here.expect(stopped.retain && stopped.lol && !stopped.locked && (stopped.status & kStatusRefLost),
+                      "by the end of the stop RETAIN, lol and STATUS.ref_lost are not all set, or locked still is");
+          here.expect(run.cycles[run.cycles.size() - 2].status & kStatusRefLost, "STATUS.ref_lost not held after the relock");
+        } else {
+          // A stop shorter than the watchdog's count: the 64-cycle count, which spans it, loses lock
+          here.expect(lost > 0 && lost <= at + length + 64, "no loss of lock from the count within 64 cycles");
+          here.expect(!(run.cycles[at + length - 1].status & kStatusRefLost),
+                      "ref_lost set by a stop shorter than the watchdog's");
+        }
+        int relock = lost > 0 ? expect_held_relock(run, std::max(lost, at + length), here) : -1;
+        here.expect(lost > 0, "lol never set");
+        here.add(lock_errors(run, n));
+        if (here.errors.empty() && relock - at - length > worst) {
+          worst = relock - at - length;
+          worst_state = state;
+        }
+      }
+      if (!here.errors.empty()) {
+        ++missed;
+        v.add(here.errors, "divider state " + std::to_string(state));
+      }
     }
-    v.add(lock_errors(run, n));
+    v.note = "relocked from the held codes at most " + std::to_string(worst) + " cycles after REF returned (divider state " +
+             std::to_string(worst_state) + "), " + std::to_string(missed) + " states missed";
     return v;
   }
 
-  if (c.kind == "ref_step") {
+  if (c.kind == "ref_step" || c.kind == "div_slip") {
     // REF steps once in lock. A step past half a ring period moves the injection onto the ring's neighbouring
     // edge, so DIV sits a ring period from REFB and EARLY stays one-sided: the phase window must end the lock.
     // A small step must not.
@@ -436,7 +479,17 @@ Verdict run_case(const CornerFit& base, const LogicCase& c) {
     int lock = lock_cycle_of(base, o, v);
     if (lock < 0) return v;
     int at = lock + static_cast<int>(c.number("after", 400)), within = static_cast<int>(c.number("within", 0));
-    o.ref_step_ps = c.number("step_ps");
+    // A divider slip of one ring period, made as a REF step of exactly one locked ring period (T / N): the injected
+    // edge moves to the ring's neighbouring edge with no phase error, the ring runs on undisturbed, and DIV sits
+    // one ring period from REFB, ahead (REF a period later) or behind (a period earlier)
+    if (c.kind == "div_slip") {
+      double ring_ps = 1e12 / target_hz(n);
+      std::string side = c.text("side", "");
+      if (side != "ahead" && side != "behind") throw MeasureError("case " + c.name + ": side must be ahead or behind");
+      o.ref_step_ps = side == "ahead" ? ring_ps : -ring_ps;
+    } else {
+      o.ref_step_ps = c.number("step_ps");
+    }
     o.ref_step_cycle = at;
     o.cycles = at + static_cast<int>(c.number("cycles", 3000));
     ModelRun run = run_model(base, o);
@@ -445,10 +498,9 @@ Verdict run_case(const CornerFit& base, const LogicCase& c) {
     int lost = first_cycle(run, at, [](const CycleRecord& r) { return r.lol; });
     if (c.text("expect", "lost") == "lost") {
       v.expect(lost > 0 && lost - at <= within, "no loss of lock within " + std::to_string(within) + " cycles of the step");
-      if (lost > 0) v.expect(run.cycles[lost].retain, "RETAIN low at the loss of lock");
-      int search = first_cycle(run, std::max(lost, at), [](const CycleRecord& r) { return r.state == kStateBandSearch; });
-      v.expect(search > 0, "no relock search after the loss of lock");
-      v.note = "loss of lock " + std::to_string(lost - at) + " cycles after the step";
+      int relock = lost > 0 ? expect_held_relock(run, lost, v) : -1;
+      v.note = "loss of lock " + std::to_string(lost - at) + " cycles after the step, relocked from the held codes " +
+               std::to_string(relock - lost) + " cycles later";
     } else {
       v.expect(lost < 0, "loss of lock at cycle " + std::to_string(lost) + ", " + std::to_string(lost - at) + " after the step");
       v.note = "lock held through the step";
