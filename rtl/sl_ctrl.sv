@@ -86,6 +86,12 @@ module sl_ctrl (
   // The last band decision also keeps 16 trim codes (0.6%, 1.6 counts of 256) clear of the low rail
   localparam int BAND_MARGIN = 2;
 
+  // A band refused by that margin alone (its 256-cycle count at trim 0 is 254 or 255) holds the target 0 to 31
+  // codes above its trim 0 (0.0375% a code, a count 0.39%). Where the band below then ends its trim search in the
+  // top 16 codes, the target sits in an overlap too narrow for 16 codes on both sides: the band steps up and the
+  // trim starts at 16 without a second search, which pull-in covers (up to about 28 codes).
+  localparam logic [7:0] UPPER_CLOSE_TRIM = 8'd16;
+
   // Pull-in steps no faster than the sampled phase answers a trim step (about two cycles at
   // beta 0.4), and once settled a code step needs four net decisions of one sign.
   localparam int PULL_IN_CYCLES = 2;
@@ -148,6 +154,7 @@ module sl_ctrl (
   logic [3:0] band_lo_q, band_step_q;
   logic       marginal_q;
   logic       recount_q;  // the band search's 256-cycle count of a band whose 64-cycle count met the target
+  logic       upper_close_q;  // the band above the chosen one was refused by the rail margin alone
   logic [7:0] trim_result_q, trim_bit_q;
   logic       researched_q, verify_q;
   logic [1:0] tries_q;
@@ -414,6 +421,7 @@ module sl_ctrl (
       band_step_q    <= '0;
       marginal_q     <= 1'b0;
       recount_q      <= 1'b0;
+      upper_close_q  <= 1'b0;
       trim_result_q  <= '0;
       trim_bit_q     <= '0;
       researched_q   <= 1'b0;
@@ -501,6 +509,7 @@ module sl_ctrl (
           researched_q <= 1'b0;
           verify_q     <= 1'b0;
           counting_q   <= 1'b0;
+          upper_close_q <= 1'b0;
           timer_q      <= 9'(SETTLE_CYCLES - 1);
           case (run_q)
             RUN_FULL: begin
@@ -550,6 +559,7 @@ module sl_ctrl (
               // Bands are 6.6 to 7.6% apart, so with this band within 1.6% of the target the band below
               // is at least 4.7% slow and the band above at least 4.9% fast: the recount decides alone
               if (!band_qualifies && band_q != 4'd0) band_q <= band_q - 4'd1;
+              upper_close_q <= !band_qualifies && band_q != 4'd0 && count_slow;
               recount_q     <= 1'b0;
               state_q       <= S_TRIM_SEARCH;
               trim_result_q <= 8'd0;
@@ -561,6 +571,8 @@ module sl_ctrl (
                 if (!marginal_q)            band_q <= band_lo_q;
                 else if (band_q != 4'd0)    band_q <= band_q - 4'd1;
               end
+              upper_close_q <= !band_qualifies && count_slow &&
+                               (marginal_q ? band_q != 4'd0 : band_lo_q + 4'd1 == band_q);
               state_q       <= S_TRIM_SEARCH;
               trim_result_q <= 8'd0;
               trim_bit_q    <= 8'h80;
@@ -611,7 +623,13 @@ module sl_ctrl (
             end else begin
               trim_result_q <= trim_result_next;
               long_q        <= 1'b1;
-              if (trim_result_next == 8'hf0 && band_q != 4'd15 && !researched_q) begin
+              if (trim_result_next == 8'hf0 && band_q != 4'd15 && !researched_q && upper_close_q) begin
+                researched_q  <= 1'b1;
+                band_q        <= band_q + 4'd1;
+                trim_q        <= UPPER_CLOSE_TRIM;
+                state_q       <= S_INJ_SETTLE;
+                timer_q       <= 9'(INJ_CYCLES - 1);
+              end else if (trim_result_next == 8'hf0 && band_q != 4'd15 && !researched_q) begin
                 researched_q  <= 1'b1;
                 band_q        <= band_q + 4'd1;
                 trim_result_q <= 8'd0;
