@@ -222,6 +222,15 @@ int lock_cycle_of(const CornerFit& fit, ModelOptions o, Verdict& v) {
 
 double target_hz(int n) { return n * kRefHz; }
 
+// The fit with each band's trim span in log f times span, from its trim-0 frequency (span below 1 narrows the
+// overlap between bands)
+CornerFit spanned_fit(const CornerFit& fit, double span) {
+  CornerFit spanned = fit;
+  for (auto& band : spanned.f_ghz)
+    for (size_t i = band.size(); i-- > 0;) band[i] = band[0] * std::pow(band[i] / band[0], span);
+  return spanned;
+}
+
 // After a loss of lock at cycle `lost` (or REF's return after a stop): RETAIN held until the relock, the held-code
 // path (injection settle, then SYNC) with no ring reset and no search, and lock again. Returns the relock cycle.
 int expect_held_relock(const ModelRun& run, int lost, Verdict& v) {
@@ -255,10 +264,7 @@ Verdict run_case(const CornerFit& base, const LogicCase& c) {
 
   if (c.kind == "start_states") {
     // Optionally a corner-like fit: every frequency times scale, the trim's span in log f times span
-    CornerFit fit = scaled_fit(base, c.number("scale", 1.0));
-    double span = c.number("span", 1.0);
-    for (auto& band : fit.f_ghz)
-      for (size_t i = band.size(); i-- > 0;) band[i] = band[0] * std::pow(band[i] / band[0], span);
+    CornerFit fit = spanned_fit(scaled_fit(base, c.number("scale", 1.0)), c.number("span", 1.0));
     int worst = -1, worst_state = -1;
     std::vector<int> missed;
     for (int state = 0; state < n; ++state) {
@@ -285,30 +291,45 @@ Verdict run_case(const CornerFit& base, const LogicCase& c) {
   }
 
   if (c.kind == "edge" || c.kind == "outside") {
+    // Optionally each band's trim span narrowed or widened (span), and the target placed on that fit
+    CornerFit spanned = spanned_fit(base, c.number("span", 1.0));
     std::string side = c.text("side", "");
     double margin = c.number("margin_pct") / 100;
     int band = static_cast<int>(c.number("band", 0));
     double t = target_hz(n), factor = 0;
-    if (side == "low") factor = t / (fit_frequency(base, band, 0) * (1 + margin));
-    else if (side == "high") factor = t / (fit_frequency(base, band, 255) * (1 - margin));
+    if (side == "low") factor = t / (fit_frequency(spanned, band, 0) * (1 + margin));
+    else if (side == "high") factor = t / (fit_frequency(spanned, band, 255) * (1 - margin));
     else if (side == "overlap")
-      factor = t / std::sqrt(fit_frequency(base, band, 255) * fit_frequency(base, band + 1, 0));
-    else if (side == "above") factor = t / (fit_frequency(base, 15, 255) * (1 + margin));
-    else if (side == "below") factor = t / (fit_frequency(base, 0, 0) * (1 - margin));
+      factor = t / std::sqrt(fit_frequency(spanned, band, 255) * fit_frequency(spanned, band + 1, 0));
+    else if (side == "above") factor = t / (fit_frequency(spanned, 15, 255) * (1 + margin));
+    else if (side == "below") factor = t / (fit_frequency(spanned, 0, 0) * (1 - margin));
     else throw MeasureError("case " + c.name + ": side must be low, high, overlap, above or below");
-    CornerFit fit = scaled_fit(base, factor);
+    CornerFit fit = scaled_fit(spanned, factor);
     ModelOptions o = start_options(n, ctrl, static_cast<int>(c.number("div_start", 0)));
     o.cycles = 8000;
     if (c.text("expect", c.kind == "edge" ? "lock" : "fail") == "lock") {
-      o.stop_after_lock = 100;
-      ModelRun run = run_model(fit, o);
-      v.add(lock_errors(run, n));
-      v.add(sequence_errors(run));
-      const CycleRecord& last = run.cycles.back();
-      double error = fit_frequency(fit, last.band, last.trim) / t - 1;
-      v.expect(std::fabs(error) < 0.003, "the locked codes run " + std::to_string(error * 100) + "% from the target");
-      v.note = "locked at cycle " + std::to_string(run.lock_cycle) + ", band " + std::to_string(last.band) +
-               " trim " + std::to_string(last.trim);
+      // With states=all, from every divider start state; the note gives the latest lock
+      bool all = c.text("states", "one") == "all";
+      int worst = -1;
+      for (int state = 0; state < (all ? n : 1); ++state) {
+        if (all) o = start_options(n, ctrl, state);
+        o.cycles = 8000;
+        o.stop_after_lock = 100;
+        ModelRun run = run_model(fit, o);
+        std::string where = all ? "divider state " + std::to_string(state) : "";
+        v.add(lock_errors(run, n), where);
+        v.add(sequence_errors(run), where);
+        const CycleRecord& last = run.cycles.back();
+        double error = fit_frequency(fit, last.band, last.trim) / t - 1;
+        if (std::fabs(error) >= 0.003)
+          v.add({"the locked codes run " + std::to_string(error * 100) + "% from the target"}, where);
+        if (run.lock_cycle > worst) {
+          worst = run.lock_cycle;
+          v.note = "locked at cycle " + std::to_string(run.lock_cycle) + " (" + std::to_string(run.lock_cycle * 4e-3) +
+                   " us)" + (all ? " at the latest, from divider state " + std::to_string(state) : "") + ", band " +
+                   std::to_string(last.band) + " trim " + std::to_string(last.trim);
+        }
+      }
     } else {
       ModelRun run = run_model(fit, o);
       v.add(sequence_errors(run));
