@@ -69,6 +69,22 @@ int main() {
   check(throws([] { parse_logic_cases("# nothing\n", "text"); }), "an empty list fails");
   check(throws([] { read_logic_cases("tests/cases/no_such_list.txt"); }), "a missing file fails");
   check(read_logic_cases("tests/cases/logic_cases.txt").size() > 20, "the committed list parses");
+  {
+    auto slips = parse_logic_cases("ahead div_slip n=16 side=ahead within=32\n", "text");
+    check(slips.size() == 1 && slips[0].kind == "div_slip" && slips[0].text("side", "") == "ahead",
+          "a divider slip case parses");
+    int stops = 0, relock_clear = 0, slips_both = 0;
+    for (const auto& c : read_logic_cases("tests/cases/logic_cases.txt")) {
+      if (c.kind == "ref_stop" && c.text("states", "") == "all") {
+        ++stops;
+        if (c.number("ctrl", 0x51) == 0x11) ++relock_clear;
+      }
+      if (c.kind == "div_slip" && c.number("within") == 32) slips_both |= c.text("side", "") == "ahead" ? 1 : 2;
+    }
+    check(stops >= 2 && relock_clear >= 1 && stops > relock_clear,
+          "the list stops REF from every divider start state with auto relock clear and set (C4)");
+    check(slips_both == 3, "the list slips the divider both ways, each to be flagged within 32 cycles (C9)");
+  }
 
   // Simulator logs
   std::cout << "--- simulator logs" << std::endl;

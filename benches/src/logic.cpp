@@ -494,8 +494,8 @@ Verdict run_case(const CornerFit& base, const LogicCase& c) {
 
   if (c.kind == "ref_step" || c.kind == "div_slip") {
     // REF steps once in lock. A step past half a ring period moves the injection onto the ring's neighbouring
-    // edge, so DIV sits a ring period from REFB and EARLY stays one-sided: the phase window must end the lock.
-    // A small step must not.
+    // edge, so DIV sits a ring period from REFB and EARLY stays one-sided: sl_ctrl must flag LOL within `within`
+    // cycles and relock from the held codes. A small step must leave the lock alone.
     ModelOptions o = start_options(n, ctrl, 0);
     int lock = lock_cycle_of(base, o, v);
     if (lock < 0) return v;

@@ -83,7 +83,17 @@ has a resolution of one edge, so the trim can start up to about 28 codes from it
 in the rest.
 
 When the search ends in the top or bottom 16 codes, the band steps toward that rail once and the trim is
-searched again. At band 15 near the top, or band 0 near the bottom, one more 256-cycle count at the rail
+searched again. One case skips that second search. When the band search refused the band above only for the
+rail margin (its 256-cycle count at trim 0 was 254 or 255, so the target lies 0 to 31 codes above that band's
+trim 0) and the trim search in the band below then ends in its top 16 codes, the bands overlap too narrowly
+for 16 codes on both sides of the target. The band steps up and the trim starts at 16, and pull-in covers
+the rest (up to about 28 codes). Before this rule the second search cost 408 to 672 cycles. At ff_hot and
+N = 12, one divider start state then needed 7.88 us to lock (blocks bench, CI run on a clean clone of 115fcd6). The
+logic cases narrow_* rebuild that on the tt fit with each band's trim span at 0.8, which gives overlaps of
+about 1%. From every divider start state their latest lock was 7.88 us before the rule and is 5.20 us with
+it (`benches/sealock-bench logic`, commits 9d96980 and e1d30d5). The locked trim can still sit within 16
+codes of a rail where the overlap is narrower than 32 codes: the rule saves time, and no band plan
+gives both margins there. At band 15 near the top, or band 0 near the bottom, one more 256-cycle count at the rail
 decides. If the ring is still surely slow at band 15 and trim 255 (count 254 or less), or surely fast at
 band 0 and trim 0 (257 or more), the target is outside every band and the controller fails.
 
@@ -133,6 +143,7 @@ where the decisions still alternate.
 Once locked, loss of lock is declared on any of these:
 
 - a 64-cycle DIV count off by more than 1,
+- a slip ahead: DIV rising ahead of REF's rising edge for 4 DIV edges in a row (filter in),
 - the phase window: a fourth tracking step asked the same way as the three steps before it, with no window
   between them that held or turned back (filter in),
 - LOCKCFG equal decisions in a row (32 after reset), with the filter out only,
@@ -151,25 +162,60 @@ fire falsely in lock. A tracking step needs 52 of 64 decisions of one sign, so n
 loop once in about 10^6 windows, and a second step the same way must then go against a phase 2.2 ps past the
 balance. A quiet loop between two codes steps back and forth, never twice the same way. A drift of the ring
 slower than about one code in 250 cycles is followed in the drifting mode, which catches up and turns back
-before the fourth step (temperature moves the ring far slower; see above for the supply). A slip is caught
-in about 340 to 530 cycles (1.4 to 2.1 us; the logic cases ref_step_slip and ref_step_slip_back), while the
-count catches a slip of two DIV periods in 64 cycles. The earlier rule, 32 equal decisions, caught a slip
-within 32 cycles but fires every 1.3 to 130 us with the filter in (Q1), so the 32 cycles after a slip that
-C9 asks for are not met with the filter in.
+before the fourth step (temperature moves the ring far slower; see above for the supply).
 
-Loss of lock sets lol and RETAIN. With CTRL.auto_relock set, a full search follows. Two relock searches are
-tried, and a third loss before lock sets fail. Without auto relock, the loop keeps tracking with lol set
-and RETAIN high, and lock may be declared again.
+### Slips (C9)
 
-After each search, until lock, and with CTRL.track set, a rail pushed for LOCKCFG cycles, 511 tracking cycles
-without lock or a missing REF fail the acquisition. That counts as a try with auto relock and sets fail without
-it.
+A slip leaves DIV a whole ring period (T / N, 222 to 400 ps) from REFB, either side, while in lock DIV sits
+within 10 ps of it. The review of the corners asks for LOL within 32 REF cycles of a slip. A flop clocked by
+DIV samples REF. In lock DIV rises after REF's rising edge by the insertion delay: 93 to 117 ps at the
+five corners on transistors (loop bench, insertion_ps), 29.6 ps in the tt fit. A slip ahead puts DIV
+before that edge by 105 ps or more on transistors and 192 ps or more in the tt fit. The sample is brought
+into the REF domain by two flops. Once the filter is in, 4 DIV edges in a row ahead of REF end the lock,
+so that a REF step of 60 ps (ahead for one edge at most in the tt fit) does not. The logic cases catch a
+forced one-period slip ahead in 6 cycles at N = 10, 16 and 18, and a 150 ps REF step in 6. The model's
+100,000-cycle settled run with noise on the tt fit shows no loss of lock with the detector in
+(model_long_lol = 0; `SEALOCK_FIT=tests/cases/fit_tt.txt benches/sealock-bench model --corner tt` at 9d96980).
+
+A slip behind puts DIV a ring period after REFB. From sl_ctrl's ports that looks like a loop a few
+picoseconds late. The EARLY decisions are the same, DIV still rises after REF's rising edge (REF's falling
+edge is 2 ns away), and no 64-cycle count changes by more than one edge. So only the phase window sees it,
+in 336 cycles at N = 16 and 18 and 144 at N = 10 (logic cases div_slip_behind*, ref_step_slip_back), and
+those cases fail their 32 cycles. A faster test needs a second threshold after the balance and less than a
+ring period from it. Two ways were weighed and not built:
+
+- A probe that runs the divider one cycle at N - 1 and one at N + 1, so that one DIV edge comes a ring
+  period early: in lock it lands ahead of REF, after a slip behind it lands where lock would. It moves DIV by
+  a ring period in lock every 16 late decisions. That DIV edge would enter every model figure judged on DIV's
+  phase cycle by cycle (the lock test over 16 cycles after lock, the settled runs' phase and DJ). sl_div's
+  answer to a modulus changed mid-count, and to N = 9 and 19, has not been simulated.
+- A second sampler output, with DIV strobed about half a ring period after REFB: an analog change.
+
+### Relock and CTRL.RELOCK
+
+Loss of lock sets lol and RETAIN. A loss of lock while tracking, or a loss of REF while tracking (locked or
+acquiring), takes the held-code path whether or not CTRL.RELOCK is set. Injection settles for 8 cycles
+(the watchdog's flag takes up to 4 of them to clear through the DIV domain), SYNC pulses, and tracking
+acquires again from the held codes: pull-in, the lock test, then the filter in. lol and RETAIN stay high until
+lock is declared again. RETAIN holds the output through the whole relock. With the tt fit a 20-cycle REF stop
+is relocked 79 cycles after REF returns, from every divider start state: at N = 16 with auto relock set and
+clear, and at N = 10 and 18 with it clear. A slip is relocked 77 cycles after its LOL. (The relock path comes from C4.)
+
+If the acquisition after a held-code relock or after a search fails (a rail pushed for LOCKCFG cycles, or 511
+tracking cycles without lock), CTRL.RELOCK decides:
+
+| CTRL.RELOCK | after a loss of lock or of REF | when an acquisition fails |
+|---|---|---|
+| clear | LOL and RETAIN, then a relock from the held codes (injection settle, SYNC, acquisition) | fail: injection off, RETAIN held, until CTRL.start is cleared or N or BAND is written |
+| set (auto relock) | the same relock from the held codes | a full search (band and trim) from the ring reset, up to two such searches, then fail |
+
+A third failed acquisition in a row, counting the first after start-up, sets fail with auto relock.
 
 A REF stop longer than the watchdog's 8 DIV edges drops inj_en and locked and raises RETAIN at once, from
 the DIV domain, and raises lol when the loop was locked. STATUS.ref_lost stays set until STATUS is written. When REF returns, the REF
-domain sees the flag, acknowledges it and treats it as a loss of lock. A shorter stop is caught by the next
-64-cycle count. A missing REF seen during a search, injection settling or SYNC restarts the sequence from the
-ring reset, because its counts are spoilt.
+domain sees the flag, acknowledges it and relocks from the held codes as above. A shorter stop is caught by
+the next 64-cycle count. A missing REF seen during a search, injection settling or SYNC restarts the sequence
+from the ring reset, because its counts are spoilt.
 
 Writing N while running reruns the whole sequence from the ring reset with injection off. Writing BAND
 while running reruns it with the trim search alone in the written band, or with the held codes when
@@ -219,9 +265,15 @@ write or a BAND write also leaves fail, because it reruns the sequence.
 the loop model on the typical-corner fit and runs the cases of tests/cases/logic_cases.txt: every divider
 start state at N = 10 to 18 and on corner-like fits, targets at band edges, targets outside every band,
 BAND and N written while locked, refused N values, a trim pushed to its rail, pause and resume, REF
-stopped, RETAIN on tracking steps, TRIM writes and the resume path. Cases ref_step step REF in lock with the filter
-in: 150 ps either way (the injection takes the neighbouring ring edge) must end the lock through the phase
-window within 700 cycles, and 20 or 60 ps must leave it alone. Every run is also checked cycle by cycle: a
+stopped (from every divider start state, with auto relock set and clear), RETAIN on tracking steps, TRIM writes
+and the resume path. Targets near a band's top are also run on a fit whose bands overlap by about 1%, from every
+divider start state (narrow_*). Cases ref_step step REF in lock with the filter in: 150 ps either way (the
+injection takes the neighbouring ring edge) must end the lock within 32 cycles and relock from the held codes,
+and 20 or 60 ps must leave it alone. Cases div_slip force a one-period divider slip ahead or behind (a REF
+step of exactly T / N, which moves the injection to the neighbouring ring edge with no phase error and leaves
+DIV a ring period off REFB; the model has no divider-slip option). Each must flag LOL within 32 cycles and
+relock from the held codes, with auto relock set or clear. The slips behind fail (see Slips above) and stay in
+as listed misses. Every run is also checked cycle by cycle: a
 code that moves outside a one-LSB tracking step must move under RETAIN, injection is on only from injection
 settling through tracking, fail holds injection off and RETAIN high, FILT is high only while tracking in lock,
 and with FILT high the trim steps at most once in 80 cycles (two filter time constants). The bench also runs the
