@@ -90,8 +90,10 @@ for 16 codes on both sides of the target. The band steps up and the trim starts 
 the rest (up to about 28 codes). Before this rule the second search cost 408 to 672 cycles. At ff_hot and
 N = 12, one divider start state then needed 7.88 us to lock (blocks bench, CI run on a clean clone of 115fcd6). The
 logic cases narrow_* rebuild that on the tt fit with each band's trim span at 0.8, which gives overlaps of
-about 1%. From every divider start state their latest lock was 7.88 us before the rule and is 5.20 us with
-it (`benches/sealock-bench logic`, commits 9d96980 and e1d30d5). The locked trim can still sit within 16
+about 1%. From every divider start state their latest lock was 7.88 us before the rule (at 9d96980) and is
+5.20 us with it (at c75be0a), both from `benches/sealock-bench logic`. On the ff_hot fit that the blocks bench
+wrote, lock at N = 12 takes 5.19 us with the rule. That figure comes from the model bench on that fit, and
+its worst over N = 10 to 18 is also 5.19 us. The locked trim can still sit within 16
 codes of a rail where the overlap is narrower than 32 codes: the rule saves time, and no band plan
 gives both margins there. At band 15 near the top, or band 0 near the bottom, one more 256-cycle count at the rail
 decides. If the ring is still surely slow at band 15 and trim 255 (count 254 or less), or surely fast at
@@ -143,7 +145,6 @@ where the decisions still alternate.
 Once locked, loss of lock is declared on any of these:
 
 - a 64-cycle DIV count off by more than 1,
-- a slip ahead: DIV rising ahead of REF's rising edge for 4 DIV edges in a row (filter in),
 - the phase window: a fourth tracking step asked the same way as the three steps before it, with no window
   between them that held or turned back (filter in),
 - LOCKCFG equal decisions in a row (32 after reset), with the filter out only,
@@ -166,30 +167,37 @@ before the fourth step (temperature moves the ring far slower; see above for the
 
 ### Slips (C9)
 
-A slip leaves DIV a whole ring period (T / N, 222 to 400 ps) from REFB, either side, while in lock DIV sits
-within 10 ps of it. The review of the corners asks for LOL within 32 REF cycles of a slip. A flop clocked by
-DIV samples REF. In lock DIV rises after REF's rising edge by the insertion delay: 93 to 117 ps at the
-five corners on transistors (loop bench, insertion_ps), 29.6 ps in the tt fit. A slip ahead puts DIV
-before that edge by 105 ps or more on transistors and 192 ps or more in the tt fit. The sample is brought
-into the REF domain by two flops. Once the filter is in, 4 DIV edges in a row ahead of REF end the lock,
-so that a REF step of 60 ps (ahead for one edge at most in the tt fit) does not. The logic cases catch a
-forced one-period slip ahead in 6 cycles at N = 10, 16 and 18, and a 150 ps REF step in 6. The model's
-100,000-cycle settled run with noise on the tt fit shows no loss of lock with the detector in
-(model_long_lol = 0; `SEALOCK_FIT=tests/cases/fit_tt.txt benches/sealock-bench model --corner tt` at 9d96980).
+A slip leaves DIV a whole ring period (T / N, 222 to 400 ps) from REFB, on either side. In lock DIV sits
+within 10 ps of REFB. The review of the corners asks for LOL within 32 REF cycles of a slip. sl_ctrl does not
+meet that. Only the phase window catches a slip, and the logic cases give 528 cycles ahead (416 at N = 10)
+and 336 behind (144 at N = 10): cases div_slip_* and ref_step_slip*, which stay in as listed misses. The
+64-cycle count cannot see a slip of one ring period, since each REF period still holds one DIV edge. EARLY
+cannot tell a slip from a loop a few picoseconds off balance either, because it gives only the sign. With
+the filter in, a quiet loop keeps EARLY one-sided for up to about 200 cycles, and tracking steps at most one
+code in 80 cycles (Q1).
 
-A slip behind puts DIV a ring period after REFB. From sl_ctrl's ports that looks like a loop a few
-picoseconds late. The EARLY decisions are the same, DIV still rises after REF's rising edge (REF's falling
-edge is 2 ns away), and no 64-cycle count changes by more than one edge. So only the phase window sees it,
-in 336 cycles at N = 16 and 18 and 144 at N = 10 (logic cases div_slip_behind*, ref_step_slip_back), and
-those cases fail their 32 cycles. A faster test needs a second threshold after the balance and less than a
-ring period from it. Two ways were weighed and not built:
+A detector was built and taken out again (commits 9d96980 and c75be0a). A flop clocked by DIV sampled REF,
+and 4 DIV edges in a row ahead of REF's rising edge ended the lock. On transistors DIV rises 93 to 117 ps
+after the REF pin in lock (loop bench, insertion_ps, five corners), so a slip ahead puts it 105 ps or more
+before REF. In the logic cases, on the typed-in tt fit whose strobe is 29.6 ps after its REF edge, it caught
+every slip ahead in 6 cycles. But the model clocks sl_ctrl at its REF edge, and the blocks bench's fits put
+that edge at REFB itself (strobe_delay_ps = 0). DIV in lock then sits on the threshold. At ff_hot the model
+part of the blocks bench found sl_ctrl "locked where the phase or count is wrong" from most divider start
+states at N = 10, 12, 13, 14, 15 and 17 (`signoff sim signoff/sealock.toml blocks --corner ff_hot`, at 9d96980).
 
-- A probe that runs the divider one cycle at N - 1 and one at N + 1, so that one DIV edge comes a ring
-  period early: in lock it lands ahead of REF, after a slip behind it lands where lock would. It moves DIV by
-  a ring period in lock every 16 late decisions. That DIV edge would enter every model figure judged on DIV's
-  phase cycle by cycle (the lock test over 16 cycles after lock, the settled runs' phase and DJ). sl_div's
-  answer to a modulus changed mid-count, and to N = 9 and 19, has not been simulated.
-- A second sampler output, with DIV strobed about half a ring period after REFB: an analog change.
+Two further steps would be needed:
+
+- Slips ahead: the model clocks sl_ctrl at the REF pin, the insertion delay before REFB (measured by the
+  loop bench), and the detector above goes back in.
+- Slips behind: DIV a ring period late looks, from sl_ctrl's ports, like a loop a few picoseconds late. The
+  EARLY decisions are the same, and DIV still rises between REF's edges, which are 2 ns apart. A test needs
+  a second threshold after the balance and less than a ring period from it. That could be a second sampler
+  output strobing DIV about half a ring period after REFB, which is an analog change. Or it could be a probe
+  that runs the divider one cycle at N - 1 and one at N + 1, so that one DIV edge comes a ring period early.
+  In lock that edge lands ahead of REF, and after a slip behind it lands where lock would. But it moves DIV
+  in lock every few tens of cycles, and that edge would enter every model figure judged on DIV's phase
+  cycle by cycle. sl_div's answer to a modulus changed mid-count, and to N = 9 and 19, has not been
+  simulated.
 
 ### Relock and CTRL.RELOCK
 
@@ -272,8 +280,8 @@ injection takes the neighbouring ring edge) must end the lock within 32 cycles a
 and 20 or 60 ps must leave it alone. Cases div_slip force a one-period divider slip ahead or behind (a REF
 step of exactly T / N, which moves the injection to the neighbouring ring edge with no phase error and leaves
 DIV a ring period off REFB; the model has no divider-slip option). Each must flag LOL within 32 cycles and
-relock from the held codes, with auto relock set or clear. The slips behind fail (see Slips above) and stay in
-as listed misses. Every run is also checked cycle by cycle: a
+relock from the held codes, with auto relock set or clear. They fail their 32 cycles (see Slips above) and stay in
+as listed misses, as do ref_step_slip and ref_step_slip_back. Every run is also checked cycle by cycle: a
 code that moves outside a one-LSB tracking step must move under RETAIN, injection is on only from injection
 settling through tracking, fail holds injection off and RETAIN high, FILT is high only while tracking in lock,
 and with FILT high the trim steps at most once in 80 cycles (two filter time constants). The bench also runs the
