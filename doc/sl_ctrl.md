@@ -91,9 +91,9 @@ the rest (up to about 28 codes). Before this rule the second search cost 408 to 
 N = 12, one divider start state then needed 7.88 us to lock (blocks bench, CI run on a clean clone of 115fcd6). The
 logic cases narrow_* rebuild that on the tt fit with each band's trim span at 0.8, which gives overlaps of
 about 1%. From every divider start state their latest lock was 7.88 us before the rule (at 9d96980) and is
-5.20 us with it (at c75be0a), both from `benches/sealock-bench logic`. On the ff_hot fit that the blocks bench
-wrote, lock at N = 12 takes 5.19 us with the rule. That figure comes from the model bench on that fit, and
-its worst over N = 10 to 18 is also 5.19 us. The locked trim can still sit within 16
+5.20 us with it (at c75be0a), both from `benches/sealock-bench logic`. At ff_hot the blocks bench gives lock_us
+5.192 us with the rule, worst at N = 12 (`signoff sim signoff/sealock.toml blocks --corner ff_hot` at dece454,
+whose RTL is c75be0a's; the other corners were not run again). The locked trim can still sit within 16
 codes of a rail where the overlap is narrower than 32 codes: the rule saves time, and no band plan
 gives both margins there. At band 15 near the top, or band 0 near the bottom, one more 256-cycle count at the rail
 decides. If the ring is still surely slow at band 15 and trim 255 (count 254 or less), or surely fast at
