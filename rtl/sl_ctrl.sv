@@ -86,6 +86,12 @@ module sl_ctrl (
   // The last band decision also keeps 16 trim codes (0.6%, 1.6 counts of 256) clear of the low rail
   localparam int BAND_MARGIN = 2;
 
+  // A band refused by that margin alone (its 256-cycle count at trim 0 is 254 or 255) holds the target 0 to 31
+  // codes above its trim 0 (0.0375% a code, a count 0.39%). Where the band below then ends its trim search in the
+  // top 16 codes, the target sits in an overlap too narrow for 16 codes on both sides: the band steps up and the
+  // trim starts at 16 without a second search, which pull-in covers (up to about 28 codes).
+  localparam logic [7:0] UPPER_CLOSE_TRIM = 8'd16;
+
   // Pull-in steps no faster than the sampled phase answers a trim step (about two cycles at
   // beta 0.4), and once settled a code step needs four net decisions of one sign.
   localparam int PULL_IN_CYCLES = 2;
@@ -118,6 +124,10 @@ module sl_ctrl (
   // The watchdog counts DIV edges with no REF activity; DIV runs at 0.3 to 2.5 times REF's rate.
   localparam int WATCHDOG_EDGES = 8;
 
+  // A loss of lock or of REF while tracking relocks from the held codes: injection settles for 8 cycles, as the
+  // watchdog's flag takes up to 4 of them to clear through the DIV domain and the ring then needs its 4
+  localparam int RELOCK_SETTLE_CYCLES = 8;
+
   // Registers
 
   logic [6:0] ctrl_q;
@@ -138,6 +148,7 @@ module sl_ctrl (
   logic [3:0] band_lo_q, band_step_q;
   logic       marginal_q;
   logic       recount_q;  // the band search's 256-cycle count of a band whose 64-cycle count met the target
+  logic       upper_close_q;  // the band above the chosen one was refused by the rail margin alone
   logic [7:0] trim_result_q, trim_bit_q;
   logic       researched_q, verify_q;
   logic [1:0] tries_q;
@@ -381,6 +392,7 @@ module sl_ctrl (
       band_step_q    <= '0;
       marginal_q     <= 1'b0;
       recount_q      <= 1'b0;
+      upper_close_q  <= 1'b0;
       trim_result_q  <= '0;
       trim_bit_q     <= '0;
       researched_q   <= 1'b0;
@@ -467,6 +479,7 @@ module sl_ctrl (
           researched_q <= 1'b0;
           verify_q     <= 1'b0;
           counting_q   <= 1'b0;
+          upper_close_q <= 1'b0;
           timer_q      <= 9'(SETTLE_CYCLES - 1);
           case (run_q)
             RUN_FULL: begin
@@ -516,6 +529,7 @@ module sl_ctrl (
               // Bands are 6.6 to 7.6% apart, so with this band within 1.6% of the target the band below
               // is at least 4.7% slow and the band above at least 4.9% fast: the recount decides alone
               if (!band_qualifies && band_q != 4'd0) band_q <= band_q - 4'd1;
+              upper_close_q <= !band_qualifies && band_q != 4'd0 && count_slow;
               recount_q     <= 1'b0;
               state_q       <= S_TRIM_SEARCH;
               trim_result_q <= 8'd0;
@@ -527,6 +541,8 @@ module sl_ctrl (
                 if (!marginal_q)            band_q <= band_lo_q;
                 else if (band_q != 4'd0)    band_q <= band_q - 4'd1;
               end
+              upper_close_q <= !band_qualifies && count_slow &&
+                               (marginal_q ? band_q != 4'd0 : band_lo_q + 4'd1 == band_q);
               state_q       <= S_TRIM_SEARCH;
               trim_result_q <= 8'd0;
               trim_bit_q    <= 8'h80;
@@ -577,7 +593,13 @@ module sl_ctrl (
             end else begin
               trim_result_q <= trim_result_next;
               long_q        <= 1'b1;
-              if (trim_result_next == 8'hf0 && band_q != 4'd15 && !researched_q) begin
+              if (trim_result_next == 8'hf0 && band_q != 4'd15 && !researched_q && upper_close_q) begin
+                researched_q  <= 1'b1;
+                band_q        <= band_q + 4'd1;
+                trim_q        <= UPPER_CLOSE_TRIM;
+                state_q       <= S_INJ_SETTLE;
+                timer_q       <= 9'(INJ_CYCLES - 1);
+              end else if (trim_result_next == 8'hf0 && band_q != 4'd15 && !researched_q) begin
                 researched_q  <= 1'b1;
                 band_q        <= band_q + 4'd1;
                 trim_result_q <= 8'd0;
@@ -760,7 +782,9 @@ module sl_ctrl (
         if (state_q != S_BAND_SEARCH && state_q != S_TRIM_SEARCH) div_mark_q <= div_count;
       end
 
-      // Lock, and what follows its loss or a failed acquisition: relock by a search, two tries, then fail
+      // Lock, and what follows its loss or a failed acquisition. A loss of lock, or of REF while tracking,
+      // relocks from the held codes (injection settle, SYNC), with or without auto relock; an acquisition
+      // that fails after it, or after a search, searches again with auto relock (two tries), else fails
       if (gain_lock && !lose_lock && !acquire_fail) begin
         locked_q    <= 1'b1;
         lol_q       <= 1'b0;
@@ -772,12 +796,15 @@ module sl_ctrl (
         lol_q       <= lol_q || lose_lock;
         trusted_q   <= 1'b0;
         acquiring_q <= 1'b0;
-        if (ctrl_q[CTRL_RELOCK] && tries_q != 2'(RELOCK_TRIES)) begin
+        if (lose_lock || ref_lost_event) begin
+          state_q <= S_INJ_SETTLE;
+          timer_q <= 9'(RELOCK_SETTLE_CYCLES - 1);
+        end else if (ctrl_q[CTRL_RELOCK] && tries_q != 2'(RELOCK_TRIES)) begin
           tries_q <= tries_q + 2'd1;
           state_q <= S_RING_RST;
           timer_q <= 9'(RING_CYCLES - 1);
           run_q   <= RUN_FULL;
-        end else if (ctrl_q[CTRL_RELOCK] || acquire_fail) begin
+        end else begin
           state_q <= S_FAIL;
         end
       end
