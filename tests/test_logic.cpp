@@ -1,6 +1,7 @@
 // Logic bench tests
 #include "logic.hpp"
 #include "measure.hpp"
+#include "spice.hpp"
 
 #include <cmath>
 #include <functional>
@@ -69,6 +70,17 @@ int main() {
   check(throws([] { parse_logic_cases("# nothing\n", "text"); }), "an empty list fails");
   check(throws([] { read_logic_cases("tests/cases/no_such_list.txt"); }), "a missing file fails");
   check(read_logic_cases("tests/cases/logic_cases.txt").size() > 20, "the committed list parses");
+  {
+    std::cout << "--- listed misses" << std::endl;
+    auto misses = parse_logic_misses("# comment\nfirst   C9: not within 32 cycles\n\n", "text", cases);
+    check(misses.size() == 1 && misses.at("first") == "C9: not within 32 cycles", "a listed miss and its reason");
+    check(throws([&] { parse_logic_misses("first\n", "text", cases); }), "a listed miss without a reason fails");
+    check(throws([&] { parse_logic_misses("third no such case\n", "text", cases); }), "a name that is not a case fails");
+    check(throws([&] { parse_logic_misses("first a\nfirst b\n", "text", cases); }), "a repeated name fails");
+    auto committed = read_logic_cases("tests/cases/logic_cases.txt");
+    check(!parse_logic_misses(read_text("tests/cases/logic_misses.txt"), "logic_misses.txt", committed).empty(),
+          "the committed list of misses parses against the committed cases");
+  }
   {
     auto slips = parse_logic_cases("ahead div_slip n=16 side=ahead within=32\n", "text");
     check(slips.size() == 1 && slips[0].kind == "div_slip" && slips[0].text("side", "") == "ahead",

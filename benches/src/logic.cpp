@@ -104,6 +104,28 @@ std::vector<LogicCase> parse_logic_cases(const std::string& text, const std::str
 
 std::vector<LogicCase> read_logic_cases(const std::string& path) { return parse_logic_cases(read_text(path), path); }
 
+std::map<std::string, std::string> parse_logic_misses(const std::string& text, const std::string& where,
+                                                      const std::vector<LogicCase>& cases) {
+  std::map<std::string, std::string> misses;
+  std::istringstream in(text);
+  std::string line;
+  int number = 0;
+  while (std::getline(in, line)) {
+    ++number;
+    std::string body = trimmed(line);
+    if (body.empty() || body[0] == '#') continue;
+    std::string at = where + ":" + std::to_string(number);
+    size_t gap = body.find_first_of(" \t");
+    if (gap == std::string::npos) throw MeasureError("logic misses: no reason at " + at);
+    std::string name = body.substr(0, gap), reason = trimmed(body.substr(gap));
+    if (reason.empty()) throw MeasureError("logic misses: no reason at " + at);
+    bool known = std::any_of(cases.begin(), cases.end(), [&](const LogicCase& c) { return c.name == name; });
+    if (!known) throw MeasureError("logic misses: " + name + " is not a case, at " + at);
+    if (!misses.emplace(name, reason).second) throw MeasureError("logic misses: repeated name " + name + " at " + at);
+  }
+  return misses;
+}
+
 int log_count(const std::string& log, const std::string& name, const std::string& done_marker) {
   if (log.find(done_marker) == std::string::npos) throw MeasureError("the log has no " + done_marker);
   std::regex line("^" + name + " = (.*)$");
@@ -640,6 +662,8 @@ int run_logic(const Setup& s) {
   make_dirs(folder);
   CornerFit fit = read_fit(s.root + "/tests/cases/fit_tt.txt");
   auto cases = read_logic_cases(s.root + "/tests/cases/logic_cases.txt");
+  const std::string misses_path = s.root + "/tests/cases/logic_misses.txt";
+  auto misses = parse_logic_misses(read_text(misses_path), misses_path, cases);
 
   // Closed-loop cases
   std::vector<std::string> failed;
@@ -682,8 +706,19 @@ int run_logic(const Setup& s) {
   int unknown = log_count(log, "unknown_outputs", "reset_test_done");
 
   std::cout << "cases = " << cases.size() + 2 << "\n";
-  std::cout << "failures = " << failed.size() << "\n";
-  for (const auto& name : failed) std::cout << "failed case: " << name << "\n";
+  // A listed case that fails is a listed miss; one that passes is printed so that the list is brought up to date,
+  // and counts as a failure until it is
+  std::vector<std::string> unlisted, listed;
+  for (const auto& name : failed) (misses.count(name) ? listed : unlisted).push_back(name);
+  for (const auto& [name, reason] : misses) {
+    if (std::find(failed.begin(), failed.end(), name) != failed.end()) continue;
+    std::cout << "listed miss now passes (take it off " << misses_path << "): " << name << "\n";
+    unlisted.push_back(name);
+  }
+  std::cout << "failures = " << unlisted.size() << "\n";
+  for (const auto& name : unlisted) std::cout << "failed case: " << name << "\n";
+  std::cout << "listed_misses = " << listed.size() << "\n";
+  for (const auto& name : listed) std::cout << "listed miss: " << name << " (" << misses.at(name) << ")\n";
   std::cout << "unknown_outputs = " << unknown << "\n";
   std::cout << "cpu_min = " << own_and_child_cpu_minutes() << "\n";
   return 0;

@@ -28,6 +28,12 @@ extern const std::vector<std::string> kLogicKinds;
 std::vector<LogicCase> parse_logic_cases(const std::string& text, const std::string& where);
 std::vector<LogicCase> read_logic_cases(const std::string& path);
 
+// The listed misses: NAME reason..., one a line (# comments). A case that fails and is listed counts as a
+// listed miss, not a failure; a listed name that is not a case, a line without a reason or a repeated name
+// throws MeasureError
+std::map<std::string, std::string> parse_logic_misses(const std::string& text, const std::string& where,
+                                                      const std::vector<LogicCase>& cases);
+
 // The figure a simulator log prints as `name = N`, exactly once and after its done marker's run;
 // throws when the log lacks the marker or the figure, or holds it twice or garbled
 int log_count(const std::string& log, const std::string& name, const std::string& done_marker);
