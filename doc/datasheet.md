@@ -91,7 +91,7 @@ Addresses 6 to 15 read 0 and ignore writes.
 | | | 3 retain_track | 0 | RW | raises RETAIN for the cycle of every tracking step |
 | | | 4 track | 0 | RW | lets the tracking filter step the trim; clear in tracking is manual mode |
 | | | 5 resume | 0 | RW | start skips both searches and runs from the held BAND and TRIM |
-| | | 6 auto_relock | 0 | RW | a loss of lock or a failed acquisition starts a new search, two tries, then fail |
+| | | 6 auto_relock | 0 | RW | a failed acquisition starts a full search, up to two, then fail; clear, it sets fail. A loss of lock or of REF relocks from the held codes either way |
 | 1 | NSEL | 4:0 N | 16 | RW | divider modulus. A written word (all 16 bits) outside 10 to 18 is refused and sets STATUS.bad_n; a legal one clears bad_n and, while not idle, reruns the whole sequence (also when N is unchanged) |
 | 2 | BAND | 3:0 band | 0 | RW | band code; reads back the band in use. Taken in any state. While not idle a write reruns the sequence from the ring reset with the trim search alone in the written band, or with the held codes when CTRL.resume is set. The full search overwrites a band written while idle unless CTRL.resume is set |
 | 3 | TRIM | 7:0 trim | 128 | RW | trim code; reads back the code in use. Taken only in idle or in manual mode (tracking with CTRL.track clear) and refused otherwise, without a flag. A write raises RETAIN for 8 cycles |
@@ -214,8 +214,12 @@ Once locked, the controller declares a loss of lock on any of these:
 - decisions pushing past a trim rail for LOCKCFG cycles (with CTRL.track set),
 - REF missing, once REF returns.
 
-A loss of lock clears locked, sets lol and raises RETAIN. Without CTRL.auto_relock the loop keeps tracking with
-lol set and RETAIN high, and lock can be declared again, which clears lol.
+A loss of lock, or of REF while tracking, clears locked, sets lol and raises RETAIN, then relocks from the held
+codes (injection settle, SYNC, acquisition) whatever CTRL.auto_relock is; lol and RETAIN stay high until lock is
+declared again. With the tt fit a 20-cycle REF stop relocks 79 cycles after REF returns, from every divider start
+state, with auto_relock set and clear (logic bench). A slip of DIV by a ring period is flagged by the phase window
+only, 144 to 528 cycles after it, not within the 32 that the review of the corners asks (signoff/pending,
+lol_slip).
 
 After each search, until lock, the acquisition fails (with CTRL.track set) when the decisions push past a trim
 rail for LOCKCFG cycles, when 511 tracking cycles pass without lock, or when REF goes missing. Without auto
@@ -223,7 +227,12 @@ relock a failed acquisition sets fail.
 
 ## Automatic relock
 
-With CTRL.auto_relock set, a loss of lock or a failed acquisition resets the ring for 8 cycles and runs both
+| CTRL.auto_relock | after a loss of lock or of REF | when an acquisition fails |
+|---|---|---|
+| clear | LOL and RETAIN, then a relock from the held codes | fail |
+| set | the same relock from the held codes | a full search from the ring reset, up to two, then fail |
+
+With CTRL.auto_relock set, a failed acquisition resets the ring for 8 cycles and runs both
 searches again (the bias wait is not repeated), about 900 to 1170 cycles to tracking. Two such tries are made. A third
 loss or failed acquisition before lock is declared sets fail. Each lock resets the count of tries.
 
@@ -318,8 +327,8 @@ CKOUT (open in signoff/pending as sl_retain_start_pulse).
 ### Outputs while unlocked
 
 CKOUT stays low, apart from the single pulse above. Through the searches the ring and divider run with injection
-off, and in fail the bias and ring stay on, so clear CTRL.start to turn them off. With auto relock clear, a loss
-of lock leaves the loop tracking with lol set and CKOUT held until lock is declared again. While paused,
+off, and in fail the bias and ring stay on, so clear CTRL.start to turn them off. After a loss of lock, with auto
+relock set or clear, CKOUT is held while the loop relocks from the held codes, until lock is declared again. While paused,
 STATUS.locked stays set and CKOUT is held.
 
 ### What is not covered
