@@ -234,7 +234,7 @@ relock a failed acquisition sets fail.
 
 With CTRL.auto_relock set, a failed acquisition resets the ring for 8 cycles and runs both
 searches again (the bias wait is not repeated), about 900 to 1170 cycles to tracking. Two such tries are made. A third
-loss or failed acquisition before lock is declared sets fail. Each lock resets the count of tries.
+failed acquisition in a row, counting the first after start-up, sets fail. Each lock resets the count of tries.
 
 ## Fail
 
