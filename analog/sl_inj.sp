@@ -106,6 +106,9 @@ Ng3 up_gate EN VDD VDD pmos_lvt l=20n nfin=1
 Ng4 up_gate ref_buf gate_mid VSS nmos_lvt l=20n nfin=3
 Ng5 gate_mid replica gate_low VSS nmos_lvt l=20n nfin=2
 Ng6 gate_low EN VSS VSS nmos_lvt l=20n nfin=3
+* EN low: holds gate_low, and gate_mid through Ng5 while the replica is high,
+* at VSS. Running, Ng6 holds gate_low there, so this tie never conducts.
+Nt1 gate_low en_b VSS VSS nmos_lvt l=20n nfin=1
 
 * window, rises a starved delay after the replica falls
 * One fin starved from the pull-up mirror into 0.7 fF: about 2.5 ring
@@ -114,6 +117,9 @@ Nw1 window_source bias_p VDD VDD pmos_lvt l=20n nfin=1
 Nw2 window replica window_source VDD pmos_lvt l=20n nfin=1
 Nw3 window replica VSS VSS nmos_lvt l=20n nfin=1
 Cw window VSS {0.7f*cscale}
+* EN low: Nw1 is off (bias_p at VDD), so this holds window_source at VDD,
+* where it rests between windows when running; off there, one fin of drain.
+Nt2 window_source EN VDD VDD pmos_lvt l=20n nfin=1
 
 * pull-down gate, high from the replica's fall to the window
 * EN low holds it low. Three series pull-ups, so it opens late in the ramp.
@@ -123,11 +129,18 @@ Nh3 down_gate replica down_middle VDD pmos_lvt l=20n nfin=3
 Nh4 down_gate replica VSS VSS nmos_lvt l=20n nfin=1
 Nh5 down_gate window VSS VSS nmos_lvt l=20n nfin=1
 Nh6 down_gate en_b VSS VSS nmos_lvt l=20n nfin=1
+* EN low: holds down_high, and down_middle through Nh2 while the window is
+* low, at VDD. Running, Nh1 holds down_high there: this tie never conducts.
+Nt3 down_high EN VDD VDD pmos_lvt l=20n nfin=1
 
 * pull-up, on NINJ only through its gated switch
 * Three quarters of a ring starve, for beta above 0.5 on early edges
 Nu1 up_source bias_p VDD VDD pmos_lvt l=20n nfin=6
 Nu2 NINJ up_gate up_source VDD pmos_lvt l=20n nfin=4
+* EN low: Nu1 and Nu2 are both off, so this holds up_source at VDD, where
+* Nu1 brings it between pulses when running; off there, one fin of drain
+* beside Nu1's six and Nu2's four.
+Nt4 up_source EN VDD VDD pmos_lvt l=20n nfin=1
 
 * pull-down, on NINJ only through its gated switch
 * One and a half ring starves, for beta above 0.5 on late edges; the

@@ -28,6 +28,10 @@ N1k p1 RETAIN VDD VDD pmos_lvt l=20n nfin=1
 N1l q1b s1 p1 VDD pmos_lvt l=20n nfin=1
 N1m q1b s1 VSS VSS nmos_lvt l=20n nfin=1
 N1n q1b RETAIN VSS VSS nmos_lvt l=20n nfin=1
+* RETAIN high: N1k is off and s1 settles high, so p1 has no other path;
+* held at VSS, which also keeps N1l from fighting the set. Running
+* (RETAIN low), N1k holds p1 at VDD and this tie is off.
+N1t p1 RETAIN VSS VSS nmos_lvt l=20n nfin=1
 N1o s1f q1b VDD VDD pmos_lvt l=20n nfin=1
 N1p s1f q1b VSS VSS nmos_lvt l=20n nfin=1
 N1q s1 ckb s1f VSS nmos_lvt l=20n nfin=1
@@ -70,6 +74,9 @@ N4a gn CKIN VDD VDD pmos_lvt l=20n nfin=2
 N4b gn en VDD VDD pmos_lvt l=20n nfin=1
 N4c gn CKIN d4 VSS nmos_lvt l=20n nfin=3
 N4d d4 en VSS VSS nmos_lvt l=20n nfin=3
+* enable low: N4d is off, and with CKIN low so is N4c; held at VDD, where
+* N4c can't pull gn down. Enabled, N4d holds d4 at VSS and this tie is off.
+N4t d4 en VDD VDD pmos_lvt l=20n nfin=1
 
 * Output buffer, fan-out of about three a stage into 20 fF
 N5a g1 gn VDD VDD pmos_lvt l=20n nfin=3

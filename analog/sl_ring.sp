@@ -44,6 +44,9 @@ Nns5 m5 VCN VSS VSS nmos_lvt l=20n nfin=32
 * while n5 is high never cuts its high phase short.
 Nkp5 n5 stop k5 VSS nmos_lvt l=20n nfin=1
 Nkt5 k5 t5 VSS VSS nmos_lvt l=20n nfin=1
+* k5 at VSS while running (stopb high), where t5 leaves it between Nkt5 and
+* Nkp5 both off; stop turns it off, so the keeper still waits for t5.
+Nkk5 k5 stopb VSS VSS nmos_lvt l=20n nfin=1
 
 * tap inverters, one on every node
 * Every node carries the same tap, so every node sees the same load.
@@ -79,6 +82,14 @@ Nap1 y RST VDD VDD pmos_lvt l=20n nfin=1
 Nap2 stopb PAUSE y VDD pmos_lvt l=20n nfin=1
 Nap3 z t1 y VDD pmos_lvt l=20n nfin=1
 Nap4 stopb stop z VDD pmos_lvt l=20n nfin=1
+* x's complement to Nan3 and Nan4, so x = not(t1 or stop) is never left
+* between off devices (PAUSE low, t1 and stop low). Nan2 then joins two
+* equal levels until t1 rises, so PAUSE is still taken only with t1 high.
+Nax1 w t1 VDD VDD pmos_lvt l=20n nfin=1
+Nax2 x stop w VDD pmos_lvt l=20n nfin=1
+* reset holds y at VSS, where Nap1 is off and, paused too, so are Nap2 and
+* Nap3's far side; running (RST low), Nap1 holds y at VDD and this is off.
+Nay y RST VSS VSS nmos_lvt l=20n nfin=1
 
 * stop driver, loads the 24-fin block device
 Nip stop stopb VDD VDD pmos_lvt l=20n nfin=3
@@ -114,5 +125,6 @@ Cstopb stopb VSS {cwire}
 Cx x VSS {cwire}
 Cy y VSS {cwire}
 Cz z VSS {cwire}
+Cw w VSS {cwire}
 
 .ends sl_ring
