@@ -4,11 +4,7 @@
 .include cells.sp
 .include params.sp
 .include ref.sp
-.include start.sp
-.option method=trap rshunt=1e10
-* 10 Gohm from every node to ground: the operating point with an ideal trim
-* current into sl_fsdac's band passes is marginal at the cold corners
-* (signoff/pending, cell_operating_points); 70 pA at VDD, beside uA currents
+.option method=trap
 
 * supplies; the ring and divider held in reset until 0.4 ns
 vdd vdd 0 {vdd}

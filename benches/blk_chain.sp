@@ -9,9 +9,7 @@ sealock tuning chain: bias, trim DAC, band DAC and ring with its loads
 .include params.sp
 .include codes.sp
 * The cold corners' operating point needs far more Newton iterations than the default 100
-* A 1 Gohm shunt on every node: with injection off the operating point failed at ff_cold on nets of sl_inj's REFB
-* copy, and at ss_hot with the filter in at 1% over VDD even with 10 Gohm (a 1 us time constant on a fF node)
-.options method=trap itl1=5000 rshunt=1e9
+.options method=trap itl1=5000
 
 * supply, rippled from tripple on when ripple is not zero
 Vdd vdd 0 dc {vdd} sin({vdd} {ripple} {fripple} {tripple})

@@ -5,10 +5,7 @@ sealock glitch bench: ring, retain gate and buffer as PAUSE and RETAIN move
 .include cells.sp
 .include params.sp
 .include stimulus.sp
-* A 10 Gohm shunt on every node, as the noise and loop decks have: with the band DAC's slvt pass gates the
-* ss_cold operating point of the first 2.5 GHz run failed at the ring's starve node p1; 10 Gohm against a fF
-* node is a 10 us time constant, beside the 2 us pause
-.option method=trap rshunt=1e10
+.option method=trap
 
 Vdd vdd 0 {vdd}
 

@@ -1,16 +1,12 @@
 sealock closed loop on transistors with sl_ctrl in d_cosim
-* The divider's internal nets and the retain gate's two nets between off devices are held at 0 V for the
-* operating point (start.sp), with the ring and divider in reset until the logic releases them at 100 ps.
+* The operating point is solved by the cells alone (no hold, no shunt), with the ring and divider in reset
+* until the logic releases them at 100 ps.
 .include corner.sp
 .include kit.sp
 .include cells.sp
 .include params.sp
-.include start.sp
 .include ref.sp
-* A 10 Gohm shunt on every node, as the noise decks have: at ss_hot the held core's operating point
-* failed in every stepping method (nets between two off devices in sl_inj and sl_div); 10 Gohm against
-* a fF node is a 10 us time constant, beside the 4 ns REF period
-.options method=trap rshunt=1e10
+.options method=trap
 
 * supplies: the core's own, and the bench cells'
 Vdd vdd 0 {vdd}

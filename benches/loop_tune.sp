@@ -3,19 +3,13 @@ sealock tuning run: bias, DACs and ring of sl_core free-running, injection off; 
 * stimulus.sp sets REF and INJ_EN: for tuning, injection off and one REF edge after the frequency measure (it
 * fires the injector's replica, REFB and the strobe, not the pull); for the curve, injection on and REF edges
 * placed against the ring's free-running edges.
-* The divider's internal nets, and the nets the held core leaves between two off devices (the retain gate's
-* and, with injection off, the injector's), are held at 0 V for the operating point (start.sp), with the ring
-* and divider in reset.
+* The operating point is solved with the ring and divider in reset, by the cells alone: no hold, no shunt.
 .include corner.sp
 .include kit.sp
 .include cells.sp
 .include params.sp
-.include start.sp
 .include stimulus.sp
-* A 10 Gohm shunt on every node, as the noise decks have: at ss_hot the held core's operating point
-* failed in every stepping method (nets between two off devices in sl_inj and sl_div); 10 Gohm against
-* a fF node is a 10 us time constant, beside the 4 ns REF period
-.options method=trap rshunt=1e10
+.options method=trap
 
 * supplies: the core's own, and the bench cells'
 Vdd vdd 0 {vdd}

@@ -7,10 +7,7 @@ sealock noise bench: free-running ring with charge kicks, for its impulse sensit
 .include params.sp
 .include fixture.sp
 .include kicks.sp
-* A 10 Gohm shunt on every net: without it the operating point or a time step fails now and then (NaN or a
-* time step too small at one code of ss_hot, ff_cold or tt, moving with the loads and the step). It draws
-* 70 pA a net, far below every current of the ring and chain.
-.options method=trap rshunt=1e10
+.options method=trap
 
 .tran {tmax} {tstop} 0 {tmax}
 .control

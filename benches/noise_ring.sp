@@ -35,13 +35,6 @@ Rprobe probe 0 1k
 Xring vdd 0 vcp vcn pause rst ninj ckdiv ckbuf sl_ring
 Xinj vdd 0 ref inj_en vcn ninj refb sl_inj
 
-* A 10 Gohm shunt on every net, as in noise_isf.sp. Holding the ring nodes leaves the pause latch's stack
-* nets of sl_ring with no path to a rail at some points (x while n1 is high, k5 while n5 is high): in the
-* running ring they keep their charge. At ss_cold their leakage is so small that the operating point from
-* the last point's solution failed at point 29 of 48 ('source stepping failed'). The shunt is a matrix
-* conductance with no noise of its own, and it draws 70 pA a net, far below the ring's currents.
-.options rshunt=1e10
-
 .control
 set filetype=ascii
 let npoints = length(point_n1)

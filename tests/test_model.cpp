@@ -711,24 +711,6 @@ int main() {
           "steps out of order, or a second step too near the end, fail");
   }
 
-  std::cout << "--- loop bench: the held core's start" << std::endl;
-  {
-    std::string cells =
-        ".subckt sl_div VDD VSS CK RST\nN1 a CK VSS VSS nmos l=20n\n.ends\n"
-        ".subckt sl_retain VDD VSS CKIN RETAIN CKOUT\nN1 p1 RETAIN VDD VDD pmos\nN2 d4 CKIN VSS VSS nmos\n.ends\n"
-        ".subckt sl_inj VDD VSS REF EN VCN NINJ REFB\nN1 gate_mid x gate_low VSS nmos\nN2 window_source y down_high VDD pmos\n"
-        "N3 down_middle z up_source VDD pmos\n.ends\n";
-    std::string off = held_start(cells, false), on = held_start(cells, true);
-    check(off.find(".ic v(xcore.xdiv.a)=0") != std::string::npos && off.find(".ic v(xcore.xretain.p1)=0") != std::string::npos &&
-              off.find(".ic v(xcore.xinj.up_source)=0") != std::string::npos,
-          "held start: the divider's nets, the retain gate's and, with injection off, the injector's");
-    check(on.find("xcore.xinj.") == std::string::npos && on.find(".ic v(xcore.xretain.d4)=0") != std::string::npos,
-          "held start with injection on: none of the injector's");
-    std::string renamed = cells;
-    renamed.replace(renamed.find("d4"), 2, "d5");
-    check(throws([&] { held_start(renamed, true); }), "a net to hold that the cell no longer has fails");
-  }
-
   std::cout << passed << " passed, " << failed << " failed" << std::endl;
   return failed == 0 ? 0 : 1;
 }

@@ -143,51 +143,6 @@ void prepare_folder(const Setup& s, const std::string& folder, const std::string
   write_text(folder + "/params.sp", params);
 }
 
-// The divider holds dynamic nodes with no DC path, which leave the operating point ill-posed: hold every
-// internal net of it at 0 V while it is solved (.ic, released at the first time point). The retain gate needs
-// no help: its storage is static and RETAIN sets its first flop.
-std::string dynamic_preset(const std::string& cells) {
-  const std::map<std::string, std::string> instances = {{"sl_div", "xcore.xdiv"}};
-  std::string out = "* internal nets of the dynamic cells, held for the operating point only\n";
-  std::istringstream in(cells);
-  std::string line, current;
-  std::set<std::string> ports, nets;
-  auto flush = [&] {
-    for (const auto& n : nets)
-      if (!ports.count(n)) out += ".ic v(" + instances.at(current) + "." + n + ")=0\n";
-    nets.clear();
-    ports.clear();
-  };
-  while (std::getline(in, line)) {
-    std::istringstream f(line);
-    std::string first;
-    f >> first;
-    std::string lower = first;
-    for (auto& ch : lower) ch = static_cast<char>(std::tolower(ch));
-    if (lower == ".subckt") {
-      f >> current;
-      if (!instances.count(current)) { current.clear(); continue; }
-      std::string port;
-      while (f >> port) ports.insert(port);
-      continue;
-    }
-    if (current.empty()) continue;
-    if (lower.rfind(".ends", 0) == 0) { flush(); current.clear(); continue; }
-    char kind = first.empty() ? ' ' : static_cast<char>(std::tolower(first[0]));
-    std::vector<std::string> fields;
-    std::string field;
-    while (f >> field) fields.push_back(field);
-    size_t count = kind == 'n' || kind == 'm' ? 4 : (kind == 'c' || kind == 'r') ? 2 : 0;
-    for (size_t i = 0; i < count && i < fields.size(); ++i) {
-      std::string n = fields[i];
-      std::string lowered = n;
-      for (auto& ch : lowered) ch = static_cast<char>(std::tolower(ch));
-      if (lowered != "0" && lowered != "vdd" && lowered != "vss") nets.insert(n);
-    }
-  }
-  return out;
-}
-
 double header_vdd(const std::string& header) {
   std::istringstream in(header);
   std::string line;

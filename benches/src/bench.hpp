@@ -41,8 +41,6 @@ std::string cells_text(const Setup& s);
 void check_cells(const Setup& s, const std::string& text, const std::vector<std::string>& cells = kCells);
 // Writes what every deck of a run folder includes: .spiceinit, corner.sp, kit.sp, cells.sp, params.sp
 void prepare_folder(const Setup& s, const std::string& folder, const std::string& cells, const std::string& params);
-// .ic lines holding the divider's internal nets at 0 V for the operating point
-std::string dynamic_preset(const std::string& cells);
 double header_vdd(const std::string& header);
 
 // Parses --corner, --stand-in, --dir and --param; writes the corner header when signoff gave none

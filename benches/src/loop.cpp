@@ -151,7 +151,6 @@ int run_loop(const Setup& s) {
   run << "let run_stop = " << tstop << "\nlet run_first = " << kFirstRise << "\nlet run_period = " << kRefPeriod
       << "\nlet run_every = 2\n";
   write_text(folder + "/run.sp", run.str());
-  write_text(folder + "/start.sp", held_start(cells, true));
   write_text(folder + "/ref.sp", ref_source(vdd, plan.cycles + 1, plan.up, plan.back, plan.step));
   double cpu_logic = child_cpu_minutes();
   compile_logic(s, folder, tp);

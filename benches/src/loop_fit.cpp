@@ -296,7 +296,6 @@ CoreCurve core_curve(const Setup& s, const std::string& cells, const TunePoint& 
   p << ".param band=" << tp.band << " trim=" << tp.trim << " nsel=" << kNsel << "\n"
     << ".param tstop=" << tstop << " tmax=" << 1.0 / (100.0 * 6e9) << "\n";  // the tuning runs' step
   prepare_folder(s, folder, cells, p.str());
-  write_text(folder + "/start.sp", held_start(cells, true));
   write_text(folder + "/stimulus.sp", "* injection on, REF edges placed against the free edges\nXinj inj_en pin level={vdd}\n" +
                                           ref_stimulus(rises, 0.35e-9, vdd));
   auto r = run_ngspice(folder, s.root + "/benches/loop_tune.sp");

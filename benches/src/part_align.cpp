@@ -246,20 +246,6 @@ Ring ring_run(const Setup& s, const std::string& cells, double vdd, const RingPl
   for (size_t i = 1; i < plan.ref_rises.size(); ++i)
     high = std::min(high, 0.5 * (plan.ref_rises[i] - plan.ref_rises[i - 1]));
   write_text(folder + "/ref.sp", pulse_train("ref_source", plan.ref_rises, high, vdd, false));
-  // The divider's internal nets held at 0 V for the operating point, as in the loop bench
-  std::string preset;
-  if (plan.nsel) {
-    std::istringstream lines(dynamic_preset(cells));
-    std::string line;
-    const std::string from = "xcore.xdiv.";
-    while (std::getline(lines, line)) {
-      auto at = line.find(from);
-      if (at == std::string::npos) continue;
-      preset += line.substr(0, at) + "xdiv." + line.substr(at + from.size()) + "\n";
-    }
-    if (preset.empty()) throw MeasureError("no internal net of sl_div to hold");
-  }
-  write_text(folder + "/start.sp", "* internal nets of sl_div, held for the operating point\n" + preset);
   auto r = run_ngspice(folder, s.root + "/benches/blk_align_ring.sp");
   if (!r.figures.count("t_end") || r.figures["t_end"] < plan.tstop * 0.9999)
     throw MeasureError("the alignment run " + plan.name + " ended before its stop time");

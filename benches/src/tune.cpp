@@ -12,66 +12,6 @@
 
 namespace sealock {
 
-namespace {
-
-// The nets of one subcircuit, ports and internal, from the cells' text
-std::set<std::string> subckt_nets(const std::string& cells, const std::string& name) {
-  std::set<std::string> nets;
-  std::istringstream in(cells);
-  std::string line;
-  bool inside = false;
-  while (std::getline(in, line)) {
-    std::istringstream f(line);
-    std::string first;
-    f >> first;
-    std::string lower = first;
-    for (auto& ch : lower) ch = static_cast<char>(std::tolower(ch));
-    if (lower == ".subckt") {
-      std::string n;
-      f >> n;
-      inside = n == name;
-      continue;
-    }
-    if (!inside) continue;
-    if (lower.rfind(".ends", 0) == 0) break;
-    std::string field;
-    while (f >> field) nets.insert(field);
-  }
-  if (nets.empty()) throw MeasureError("no subcircuit " + name + " in the cells");
-  return nets;
-}
-
-}  // namespace
-
-// Nets that the held core leaves between two off devices, with no DC path to either rail. At tt leakage
-// defines them; at -40 C the operating point finds no solution (gmin, source stepping and the transient op
-// all fail at ss_cold, whatever the divider's preset; measured on loop_tune.sp at ss_cold: with these nets
-// held the operating point solves with or without the divider's preset, without them it fails).
-//   sl_retain, RETAIN high and CKIN low: p1 (between N1k, off under RETAIN, and N1l, off with s1 high) and
-//   d4 (between N4c, off with CKIN low, and N4d, off with the enable low).
-//   sl_inj with EN low and REF low: gate_mid and gate_low (Ng4 off with ref_buf low, Ng6 off with EN low),
-//   window_source (Nw1 off with bias_p at VDD, Nw2 off with the replica high), down_high and down_middle
-//   (Nh1 off with en_b high, Nh3 off with the replica high) and up_source (Nu1 and Nu2 both off).
-// Each is held at 0 V for the operating point only (.ic) and is free from the first time point, so the
-// circuit after the start is unchanged; the divider's internal nets are held as before (dynamic_preset).
-std::string held_start(const std::string& cells, bool injection_on) {
-  std::vector<std::pair<std::string, std::vector<std::string>>> floating = {
-      {"sl_retain", {"p1", "d4"}}};
-  if (!injection_on)
-    floating.push_back({"sl_inj", {"gate_mid", "gate_low", "window_source", "down_high", "down_middle", "up_source"}});
-  const std::map<std::string, std::string> instance = {{"sl_retain", "xcore.xretain"}, {"sl_inj", "xcore.xinj"}};
-  std::string out = dynamic_preset(cells);
-  out += "* nets between two off devices in the held core, held for the operating point only\n";
-  for (const auto& [cell, nets] : floating) {
-    auto known = subckt_nets(cells, cell);
-    for (const auto& n : nets) {
-      if (!known.count(n)) throw MeasureError("no net " + n + " in " + cell + " to hold for the operating point");
-      out += ".ic v(" + instance.at(cell) + "." + n + ")=0\n";
-    }
-  }
-  return out;
-}
-
 std::string tune_folder(const Setup& s, int band, int trim) {
   return s.dir + "/tune_b" + std::to_string(band) + "_t" + std::to_string(trim);
 }
@@ -96,7 +36,6 @@ double tune_point(const Setup& s, const std::string& cells, int band, int trim, 
   p << ".param band=" << band << " trim=" << trim << " nsel=" << kNsel << "\n"
     << ".param tstop=" << tstop << " tmax=" << tmax << "\n";
   prepare_folder(s, folder, cells, p.str());
-  write_text(folder + "/start.sp", held_start(cells, false));
   // One REF edge 0.4 ns before the stop, after the frequency measure: with injection off it pulls nothing,
   // and gives the step fit REF's delay to the injector's replica at this code
   double ref_source = tstop - 0.4e-9;

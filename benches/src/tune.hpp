@@ -14,9 +14,6 @@ struct TunePoint {
   bool lsb_measured = false;
 };
 
-// The held core's start for the operating point: the divider's internal nets and the nets that sit between two
-// off devices while the core is held (the injector's only with injection off), as .ic lines
-std::string held_start(const std::string& cells, bool injection_on);
 // Free-running frequency of the whole core at one code (loop_tune.sp), in the folder tune_folder names; the run
 // ends with one REF edge (injection off) whose source time it writes to ref_source.txt there, and its edges
 // to tune.txt
