@@ -27,7 +27,12 @@ RETAIN comes from the REF domain and may move at any phase of CKIN.
   therefore pass one whole pulse before the hold reaches the gate. A cell with no reset port cannot define
   that state from RETAIN without an asynchronous path to the enable, which would give runts.
 
-56 devices (36 in the first cut), all LVT, one gate length.
+- Every net has a path to a rail in every static state: the NOR's series node p1 is tied to VSS while
+  RETAIN is high (where N1k is off), and the NAND's series node d4 to VDD while the enable is low (where
+  N4d is off, and with CKIN low N4c too). Each tie is off in the running state, on a node that is static
+  there (p1 at VDD, d4 at VSS), so the decks solve their operating points with no hold and no shunt.
+
+58 devices (36 in the first cut, 56 before the two ties), all LVT, one gate length.
 
 ## Figures
 
@@ -125,5 +130,6 @@ The first cut gave one runt at ss_cold on the same run, from the supply ramp at 
 ## Limits known
 
 - The first CKIN pulse after power-up can pass (see Function).
-- The NOR's and NAND's series nodes float while both their devices are off; the operating point solves
-  with them at all five corners.
+- A stopped-clock detector that set the second flop while RETAIN is high and CKIN has stayed low for
+  2 to 5 ns was tried for the start pulse and left out: its force on the slave left the glitch deck's
+  ss_cold operating point unsolved (NaN in every stepping method).
