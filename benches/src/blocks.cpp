@@ -17,10 +17,19 @@
 #include <functional>
 #include <iostream>
 #include <sstream>
+#include <sys/resource.h>
 
 namespace sealock {
 
 namespace {
+
+// CPU minutes of this process and its children: ngspice runs as a child, the model in this process
+double all_cpu_minutes() {
+  rusage self{};
+  getrusage(RUSAGE_SELF, &self);
+  double s = self.ru_utime.tv_sec + self.ru_stime.tv_sec + 1e-6 * (self.ru_utime.tv_usec + self.ru_stime.tv_usec);
+  return child_cpu_minutes() + s / 60.0;
+}
 
 double need(const Figures& f, const std::string& key, const std::string& part) {
   auto it = f.find(key);
@@ -74,14 +83,17 @@ int run_blocks(const Setup& s) {
   double vdd = header_vdd(read_text(s.header));
 
   std::vector<std::string> failed;
+  // Each part prints its CPU minutes, its ngspice children and its own time together, as blocks_cpu_min_PART
   auto part = [&](const std::string& name, const std::function<void()>& f) {
     progress("blocks: " + name);
+    double start = all_cpu_minutes();
     try {
       f();
     } catch (const std::exception& e) {
       std::cout << "blocks part " << name << " failed: " << e.what() << "\n";
       failed.push_back(name);
     }
+    std::cout << "blocks_cpu_min_" << name << " = " << all_cpu_minutes() - start << "\n";
   };
 
   Figures chain, div, align;
@@ -117,6 +129,7 @@ int run_blocks(const Setup& s) {
   });
 
   std::cout << "cpu_min = " << child_cpu_minutes() - cpu << "\n";
+  std::cout << "blocks_cpu_min_total = " << all_cpu_minutes() << "\n";
   if (!failed.empty()) {
     std::string list;
     for (const auto& f : failed) list += " " + f;

@@ -299,22 +299,53 @@ Free free_edges(const Ring& g, double from, double to) {
   return f;
 }
 
-// Trim current for the target frequency, by runs of the free ring; g near 0.9 sets the step
+// The free ring's settled window for a tune run: from four periods after the release to nine and a half, six NINJ
+// falls (twelve periods once, eight of them unused beyond the fit)
+constexpr double kTuneFrom = 4.0, kTuneTo = 9.5;
+
+// A known point of the ring's frequency against the trim current, to guess a new target's current from
+struct TunedPoint {
+  double itrim = 0, f = 0;
+};
+
+// Trim current for the target frequency, by runs of the free ring. The first run is at the guess; each later one
+// corrects by the local slope g of ln f against ln itrim, from the last two runs where they differ by 0.5% or more
+// (g near 0.94 otherwise: between 2.5 and 4.5 GHz the ring's own g is 0.91 to 0.96 at the corners). Once g was 0.9
+// always, which overshot by a few tenths of a percent and took a third run at three corners in four.
 Free tune_ring(const Setup& s, const std::string& cells, double vdd, double target, double itrim,
                const std::string& name) {
+  TunedPoint last;
+  double g = 0.94;
   for (int attempt = 0; attempt < 5; ++attempt) {
     RingPlan plan;
     plan.name = name + "_tune" + std::to_string(attempt);
     plan.itrim = itrim;
-    plan.tstop = kRelease + 12.0 / target;
-    Ring g = ring_run(s, cells, vdd, plan);
-    Free f = free_edges(g, kRelease + 4.0 / target, plan.tstop);
+    plan.tstop = kRelease + kTuneTo / target;
+    Ring g_run = ring_run(s, cells, vdd, plan);
+    Free f = free_edges(g_run, kRelease + kTuneFrom / target, plan.tstop);
     f.itrim = itrim;
-    double ratio = 1.0 / (f.period * target);
+    double freq = 1.0 / f.period, ratio = freq / target;
     if (std::fabs(ratio - 1) < 2e-3) return f;
-    itrim *= std::pow(1 / ratio, 1 / 0.9);
+    if (last.itrim > 0 && std::fabs(std::log(itrim / last.itrim)) > 5e-3)
+      g = std::clamp(std::log(freq / last.f) / std::log(itrim / last.itrim), 0.5, 1.5);
+    last = {itrim, freq};
+    itrim *= std::pow(1 / ratio, 1 / g);
   }
   throw MeasureError("the trim current did not reach the target frequency");
+}
+
+// The trim current guessed for a target from tuned points of the same ring: from one, with g = 0.94; from two or
+// more, by ln itrim linear in ln f through the two nearest the target
+double guess_itrim(const std::vector<TunedPoint>& known, double target) {
+  if (known.empty()) return 100e-6 * std::pow(target / kTarget, 1 / 0.9);
+  std::vector<TunedPoint> k = known;
+  std::sort(k.begin(), k.end(), [target](const TunedPoint& a, const TunedPoint& b) {
+    return std::fabs(std::log(a.f / target)) < std::fabs(std::log(b.f / target));
+  });
+  double g = 0.94;
+  if (k.size() > 1 && std::fabs(std::log(k[0].itrim / k[1].itrim)) > 5e-3)
+    g = std::clamp(std::log(k[0].f / k[1].f) / std::log(k[0].itrim / k[1].itrim), 0.5, 1.5);
+  return k[0].itrim * std::pow(target / k[0].f, 1 / g);
 }
 
 // Delays of the paths, from a free run with the divider and one REF edge at its end
@@ -332,9 +363,13 @@ Paths path_run(const Setup& s, const std::string& cells, double vdd, const Free&
   plan.name = name + "_paths";
   plan.itrim = tuned.itrim;
   plan.nsel = 10;
-  double source = kRelease + 13.0 / target;
+  // DIV first rises 4.6 to 4.8 periods after the release at tt (N = 10 to 18), and the stage takes the falls from four
+  // periods on: REF nine periods after the release leaves five of them and DIV before it; the paths from REF end
+  // within 0.11 ns of it (REFB). REF was at 13 periods and the run 0.4 ns past it: 1 to 1.6 ns of the divider's
+  // deck for nothing.
+  double source = kRelease + 9.0 / target;
   plan.ref_rises.push_back(source);
-  plan.tstop = source + 0.4e-9;
+  plan.tstop = source + 0.25e-9;
   Ring g = ring_run(s, cells, vdd, plan);
   Paths p;
   double ref = g.ref_rise.front();
@@ -479,8 +514,11 @@ namespace {
 
 // Thetas of the run at one N, about theta = 0 for the zero, beta and the path skew, placed by guess (each
 // injection's theta is read as met). Out at +-100 ps an injection moves the ring by up to 70 ps, which a guess
-// cannot place, so the hold range takes a pilot and a placed run.
-const std::vector<double> kNearThetas = {-10e-12, -6e-12, -2e-12, 2e-12, 6e-12, 10e-12, 25e-12, -25e-12};
+// cannot place, so the hold range takes a pilot and a placed run. The figures need: the curve's zero (0.2 to 1 ps),
+// beta within 5.5 ps of it (-2, 2 and 6), the edge curve's zero (the path skew, -3 to -11 ps in CI's run on 115fcd6)
+// and its value at minus the sampler's balance (-1 to 0.2 ps). Eight thetas once, with +10 and +25 used by none of
+// them and -25 reaching well past the deepest skew; now six, -16 the deepest.
+const std::vector<double> kNearThetas = {-10e-12, -6e-12, -2e-12, 2e-12, 6e-12, -16e-12};
 constexpr double kHoldSpan = 100e-12;
 const std::vector<double> kHoldPilot = {0, 10e-12, -10e-12, 30e-12, -30e-12, 60e-12, -60e-12, 105e-12, -105e-12};
 const std::vector<double> kHoldOffsets = {0,       10e-12, -10e-12, 20e-12,  -20e-12, 30e-12, -30e-12,
@@ -492,10 +530,11 @@ struct AtN {
   Injections injections;
 };
 
-AtN run_at(const Setup& s, const std::string& cells, double vdd, int nsel, const std::string& name) {
+AtN run_at(const Setup& s, const std::string& cells, double vdd, int nsel, const std::string& name,
+          double itrim_guess) {
   double target = nsel * 250e6;
   AtN r;
-  r.tuned = tune_ring(s, cells, vdd, target, 100e-6 * std::pow(target / kTarget, 1 / 0.9), name);
+  r.tuned = tune_ring(s, cells, vdd, target, itrim_guess, name);
   r.paths = path_run(s, cells, vdd, r.tuned, target, name);
   r.injections = inject(s, cells, vdd, r.tuned, r.paths, kNearThetas, name + "_ptc");
   return r;
@@ -547,8 +586,9 @@ Figures align_blocks(const Setup& s, const std::string& cells) {
   // finds the zero and how far each injection moves the ring, and the curve's run is placed from it: points at the
   // pilot's zero plus offsets, two of them 1 ps either side of it, the outer ones at +-50 ps. Should any injection
   // of that run miss its place, the run is placed once more from itself, about its own zero.
-  const std::vector<double> pilot_targets = {0,       3e-12,  -3e-12, 10e-12,  -10e-12, 25e-12,
-                                             -25e-12, 50e-12, -50e-12, 100e-12, -100e-12};
+  // The pilot's zero comes from its points at +-10 ps (the curve is straight within 0.1 ps there: 0.20 against
+  // 0.11 ps at tt in CI's run on 115fcd6); its points at +-3 ps are dropped, two injections fewer.
+  const std::vector<double> pilot_targets = {0, 10e-12, -10e-12, 25e-12, -25e-12, 50e-12, -50e-12, 100e-12, -100e-12};
   Injections pilot = inject(s, cells, vdd, tuned, paths, pilot_targets, "ptc_pilot");
   for (size_t i = 0; i < pilot.placed.size(); ++i) {
     std::string index = i == 0 ? "0" : index_name(pilot_targets[i] * 1e12);
@@ -563,9 +603,10 @@ Figures align_blocks(const Setup& s, const std::string& cells) {
   // period, and a ring restarting 114 ps late found no relock within 100 cycles. Both sides go on past 100 ps for
   // the hold range. The pilot goes out to +-100 ps too, so that the outer injections are placed from moves it met:
   // placed from its moves at +-50 ps they landed 20 ps short at tt, and past half a ring period a point wraps.
-  const std::vector<double> offsets = {0,       -1e-12,  1e-12,   3e-12,   -3e-12, 5e-12,   -5e-12,
-                                       10e-12,  -10e-12, 20e-12,  -20e-12, 30e-12, -30e-12, 50e-12,
-                                       -50e-12, -80e-12, -105e-12, 80e-12, 105e-12};
+  // Beta takes the opener, zm, zp and +-5 ps (+-3 ps once too, two injections more for a straight stretch).
+  const std::vector<double> offsets = {0,       -1e-12,  1e-12,   5e-12,   -5e-12,  10e-12,  -10e-12,
+                                       20e-12,  -20e-12, 30e-12,  -30e-12, 50e-12,  -50e-12, -80e-12,
+                                       -105e-12, 80e-12, 105e-12};
   std::vector<double> targets;
   for (double o : offsets) targets.push_back(pilot_zero + o);
   const int kPlacedRuns = 2;
@@ -622,27 +663,49 @@ Figures align_blocks(const Setup& s, const std::string& cells) {
   print(f, "path_skew_ps", skew * 1e12);
   print(f, "align_theta_ps", (b.balance + skew) * 1e12);
   print(f, "pull_estimate_ps", -curve_value(edge, -b.balance) * 1e12);
+  // the same four under the names the other N print them by
+  print(f, "n16_align_theta_ps", f["align_theta_ps"]);
+  print(f, "n16_beta", beta);
+  print(f, "n16_pull_estimate_ps", f["pull_estimate_ps"]);
+  print(f, "n16_path_skew_ps", f["path_skew_ps"]);
   print_hold(f, "", hold_range(curve, kHoldSpan));
   print(f, "cpu_min_align_n16", child_cpu_minutes() - cpu);
 
-  // The alignment at the band's ends of N, where a ring stage is 40 and 22 ps
+  // The alignment at the band's ends of N, where a ring stage is 40 and 22 ps. Each N's first trim current is
+  // guessed from the currents already tuned (N = 10 from N = 16, N = 18 from both), so that a run or two of the
+  // free ring is saved at each; they stay separate transients, as a transient's start costs about 0.5 CPU s
+  // (its operating point) against 2.8 s a ns of the ring.
+  std::vector<TunedPoint> known = {{tuned.itrim, 1 / tuned.period}};
   for (int nsel : {10, 18}) {
-    Figures at = align_at(s, cells, nsel, b.balance);
+    Figures at = align_at(s, cells, nsel, b.balance, guess_itrim(known, nsel * 250e6));
     f.insert(at.begin(), at.end());
+    known.push_back({at.at("n" + std::to_string(nsel) + "_itrim_ua") * 1e-6, at.at("n" + std::to_string(nsel) + "_f_ghz") * 1e9});
   }
+  // The worst of the three N, signed, for the plan's budgets: pull within 1.5 ps (P5), path skew within +-0.8 ps
+  auto worst = [&](const std::string& name) {
+    double w = f.at("n16_" + name);
+    for (const char* n : {"n10_", "n18_"})
+      if (std::fabs(f.at(n + name)) > std::fabs(w)) w = f.at(n + name);
+    return w;
+  };
+  print(f, "align_pull_worst_ps", worst("pull_estimate_ps"));
+  print(f, "align_path_skew_worst_ps", worst("path_skew_ps"));
   print(f, "cpu_min_align", child_cpu_minutes() - cpu);
   return f;
 }
 
-Figures align_at(const Setup& s, const std::string& cells, int nsel, double balance) {
+Figures align_at(const Setup& s, const std::string& cells, int nsel, double balance, double itrim_guess) {
   double vdd = header_vdd(read_text(s.header));
   double cpu = child_cpu_minutes();
   std::string n = "n" + std::to_string(nsel);
-  AtN r = run_at(s, cells, vdd, nsel, n);
+  double target = nsel * 250e6;
+  if (!std::isfinite(itrim_guess)) itrim_guess = guess_itrim({}, target);
+  AtN r = run_at(s, cells, vdd, nsel, n, itrim_guess);
   auto curve = sorted(r.injections.phase), edge = sorted(r.injections.edge);
   double zero = curve_zero(curve), skew = curve_zero(edge);
   Figures f;
   print(f, n + "_f_ghz", 1e-9 / r.tuned.period);
+  print(f, n + "_itrim_ua", r.tuned.itrim * 1e6);
   print(f, n + "_ninj_to_div_ps", r.paths.div_delay * 1e12);
   print_paths(f, n + "_", r.paths);
   print(f, n + "_ring_stage_ps", r.tuned.stage * 1e12);
@@ -660,7 +723,7 @@ Figures align_at(const Setup& s, const std::string& cells, int nsel, double bala
 Figures hold_range_at(const Setup& s, const std::string& cells, int nsel, const std::string& prefix) {
   double vdd = header_vdd(read_text(s.header)), target = nsel * 250e6;
   std::string name = prefix + "hold_n" + std::to_string(nsel);
-  Free tuned = tune_ring(s, cells, vdd, target, 100e-6 * std::pow(target / kTarget, 1 / 0.9), name);
+  Free tuned = tune_ring(s, cells, vdd, target, guess_itrim({}, target), name);
   Paths paths = path_run(s, cells, vdd, tuned, target, name);
   // A pilot for the zero and each injection's move, then the curve placed about that zero from it
   Injections pilot = inject(s, cells, vdd, tuned, paths, kHoldPilot, name + "_pilot");

@@ -14,7 +14,8 @@ namespace sealock {
 Figures align_blocks(const Setup& s, const std::string& cells);
 // At N times 250 MHz: the curve's zero, beta, the path skew (the edge curve's zero against the aligned instant) and
 // the hold range; with the sampler's balance (DIV minus CLK, s) theta and the pull estimate too
-Figures align_at(const Setup& s, const std::string& cells, int nsel, double balance = NAN);
+// itrim_guess: the first trim current to try (NaN: from g = 0.9 about 100 uA at 4 GHz); prints the tuned one as itrim_ua
+Figures align_at(const Setup& s, const std::string& cells, int nsel, double balance = NAN, double itrim_guess = NAN);
 // beta alone, from a few injections around the curve's zero
 double corner_beta(const Setup& s, const std::string& cells);
 
