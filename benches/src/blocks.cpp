@@ -102,7 +102,7 @@ int run_blocks(const Setup& s) {
     double f_lo = need(chain, "fmin_ghz", "chain") * 1e9, f_hi = need(chain, "fmax_ghz", "chain") * 1e9;
     div = div_blocks(s, cells, f_lo, f_hi);
   });
-  part("alignment", [&] { align = align_blocks(s, cells); });
+  part("alignment", [&] { align = align_blocks(s, cells, chain); });
   std::cout << "cpu_min_circuits = " << child_cpu_minutes() - cpu << "\n";
 
   part("area", [&] {

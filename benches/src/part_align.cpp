@@ -334,6 +334,25 @@ Free tune_ring(const Setup& s, const std::string& cells, double vdd, double targ
   throw MeasureError("the trim current did not reach the target frequency");
 }
 
+// The trim current for a target from the chain part's band 10 (the ring deck's band), its frequencies against the
+// trim DAC's measured current at the table's trims, ln I linear in ln f between the two that straddle it; 100 uA
+// without them (the align command alone) or outside them. At tt in CI's run on 115fcd6 the table puts 4 GHz at
+// 102.25 uA and the ring deck tuned to 102.21 uA, where 100 uA took a second run, and a third at three corners.
+double chain_itrim(const Figures& chain, double target) {
+  std::vector<TunedPoint> row;
+  for (int trim : {0, 64, 128, 192, 255}) {
+    auto f = chain.find("f_ghz_b10_t" + std::to_string(trim)), i = chain.find("itrim_ua_t" + std::to_string(trim));
+    if (f == chain.end() || i == chain.end()) return 100e-6;
+    row.push_back({i->second * 1e-6, f->second * 1e9});
+  }
+  for (size_t k = 1; k < row.size(); ++k)
+    if (row[k - 1].f <= target && target <= row[k].f) {
+      double x = std::log(target / row[k - 1].f) / std::log(row[k].f / row[k - 1].f);
+      return row[k - 1].itrim * std::pow(row[k].itrim / row[k - 1].itrim, x);
+    }
+  return 100e-6;
+}
+
 // The trim current guessed for a target from tuned points of the same ring: from one, with g = 0.94; from two or
 // more, by ln itrim linear in ln f through the two nearest the target
 double guess_itrim(const std::vector<TunedPoint>& known, double target) {
@@ -561,7 +580,7 @@ void print_hold(Figures& f, const std::string& prefix, const HoldRange& h) {
 
 }  // namespace
 
-Figures align_blocks(const Setup& s, const std::string& cells) {
+Figures align_blocks(const Setup& s, const std::string& cells, const Figures& chain) {
   double vdd = header_vdd(read_text(s.header));
   double cpu = child_cpu_minutes();
   Figures f;
@@ -572,7 +591,7 @@ Figures align_blocks(const Setup& s, const std::string& cells) {
   print(f, "sampler_hysteresis_ps", b.hysteresis * 1e12);
 
   // Ring at 4 GHz, the paths, then the transfer curve on both sides
-  Free tuned = tune_ring(s, cells, vdd, kTarget, 100e-6, "n16");
+  Free tuned = tune_ring(s, cells, vdd, kTarget, chain_itrim(chain, kTarget), "n16");
   Paths paths = path_run(s, cells, vdd, tuned, kTarget, "n16");
   print(f, "align_f_ghz", 1e-9 / tuned.period);
   print(f, "ninj_to_div_ps", paths.div_delay * 1e12);
@@ -725,11 +744,22 @@ Figures hold_range_at(const Setup& s, const std::string& cells, int nsel, const 
   std::string name = prefix + "hold_n" + std::to_string(nsel);
   Free tuned = tune_ring(s, cells, vdd, target, guess_itrim({}, target), name);
   Paths paths = path_run(s, cells, vdd, tuned, target, name);
-  // A pilot for the zero and each injection's move, then the curve placed about that zero from it
-  Injections pilot = inject(s, cells, vdd, tuned, paths, kHoldPilot, name + "_pilot");
+  // A pilot for the zero and each injection's move, then the curve placed about that zero from it. Both keep
+  // within a share of the ring's period: near half a period the pulse meets the edge from its other side and moves
+  // it by half a period, out of the window where the injected edge is looked for. At ss_cold N = 18 (a 222 ps
+  // period) the pilot's +105 ps point shortened a period to 122 ps and the run failed on that missing edge; the
+  // pilot, placed by guess, keeps within 0.4 of a period (89 ps there) and the placed run within 0.42 (93 ps,
+  // and 105 ps at N = 16, unchanged)
+  auto within = [&](double theta, double share) {
+    double most = share * tuned.period;
+    return std::clamp(theta, -most, most);
+  };
+  std::vector<double> pilot_thetas;
+  for (double t : kHoldPilot) pilot_thetas.push_back(within(t, 0.4));
+  Injections pilot = inject(s, cells, vdd, tuned, paths, pilot_thetas, name + "_pilot");
   double zero = curve_zero(sorted(pilot.phase));
   std::vector<double> targets;
-  for (double o : kHoldOffsets) targets.push_back(zero + o);
+  for (double o : kHoldOffsets) targets.push_back(zero + within(o, 0.42));
   Injections run = inject(s, cells, vdd, tuned, paths, targets, learned_shifts(pilot.placed, targets), name);
   Figures f;
   auto curve = sorted(run.phase);

@@ -10,8 +10,8 @@
 namespace sealock {
 
 // The blocks bench's alignment figures: the injector's transfer curve, its zero and beta, the sampler's
-// balance and the path skew at the 4 GHz setting
-Figures align_blocks(const Setup& s, const std::string& cells);
+// balance and the path skew at the 4 GHz setting; the chain part's figures, where given, guess the trim current at 4 GHz
+Figures align_blocks(const Setup& s, const std::string& cells, const Figures& chain = {});
 // At N times 250 MHz: the curve's zero, beta, the path skew (the edge curve's zero against the aligned instant) and
 // the hold range; with the sampler's balance (DIV minus CLK, s) theta and the pull estimate too
 // itrim_guess: the first trim current to try (NaN: from g = 0.9 about 100 uA at 4 GHz); prints the tuned one as itrim_ua
