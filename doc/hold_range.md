@@ -34,3 +34,24 @@ The early side is short because the pull-up's pulse runs from the buffered REF's
 about 28 ps of theta, and three quarters of a ring starve retards an early edge by at most about 13 ps within
 it at the fast corners. Four attempts to widen it, and why none was kept, are in doc/failures.md ("DIV on REFB,
 the starve-line filter and tracking through it"); the row stays in signoff/pending (hold_range).
+
+## ss_cold at N = 18: the missing edge, its cause and the mend (2026-12-23)
+
+Rerun alone at 4961638 (`SEALOCK_HOLD_N=18 benches/sealock-bench hold --corner ss_cold`), the pilot failed the
+same way. Its eighth injection, aimed at +105 ps, lands at 0.47 of the 222 ps ring period, and placed by guess it
+met the edge from the far side: the pulse advanced the edge instead of retarding it, one period came out 122 ps
+instead of 222, and the edge moved by half a period, out of the +-half-period window in which the bench looks
+for the injected edge. At N = 16 (250 ps) the same +105 ps is 0.42 of a period and did not fail.
+
+Mend (c47145f): the pilot keeps its thetas within 0.4 of the ring period and the placed run within 0.42 of it,
+so at N = 18 the outer points are +-89 ps (pilot) and +-93 ps about the zero (run); at N = 16 and 10 nothing
+changes in the placed run (+-105 ps is within 0.42 of 250 and 400 ps), and at N = 16 the pilot's +-105 ps
+become +-100 ps. With the mend, the same command at c47145f gave at ss_cold N = 18 (n18_cpu_min 1.97):
+
+| corner | N = 18 early | N = 18 late |
+|---|---|---|
+| ss_cold | 70.1 (lower bound, 82.1 ps reached) | 58.2 (lower bound, 94.1 ps reached) |
+
+Both sides are lower bounds: the curve had not turned at its last point, which at N = 18 lies short of the
+100 ps the measure spans, as half a period is only 111 ps there. The other corners of the table above were not
+rerun with the mend.
