@@ -254,6 +254,27 @@ int main() {
           "a side that neither turns nor reaches the span is a lower bound, with its reach");
   }
 
+  // The 4 GHz trim current from the chain part's band 10
+  {
+    Figures chain;
+    const std::vector<int> trims = {0, 64, 128, 192, 255};
+    for (size_t k = 0; k < trims.size(); ++k) {
+      chain["f_ghz_b10_t" + std::to_string(trims[k])] = 3.9 + 0.1 * k;
+      chain["itrim_ua_t" + std::to_string(trims[k])] = 100 + 2.0 * k;
+    }
+    check(near(chain_itrim(chain, 4.0e9), 102e-6, 1e-12), "a target on a table point takes its current");
+    double between = chain_itrim(chain, 4.05e9);
+    check(between > 102e-6 && between < 104e-6, "a target between two points lies between their currents");
+    check(near(chain_itrim(chain, 5e9), 100e-6, 1e-15), "a target outside band 10 takes 100 uA");
+    auto missing = chain;
+    missing.erase("itrim_ua_t128");
+    check(near(chain_itrim(missing, 4.0e9), 100e-6, 1e-15), "a missing figure takes 100 uA");
+    check(near(chain_itrim({}, 4.0e9), 100e-6, 1e-15), "no chain part takes 100 uA");
+    auto garbled = chain;
+    garbled["f_ghz_b10_t64"] = -1;
+    check(throws([&] { chain_itrim(garbled, 4.0e9); }), "a frequency not positive fails");
+  }
+
   // Edges around a time
   {
     std::vector<double> edges = {1e-9, 2e-9, 3e-9};

@@ -187,6 +187,26 @@ std::vector<double> learned_shifts(const std::vector<PlacedInjection>& run, cons
   return out;
 }
 
+// The trim current for a target from the chain part's band 10 (the ring deck's band), its frequencies against the
+// trim DAC's measured current at the table's trims, ln I linear in ln f between the two that straddle it; 100 uA
+// without them (the align command alone) or outside them. At tt in CI's run on 115fcd6 the table puts 4 GHz at
+// 102.25 uA and the ring deck tuned to 102.21 uA, where 100 uA took a second run, and a third at three corners.
+double chain_itrim(const Figures& chain, double target) {
+  std::vector<std::pair<double, double>> row;  // current, frequency
+  for (int trim : {0, 64, 128, 192, 255}) {
+    auto f = chain.find("f_ghz_b10_t" + std::to_string(trim)), i = chain.find("itrim_ua_t" + std::to_string(trim));
+    if (f == chain.end() || i == chain.end()) return 100e-6;
+    if (!(i->second > 0 && f->second > 0)) throw MeasureError("the chain part's band 10 has a current or frequency not positive");
+    row.push_back({i->second * 1e-6, f->second * 1e9});
+  }
+  for (size_t k = 1; k < row.size(); ++k)
+    if (row[k - 1].second <= target && target <= row[k].second) {
+      double x = std::log(target / row[k - 1].second) / std::log(row[k].second / row[k - 1].second);
+      return row[k - 1].first * std::pow(row[k].first / row[k - 1].first, x);
+    }
+  return 100e-6;
+}
+
 ModelPaths model_paths(const Figures& align) {
   auto need = [&](const std::string& key) {
     auto it = align.find(key);
@@ -332,25 +352,6 @@ Free tune_ring(const Setup& s, const std::string& cells, double vdd, double targ
     itrim *= std::pow(1 / ratio, 1 / g);
   }
   throw MeasureError("the trim current did not reach the target frequency");
-}
-
-// The trim current for a target from the chain part's band 10 (the ring deck's band), its frequencies against the
-// trim DAC's measured current at the table's trims, ln I linear in ln f between the two that straddle it; 100 uA
-// without them (the align command alone) or outside them. At tt in CI's run on 115fcd6 the table puts 4 GHz at
-// 102.25 uA and the ring deck tuned to 102.21 uA, where 100 uA took a second run, and a third at three corners.
-double chain_itrim(const Figures& chain, double target) {
-  std::vector<TunedPoint> row;
-  for (int trim : {0, 64, 128, 192, 255}) {
-    auto f = chain.find("f_ghz_b10_t" + std::to_string(trim)), i = chain.find("itrim_ua_t" + std::to_string(trim));
-    if (f == chain.end() || i == chain.end()) return 100e-6;
-    row.push_back({i->second * 1e-6, f->second * 1e9});
-  }
-  for (size_t k = 1; k < row.size(); ++k)
-    if (row[k - 1].f <= target && target <= row[k].f) {
-      double x = std::log(target / row[k - 1].f) / std::log(row[k].f / row[k - 1].f);
-      return row[k - 1].itrim * std::pow(row[k].itrim / row[k - 1].itrim, x);
-    }
-  return 100e-6;
 }
 
 // The trim current guessed for a target from tuned points of the same ring: from one, with g = 0.94; from two or
