@@ -10,11 +10,16 @@
 namespace sealock {
 
 // The blocks bench's alignment figures: the injector's transfer curve, its zero and beta, the sampler's
-// balance and the path skew at the 4 GHz setting
-Figures align_blocks(const Setup& s, const std::string& cells);
+// balance and the path skew at the 4 GHz setting; the chain part's figures, where given, guess the trim current at 4 GHz
+Figures align_blocks(const Setup& s, const std::string& cells, const Figures& chain = {});
 // At N times 250 MHz: the curve's zero, beta, the path skew (the edge curve's zero against the aligned instant) and
 // the hold range; with the sampler's balance (DIV minus CLK, s) theta and the pull estimate too
-Figures align_at(const Setup& s, const std::string& cells, int nsel, double balance = NAN);
+// itrim_guess: the first trim current to try (NaN: from g = 0.9 about 100 uA at 4 GHz); prints the tuned one as itrim_ua
+Figures align_at(const Setup& s, const std::string& cells, int nsel, double balance = NAN, double itrim_guess = NAN);
+// The trim current that puts the alignment deck's ring (band 10, an ideal trim current) at target, from the chain
+// part's band 10 against its trim DAC's currents (f_ghz_b10_tN, itrim_ua_tN); 100 uA where a figure is missing or
+// the target lies outside them; throws on a value not positive
+double chain_itrim(const Figures& chain, double target);
 // beta alone, from a few injections around the curve's zero
 double corner_beta(const Setup& s, const std::string& cells);
 
