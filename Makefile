@@ -24,7 +24,7 @@ LINK          := $(VERILATED_LIB) -pthread
 LIBRARY       := build/libsealock.a
 LIB_OBJECTS   := $(patsubst %.cpp,build/obj/%.o,$(BENCH_LIB) $(MODEL_SOURCES))
 
-.PHONY: all loop logic glitch mismatch align hold div div-reset test unit lint plots model-plots plots-mismatch \
+.PHONY: all loop supply-step logic glitch mismatch align hold div div-reset test unit lint plots model-plots plots-mismatch \
         plot-noise crossings corner-table review-r3 review-r10 review-l1 clean
 
 all: benches/sealock-bench
@@ -52,9 +52,19 @@ build/tests/%: tests/%.cpp tests/check.hpp $(LIBRARY)
 	mkdir -p build/tests
 	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) -o $@ $< $(LIBRARY) $(LINK)
 
-# Main job: the transistor loop at one corner, printing its figures
+# Main job: the transistor loop at one corner and one N (N x 250 MHz, 16 unless given), printing its figures;
+# N = 16 runs in build/bench/CORNER as signoff's loop bench does, another N in build/loop/nN/CORNER
+N ?= 16
+LOOP_DIR = $(if $(filter 16,$(N)),build/bench/$(CORNER),build/loop/n$(N)/$(CORNER))
 loop: benches/sealock-bench
-	benches/sealock-bench loop --corner $(CORNER)
+	benches/sealock-bench loop --corner $(CORNER) --param n=$(N) --dir $(LOOP_DIR)
+
+# The transistor loop at N = 16 with the core's supply stepped by STEP_MV (100 ps edge) while locked, outside CI
+# (C9): prints whether lock held and, where it broke, the slip, LOL, RETAIN and relock cycles; its cycle trace
+# in build/supply-step/CORNER_STEPmv/loop/trace.txt
+STEP_MV ?= -20
+supply-step: benches/sealock-bench
+	benches/sealock-bench loop --corner $(CORNER) --param supply_step_mv=$(STEP_MV) --dir build/supply-step/$(CORNER)_$(STEP_MV)mv
 
 # PAUSE and RETAIN at 16 phases at 2.5 and 4.5 GHz, and a 1 us pause, at one corner (R10, L10)
 glitch: benches/sealock-bench

@@ -12,8 +12,9 @@ sealock closed loop on transistors with sl_ctrl in d_cosim
 * a fF node is a 10 us time constant, beside the 4 ns REF period
 .options method=trap rshunt=1e10
 
-* supplies: the core's own, and the bench cells'
-Vdd vdd 0 {vdd}
+* supplies: the core's own, stepped by supply_step at supply_at with a 100 ps edge (params.sp; 0 V for the
+* REF-step run), and the bench cells'
+Vdd vdd 0 PWL(0 {vdd} {supply_at} {vdd} {supply_at+100p} {vdd+supply_step})
 Vbench vddb 0 {vdd}
 
 * reference through two kit inverters
@@ -33,7 +34,7 @@ Xearlyload 0 vddb early earlyload_y INVx2_ASAP7_75t_R
 
 * saved vectors: only what the bench reads, which keeps the run's memory small
 .save v(ref) v(xcore.refb) v(div) v(early) v(ckout) v(xcore.ninj) vdd#branch
-+ v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(xcore.xinj.replica)
++ v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(xcore.xinj.replica) v(flag_locked) v(flag_lol) v(retain)
 
 .tran {tmax} {tstop} 0 {tmax}
 .control
@@ -55,7 +56,7 @@ while next < run_stop
   end
   resume
 end
-wrdata loop.txt v(ref) v(xcore.refb) v(div) v(early) v(ckout) v(xcore.ninj) vdd#branch v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(xcore.xinj.replica)
+wrdata loop.txt v(ref) v(xcore.refb) v(div) v(early) v(ckout) v(xcore.ninj) vdd#branch v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(xcore.xinj.replica) v(flag_locked) v(flag_lol) v(retain)
 let t_end = time[length(time) - 1]
 print t_end
 echo sealock_deck_done

@@ -9,7 +9,7 @@
 namespace sealock {
 
 int run_blocks(const Setup& s);        // blocks.cpp
-int run_loop(const Setup& s);          // loop.cpp
+int run_loop(const Setup& s, const std::vector<std::string>& params);  // loop.cpp
 int run_tune(const Setup& s);          // tune.cpp
 int run_tuning_table(const Setup& s);  // tune.cpp
 int run_logic(const Setup& s);         // logic.cpp

@@ -187,7 +187,7 @@ StepComparison compare_with_model(const CornerFit& fit, const TunePoint& tp, con
 
 StepComparison compare_steps_with_model(const CornerFit& fit, const TunePoint& tp,
                                         const std::vector<double>& transistor_ps, int up, int back, double step_ps,
-                                        std::ostream& out) {
+                                        std::ostream& out, int nsel) {
   int cycles = static_cast<int>(transistor_ps.size());
   if (up <= 0 || back <= up || back >= cycles) throw MeasureError("step comparison: steps outside the run");
 
@@ -195,7 +195,7 @@ StepComparison compare_steps_with_model(const CornerFit& fit, const TunePoint& t
   StepSetup setup;
   setup.band = tp.band;
   setup.trim = tp.trim;
-  setup.n = kNsel;
+  setup.n = nsel;
   setup.step_ps = step_ps;
   setup.step_cycle = up;
   setup.second_step_ps = -step_ps;
@@ -249,7 +249,7 @@ StepComparison compare_steps_with_model(const CornerFit& fit, const TunePoint& t
   return worst;
 }
 
-CoreCurve core_curve(const Setup& s, const std::string& cells, const TunePoint& tp) {
+CoreCurve core_curve(const Setup& s, const std::string& cells, const TunePoint& tp, int nsel) {
   double vdd = header_vdd(read_text(s.header));
   double half = vdd / 2;
 
@@ -293,7 +293,7 @@ CoreCurve core_curve(const Setup& s, const std::string& cells, const TunePoint& 
 
   std::string folder = s.dir + "/loop_ptc";
   std::ostringstream p;
-  p << ".param band=" << tp.band << " trim=" << tp.trim << " nsel=" << kNsel << "\n"
+  p << ".param band=" << tp.band << " trim=" << tp.trim << " nsel=" << nsel << "\n"
     << ".param tstop=" << tstop << " tmax=" << 1.0 / (100.0 * 6e9) << "\n";  // the tuning runs' step
   prepare_folder(s, folder, cells, p.str());
   write_text(folder + "/start.sp", held_start(cells, true));

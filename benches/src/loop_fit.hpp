@@ -63,10 +63,11 @@ StepComparison compare_with_model(const CornerFit& fit, const TunePoint& tp, con
 // each figure. Throws when either run has a cycle without a phase after a step.
 StepComparison compare_steps_with_model(const CornerFit& fit, const TunePoint& tp,
                                         const std::vector<double>& transistor_ps, int up, int back, double step_ps,
-                                        std::ostream& out);
+                                        std::ostream& out, int nsel = kNsel);
 
-// The bench's runs: the injector's curve on the whole core at the tuned code, from the tuning run's free edges
-CoreCurve core_curve(const Setup& s, const std::string& cells, const TunePoint& tp);
+// The bench's runs: the injector's curve on the whole core at the tuned code and the divider's N, from the tuning
+// run's free edges
+CoreCurve core_curve(const Setup& s, const std::string& cells, const TunePoint& tp, int nsel = kNsel);
 // The sampler's balance, DIV against its strobe (a pilot decision and one ramp up and back)
 double sampler_balance(const Setup& s, const std::string& cells);
 

@@ -14,7 +14,6 @@ int main(int argc, char** argv) {
       {"hold", run_hold},
       {"glitch", run_glitch},
       {"blocks", run_blocks},
-      {"loop", run_loop},
       {"noise", run_noise},
       {"tune", run_tune},
       {"tuning", run_tuning_table},
@@ -27,9 +26,11 @@ int main(int argc, char** argv) {
   std::string usage =
       "usage: sealock-bench COMMAND [--corner NAME] [--stand-in ring,inj,...] [--dir DIR]\n"
       "       sealock-bench block DECK [--corner NAME] [--param NAME=VALUE ...] [--dir DIR]\n"
+      "       sealock-bench loop [--corner NAME] [--param n=10..18] [--param supply_step_mv=MV] [--dir DIR]\n"
       "       sealock-bench div [--corner NAME] [--param f_lo=HZ] [--param f_hi=HZ] [--dir DIR]\n"
       "commands:";
   for (const auto& [name, f] : commands) usage += " " + name;
+  usage += " loop";
   if (argc < 2) {
     std::cerr << usage << "\n";
     return 2;
@@ -41,6 +42,11 @@ int main(int argc, char** argv) {
       std::vector<std::string> params;
       Setup s = make_setup(argc, argv, 3, &params);
       return run_block(s, argv[2], params);
+    }
+    if (command == "loop") {
+      std::vector<std::string> params;
+      Setup s = make_setup(argc, argv, 2, &params);
+      return run_loop(s, params);
     }
     if (command == "div") {
       std::vector<std::string> params;

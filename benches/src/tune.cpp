@@ -87,13 +87,13 @@ std::string ref_stimulus(const std::vector<double>& rises, double high, double v
   return w.str();
 }
 
-double tune_point(const Setup& s, const std::string& cells, int band, int trim, double f_slowest) {
+double tune_point(const Setup& s, const std::string& cells, int band, int trim, double f_slowest, int nsel) {
   std::string folder = tune_folder(s, band, trim);
   // The deck measures falls 6 to 14: room for 15 periods at the slowest frequency, then the REF edge
   double tstop = 15.0 / f_slowest + 0.5e-9;
   double tmax = 1.0 / (100.0 * 6e9);
   std::ostringstream p;
-  p << ".param band=" << band << " trim=" << trim << " nsel=" << kNsel << "\n"
+  p << ".param band=" << band << " trim=" << trim << " nsel=" << nsel << "\n"
     << ".param tstop=" << tstop << " tmax=" << tmax << "\n";
   prepare_folder(s, folder, cells, p.str());
   write_text(folder + "/start.sp", held_start(cells, false));
@@ -159,28 +159,28 @@ TunePoint tune(const Setup& s, const std::string& cells) {
 // The code from the bias, DAC and ring chain (chain_code, three short runs), then checked on the whole core
 // with the ring's real loads and the trim corrected by the measured frequency; at most three core runs, where
 // the full search takes eight or more. A code off by more than 0.1% after them fails the bench.
-TunePoint tune_near_chain(const Setup& s, const std::string& cells) {
-  TunePoint c = chain_code(s, cells, kTarget);
+TunePoint tune_near_chain(const Setup& s, const std::string& cells, double target, int nsel) {
+  TunePoint c = chain_code(s, cells, target);
   // The whole core runs within about 1% of the chain at the chain's code (0.4% at tt): room for 5%
   const double slowest = 0.95 * c.f;
   const double per_code = std::log(1.00034);  // the trim's step at mid-band, from the tuning table
   int trim = c.trim;
-  double f = tune_point(s, cells, c.band, trim, slowest);
+  double f = tune_point(s, cells, c.band, trim, slowest, nsel);
   // The step a code on the whole core, from the last two runs at different trims, when there are two
   double lsb = per_code;
   bool measured = false;
   for (int pass = 0; pass < 2; ++pass) {
-    int refined = std::clamp(static_cast<int>(std::lround(trim + std::log(kTarget / f) / (measured ? lsb : per_code))), 0, 255);
+    int refined = std::clamp(static_cast<int>(std::lround(trim + std::log(target / f) / (measured ? lsb : per_code))), 0, 255);
     if (std::abs(refined - trim) <= 1) break;
     double f_before = f;
     int trim_before = trim;
     trim = refined;
-    f = tune_point(s, cells, c.band, trim, slowest);
+    f = tune_point(s, cells, c.band, trim, slowest, nsel);
     lsb = std::log(f / f_before) / (trim - trim_before);
     measured = true;
     if (!(lsb > 0)) throw MeasureError("the whole core's frequency does not rise with the trim");
   }
-  if (std::fabs(std::log(f / kTarget)) > 1e-3) {
+  if (std::fabs(std::log(f / target)) > 1e-3) {
     std::ostringstream m;
     m << "band " << c.band << " trim " << trim << " runs at " << f * 1e-9 << " GHz, more than 0.1% from the target";
     throw MeasureError(m.str());

@@ -24,10 +24,11 @@ std::string tune_folder(const Setup& s, int band, int trim);
 // REF through the deck's two kit inverters, from a PWL source with 15 ps edges rising at each time given
 std::string ref_stimulus(const std::vector<double>& rises, double high, double vdd);
 // f_slowest: the lowest frequency the run leaves room for
-double tune_point(const Setup& s, const std::string& cells, int band, int trim, double f_slowest);
+double tune_point(const Setup& s, const std::string& cells, int band, int trim, double f_slowest, int nsel = kNsel);
 // Band and trim for the target; prints tune_band, tune_trim, tune_f_ghz, tune_lsb_pct
 TunePoint tune(const Setup& s, const std::string& cells);
-// The chain's code, checked and corrected on the whole core; prints tune_band, tune_trim, tune_f_ghz
-TunePoint tune_near_chain(const Setup& s, const std::string& cells);
+// The chain's code, checked and corrected on the whole core; prints tune_band, tune_trim, tune_f_ghz. The target
+// and the divider's N are the loop's (N x 250 MHz), 4 GHz and 16 unless given.
+TunePoint tune_near_chain(const Setup& s, const std::string& cells, double target = kTarget, int nsel = kNsel);
 
 }  // namespace sealock
