@@ -1,11 +1,13 @@
 sealock tuning chain: bias, trim DAC, band DAC and ring with its loads
-* Codes step within one run (codes.sp), and the supply may carry a ripple (params.sp). The injector loads the
+* Codes step within one run (codes.sp), and the supply may carry a ripple or a step (params.sp). The injector loads the
 * ring as in sl_core. The divider and the retain gate load CKDIV and CKBUF through copies of every device that
 * their clock drives (loads.sp), each with its channel tied to its own rail: the whole cells cost four times
 * the chain's CPU time, and their floating dynamic nodes stop the cold corners' operating point.
 .include corner.sp
 .include kit.sp
 .include cells.sp
+* no supply step unless params.sp sets one (a later .param replaces these)
+.param supply_step=0 supply_at=1
 .include params.sp
 .include codes.sp
 * The cold corners' operating point needs far more Newton iterations than the default 100
@@ -13,8 +15,9 @@ sealock tuning chain: bias, trim DAC, band DAC and ring with its loads
 * copy, and at ss_hot with the filter in at 1% over VDD even with 10 Gohm (a 1 us time constant on a fF node)
 .options method=trap itl1=5000 rshunt=1e9
 
-* supply, rippled from tripple on when ripple is not zero
-Vdd vdd 0 dc {vdd} sin({vdd} {ripple} {fripple} {tripple})
+* supply, rippled from tripple on when ripple is not zero, and stepped by supply_step at supply_at (100 ps edge)
+Vdd vdd vdd_step dc {vdd} sin({vdd} {ripple} {fripple} {tripple})
+Vdd_step vdd_step 0 PWL(0 0 {supply_at} 0 {supply_at+100p} {supply_step})
 
 * static pins through 1 kohm to a rail, as the logic on the same supply drives them
 Rbias_en vdd bias_en 1k

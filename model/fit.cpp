@@ -19,6 +19,7 @@ namespace {
 
 constexpr int kBands = 16;
 const char* kPtcPrefix = "ptc_corr_ps_";
+const char* kStepPrefix = "s_step_t";
 
 const std::vector<std::string> kScalars = {"vdd", "s_vdd", "beta", "ptc_zero_ps", "strobe_delay_ps",
                                            "sampler_balance_ps", "div_delay_ps", "ckdiv_lead_ps",
@@ -153,6 +154,26 @@ CornerFit fit_from_figures(const std::string& corner, const FitFigures& figures)
   optional("starve_tau_ns", fit.starve_tau_ns);
   if (!(fit.starve_tau_ns > 0 && fit.starve_tau_ns < 10000)) throw MeasureError("fit: starve_tau_ns out of range");
 
+  // Supply-step response: every s_step_t key, t from its name
+  std::vector<std::pair<double, double>> response;
+  for (const auto& [key, value] : figures) {
+    if (key.rfind(kStepPrefix, 0) != 0) continue;
+    double t_ns = 0;
+    if (!parse_number(key.substr(std::string(kStepPrefix).size()), t_ns) || t_ns < 0)
+      throw MeasureError("fit: garbled supply-step key " + key);
+    if (!(std::fabs(value) < 5)) throw MeasureError("fit: " + key + " out of range");
+    response.emplace_back(t_ns, value);
+    used.insert(key);
+  }
+  std::sort(response.begin(), response.end());
+  if (!response.empty() && (response.size() < 3 || response.front().first != 0))
+    throw MeasureError("fit: the supply-step response needs 3 points or more, one at t = 0");
+  for (size_t i = 0; i < response.size(); ++i) {
+    if (i > 0 && response[i].first == response[i - 1].first) throw MeasureError("fit: supply-step response repeats a time");
+    fit.s_step_t_ns.push_back(response[i].first);
+    fit.s_step.push_back(response[i].second);
+  }
+
   for (const auto& [key, value] : figures)
     if (!used.count(key)) throw MeasureError("fit: unknown key " + key);
   return fit;
@@ -163,7 +184,7 @@ FitFigures select_fit_figures(const FitFigures& figures) {
   for (const auto& [key, value] : figures) {
     bool known = std::find(kScalars.begin(), kScalars.end(), key) != kScalars.end() ||
                  std::find(kOptional.begin(), kOptional.end(), key) != kOptional.end() ||
-                 key.rfind(kPtcPrefix, 0) == 0;
+                 key.rfind(kPtcPrefix, 0) == 0 || key.rfind(kStepPrefix, 0) == 0;
     for (int band = 0; band < kBands && !known; ++band) {
       known = key == gain_key(band);
       for (int trim : CornerFit::kTrimPoints) known = known || key == table_key(band, trim);
@@ -193,6 +214,11 @@ FitFigures fit_figures(const CornerFit& fit) {
   figures["jitter_sigma_ps"] = fit.jitter_sigma_ps;
   figures["freq_noise_psd"] = fit.freq_noise_psd;
   figures["starve_tau_ns"] = fit.starve_tau_ns;
+  for (size_t i = 0; i < fit.s_step_t_ns.size(); ++i) {
+    std::ostringstream key;
+    key << kStepPrefix << fit.s_step_t_ns[i];
+    figures[key.str()] = fit.s_step[i];
+  }
   return figures;
 }
 

@@ -38,6 +38,11 @@ struct CornerFit {
   double jitter_sigma_ps = 0;     // phase-increment sigma per ring cycle, the ring's own devices
   double freq_noise_psd = 0;      // common frequency noise, one-sided white PSD of df/f, 1/Hz
 
+  // The chain's response to a supply step (bias, DACs and ring at the 4 GHz code, the starve-line filter in, a
+  // 100 ps edge): S_step(t) = (df/f)/(dV/V) at t ns after the edge starts, t ascending from 0; past the last point
+  // it holds the last, the DC value. Empty in a fit without it (a supply-step run then fails).
+  std::vector<double> s_step_t_ns, s_step;
+
   // Starve-line filter: with its bypass open the ring's frequency follows the codes through this pole.
   // The filter's writers set it from the circuit's R and C; without the key it is the plan's 160 ns.
   double starve_tau_ns = 160;
@@ -49,7 +54,8 @@ using FitFigures = std::map<std::string, double>;
 // Keys: vdd, f_ghz_b<band>_t<trim>, g_b<band>, s_vdd, ptc_corr_ps_m<theta> and ptc_corr_ps_p<theta>
 // (theta in ps, so ptc_corr_ps_m20 is theta = -20 ps), beta, ptc_zero_ps, strobe_delay_ps,
 // sampler_balance_ps, div_delay_ps, ckdiv_lead_ps, trim_kick_ps, and the optional restart_delay_ps,
-// jitter_sigma_ps, freq_noise_psd and starve_tau_ns. Throws MeasureError when a required key is missing or a value is
+// jitter_sigma_ps, freq_noise_psd, starve_tau_ns and the supply-step response s_step_t<ns> (t in ns, so
+// s_step_t12.5 is S_step 12.5 ns after the step; at least 3 points, one at t = 0). Throws MeasureError when a required key is missing or a value is
 // out of reason (a table not rising in trim, a curve without both signs out to 40 ps).
 CornerFit fit_from_figures(const std::string& corner, const FitFigures& figures);
 

@@ -2,6 +2,7 @@
 #include "model.hpp"
 
 #include "measure.hpp"
+#include "supply_step.hpp"
 
 #include "Vsl_ctrl.h"
 #include "verilated.h"
@@ -33,12 +34,15 @@ struct Outputs {
 
 // Ring phase in cycles. The free-running frequency relaxes from f_a at t_a toward the codes' f_t with the
 // starve-line filter's tau (tau 0: at once, the bypass closed):
-//   f(t) = [f_t + (f_a - f_t) exp(-(t - t_a) / tau)] (1 + S v(t) / VDD)
+//   f(t) = [f_t + (f_a - f_t) exp(-(t - t_a) / tau)] (1 + S v(t) / VDD + g(t))
 //   phase(t) = phase_a + f_t (t - t_a) + (f_a - f_t) tau (1 - exp(-(t - t_a) / tau)) + f_t (S / VDD) integral of v
-// The ripple term takes f_t: the difference is the trim's few LSB times the ripple's, below 1e-5.
+//              + f_t integral of g
+// with g(t) = (dV / VDD) S_step(t - t_s) a supply step's (supply_step.hpp). The ripple and step terms take f_t:
+// the difference is the trim's few LSB times theirs, below 1e-5.
 class Ring {
  public:
-  Ring(const CornerFit& fit, const Ripple& ripple) : fit_(fit), ripple_(ripple) {}
+  Ring(const CornerFit& fit, const Ripple& ripple, double step_v, double step_t)
+      : fit_(fit), ripple_(ripple), step_v_(step_v), step_t_(step_t) {}
 
   double ripple_v(double t) const {
     return ripple_.amplitude_v * std::sin(2 * M_PI * ripple_.freq_hz * t + ripple_.phase_rad);
@@ -58,10 +62,13 @@ class Ring {
 
   double phase(double t) const {
     double relax = tau_ > 0 ? (f_a_ - f_t_) * tau_ * (1 - std::exp(-(t - t_a_) / tau_)) : 0;
-    return phase_a_ + f_t_ * (t - t_a_) + relax + f_t_ * fit_.s_vdd / fit_.vdd * ripple_integral(t_a_, t);
+    return phase_a_ + f_t_ * (t - t_a_) + relax + f_t_ * fit_.s_vdd / fit_.vdd * ripple_integral(t_a_, t) +
+           f_t_ * supply_step_g_integral(fit_, step_v_, step_t_, t_a_, t);
   }
 
-  double frequency(double t) const { return base_frequency(t) * (1 + fit_.s_vdd * ripple_v(t) / fit_.vdd); }
+  double frequency(double t) const {
+    return base_frequency(t) * (1 + fit_.s_vdd * ripple_v(t) / fit_.vdd + supply_step_g(fit_, step_v_, step_t_, t));
+  }
 
   // Restart the integral at t toward a new frequency, through the pole tau (0: at once)
   void anchor(double t, double f_target, double tau) {
@@ -106,6 +113,7 @@ class Ring {
  private:
   const CornerFit& fit_;
   Ripple ripple_;
+  double step_v_ = 0, step_t_ = 0;
   double t_a_ = 0, phase_a_ = 0, f_a_ = 1, f_t_ = 1, tau_ = 0;
   long next_edge_ = 1;
   bool running_ = false;
@@ -128,7 +136,12 @@ struct Event {
 class Simulation {
  public:
   Simulation(const CornerFit& fit, const ModelOptions& options)
-      : fit_(fit), o_(options), ring_(fit, options.ripple), random_(options.seed) {
+      : fit_(fit),
+        o_(options),
+        ring_(fit, options.ripple, options.supply_step_v, supply_step_time(options.supply_step_cycle)),
+        random_(options.seed) {
+    if (o_.supply_step_v != 0 && (o_.supply_step_cycle < 0 || fit_.s_step.empty()))
+      throw MeasureError("model: a supply step needs its cycle and the fit's step response");
     if (o_.n < 2 || o_.n > 31) throw MeasureError("model: N out of range");
     if (o_.div_start < 0 || o_.div_start >= o_.n) throw MeasureError("model: divider start state out of range");
     // A sampler that balances at equal arrival decides at REFB, within its balance of a picosecond either way

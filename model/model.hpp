@@ -51,6 +51,8 @@ struct ModelOptions {
   int ref_step_cycle = -1;
   double ref_step2_ps = 0;    // and from ref_step2_cycle on this much more (a second step in the same run)
   int ref_step2_cycle = -1;
+  double supply_step_v = 0;   // VDD steps by this much with a 100 ps edge from supply_step_time(supply_step_cycle)
+  int supply_step_cycle = -1; // (model/supply_step.hpp), through the fit's measured step response
   int ref_stop_cycle = -1;    // REF stops: no edges in the cycles [ref_stop_cycle, ref_stop_cycle + ref_stop_cycles)
   int ref_stop_cycles = 0;
 
