@@ -98,7 +98,6 @@ SupplyStepRun model_supply_step(const CornerFit& fit, double dv, int after) {
     if (r.lol >= 0 && r.relock < 0 && c.locked && model_locked(run, k, std::min(k + 16, o.cycles), n)) r.relock = since;
     if (std::isfinite(c.phase_ps) && std::isfinite(before.phase_ps))
       r.phase_move_ps = std::max(r.phase_move_ps, std::fabs(c.phase_ps - before.phase_ps));
-    else r.phase_move_ps = std::numeric_limits<double>::infinity();
     r.trim_move = std::max(r.trim_move, std::abs(c.trim - before.trim));
   }
   r.held = r.slip < 0 && r.lol < 0 && model_locked(run, o.cycles - 16, o.cycles, n);

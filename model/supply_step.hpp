@@ -35,7 +35,7 @@ struct SupplyStepRun {
   int lol = -1;           // first cycle with LOL raised
   int retain = -1;        // first cycle with RETAIN high
   int relock = -1;        // first cycle after LOL with LOCKED and the lock test over the next 16
-  double phase_move_ps = 0;  // largest |DIV minus strobe| change from the cycle before the step
+  double phase_move_ps = 0;  // largest |DIV minus strobe| change from the cycle before the step (cycles with DIV)
   int trim_move = 0;      // the trim's largest move from its code before the step, codes
 };
 SupplyStepRun model_supply_step(const CornerFit& fit, double dv, int after = 600);

@@ -3,6 +3,8 @@
 #include "loop_fit.hpp"
 #include "measure.hpp"
 #include "model.hpp"
+#include "part_step.hpp"
+#include "supply_step.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -69,6 +71,114 @@ std::string edited_fit(const std::string& key, const std::string& with) {
   std::string path = "build/tests/fit_edited.txt";
   std::ofstream(path) << text;
   return path;
+}
+
+
+// The supply step (C9): the fit's step response, the model's ring through it, and the bench's table from edges
+void supply_step_tests() {
+  std::cout << "--- supply step" << std::endl;
+  CornerFit tt = read_fit(kCases + "fit_tt.txt");
+  check(tt.s_step.empty(), "a fit without s_step_t keys holds no step response");
+  CornerFit f = read_fit(edited_fit("beta", "beta = 0.68\ns_step_t0 = 0\ns_step_t1 = -0.5\ns_step_t2.5 = -0.3"));
+  check(f.s_step_t_ns == std::vector<double>({0, 1, 2.5}) && f.s_step == std::vector<double>({0, -0.5, -0.3}),
+        "s_step_t keys read as a table in ns");
+  write_fit("build/tests/fit_step.txt", f);
+  check(fit_figures(read_fit("build/tests/fit_step.txt")) == fit_figures(f), "the step response writes and reads back");
+  check(throws([] { read_fit(edited_fit("beta", "beta = 0.68\ns_step_t0 = 0\ns_step_t1 = -0.5")); }) &&
+            throws([] { read_fit(edited_fit("beta", "beta = 0.68\ns_step_t0.5 = 0\ns_step_t1 = -0.5\ns_step_t2 = -0.3")); }) &&
+            throws([] { read_fit(edited_fit("beta", "beta = 0.68\ns_step_t0 = 0\ns_step_t1 = -0.5\ns_step_tx = -0.3")); }) &&
+            throws([] { read_fit(edited_fit("beta", "beta = 0.68\ns_step_t0 = 0\ns_step_t1 = -0.5\ns_step_t2 = -9")); }),
+        "a step response of 2 points, without t = 0, with a garbled key or out of range fails");
+
+  // S_step linear between points, 0 before the step, the last (DC) value held after; g and its integral
+  check(supply_step_s(f, -1e-9) == 0 && near(supply_step_s(f, 0.5e-9), -0.25, 1e-12) &&
+            near(supply_step_s(f, 1.75e-9), -0.4, 1e-12) && near(supply_step_s(f, 1e-6), -0.3, 1e-12),
+        "S_step: 0 before, linear between points, DC held after");
+  double t_s = 10e-9, dv = 0.02;
+  check(near(supply_step_g(f, dv, t_s, t_s + 0.5e-9), dv / 0.7 * -0.25, 1e-15) && supply_step_g(f, 0, t_s, 20e-9) == 0,
+        "g = (dV / VDD) S_step(t - t_s)");
+  double sum = 0, h = 1e-12;
+  for (double t = 5e-9; t < 30e-9; t += h) sum += h * supply_step_g(f, dv, t_s, t + h / 2);
+  double area = supply_step_g_integral(f, dv, t_s, 5e-9, 30e-9);
+  check(near(area, sum, 1e-6 * std::fabs(sum)) &&
+            near(area, dv / 0.7 * (-0.25 * 1 + -0.4 * 1.5 + -0.3 * 17.5) * 1e-9, 1e-18),
+        "the integral of g matches its sum and the table's areas: " + std::to_string(area * 1e12) + " ps");
+  check(near(supply_step_g_integral(f, dv, t_s, 12e-9, 14e-9) + supply_step_g_integral(f, dv, t_s, 14e-9, 20e-9),
+             supply_step_g_integral(f, dv, t_s, 12e-9, 20e-9), 1e-20),
+        "the integral adds over adjacent spans");
+  check(supply_step_time(-1) > 1 && near(supply_step_time(3), 13e-9, 1e-18), "the step starts 1 ns after REF's fall");
+
+  // The model: a step without a response fails; a zero response changes nothing; before the step nothing moves
+  Codes codes = nearest_codes(tt, 4e9);
+  ModelOptions o;
+  o.band = codes.band;
+  o.trim = codes.trim;
+  o.preset_start = true;
+  o.cycles = 120;
+  o.supply_step_v = dv;
+  o.supply_step_cycle = 60;
+  check(throws([&] { run_model(tt, o); }), "a supply step on a fit without a step response fails");
+  CornerFit zero = read_fit(edited_fit("beta", "beta = 0.68\ns_step_t0 = 0\ns_step_t1 = 0\ns_step_t2 = 0"));
+  ModelOptions none = o;
+  none.supply_step_v = 0;
+  none.supply_step_cycle = -1;
+  ModelRun plain = run_model(zero, none), flat = run_model(zero, o);
+  bool same = plain.cycles.size() == flat.cycles.size();
+  for (size_t k = 0; same && k < plain.cycles.size(); ++k)
+    same = plain.cycles[k].phase_ps == flat.cycles[k].phase_ps || (std::isnan(plain.cycles[k].phase_ps) && std::isnan(flat.cycles[k].phase_ps));
+  check(same, "a step through a zero response leaves every cycle as it was");
+  CornerFit strong = read_fit(edited_fit("beta", "beta = 0.68\ns_step_t0 = -2\ns_step_t1 = -2\ns_step_t2 = -2"));
+  ModelRun moved = run_model(strong, o);
+  bool before = true, after = false;
+  for (int k = 0; k < 60; ++k)
+    before &= plain.cycles[k].phase_ps == moved.cycles[k].phase_ps || std::isnan(plain.cycles[k].phase_ps);
+  for (int k = 61; k < 70; ++k) after |= std::fabs(moved.cycles[k].phase_ps - plain.cycles[k].phase_ps) > 1;
+  check(before && after, "a step moves the phase from its cycle on and not before");
+
+  // A locked loop through a small and a large step: S = -0.05 holds lock; S = -4 (11% of frequency) slips
+  CornerFit small = read_fit(edited_fit("beta", "beta = 0.68\ns_step_t0 = 0\ns_step_t1 = -0.05\ns_step_t5 = -0.05"));
+  SupplyStepRun held = model_supply_step(small, 0.02, 300);
+  check(held.held && held.slip < 0 && held.lol < 0 && held.phase_move_ps < 10,
+        "a step of 0.14% of frequency holds lock, phase moving " + std::to_string(held.phase_move_ps) + " ps");
+  CornerFit big = read_fit(edited_fit("beta", "beta = 0.68\ns_step_t0 = 0\ns_step_t1 = -4\ns_step_t5 = -4"));
+  SupplyStepRun lost = model_supply_step(big, -0.02, 300);
+  check(!lost.held && lost.slip >= 0 && lost.slip < 5, "a step of 11% of frequency breaks lock within 5 cycles (slip in " +
+                                                          std::to_string(lost.slip) + ")");
+  std::ostringstream printed;
+  model_supply_steps(small, printed);
+  // Over 600 cycles today's sl_ctrl raises LOL on the small step's trim walk (its phase window) and relocks: that
+  // counts as flagged and relocked
+  check(printed.str().find("model_supply_p20mv_held = ") != std::string::npos &&
+            printed.str().find("model_supply_m20mv_relock_cycles = ") != std::string::npos &&
+            printed.str().find("model_supply_step_ok = 1") != std::string::npos,
+        "both steps printed, and the small one judged ok (held, or flagged and relocked)");
+  std::ostringstream broken;
+  check(!model_supply_steps(big, broken) && broken.str().find("model_supply_step_ok = 0") != std::string::npos,
+        "a step that slips and does not relock is judged not ok");
+
+  // The bench's table from two runs' edges: 250 ps periods, the stepped run's 0.5% shorter from the step on
+  // (S = 0.005 / ln(1 + 20 mV / 0.7 V) of a step), and the DC extension through the filter's pole
+  std::vector<double> ref, stepped;
+  double r = 0.02 / 0.7, step_at = 3e-9;
+  for (int i = 0; i < 120; ++i) ref.push_back(0.2e-9 + i * 250e-12);
+  double t = ref[0];
+  for (int i = 0; i < 120; ++i) {
+    stepped.push_back(t);
+    t += t < step_at ? 250e-12 : 250e-12 / 1.005;
+  }
+  StepTable table = step_response(ref, stepped, step_at, r, {0.5, 2, 20});
+  double s_expected = std::log(1.005) / std::log(1 + r);
+  check(table.t_ns.size() == 4 && table.s[0] == 0 && near(table.s[1], s_expected, 1e-9) && near(table.s[3], s_expected, 1e-9),
+        "step response from edges: " + std::to_string(table.s[1]));
+  std::vector<double> parted = stepped;
+  parted[2] += 1e-12;
+  check(throws([&] { step_response(ref, parted, step_at, r, {0.5}); }) &&
+            throws([&] { step_response(ref, stepped, step_at, r, {100}); }),
+        "runs that part before the step, or a point with no period, fail");
+  extend_to_dc(table, -0.1, 100);
+  check(table.t_ns.size() == 10 && near(table.t_ns[4], 70, 1e-12) && near(table.t_ns.back(), 820, 1e-12) &&
+            near(table.s[5], -0.1 + (s_expected + 0.1) * std::exp(-1), 1e-12) && table.s.back() == -0.1,
+        "the extension goes to the DC value through the filter's pole");
 }
 
 }  // namespace
@@ -728,6 +838,8 @@ int main() {
     renamed.replace(renamed.find("d4"), 2, "d5");
     check(throws([&] { held_start(renamed, true); }), "a net to hold that the cell no longer has fails");
   }
+
+  supply_step_tests();
 
   std::cout << passed << " passed, " << failed << " failed" << std::endl;
   return failed == 0 ? 0 : 1;

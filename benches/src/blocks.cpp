@@ -11,6 +11,7 @@
 #include "part_align.hpp"
 #include "part_chain.hpp"
 #include "part_div.hpp"
+#include "part_step.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -114,6 +115,8 @@ int run_blocks(const Setup& s) {
     std::cout << "model_dj_plan_ps = 4.5\n";
     // The tracking filter's pull-in from 8 and 16 codes off, on this corner's fit
     for (int offset : {-16, -8, 8, 16}) model_offset_run(fit, offset);
+    // The chain's response to a 20 mV supply step at this fit's code, then the model's +-20 mV steps (C9)
+    supply_step_blocks(s, cells, fit);
   });
 
   std::cout << "cpu_min = " << child_cpu_minutes() - cpu << "\n";
