@@ -100,7 +100,8 @@ SupplyStepRun model_supply_step(const CornerFit& fit, double dv, int after) {
       r.phase_move_ps = std::max(r.phase_move_ps, std::fabs(c.phase_ps - before.phase_ps));
     r.trim_move = std::max(r.trim_move, std::abs(c.trim - before.trim));
   }
-  r.held = r.slip < 0 && r.lol < 0 && model_locked(run, o.cycles - 16, o.cycles, n);
+  r.phase_held = r.slip < 0 && model_locked(run, o.cycles - 16, o.cycles, n);
+  r.held = r.phase_held && r.lol < 0;
   return r;
 }
 
@@ -112,6 +113,7 @@ bool model_supply_steps(const CornerFit& fit, std::ostream& out) {
     std::string x = std::string("model_supply_") + (dv > 0 ? "p" : "m") + "20mv_";
     bool flagged = r.lol >= 0 && (r.slip < 0 || r.lol - r.slip <= 32) && r.retain >= 0 && r.relock >= 0;
     out << x << "held = " << (r.held ? 1 : 0) << "\n"
+        << x << "phase_held = " << (r.phase_held ? 1 : 0) << "\n"
         << x << "step_cycle = " << r.step_cycle << "\n"
         << x << "slip_cycles = " << r.slip << "\n"
         << x << "lol_cycles = " << r.lol << "\n"

@@ -31,6 +31,7 @@ struct SupplyStepRun {
   double step_mv = 0;
   int step_cycle = -1;
   bool held = false;
+  bool phase_held = false;  // no slip and the lock test over the last 16 cycles, whatever LOL says
   int slip = -1;          // first REF period after the step without N ring edges
   int lol = -1;           // first cycle with LOL raised
   int retain = -1;        // first cycle with RETAIN high
@@ -40,7 +41,7 @@ struct SupplyStepRun {
 };
 SupplyStepRun model_supply_step(const CornerFit& fit, double dv, int after = 600);
 
-// +20 and -20 mV, each printed as model_supply_<p|m>20mv_held, _slip_cycles, _lol_cycles, _retain_cycles,
+// +20 and -20 mV, each printed as model_supply_<p|m>20mv_held, _phase_held, _slip_cycles, _lol_cycles, _retain_cycles,
 // _relock_cycles (cycles from the step, -1 for none), _lol_after_slip_cycles, _phase_move_ps and _trim_move_codes,
 // then model_supply_step_ok: 1 when each step held lock, or broke it and was flagged (LOL within 32 cycles of the
 // slip), held RETAIN and relocked. Returns that.

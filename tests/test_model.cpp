@@ -156,25 +156,24 @@ void supply_step_tests() {
   check(!model_supply_steps(big, broken) && broken.str().find("model_supply_step_ok = 0") != std::string::npos,
         "a step that slips and does not relock is judged not ok");
 
-  // The bench's table from two runs' edges: 250 ps periods, the stepped run's 0.5% shorter from the step on
-  // (S = 0.005 / ln(1 + 20 mV / 0.7 V) of a step), and the DC extension through the filter's pole
-  std::vector<double> ref, stepped;
+  // The bench's table from one run's edges: 250 ps periods, 0.5% shorter from the step on (S = 0.005 /
+  // ln(1 + 20 mV / 0.7 V) of a step), and the DC extension through the filter's pole
+  std::vector<double> stepped;
   double r = 0.02 / 0.7, step_at = 3e-9;
-  for (int i = 0; i < 120; ++i) ref.push_back(0.2e-9 + i * 250e-12);
-  double t = ref[0];
+  double t = 0.2e-9;
   for (int i = 0; i < 120; ++i) {
     stepped.push_back(t);
     t += t < step_at ? 250e-12 : 250e-12 / 1.005;
   }
-  StepTable table = step_response(ref, stepped, step_at, r, {0.5, 2, 20});
+  StepTable table = step_response(stepped, step_at, r, {0.5, 2, 20});
   double s_expected = std::log(1.005) / std::log(1 + r);
   check(table.t_ns.size() == 4 && table.s[0] == 0 && near(table.s[1], s_expected, 1e-9) && near(table.s[3], s_expected, 1e-9),
         "step response from edges: " + std::to_string(table.s[1]));
-  std::vector<double> parted = stepped;
-  parted[2] += 1e-12;
-  check(throws([&] { step_response(ref, parted, step_at, r, {0.5}); }) &&
-            throws([&] { step_response(ref, stepped, step_at, r, {100}); }),
-        "runs that part before the step, or a point with no period, fail");
+  check(near(mean_period(stepped, 0, 2.9e-9), 250e-12, 1e-18) && throws([&] { mean_period(stepped, 1e-9, 1.5e-9); }),
+        "the mean period of a window, and fewer than 3 periods fail");
+  check(throws([&] { step_response(stepped, 0.9e-9, r, {0.5}); }) &&
+            throws([&] { step_response(stepped, step_at, r, {100}); }),
+        "too few periods before the step, or a point with no period, fail");
   extend_to_dc(table, -0.1, 100);
   check(table.t_ns.size() == 10 && near(table.t_ns[4], 70, 1e-12) && near(table.t_ns.back(), 820, 1e-12) &&
             near(table.s[5], -0.1 + (s_expected + 0.1) * std::exp(-1), 1e-12) && table.s.back() == -0.1,

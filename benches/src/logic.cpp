@@ -17,7 +17,7 @@ namespace sealock {
 
 const std::vector<std::string> kLogicKinds = {"start_states", "edge",   "outside", "band_write", "n_write",
                                               "bad_n",        "rail",   "pause",   "ref_stop",   "retain_track",
-                                              "resume",       "trim_write", "ref_step"};
+                                              "resume",       "trim_write", "ref_step",   "supply_step"};
 
 namespace {
 
@@ -221,6 +221,43 @@ int lock_cycle_of(const CornerFit& fit, ModelOptions o, Verdict& v) {
 }
 
 double target_hz(int n) { return n * kRefHz; }
+
+// A supply step in lock (C9) through a step response the case gives: S_step rising linearly from 0 to s over
+// settle_ns (the bias chain's settling; the review's tt loop run moved the ring's period 1.4% for -20 mV over
+// about 12 REF cycles, S about -0.5), then held. A step that breaks lock (a REF period without N ring edges) must
+// be flagged: LOL within `within` cycles of the slip, RETAIN high at it, and the loop locked again by the end.
+// A step that does not break lock must leave LOL low.
+Verdict supply_step_case(const CornerFit& base, const LogicCase& c, int n, int ctrl) {
+  Verdict v;
+  CornerFit fit = base;
+  fit.s_step_t_ns = {0, c.number("settle_ns"), c.number("settle_ns") * 2};
+  fit.s_step = {0, c.number("s"), c.number("s")};
+  ModelOptions o = start_options(n, ctrl, 0);
+  int lock = lock_cycle_of(fit, o, v);
+  if (lock < 0) return v;
+  int at = lock + static_cast<int>(c.number("after", 400)), within = static_cast<int>(c.number("within", 32));
+  o.supply_step_v = c.number("step_mv") * 1e-3;
+  o.supply_step_cycle = at;
+  o.cycles = at + static_cast<int>(c.number("cycles", 3000));
+  ModelRun run = run_model(fit, o);
+  v.add(sequence_errors(run));
+  v.expect(run.cycles[at - 1].locked, "not locked before the step");
+  int slip = first_cycle(run, at, [n](const CycleRecord& r) { return r.ring_edges != n; });
+  int lost = first_cycle(run, at, [](const CycleRecord& r) { return r.lol; });
+  if (c.text("expect", "lost") == "lost") {
+    v.expect(slip > 0, "the step did not break lock (no REF period without " + std::to_string(n) + " ring edges)");
+    v.expect(lost > 0 && slip > 0 && lost - slip <= within,
+             lost < 0 ? "LOL never raised" : "LOL " + std::to_string(lost - slip) + " cycles after the slip, not within " + std::to_string(within));
+    if (lost > 0) v.expect(run.cycles[lost].retain, "RETAIN low at the loss of lock");
+    v.note = "slip " + std::to_string(slip - at) + " cycles after the step, LOL " +
+             (lost < 0 ? std::string("never") : std::to_string(lost - at) + " cycles after it");
+  } else {
+    v.expect(slip < 0 && lost < 0, "lock lost through a step that should hold");
+    v.note = "lock held through the step";
+  }
+  v.add(lock_errors(run, n));
+  return v;
+}
 
 Verdict run_case(const CornerFit& base, const LogicCase& c) {
   Verdict v;
@@ -427,6 +464,8 @@ Verdict run_case(const CornerFit& base, const LogicCase& c) {
     v.add(lock_errors(run, n));
     return v;
   }
+
+  if (c.kind == "supply_step") return supply_step_case(base, c, n, ctrl);
 
   if (c.kind == "ref_step") {
     // REF steps once in lock. A step past half a ring period moves the injection onto the ring's neighbouring

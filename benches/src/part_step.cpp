@@ -17,11 +17,12 @@ namespace {
 
 constexpr double kStep = 20e-3;       // V, the review's step (C9)
 constexpr double kStepAt = 3e-9;      // the step's edge starts 3 ns in: the ring runs from 0.2 ns, settled by 2 ns
-constexpr double kStop = 28e-9;       // 25 ns of response: past the bias chain's settling (about 12 REF cycles in
-                                      // the review's loop run, and 8 ns is 1 / (2 pi 20 MHz))
-constexpr double kDcFrom = 2.5e-9, kDcTo = 5e-9;  // the DC pair's window, as the supply bench's
+constexpr double kStop = 18.5e-9;     // 15 ns of response, past 8 ns, 1 / (2 pi 20 MHz): at tt the fast part is
+                                      // within 0.002 of its end by 14 ns (a first run to 28 ns); the filter's pole
+                                      // takes it on to DC (extend_to_dc)
+constexpr double kDcFrom = 2.5e-9, kDcTo = 5e-9;  // the DC run's window, as the supply bench's
 // Table points (ns after the step), each the mean over a window of max(0.3, 0.2 t), at most 2 ns
-const std::vector<double> kPoints = {0.25, 0.5, 1, 1.5, 2, 3, 4, 5, 6, 8, 10, 12, 14, 16, 18, 20, 22, 24};
+const std::vector<double> kPoints = {0.25, 0.5, 1, 1.5, 2, 3, 4, 5, 6, 8, 10, 12, 14};
 
 std::string key_ns(double t_ns) {
   std::ostringstream k;
@@ -79,13 +80,21 @@ std::vector<double> chain_falls(const Setup& s, const std::string& cells, const 
 
 }  // namespace
 
-StepTable step_response(const std::vector<double>& falls_ref, const std::vector<double>& falls_step, double t_step,
-                        double relative_step, const std::vector<double>& points_ns) {
-  size_t n = std::min(falls_ref.size(), falls_step.size());
-  if (n < 10) throw MeasureError("supply step: too few ring edges");
-  for (size_t i = 0; i < n && falls_ref[i] < t_step; ++i)
-    if (std::fabs(falls_ref[i] - falls_step[i]) > 0.5e-12)
-      throw MeasureError("supply step: the two runs part before the step");
+double mean_period(const std::vector<double>& falls, double t0, double t1) {
+  double sum = 0;
+  int count = 0;
+  for (size_t i = 0; i + 1 < falls.size(); ++i)
+    if (falls[i] >= t0 && falls[i + 1] <= t1) {
+      sum += falls[i + 1] - falls[i];
+      ++count;
+    }
+  if (count < 3) throw MeasureError("supply step: fewer than 3 ring periods in a window");
+  return sum / count;
+}
+
+StepTable step_response(const std::vector<double>& falls, double t_step, double relative_step,
+                        const std::vector<double>& points_ns) {
+  double before = mean_period(falls, t_step - 1.5e-9, t_step - 0.3e-9);
   double log_step = std::log(1 + relative_step);
   StepTable table;
   table.t_ns.push_back(0);
@@ -94,11 +103,10 @@ StepTable step_response(const std::vector<double>& falls_ref, const std::vector<
     double half = 0.5 * std::min(std::max(0.3, 0.2 * c), 2.0);
     double sum = 0;
     int count = 0;
-    for (size_t i = 0; i + 1 < n; ++i) {
-      double middle = (0.5 * (falls_step[i] + falls_step[i + 1]) - t_step) * 1e9;
+    for (size_t i = 0; i + 1 < falls.size(); ++i) {
+      double middle = (0.5 * (falls[i] + falls[i + 1]) - t_step) * 1e9;
       if (middle < c - half || middle > c + half) continue;
-      double p_ref = falls_ref[i + 1] - falls_ref[i], p_step = falls_step[i + 1] - falls_step[i];
-      sum += std::log(p_ref / p_step) / log_step;
+      sum += std::log(before / (falls[i + 1] - falls[i])) / log_step;
       ++count;
     }
     if (count == 0) throw MeasureError("supply step: no ring period about " + std::to_string(c) + " ns after the step");
@@ -124,14 +132,14 @@ void supply_step_blocks(const Setup& s, const std::string& cells, const CornerFi
   Codes code = nearest_codes(fit, kTarget);
   double f = fit_frequency(fit, code.band, code.trim);
   std::cout << "supply_step_band = " << code.band << "\n" << "supply_step_trim = " << code.trim << "\n";
-  auto ref = chain_falls(s, cells, s.dir + "/supply_step_ref", code.band, code.trim, 0, 0, kStop, f);
   auto stepped = chain_falls(s, cells, s.dir + "/supply_step_p20", code.band, code.trim, 0, kStep, kStop, f);
   auto dc = chain_falls(s, cells, s.dir + "/supply_step_dc", code.band, code.trim, kStep, 0, kDcTo, f);
   double relative = kStep / fit.vdd;
-  StepTable table = step_response(ref, stepped, kStepAt, relative, kPoints);
+  StepTable table = step_response(stepped, kStepAt, relative, kPoints);
 
-  // S at DC: the run at VDD + 20 mV from its own operating point against the unstepped run, over the same window
-  double s_dc = std::log(fit_period(ref, kDcFrom, kDcTo) / fit_period(dc, kDcFrom, kDcTo)) / std::log(1 + relative);
+  // S at DC: the run at VDD + 20 mV from its own operating point against the stepped run before its step
+  double s_dc = std::log(mean_period(stepped, kStepAt - 1.5e-9, kStepAt - 0.3e-9) / mean_period(dc, kDcFrom, kDcTo)) /
+                std::log(1 + relative);
   FilterValues filter = filter_values(cells, read_text(s.header));
   double tau_ns = filter.r * filter.c * 1e9;
   for (size_t i = 1; i < table.t_ns.size(); ++i)
