@@ -13,8 +13,8 @@ moves it through the measured sensitivity.
 
 | quantity | model |
 |---|---|
-| ring frequency | f = f0(t) (1 + S v(t) / VDD), with v(t) the supply ripple; f0 is f(band, trim) at once while sl_ctrl's FILT is low (the starve-line filter bypassed), and follows it through the filter's pole while FILT is high: f0(t) = f_code + (f0(t_a) - f_code) exp(-(t - t_a) / tau) from each change at t_a |
-| ring phase | phase(t) = phase(t_a) + f_code (t - t_a) + (f0(t_a) - f_code) tau (1 - exp(-(t - t_a) / tau)) + f_code (S / VDD) integral of v |
+| ring frequency | f = f0(t) (1 + S v(t) / VDD + g(t)), with v(t) the supply ripple and g(t) = (dV / VDD) S_step(t - t_s) a supply step of dV at t_s (below); f0 is f(band, trim) at once while sl_ctrl's FILT is low (the starve-line filter bypassed), and follows it through the filter's pole while FILT is high: f0(t) = f_code + (f0(t_a) - f_code) exp(-(t - t_a) / tau) from each change at t_a |
+| ring phase | phase(t) = phase(t_a) + f_code (t - t_a) + (f0(t_a) - f_code) tau (1 - exp(-(t - t_a) / tau)) + f_code (S / VDD) integral of v + f_code integral of g |
 | ring edge | the time at which the integral of f reaches the next whole cycle (CKDIV's rise) |
 | injection | on each rising REF edge with INJ_EN high, theta = t(REFB) + zero - t(NINJ), and the ring's phase is retarded by PTC(theta) |
 | divider | an integer count of ring edges from any start state; DIV high for the first N/2 counts, DIV_DELAY after the edge |
@@ -60,6 +60,26 @@ does not rise with trim, or a transfer curve that does not correct toward the in
 | jitter_sigma_ps | phase-increment sigma per ring cycle (optional) |
 | freq_noise_psd | common frequency noise, one-sided white PSD of df/f in 1/Hz (optional) |
 | starve_tau_ns | the starve-line filter's time constant, R x C of the circuit (optional, 160 ns without it) |
+| s_step_t<ns> | the chain's supply-step response S_step = (df/f)/(dV/V) at t ns after a step's edge starts (optional; at least 3 points, one at t = 0) |
+
+## Supply step (C9)
+
+A supply step moves VDD by dV with a 100 ps edge while the loop runs (model/supply_step.cpp). The ring's
+frequency follows the chain's measured response, g(t) = (dV / VDD) S_step(t - t_s): 0 before the step, linear
+between the table's points, its last point (the DC value) held after. The table comes from the blocks bench's
+supply-step part (benches/src/part_step.cpp) at the fit's 4 GHz code: one transient of bias, trim DAC, band DAC
+and ring with the starve-line filter in, its supply stepped +20 mV 3 ns in, each ring period after the step
+against the mean period before it, to 14 ns after the step (8 ns is 1 / (2 pi 20 MHz)); S at DC from a run at
+VDD + 20 mV from its own operating point; between the two, the filter's pole (R x C from sl_fsdac) takes the
+response on to DC. The -20 mV step takes the same table (the chain linear over +-20 mV). The injection's whole
+transfer curve is the fit's, from the alignment part.
+
+`model_supply_steps` runs each step at N = 16 from the 4 GHz codes on the resume path (CTRL 0x31, as the
+transistor loop's fixture), no noise: the loop locks, the step comes 200 cycles after LOCKED (the filter in and
+settled), and 600 cycles follow. It prints, for p20mv and m20mv, held (no slip, LOL never raised, and the lock
+test over the last 16 cycles), phase_held (the same without LOL), the cycles from the step to the slip, LOL,
+RETAIN and relock (-1 for none), and model_supply_step_ok: 1 when each step held lock, or raised LOL within 32
+cycles of any slip, held RETAIN and relocked.
 
 ## Figures
 
