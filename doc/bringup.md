@@ -54,3 +54,20 @@ Notes on the steps:
   corrected to trim 80 on the whole core at 3.9992 GHz). Its run is `signoff sim signoff/sealock.toml loop
   --corner tt`: locked, pull +0.13 ps a period, theta -15.4 ps, 0.348 mW, 9.2 CPU minutes for the 28 cycles and
   10.8 for the bench, with other runs sharing the machine.
+
+## Other N and a supply step (issue 14, C9 and C10)
+
+`make loop N=10` and `make loop N=18` run the loop bench at N x 250 MHz (`sealock-bench loop --param n=N`): the
+tuning from the chain's code to the target, the step fit, and the same 22 REF cycles with the +20 ps step at
+cycle 6 and back at cycle 14. Both at tt, at commit b63c03f, each alone on one ngspice thread with other runs
+sharing the machine:
+
+| N | target (GHz) | chain code | tuned band, trim (GHz) | locked | lock-window DIV-REFB max (ps) | SPE (ps) | theta (ps) | pull (ps a period) | trim start to end | DJ (ps) | duty (%) | power (mW) | settle / peak err (%) | loop / bench CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 10 | 2.5 | 3, 96 | 3, 109 (2.50098) | 1 | 2.61 | -0.54 | -9.47 | -6.46 | 109 to 107 | 1.24 | 51.25 | 0.281 | 35.9 / 26.8 | 5.8 / 9.0 |
+| 18 | 4.5 | 11, 200 | 11, 195 (4.49985) | 1 | 3.96 | +0.46 | -11.70 | -1.65 | 195 to 194 | 2.08 | 51.15 | 0.403 | 13.7 / 15.6 | 10.6 / 12.9 |
+
+Both lock. At N = 10 the injection still retards the ring by 6.46 ps a period where the sampler balances (the
+plan's P5 allows 1.5 ps; at N = 16 the loop bench's figure is -2.08 ps at tt), so the alignment at N = 10 is
+not yet where C10 asks; at N = 18 the pull is -1.65 ps. The model's step against the transistor run's misses by
+more at N = 10 (the -20 ps step's decay 0.97 cycles on transistors against 0.63 in the model).
