@@ -71,3 +71,19 @@ Both lock. At N = 10 the injection still retards the ring by 6.46 ps a period wh
 plan's P5 allows 1.5 ps; at N = 16 the loop bench's figure is -2.08 ps at tt), so the alignment at N = 10 is
 not yet where C10 asks; at N = 18 the pull is -1.65 ps. The model's step against the transistor run's misses by
 more at N = 10 (the -20 ps step's decay 0.97 cycles on transistors against 0.63 in the model).
+
+`make supply-step` (STEP_MV = -20 unless given) runs the loop bench at N = 16 with no REF step and the core's
+supply (sl_core's VDD, not the bench cells') stepped by STEP_MV with a 100 ps edge 1 ns after REF's rise of cycle
+12 of 32 (`sealock-bench loop --param supply_step_mv=MV`), and prints whether lock held: no REF period without 16
+ring edges after the step and, over the last 8 cycles, DIV within 10 ps of REFB with EARLY both ways. Each cycle's
+DIV minus REFB, ring count, EARLY, trim, LOCKED, LOL and RETAIN go to build/supply-step/tt_MVmv/loop/trace.txt.
+In these 32 cycles sl_ctrl runs on the resume path and never asserts LOCKED (its lock test takes four 8-cycle
+windows and a 64-cycle count), so it cannot raise LOL here; the model's supply step and the logic case
+supply_step cover the flag.
+
+-20 mV at tt, commit e74d006 (`make supply-step`, 15.9 CPU minutes for the bench, 14.3 for the 32 cycles): no
+slip (16 ring edges in every REF period); DIV minus REFB went from +0.9 ps at the step to +9.0 ps two cycles
+later, back through 0 at cycle 21 and to -3.5 ps at the end, while the trim walked 58, 59, 61 and back to 59;
+EARLY stayed 1 over the last 8 cycles as the trim was still coming back, so the bench's lock test over them
+fails (supply_lock_held = 0) with the phase within 9 ps of REFB throughout. LOCKED, LOL stayed 0 and RETAIN low.
+The review's run of the same step (C9, the cells before issue 14) slipped a whole stage by 9 cycles after it.
