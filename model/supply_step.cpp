@@ -106,7 +106,7 @@ SupplyStepRun model_supply_step(const CornerFit& fit, double dv, int after) {
 }
 
 bool model_supply_steps(const CornerFit& fit, std::ostream& out) {
-  const int after = 600;
+  const int after = 2000;
   bool ok = true;
   for (double dv : {20e-3, -20e-3}) {
     SupplyStepRun r = model_supply_step(fit, dv, after);

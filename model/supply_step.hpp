@@ -24,7 +24,8 @@ double supply_step_g_integral(const CornerFit& fit, double dv, double t_s, doubl
 
 // One supply step while locked, at N = 16 from the 4 GHz codes on the resume path (CTRL as the transistor
 // loop's fixture sets it, no noise): the loop locks, the step comes 200 cycles after sl_ctrl asserts LOCKED
-// (the filter in and settled), and the run goes on for `after` cycles. Lock held means N ring edges in every
+// (the filter in and settled), and the run goes on for `after` cycles (2000: room for a relock by a whole search
+// after an LOL raised by the phase window 300 to 550 cycles after the step). Lock held means N ring edges in every
 // REF period after the step, LOL never raised, and the model's lock test passing over the last 16 cycles.
 // Cycles are counted from the step; -1 where there is none.
 struct SupplyStepRun {
@@ -39,7 +40,7 @@ struct SupplyStepRun {
   double phase_move_ps = 0;  // largest |DIV minus strobe| change from the cycle before the step (cycles with DIV)
   int trim_move = 0;      // the trim's largest move from its code before the step, codes
 };
-SupplyStepRun model_supply_step(const CornerFit& fit, double dv, int after = 600);
+SupplyStepRun model_supply_step(const CornerFit& fit, double dv, int after = 2000);
 
 // +20 and -20 mV, each printed as model_supply_<p|m>20mv_held, _phase_held, _slip_cycles, _lol_cycles, _retain_cycles,
 // _relock_cycles (cycles from the step, -1 for none), _lol_after_slip_cycles, _phase_move_ps and _trim_move_codes,

@@ -1,6 +1,7 @@
 // sealock-bench model: the loop model's figures from a corner fit
 #include "commands.hpp"
 #include "model.hpp"
+#include "supply_step.hpp"
 
 #include <sys/resource.h>
 
@@ -44,6 +45,8 @@ int run_model_bench(const Setup& s) {
   part("relock after a pause", [&] { model_relock_cycles(fit); });
   part("100,000 cycles settled with noise, and the nominal DJ", [&] { model_long_run(fit); });
   part("supply ripple, 5 mV at 20 MHz", [&] { model_sij_pp_ps(fit); });
+  // Needs the chain's step response in the fit (the blocks bench's fit_supply_step.txt); fails without it
+  part("supply steps of +20 and -20 mV", [&] { model_supply_steps(fit, std::cout); });
   for (double step : {20.0, -20.0}) {
     part((step > 0 ? "+" : "") + std::to_string(static_cast<int>(step)) + " ps REF step", [&] {
       Codes codes = nearest_codes(fit, kTarget);

@@ -150,8 +150,10 @@ void supply_step_blocks(const Setup& s, const std::string& cells, const CornerFi
   CornerFit stepped_fit = fit;
   stepped_fit.s_step_t_ns = table.t_ns;
   stepped_fit.s_step = table.s;
+  write_fit(s.dir + "/fit_supply_step.txt", stepped_fit);
   std::cout << "cpu_min_supply_step = " << child_cpu_minutes() - cpu << "\n";
-  std::cout << "figures below from the loop model on the fit with the supply-step response above\n";
+  std::cout << "figures below from the loop model on the fit with the supply-step response above, " << s.dir
+            << "/fit_supply_step.txt\n";
   model_supply_steps(stepped_fit, std::cout);
 }
 
