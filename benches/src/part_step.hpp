@@ -30,8 +30,8 @@ void extend_to_dc(StepTable& table, double s_dc, double tau_ns);
 // The blocks bench's supply-step part (C9): at the fit's 4 GHz code, the chain (bias, DACs, ring, the
 // starve-line filter in) with its supply stepped +20 mV (100 ps edge) 3 ns into the run, to 18.5 ns; S at DC
 // from a run at VDD + 20 mV from its own operating point against the stepped run's periods before the step; the
-// table into the fit;
-// then the model's +20 and -20 mV steps while locked (model_supply_steps). Prints the table as
+// table into the fit (written to fit_supply_step.txt in the run folder); then the model's +20 and -20 mV steps
+// while locked (model_supply_steps). Prints the table as
 // supply_step_s_t<ns>, supply_step_s_dc, supply_step_tau_ns and cpu_min_supply_step, then the model's figures.
 void supply_step_blocks(const Setup& s, const std::string& cells, const CornerFit& fit);
 
