@@ -76,10 +76,10 @@ transfer curve is the fit's, from the alignment part.
 
 `model_supply_steps` runs each step at N = 16 from the 4 GHz codes on the resume path (CTRL 0x31, as the
 transistor loop's fixture), no noise: the loop locks, the step comes 200 cycles after LOCKED (the filter in and
-settled), and 2000 cycles follow (room for a relock by a whole search). It prints, for p20mv and m20mv, held (no slip, LOL never raised, and the lock
-test over the last 16 cycles), phase_held (the same without LOL), the cycles from the step to the slip, LOL,
-RETAIN and relock (-1 for none), and model_supply_step_ok: 1 when each step held lock, or raised LOL within 32
-cycles of any slip, held RETAIN and relocked.
+settled), and 2000 cycles follow (room for a relock by a whole search). It prints, for p20mv and m20mv, held (no
+slip, LOL never raised, and the lock test over the last 16 cycles), phase_held (the same without LOL), the cycles
+from the step to the slip, LOL, RETAIN and relock (-1 for none), and model_supply_step_ok: 1 when each step held
+lock, or raised LOL within 32 cycles of any slip, held RETAIN and relocked.
 
 ## Figures
 
