@@ -87,3 +87,11 @@ later, back through 0 at cycle 21 and to -3.5 ps at the end, while the trim walk
 EARLY stayed 1 over the last 8 cycles as the trim was still coming back, so the bench's lock test over them
 fails (supply_lock_held = 0) with the phase within 9 ps of REFB throughout. LOCKED, LOL stayed 0 and RETAIN low.
 The review's run of the same step (C9, the cells before issue 14) slipped a whole stage by 9 cycles after it.
+
++20 mV at tt, commit e74d006 (`make supply-step STEP_MV=20`, 17.2 CPU minutes for the bench, 15.7 for the 32
+cycles): no slip; DIV minus REFB went from +0.9 ps at the step to -7.1 ps three cycles later, back through 0 at
+cycle 21 and to +3.6 ps at the end, the trim 58, 59, 58 and 59; EARLY stayed 0 over the last 8 cycles, so the
+lock test over them fails (supply_lock_held = 0) with the phase within 8 ps of REFB throughout. LOCKED and LOL
+stayed 0, RETAIN low. Both steps hold the ring in the injection on the present cells; whether sl_ctrl's tracking
+then settles without raising LOL is the model's question (doc/model.md, supply step), as 32 cycles do not reach
+its lock.
