@@ -53,6 +53,8 @@ struct ModelOptions {
   int ref_step2_cycle = -1;
   bool ref_rises_first = false;  // REF starts low, so cycle 0's fall, before its first rise, clocks nothing (the
                                  // transistor loop bench's REF: sl_ctrl's first REF clock follows REFB's first rise)
+  double supply_step_v = 0;   // VDD steps by this much with a 100 ps edge from supply_step_time(supply_step_cycle)
+  int supply_step_cycle = -1; // (model/supply_step.hpp), through the fit's measured step response
   int ref_stop_cycle = -1;    // REF stops: no edges in the cycles [ref_stop_cycle, ref_stop_cycle + ref_stop_cycles)
   int ref_stop_cycles = 0;
 

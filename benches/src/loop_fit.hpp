@@ -84,10 +84,11 @@ StepComparison compare_with_model(const CornerFit& fit, const TunePoint& tp, con
 // When model_run is given, the model's run is left there (its phases and cycle records) for a trace.
 StepComparison compare_steps_with_model(const CornerFit& fit, const TunePoint& tp,
                                         const std::vector<double>& transistor_ps, int up, int back, double step_ps,
-                                        std::ostream& out, StepResponse* model_run = nullptr);
+                                        std::ostream& out, int nsel = kNsel, StepResponse* model_run = nullptr);
 
-// The bench's runs: the injector's curve on the whole core at the tuned code, from the tuning run's free edges
-CoreCurve core_curve(const Setup& s, const std::string& cells, const TunePoint& tp);
+// The bench's runs: the injector's curve on the whole core at the tuned code and the divider's N, from the tuning
+// run's free edges
+CoreCurve core_curve(const Setup& s, const std::string& cells, const TunePoint& tp, int nsel = kNsel);
 // The edges of that run's recorded waveforms (its folder's tune.txt), read at vdd / 2
 CoreEdges read_core_edges(const std::string& folder, double vdd);
 // The injection run's first free NINJ edge taken for the period (the ring has settled from its release)

@@ -109,7 +109,7 @@ int run_loop_model(const Setup& s) {
   bool compared = true;
   try {
     StepComparison both = compare_steps_with_model(fit, tp, transistor_ps, plan.up, plan.back, plan.step * 1e12,
-                                                   std::cout, &model);
+                                                   std::cout, kNsel, &model);
     std::cout << "settle_err_signed_pct = " << both.settle_err_pct << "\n"
               << "peak_err_signed_pct = " << both.peak_err_pct << "\n"
               << "settle_err_pct = " << std::fabs(both.settle_err_pct) << "\n"

@@ -54,3 +54,44 @@ Notes on the steps:
   corrected to trim 80 on the whole core at 3.9992 GHz). Its run is `signoff sim signoff/sealock.toml loop
   --corner tt`: locked, pull +0.13 ps a period, theta -15.4 ps, 0.348 mW, 9.2 CPU minutes for the 28 cycles and
   10.8 for the bench, with other runs sharing the machine.
+
+## Other N and a supply step (issue 14, C9 and C10)
+
+`make loop N=10` and `make loop N=18` run the loop bench at N x 250 MHz (`sealock-bench loop --param n=N`): the
+tuning from the chain's code to the target, the step fit, and the same 22 REF cycles with the +20 ps step at
+cycle 6 and back at cycle 14. Both at tt, at commit b63c03f, each alone on one ngspice thread with other runs
+sharing the machine:
+
+| N | target (GHz) | chain code | tuned band, trim (GHz) | locked | lock-window DIV-REFB max (ps) | SPE (ps) | theta (ps) | pull (ps a period) | trim start to end | DJ (ps) | duty (%) | power (mW) | settle / peak err (%) | loop / bench CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 10 | 2.5 | 3, 96 | 3, 109 (2.50098) | 1 | 2.61 | -0.54 | -9.47 | -6.46 | 109 to 107 | 1.24 | 51.25 | 0.281 | 35.9 / 26.8 | 5.8 / 9.0 |
+| 18 | 4.5 | 11, 200 | 11, 195 (4.49985) | 1 | 3.96 | +0.46 | -11.70 | -1.65 | 195 to 194 | 2.08 | 51.15 | 0.403 | 13.7 / 15.6 | 10.6 / 12.9 |
+
+Both lock. At N = 10 the injection still retards the ring by 6.46 ps a period where the sampler balances (the
+plan's P5 allows 1.5 ps; at N = 16 the loop bench's figure is -2.08 ps at tt), so the alignment at N = 10 is
+not yet where C10 asks; at N = 18 the pull is -1.65 ps. The model's step against the transistor run's misses by
+more at N = 10 (the -20 ps step's decay 0.97 cycles on transistors against 0.63 in the model).
+
+`make supply-step` (STEP_MV = -20 unless given) runs the loop bench at N = 16 with no REF step and the core's
+supply (sl_core's VDD, not the bench cells') stepped by STEP_MV with a 100 ps edge 1 ns after REF's rise of cycle
+12 of 32 (`sealock-bench loop --param supply_step_mv=MV`), and prints whether lock held: no REF period without 16
+ring edges after the step and, over the last 8 cycles, DIV within 10 ps of REFB with EARLY both ways. Each cycle's
+DIV minus REFB, ring count, EARLY, trim, LOCKED, LOL and RETAIN go to build/supply-step/tt_MVmv/loop/trace.txt.
+In these 32 cycles sl_ctrl runs on the resume path and never asserts LOCKED (its lock test takes four 8-cycle
+windows and a 64-cycle count), so it cannot raise LOL here; the model's supply step and the logic case
+supply_step cover the flag.
+
+-20 mV at tt, commit e74d006 (`make supply-step`, 15.9 CPU minutes for the bench, 14.3 for the 32 cycles): no
+slip (16 ring edges in every REF period); DIV minus REFB went from +0.9 ps at the step to +9.0 ps two cycles
+later, back through 0 at cycle 21 and to -3.5 ps at the end, while the trim walked 58, 59, 61 and back to 59;
+EARLY stayed 1 over the last 8 cycles as the trim was still coming back, so the bench's lock test over them
+fails (supply_lock_held = 0) with the phase within 9 ps of REFB throughout. LOCKED, LOL stayed 0 and RETAIN low.
+The review's run of the same step (C9, the cells before issue 14) slipped a whole stage by 9 cycles after it.
+
++20 mV at tt, commit e74d006 (`make supply-step STEP_MV=20`, 17.2 CPU minutes for the bench, 15.7 for the 32
+cycles): no slip; DIV minus REFB went from +0.9 ps at the step to -7.1 ps three cycles later, back through 0 at
+cycle 21 and to +3.6 ps at the end, the trim 58, 59, 58 and 59; EARLY stayed 0 over the last 8 cycles, so the
+lock test over them fails (supply_lock_held = 0) with the phase within 8 ps of REFB throughout. LOCKED and LOL
+stayed 0, RETAIN low. Both steps hold the ring in the injection on the present cells; whether sl_ctrl's tracking
+then settles without raising LOL is the model's question (doc/model.md, supply step), as 32 cycles do not reach
+its lock.
