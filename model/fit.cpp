@@ -23,7 +23,8 @@ const char* kPtcPrefix = "ptc_corr_ps_";
 const std::vector<std::string> kScalars = {"vdd", "s_vdd", "beta", "ptc_zero_ps", "strobe_delay_ps",
                                            "sampler_balance_ps", "div_delay_ps", "ckdiv_lead_ps",
                                            "trim_kick_ps"};
-const std::vector<std::string> kOptional = {"restart_delay_ps", "jitter_sigma_ps", "freq_noise_psd", "starve_tau_ns"};
+const std::vector<std::string> kOptional = {"restart_delay_ps", "ref_to_refb_ps", "jitter_sigma_ps", "freq_noise_psd",
+                                            "starve_tau_ns"};
 
 std::string table_key(int band, int trim) {
   return "f_ghz_b" + std::to_string(band) + "_t" + std::to_string(trim);
@@ -148,6 +149,8 @@ CornerFit fit_from_figures(const std::string& corner, const FitFigures& figures)
     field = it->second;
   };
   optional("restart_delay_ps", fit.restart_delay_ps);
+  optional("ref_to_refb_ps", fit.ref_to_refb_ps);
+  if (!(fit.ref_to_refb_ps < 1000)) throw MeasureError("fit: ref_to_refb_ps out of range");
   optional("jitter_sigma_ps", fit.jitter_sigma_ps);
   optional("freq_noise_psd", fit.freq_noise_psd);
   optional("starve_tau_ns", fit.starve_tau_ns);
@@ -190,6 +193,7 @@ FitFigures fit_figures(const CornerFit& fit) {
   figures["ckdiv_lead_ps"] = fit.ckdiv_lead_ps;
   figures["trim_kick_ps"] = fit.trim_kick_ps;
   figures["restart_delay_ps"] = fit.restart_delay_ps;
+  figures["ref_to_refb_ps"] = fit.ref_to_refb_ps;
   figures["jitter_sigma_ps"] = fit.jitter_sigma_ps;
   figures["freq_noise_psd"] = fit.freq_noise_psd;
   figures["starve_tau_ns"] = fit.starve_tau_ns;

@@ -35,6 +35,8 @@ struct CornerFit {
 
   // Optional terms (absent keys leave them 0)
   double restart_delay_ps = 0;    // PAUSE falling to the ring's first edge
+  double ref_to_refb_ps = 0;      // REF's pin to REFB, the insertion: sl_ctrl is clocked at the pin, this much
+                                  // before the model's REF edge (0: at REFB itself)
   double jitter_sigma_ps = 0;     // phase-increment sigma per ring cycle, the ring's own devices
   double freq_noise_psd = 0;      // common frequency noise, one-sided white PSD of df/f, 1/Hz
 
@@ -49,7 +51,7 @@ using FitFigures = std::map<std::string, double>;
 // Keys: vdd, f_ghz_b<band>_t<trim>, g_b<band>, s_vdd, ptc_corr_ps_m<theta> and ptc_corr_ps_p<theta>
 // (theta in ps, so ptc_corr_ps_m20 is theta = -20 ps), beta, ptc_zero_ps, strobe_delay_ps,
 // sampler_balance_ps, div_delay_ps, ckdiv_lead_ps, trim_kick_ps, and the optional restart_delay_ps,
-// jitter_sigma_ps, freq_noise_psd and starve_tau_ns. Throws MeasureError when a required key is missing or a value is
+// ref_to_refb_ps, jitter_sigma_ps, freq_noise_psd and starve_tau_ns. Throws MeasureError when a required key is missing or a value is
 // out of reason (a table not rising in trim, a curve without both signs out to 40 ps).
 CornerFit fit_from_figures(const std::string& corner, const FitFigures& figures);
 

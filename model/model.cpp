@@ -111,7 +111,7 @@ class Ring {
   bool running_ = false;
 };
 
-enum class Kind { ref_fall, ref_rise, sample, ring_edge, div_edge };
+enum class Kind { ref_fall, ref_pin_rise, ref_rise, sample, ring_edge, div_edge };
 
 // How far before REFB a fit may put the sampler's decision
 constexpr double kMaxEarlyDecisionPs = 20;
@@ -141,7 +141,7 @@ class Simulation {
   ModelRun run() {
     if (o_.logic) start_logic();
     else start_fixed();
-    push(ref_fall(0), Kind::ref_fall, 0, 0);
+    push(ref_pin_fall(0), Kind::ref_fall, 0, 0);
 
     // The last REF period ends half a ring period before the next injected edge would be
     // (the table's fastest code sets the half period; a fit that holds only some bands skips the others)
@@ -156,6 +156,7 @@ class Simulation {
       if (e.t > t_end) break;
       switch (e.kind) {
         case Kind::ref_fall: on_ref_fall(e); break;
+        case Kind::ref_pin_rise: on_ref_pin_rise(e); break;
         case Kind::ref_rise: on_ref_rise(e); break;
         case Kind::sample: on_sample(e); break;
         case Kind::ring_edge: if (e.generation == ring_generation_) on_ring_edge(e.t); break;
@@ -178,6 +179,10 @@ class Simulation {
   }
   double ref_fall(int k) const { return k * kRef + step(k); }
   double ref_rise(int k) const { return (k + 0.5) * kRef + step(k); }
+  // sl_ctrl takes REF at its pin, the insertion delay (REF's buffers to REFB) before the model's REF edges
+  double insertion() const { return fit_.ref_to_refb_ps * kPs; }
+  double ref_pin_fall(int k) const { return ref_fall(k) - insertion(); }
+  double ref_pin_rise(int k) const { return ref_rise(k) - insertion(); }
 
   void push(double t, Kind kind, int index, int generation) {
     events_.push(Event{t, order_++, kind, index, generation});
@@ -322,7 +327,7 @@ class Simulation {
     }
   }
 
-  // REF's falling edge clocks sl_ctrl, with any register write of this cycle
+  // REF's falling edge at the pin clocks sl_ctrl, with any register write of this cycle
   void on_ref_fall(const Event& e) {
     now_ = e.t;
     int k = e.index;
@@ -354,7 +359,19 @@ class Simulation {
       last_cycle_ = k - 1;
       return;
     }
+    push(ref_pin_rise(k), Kind::ref_pin_rise, k, 0);
     push(ref_rise(k), Kind::ref_rise, k, 0);
+  }
+
+  // REF's rising edge at the pin: sl_ctrl's clk rises (its DIV-domain flops see REF high from here)
+  void on_ref_pin_rise(const Event& e) {
+    now_ = e.t;
+    if (ref_missing(e.index)) return;
+    cycle(e.index).t_ref_pin = e.t;
+    if (ctrl_) {
+      ctrl_->clk = 1;
+      eval();
+    }
   }
 
   // REF's rising edge: REFB arms SYNC, the sampler's strobe follows
@@ -387,7 +404,7 @@ class Simulation {
         c.lol = now.lol;
         c.status = now.status;
       }
-      if (k + 1 < o_.cycles) push(ref_fall(k + 1), Kind::ref_fall, k + 1, 0);
+      if (k + 1 < o_.cycles) push(ref_pin_fall(k + 1), Kind::ref_fall, k + 1, 0);
       return;
     }
 
@@ -402,14 +419,10 @@ class Simulation {
     }
     if (!o_.logic && k == 0) out_.div_sync = false;
 
-    if (ctrl_) {
-      ctrl_->clk = 1;
-      eval();
-    }
     // Decide at REFB plus the balance; a decision just before REFB is taken at REFB against DIV's last rise
     sample_time_ = e.t + (fit_.strobe_delay_ps + fit_.sampler_balance_ps) * kPs;
     push(std::max(sample_time_, e.t), Kind::sample, k, 0);
-    if (k + 1 < o_.cycles) push(ref_fall(k + 1), Kind::ref_fall, k + 1, 0);
+    if (k + 1 < o_.cycles) push(ref_pin_fall(k + 1), Kind::ref_fall, k + 1, 0);
   }
 
   // EARLY: DIV already high where the sampler balances

@@ -63,7 +63,8 @@ struct ModelOptions {
 
 // One REF cycle, k, from its rising edge
 struct CycleRecord {
-  double t_ref = 0;           // REF's rising edge, s
+  double t_ref = 0;           // REF's rising edge, s (REFB, where SYNC is armed and the strobe starts)
+  double t_ref_pin = 0;       // REF's rising edge at the pin, where sl_ctrl's clk rises: t_ref less ref_to_refb_ps
   double phase_ps = std::numeric_limits<double>::quiet_NaN();  // DIV minus strobe (no DIV edge: NaN)
   double theta_ps = std::numeric_limits<double>::quiet_NaN();  // of the injected edge (no injection: NaN)
   double correction_ps = 0;

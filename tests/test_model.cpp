@@ -74,6 +74,33 @@ std::string edited_fit(const std::string& key, const std::string& with) {
 }  // namespace
 
 int main() {
+  std::cout << "--- REF at its pin" << std::endl;
+  {
+    // sl_ctrl's clk rises ref_to_refb_ps before REFB (the model's REF edge); without the key, at REFB. Only
+    // sl_ctrl's clock moves, by far less than the half period between its edges and the sampler's decisions.
+    CornerFit at_refb = read_fit(kCases + "fit_tt.txt");
+    CornerFit at_pin = at_refb;
+    at_pin.ref_to_refb_ps = 100;
+    check(at_refb.ref_to_refb_ps == 0 && near(fit_from_figures("tt", fit_figures(at_pin)).ref_to_refb_ps, 100, 1e-12),
+          "ref_to_refb_ps: optional (0 without it), kept through the fit's figures");
+    FitFigures negative = fit_figures(at_pin);
+    negative["ref_to_refb_ps"] = -1;
+    check(throws([&] { fit_from_figures("tt", negative); }), "a negative ref_to_refb_ps is refused");
+    ModelOptions o;
+    o.n = 16;
+    o.writes = {{0, 1, 16}, {1, 0, 0x51}};
+    o.cycles = 2500;
+    o.stop_after_lock = 20;
+    ModelRun a = run_model(at_refb, o), b = run_model(at_pin, o);
+    bool timed = !b.cycles.empty();
+    for (size_t k = 0; k < b.cycles.size(); ++k)
+      timed = timed && near(b.cycles[k].t_ref - b.cycles[k].t_ref_pin, 100e-12, 1e-15) &&
+              near(a.cycles[k].t_ref_pin, a.cycles[k].t_ref, 1e-15);
+    check(timed, "sl_ctrl's clk rises at REF's pin, 100 ps before REFB; at REFB without the key");
+    check(b.lock_cycle > 0 && model_locked(b, b.lock_cycle + 1, b.lock_cycle + 17, 16),
+          "from reset at N = 16, clocked at the pin: locks and passes the lock test");
+  }
+
   std::cout << "--- fit file" << std::endl;
   CornerFit tt = read_fit(kCases + "fit_tt.txt");
   check(tt.corner == "tt" && near(tt.vdd, 0.7, 1e-12), "tt fit read: corner and vdd");

@@ -63,6 +63,8 @@ FitFigures blocks_fit_figures(double vdd, const Figures& chain, const Figures& a
   f["div_delay_ps"] = paths.div_delay_ps;
   f["ckdiv_lead_ps"] = paths.ckdiv_lead_ps;
   f["sampler_balance_ps"] = need(align, "sampler_balance_ps", "align");
+  // sl_ctrl is clocked at REF's pin, this insertion before REFB (the model's REF edge)
+  f["ref_to_refb_ps"] = need(align, "ref_to_refb_ps", "align");
   f["trim_kick_ps"] = need(chain, "kick_ps", "chain");
   return f;
 }
