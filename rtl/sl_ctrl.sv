@@ -128,6 +128,12 @@ module sl_ctrl (
   // watchdog's flag takes up to 4 of them to clear through the DIV domain and the ring then needs its 4
   localparam int RELOCK_SETTLE_CYCLES = 8;
 
+  // Slip ahead: REF's rising edge, sampled at each DIV rise, lies between DIV's place in lock (the insertion
+  // delay after REF: 93 to 117 ps on transistors, 29.6 ps in the tt fit, within +-10 ps in lock) and a ring
+  // period earlier (222 to 400 ps before it). A DIV ahead of REF's rise for 4 edges in a row has slipped at
+  // least a ring period early; a REF step of 60 ps puts it ahead for one edge at most in the tt fit.
+  localparam int AHEAD_EDGES = 4;
+
   // Registers
 
   logic [6:0] ctrl_q;
@@ -183,6 +189,7 @@ module sl_ctrl (
   logic        locked_q, lol_q;
   logic [7:0]  same_run_q, rail_run_q;
   logic [8:0]  lock_timer_q;
+  logic [2:0]  ahead_q;
 
   // Trim one LSB down for an early decision, up for a late one, held at the rails
   function automatic logic [7:0] trim_stepped(input logic [7:0] code, input logic down);
@@ -292,6 +299,23 @@ module sl_ctrl (
   logic ref_lost_event;
   assign ref_lost_event = ref_lost_sync_q && !ref_ack_q;
 
+  // REF's level at each DIV rise: 0 when DIV rose ahead of REF's rising edge. The sample is two REF falling
+  // edges old when the REF domain reads it, well clear of DIV's edge (about 2 ns before the first of them).
+  logic ref_at_div_q, ref_at_div_meta_q, ref_at_div_sync_q;
+  always_ff @(posedge div or negedge rst_n) begin
+    if (!rst_n) ref_at_div_q <= 1'b1;
+    else        ref_at_div_q <= clk;
+  end
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ref_at_div_meta_q <= 1'b1;
+      ref_at_div_sync_q <= 1'b1;
+    end else begin
+      ref_at_div_meta_q <= ref_at_div_q;
+      ref_at_div_sync_q <= ref_at_div_meta_q;
+    end
+  end
+
   // Capture EARLY on the falling edge
 
   logic early_q;
@@ -341,11 +365,16 @@ module sl_ctrl (
   assign phase_out       = tracking && settled_q && filter_in && window_done && window_step &&
                            step_run_q == 2'(PHASE_STEPS) && window_down == last_down_q;
 
+  // A slip ahead: DIV ahead of REF's rise for AHEAD_EDGES DIV edges in a row, with the filter in
+  logic slip_ahead;
+  assign slip_ahead = filter_in && !ref_at_div_sync_q && ahead_q == 3'(AHEAD_EDGES - 1);
+
   // Equal decisions count only with the filter out: with it in, one-sided runs of a window are normal
   logic lose_lock, acquire_fail, gain_lock;
   assign lose_lock = in_track && locked_q &&
-                     ((count_end && !count_in_range) || phase_out || (!filter_in && run_limit(same_run_q)) ||
-                      (tracking && run_limit(rail_run_q)) || ref_lost_event);
+                     ((count_end && !count_in_range) || phase_out || slip_ahead ||
+                      (!filter_in && run_limit(same_run_q)) || (tracking && run_limit(rail_run_q)) ||
+                      ref_lost_event);
   assign acquire_fail = in_track && acquiring_q && ctrl_q[CTRL_TRACK] &&
                         (run_limit(rail_run_q) || lock_timer_q == 9'(LOCK_TIMEOUT) || ref_lost_event);
   assign gain_lock = in_track && !locked_q && decisions_ok_q && count_ok_q;
@@ -428,6 +457,7 @@ module sl_ctrl (
       same_run_q     <= '0;
       rail_run_q     <= '0;
       lock_timer_q   <= '0;
+      ahead_q        <= '0;
     end else begin
       trim_step_q <= 1'b0;
       if (timer_q != 0) timer_q <= timer_q - 9'd1;
@@ -752,6 +782,7 @@ module sl_ctrl (
           div_mark_q <= div_count;
         end
 
+        ahead_q      <= (filter_in && !ref_at_div_sync_q && ahead_q != 3'(AHEAD_EDGES - 1)) ? ahead_q + 3'd1 : 3'd0;
         same_run_q   <= (same_run_q != 0 && early_q == last_early_q) ? saturated_increment(same_run_q) : 8'd1;
         rail_run_q   <= (tracking && rail_push) ? saturated_increment(rail_run_q) : 8'd0;
         lock_timer_q <= (lock_timer_q == 9'(LOCK_TIMEOUT)) ? lock_timer_q : lock_timer_q + 9'd1;
@@ -775,6 +806,7 @@ module sl_ctrl (
         same_run_q     <= '0;
         rail_run_q     <= '0;
         lock_timer_q   <= '0;
+        ahead_q        <= '0;
         resync_q       <= '0;
         if (state_q != S_PAUSE_INJ && state_q != S_PAUSED && state_q != S_RESTART && state_q != S_INJ_SETTLE &&
             state_q != S_SYNC && state_q != S_SYNC_WAIT)
