@@ -168,36 +168,33 @@ before the fourth step (temperature moves the ring far slower; see above for the
 ### Slips (C9)
 
 A slip leaves DIV a whole ring period (T / N, 222 to 400 ps) from REFB, on either side. In lock DIV sits
-within 10 ps of REFB. The review of the corners asks for LOL within 32 REF cycles of a slip. sl_ctrl does not
-meet that. Only the phase window catches a slip, and the logic cases give 528 cycles ahead (416 at N = 10)
-and 336 behind (144 at N = 10): cases div_slip_* and ref_step_slip*, which stay in as listed misses. The
-64-cycle count cannot see a slip of one ring period, since each REF period still holds one DIV edge. EARLY
-cannot tell a slip from a loop a few picoseconds off balance either, because it gives only the sign. With
-the filter in, a quiet loop keeps EARLY one-sided for up to about 200 cycles, and tracking steps at most one
-code in 80 cycles (Q1).
+within 10 ps of REFB. The review of the corners asks for LOL within 32 REF cycles of a slip (C9).
 
-A detector was built and taken out again (commits 9d96980 and c75be0a). A flop clocked by DIV sampled REF,
-and 4 DIV edges in a row ahead of REF's rising edge ended the lock. On transistors DIV rises 93 to 117 ps
-after the REF pin in lock (loop bench, insertion_ps, five corners), so a slip ahead puts it 105 ps or more
-before REF. In the logic cases, on the typed-in tt fit whose strobe is 29.6 ps after its REF edge, it caught
-every slip ahead in 6 cycles. But the model clocks sl_ctrl at its REF edge, and the blocks bench's fits put
-that edge at REFB itself (strobe_delay_ps = 0). DIV in lock then sits on the threshold. At ff_hot the model
-part of the blocks bench found sl_ctrl "locked where the phase or count is wrong" from most divider start
-states at N = 10, 12, 13, 14, 15 and 17 (`signoff sim signoff/sealock.toml blocks --corner ff_hot`, at 9d96980).
+Slips ahead are caught. A flop clocked by DIV samples REF, and 4 DIV edges in a row ahead of REF's rising edge
+end the lock (with the filter in). On transistors REF's pin leads REFB by its insertion, 92 to 115 ps over the
+corners (blocks bench, ref_to_refb_ps), so in lock DIV rises that long after REF, and a slip ahead puts it 105
+ps or more before REF. The model clocks sl_ctrl at REF's pin, ref_to_refb_ps before REFB (a fit key the
+blocks bench writes; the typed-in tt fit has none and clocks at its REF edge, 29.6 ps before its strobe).
+The test was first built at 9d96980 with the model clocking sl_ctrl at REFB, where DIV sits in lock: on the
+ff_hot fit of the CI run of 115fcd6 the model then found sl_ctrl "locked where the phase or count is wrong" from
+70 starts at N = 10, 12 to 15 and 17, and not one with the pin's timing. On the five recorded fits with
+ref_to_refb_ps added (`sealock-bench model`, at 4f992f6) every N and divider start state locks (lock_us
+5.192 us, 4.392 at ss_cold), and model_long_lol is 0 over 100,000 noisy cycles. The logic cases
+div_slip_ahead* and ref_step_slip flag LOL 6 cycles after the slip.
 
-Two further steps would be needed:
+Slips behind are still caught only by the phase window: 336 cycles (144 at N = 10), cases div_slip_behind*
+and ref_step_slip_back, which stay in as listed misses. The 64-cycle count cannot see a slip of one ring
+period, since each REF period still holds one DIV edge. EARLY gives only a sign, and DIV a ring period late
+still rises between REF's edges, which are 2 ns apart, so from sl_ctrl's ports it looks like a loop a few
+picoseconds late. With the filter in, a quiet loop keeps EARLY one-sided for up to about 200 cycles, and
+tracking steps at most one code in 80 cycles (Q1). A test needs a second threshold after the balance and less
+than a ring period from it:
 
-- Slips ahead: the model clocks sl_ctrl at the REF pin, the insertion delay before REFB (measured by the
-  loop bench), and the detector above goes back in.
-- Slips behind: DIV a ring period late looks, from sl_ctrl's ports, like a loop a few picoseconds late. The
-  EARLY decisions are the same, and DIV still rises between REF's edges, which are 2 ns apart. A test needs
-  a second threshold after the balance and less than a ring period from it. That could be a second sampler
-  output strobing DIV about half a ring period after REFB, which is an analog change. Or it could be a probe
-  that runs the divider one cycle at N - 1 and one at N + 1, so that one DIV edge comes a ring period early.
-  In lock that edge lands ahead of REF, and after a slip behind it lands where lock would. But it moves DIV
-  in lock every few tens of cycles, and that edge would enter every model figure judged on DIV's phase
-  cycle by cycle. sl_div's answer to a modulus changed mid-count, and to N = 9 and 19, has not been
-  simulated.
+- a second sampler output strobing DIV about half a ring period after REFB, which is an analog change, or
+- a probe that runs the divider one cycle at N - 1 and one at N + 1, so that one DIV edge comes a ring period
+  early. In lock that edge lands ahead of REF, and after a slip behind it lands where lock would. But it moves
+  DIV in lock every few tens of cycles, and that edge would enter every model figure judged on DIV's phase
+  cycle by cycle. sl_div's answer to a modulus changed mid-count, and to N = 9 and 19, has not been simulated.
 
 ### Relock and CTRL.RELOCK
 
@@ -280,8 +277,8 @@ injection takes the neighbouring ring edge) must end the lock within 32 cycles a
 and 20 or 60 ps must leave it alone. Cases div_slip force a one-period divider slip ahead or behind (a REF
 step of exactly T / N, which moves the injection to the neighbouring ring edge with no phase error and leaves
 DIV a ring period off REFB; the model has no divider-slip option). Each must flag LOL within 32 cycles and
-relock from the held codes, with auto relock set or clear. They fail their 32 cycles (see Slips above) and stay in
-as listed misses, as do ref_step_slip and ref_step_slip_back. Every run is also checked cycle by cycle: a
+relock from the held codes, with auto relock set or clear. Those ahead pass (LOL in 6 cycles); those behind fail their 32
+cycles (see Slips above) and stay in as listed misses, as does ref_step_slip_back. Every run is also checked cycle by cycle: a
 code that moves outside a one-LSB tracking step must move under RETAIN, injection is on only from injection
 settling through tracking, fail holds injection off and RETAIN high, FILT is high only while tracking in lock,
 and with FILT high the trim steps at most once in 80 cycles (two filter time constants). The bench also runs the
