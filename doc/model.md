@@ -57,6 +57,7 @@ does not rise with trim, or a transfer curve that does not correct toward the in
 | ckdiv_lead_ps | CKDIV's rise to NINJ's fall |
 | trim_kick_ps | the ring's phase kick for one trim step, worst of those measured |
 | restart_delay_ps | PAUSE falling to the ring's first edge (optional) |
+| ref_to_refb_ps | REF's pin to REFB, the insertion: sl_ctrl's clk edges come this long before the model's REF edges (optional, 0 without it; the blocks bench writes it from its alignment part) |
 | jitter_sigma_ps | phase-increment sigma per ring cycle (optional) |
 | freq_noise_psd | common frequency noise, one-sided white PSD of df/f in 1/Hz (optional) |
 | starve_tau_ns | the starve-line filter's time constant, R x C of the circuit (optional, 160 ns without it) |
