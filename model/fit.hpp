@@ -40,6 +40,8 @@ struct CornerFit {
 
   // Optional terms (absent keys leave them 0)
   double restart_delay_ps = 0;    // PAUSE falling to the ring's first edge
+  double ref_to_refb_ps = 0;      // REF's pin to REFB, the insertion: sl_ctrl is clocked at the pin, this much
+                                  // before the model's REF edge (0: at REFB itself)
   double jitter_sigma_ps = 0;     // phase-increment sigma per ring cycle, the ring's own devices
   double freq_noise_psd = 0;      // common frequency noise, one-sided white PSD of df/f, 1/Hz
 
@@ -60,7 +62,7 @@ using FitFigures = std::map<std::string, double>;
 // (theta in ps, so ptc_corr_ps_m20 is theta = -20 ps), the optional ptc_ckdiv_ps_m<theta> and _p<theta> (all
 // the curve's thetas or none), beta, ptc_zero_ps, strobe_delay_ps,
 // sampler_balance_ps, div_delay_ps, ckdiv_lead_ps, trim_kick_ps, and the optional restart_delay_ps,
-// jitter_sigma_ps, freq_noise_psd, starve_tau_ns and the supply-step response s_step_t<ns> (t in ns, so
+// ref_to_refb_ps, jitter_sigma_ps, freq_noise_psd, starve_tau_ns and the supply-step response s_step_t<ns> (t in ns, so
 // s_step_t12.5 is S_step 12.5 ns after the step; at least 3 points, one at t = 0). Throws MeasureError when a
 // required key is missing or a value is out of reason (a table not rising in trim, a curve without both signs out
 // to 40 ps or without a point within 2 ps of zero on each side). With step_fit, for the loop bench's step fit
