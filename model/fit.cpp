@@ -20,7 +20,6 @@ namespace {
 
 constexpr int kBands = 16;
 const char* kPtcPrefix = "ptc_corr_ps_";
-const char* kCkdivPrefix = "ptc_ckdiv_ps_";
 const char* kStepPrefix = "s_step_t";
 
 const std::vector<std::string> kScalars = {"vdd", "s_vdd", "beta", "ptc_zero_ps", "strobe_delay_ps",
@@ -35,22 +34,10 @@ std::string table_key(int band, int trim) {
 
 std::string gain_key(int band) { return "g_b" + std::to_string(band); }
 
-std::string ptc_key(double theta_ps, const char* prefix = kPtcPrefix) {
+std::string ptc_key(double theta_ps) {
   std::ostringstream key;
-  key << prefix << (theta_ps < 0 ? "m" : "p") << std::fabs(theta_ps);
+  key << kPtcPrefix << (theta_ps < 0 ? "m" : "p") << std::fabs(theta_ps);
   return key.str();
-}
-
-// Linear between the points; past either end the end's value, no more than theta; 0 from half a period on
-double curve_at(const std::vector<double>& x, const std::vector<double>& y, double theta_ps, double ring_period_ps) {
-  double half = ring_period_ps / 2;
-  if (std::fabs(theta_ps) >= half) return 0;
-  if (theta_ps < x.front()) return std::max(y.front(), theta_ps);
-  if (theta_ps > x.back()) return std::min(y.back(), theta_ps);
-  size_t i = std::upper_bound(x.begin(), x.end(), theta_ps) - x.begin();
-  if (i == x.size()) return y.back();
-  double a = (theta_ps - x[i - 1]) / (x[i] - x[i - 1]);
-  return (1 - a) * y[i - 1] + a * y[i];
 }
 
 // Reads a number that fills the whole text
@@ -157,18 +144,6 @@ CornerFit fit_from_figures(const std::string& corner, const FitFigures& figures,
     fit.ptc_theta_ps.push_back(theta);
     fit.ptc_corr_ps.push_back(value);
   }
-  // The CKDIV curve, at every theta of the curve or none
-  int ckdiv_keys = 0;
-  for (const auto& [key, value] : figures) ckdiv_keys += key.rfind(kCkdivPrefix, 0) == 0;
-  if (ckdiv_keys > 0) {
-    for (double theta : fit.ptc_theta_ps) {
-      std::string key = ptc_key(theta, kCkdivPrefix);
-      auto it = figures.find(key);
-      if (it == figures.end() || !std::isfinite(it->second)) throw MeasureError("fit: no " + key + " for the curve's theta");
-      fit.ptc_ckdiv_ps.push_back(it->second);
-      used.insert(key);
-    }
-  }
 
   fit.beta = take("beta");
   if (!(fit.beta > 0 && fit.beta < 1.5)) throw MeasureError("fit: beta out of range");
@@ -231,7 +206,7 @@ FitFigures select_fit_figures(const FitFigures& figures) {
   for (const auto& [key, value] : figures) {
     bool known = std::find(kScalars.begin(), kScalars.end(), key) != kScalars.end() ||
                  std::find(kOptional.begin(), kOptional.end(), key) != kOptional.end() ||
-                 key.rfind(kPtcPrefix, 0) == 0 || key.rfind(kCkdivPrefix, 0) == 0 || key.rfind(kStepPrefix, 0) == 0;
+                 key.rfind(kPtcPrefix, 0) == 0 || key.rfind(kStepPrefix, 0) == 0;
     for (int band = 0; band < kBands && !known; ++band) {
       known = key == gain_key(band);
       for (int trim : CornerFit::kTrimPoints) known = known || key == table_key(band, trim);
@@ -250,8 +225,6 @@ FitFigures fit_figures(const CornerFit& fit) {
   for (size_t band = 0; band < fit.g.size(); ++band) figures[gain_key(static_cast<int>(band))] = fit.g[band];
   figures["s_vdd"] = fit.s_vdd;
   for (size_t i = 0; i < fit.ptc_theta_ps.size(); ++i) figures[ptc_key(fit.ptc_theta_ps[i])] = fit.ptc_corr_ps[i];
-  for (size_t i = 0; i < fit.ptc_ckdiv_ps.size(); ++i)
-    figures[ptc_key(fit.ptc_theta_ps[i], kCkdivPrefix)] = fit.ptc_ckdiv_ps[i];
   figures["beta"] = fit.beta;
   figures["ptc_zero_ps"] = fit.ptc_zero_ps;
   figures["strobe_delay_ps"] = fit.strobe_delay_ps;
@@ -327,14 +300,17 @@ double fit_frequency(const CornerFit& fit, int band, int trim) {
 }
 
 double fit_correction(const CornerFit& fit, double theta_ps, double ring_period_ps) {
+  const auto& x = fit.ptc_theta_ps;
+  const auto& y = fit.ptc_corr_ps;
+  double half = ring_period_ps / 2;
+  if (std::fabs(theta_ps) >= half) return 0;
   // Hold the end's correction, no more than theta
-  return curve_at(fit.ptc_theta_ps, fit.ptc_corr_ps, theta_ps, ring_period_ps);
-}
-
-double fit_ckdiv_correction(const CornerFit& fit, double theta_ps, double ring_period_ps) {
-  if (fit.ptc_ckdiv_ps.empty()) return fit_correction(fit, theta_ps, ring_period_ps);
-  if (fit.ptc_ckdiv_ps.size() != fit.ptc_theta_ps.size()) throw MeasureError("fit: the CKDIV curve's points differ");
-  return curve_at(fit.ptc_theta_ps, fit.ptc_ckdiv_ps, theta_ps, ring_period_ps);
+  if (theta_ps < x.front()) return std::max(y.front(), theta_ps);
+  if (theta_ps > x.back()) return std::min(y.back(), theta_ps);
+  size_t i = std::upper_bound(x.begin(), x.end(), theta_ps) - x.begin();
+  if (i == x.size()) return y.back();
+  double a = (theta_ps - x[i - 1]) / (x[i] - x[i - 1]);
+  return (1 - a) * y[i - 1] + a * y[i];
 }
 
 }  // namespace sealock

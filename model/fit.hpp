@@ -24,11 +24,6 @@ struct CornerFit {
 
   // Phase-transfer curve of the injector, theta_ps -> correction_ps, ascending theta, both signs
   std::vector<double> ptc_theta_ps, ptc_corr_ps;
-  // Optional, at the same thetas: the move of the ring's first CKDIV edge after the injected NINJ edge, the one
-  // that clocks the divider in the injection's ring cycle. The pull is not whole by then (the late side's
-  // injection keeps pulling the ring's later edges); the correction above is the edge two periods on. Empty: the
-  // divider's edge takes the whole correction.
-  std::vector<double> ptc_ckdiv_ps;
   double beta = 0;         // slope at the zero, reported only
   double ptc_zero_ps = 0;  // REFB to the injection instant (the NINJ edge that is not pulled)
 
@@ -59,8 +54,7 @@ struct CornerFit {
 using FitFigures = std::map<std::string, double>;
 
 // Keys: vdd, f_ghz_b<band>_t<trim>, g_b<band>, s_vdd, ptc_corr_ps_m<theta> and ptc_corr_ps_p<theta>
-// (theta in ps, so ptc_corr_ps_m20 is theta = -20 ps), the optional ptc_ckdiv_ps_m<theta> and _p<theta> (all
-// the curve's thetas or none), beta, ptc_zero_ps, strobe_delay_ps,
+// (theta in ps, so ptc_corr_ps_m20 is theta = -20 ps), beta, ptc_zero_ps, strobe_delay_ps,
 // sampler_balance_ps, div_delay_ps, ckdiv_lead_ps, trim_kick_ps, and the optional restart_delay_ps,
 // ref_to_refb_ps, jitter_sigma_ps, freq_noise_psd, starve_tau_ns and the supply-step response s_step_t<ns> (t in ns, so
 // s_step_t12.5 is S_step 12.5 ns after the step; at least 3 points, one at t = 0). Throws MeasureError when a
@@ -88,7 +82,5 @@ double fit_frequency(const CornerFit& fit, int band, int trim);
 // correction (the curve is used whole, and the bench measures it to +-100 ps), never more than theta
 // itself; at half a ring period or more the injection takes the other edge, so it is 0 there.
 double fit_correction(const CornerFit& fit, double theta_ps, double ring_period_ps);
-// The CKDIV edge's move at theta by the same rule (ptc_ckdiv_ps); without that curve, fit_correction's
-double fit_ckdiv_correction(const CornerFit& fit, double theta_ps, double ring_period_ps);
 
 }  // namespace sealock

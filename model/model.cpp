@@ -344,9 +344,7 @@ class Simulation {
   void on_ref_fall(const Event& e) {
     now_ = e.t;
     int k = e.index;
-    // Cycle k's fall comes half a period before its rise; a REF that starts low has no fall before its first rise
-    bool edge = !(k == 0 && o_.ref_rises_first);
-    if (ctrl_ && !ref_missing(k) && edge) {
+    if (ctrl_ && !ref_missing(k)) {
       int writes = 0;
       for (const auto& w : o_.writes) {
         if (w.cycle != k) continue;
@@ -460,11 +458,6 @@ class Simulation {
     while (period_index >= 0 && t < ref_rise(period_index) + offset) --period_index;
     if (period_index >= 0 && period_index < o_.cycles) ++cycle(period_index).ring_edges;
 
-    // The divider's clock edge in an injection's ring cycle has seen only part of the pull (fit_ckdiv_correction);
-    // the ring's phase, and every later edge, the whole correction
-    double div_launch = t + ckdiv_lag_;
-    ckdiv_lag_ = 0;
-
     // Divider: count, reload after an armed SYNC, DIV high for the first half of the count
     if (!div_reset_) {
       int modulus = out_.nsel;
@@ -476,7 +469,7 @@ class Simulation {
       }
       if (level != div_target_) {
         div_target_ = level;
-        push(div_launch + fit_.div_delay_ps * kPs, Kind::div_edge, level ? 1 : 0, div_generation_);
+        push(t + fit_.div_delay_ps * kPs, Kind::div_edge, level ? 1 : 0, div_generation_);
       }
     }
 
@@ -490,8 +483,6 @@ class Simulation {
         if (std::fabs(theta) >= period / 2) continue;
         double correction = fit_correction(fit_, theta / kPs, period / kPs) * kPs;
         ring_.shift(t, -correction);
-        // The next edge, CKDIV's after the injected NINJ edge, lags the ring's phase by what the pull still owes
-        ckdiv_lag_ = (fit_ckdiv_correction(fit_, theta / kPs, period / kPs) * kPs) - correction;
         CycleRecord& c = cycle(j);
         c.theta_ps = theta / kPs;
         c.correction_ps = correction / kPs;
@@ -543,7 +534,6 @@ class Simulation {
   int ring_generation_ = 0, div_generation_ = 0;
   int count_ = 0, early_ = 0, last_injected_ = -1, last_cycle_ = -1;
   double sample_time_ = 0, div_rise_time_ = -1;
-  double ckdiv_lag_ = 0;  // the next ring edge's own move against the ring's phase, s (after an injection)
   bool div_level_ = false, div_target_ = false, div_reset_ = false, armed_ = false, first_apply_ = true;
   bool stopped_ = false;
 };
@@ -836,7 +826,6 @@ StepResponse model_step_response(const CornerFit& fit, const StepSetup& setup, s
   o.ref_step_cycle = setup.step_cycle;
   o.ref_step2_ps = setup.second_step_ps;
   o.ref_step2_cycle = setup.second_step_cycle;
-  o.ref_rises_first = setup.ref_rises_first;
   bool two = setup.second_step_cycle >= 0;
   if (two && setup.second_step_cycle <= setup.step_cycle) throw MeasureError("model step: the second step comes first");
   if (setup.fit_second && !two) throw MeasureError("model step: no second step to fit");

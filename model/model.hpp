@@ -51,8 +51,6 @@ struct ModelOptions {
   int ref_step_cycle = -1;
   double ref_step2_ps = 0;    // and from ref_step2_cycle on this much more (a second step in the same run)
   int ref_step2_cycle = -1;
-  bool ref_rises_first = false;  // REF starts low, so cycle 0's fall, before its first rise, clocks nothing (the
-                                 // transistor loop bench's REF: sl_ctrl's first REF clock follows REFB's first rise)
   double supply_step_v = 0;   // VDD steps by this much with a 100 ps edge from supply_step_time(supply_step_cycle)
   int supply_step_cycle = -1; // (model/supply_step.hpp), through the fit's measured step response
   int ref_stop_cycle = -1;    // REF stops: no edges in the cycles [ref_stop_cycle, ref_stop_cycle + ref_stop_cycles)
@@ -152,7 +150,6 @@ struct StepSetup {
   bool logic = true;
   double ring_start_ps = 0;
   bool aligned_start = false;  // start the ring where its first injected edge meets the injection
-  bool ref_rises_first = false;  // as ModelOptions
   std::string suffix;          // appended to every printed name
   bool fit = true;             // fit the decay and print it; without, only the phases (a caller fitting each step)
 };

@@ -145,18 +145,9 @@ CornerFit step_fit(const std::string& corner, double vdd, const TunePoint& tp, d
     fit.ptc_theta_ps.push_back(p.theta * 1e12);
     fit.ptc_corr_ps.push_back(p.correction * 1e12);
   }
-  // The divider's clock edge in the injection's cycle, where the run measured it (a curve without it: none)
-  if (!c.ckdiv_curve.empty()) {
-    if (c.ckdiv_curve.size() != c.curve.size()) throw MeasureError("step fit: the CKDIV curve's points differ");
-    for (const auto& p : c.ckdiv_curve) fit.ptc_ckdiv_ps.push_back(p.correction * 1e12);
-  }
   fit.beta = c.beta;
   fit.ptc_zero_ps = c.ptc_zero * 1e12;
-  // The sampler has no delay of its own: its balance is DIV against CLK, REFB at its port, measured through CLK's
-  // pass gate to the latch's strobe node. The model decides at REFB + strobe_delay_ps + sampler_balance_ps, so the
-  // strobe node's delay (c.strobe_delay, reported) is already in the balance and the fit's is 0, as the blocks
-  // bench's (model_paths). Taking it as well put the model's decisions 2.7 to 4.1 ps late of the transistor loop's.
-  fit.strobe_delay_ps = 0;
+  fit.strobe_delay_ps = c.strobe_delay * 1e12;
   fit.sampler_balance_ps = sampler_balance * 1e12;
   fit.div_delay_ps = c.div_delay * 1e12;
   fit.ckdiv_lead_ps = c.ckdiv_lead * 1e12;
@@ -221,7 +212,6 @@ StepComparison compare_steps_with_model(const CornerFit& fit, const TunePoint& t
   setup.logic = true;
   setup.aligned_start = true;
   setup.fit = false;  // each step is fitted below, over its own cycles
-  setup.ref_rises_first = true;  // the bench's REF rises first, at 1 ns, and falls half a period later
   std::ostringstream model_log;
   StepResponse model = model_step_response(fit, setup, model_log);
   if (static_cast<int>(model.phase_ps.size()) < cycles) throw MeasureError("step comparison: the model run is short");

@@ -40,7 +40,8 @@ struct CoreEdges {
 struct CoreCurve {
   std::vector<CurvePoint> curve;  // theta about the curve's zero, correction (a later edge positive), s
   // The same thetas, the move of the first CKDIV rise after the injected NINJ fall (the edge that clocks the
-  // divider in the injection's ring cycle) against its free-running place: the pull it has seen by then
+  // divider in the injection's ring cycle) against its free-running place: the pull it has seen by then.
+  // Reported only (step_fit_ptc_ckdiv_ps_<i>); the model's divider edge takes the whole correction
   std::vector<CurvePoint> ckdiv_curve;
   double ptc_zero = 0;            // REFB's rise to the injection instant that is not pulled, s
   double beta = 0;                // the curve's slope within 5.5 ps of its zero (reported only)
