@@ -151,7 +151,7 @@ These came with the repairs of the review of the corners (C1 to C11, Q1 to Q5). 
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The model against the transistor loop after the +20 ps REF step: settling 31.6 (tt), 51.4 (ss_cold), 278.7 (ss_hot), 117.3 (ff_cold) and 141.0% (ff_hot), peak 20.3 to 50.8% (loop bench, CI run on a clean clone of 115fcd6). | Read from the recorded runs with `make loop-model` (the model part alone on each corner's recorded run): the step fit counted the sampler's strobe delay, 2.7 to 4.1 ps, on top of a balance that already holds it, so the model decided late; the divider's clock edge, 37 ps after the injected NINJ edge, has felt only part of the pull (0.1 to 5.2 ps less, ss_hot the most), where the model gave it the whole; the model's REF fell before its first rise, so sl_ctrl ran a clock ahead; and at ff_cold and ff_hot the transistor loop is still pulling in from its start when the step comes (DIV -12.0 and -2.9 ps at cycle 5) while the model starts aligned. | Three attempts, each replayed on the five recorded runs (settling +20/-20, peak +20/-20 in %; trace rms in ps). Attempt 1, strobe delay 0 (ec4e074): tt -54.9/-37.1, 25.5/-11.9; ss_hot comparison not made (the model settled within a cycle). Attempt 2, with the divider edge's measured partial pull (a94bb12): ss_hot 79.7/-2.6, static offset 2.4 to 0.5 ps; tt, ss_cold, ff_cold worse. Attempt 3, with REF rising first (a26a0d3): settling 39.6 (tt), 82.7 (ss_cold), 21.5 (ss_hot), 150.3 (ff_cold), 5.3% (ff_hot) at the worse step, peak 22.7, 30.8, 7.8, 48.8, 30.3%; the model's cycles within 0.18 to 0.39 ps rms of the transistor's at tt, ss_cold and ss_hot (0.67 to 1.10 before) and the same trim decisions at ss_cold, ss_hot and ff_hot. All three are kept, as corrections of the model's equations; the rows stay missed (signoff/pending). Left: the start's pull-in at ff (the curve to half a ring period and the ring's release time), and at tt a 0.3 to 0.5 ps residue against the sampler's turn-over that decides the trim at cycle 10; the fitted decay moves up to 12% for 0.1 ps at one cycle (ss_cold). doc/model.md has the table. |
+| The model against the transistor loop after the +20 ps REF step: settling 31.6 (tt), 51.4 (ss_cold), 278.7 (ss_hot), 117.3 (ff_cold) and 141.0% (ff_hot), peak 20.3 to 50.8% (loop bench, CI run on a clean clone of 115fcd6). | Read from the recorded runs with `make loop-model` (the model part alone on each corner's recorded run): the step fit counted the sampler's strobe delay, 2.7 to 4.1 ps, on top of a balance that already holds it, so the model decided late; the divider's clock edge, 37 ps after the injected NINJ edge, has felt only part of the pull (0.1 to 5.2 ps less, ss_hot the most), where the model gave it the whole; the model's REF fell before its first rise, so sl_ctrl ran a clock ahead; and at ff_cold and ff_hot the transistor loop is still pulling in from its start when the step comes (DIV -12.0 and -2.9 ps at cycle 5) while the model starts aligned. | Three attempts, each replayed on the five recorded runs (settling +20/-20, peak +20/-20 in %; trace rms in ps). Attempt 1, strobe delay 0 (ec4e074): tt -54.9/-37.1, 25.5/-11.9; ss_hot comparison not made (the model settled within a cycle). Attempt 2, with the divider edge's measured partial pull (a94bb12): ss_hot 79.7/-2.6, static offset 2.4 to 0.5 ps; tt, ss_cold, ff_cold worse. Attempt 3, with REF rising first (a26a0d3): settling 39.6 (tt), 82.7 (ss_cold), 21.5 (ss_hot), 150.3 (ff_cold), 5.3% (ff_hot) at the worse step, peak 22.7, 30.8, 7.8, 48.8, 30.3%; the model's cycles within 0.18 to 0.39 ps rms of the transistor's at tt, ss_cold and ss_hot (0.67 to 1.10 before) and the same trim decisions at ss_cold, ss_hot and ff_hot. None is kept: each moved some corner further off, and with all three the unit case in which the step fit repeats the full fit's step fails (its error settles within one cycle); the rows stay missed at the CI figures (signoff/pending). Left: the start's pull-in at ff (the curve to half a ring period and the ring's release time), and at tt a 0.3 to 0.5 ps residue against the sampler's turn-over that decides the trim at cycle 10; the fitted decay moves up to 12% for 0.1 ps at one cycle (ss_cold). doc/model.md has the table. |
 | With CTRL.auto_relock clear, a loss of lock or of REF while tracking left sl_ctrl in TRACK with acquiring cleared, so SYNC was never pulsed again and the trim walked to a rail (C4). | Only the auto-relock path realigned the divider. | A loss of lock or of REF while tracking always relocks from the held codes (injection settle, SYNC, acquisition); CTRL.auto_relock only adds up to two full searches after a failed acquisition (logic cases ref_stop_20_* from every divider start state, auto relock set and clear: relocked 79 cycles after REF returns, LOL seen; logic bench at d8f686c). |
 | At ff_hot, N = 12, a divider start state left the band search one band low, the trim search ended within 16 codes of the top rail, and the band step and second trim search that followed took lock to 7.88 us against 6 (blocks bench, CI run on a clean clone of 115fcd6). | The band search kept the trim clear of the low rail only. | When the band above was refused only by the rail margin and the trim search ends in the top 16 codes, the band steps up with the trim at 16 and no second search: 5.192 us at ff_hot (blocks bench, signoff sim at d8f686c); logic cases narrow_* 7.884 to 5.196 us (tt fit). |
 | A slip (DIV a ring period off REFB) was flagged by the phase window 144 to 528 REF cycles after it, against the 32 of C9 (logic cases, tt fit). | With the starve-line filter in, 32 equal decisions are normal, so only the phase window (a fourth tracking step the same way) and the 64-cycle DIV count remain, and a one-period slip keeps the count. | Attempt 1 (9d96980): a flop clocked by DIV samples REF, and four DIV edges in a row ahead of REF's rise end the lock: slips ahead caught in 6 cycles, no false LOL in 100,000 noisy cycles on the tt fit, but the blocks bench's model part at ff_hot reported sl_ctrl locked with the phase or count wrong from most divider states at N = 10, 12 to 15 and 17, because the model clocks sl_ctrl at REFB's time, where DIV sits in lock, not at the REF pin about 100 ps before it. Taken out (c75be0a); the ten slip cases are listed misses (tests/cases/logic_misses.txt, signoff/pending lol_slip). |

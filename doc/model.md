@@ -182,11 +182,9 @@ peak_err_signed_pct +20/-20 ps, trace_step_rms_ps, trace_trim_cycles_off of 16):
 With all three the model follows the transistor run within 0.18 to 0.39 ps rms at tt, ss_cold and ss_hot and
 makes the same trim decisions at ss_cold, ss_hot and ff_hot, and ss_hot's and ff_hot's settling come within
 the limit; but settle_err_pct moves further off at tt, ss_cold and ff_cold and ff_hot's peak from 20.3 to 30.3%.
-All three are kept (c2dc596 took them out; 809ebcb puts them back): each corrects an error in the model's
-equations (a delay counted twice, an edge given pull it has not yet felt, sl_ctrl clocked a cycle early), and
-the per-cycle trace, not the fitted decay, is the measure of whether the model follows the transistors; the
-two rows stay missed at the last column's figures (signoff/pending). The CKDIV curve is measured and printed
-(step_fit_ptc_ckdiv_ps_<i>). What is left: at tt a 0.3 to 0.5 ps residue in where the model's loop settles
+None of the three is kept (c2dc596 takes them out); with them in, the unit case in which the step fit must
+repeat the full fit's step no longer holds (the model's error settles within one cycle, too fast to fit), and
+that was not resolved. The CKDIV curve is measured and printed (step_fit_ptc_ckdiv_ps_<i>). What is left: at tt a 0.3 to 0.5 ps residue in where the model's loop settles
 against the sampler's turn-over decides the trim at cycle 10; at ff the start's pull-in, which the model would
 need the curve out to half a ring period and the ring's release time to follow.
 
