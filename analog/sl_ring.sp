@@ -87,9 +87,9 @@ Nap4 stopb stop z VDD pmos_lvt l=20n nfin=1
 * equal levels until t1 rises, so PAUSE is still taken only with t1 high.
 Nax1 w t1 VDD VDD pmos_lvt l=20n nfin=1
 Nax2 x stop w VDD pmos_lvt l=20n nfin=1
-* reset holds y at VSS, where Nap1 is off and, paused too, so are Nap2 and
-* Nap3's far side; running (RST low), Nap1 holds y at VDD and this is off.
-Nay y RST VSS VSS nmos_lvt l=20n nfin=1
+* No tie on y: one from y to VSS in reset (Nay) left the noise chain deck's
+* operating point unsolved at ss_hot; in reset with PAUSE low Nap2 joins y to
+* stopb, and only reset and paused together leave y between off devices.
 
 * stop driver, loads the 24-fin block device
 Nip stop stopb VDD VDD pmos_lvt l=20n nfin=3
