@@ -59,7 +59,7 @@ Notes on the steps:
 
 `make loop N=10` and `make loop N=18` run the loop bench at N x 250 MHz (`sealock-bench loop --param n=N`): the
 tuning from the chain's code to the target, the step fit, and the same 22 REF cycles with the +20 ps step at
-cycle 6 and back at cycle 14. Both at tt, at commit b63c03f, each alone on one ngspice thread with other runs
+cycle 6 and back at cycle 14. Both at tt, at commit b63c03f, the two side by side, each on one ngspice thread, with other runs
 sharing the machine:
 
 | N | target (GHz) | chain code | tuned band, trim (GHz) | locked | lock-window DIV-REFB max (ps) | SPE (ps) | theta (ps) | pull (ps a period) | trim start to end | DJ (ps) | duty (%) | power (mW) | settle / peak err (%) | loop / bench CPU (min) |
@@ -81,7 +81,7 @@ In these 32 cycles sl_ctrl runs on the resume path and never asserts LOCKED (its
 windows and a 64-cycle count), so it cannot raise LOL here; the model's supply step and the logic case
 supply_step cover the flag.
 
--20 mV at tt, commit e74d006 (`make supply-step`, 15.9 CPU minutes for the bench, 14.3 for the 32 cycles): no
+-20 mV at tt, built at commit 27ca9dc (the loop code as at e74d006) (`make supply-step`, 15.9 CPU minutes for the bench, 14.3 for the 32 cycles): no
 slip (16 ring edges in every REF period); DIV minus REFB went from +0.9 ps at the step to +9.0 ps two cycles
 later, back through 0 at cycle 21 and to -3.5 ps at the end, while the trim walked 58, 59, 61 and back to 59;
 EARLY stayed 1 over the last 8 cycles as the trim was still coming back, so the bench's lock test over them
