@@ -155,3 +155,13 @@ These came with the repairs of the review of the corners (C1 to C11, Q1 to Q5). 
 | With CTRL.auto_relock clear, a loss of lock or of REF while tracking left sl_ctrl in TRACK with acquiring cleared, so SYNC was never pulsed again and the trim walked to a rail (C4). | Only the auto-relock path realigned the divider. | A loss of lock or of REF while tracking always relocks from the held codes (injection settle, SYNC, acquisition); CTRL.auto_relock only adds up to two full searches after a failed acquisition (logic cases ref_stop_20_* from every divider start state, auto relock set and clear: relocked 79 cycles after REF returns, LOL seen; logic bench at d8f686c). |
 | At ff_hot, N = 12, a divider start state left the band search one band low, the trim search ended within 16 codes of the top rail, and the band step and second trim search that followed took lock to 7.88 us against 6 (blocks bench, CI run on a clean clone of 115fcd6). | The band search kept the trim clear of the low rail only. | When the band above was refused only by the rail margin and the trim search ends in the top 16 codes, the band steps up with the trim at 16 and no second search: 5.192 us at ff_hot (blocks bench, signoff sim at d8f686c); logic cases narrow_* 7.884 to 5.196 us (tt fit). |
 | A slip (DIV a ring period off REFB) was flagged by the phase window 144 to 528 REF cycles after it, against the 32 of C9 (logic cases, tt fit). | With the starve-line filter in, 32 equal decisions are normal, so only the phase window (a fourth tracking step the same way) and the 64-cycle DIV count remain, and a one-period slip keeps the count. | Attempt 1 (9d96980): a flop clocked by DIV samples REF, and four DIV edges in a row ahead of REF's rise end the lock: slips ahead caught in 6 cycles, no false LOL in 100,000 noisy cycles on the tt fit, but the blocks bench's model part at ff_hot reported sl_ctrl locked with the phase or count wrong from most divider states at N = 10, 12 to 15 and 17, because the model clocks sl_ctrl at REFB's time, where DIV sits in lock, not at the REF pin about 100 ps before it. Taken out (c75be0a); the ten slip cases are listed misses (tests/cases/logic_misses.txt, signoff/pending lol_slip). |
+| The slip test of attempt 1 gave false locks in the model at ff_hot (blocks bench's model part). | The model clocked sl_ctrl at REFB's time, where DIV sits in lock, not at the REF pin: reproduced on 9d96980's RTL with the ff_hot fit of 115fcd6 (72 starts locked with the phase or count wrong). | The model clocks sl_ctrl ref_to_refb_ps (92 to 115 ps over the corners, a fit key the blocks bench writes) before REFB (3eb29cc), and the test is back (4f992f6): slips ahead flagged in 6 cycles; every N and start state locks on all five fits, model_long_lol 0 (sealock-bench model on the fits of 115fcd6 with the key added; blocks bench at ff_hot at 702ef29). Slips behind stay on the phase window (signoff/pending, lol_slip). |
+| sl_retain passed one whole CKIN pulse after a ring reset with RETAIN high (sl_retain_start_pulse). Attempt: a stopped-clock detector (24 series on-fins into 15 fF) whose NAND with RETAIN drove a 3-fin pmos setting the second flop's slave. | Its node rose 0.3 V 2.0 to 4.4 ns after CKIN stopped and the enable fell inside the 32 ns reset (a deck of the cell at 1.5 GHz), but the glitch deck found no operating point at ss_cold with the force device in (with its gate held off, or removed, it solved; at 8 fins it still failed): it fights the slave's keeper; why Newton diverges was not read. | Left out. Not tried: sl_ctrl raising RETAIN a REF cycle before it resets the ring, so both flops pass the hold while CKIN still runs. |
+| With one-fin ties on every net of the ring's pause latch, the noise chain deck found no operating point at ss_hot (noise bench, ss_hot, merged tree at 4e361a1: 'trouble with node pause'). | The tie holding the latch's y at VSS in reset (Nay): the same deck solved with that tie alone removed, or with the k5 tie alone removed, and failed with the x ties removed (hand runs of the deck). | Nay out; y is left between off devices only in reset and paused together (signoff/pending, cell_operating_points). |
+| The first supply-step part compared the stepped chain against a second, unstepped run out to 28 ns: 1.27 CPU minutes at tt. | The reference run doubled the cost, while the start's drift with the filter in measured only 0.003 ps against the step's 0.06 ps. | The stepped run is compared against its own periods before the step and stops 15 ns after it: 0.66 CPU minutes. |
+| The model followed a supply step for 600 cycles, so at ss_hot a LOL at cycle 536 left no room to relock (blocks bench at 6f51243). | The phase window's false LOL comes 344 to 536 cycles after a step that holds the ring. | 2000 cycles; a control with a zero step response holds lock over all of them (tests/test_model.cpp). The false LOL itself is open (signoff/pending, supply_step_false_lol). |
+| `make hold` at ss_cold, N = 18, lost its injected edge in the pilot. | The +105 ps pilot point sat at 0.47 of the 222 ps ring period, so the pulse caught the edge from the far side, one period came out 122 ps, and the edge left the window the bench looks in. | The pilot keeps within 0.4 of a ring period and the placed run within 0.42: at least 70.1 ps early and 58.2 ps late there, both lower bounds (sealock-bench hold at c47145f). |
+| The blocks bench took 9.4 to 11.6 CPU minutes a corner after its alignment runs were shortened, against 6 (c47145f, one corner at a time on a loaded machine). | The ring decks run at a 1 ps maximum step, 2.8 CPU s a simulated ns (5.2 with the divider); a new transient's start costs only 0.46 s, so joining the three N in one transient saves nothing. | A 2 ps step cut the alignment part by 35% (4.29 to 2.79 CPU minutes at tt) and moved skew and pull by up to 0.09 ps and the path delays by 0.2 ps; 0.5 ps agreed with 1 ps within 0.02 ps. Not adopted (signoff/pending, blocks_cpu). |
+| buffer_mm on the real chain started with `uic` and initial conditions from the chain's operating point: VCP jumped to 1.0 V and the ring barely ran (branch i14-mm, tt). | In the `uic` start the chain's supply node began at 0 V, so its capacitors to VDD and the device charges began from zero. | The chain on its own constant supply, the deck solving its own operating point (branch i14-mm, 1e9dcbb, not merged: signoff/pending, mismatch_real_chain). |
+| glitch on the real chain stopped on 'timestep too small' at 2.5 to 4 ps steps (nodes filt, then the bias's disable and f2, tt; branch i14-mm). | Not read beyond the nodes named; driving the static pins directly cured the filt case only, and xmu = 0.45 made it worse. | Open: at 1 ps steps the bench runs (0 runts) but takes 5.25 CPU minutes against 2.5. |
+| The range at the passives' crossings: ss_hot with rscale = cscale = 0.85 starts at 2.62 GHz, ff_cold with 1.15 reaches 4.53 GHz with 1.01% overlap (make crossings at fd2fd3d). | Every current followed 1/R (the trim DAC's legs copied a fixed threshold step over their own resistors), and the bias adds about 17% from cold to hot while the ring runs 26% faster at ss than at ff for a given current: band 0 spreads 1.745 times over the nine cases against the 1.67 that the trim and band span allow. | Three attempts on branch i14-cross, scored from operating points of bias, trim DAC and band DAC at the nine cases and then the chain part. Attempt 1: the legs copy a degenerated copy of the core current (the resistor spread cancels in the ratio), the unit's resistor 13 kohm plus a 4-fin triode: ss_hot R0.85 2.361 GHz, ss_cold R0.85 2.321. Attempt 2: with a cascode on the copy mirror (operating points only): the spread came back to 1.58 to 1.69 and ff_hot's overlap fell to 1.08%; not kept. Attempt 3, attempt 1 re-centred (copy 15.54 kohm, share 10.3 kohm): ff_cold R1.15 1.618 to 4.917 GHz, overlap 1.53%; the five normal corners' range, overlap and lock met (blocks bench at each) and the loop locked at tt and ss_hot; but ITRIM's supply sensitivity rose 0.16 to 0.21% per % of VDD, which would take S at DC at ff_cold to about +0.31, and supply, noise, glitch and mismatch were not run on it, so it is not merged (signoff/pending, crossing_ss_passives). |
