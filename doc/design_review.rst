@@ -623,9 +623,8 @@ Smaller points of the first round
 Review of the corners and of the plan after it (C1 to C11, Q1 to Q5)
 --------------------------------------------------------------------
 
-C4, C5, C7 and C10 (relock without auto relock, the mismatch benches on the real chain, operating points in the
-cells, every N) are not built yet and stand in signoff/pending; C9's supply step in the model and its LOL within
-32 cycles are not built either. The rows below are the parts built. "Figures" quote the CI run on a clean clone of 115fcd6; every figure is
+C5 (the mismatch benches on the real chain) is not built: a branch attempt is in signoff/pending
+(mismatch_real_chain). The rows below are the parts built. "Figures" quote the CI run on a clean clone of 115fcd6; every figure is
 schematic except where the bench is the model (lock, relock, the long run) or the estimate (random jitter).
 
 .. list-table::
@@ -687,6 +686,27 @@ schematic except where the bench is the model (lock, relock, the long run) or th
        * the CI run on a clean clone of 115fcd6, sampler_mm: offset_ps 2.18 (tt), 2.89 (ss_cold), 1.95 (ss_hot), 1.78
          (ff_cold), 1.36 (ff_hot) ps; blocks: model_dj_pp_ps 0.789 (tt), 1.48 (ss_cold), 2.41 (ss_hot), 1.48
          (ff_cold), 1.21 (ff_hot)
+   * - C4
+     - With CTRL.RELOCK clear, a loss of lock or of REF while tracking left sl_ctrl in TRACK with acquiring cleared,
+       so SYNC was never pulsed again and DIV could sit a ring period from REFB.
+     - High
+     - A loss of lock or of REF while tracking always relocks from the held codes (injection settle, SYNC,
+       acquisition); CTRL.auto_relock only adds up to two full searches after a failed acquisition. The datasheet's
+       register map and Automatic relock section say what each setting does.
+     - Logic bench: ref_stop_20_* from every divider start state with auto relock set and clear at N = 16 and clear
+       at N = 10 and 18, ref_stop_2_*, and the forced one-period divider slips div_slip_* (ahead and behind, N = 10,
+       16, 18, auto relock set and clear).
+     - * logic bench at d8f686c (tt fit): every REF-stop case relocked 79 cycles after REF returned, LOL seen; a slip
+         relocks 77 cycles after its LOL. The slips behind are listed misses for C9's 32 cycles
+         (tests/cases/logic_misses.txt).
+   * - C5
+     - buffer_mm and glitch bias the ring from ideal VCP and VCN sources, and the mismatch list leaves out sl_fsdac.
+     - Medium
+     - Not built. A branch (i14-mm, not merged) runs both benches on sl_bias, sl_trimdac and sl_fsdac with sl_fsdac
+       mismatched; it was run only at tt and costs more than its CPU share (signoff/pending, mismatch_real_chain).
+     - buffer_mm duty_pct of every seed and glitch runt_pulses on the real chain: not run at the corners.
+     - * branch i14-mm at tt (sealock-bench, earlier version): duty 49.56 to 53.25% over 30 seeds in 2.27 CPU
+         minutes; glitch 0 runts in 5.25 CPU minutes; not the product's figures.
    * - C6
      - The step comparison's peak was the applied 20 ps in both runs, so it could not see a wrong beta or tracking
        gain; settling missed at ff_cold and had no value at ss_cold, and the README printed both rows from bench
@@ -700,6 +720,19 @@ schematic except where the bench is the model (lock, relock, the long run) or th
      - * the CI run on a clean clone of 115fcd6, loop: settle_err_pct 31.6 (tt), 51.4 (ss_cold), 279 (ss_hot), 117
          (ff_cold), 141 (ff_hot); peak_err_pct 23.7 (tt), 25.4 (ss_cold), 50.8 (ss_hot), 42.7 (ff_cold), 20.3
          (ff_hot)
+   * - C7
+     - The cold operating points were mended in the benches (.ic holds of the divider's and retain gate's nets, a 10
+       Gohm shunt on the loop, tuning, glitch and noise decks) while sl_inj (EN low), sl_retain and the ring's pause
+       latch left nets between off devices.
+     - Medium
+     - One-fin ties, off in the running state, in sl_inj (gate_low, down_high, window_source, up_source with EN low),
+       sl_retain (p1, d4) and the ring's pause latch (x, k5); the decks and the driver carry no rshunt and no .ic
+       hold. The latch's y keeps no reset tie: with one, the noise chain deck's operating point failed at ss_hot; y
+       is left floating only in reset and paused together (signoff/pending, cell_operating_points).
+     - Every bench at every corner in CI solves its operating points with no hold and no shunt; the loop bench at
+       five corners.
+     - * signoff sim loop at 1e1fe6e (with the y tie): locked 1 at all five corners, DJ 2.14 to 2.77 ps, SPE 0.21 to
+         0.55 ps, duty 50.49 to 51.63%; the CI run on a clean clone of the final commit carries the figures without it.
    * - C8
      - CI took 173.6 CPU minutes with three faults, the loop bench 13 to 14 a corner; the flow and a fourth fault would
        leave a 2-core machine near CI's 120 minutes.
@@ -730,6 +763,24 @@ schematic except where the bench is the model (lock, relock, the long run) or th
        * the CI run on a clean clone of 115fcd6, blocks: hold_ps_early 62.4 (tt), 67 (ss_cold), 70.2 (ss_hot), 16.8
          (ff_cold), 12.8 (ff_hot); hold_ps_late 35.9 (tt), 37.3 (ss_cold), 35.2 (ss_hot), 38.6 (ff_cold), 35.4
          (ff_hot) at N = 16, up to the curve's first turn
+       * blocks bench's supply-step part and the model's +-20 mV steps in lock (01f3da7, ss_cold and ff_cold;
+         6f51243, tt and ss_hot): no slip; the phase window then raises a false LOL 344 to 536 cycles after the
+         step and the loop relocks 32 to 88 cycles later (signoff/pending, supply_step_false_lol); `make
+         supply-step` at tt, +-20 mV: the ring held, DIV within 9 ps of REFB (doc/bringup.md); logic case
+         supply_step (-20 mV through S -0.5): slip 9 cycles after the step, LOL 2 cycles after the slip
+   * - C10
+     - The loop was checked only at N = 16; at N = 10 the tuned code left it 12.5 ps off balance, and no bench
+       measured the alignment at N = 10 or 18.
+     - High
+     - The blocks bench's alignment part measures theta, beta, the pull estimate and the path skew at N = 10, 16 and
+       18 at every corner and prints the worst; two rows hold the worst pull within 1.5 ps and the worst skew within
+       0.8 ps (both missed, at N = 10, signoff/pending). The loop bench takes N (`make loop N=10`, `N=18`).
+     - Blocks bench: align_pull_worst_ps and align_path_skew_worst_ps (rows align_pull_every_n and
+       align_path_skew_every_n), n10_*, n16_*, n18_* figures; `make loop N=10` and `N=18` at tt (doc/bringup.md).
+     - * blocks bench at c47145f (one corner at a time): worst pull -6.29 (tt), -4.54 (ss_cold), -7.98 ps (ff_hot);
+         worst skew -8.68, -6.74, -10.93 ps, each at N = 10.
+       * make loop at tt (b63c03f): N = 10 locked, pull -6.46 ps,
+         DJ 1.24 ps; N = 18 locked, pull -1.65 ps, DJ 2.08 ps.
    * - C11
      - With the step reversed (-20 ps) the comparison gave 175%: the loop's own fit measured the curve over only -13 to
        +23 ps about its zero, and each decay fit rested on two points.
