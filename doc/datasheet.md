@@ -336,15 +336,23 @@ STATUS.locked stays set and CKOUT is held.
 - The design is pre-layout. Every figure is from schematic netlists with 0.15 fF on every local net, or from the
   loop model on fits made from them. ASAP7 has no drawn analog layout here, so nothing is extracted.
 - The wire-load study, every row at 0.30 fF a net and the table of how each margin moves when the wire loads
-  double, is pending.
+  double, is pending: `make wires` and its table generator are built, but the whole run has not been made.
 - sl_ctrl has not been through the logic flow, so it has no timing, area or power yet.
-- Some rows miss: the model's step comparison (settling and peak) at every corner, lock time at ff_hot, and the
-  relock stretch row everywhere. signoff/pending lists each with its reason and best figure.
+- Some rows miss: the model's step comparison (settling and peak), the alignment's pull and path skew at the
+  worst of N = 10, 16 and 18 (worst at N = 10), and the relock stretch row. signoff/pending lists each with its reason and best figure.
 - The injection's hold range on its early side (the ring fast) is under the 24 ps a REF period (0.6%) that the
   design review asks for at ff_cold and ff_hot (signoff/pending, hold_range; doc/hold_range.md records `make
   hold`); a frequency error beyond it, before tracking corrects it, can slip the lock there.
 - The supply sensitivity with the filter in is outside the design review's window at ss_hot and ff_cold
   (signoff/pending, supply_s_window); the supply-jitter row is met at every corner.
+- A slip of the divider ahead of REF is flagged LOL within 6 REF cycles; a slip behind only after 144 to 336
+  cycles, by the phase window (signoff/pending, lol_slip). In the loop model a +-20 mV supply step in lock keeps
+  the ring in the injection, but the phase window then raises a false LOL 344 to 536 cycles later and the loop
+  relocks from the held codes with RETAIN high (supply_step_false_lol).
+- Every net of every cell has a path to a rail in reset, with EN low and when paused, except the ring's pause
+  latch's y in reset and paused together; the benches solve their operating points with no hold and no shunt.
+  The mismatch benches still bias the ring from ideal sources (mismatch_real_chain), and the range at the
+  passives' crossings is not met (crossing_ss_passives).
 - The REF input has been driven only by the benches' clean clock. REF jitter, a REF duty cycle other than 50%
   and loads on CKOUT other than 20 fF have not been run.
 
