@@ -44,9 +44,9 @@ Nns5 m5 VCN VSS VSS nmos_lvt l=20n nfin=32
 * while n5 is high never cuts its high phase short.
 Nkp5 n5 stop k5 VSS nmos_lvt l=20n nfin=1
 Nkt5 k5 t5 VSS VSS nmos_lvt l=20n nfin=1
-* k5 at VSS while running (stopb high), where t5 leaves it between Nkt5 and
-* Nkp5 both off; stop turns it off, so the keeper still waits for t5.
-Nkk5 k5 stopb VSS VSS nmos_lvt l=20n nfin=1
+* No tie on k5: it floats only while the ring runs (t5 and stop low), not in a
+* static state, and a tie there (k5 to VSS on stopb) left the noise chain
+* deck's operating point unsolved at ss_hot.
 
 * tap inverters, one on every node
 * Every node carries the same tap, so every node sees the same load.
@@ -87,9 +87,9 @@ Nap4 stopb stop z VDD pmos_lvt l=20n nfin=1
 * equal levels until t1 rises, so PAUSE is still taken only with t1 high.
 Nax1 w t1 VDD VDD pmos_lvt l=20n nfin=1
 Nax2 x stop w VDD pmos_lvt l=20n nfin=1
-* No tie on y: one from y to VSS in reset (Nay) left the noise chain deck's
-* operating point unsolved at ss_hot; in reset with PAUSE low Nap2 joins y to
-* stopb, and only reset and paused together leave y between off devices.
+* reset holds y at VSS, where Nap1 is off and, paused too, so are Nap2 and
+* Nap3's far side; running (RST low), Nap1 holds y at VDD and this is off.
+Nay y RST VSS VSS nmos_lvt l=20n nfin=1
 
 * stop driver, loads the 24-fin block device
 Nip stop stopb VDD VDD pmos_lvt l=20n nfin=3
