@@ -726,9 +726,7 @@ schematic except where the bench is the model (lock, relock, the long run) or th
        latch left nets between off devices.
      - Medium
      - One-fin ties, off in the running state, in sl_inj (gate_low, down_high, window_source, up_source with EN low),
-       sl_retain (p1, d4) and the ring's pause latch (x, k5); the decks and the driver carry no rshunt and no .ic
-       hold. The latch's y keeps no reset tie: with one, the noise chain deck's operating point failed at ss_hot; y
-       is left floating only in reset and paused together (signoff/pending, cell_operating_points).
+       sl_retain (p1, d4) and the ring's pause latch (x, y); the decks and the driver carry no rshunt and no .ic hold. A tie on k5, which floats only while the ring runs, came out: with it the noise chain deck's operating point failed at ss_hot; without the y tie the loop's tuning and the ISF decks failed at ss_cold (signoff/pending, cell_operating_points).
      - Every bench at every corner in CI solves its operating points with no hold and no shunt; the loop bench at
        five corners.
      - * signoff sim loop at 1e1fe6e (with the y tie): locked 1 at all five corners, DJ 2.14 to 2.77 ps, SPE 0.21 to

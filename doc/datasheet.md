@@ -349,8 +349,8 @@ STATUS.locked stays set and CKOUT is held.
   cycles, by the phase window (signoff/pending, lol_slip). In the loop model a +-20 mV supply step in lock keeps
   the ring in the injection, but the phase window then raises a false LOL 344 to 536 cycles later and the loop
   relocks from the held codes with RETAIN high (supply_step_false_lol).
-- Every net of every cell has a path to a rail in reset, with EN low and when paused, except the ring's pause
-  latch's y in reset and paused together; the benches solve their operating points with no hold and no shunt.
+- Every net of every cell has a path to a rail in reset, with EN low and when paused; the benches solve their
+  operating points with no hold and no shunt.
   The mismatch benches still bias the ring from ideal sources (mismatch_real_chain), and the range at the
   passives' crossings is not met (crossing_ss_passives).
 - The REF input has been driven only by the benches' clean clock. REF jitter, a REF duty cycle other than 50%

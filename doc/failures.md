@@ -157,7 +157,7 @@ These came with the repairs of the review of the corners (C1 to C11, Q1 to Q5). 
 | A slip (DIV a ring period off REFB) was flagged by the phase window 144 to 528 REF cycles after it, against the 32 of C9 (logic cases, tt fit). | With the starve-line filter in, 32 equal decisions are normal, so only the phase window (a fourth tracking step the same way) and the 64-cycle DIV count remain, and a one-period slip keeps the count. | Attempt 1 (9d96980): a flop clocked by DIV samples REF, and four DIV edges in a row ahead of REF's rise end the lock: slips ahead caught in 6 cycles, no false LOL in 100,000 noisy cycles on the tt fit, but the blocks bench's model part at ff_hot reported sl_ctrl locked with the phase or count wrong from most divider states at N = 10, 12 to 15 and 17, because the model clocks sl_ctrl at REFB's time, where DIV sits in lock, not at the REF pin about 100 ps before it. Taken out (c75be0a); the ten slip cases are listed misses (tests/cases/logic_misses.txt, signoff/pending lol_slip). |
 | The slip test of attempt 1 gave false locks in the model at ff_hot (blocks bench's model part). | The model clocked sl_ctrl at REFB's time, where DIV sits in lock, not at the REF pin: reproduced on 9d96980's RTL with the ff_hot fit of 115fcd6 (72 starts locked with the phase or count wrong). | The model clocks sl_ctrl ref_to_refb_ps (92 to 115 ps over the corners, a fit key the blocks bench writes) before REFB (3eb29cc), and the test is back (4f992f6): slips ahead flagged in 6 cycles; every N and start state locks on all five fits, model_long_lol 0 (sealock-bench model on the fits of 115fcd6 with the key added; blocks bench at ff_hot at 702ef29). Slips behind stay on the phase window (signoff/pending, lol_slip). |
 | sl_retain passed one whole CKIN pulse after a ring reset with RETAIN high (sl_retain_start_pulse). Attempt: a stopped-clock detector (24 series on-fins into 15 fF) whose NAND with RETAIN drove a 3-fin pmos setting the second flop's slave. | Its node rose 0.3 V 2.0 to 4.4 ns after CKIN stopped and the enable fell inside the 32 ns reset (a deck of the cell at 1.5 GHz), but the glitch deck found no operating point at ss_cold with the force device in (with its gate held off, or removed, it solved; at 8 fins it still failed): it fights the slave's keeper; why Newton diverges was not read. | Left out. Not tried: sl_ctrl raising RETAIN a REF cycle before it resets the ring, so both flops pass the hold while CKIN still runs. |
-| With one-fin ties on every net of the ring's pause latch, the noise chain deck found no operating point at ss_hot (noise bench, ss_hot, merged tree at 4e361a1: 'trouble with node pause'). | The tie holding the latch's y at VSS in reset (Nay): the same deck solved with that tie alone removed, or with the k5 tie alone removed, and failed with the x ties removed (hand runs of the deck). | Nay out; y is left between off devices only in reset and paused together (signoff/pending, cell_operating_points). |
+| With one-fin ties on every net of the ring's pause latch, the noise chain deck found no operating point at ss_hot (noise bench, ss_hot, merged tree at 4e361a1: 'trouble with node pause'). | The tie holding the latch's y at VSS in reset (Nay): the same deck solved with that tie alone removed, or with the k5 tie alone removed, and failed with the x ties removed (hand runs of the deck). | Nay out first: then the loop's tuning deck and the noise bench's ISF deck found no operating point at ss_cold (CI run on a clean clone of f9dd961), and with Nay back and the k5 tie out both solved there and the noise chain deck at ss_hot too (hand runs of the three decks). The k5 tie is out: k5 floats only while the ring runs, not in a static state. |
 | The first supply-step part compared the stepped chain against a second, unstepped run out to 28 ns: 1.27 CPU minutes at tt. | The reference run doubled the cost, while the start's drift with the filter in measured only 0.003 ps against the step's 0.06 ps. | The stepped run is compared against its own periods before the step and stops 15 ns after it: 0.66 CPU minutes. |
 | The model followed a supply step for 600 cycles, so at ss_hot a LOL at cycle 536 left no room to relock (blocks bench at 6f51243). | The phase window's false LOL comes 344 to 536 cycles after a step that holds the ring. | 2000 cycles; a control with a zero step response holds lock over all of them (tests/test_model.cpp). The false LOL itself is open (signoff/pending, supply_step_false_lol). |
 | `make hold` at ss_cold, N = 18, lost its injected edge in the pilot. | The +105 ps pilot point sat at 0.47 of the 222 ps ring period, so the pulse caught the edge from the far side, one period came out 122 ps, and the edge left the window the bench looks in. | The pilot keeps within 0.4 of a ring period and the placed run within 0.42: at least 70.1 ps early and 58.2 ps late there, both lower bounds (sealock-bench hold at c47145f). |
