@@ -6,6 +6,9 @@ sealock glitch bench: ring, retain gate and buffer as PAUSE and RETAIN move
 .include params.sp
 .include stimulus.sp
 .option method=trap
+* The operating point starts from gmin stepping (noopiter): a plain Newton start can leave every node at NaN
+* at ss_cold when a latch in the gate holds at DC, and the steppings that follow then start from NaN
+.option noopiter
 
 Vdd vdd 0 {vdd}
 

@@ -165,3 +165,4 @@ These came with the repairs of the review of the corners (C1 to C11, Q1 to Q5). 
 | buffer_mm on the real chain started with `uic` and initial conditions from the chain's operating point: VCP jumped to 1.0 V and the ring barely ran (branch i14-mm, tt). | In the `uic` start the chain's supply node began at 0 V, so its capacitors to VDD and the device charges began from zero. | The chain on its own constant supply, the deck solving its own operating point (branch i14-mm, 1e9dcbb, not merged: signoff/pending, mismatch_real_chain). |
 | glitch on the real chain stopped on 'timestep too small' at 2.5 to 4 ps steps (nodes filt, then the bias's disable and f2, tt; branch i14-mm). | Not read beyond the nodes named; driving the static pins directly cured the filt case only, and xmu = 0.45 made it worse. | Open: at 1 ps steps the bench runs (0 runts) but takes 5.25 CPU minutes against 2.5. |
 | The range at the passives' crossings: ss_hot with rscale = cscale = 0.85 starts at 2.62 GHz, ff_cold with 1.15 reaches 4.53 GHz with 1.01% overlap (make crossings at fd2fd3d). | Every current followed 1/R (the trim DAC's legs copied a fixed threshold step over their own resistors), and the bias adds about 17% from cold to hot while the ring runs 26% faster at ss than at ff for a given current: band 0 spreads 1.745 times over the nine cases against the 1.67 that the trim and band span allow. | Three attempts on branch i14-cross, scored from operating points of bias, trim DAC and band DAC at the nine cases and then the chain part. Attempt 1: the legs copy a degenerated copy of the core current (the resistor spread cancels in the ratio), the unit's resistor 13 kohm plus a 4-fin triode: ss_hot R0.85 2.361 GHz, ss_cold R0.85 2.321. Attempt 2: with a cascode on the copy mirror (operating points only): the spread came back to 1.58 to 1.69 and ff_hot's overlap fell to 1.08%; not kept. Attempt 3, attempt 1 re-centred (copy 15.54 kohm, share 10.3 kohm): ff_cold R1.15 1.618 to 4.917 GHz, overlap 1.53%; the five normal corners' range, overlap and lock met (blocks bench at each) and the loop locked at tt and ss_hot; but ITRIM's supply sensitivity rose 0.16 to 0.21% per % of VDD, which would take S at DC at ff_cold to about +0.31, and supply, noise, glitch and mismatch were not run on it, so it is not merged (signoff/pending, crossing_ss_passives). |
+| With the planted retain_latch_phase patch (deliberate test bug), the glitch deck found no operating point at ss_cold, so glitch_free gave no value there and the fault was not caught (CI run on a clean clone of 333c937, and again at 5b71b54). | The patched enable latch holds at DC (CKIN low closes its feedback), and ngspice's first plain Newton iteration from zero left every node at NaN at ss_cold with the 4.5 GHz bias; the gmin and source steppings that followed started from those NaNs and failed too (hand runs of the deck's operating point at ss_cold: with `noopiter`, dynamic gmin stepping solved it). | The glitch deck starts its operating point from gmin stepping (`.option noopiter`), a solver setting, with no hold and no shunt. glitch at the five corners, one at a time (signoff sim, uncommitted tree on 5b71b54): unpatched 0 runts at each; patched 50 (tt), 50 (ss_cold), 67 (ss_hot), 32 (ff_cold), 50 (ff_hot). |
