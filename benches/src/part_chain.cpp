@@ -111,6 +111,25 @@ std::string gate_loads(const std::string& cells, const std::string& cell, const 
   return out + "C" + node + " " + node + " 0 " + std::to_string(devices * 2) + "e-16\n";
 }
 
+RunResult run_chain_deck(const Setup& s, const std::string& cells, const std::string& folder,
+                         const std::function<std::string(double)>& params, double& tmax, bool say_retry) {
+  write_text(folder + "/loads.sp", gate_loads(cells, "sl_div", "CK", "ckdiv") + gate_loads(cells, "sl_retain", "CKIN", "ckbuf"));
+  for (int attempt = 0;; ++attempt) {
+    try {
+      return run_ngspice(folder, s.root + "/benches/blk_chain.sp");
+    } catch (const MeasureError&) {
+      std::string log = read_text(folder + "/blk_chain.sp.log");
+      if (attempt == kStepRetries || log.find("Timestep too small") == std::string::npos) throw;
+      tmax *= 0.7;
+      write_text(folder + "/params.sp", params(tmax));
+      if (say_retry) {
+        std::cout << "chain_step_retry = " << tmax << "\n";
+        progress("chain run in " + folder + " stopped on its time step; again with " + fixed(tmax * 1e12, 2) + " ps");
+      }
+    }
+  }
+}
+
 namespace {
 
 struct ChainWaves {
@@ -139,22 +158,7 @@ ChainWaves run_chain(const Setup& s, const std::string& cells, const std::string
   prepare_folder(s, folder, cells, params(tmax));
   write_text(folder + "/codes.sp", code_sources(segments));
 
-  write_text(folder + "/loads.sp", gate_loads(cells, "sl_div", "CK", "ckdiv") + gate_loads(cells, "sl_retain", "CKIN", "ckbuf"));
-
-  RunResult r;
-  for (int attempt = 0;; ++attempt) {
-    try {
-      r = run_ngspice(folder, s.root + "/benches/blk_chain.sp");
-      break;
-    } catch (const MeasureError& e) {
-      std::string log = read_text(folder + "/blk_chain.sp.log");
-      if (attempt == kStepRetries || log.find("Timestep too small") == std::string::npos) throw;
-      tmax *= 0.7;
-      write_text(folder + "/params.sp", params(tmax));
-      std::cout << "chain_step_retry = " << tmax << "\n";
-      progress("chain run in " + folder + " stopped on its time step; again with " + fixed(tmax * 1e12, 2) + " ps");
-    }
-  }
+  RunResult r = run_chain_deck(s, cells, folder, params, tmax, true);
   if (!r.figures.count("t_end") || r.figures["t_end"] < tstop * 0.9999)
     throw MeasureError("the chain run in " + folder + " ended before its stop time");
   ChainWaves c;

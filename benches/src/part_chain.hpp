@@ -5,6 +5,7 @@
 #include "tune.hpp"
 
 #include <complex>
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -84,6 +85,13 @@ Modulation fit_modulation(const std::vector<double>& edges, double t0, double t1
 // A load copied from a cell: every transistor whose gate is the port, with its gate on net and its channel
 // tied to the rail of its bulk; throws when the cell or such a device is missing
 std::string gate_loads(const std::string& cells, const std::string& cell, const std::string& port, const std::string& net);
+
+// One run of blk_chain.sp in a prepared folder: writes the divider's and retain gate's clock loads (loads.sp) and
+// runs the deck; a run stopped on its time step goes again with steps 0.7 times as long, at most twice, its
+// params.sp rewritten by params(step). tmax is the step of the run that finished. say_retry prints each retry
+// (chain_step_retry) and its progress line
+RunResult run_chain_deck(const Setup& s, const std::string& cells, const std::string& folder,
+                         const std::function<std::string(double)>& params, double& tmax, bool say_retry);
 
 // Least overlap of adjacent bands in percent: each band's top (trim 255) over the next band's bottom (trim 0)
 double least_overlap_pct(const std::vector<double>& f_trim0, const std::vector<double>& f_trim255);

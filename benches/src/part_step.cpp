@@ -56,19 +56,7 @@ std::vector<double> chain_falls(const Setup& s, const std::string& cells, const 
   for (int k = 1; k <= 15; ++k) pin("f" + std::to_string(k), band >= k ? 1 : 0);
   for (int j = 0; j < 8; ++j) pin("t" + std::to_string(j), (trim >> j) & 1);
   write_text(folder + "/codes.sp", codes.str());
-  write_text(folder + "/loads.sp", gate_loads(cells, "sl_div", "CK", "ckdiv") + gate_loads(cells, "sl_retain", "CKIN", "ckbuf"));
-  RunResult r;
-  for (int attempt = 0;; ++attempt) {
-    try {
-      r = run_ngspice(folder, s.root + "/benches/blk_chain.sp");
-      break;
-    } catch (const MeasureError&) {
-      // as the chain part: a run stopped on its time step goes again with steps 0.7 times as long, twice at most
-      if (attempt == 2 || read_text(folder + "/blk_chain.sp.log").find("Timestep too small") == std::string::npos) throw;
-      tmax *= 0.7;
-      write_text(folder + "/params.sp", params(tmax));
-    }
-  }
+  RunResult r = run_chain_deck(s, cells, folder, params, tmax, false);
   if (!r.figures.count("t_end") || r.figures["t_end"] < tstop * 0.9999)
     throw MeasureError("the supply-step run in " + folder + " ended before its stop time");
   Waveforms w = read_wrdata(folder + "/chain.txt", {"ninj", "vdd", "ckbuf", "itrim", "vbn", "vcn", "v_itrim"});
