@@ -1,5 +1,5 @@
 sealock ring, retain gate and output buffer at the 4 GHz code, free-running
-* VCP and VCN hold the nominal chain's operating point at the code (buffer_mm_bias.sp). Supplies and biases
+* VCP and VCN hold the operating point of the seed's own chain at the code (buffer_mm_bias.sp). Supplies and biases
 * ramp from zero with the ring in reset, so no operating point of the dynamic retain flops is solved.
 .include corner.sp
 .include kit.sp

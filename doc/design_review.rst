@@ -623,7 +623,7 @@ Smaller points of the first round
 Review of the corners and of the plan after it (C1 to C11, Q1 to Q5)
 --------------------------------------------------------------------
 
-C5 (the mismatch benches on the real chain) is not built: a branch attempt is in signoff/pending
+C5 (the mismatch benches on the real chain) is built for buffer_mm only; glitch is in signoff/pending
 (mismatch_real_chain). The rows below are the parts built. "Figures" quote the CI run on a clean clone of 115fcd6; every figure is
 schematic except where the bench is the model (lock, relock, the long run) or the estimate (random jitter).
 
@@ -702,11 +702,17 @@ schematic except where the bench is the model (lock, relock, the long run) or th
    * - C5
      - buffer_mm and glitch bias the ring from ideal VCP and VCN sources, and the mismatch list leaves out sl_fsdac.
      - Medium
-     - Not built. A branch (i14-mm, not merged) runs both benches on sl_bias, sl_trimdac and sl_fsdac with sl_fsdac
-       mismatched; it was run only at tt and costs more than its CPU share (signoff/pending, mismatch_real_chain).
-     - buffer_mm duty_pct of every seed and glitch runt_pulses on the real chain: not run at the corners.
-     - * branch i14-mm at tt (sealock-bench, earlier version): duty 49.56 to 53.25% over 30 seeds in 2.27 CPU
-         minutes; glitch 0 runts in 5.25 CPU minutes; not the product's figures.
+     - buffer_mm: sl_fsdac is in the mismatch list with sl_ring and sl_retain; each seed's ring runs on VCP and
+       VCN at its own chain's operating point (sl_bias, sl_trimdac and the seed's sl_fsdac, buffer_mm_bias.sp) at
+       the nominal chain's 4 GHz code. The chain's dynamic response is not in the ring's transient (sources at that
+       operating point): with the whole chain in the transient the duties at tt agreed within 0.04% at 1.7 times
+       the CPU, and the deck found no operating point at ss_cold, ss_hot and ff_cold (doc/failures.md). glitch:
+       not built, still on the ideal bias sweep (signoff/pending, mismatch_real_chain).
+     - buffer_mm duty_pct of every seed at every corner; glitch runt_pulses on the real chain: not run.
+     - * buffer_mm, signoff sim at each corner on c1388bc with this change (uncommitted tree): duty 49.40 to 53.05%
+         (tt), 49.21 to 53.57 (ss_cold), 48.97 to 51.87 (ss_hot), 49.58 to 53.89 (ff_cold), 49.57 to 52.55%
+         (ff_hot), within 45 to 55; without sl_fsdac's mismatch (CI run on a clean clone of c1388bc) the worst was
+         52.92% (ff_cold), so the band DAC's mismatch adds about 1% at 3 sigma, as C5 estimated.
    * - C6
      - The step comparison's peak was the applied 20 ps in both runs, so it could not see a wrong beta or tracking
        gain; settling missed at ff_cold and had no value at ss_cold, and the README printed both rows from bench

@@ -1,4 +1,9 @@
-// sealock-bench buffer_mm: CKOUT's duty cycle over 30 mismatch seeds of ring, retain gate and buffer
+// sealock-bench buffer_mm: CKOUT's duty cycle over 30 mismatch seeds of band DAC, ring, retain gate and buffer.
+// Each seed's ring runs on VCP and VCN at its own chain's operating point (bias and trim DAC nominal, band DAC
+// with the seed's mismatch) at the nominal chain's 4 GHz code. The chain's dynamic response is not in the
+// ring's transient: there VCP and VCN are sources at that operating point, as the starve-line filter holds
+// the line in lock; putting the whole chain in the transient cost 2.2 times the CPU for the same duties
+// (doc/failures.md).
 #include "commands.hpp"
 #include "mismatch.hpp"
 
@@ -11,16 +16,16 @@ namespace sealock {
 
 namespace {
 
-const std::vector<std::string> kChain = {"sl_bias", "sl_trimdac", "sl_fsdac"};
-const std::vector<std::string> kMismatched = {"sl_ring", "sl_retain"};
+const std::vector<std::string> kChain = {"sl_bias", "sl_trimdac"};
+// The band DAC's copy and VCP diodes set the ring's P to N current ratio, so its mismatch moves the duty too
+const std::vector<std::string> kMismatched = {"sl_fsdac", "sl_ring", "sl_retain"};
 
 struct Bias {
   double vcp = 0, vcn = 0;
 };
 
-// VCP and VCN of the nominal chain at a code, from its operating point
-Bias chain_bias(const Setup& s, const std::string& cells, int band, int trim) {
-  std::string folder = s.dir + "/bias_b" + std::to_string(band) + "_t" + std::to_string(trim);
+// VCP and VCN of a chain (the cells given: nominal, or one seed's) at a code, from its operating point
+Bias chain_bias(const Setup& s, const std::string& folder, const std::string& cells, int band, int trim) {
   prepare_folder(s, folder, cells, ".param band=" + std::to_string(band) + " trim=" + std::to_string(trim) + "\n");
   auto r = run_ngspice(folder, s.root + "/benches/buffer_mm_bias.sp");
   if (!r.figures.count("vcp_v") || !r.figures.count("vcn_v")) throw MeasureError("no bias printed in " + folder);
@@ -66,8 +71,9 @@ Clock free_run(const Setup& s, const std::string& folder, const std::string& cel
 // Frequency at a code through the nominal chain's bias
 double code_frequency(const Setup& s, const std::string& cells, int band, int trim) {
   double guess = 2.0e9 * std::pow(1.07, band);
-  Bias bias = chain_bias(s, cells, band, trim);
-  std::string folder = s.dir + "/ring_b" + std::to_string(band) + "_t" + std::to_string(trim);
+  std::string code = "_b" + std::to_string(band) + "_t" + std::to_string(trim);
+  Bias bias = chain_bias(s, s.dir + "/bias" + code, cells, band, trim);
+  std::string folder = s.dir + "/ring" + code;
   double f = free_run(s, folder, cells, bias, guess * 0.8, 6, false).f;
   std::ostringstream line;
   line << "ring band " << band << " trim " << trim << ": " << f * 1e-9 << " GHz";
@@ -112,9 +118,9 @@ int run_buffer_mm(const Setup& s) {
   double cpu_start = child_cpu_minutes();
   check_delvtrand(s, s.dir + "/delvtrand");
 
-  // The 4 GHz code, and the chain's bias there that every seed runs from
+  // The 4 GHz code of the nominal chain, which every seed runs at on its own chain
   auto [band, trim] = find_code(s, cells);
-  Bias bias = chain_bias(s, cells, band, trim);
+  Bias bias = chain_bias(s, s.dir + "/bias_nominal", cells, band, trim);
   Clock nominal = free_run(s, s.dir + "/buffer_nominal", cells, bias, kTarget * 0.95, 7, true);
   std::cout << "band = " << band << "\n" << "trim = " << trim << "\n"
             << "vcp_v = " << bias.vcp << "\n" << "vcn_v = " << bias.vcn << "\n"
@@ -125,16 +131,21 @@ int run_buffer_mm(const Setup& s) {
   // Every seed's duty is printed under the row's own name, so each one is held to it
   std::vector<double> duties;
   std::ostringstream table;
-  table << "# seed, CKOUT duty (%), CKBUF duty (%), frequency (GHz), corner " << s.corner << "\n";
+  table << "# seed, CKOUT duty (%), CKBUF duty (%), frequency (GHz), VCP (V), VCN (V), corner " << s.corner << "\n";
   for (int seed = 1; seed <= kSeeds; ++seed) {
     auto mismatch = with_mismatch(cells, kMismatched, seed);
-    Clock c = free_run(s, s.dir + "/buffer_s" + std::to_string(seed), mismatch.text, bias, kTarget * 0.95, 7, true);
+    std::string tag = "_s" + std::to_string(seed);
+    Bias own = chain_bias(s, s.dir + "/bias" + tag, mismatch.text, band, trim);
+    Clock c = free_run(s, s.dir + "/buffer" + tag, mismatch.text, own, kTarget * 0.95, 7, true);
     std::cout << "seed " << seed << "\n";
     duties.push_back(c.duty);
-    table << seed << " " << c.duty << " " << c.duty_ckbuf << " " << c.f * 1e-9 << "\n";
+    table << seed << " " << c.duty << " " << c.duty_ckbuf << " " << c.f * 1e-9 << " " << own.vcp << " " << own.vcn
+          << "\n";
     std::cout << "duty_pct = " << c.duty << "\n"
-              << "duty_ckbuf_pct_s" << seed << " = " << c.duty_ckbuf << "\n"
-              << "f_ghz_s" << seed << " = " << c.f * 1e-9 << "\n";
+              << "duty_ckbuf_pct" << tag << " = " << c.duty_ckbuf << "\n"
+              << "f_ghz" << tag << " = " << c.f * 1e-9 << "\n"
+              << "vcp_v" << tag << " = " << own.vcp << "\n"
+              << "vcn_v" << tag << " = " << own.vcn << "\n";
     progress("seed " + std::to_string(seed) + ": duty " + std::to_string(c.duty) + "%");
   }
 

@@ -351,8 +351,9 @@ STATUS.locked stays set and CKOUT is held.
   relocks from the held codes with RETAIN high (supply_step_false_lol).
 - Every net of every cell has a path to a rail in reset, with EN low and when paused; the benches solve their
   operating points with no hold and no shunt.
-  The mismatch benches still bias the ring from ideal sources (mismatch_real_chain), and the range at the
-  passives' crossings is not met (crossing_ss_passives).
+  buffer_mm runs each seed's ring on its own chain's operating point with sl_fsdac mismatched; the glitch bench
+  still biases the ring from an ideal current's sweep (mismatch_real_chain), and the range at the passives'
+  crossings is not met (crossing_ss_passives).
 - The REF input has been driven only by the benches' clean clock. REF jitter, a REF duty cycle other than 50%
   and loads on CKOUT other than 20 fF have not been run.
 
