@@ -24,7 +24,7 @@ LINK          := $(VERILATED_LIB) -pthread
 LIBRARY       := build/libsealock.a
 LIB_OBJECTS   := $(patsubst %.cpp,build/obj/%.o,$(BENCH_LIB) $(MODEL_SOURCES))
 
-.PHONY: all loop loop-model supply-step logic glitch mismatch align hold div div-reset test unit lint plots model-plots plots-mismatch wires \
+.PHONY: all loop loop-model supply-step logic glitch mismatch align hold div div-reset test unit lint plots model-plots plots-mismatch wires wires-table \
         plot-noise crossings corner-table review-r3 review-r10 review-l1 clean
 
 all: benches/sealock-bench
@@ -215,7 +215,7 @@ splice  = $(call markers,$(1),$(3)) && awk 'BEGIN { while ((getline line < "$(2)
 CORNER_RUN ?= signoff run signoff/sealock.toml at commit $(shell git rev-parse --short HEAD), $(shell date -u +%Y-%m-%d)
 corner-table: build/corner_table
 	test -s build/signoff/sealock/spec/values.csv
-	build/corner_table --all-rows signoff/sealock.limits.toml "$(CORNER_RUN)" \
+	build/corner_table --all-rows --rows signoff/sealock.toml signoff/sealock.limits.toml "$(CORNER_RUN)" \
 	  build/signoff/sealock/spec/values.csv > doc/corners.md
 	for f in README.md doc/datasheet.md; do $(call splice,corners,doc/corners.md,$$f) || exit 1; done
 
@@ -243,7 +243,7 @@ crossings: benches/sealock-bench build/corner_table
 	  echo "$(CROSS_BENCHES) at ff_hot with vdd 0.665 V, at ss_cold and ss_hot with rscale = cscale = 0.85, and at"; \
 	  echo "ff_cold and ff_hot with rscale = cscale = 1.15. Schematic netlists. A column is a case; 'no value' is a"; \
 	  echo "row whose bench gave no figure there (its reason is below)."; echo; \
-	  build/corner_table signoff/sealock.limits.toml "make crossings" build/crossings/*/spec/values.csv; \
+	  build/corner_table --rows signoff/sealock.toml signoff/sealock.limits.toml "make crossings" build/crossings/*/spec/values.csv; \
 	  echo; echo "## Rows missed or not measured, as signoff printed them"; echo; \
 	  misses="$$(grep -E '^row .*(missed|not measured)' build/crossings/sim.log)"; \
 	  if [ -n "$$misses" ]; then echo "$$misses" | sed 's/^/- /'; else echo "- none"; fi; \
@@ -314,7 +314,15 @@ wires: benches/sealock-bench build/wire_loads
 	  [ -z "$$failed" ] || { echo "wires: failed:$$failed"; exit 1; }'
 	{ echo "row,where,value,unit,netlist"; for b in $(WIRES_BENCHES); do tail -n +2 build/wires/$$b/spec/values.csv; done; } \
 	  > build/wires/values.csv
-	build/wire_loads signoff/sealock.limits.toml "$(NORMAL_RUN)" $(NORMAL_VALUES) "$(WIRES_RUN)" build/wires/values.csv \
+	$(MAKE) --no-print-directory wires-table
+
+# The margin table alone, from the values that make wires joined in build/wires/values.csv
+wires-table: build/wire_loads
+	@test -s build/wires/values.csv || { echo "wires-table: no build/wires/values.csv: run make wires"; exit 1; }
+	@test -s "$(NORMAL_VALUES)" || { echo "wires-table: no normal run's values at $(NORMAL_VALUES)"; exit 1; }
+	@$(call markers,wire-loads,doc/datasheet.md)
+	build/wire_loads --rows signoff/sealock.toml signoff/sealock.limits.toml "$(NORMAL_RUN)" $(NORMAL_VALUES) \
+	  "$(WIRES_RUN)" build/wires/values.csv \
 	  > build/wires/wire_loads.md
 	cp build/wires/wire_loads.md doc/wire_loads.md
 	sed -e 1,2d -e 's/^## /### /' doc/wire_loads.md > build/wires/datasheet.md

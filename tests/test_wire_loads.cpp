@@ -1,5 +1,6 @@
 // Tests of the wire-load margin table (doc/gen/wire_loads.hpp): a known pair of value files gives the known
-// table, and a row or corner missing from one file, or a garbled file, fails.
+// table, and a row or corner missing from one file, or a garbled file, fails; the project's own rows (--rows)
+// join the limits file's.
 //
 // tests/cases/wire_loads/expected.md was written by doc/gen/wire_loads.cpp from normal.csv and wire.csv, and its
 // margins were checked by hand: hi_max (max 10) 5 -> 50%, 8 -> 20%, 9 -> 10%, 11 -> -10%; lo_min (min 4) 5 ->
@@ -83,6 +84,25 @@ int main() {
   other.corners = {"nocorner"};
   e = failure(other);
   check(has(e, "corner nocorner is not in"), "a corner the limits file does not name fails: " + e);
+
+  // The project's own [[spec]] rows (--rows) sit beside the limits file's; a row named in both fails
+  wire_loads::Options own = options("normal_own.csv", "wire_own.csv");
+  own.rows_files = {cases + "project.toml"};
+  std::string with_own;
+  try {
+    with_own = wire_loads::table(own);
+  } catch (const std::exception& ex) {
+    std::cout << ex.what() << "\n";
+  }
+  check(has(with_own, "| own_skew | tt |") && has(with_own, "| own_skew | ss |"), "a project row is in the table");
+  check(has(with_own, "- own_skew at ss: -0.2 at 0.15 fF, -1.2 miss at 0.30 fF"),
+        "a project row that fails only at 0.30 fF is listed");
+  e = failure(options("normal_own.csv", "wire_own.csv"));
+  check(has(e, "own_skew is not in the limits file"), "without its rows file a project row fails: " + e);
+  wire_loads::Options twice = options("normal.csv", "wire.csv");
+  twice.rows_files = {cases + "project_duplicate.toml"};
+  e = failure(twice);
+  check(has(e, "row hi_max is in"), "a row named in the rows file and the limits file fails: " + e);
 
   std::cout << sealock_test::passed << " passed, " << sealock_test::failed << " failed\n";
   return sealock_test::failed ? 1 : 0;

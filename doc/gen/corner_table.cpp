@@ -25,12 +25,20 @@ int main(int argc, char** argv) {
     --argc;
     ++argv;
   }
+  std::vector<std::string> rows_files;  // the project's own [[spec]] rows beside the limits file's
+  while (argc > 2 && std::string(argv[1]) == "--rows") {
+    rows_files.push_back(argv[2]);
+    argc -= 2;
+    argv += 2;
+  }
   if (argc < 4) {
-    std::cerr << "usage: corner_table [--all-rows] LIMITS RUN VALUES.csv [VALUES.csv...]\n";
+    std::cerr << "usage: corner_table [--all-rows] [--rows FILE]... LIMITS RUN VALUES.csv [VALUES.csv...]\n";
     return 2;
   }
   try {
-    std::vector<Row> rows = spec_files::read_limits(argv[1]).rows;
+    spec_files::Limits limits = spec_files::read_limits(argv[1]);
+    for (const auto& f : rows_files) spec_files::add_rows(limits, f);
+    std::vector<Row> rows = limits.rows;
     std::map<std::string, std::map<std::string, double>> values;  // row -> where -> value (the worst sample)
     std::map<std::string, std::map<std::string, std::pair<double, double>>> spread;  // least and greatest
     std::vector<std::string> columns;

@@ -125,6 +125,18 @@ inline Limits read_limits(const std::string& path) {
   return limits;
 }
 
+// The [[spec]] rows of a further file, the project's own rows beside the specification's (its configuration,
+// whose other blocks are passed over), added to limits; a row named in both, or a [[corner]] there, fails
+inline void add_rows(Limits& limits, const std::string& path) {
+  Limits more = read_limits(path);
+  if (!more.corners.empty()) throw std::runtime_error("a [[corner]] block in the rows file " + path);
+  for (const Row& r : more.rows) {
+    for (const Row& k : limits.rows)
+      if (k.name == r.name) throw std::runtime_error("row " + r.name + " is in " + path + " and in the limits file");
+    limits.rows.push_back(r);
+  }
+}
+
 // Every line of a values.csv, in order; the header must be signoff's, every line its five columns
 inline std::vector<Value> read_values(const std::string& path) {
   std::ifstream in(path);

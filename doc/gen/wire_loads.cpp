@@ -1,6 +1,8 @@
 // wire_loads: the margin table of doc/wire_loads.md, every row at the normal and the doubled wire load.
 //
-//   wire_loads [--trial] [--corners tt,ss_cold] LIMITS "NORMAL_RUN" NORMAL.csv "WIRE_RUN" WIRE.csv > table.md
+//   wire_loads [--trial] [--corners tt,ss_cold] [--rows PROJECT.toml] LIMITS "NORMAL_RUN" NORMAL.csv "WIRE_RUN" WIRE.csv
+//
+// --rows adds the [[spec]] rows of the project's own configuration to the limits file's.
 //
 // NORMAL.csv is a whole sign-off's spec/values.csv; WIRE.csv holds every bench's values run with
 // --at cwire=X (make wires joins them). Each RUN names its run: the command and the commit. The table and what
@@ -19,10 +21,12 @@ int main(int argc, char** argv) {
       std::stringstream list(argv[++i]);
       std::string c;
       while (std::getline(list, c, ',')) o.corners.push_back(c);
+    } else if (a == "--rows" && i + 1 < argc) {
+      o.rows_files.push_back(argv[++i]);
     } else args.push_back(a);
   }
   if (args.size() != 5) {
-    std::cerr << "usage: wire_loads [--trial] [--corners LIST] LIMITS NORMAL_RUN NORMAL.csv WIRE_RUN WIRE.csv\n";
+    std::cerr << "usage: wire_loads [--trial] [--corners LIST] [--rows FILE] LIMITS NORMAL_RUN NORMAL.csv WIRE_RUN WIRE.csv\n";
     return 2;
   }
   o.limits = args[0];

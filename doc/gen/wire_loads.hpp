@@ -28,6 +28,7 @@ using spec_files::Row;
 
 struct Options {
   std::string limits;
+  std::vector<std::string> rows_files;    // the project's own [[spec]] rows (spec_files::add_rows)
   std::string normal_run, normal_values;  // the run's command and commit, and its values.csv
   std::string wire_run, wire_values;
   std::vector<std::string> corners;       // the table's corners; empty: every corner of the limits file
@@ -125,6 +126,7 @@ inline Table read_run(const std::string& path, const spec_files::Limits& limits,
 
 inline std::string table(const Options& o) {
   spec_files::Limits limits = spec_files::read_limits(o.limits);
+  for (const auto& f : o.rows_files) spec_files::add_rows(limits, f);
   std::vector<std::string> corners = o.corners;
   if (corners.empty())
     for (const auto& c : limits.corners) corners.push_back(c.name);
