@@ -263,7 +263,7 @@ clean:
 # The margin table doc/wire_loads.md (doc/gen/wire_loads.cpp) then sets these values beside the normal run's:
 # the last whole sign-off's values.csv (make test or .ci/run) or NORMAL_VALUES=path, with NORMAL_RUN naming
 # its command and commit; it is copied into doc/datasheet.md between its wire-loads markers, whose absence
-# stops the target before any run.
+# stops the target before any run. `make wires-table` remakes the table alone from build/wires/values.csv.
 WIRES_JOBS    ?= 8
 WIRES_LOAD    ?= 0.3e-15
 WIRES_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot

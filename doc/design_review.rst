@@ -223,7 +223,8 @@ The plan's first review (R1 to R12)
          of the period (ff_hot, 2.5 GHz) and more.
        * make crossings: 0 runt pulses in its five cases.
        * blk_retain at 4 GHz, phase 0, on the static cell, five corners: 0 runts (doc/sl_retain.md).
-       * Fault retain_latch_phase: no signoff fault run recorded here.
+       * Fault retain_latch_phase: caught by signoff run (spec:glitch_free) in the CI run on a clean clone of
+         c1388bc, with the other two faults.
        * The start-up pulse: sl_retain_start_pulse.
    * - R11
      - Range is judged at trims 0 and 255 while loss of lock fires at a rail: at ss, N = 18, the lock code
@@ -735,8 +736,13 @@ schematic except where the bench is the model (lock, relock, the long run) or th
        sl_retain (p1, d4) and the ring's pause latch (x, y); the decks and the driver carry no rshunt and no .ic hold. A tie on k5, which floats only while the ring runs, came out: with it the noise chain deck's operating point failed at ss_hot; without the y tie the loop's tuning and the ISF decks failed at ss_cold (signoff/pending, cell_operating_points).
      - Every bench at every corner in CI solves its operating points with no hold and no shunt; the loop bench at
        five corners.
-     - * signoff sim loop at 1e1fe6e (with the y tie): locked 1 at all five corners, DJ 2.14 to 2.77 ps, SPE 0.21 to
-         0.55 ps, duty 50.49 to 51.63%; the CI run on a clean clone of the final commit carries the figures without it.
+     - * signoff sim loop at 1e1fe6e (with the k5 tie): locked 1 at all five corners, DJ 2.14 to 2.77 ps, SPE 0.21
+         to 0.55 ps, duty 50.49 to 51.63%.
+       * CI run on a clean clone of c1388bc (without the k5 tie): every bench solved its operating points at every
+         corner, loop locked 1 at all five, DJ 2.15 to 2.80 ps, SPE 0.21 to 0.56 ps, duty 50.49 to 51.63%.
+       * The glitch deck starts its operating point from gmin stepping (`.option noopiter`, a solver setting, no hold
+         and no shunt): with the planted retain_latch_phase patch its deck had found none at ss_cold (CI runs on clean
+         clones of 333c937 and 5b71b54); in the run on c1388bc the fault was caught.
    * - C8
      - CI took 173.6 CPU minutes with three faults, the loop bench 13 to 14 a corner; the flow and a fourth fault would
        leave a 2-core machine near CI's 120 minutes.
