@@ -255,15 +255,19 @@ clean:
 
 # The wire-load study, outside CI (ASAP7 draws no analog layout, so the doubled wire load stands in for it):
 # every bench of signoff/sealock.toml at every corner with every local net's wire load cwire at WIRES_LOAD, by
-# signoff itself: signoff sim signoff/sealock.toml BENCH -j J --corner WIRES_CORNERS --at cwire=WIRES_LOAD
-# --out build/wires/BENCH, each bench's log in build/wires/BENCH.log. Benches go side by side, the longest
-# first, each taking as many cores (-j, one ngspice run a core) as it has corners and are free, at most
-# WIRES_JOBS in all. About 180 CPU minutes. A bench that fails, crashes or leaves a row not measured is named at
-# the end and fails the target after all have run; a row missed at the doubled load is a result, not a failure.
-# The margin table doc/wire_loads.md (doc/gen/wire_loads.cpp) then sets these values beside the normal run's:
+# signoff itself, one run for each bench and corner: signoff sim signoff/sealock.toml BENCH --corner C
+# --at cwire=WIRES_LOAD --out build/wires/BENCH/C, its log in build/wires/BENCH/C.log (a bench on which no
+# corner bears runs once, with every corner, in build/wires/BENCH/all). One run a bench and corner, so a
+# corner that gives no value costs only its own rows there (signoff writes no value of a row that one of its
+# corners did not measure). The runs go side by side, the longest benches first, WIRES_JOBS at once (one
+# ngspice run each). About 180 CPU minutes. Every row a run did not measure goes into build/wires/no_value.csv
+# with signoff's reason, and the table shows it as "no value" at the doubled load; a run that fails, crashes or
+# leaves a row not measured is named at the end and fails the target, after the table is written. A row
+# missed at the doubled load is a result, not a failure of the target.
+# The margin table doc/wire_loads.md (doc/gen/wire_loads.cpp) sets these values beside the normal run's:
 # the last whole sign-off's values.csv (make test or .ci/run) or NORMAL_VALUES=path, with NORMAL_RUN naming
 # its command and commit; it is copied into doc/datasheet.md between its wire-loads markers, whose absence
-# stops the target before any run. `make wires-table` remakes the table alone from build/wires/values.csv.
+# stops the target before any run. `make wires-table` remakes the table alone from build/wires.
 WIRES_JOBS    ?= 8
 WIRES_LOAD    ?= 0.3e-15
 WIRES_CORNERS ?= tt,ss_cold,ss_hot,ff_cold,ff_hot
@@ -280,7 +284,8 @@ NORMAL_RUN    ?= signoff run signoff/sealock.toml, the last whole sign-off in th
                  $(shell git rev-parse --short HEAD) when make wires ran
 WIRES_RUN      = make wires at commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . || echo \
                  " with uncommitted changes"), $(shell date -u +%Y-%m-%d): signoff sim signoff/sealock.toml BENCH \
-                 --corner $(WIRES_CORNERS) --at cwire=$(WIRES_LOAD) for $(WIRES_BENCHES), schematic netlists
+                 --corner C --at cwire=$(WIRES_LOAD) for each of $(WIRES_BENCHES) at each of $(WIRES_CORNERS), \
+                 schematic netlists
 wires: benches/sealock-bench build/wire_loads
 	@test -s "$(NORMAL_VALUES)" || { echo "wires: no normal run's values at $(NORMAL_VALUES): run make test or" \
 	  ".ci/run first, or give NORMAL_VALUES=path (and NORMAL_RUN=\"command, commit\")"; exit 1; }
@@ -290,42 +295,49 @@ wires: benches/sealock-bench build/wire_loads
 	@$(call markers,wire-loads,doc/datasheet.md)
 	rm -rf build/wires
 	mkdir -p build/wires
-	@bash -c 'free=$(WIRES_JOBS); declare -A slots; corners=$$(echo $(WIRES_CORNERS) | tr , " " | wc -w); \
+	@bash -c 'running=0; \
 	  for b in $(WIRES_BENCHES); do \
-	    want=$$corners; case " $(WIRES_SINGLE) " in *" $$b "*) want=1 ;; esac; \
-	    while [ $$free -lt 1 ]; do wait -n -p done_pid; free=$$((free + slots[$$done_pid])); done; \
-	    j=$$want; [ $$j -gt $$free ] && j=$$free; \
-	    echo "wires: $$b on $$j cores, log in build/wires/$$b.log"; \
-	    { signoff sim signoff/sealock.toml $$b -j $$j --corner $(WIRES_CORNERS) --at cwire=$(WIRES_LOAD) \
-	        --out build/wires/$$b > build/wires/$$b.log 2>&1; echo $$? > build/wires/$$b.rc; } & \
-	    slots[$$!]=$$j; free=$$((free - j)); \
-	  done; wait; \
+	    list="$$(echo $(WIRES_CORNERS) | tr , " ")"; case " $(WIRES_SINGLE) " in *" $$b "*) list=all ;; esac; \
+	    mkdir -p build/wires/$$b; \
+	    for c in $$list; do \
+	      while [ $$running -ge $(WIRES_JOBS) ]; do wait -n; running=$$((running - 1)); done; \
+	      corner=$$c; [ $$c = all ] && corner=$(WIRES_CORNERS); \
+	      echo "wires: $$b at $$c, log in build/wires/$$b/$$c.log"; \
+	      { signoff sim signoff/sealock.toml $$b -j 1 --corner $$corner --at cwire=$(WIRES_LOAD) \
+	          --out build/wires/$$b/$$c > build/wires/$$b/$$c.log 2>&1; echo $$? > build/wires/$$b/$$c.rc; } & \
+	      running=$$((running + 1)); \
+	    done; \
+	  done; wait'
+	$(MAKE) --no-print-directory wires-table
+
+# The margin table alone, from the runs of make wires in build/wires: their values joined in
+# build/wires/values.csv, the rows they did not measure in build/wires/no_value.csv (row, corner, signoff's
+# reason); the target fails after the table is written if any run failed or left a row not measured
+wires-table: build/wire_loads
+	@test -d build/wires || { echo "wires-table: no build/wires: run make wires"; exit 1; }
+	@test -s "$(NORMAL_VALUES)" || { echo "wires-table: no normal run's values at $(NORMAL_VALUES)"; exit 1; }
+	@$(call markers,wire-loads,doc/datasheet.md)
+	@bash -c 'shopt -s nullglob; logs=(build/wires/*/*.log); [ $${#logs[@]} -gt 0 ] || { echo "wires-table: no run logs"; exit 1; }; \
+	  echo "row,where,value,unit,netlist" > build/wires/values.csv; echo "row,corner,reason" > build/wires/no_value.csv; \
 	  failed=""; \
-	  for b in $(WIRES_BENCHES); do \
-	    log=build/wires/$$b.log; rc=$$(cat build/wires/$$b.rc 2>/dev/null || echo none); \
-	    echo "--- $$b (exit $$rc)"; grep -E "^row " $$log; \
+	  for log in "$${logs[@]}"; do \
+	    run=$${log%.log}; rc=$$(cat $$run.rc 2>/dev/null || echo none); \
+	    echo "--- $$run (exit $$rc)"; grep -E "^row " $$log; \
+	    tail -n +2 $$run/spec/values.csv 2>/dev/null >> build/wires/values.csv; \
+	    sed -nE "s/^row ([^,]*), not measured: .* at ([a-z_]+) cwire=[^,]*, (.*)$$/\1,\2,\3/p" $$log | \
+	      sed -E "s/ \(only: [^)]*\)//; s/; see build\/.*$$//" >> build/wires/no_value.csv; \
 	    why=""; \
 	    grep -q "^Not a sign-off" $$log || why="signoff did not finish"; \
 	    grep -qE "^row [^,]*, not measured" $$log && why="a row not measured"; \
-	    [ "$$rc" = 0 ] || { [ "$$rc" = 1 ] && grep -qE "^row [^,]*, missed" $$log; } || why="$${why:-exit $$rc}"; \
-	    [ $$(tail -n +2 build/wires/$$b/spec/values.csv 2>/dev/null | grep -c .) -gt 0 ] || why="$${why:-no value}"; \
-	    [ -z "$$why" ] || { echo "wires: $$b failed ($$why), see $$log"; failed="$$failed $$b"; }; \
+	    [ "$$rc" = 0 ] || { [ "$$rc" = 1 ] && grep -qE "^row [^,]*, (missed|not measured)" $$log; } || why="$${why:-exit $$rc}"; \
+	    [ -z "$$why" ] || { echo "wires: $$run failed ($$why), see $$log"; failed="$$failed $$run"; }; \
 	  done; \
-	  [ -z "$$failed" ] || { echo "wires: failed:$$failed"; exit 1; }'
-	{ echo "row,where,value,unit,netlist"; for b in $(WIRES_BENCHES); do tail -n +2 build/wires/$$b/spec/values.csv; done; } \
-	  > build/wires/values.csv
-	$(MAKE) --no-print-directory wires-table
-
-# The margin table alone, from the values that make wires joined in build/wires/values.csv
-wires-table: build/wire_loads
-	@test -s build/wires/values.csv || { echo "wires-table: no build/wires/values.csv: run make wires"; exit 1; }
-	@test -s "$(NORMAL_VALUES)" || { echo "wires-table: no normal run's values at $(NORMAL_VALUES)"; exit 1; }
-	@$(call markers,wire-loads,doc/datasheet.md)
-	build/wire_loads --rows signoff/sealock.toml signoff/sealock.limits.toml "$(NORMAL_RUN)" $(NORMAL_VALUES) \
-	  "$(WIRES_RUN)" build/wires/values.csv \
-	  > build/wires/wire_loads.md
+	  echo "$$failed" > build/wires/failed.txt'
+	build/wire_loads --rows signoff/sealock.toml --no-value build/wires/no_value.csv signoff/sealock.limits.toml \
+	  "$(NORMAL_RUN)" $(NORMAL_VALUES) "$(WIRES_RUN)" build/wires/values.csv > build/wires/wire_loads.md
 	cp build/wires/wire_loads.md doc/wire_loads.md
 	sed -e 1,2d -e 's/^## /### /' doc/wire_loads.md > build/wires/datasheet.md
 	$(call splice,wire-loads,build/wires/datasheet.md,doc/datasheet.md)
 	@echo "wires: doc/wire_loads.md written and copied into doc/datasheet.md"
 	@sed -n '/^## Rows that hold/,/^## Rows that fail at both/p' doc/wire_loads.md
+	@failed=$$(cat build/wires/failed.txt); [ -z "$$failed" ] || { echo "wires: failed:$$failed"; exit 1; }

@@ -104,6 +104,25 @@ int main() {
   e = failure(twice);
   check(has(e, "row hi_max is in"), "a row named in the rows file and the limits file fails: " + e);
 
+  // Rows the doubled run did not measure (--no-value) print as "no value" there and are listed as such
+  wire_loads::Options lost = options("normal.csv", "wire_missing_corner.csv");
+  lost.no_value = cases + "no_value.csv";
+  std::string with_lost;
+  try {
+    with_lost = wire_loads::table(lost);
+  } catch (const std::exception& ex) {
+    std::cout << ex.what() << "\n";
+  }
+  check(has(with_lost, "| hi_max | ss | at most 10 | ps | 8 | 20% | no value | - |"), "a row with no value prints so");
+  check(has(with_lost, "- hi_max at ss: 8 at 0.15 fF, no value at 0.30 fF: the command of bench a exited with 1"),
+        "a row with no value is listed with its reason");
+  lost.no_value = cases + "no_value_has_value.csv";
+  e = failure(lost);
+  check(has(e, "has a value in"), "a row listed as not measured where it has a value fails: " + e);
+  lost.no_value = cases + "no_value_garbled.csv";
+  e = failure(lost);
+  check(has(e, "unparsed line"), "a garbled list of rows with no value fails: " + e);
+
   std::cout << sealock_test::passed << " passed, " << sealock_test::failed << " failed\n";
   return sealock_test::failed ? 1 : 0;
 }

@@ -1,8 +1,9 @@
 // wire_loads: the margin table of doc/wire_loads.md, every row at the normal and the doubled wire load.
 //
-//   wire_loads [--trial] [--corners tt,ss_cold] [--rows PROJECT.toml] LIMITS "NORMAL_RUN" NORMAL.csv "WIRE_RUN" WIRE.csv
+//   wire_loads [--trial] [--corners tt,ss_cold] [--rows PROJECT.toml] [--no-value FILE] LIMITS "NORMAL_RUN" NORMAL.csv "WIRE_RUN" WIRE.csv
 //
-// --rows adds the [[spec]] rows of the project's own configuration to the limits file's.
+// --rows adds the [[spec]] rows of the project's own configuration to the limits file's; --no-value names the
+// rows the doubled run did not measure (row,corner,reason), printed as "no value" there.
 //
 // NORMAL.csv is a whole sign-off's spec/values.csv; WIRE.csv holds every bench's values run with
 // --at cwire=X (make wires joins them). Each RUN names its run: the command and the commit. The table and what
@@ -21,12 +22,14 @@ int main(int argc, char** argv) {
       std::stringstream list(argv[++i]);
       std::string c;
       while (std::getline(list, c, ',')) o.corners.push_back(c);
+    } else if (a == "--no-value" && i + 1 < argc) {
+      o.no_value = argv[++i];
     } else if (a == "--rows" && i + 1 < argc) {
       o.rows_files.push_back(argv[++i]);
     } else args.push_back(a);
   }
   if (args.size() != 5) {
-    std::cerr << "usage: wire_loads [--trial] [--corners LIST] [--rows FILE] LIMITS NORMAL_RUN NORMAL.csv WIRE_RUN WIRE.csv\n";
+    std::cerr << "usage: wire_loads [--trial] [--corners LIST] [--rows FILE] [--no-value FILE] LIMITS NORMAL_RUN NORMAL.csv WIRE_RUN WIRE.csv\n";
     return 2;
   }
   o.limits = args[0];

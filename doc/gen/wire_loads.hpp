@@ -29,6 +29,7 @@ using spec_files::Row;
 struct Options {
   std::string limits;
   std::vector<std::string> rows_files;    // the project's own [[spec]] rows (spec_files::add_rows)
+  std::string no_value;                   // optional: rows the doubled run did not measure (row,corner,reason)
   std::string normal_run, normal_values;  // the run's command and commit, and its values.csv
   std::string wire_run, wire_values;
   std::vector<std::string> corners;       // the table's corners; empty: every corner of the limits file
@@ -124,6 +125,31 @@ inline Table read_run(const std::string& path, const spec_files::Limits& limits,
   return table;
 }
 
+// The rows the doubled run did not measure, by row and corner, with signoff's reason: a header
+// "row,corner,reason", then one line each; a row or corner the limits file does not hold, or a line without its
+// three fields, fails
+using NoValue = std::map<std::string, std::map<std::string, std::string>>;
+inline NoValue read_no_value(const std::string& path, const spec_files::Limits& limits) {
+  NoValue out;
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("cannot read " + path);
+  std::string line;
+  if (!std::getline(in, line) || spec_files::trim(line) != "row,corner,reason")
+    throw std::runtime_error("no row,corner,reason header in " + path);
+  while (std::getline(in, line)) {
+    if (spec_files::trim(line).empty()) continue;
+    size_t a = line.find(','), b = a == std::string::npos ? a : line.find(',', a + 1);
+    if (b == std::string::npos || b + 1 >= line.size()) throw std::runtime_error("unparsed line in " + path + ": " + line);
+    std::string row = line.substr(0, a), corner = line.substr(a + 1, b - a - 1), reason = line.substr(b + 1);
+    bool listed = std::any_of(limits.rows.begin(), limits.rows.end(), [&](const Row& r) { return r.name == row; });
+    if (!listed) throw std::runtime_error(path + ": row " + row + " is not in the limits file");
+    bool known = std::any_of(limits.corners.begin(), limits.corners.end(), [&](const auto& c) { return c.name == corner; });
+    if (!known) throw std::runtime_error(path + ": corner '" + corner + "' is not in the limits file");
+    out[row][corner] = reason;
+  }
+  return out;
+}
+
 inline std::string table(const Options& o) {
   spec_files::Limits limits = spec_files::read_limits(o.limits);
   for (const auto& f : o.rows_files) spec_files::add_rows(limits, f);
@@ -146,14 +172,19 @@ inline std::string table(const Options& o) {
   Table wire = read_run(o.wire_values, limits, true, &wire_load);
   if (wire.empty()) throw std::runtime_error(o.wire_values + ": no figure");
   if (wire_load == normal_load) throw std::runtime_error(o.wire_values + ": run at the normal cwire");
+  NoValue no_value = o.no_value.empty() ? NoValue{} : read_no_value(o.no_value, limits);
+  for (const auto& [row, at] : no_value)
+    for (const auto& [corner, unused] : at)
+      if (wire.count(row) && wire.at(row).count(corner))
+        throw std::runtime_error(o.no_value + ": row " + row + " at " + corner + " has a value in " + o.wire_values);
 
   std::ostringstream out, errors, unmeasured, unheld;
-  std::vector<std::string> broken, both, mended;
+  std::vector<std::string> broken, both, mended, lost;
   std::string n = femto(normal_load), w = femto(wire_load);
   out << "| Row | Corner | Limit | Unit | at " << n << " | margin | at " << w << " | margin |\n"
       << "|---|---|---|---|---|---|---|---|\n";
   for (const Row& r : limits.rows) {
-    bool in_normal = normal.count(r.name), in_wire = wire.count(r.name);
+    bool in_normal = normal.count(r.name), in_wire = wire.count(r.name) || no_value.count(r.name);
     if (!in_normal && !in_wire) {
       unmeasured << "- " << r.name << " (" << r.bench << "." << r.figure << ")\n";
       continue;
@@ -169,13 +200,25 @@ inline std::string table(const Options& o) {
     if (held.empty()) unheld << "- " << r.name << " (held at " << r.corners.size() << " other corners)\n";
     for (const auto& c : held) {
       bool missing = false;
-      for (const auto& [run, path] : {std::make_pair(&normal, &o.normal_values), std::make_pair(&wire, &o.wire_values)})
-        if (!run->at(r.name).count(c)) {
-          errors << "row " << r.name << " has no value at " << c << " in " << *path << "\n";
-          missing = true;
-        }
+      if (!normal.at(r.name).count(c)) {
+        errors << "row " << r.name << " has no value at " << c << " in " << o.normal_values << "\n";
+        missing = true;
+      }
+      bool unmeasured_here = no_value.count(r.name) && no_value.at(r.name).count(c);
+      if (!unmeasured_here && !(wire.count(r.name) && wire.at(r.name).count(c))) {
+        errors << "row " << r.name << " has no value at " << c << " in " << o.wire_values << "\n";
+        missing = true;
+      }
       if (missing) continue;
       const Cell& a = normal.at(r.name).at(c);
+      if (unmeasured_here) {
+        // No value at the doubled load is a failure there, with signoff's reason
+        out << "| " << r.name << (r.stretch ? " (stretch)" : "") << " | " << c << " | " << spec_files::limit_text(r)
+            << " | " << r.unit << " | " << a.figure(r) << " | " << a.margin_text(r) << " | no value | - |\n";
+        lost.push_back("- " + r.name + " at " + c + ": " + a.figure(r) + " at " + n + ", no value at " + w + ": " +
+                       no_value.at(r.name).at(c));
+        continue;
+      }
       const Cell& b = wire.at(r.name).at(c);
       out << "| " << r.name << (r.stretch ? " (stretch)" : "") << " | " << c << " | " << spec_files::limit_text(r)
           << " | " << r.unit << " | " << a.figure(r) << " | " << a.margin_text(r) << " | " << b.figure(r) << " | "
@@ -222,7 +265,10 @@ inline std::string table(const Options& o) {
       << out.str() << "\n## Rows that hold at " << n << " and fail at " << w << "\n\n"
       << list(broken) << "\n## Rows that fail at both loads\n\n"
       << list(both) << "\n## Rows that fail at " << n << " and hold at " << w << "\n\n"
-      << list(mended) << "\n## Rows that neither run measured\n\n"
+      << list(mended) << "\n## Rows with no value at " << w << "\n\n"
+      << "A run that gives no value fails; each is listed with signoff's reason, and whether the row holds there is "
+         "not known.\n\n"
+      << list(lost) << "\n## Rows that neither run measured\n\n"
       << (unmeasured.str().empty() ? "- none\n" : unmeasured.str());
   if (!unheld.str().empty()) doc << "\n## Rows held at none of this table's corners\n\n" << unheld.str();
   return doc.str();

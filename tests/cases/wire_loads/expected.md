@@ -40,6 +40,12 @@ Margin is a share of the limit. A row with a maximum only: (max - figure) / |max
 
 - zero_max at ss: 1 miss at 0.15 fF, 0 at 0.30 fF (limit at most 0)
 
+## Rows with no value at 0.30 fF
+
+A run that gives no value fails; each is listed with signoff's reason, and whether the row holds there is not known.
+
+- none
+
 ## Rows that neither run measured
 
 - unrun (c.failures)
