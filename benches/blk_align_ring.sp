@@ -5,6 +5,10 @@
 .include params.sp
 .include ref.sp
 .option method=trap
+* The operating point starts from gmin stepping (noopiter), as in the glitch deck: with 0.30 fF wire loads at
+* ff_cold, N = 18's path deck's plain Newton start left gmin and source stepping to fail (singular matrix at the
+* band DAC's gates g9 and g12)
+.option noopiter
 
 * supplies; the ring and divider held in reset until 0.4 ns
 vdd vdd 0 {vdd}

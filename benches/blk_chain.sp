@@ -12,6 +12,9 @@ sealock tuning chain: bias, trim DAC, band DAC and ring with its loads
 .include codes.sp
 * The cold corners' operating point needs far more Newton iterations than the default 100
 .options method=trap itl1=5000
+* The operating point starts from gmin stepping (noopiter), as in the glitch deck: with 0.30 fF wire loads at
+* ss_hot, the band-10 code's plain Newton start left gmin and source stepping to fail ('trouble with node f1')
+.option noopiter
 
 * supply, rippled from tripple on when ripple is not zero, and stepped by supply_step at supply_at (100 ps edge)
 Vdd vdd vdd_step dc {vdd} sin({vdd} {ripple} {fripple} {tripple})
