@@ -325,7 +325,8 @@ wires-table: build/wire_loads
 	    echo "--- $$run (exit $$rc)"; grep -E "^row " $$log; \
 	    tail -n +2 $$run/spec/values.csv 2>/dev/null >> build/wires/values.csv; \
 	    sed -nE "s/^row ([^,]*), not measured: .* at ([a-z_]+) cwire=[^,]*, (.*)$$/\1,\2,\3/p" $$log | \
-	      sed -E "s/ \(only: [^)]*\)//; s/; see build\/.*$$//" >> build/wires/no_value.csv; \
+	      sed -E "s/ \(only: [^)]*\)//; s/; see build\/.*$$//; s|ngspice failed on /[^ ]*/([^/ ]+)//[^ ]*|ngspice failed on run \1|" \
+	      >> build/wires/no_value.csv; \
 	    why=""; \
 	    grep -q "^Not a sign-off" $$log || why="signoff did not finish"; \
 	    grep -qE "^row [^,]*, not measured" $$log && why="a row not measured"; \

@@ -163,6 +163,8 @@ These came with the repairs of the review of the corners (C1 to C11, Q1 to Q5). 
 | `make hold` at ss_cold, N = 18, lost its injected edge in the pilot. | The +105 ps pilot point sat at 0.47 of the 222 ps ring period, so the pulse caught the edge from the far side, one period came out 122 ps, and the edge left the window the bench looks in. | The pilot keeps within 0.4 of a ring period and the placed run within 0.42: at least 70.1 ps early and 58.2 ps late there, both lower bounds (sealock-bench hold at c47145f). |
 | The blocks bench took 9.4 to 11.6 CPU minutes a corner after its alignment runs were shortened, against 6 (c47145f, one corner at a time on a loaded machine). | The ring decks run at a 1 ps maximum step, 2.8 CPU s a simulated ns (5.2 with the divider); a new transient's start costs only 0.46 s, so joining the three N in one transient saves nothing. | A 2 ps step cut the alignment part by 35% (4.29 to 2.79 CPU minutes at tt) and moved skew and pull by up to 0.09 ps and the path delays by 0.2 ps; 0.5 ps agreed with 1 ps within 0.02 ps. Not adopted (signoff/pending, blocks_cpu). |
 | buffer_mm on the real chain started with `uic` and initial conditions from the chain's operating point: VCP jumped to 1.0 V and the ring barely ran (branch i14-mm, tt). | In the `uic` start the chain's supply node began at 0 V, so its capacitors to VDD and the device charges began from zero. | The chain on its own constant supply, the deck solving its own operating point (branch i14-mm, 1e9dcbb, not merged: signoff/pending, mismatch_real_chain). |
+| The first `make wires` (one signoff run a bench over the five corners, at c1388bc) lost every row of blocks, of the loop's DJ, duty, power and step rows, and of sampler_mm at all five corners, because one corner gave no value. | signoff writes no value of a row that one of its corners did not measure. | One signoff run for each bench and corner; the rows a run did not measure go into build/wires/no_value.csv with signoff's reason and print as "no value" in the table (doc/gen/wire_loads.cpp --no-value, tests/test_wire_loads.cpp); the target fails after the table is written (aa2ceca). |
+| At 0.30 fF the blocks bench gave no value at ss_hot (the chain's band-10 deck found no operating point, 'trouble with node f1') and at ff_cold (the alignment's N = 18 path deck, singular matrix at the band DAC's gates g9 and g12), each after gmin and source stepping failed (make wires at aa2ceca). | Not the load: the ss_hot deck failed the same way with cwire set back to 0.15 fF; the band chosen at 0.30 fF (band 10) was not the one the normal run met. A plain Newton start diverged and the steppings that followed failed (hand runs of both decks). | Both decks start from gmin stepping (`.option noopiter`, f9a9e8e), as the glitch deck does: the two hand runs solved at both loads, blocks at ff_cold, 0.30 fF, then measured every row (range 1.922 to 5.856 GHz, lock 4.456 us), and blocks at ss_hot, 0.15 fF, with the chain change gave the CI run's figures to four digits (signoff sim in a clone). At ss_hot, 0.30 fF the divider and the alignment still fail (signoff/pending, wire_loads_ss_hot_blocks). |
 | buffer_mm with the whole chain (bias, trim DAC, band DAC on static pins) in the ring's transient, sl_fsdac mismatched: the transient's operating point failed ('timestep too small' after gmin and source stepping, singular matrix at the band DAC's switch gates xfsdac.g3, g4 and g13) at ss_cold seed 14, ss_hot seed 5 and ff_cold seed 26; tt and ff_hot ran, at 5.07 and 5.17 CPU minutes (signoff sim at each corner, uncommitted tree on c1388bc). | Why Newton fails with the ring and the chain together was not read; the chain's own operating point (buffer_mm_bias.sp) solves for every seed at every corner. | Each seed's chain is solved on its own (0.2 CPU s) and the ring runs on VCP and VCN held at that operating point: duties at tt within 0.04% of the whole-chain run (49.40 to 53.05% against 49.36 to 53.07%), 3.0 to 3.1 CPU minutes a corner on a loaded machine, every corner met (signoff sim at each corner). The chain's response to the ring's kick is not in the transient. |
 | glitch on the real chain stopped on 'timestep too small' at 2.5 to 4 ps steps (nodes filt, then the bias's disable and f2, tt; branch i14-mm). | Not read beyond the nodes named; driving the static pins directly cured the filt case only, and xmu = 0.45 made it worse. | Open: at 1 ps steps the bench runs (0 runts) but takes 5.25 CPU minutes against 2.5. |
 | The range at the passives' crossings: ss_hot with rscale = cscale = 0.85 starts at 2.62 GHz, ff_cold with 1.15 reaches 4.53 GHz with 1.01% overlap (make crossings at fd2fd3d). | Every current followed 1/R (the trim DAC's legs copied a fixed threshold step over their own resistors), and the bias adds about 17% from cold to hot while the ring runs 26% faster at ss than at ff for a given current: band 0 spreads 1.745 times over the nine cases against the 1.67 that the trim and band span allow. | Three attempts on branch i14-cross, scored from operating points of bias, trim DAC and band DAC at the nine cases and then the chain part. Attempt 1: the legs copy a degenerated copy of the core current (the resistor spread cancels in the ratio), the unit's resistor 13 kohm plus a 4-fin triode: ss_hot R0.85 2.361 GHz, ss_cold R0.85 2.321. Attempt 2: with a cascode on the copy mirror (operating points only): the spread came back to 1.58 to 1.69 and ff_hot's overlap fell to 1.08%; not kept. Attempt 3, attempt 1 re-centred (copy 15.54 kohm, share 10.3 kohm): ff_cold R1.15 1.618 to 4.917 GHz, overlap 1.53%; the five normal corners' range, overlap and lock met (blocks bench at each) and the loop locked at tt and ss_hot; but ITRIM's supply sensitivity rose 0.16 to 0.21% per % of VDD, which would take S at DC at ff_cold to about +0.31, and supply, noise, glitch and mismatch were not run on it, so it is not merged (signoff/pending, crossing_ss_passives). |
