@@ -710,7 +710,8 @@ schematic except where the bench is the model (lock, relock, the long run) or th
        the CPU, and the deck found no operating point at ss_cold, ss_hot and ff_cold (doc/failures.md). glitch:
        not built, still on the ideal bias sweep (signoff/pending, mismatch_real_chain).
      - buffer_mm duty_pct of every seed at every corner; glitch runt_pulses on the real chain: not run.
-     - * buffer_mm, signoff sim at each corner on c1388bc with this change (uncommitted tree): duty 49.40 to 53.05%
+     - * buffer_mm, signoff sim at each corner on c1388bc with this change (uncommitted tree), and the same figures
+         in the CI run on a clean clone of 59fffeb: duty 49.40 to 53.05%
          (tt), 49.21 to 53.57 (ss_cold), 48.97 to 51.87 (ss_hot), 49.58 to 53.89 (ff_cold), 49.57 to 52.55%
          (ff_hot), within 45 to 55; without sl_fsdac's mismatch (CI run on a clean clone of c1388bc) the worst was
          52.92% (ff_cold), so the band DAC's mismatch adds about 1% at 3 sigma, as C5 estimated.
