@@ -2,8 +2,8 @@
 // Each seed's ring runs on VCP and VCN at its own chain's operating point (bias and trim DAC nominal, band DAC
 // with the seed's mismatch) at the nominal chain's 4 GHz code. The chain's dynamic response is not in the
 // ring's transient: there VCP and VCN are sources at that operating point, as the starve-line filter holds
-// the line in lock; putting the whole chain in the transient cost 2.2 times the CPU for the same duties
-// (doc/failures.md).
+// the line in lock; with the whole chain in the transient the duties at tt agreed within 0.04% at 1.7 times
+// the CPU, and three corners found no operating point (doc/failures.md).
 #include "commands.hpp"
 #include "mismatch.hpp"
 
