@@ -105,6 +105,12 @@ test: all unit lint
 	  echo "--- CPU time of the sign-off run, its benches included (user and system, the shell then its children):"; \
 	  times > build/ci_times.txt; cat build/ci_times.txt; \
 	  tail -n 1 build/ci_times.txt | tr "ms" "  " | awk "{ printf \"ci_cpu_min = %.1f\\n\", \$$1 + \$$2 / 60 + \$$3 + \$$4 / 60 }"; \
+	  echo "--- CPU minutes of each bench at each corner in the sign-off run, as each bench printed them (cpu_min_bench, else cpu_min):"; \
+	  for log in build/signoff/sealock/spec/*/*/command.log; do \
+	    run=$${log#build/signoff/sealock/spec/}; run=$${run%/command.log}; \
+	    m=$$(grep -E "^cpu_min_bench = " $$log | tail -n 1); [ -n "$$m" ] || m=$$(grep -E "^cpu_min = " $$log | tail -n 1); \
+	    echo "$$run $${m:-no cpu_min printed}"; \
+	  done; \
 	  echo "--- signoff/pending"; cat signoff/pending; exit $$status'
 
 # Alignment at one corner: the sampler's balance, the path skew and the injector's transfer curve
