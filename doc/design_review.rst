@@ -5,7 +5,7 @@ This is sealock's review table: every finding of the design reviews, with the fi
 the run that covers it and that run's figures. The findings come from the plan's design review ("sealock
 design review of the plan": its first round R1 to R12, "Review of the revised plan" P1 to P5 and "Review of
 the first loop" L1 to L11) and from the project's own second round of the plan (cases 1 to 6, tabled only
-here). Each row's failing case is a short form of the review's text. Figures taken on the cells before issue 6
+here). Each row's failing case is a short form of the review's text. Figures taken on the cells before the logic, model and corners
 revised them (the first loop, the dynamic retain gate, the injector before REFB's starved stage) are left out;
 they are in the repository's history.
 
@@ -405,13 +405,13 @@ The project's second review of the plan (cases 1 to 6)
      - sampler_mm runs at all five corners (since the always-on drain device Ns12) and judges the offset,
        abs mean + 3 sigma over 30 seeds, against 15 ps. It prints dj_with_offset_ps, a recorded DJ plus 0.68
        x the offset, and dj_with_offset_fits at tt, ss_hot and ff_hot only, and does not fail on it; its
-       recorded DJ (3.46 ps tt, 2.72 ss_hot, 5.51 ff_hot) are the first locked loop's, not this issue's. Not
+       recorded DJ (3.46 ps tt, 2.72 ss_hot, 5.51 ff_hot) are the first locked loop's, not those of the corners' loop. Not
        done as planned (sampler_offset_in_dj).
      - sampler_mm (`sealock-bench sampler_mm`, `make mismatch`), five corners.
      - * signoff sim, sampler_mm, five corners: offset 1.75 (tt), 1.85 (ss_cold), 2.92 (ss_hot), 1.16
          (ff_cold), 1.89 ps (ff_hot); sampler_offset met, worst 2.92 ps against 15. dj_with_offset 4.65 (tt),
          4.71 (ss_hot), 6.80 ps (ff_hot, does not fit 6); not formed at ss_cold and ff_cold.
-       * Arithmetic here, this issue's loop DJ plus the loop's beta x the offset: 5.10 (tt), 3.45 (ss_cold),
+       * Arithmetic here, the corners' loop DJ plus the loop's beta x the offset: 5.10 (tt), 3.45 (ss_cold),
          6.19 (ss_hot), 5.44 (ff_cold), 7.40 ps (ff_hot) against 6 (sampler_offset_in_dj).
    * - 4
      - No bench checks the trim DAC's mismatch; a 3-sigma step of several LSB at the major code transition

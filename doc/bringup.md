@@ -20,7 +20,7 @@ current, so the power column counts only what was transistors plus the stand-ins
 | 7 | sl_ring | inj | 9, 216 | 0 | 66.0 | - | - | - | 27.5 |
 | 8 | sl_inj | none | 10, 51 | 0 | 11.2 | - | - | - | 33.2 |
 | 9 | repairs below | none | 10, 51 | 1 | 4.5 | 3.46 | 2.76 | 51.4 | 17.8 |
-| 10 | revised cells (issue 6) | none | 10, 80 | 1 | 3.5 | 5.30 | 0.77 | 51.4 | 9.2 |
+| 10 | revised cells (logic, model and corners) | none | 10, 80 | 1 | 3.5 | 5.30 | 0.77 | 51.4 | 9.2 |
 
 Notes on the steps:
 
@@ -55,7 +55,7 @@ Notes on the steps:
   --corner tt`: locked, pull +0.13 ps a period, theta -15.4 ps, 0.348 mW, 9.2 CPU minutes for the 28 cycles and
   10.8 for the bench, with other runs sharing the machine.
 
-## Other N and a supply step (issue 14, C9 and C10)
+## Other N and a supply step (C9 and C10)
 
 `make loop N=10` and `make loop N=18` run the loop bench at N x 250 MHz (`sealock-bench loop --param n=N`): the
 tuning from the chain's code to the target, the step fit, and the same 22 REF cycles with the +20 ps step at
@@ -86,7 +86,7 @@ slip (16 ring edges in every REF period); DIV minus REFB went from +0.9 ps at th
 later, back through 0 at cycle 21 and to -3.5 ps at the end, while the trim walked 58, 59, 61 and back to 59;
 EARLY stayed 1 over the last 8 cycles as the trim was still coming back, so the bench's lock test over them
 fails (supply_lock_held = 0) with the phase within 9 ps of REFB throughout. LOCKED, LOL stayed 0 and RETAIN low.
-The review's run of the same step (C9, the cells before issue 14) slipped a whole stage by 9 cycles after it.
+The review's run of the same step (C9, on the cells before its repairs) slipped a whole stage by 9 cycles after it.
 
 +20 mV at tt, commit e74d006 (`make supply-step STEP_MV=20`, 17.2 CPU minutes for the bench, 15.7 for the 32
 cycles): no slip; DIV minus REFB went from +0.9 ps at the step to -7.1 ps three cycles later, back through 0 at

@@ -77,7 +77,7 @@ bench and corner; all of these were at tt.
 | The pull-down was still on half a period later. | The window was too long. | A PMOS starved from the mirror bias into 0.7 fF. |
 | beta_early read 0.13. | The bench found the curve's zero by extrapolating from +-2 ps on a curved transfer. | Secant steps to the zero. |
 
-## Logic, model and corners (issue 6)
+## Logic, model and corners
 
 Each row was found in a block bench or an integration run while the cells were revised; the fix names the
 commit's change, and the run that shows it is the block's bench named in doc/design_review.rst.
@@ -147,7 +147,7 @@ These came with the repairs of the review of the corners (C1 to C11, Q1 to Q5). 
 | On that measure the early side holds 12.8 ps at ff_hot, N = 16, against the 24 ps (0.6%) asked (hold-only run, sealock-bench hold, SEALOCK_HOLD_N=16). | The pull-up pulse runs from the buffered REF's rise to the replica's fall, about 28 ps of theta, and three quarters of a ring starve retards an early edge by at most about 13 ps within it. | Not mended after four attempts, each a copy of d8e5ee2 not kept (hold-only runs at N = 16, ff_hot, unless named). Attempt 1, pull-up 10 and 6 fins (source and switch, from 6 and 4): 19.6 ps (tt 21.9). Attempt 2, 12 and 8 fins: 22.7 ps. Attempt 3, 8 and 5 fins with the pull-up gate on the REF pin, two inverters ahead of the buffered REF: 21.6 ps at +27 ps, then flat. Attempt 4, 12 and 8 fins with the gate on the REF pin: 37.4 ps, and 33.8 to 56.9 ps early, 31.4 to 47.6 ps late at N = 10, 16 and 18 at ff_hot (sealock-bench hold); but the stiffer early side moved the loop's balance. With the copy's stage at 13 fins DIV ended 1.4 to 3.7 ps after REFB with every decision late at every corner; at 11 fins tt, ss_hot and ff_cold locked, ss_cold and ff_hot did not, and DJ at ss_hot was 7.06 ps; at 10 fins tt, ss_hot and ff_hot locked, ss_cold and ff_cold did not (loop bench, five corners each). The injector stays as it was; the hold range stays in signoff/pending (hold_range) with its figures from `make hold`. |
 | `make hold` failed at ss_cold for N = 18: its pilot run lost the NINJ edge it expected at the eighth injection (make hold on the circuits of 5a767dc, doc/hold_range.md). | Not read yet. The pilot places its injections from guessed shifts and at N = 18 a ring stage is 22 ps; whether one injection moved the ring past the window the measure looks in has not been checked. | Not mended; that corner has no hold figure at N = 18, as doc/hold_range.md says. |
 
-## Lock that holds, every N and the step comparison (issue 14)
+## Lock that holds, every N and the step comparison
 
 | Failure | Cause | Fix |
 |---|---|---|
