@@ -1,8 +1,9 @@
 sealock tuning chain: bias, trim DAC, band DAC and ring with its loads
 * Codes step within one run (codes.sp), and the supply may carry a ripple or a step (params.sp). The injector loads the
-* ring as in sl_core. The divider and the retain gate load CKDIV and CKBUF through copies of every device that
-* their clock drives (loads.sp), each with its channel tied to its own rail: the whole cells cost four times
-* the chain's CPU time, and their floating dynamic nodes stop the cold corners' operating point.
+* ring as in sl_core (loads.sp): the whole cell, or, where it is held off, its switches on NINJ and its gates on VCN,
+* 3 devices for 74, with the frequencies within 0.001%. The divider and the retain gate load CKDIV and CKBUF through
+* copies of every device that their clock drives (loads.sp), each with its channel tied to its own rail: the whole
+* cells cost four times the chain's CPU time, and their floating dynamic nodes stop the cold corners' operating point.
 .include corner.sp
 .include kit.sp
 .include cells.sp
@@ -42,8 +43,8 @@ Xfsdac vdd 0 itrim f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 filt vcp v
 
 * ring and the cells it drives
 Xring vdd 0 vcp vcn pause rst ninj ckdiv ckbuf sl_ring
-Xinj vdd 0 ref inj_en vcn ninj refb sl_inj
-* the divider's and retain gate's clock inputs (loads.sp)
+* the injector (the whole cell, or with EN low only its held-off switches on NINJ and its gates on VCN),
+* then the divider's and retain gate's clock inputs (loads.sp)
 .include loads.sp
 
 .tran {tmax} {tstop} 0 {tmax}

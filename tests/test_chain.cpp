@@ -166,6 +166,33 @@ int main() {
     check(throws([&] { gate_loads(cells, "sl_x", "CLK", "ckdiv"); }), "a port with no device fails");
   }
 
+  // The injector with EN low: its two switches on NINJ held off, NINJ's capacitor, its VCN gates summed
+  {
+    std::string inj = ".subckt sl_inj VDD VSS REF EN VCN NINJ REFB\n"
+                      "Na ref_n REF VDD VDD pmos_lvt l=20n nfin=2\n"
+                      "Nu2 NINJ up_gate up_source VDD pmos_lvt l=20n nfin=4\n"
+                      "Nd1 NINJ down_gate down_sink VSS nmos_slvt l=20n nfin=4\n"
+                      "Nd2 down_sink VCN VSS VSS nmos_lvt l=20n nfin=48\n"
+                      "Nm3 mirror VCN VSS VSS nmos_lvt l=20n nfin=8\n"
+                      "CNINJ NINJ VSS {cwire}\n.ends sl_inj\n";
+    std::string load = injector_load(inj);
+    check(load.find(" ninj vdd vdd vdd pmos_lvt l=20n nfin=4\n") != std::string::npos &&
+              load.find(" ninj 0 0 0 nmos_slvt l=20n nfin=4\n") != std::string::npos,
+          "switches on NINJ held off, far side on their bulk's rail");
+    check(load.find(" ninj 0 {cwire}\n") != std::string::npos, "NINJ's capacitor copied");
+    check(load.find("sl_inj_load vcn 0 0 nmos_lvt l=20n nfin=56\n") != std::string::npos &&
+              load.find("ref_n") == std::string::npos && load.find("nfin=2\n") == std::string::npos,
+          "VCN's gates summed, nothing else of the cell");
+    check(throws([] { injector_load(".subckt sl_x VDD VSS NINJ\n.ends\n"); }), "a missing injector fails");
+    check(throws([] { injector_load(".subckt sl_inj VDD VSS VCN NINJ\nNa q VCN VSS VSS nmos_lvt l=20n nfin=2\n.ends\n"); }),
+          "an injector with no switch on NINJ fails");
+    check(throws([] {
+            injector_load(".subckt sl_inj VDD VSS VCN NINJ\nNa NINJ g VSS VSS nmos_lvt l=20n nfin=2\n"
+                          "Nb q NINJ VSS VSS nmos_lvt l=20n nfin=2\n.ends\n");
+          }),
+          "a gate on NINJ fails");
+  }
+
   // Supply sensitivity at DC from frequencies at the supply 1% up and 1% down
   {
     double f = 4e9, s_true = -0.5;

@@ -111,9 +111,56 @@ std::string gate_loads(const std::string& cells, const std::string& cell, const 
   return out + "C" + node + " " + node + " 0 " + std::to_string(devices * 2) + "e-16\n";
 }
 
+std::string injector_load(const std::string& cells) {
+  auto lower = [](std::string v) {
+    for (auto& ch : v) ch = static_cast<char>(std::tolower(ch));
+    return v;
+  };
+  std::string out = "* sl_inj with EN and REF low: its switches on NINJ held off, its gates on VCN\n";
+  std::istringstream in(cells);
+  std::string line;
+  bool inside = false, found = false;
+  int k = 0, switches = 0;
+  while (std::getline(in, line)) {
+    std::istringstream f(line);
+    std::vector<std::string> fields;
+    for (std::string w; f >> w;) fields.push_back(w);
+    if (fields.empty()) continue;
+    std::string first = lower(fields[0]);
+    if (first == ".subckt") {
+      inside = fields.size() > 1 && fields[1] == "sl_inj";
+      found = found || inside;
+      continue;
+    }
+    if (first.rfind(".ends", 0) == 0) inside = false;
+    if (!inside || fields.size() < 4) continue;
+    // Copy a capacitor on NINJ as it is
+    if (first[0] == 'c' && (fields[1] == "NINJ" || fields[2] == "NINJ")) {
+      out += "Cinj_ninj" + std::to_string(k++) + " ninj 0 " + fields[3] + "\n";
+      continue;
+    }
+    if ((first[0] != 'n' && first[0] != 'm') || fields.size() < 6) continue;
+    bool drain = fields[1] == "NINJ", source = fields[3] == "NINJ";
+    if (fields[2] == "NINJ") throw MeasureError("a gate of sl_inj is on NINJ: its load is not a held-off switch");
+    if (!drain && !source) continue;
+    // Hold the switch off, its far side on the rail of its bulk, as EN low holds it in the circuit
+    std::string rail = lower(fields[4]) == "vdd" ? "vdd" : lower(fields[4]) == "vss" ? "0" : "";
+    if (rail.empty()) throw MeasureError("a NINJ device of sl_inj has its bulk on " + fields[4]);
+    out += "Ninj_ninj" + std::to_string(k++) + " ninj " + rail + " " + rail + " " + rail;
+    for (size_t i = 5; i < fields.size(); ++i) out += " " + fields[i];
+    out += "\n";
+    ++switches;
+  }
+  if (!found || switches == 0) throw MeasureError("no switch of sl_inj on NINJ in the netlist");
+  return out + gate_loads(cells, "sl_inj", "VCN", "vcn");
+}
+
 RunResult run_chain_deck(const Setup& s, const std::string& cells, const std::string& folder,
-                         const std::function<std::string(double)>& params, double& tmax, bool say_retry) {
-  write_text(folder + "/loads.sp", gate_loads(cells, "sl_div", "CK", "ckdiv") + gate_loads(cells, "sl_retain", "CKIN", "ckbuf"));
+                         const std::function<std::string(double)>& params, double& tmax, bool say_retry,
+                         bool injector_as_load) {
+  std::string injector = injector_as_load ? injector_load(cells) : "Xinj vdd 0 ref inj_en vcn ninj refb sl_inj\n";
+  write_text(folder + "/loads.sp", injector + gate_loads(cells, "sl_div", "CK", "ckdiv") +
+                                       gate_loads(cells, "sl_retain", "CKIN", "ckbuf"));
   for (int attempt = 0;; ++attempt) {
     try {
       return run_ngspice(folder, s.root + "/benches/blk_chain.sp");
@@ -140,7 +187,8 @@ struct ChainWaves {
 // One run of blk_chain.sp over the segments; edges are NINJ's falls through half the supply
 ChainWaves run_chain(const Setup& s, const std::string& cells, const std::string& folder,
                      const std::vector<ChainSegment>& segments, double tmax, double ripple, double t_ripple,
-                     double longest = kLongestStep, bool filter = false, double vdd_scale = 1) {
+                     double longest = kLongestStep, bool filter = false, double vdd_scale = 1,
+                     bool injector_as_load = false) {
   for (const auto& g : segments)
     if (g.band < 0 || g.band > 15 || g.trim < 0 || g.trim > 255 || !(g.start < g.measure_from && g.measure_from < g.end))
       throw MeasureError("a chain segment is out of range");
@@ -158,7 +206,7 @@ ChainWaves run_chain(const Setup& s, const std::string& cells, const std::string
   prepare_folder(s, folder, cells, params(tmax));
   write_text(folder + "/codes.sp", code_sources(segments));
 
-  RunResult r = run_chain_deck(s, cells, folder, params, tmax, true);
+  RunResult r = run_chain_deck(s, cells, folder, params, tmax, true, injector_as_load);
   if (!r.figures.count("t_end") || r.figures["t_end"] < tstop * 0.9999)
     throw MeasureError("the chain run in " + folder + " ended before its stop time");
   ChainWaves c;
@@ -206,7 +254,8 @@ struct Table {
 // band): at ss_hot the band DAC's output VCN was still moving there, and the window's halves differed by 0.2 to
 // 0.4% against the 0.2% the settling check allows.
 Table measure_table(const Setup& s, const std::string& cells, const std::vector<int>& bands,
-                    const std::vector<int>& trims, const std::string& tag, double* scale) {
+                    const std::vector<int>& trims, const std::string& tag, double* scale,
+                    bool injector_as_load = false) {
   Table table;
   table.bands = bands;
   table.trims = trims;
@@ -234,7 +283,8 @@ Table measure_table(const Setup& s, const std::string& cells, const std::vector<
       cell.push_back({b, w.trim});
     }
     std::string folder = s.dir + "/" + tag + "_b" + std::to_string(bands[first]) + "_" + std::to_string(bands[last - 1]);
-    ChainWaves c = run_chain(s, cells, folder, segments, 1.0 / (kStepsPerCycle * f_top), 0, 0);
+    ChainWaves c = run_chain(s, cells, folder, segments, 1.0 / (kStepsPerCycle * f_top), 0, 0, kLongestStep, false, 1,
+                             injector_as_load);
     for (size_t i = 0; i < segments.size(); ++i) {
       const auto& g = segments[i];
       auto [b, k] = cell[i];
@@ -260,7 +310,7 @@ struct Row {
   std::vector<double> kicks;
   double duty = 0;
 };
-Row measure_row(const Setup& s, const std::string& cells, int band, double f_guess) {
+Row measure_row(const Setup& s, const std::string& cells, int band, double f_guess, bool injector_as_load = false) {
   double period = 1.0 / f_guess;
   std::vector<ChainSegment> segments;
   double t = 0;
@@ -276,7 +326,7 @@ Row measure_row(const Setup& s, const std::string& cells, int band, double f_gue
     add(to, skip, after);
   }
   ChainWaves c = run_chain(s, cells, s.dir + "/chain_row_b" + std::to_string(band), segments,
-                           1.0 / (kStepsPerCycle * f_guess * 1.1), 0, 0);
+                           1.0 / (kStepsPerCycle * f_guess * 1.1), 0, 0, kLongestStep, false, 1, injector_as_load);
   Row row;
   for (size_t k = 0; k < kTableTrims.size(); ++k) {
     const auto& g = segments[k];
@@ -441,10 +491,15 @@ Figures chain_blocks(const Setup& s, const std::string& cells) {
   check_cells(s, cells, {"sl_bias", "sl_trimdac", "sl_fsdac", "sl_ring", "sl_inj", "sl_retain"});
   double cpu = child_cpu_minutes();
   Figures figures;
-  double scale = 0.75;
-  Table edges = measure_table(s, cells, all_bands(), {0, 255}, "chain", &scale);
+  // The first run's windows are 6.5 periods at 0.9 times the frequency this scale guesses: 0.85 is the slowest
+  // corner's (ss_cold: 0.88, and 0.85 with doubled wire loads), where 0.75 gave every corner 1 to 3 periods more
+  // than the later runs. The step of that run is 4 ps (kLongestStep) at either scale.
+  double scale = 0.85;
+  // The injector is held off in every run here (EN and REF low), so its load stands in for it (injector_load):
+  // 74 of the deck's 247 devices for 3, with the table's frequencies within 0.001% of the whole cell's
+  Table edges = measure_table(s, cells, all_bands(), {0, 255}, "chain", &scale, true);
   TableCode coarse = table_code({0, 255}, edges.f, kTarget);
-  Row row = measure_row(s, cells, coarse.band, kTarget);
+  Row row = measure_row(s, cells, coarse.band, kTarget, true);
 
   // g of every band, and the inner trims from it
   std::vector<double> g(16), bottom, top;

@@ -86,12 +86,19 @@ Modulation fit_modulation(const std::vector<double>& edges, double t0, double t1
 // tied to the rail of its bulk; throws when the cell or such a device is missing
 std::string gate_loads(const std::string& cells, const std::string& cell, const std::string& port, const std::string& net);
 
-// One run of blk_chain.sp in a prepared folder: writes the divider's and retain gate's clock loads (loads.sp) and
-// runs the deck; a run stopped on its time step goes again with steps 0.7 times as long, at most twice, its
-// params.sp rewritten by params(step). tmax is the step of the run that finished. say_retry prints each retry
-// (chain_step_retry) and its progress line
+// One run of blk_chain.sp in a prepared folder: writes the injector (the whole cell, or with injector_as_load its
+// load, injector_load) and the divider's and retain gate's clock loads (loads.sp) and runs the deck; a run stopped
+// on its time step goes again with steps 0.7 times as long, at most twice, its params.sp rewritten by
+// params(step). tmax is the step of the run that finished. say_retry prints each retry (chain_step_retry) and its
+// progress line
 RunResult run_chain_deck(const Setup& s, const std::string& cells, const std::string& folder,
-                         const std::function<std::string(double)>& params, double& tmax, bool say_retry);
+                         const std::function<std::string(double)>& params, double& tmax, bool say_retry,
+                         bool injector_as_load = false);
+
+// The injector as the chain's runs with EN and REF low see it, for injector_as_load: every sl_inj device with its
+// channel on NINJ, held off with its far side on the rail of its bulk, every capacitor on NINJ, and its gates on VCN
+// (gate_loads); throws when sl_inj, a switch on NINJ or a gate on VCN is missing, or a gate is on NINJ
+std::string injector_load(const std::string& cells);
 
 // Least overlap of adjacent bands in percent: each band's top (trim 255) over the next band's bottom (trim 0)
 double least_overlap_pct(const std::vector<double>& f_trim0, const std::vector<double>& f_trim255);
