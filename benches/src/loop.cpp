@@ -131,7 +131,10 @@ void compile_logic(const Setup& s, const std::string& folder, const TunePoint& t
   make_dirs(folder);
   write_text(folder + "/sl_ctrl.sv", read_text(s.root + "/rtl/sl_ctrl.sv"));
   write_text(folder + "/sl_ctrl_cosim.v", read_text(s.root + "/benches/cosim/sl_ctrl_cosim.v"));
+  // Compile the Verilated model and Verilator's runtime at -O0 (Verilator's default is -Os): 18.5 CPU s became 13.2
+  // on this machine, and the few events sl_ctrl sees in 22 REF cycles cost nothing at either level
   std::string command = "cd '" + folder + "' && ngspice vlnggen -- --timing --top-module sl_ctrl_cosim -Wno-fatal" +
+                        " -MAKEFLAGS OPT_FAST=-O0 -MAKEFLAGS OPT_SLOW=-O0 -MAKEFLAGS OPT_GLOBAL=-O0" +
                         " -GNSEL=" + std::to_string(nsel) + " -GBAND=" + std::to_string(tp.band) +
                         " -GTRIM=" + std::to_string(tp.trim) +
                         (s.stand_ins.count("div") ? " +define+STAND_IN_DIV" : "") +
