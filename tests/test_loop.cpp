@@ -2,6 +2,7 @@
 #include "check.hpp"
 #include "bench.hpp"
 #include "measure.hpp"
+#include "tune.hpp"
 
 #include <cmath>
 #include <cstdlib>
@@ -187,6 +188,48 @@ int main() {
               captured.str().find("sealock-bench: cycle 2\n") != std::string::npos,
           "a staged run's progress lines are relayed");
     check(throws([&] { run_ngspice_relayed(folder, "none.sp"); }), "a relayed run of a missing deck fails");
+  }
+
+  // The trim's correction and its step a code: 0.4% fast at 0.034% a code is 12 codes down; a slow core goes up
+  {
+    const double lsb = std::log(1.00034);
+    check(corrected_trim(71, 4e9 * 1.004, 4e9, lsb) == 59, "0.4% fast at 0.034% a code: 12 codes down");
+    check(corrected_trim(71, 4e9 / 1.004, 4e9, lsb) == 83, "0.4% slow: 12 codes up");
+    check(corrected_trim(250, 4e9 / 1.01, 4e9, lsb) == 255 && corrected_trim(3, 4e9 * 1.01, 4e9, lsb) == 0,
+          "the correction stays within 0 to 255");
+    check(throws([&] { corrected_trim(71, std::nan(""), 4e9, lsb); }), "no frequency fails the correction");
+    check(throws([&] { corrected_trim(71, 4e9, 4e9, 0); }), "no step fails the correction");
+    double step = trim_step_log(4.01566e9, 71, 4.01566e9 * std::exp(-11 * 3.6e-4), 60);
+    check(near(step, 3.6e-4, 1e-9), "11 codes down, ln f down by 11 x 0.036%: 0.036% a code");
+    check(throws([&] { trim_step_log(4.0e9, 60, 4.01e9, 71 - 20); }), "a frequency falling with the trim fails");
+    check(throws([&] { trim_step_log(4.0e9, 60, 4.01e9, 60); }), "two runs at one trim fail");
+    check(throws([&] { trim_step_log(0, 71, 4.0e9, 60); }), "a missing frequency fails the step");
+  }
+
+  // A short run stops before the long one's end and its time points up to there are the long run's: the run's
+  // first step and breakpoints do not depend on its stop (the tuning runs' short first run rests on it)
+  {
+    const std::string folder = "build/tests/short_run";
+    std::system(("mkdir -p " + folder).c_str());
+    for (const char* stop : {"4n", "2.5n"})
+      std::ofstream(folder + "/run_" + stop + ".sp")
+          << "stop at " << stop << "\nv1 a 0 pwl(0 0 200p 0 215p 1)\nb1 b 0 v = tanh(4 * (v(a) - v(c)))\nr1 b c 1k\n"
+          << "c1 c 0 0.2p\nv2 d 0 pwl(0 0 3.1n 0 3.115n 1)\nr2 d c 10k\n.tran 1.5p " << stop << " 0 1.5p\n.control\nrun\n"
+          << "wrdata wave.txt v(c)\nlet t_end = time[length(time) - 1]\nprint t_end\necho sealock_deck_done\n.endc\n.end\n";
+    auto read_wave = [&](const std::string& stop) {
+      RunResult r = run_ngspice(folder, "run_" + stop + ".sp");
+      std::vector<std::pair<double, double>> points;
+      std::ifstream in(folder + "/wave.txt");
+      double t = 0, v = 0;
+      while (in >> t >> v) points.push_back({t, v});
+      return points;
+    };
+    auto full = read_wave("4n"), part = read_wave("2.5n");
+    bool same = !part.empty() && part.size() < full.size();
+    size_t shared = 0;
+    for (size_t i = 0; same && i < part.size() && part[i].first < 2.4e-9; ++i, ++shared)
+      same = part[i].first == full[i].first && part[i].second == full[i].second;
+    check(same && shared > 1000, "a short run's time points and values are the long run's up to its stop");
   }
 
   std::cout << passed << " passed, " << failed << " failed" << std::endl;

@@ -27,18 +27,22 @@ std::string ref_stimulus(const std::vector<double>& rises, double high, double v
   return w.str();
 }
 
-double tune_point(const Setup& s, const std::string& cells, int band, int trim, double f_slowest, int nsel) {
+double tune_point(const Setup& s, const std::string& cells, int band, int trim, double f_slowest, int nsel,
+                  bool full) {
   std::string folder = tune_folder(s, band, trim);
   // The deck measures falls 6 to 14: room for 15 periods at the slowest frequency, then the REF edge
   double tstop = 15.0 / f_slowest + 0.5e-9;
-  double tmax = 1.0 / (100.0 * 6e9);
-  std::ostringstream p;
-  p << ".param band=" << band << " trim=" << trim << " nsel=" << nsel << "\n"
-    << ".param tstop=" << tstop << " tmax=" << tmax << "\n";
-  prepare_folder(s, folder, cells, p.str());
   // One REF edge 0.4 ns before the stop, after the frequency measure: with injection off it pulls nothing,
   // and gives the step fit REF's delay to the injector's replica at this code
   double ref_source = tstop - 0.4e-9;
+  // Stop a short run where the REF edge would begin; its time points up to there are the full run's, as the
+  // run's first step and breakpoints do not depend on its stop, so its f is the full run's to the digit
+  double stop = full ? tstop : ref_source;
+  double tmax = 1.0 / (100.0 * 6e9);
+  std::ostringstream p;
+  p << ".param band=" << band << " trim=" << trim << " nsel=" << nsel << "\n"
+    << ".param tstop=" << stop << " tmax=" << tmax << "\n";
+  prepare_folder(s, folder, cells, p.str());
   double vdd = header_vdd(read_text(s.header));
   write_text(folder + "/stimulus.sp",
              "* injection off, one REF edge after the frequency measure\nXinj inj_en pin level=0\n" +
@@ -48,13 +52,13 @@ double tune_point(const Setup& s, const std::string& cells, int band, int trim, 
   edge << ref_source << "\n";
   write_text(folder + "/ref_source.txt", edge.str());
   auto r = run_ngspice(folder, s.root + "/benches/loop_tune.sp");
-  if (!r.figures.count("t_end") || r.figures["t_end"] < tstop * 0.9999)
+  if (!r.figures.count("t_end") || r.figures["t_end"] < stop * 0.9999)
     throw MeasureError("a tuning run ended before its stop time");
   auto it = r.figures.find("f_ghz");
   if (it == r.figures.end()) throw MeasureError("tuning run printed no f_ghz");
   double f = it->second * 1e9;
   std::ostringstream line;
-  line << "tune band " << band << " trim " << trim << ": " << it->second << " GHz";
+  line << "tune band " << band << " trim " << trim << ": " << it->second << " GHz" << (full ? "" : " (short run)");
   progress(line.str());
   return f;
 }
@@ -95,30 +99,48 @@ TunePoint tune(const Setup& s, const std::string& cells) {
   return {band, trim, f};
 }
 
+int corrected_trim(int trim, double f, double target, double lsb_log) {
+  if (!(f > 0) || !(target > 0) || !(lsb_log > 0)) throw MeasureError("trim correction: no frequency, target or step");
+  return std::clamp(static_cast<int>(std::lround(trim + std::log(target / f) / lsb_log)), 0, 255);
+}
+
+double trim_step_log(double f_before, int trim_before, double f_after, int trim_after) {
+  if (!(f_before > 0) || !(f_after > 0) || trim_after == trim_before)
+    throw MeasureError("trim step: two runs at different trims are needed");
+  double lsb = std::log(f_after / f_before) / (trim_after - trim_before);
+  if (!(lsb > 0)) throw MeasureError("the whole core's frequency does not rise with the trim");
+  return lsb;
+}
+
 // The code from the bias, DAC and ring chain (chain_code, three short runs), then checked on the whole core
 // with the ring's real loads and the trim corrected by the measured frequency; at most three core runs, where
-// the full search takes eight or more. A code off by more than 0.1% after them fails the bench.
+// the full search takes eight or more. A code off by more than 0.1% after them fails the bench. The first core
+// run, at the chain's code, stops before its REF edge: the chain's code was 11 codes off at tt and 9 at ss_cold,
+// so that run only sets the correction, and when it needs none it runs again in full.
 TunePoint tune_near_chain(const Setup& s, const std::string& cells, double target, int nsel) {
   TunePoint c = chain_code(s, cells, target);
   // The whole core runs within about 1% of the chain at the chain's code (0.4% at tt): room for 5%
   const double slowest = 0.95 * c.f;
   const double per_code = std::log(1.00034);  // the trim's step at mid-band, from the tuning table
   int trim = c.trim;
-  double f = tune_point(s, cells, c.band, trim, slowest, nsel);
+  double f = tune_point(s, cells, c.band, trim, slowest, nsel, false);
+  bool full = false;
   // The step a code on the whole core, from the last two runs at different trims, when there are two
   double lsb = per_code;
   bool measured = false;
   for (int pass = 0; pass < 2; ++pass) {
-    int refined = std::clamp(static_cast<int>(std::lround(trim + std::log(target / f) / (measured ? lsb : per_code))), 0, 255);
+    int refined = corrected_trim(trim, f, target, measured ? lsb : per_code);
     if (std::abs(refined - trim) <= 1) break;
     double f_before = f;
     int trim_before = trim;
     trim = refined;
     f = tune_point(s, cells, c.band, trim, slowest, nsel);
-    lsb = std::log(f / f_before) / (trim - trim_before);
+    full = true;
+    lsb = trim_step_log(f_before, trim_before, f, trim);
     measured = true;
-    if (!(lsb > 0)) throw MeasureError("the whole core's frequency does not rise with the trim");
   }
+  // Run the chain's code again in full when it needed no correction: the step fit reads its later edges and REF edge
+  if (!full) f = tune_point(s, cells, c.band, trim, slowest, nsel);
   if (std::fabs(std::log(f / target)) > 1e-3) {
     std::ostringstream m;
     m << "band " << c.band << " trim " << trim << " runs at " << f * 1e-9 << " GHz, more than 0.1% from the target";

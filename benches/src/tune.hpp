@@ -20,8 +20,16 @@ struct TunePoint {
 std::string tune_folder(const Setup& s, int band, int trim);
 // REF through the deck's two kit inverters, from a PWL source with 15 ps edges rising at each time given
 std::string ref_stimulus(const std::vector<double>& rises, double high, double vdd);
-// f_slowest: the lowest frequency the run leaves room for
-double tune_point(const Setup& s, const std::string& cells, int band, int trim, double f_slowest, int nsel = kNsel);
+// f_slowest: the lowest frequency the run leaves room for. A short run (full false) stops where the REF edge would
+// begin, after the frequency measure: its f is the full run's, without the REF edge
+double tune_point(const Setup& s, const std::string& cells, int band, int trim, double f_slowest, int nsel = kNsel,
+                  bool full = true);
+// The trim that brings f to the target at lsb_log (ln f a code), rounded and held within 0 to 255; throws when
+// the frequency, target or step is not positive
+int corrected_trim(int trim, double f, double target, double lsb_log);
+// ln f a code between two runs at different trims; throws when a frequency is missing, the trims are equal or
+// the frequency does not rise with the trim
+double trim_step_log(double f_before, int trim_before, double f_after, int trim_after);
 // Band and trim for the target; prints tune_band, tune_trim, tune_f_ghz, tune_lsb_pct
 TunePoint tune(const Setup& s, const std::string& cells);
 // The chain's code, checked and corrected on the whole core; prints tune_band, tune_trim, tune_f_ghz. The target
