@@ -1,4 +1,4 @@
-// Noise bench tests: kick fit, shaping by the injection, integration, tables
+// Noise bench tests: kick schedule and fit, shaping by the injection, integration, tables
 #include "noise.hpp"
 #include "rj_estimate.hpp"
 
@@ -132,6 +132,37 @@ int main() {
           "kick delays +1.5 and -0.7 ps, in order");
     check(std::fabs(fit.period - period) < 1e-18 && fit.residual < 1e-16, "period and residual of a clean fit");
     check(throws([&] { fit_kicks(series, {}, period, 0.6 * period, 4e-9); }), "a fit without kicks fails");
+  }
+
+  // Kick schedule: four phases at a slot of 1.25 periods land at 0, 1.25, 2.5 and 3.75 in the order 0, 0.25, 0.5,
+  // 0.75; forty phases clustered as the bench's are never closer than the slot and wait less than a period past it
+  {
+    auto plan = kick_schedule({0.0, 0.5, 0.25, 0.75}, 1.25);
+    bool order = plan.size() == 4 && plan[0].first == 0 && plan[1].first == 2 && plan[2].first == 1 && plan[3].first == 3;
+    bool times = plan.size() == 4 && std::fabs(plan[0].second) < 1e-12 && std::fabs(plan[1].second - 1.25) < 1e-12 &&
+                 std::fabs(plan[2].second - 2.5) < 1e-12 && std::fabs(plan[3].second - 3.75) < 1e-12;
+    check(order && times, "four phases packed a slot apart in the order 0, 0.25, 0.5, 0.75");
+    std::vector<double> phases;
+    for (int e = 0; e < 8; ++e)
+      for (double o : {-0.05, 0.0, 0.03, 0.06, 0.09}) phases.push_back(std::fmod(e * 0.125 + o + 1.0, 1.0));
+    auto packed = kick_schedule(phases, 1.25);
+    bool spaced = packed.size() == phases.size(), on_phase = true;
+    std::vector<int> used(phases.size(), 0);
+    for (size_t k = 0; k < packed.size(); ++k) {
+      used[packed[k].first]++;
+      double x = packed[k].second - std::floor(packed[k].second);
+      on_phase = on_phase && std::fabs(x - phases[packed[k].first]) < 1e-9;
+      if (k > 0) {
+        double gap = packed[k].second - packed[k - 1].second;
+        spaced = spaced && gap >= 1.25 - 1e-12 && gap < 2.25;
+      }
+    }
+    check(spaced && on_phase && std::count(used.begin(), used.end(), 1) == static_cast<long>(phases.size()),
+          "every kick once, at its phase, a slot to a slot and a period apart");
+    check(packed.back().second < 1.5 * phases.size(), "forty kicks within 1.5 periods each");
+    check(throws([&] { kick_schedule({}, 1.25); }), "a schedule without phases fails");
+    check(throws([&] { kick_schedule({0.2, 1.0}, 1.25); }), "a phase of a whole period fails");
+    check(throws([&] { kick_schedule({0.2, 0.4}, 0.5); }), "a slot under a period fails");
   }
 
   // Crossings on a cubic and interpolation around the period

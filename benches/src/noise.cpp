@@ -53,7 +53,10 @@ constexpr double kBandLow = 1e6, kBandHigh = 125e6;
 // 0.012 apart from the next, so that the five together show the shape finely.
 const std::vector<double> kEdgeOffsets = {-0.20, -0.12, -0.05, 0.02, 0.09};
 constexpr double kNodeStagger = 0.012;
-constexpr double kKickSlot = 1.5;     // periods between kicks; a kick's edges settle within 0.25 period
+// Periods between kicks at least; a kick's edges settle within 0.25 period, and the fit leaves out 0.6 of them.
+// At 1.5 periods, in an order that alternated the cycle's halves, the kicks took 93 periods at ss_hot; packed by
+// kick_schedule at 1.25 they take 64.
+constexpr double kKickSlot = 1.25;
 constexpr double kKickSettle = 0.6;   // periods of edges left out after each kick
 
 double wrap(double x) { return x - std::floor(x); }
@@ -154,13 +157,16 @@ struct Code {
 };
 
 // Free-running frequency at one code, short and coarse, for the search
+// The guess runs 1.2 to 1.4 times slow at the slow corners. Fitted from 4 to 7 guessed periods after the reset, the
+// frequency came within 3e-6 of the fit from 5 to 10 that the runs once took (ss_cold, bands 11 and 12), a hundredth
+// of a trim code.
 double search_point(const Setup& s, const std::string& cells, int band, int trim, double vdd) {
   double f_guess = 1.5e9 * std::pow(1.07, band);
-  double tstop = 0.2e-9 + 10 / f_guess;
+  double tstop = 0.2e-9 + 7 / f_guess;
   std::string folder = s.dir + "/noise_tune_b" + std::to_string(band) + "_t" + std::to_string(trim);
   auto w = fixture_run(s, cells, folder, band, trim, tstop, 1.0 / (kStepsPerCycle * kTarget), "");
   auto series = edge_series(w, vdd);
-  double f = 1.0 / stretch_timing(series, 0.2e-9 + 5 / f_guess, tstop).period;
+  double f = 1.0 / stretch_timing(series, 0.2e-9 + 4 / f_guess, tstop).period;
   std::ostringstream line;
   line << "noise search band " << band << " trim " << trim << ": " << f * 1e-9 << " GHz";
   progress(line.str());
@@ -379,6 +385,27 @@ double periodic_linear(const std::vector<std::pair<double, double>>& samples, do
   return a.second + (b.second - a.second) * offset / span;
 }
 
+std::vector<std::pair<size_t, double>> kick_schedule(const std::vector<double>& phases, double slot) {
+  if (phases.empty() || !(slot >= 1)) throw MeasureError("a kick schedule needs phases and a slot of a period or more");
+  for (double x : phases)
+    if (!(x >= 0 && x < 1)) throw MeasureError("a kick phase lies outside the period");
+  std::vector<size_t> left(phases.size());
+  for (size_t i = 0; i < left.size(); ++i) left[i] = i;
+  // Start from the smallest phase, the ties by index
+  auto first = std::min_element(left.begin(), left.end(), [&](size_t a, size_t b) { return phases[a] < phases[b]; });
+  std::vector<std::pair<size_t, double>> out = {{*first, phases[*first]}};
+  left.erase(first);
+  while (!left.empty()) {
+    double last = out.back().second;
+    // Wait past the slot to each phase, and take the shortest wait
+    auto wait = [&](size_t i) { return wrap(phases[i] - phases[out.back().first] - slot); };
+    auto next = std::min_element(left.begin(), left.end(), [&](size_t a, size_t b) { return wait(a) < wait(b); });
+    out.push_back({*next, last + slot + wait(*next)});
+    left.erase(next);
+  }
+  return out;
+}
+
 KickFit fit_kicks(const std::vector<std::vector<double>>& series, const std::vector<double>& kicks, double period,
                   double settle, double t_end) {
   if (kicks.empty() || series.empty() || !(period > 0)) throw MeasureError("nothing to fit the kicks to");
@@ -484,7 +511,7 @@ int run_noise(const Setup& s) {
     (series.edge == Edge::falling ? fall_x : rise_x)[series.node] = x;
   }
 
-  // Kicks in order of phase, a slot apart, then the VCP and VCN steps
+  // Kicks at ten phases a node, then the VCP and VCN steps
   std::vector<Kick> kicks;
   for (int j = 0; j < 5; ++j)
     for (double o : kEdgeOffsets) {
@@ -492,22 +519,19 @@ int run_noise(const Setup& s) {
       kicks.push_back({j, 0, wrap(rise_x[j] + o + kNodeStagger * (j - 2))});
     }
   if (static_cast<int>(kicks.size()) != 5 * kKicksPerNode) throw MeasureError("the kick plan is not ten a node");
-  // Alternate the early and late halves of the cycle, so that each kick lands about 1.5 periods after the last
-  std::sort(kicks.begin(), kicks.end(), [](const Kick& a, const Kick& b) { return a.x < b.x; });
+  // Pack the kicks a slot apart at least, each next the one that lands soonest
+  std::vector<double> planned;
+  for (const auto& k : kicks) planned.push_back(k.x);
   std::vector<Kick> ordered;
-  size_t half = kicks.size() / 2;
-  for (size_t k = 0; k < half; ++k) {
-    ordered.push_back(kicks[k]);
-    ordered.push_back(kicks[half + k]);
+  double t_first = t_clean + 2 * period;
+  for (const auto& [index, at] : kick_schedule(planned, kKickSlot)) {
+    ordered.push_back(kicks[index]);
+    ordered.back().t = t_first + at * period;
   }
   kicks = ordered;
-  double t_first = t_clean + 2 * period;
   std::ostringstream deck;
   deck << "* charge kicks of " << kKickCharge << " C, triangles\n";
-  double cycle = 0;
   for (size_t k = 0; k < kicks.size(); ++k) {
-    if (k > 0) cycle = std::ceil(cycle + kicks[k - 1].x + kKickSlot - kicks[k].x);
-    kicks[k].t = t_first + (cycle + kicks[k].x) * period;
     double peak = kKickCharge / kKickHalfWidth;
     deck << "Ikick" << k << " 0 " << kRingNodes[kicks[k].node] << " PWL(0 0 " << kicks[k].t - kKickHalfWidth << " 0 "
          << kicks[k].t << " " << peak << " " << kicks[k].t + kKickHalfWidth << " 0)\n";

@@ -24,6 +24,11 @@ struct KickFit {
   std::vector<double> intercept;   // each series' first edge time with no kick before it, s
   double period = 0, residual = 0; // s, rms of the edges about the fit
 };
+// Kick times in periods, one a phase (each in [0, 1)), each time equal to its phase modulo one: the smallest phase
+// first, then each next kick the one that lands soonest at least slot periods after the last. Returns each phase's
+// index and its time, in firing order; throws on no phases, a phase outside [0, 1) or a slot under one period
+std::vector<std::pair<size_t, double>> kick_schedule(const std::vector<double>& phases, double slot);
+
 KickFit fit_kicks(const std::vector<std::vector<double>>& series, const std::vector<double>& kicks, double period,
                   double settle, double t_end);
 
