@@ -561,8 +561,10 @@ SupplySensitivity supply_sensitivity(const Setup& s, const std::string& cells, i
   out.dc = sensitivity_from_pair(f_dc[0], f_dc[1], step);
 
   // 20 MHz: a 5 mV ripple on the nominal supply, the filter in
+  // Fit 0.92 of a ripple period, just above the 0.9 that the fit accepts: the whole period moved S at 20 MHz by
+  // less than 0.0005 and S at 1 MHz by 0.003 at tt against it, and cost 5 ns more of the bench's longest run.
   const double t_ripple = 0, t_fit = 3e-9;
-  double t_stop = t_fit + 1.0 / kRippleFrequency;
+  double t_stop = t_fit + 0.92 / kRippleFrequency;
   ChainSegment g{band, trim, 0, t_fit, t_stop};
   ChainWaves c = run_chain(s, cells, s.dir + "/chain_supply" + tag, {g}, tmax, kRippleAmplitude, t_ripple, 4e-12, true);
   Modulation m = fit_modulation(c.edges, t_fit, t_stop, kRippleFrequency, t_ripple);
