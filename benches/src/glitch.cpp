@@ -149,7 +149,10 @@ namespace {
 constexpr int kPhases = 16;
 constexpr double kRuntFraction = 0.4;
 constexpr double kEdge = 15e-12;
-constexpr double kStep = 1e-12;  // ASAP7 runs abort with steps of 2 ps and more
+// The ring's runs take steps of at most 1.5 ps, 146 a period at 4.5 GHz; at 2 ps the 2.5 GHz run stopped on
+// 'timestep too small' as the ring started (tt), so a run that stops is run again at the 1 ps step
+constexpr double kStep = 1.5e-12;
+constexpr double kSafeStep = 1e-12;
 
 // A pin's PWL source: the pin starts high when `start` and toggles at each time
 std::string pin_input(const std::string& name, const std::string& node, double vdd, bool start,
@@ -177,18 +180,29 @@ std::string params(double tstop, double tmax, double tstart = 0, int handoff = 0
 }
 
 RunResult run_deck(const Setup& s, const std::string& folder, const std::string& cells, const std::string& deck,
-                   const std::string& parameters, const std::string& stimulus, double tstop) {
-  prepare_folder(s, folder, cells, parameters);
+                   const std::string& stimulus, double tstop, double tmax, double tstart = 0, int handoff = 0) {
+  prepare_folder(s, folder, cells, params(tstop, tmax, tstart, handoff));
   write_text(folder + "/stimulus.sp", stimulus);
   double cpu = child_cpu_minutes();
-  auto r = run_ngspice(folder, s.root + "/benches/" + deck);
+  std::string failure;
+  RunResult r;
+  try {
+    r = run_ngspice(folder, s.root + "/benches/" + deck);
+    if (!r.figures.count("t_end") || r.figures["t_end"] < tstop * 0.9999)
+      failure = "the run in " + folder + " ended before its stop time";
+  } catch (const MeasureError& e) {
+    failure = e.what();
+  }
   std::ostringstream line;
   line << folder.substr(folder.find_last_of('/') + 1) << ": " << std::setprecision(3)
-       << 60 * (child_cpu_minutes() - cpu) << " CPU s";
+       << 60 * (child_cpu_minutes() - cpu) << " CPU s at steps of " << tmax * 1e12 << " ps";
   progress(line.str());
-  if (!r.figures.count("t_end") || r.figures["t_end"] < tstop * 0.9999)
-    throw MeasureError("the run in " + folder + " ended before its stop time");
-  return r;
+  if (failure.empty()) return r;
+
+  // Run a stopped ring run again at the 1 ps step; a run that stops there, or a long-step pause, fails the bench
+  if (tmax != kStep) throw MeasureError(failure);
+  progress(failure + "; running it again at " + std::to_string(kSafeStep * 1e12) + " ps");
+  return run_deck(s, folder, cells, deck, stimulus, tstop, kSafeStep, tstart, handoff);
 }
 
 struct Bias {
@@ -231,7 +245,7 @@ double ring_period(const Setup& s, const std::string& cells, double vdd, const B
                          pin_input("pausein", "pausein", vdd, false, {}) +
                          pin_input("retainin", "retainin", vdd, true, {});
   std::string folder = s.dir + "/glitch_period_" + name;
-  run_deck(s, folder, cells, "glitch.sp", params(tstop, kStep), stimulus, tstop);
+  run_deck(s, folder, cells, "glitch.sp", stimulus, tstop, kStep);
   auto wave = read_wrdata(folder + "/glitch.txt", {"ckbuf", "ckout", "retain", "pause", "vcp", "vcn", "en"});
   auto rising = crossings(wave.time, wave.at("ckbuf"), vdd / 2, Edge::rising);
   std::vector<double> settled;
@@ -313,7 +327,7 @@ std::vector<Case> phase_run(const Setup& s, const std::string& cells, double vdd
                          pin_input("retainin", "retainin", vdd, true, retain_toggles);
   std::string folder = s.dir + "/glitch_phases_" + name;
   progress("phases at " + name + ": " + std::to_string(tstop * 1e9) + " ns");
-  run_deck(s, folder, cells, "glitch.sp", params(tstop, kStep), stimulus, tstop);
+  run_deck(s, folder, cells, "glitch.sp", stimulus, tstop, kStep);
 
   auto wave = read_wrdata(folder + "/glitch.txt", {"ckbuf", "ckout", "retain", "pause", "vcp", "vcn", "en"});
   auto ck = crossings(wave.time, wave.at("ckbuf"), vdd / 2, Edge::rising);
@@ -389,7 +403,7 @@ Case long_pause(const Setup& s, const std::string& cells, double vdd, const Bias
                       pin_input("pausein", "pausein", vdd, false, {t_pause}) +
                       pin_input("retainin", "retainin", vdd, true, retain_toggles);
   std::string leg1 = s.dir + "/glitch_pause_" + lane + "_run";
-  run_deck(s, leg1, cells, "glitch.sp", params(stop1, kStep, stop1 - 20e-12, 1), stim1, stop1);
+  run_deck(s, leg1, cells, "glitch.sp", stim1, stop1, kStep, stop1 - 20e-12, 1);
   auto before = raw_last_point(leg1 + "/state.raw");
 
   // Leg 2: the pause, pins still; leakage moves nothing faster than a nanosecond step resolves
@@ -397,8 +411,7 @@ Case long_pause(const Setup& s, const std::string& cells, double vdd, const Bias
   std::string pins = pin_input("rstin", "rstin", vdd, false, {}) + pin_input("pausein", "pausein", vdd, true, {}) +
                      pin_input("retainin", "retainin", vdd, held, {});
   std::string leg2 = s.dir + "/glitch_pause_" + lane + "_hold";
-  run_deck(s, leg2, cells, "glitch.sp", params(length, 1e-9, 0, 1), bias_sources(b) + pins + held_state(before),
-           length);
+  run_deck(s, leg2, cells, "glitch.sp", bias_sources(b) + pins + held_state(before), length, 1e-9, 0, 1);
   auto after = raw_last_point(leg2 + "/state.raw");
   auto still = read_wrdata(leg2 + "/glitch.txt", columns);
   for (const auto& node : {"ckout", "ckbuf"})
@@ -429,7 +442,7 @@ Case long_pause(const Setup& s, const std::string& cells, double vdd, const Bias
                                                                           : std::vector<double>{}) +
                       held_state(after);
   std::string leg3 = s.dir + "/glitch_pause_" + lane + "_resume";
-  run_deck(s, leg3, cells, "glitch.sp", params(stop3, kStep), stim3, stop3);
+  run_deck(s, leg3, cells, "glitch.sp", stim3, stop3, kStep);
   auto wave = read_wrdata(leg3 + "/glitch.txt", columns);
 
   auto ck = crossings(wave.time, wave.at("ckbuf"), vdd / 2, Edge::rising);
