@@ -83,7 +83,7 @@ vx_loss_start x_loss_start 0 {x_loss_start}
 xsampler vdd 0 clock data q sl_sampler
 xq_load 0 vddb q q_load INVx1_ASAP7_75t_R
 
-* pace.sp puts breakpoints 2 to 3 ps apart around every edge, so the step can grow to tmax in between
+* pace.sp puts breakpoints 3 to 10 ps apart around every edge, so the step can grow to tmax in between
 .tran 1p {t_first + trials*trial_period} 0 {tmax}
 .control
 run

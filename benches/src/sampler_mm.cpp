@@ -27,9 +27,19 @@ const Recorded kRecordedDj[] = {{"tt", 3.46}, {"ss_hot", 2.72}, {"ff_hot", 5.51}
 const double kRecordedBeta = 0.68;
 const double kDjLimitPs = 6.0;
 
-// Breakpoints 3 ps apart from D's earliest rise until Q has settled, 5 ps around the falls, so the step can
-// grow to tmax between edges without running into one (an ASAP7 step of a few ps into an edge aborts)
-std::string pace_source(int trials) {
+// Breakpoints 3 ps apart from D's earliest rise until Q has settled, 10 ps around the falls, so the step can
+// grow to tmax between edges without running into one (an ASAP7 step of a few ps into an edge aborts). Each
+// breakpoint restarts the step small, so they cost most of a run's points: the paced span ends 130 ps into a
+// trial (Q settles by about 110 ps) and the falls take breakpoints 10 ps apart; at 20 ps two of five seeds
+// stopped on 'timestep too small' (tt). A stopped run is run again with the earlier pacing (3 ps to 165 ps,
+// 5 ps around the falls, tmax 40 ps), under which every decision of five seeds at tt came out the same.
+struct Pacing {
+  long rise_end, fall_gap;
+  const char* tmax;
+};
+const Pacing kPacing = {130, 10, "200p"}, kSafePacing = {165, 5, "40p"};
+
+std::string pace_source(int trials, const Pacing& pacing) {
   std::ostringstream out;
   out << "* breakpoints around every edge\nvpace pace 0 pwl(0 0";
   int points = 0;
@@ -40,8 +50,8 @@ std::string pace_source(int trials) {
   long first = std::lround(kFirstTrial * 1e12), period = std::lround(kTrialPeriod * 1e12);
   for (int k = 0; k < trials; ++k) {
     long start = first + k * period;
-    for (long t = start + 4; t <= start + 165; t += 3) point(t);
-    for (long t = start + period / 2 + 10; t <= start + period / 2 + 140; t += 5) point(t);
+    for (long t = start + 4; t <= start + pacing.rise_end; t += 3) point(t);
+    for (long t = start + period / 2 + 10; t <= start + period / 2 + 140; t += pacing.fall_gap) point(t);
   }
   out << ")\nrpace pace 0 1k\n";
   return out.str();
@@ -57,16 +67,26 @@ struct Search {
 // trials that only hand over to the other search join the balance as far-off points
 Search search(const Setup& s, const std::string& folder, const std::string& cells, double vdd, double x_win,
               double x_loss, double x_step, int trials) {
-  std::ostringstream p;
-  p << ".param trial_period=" << kTrialPeriod << " t_first=" << kFirstTrial << " trials=" << trials
-    << " tmax=40p\n"
-    << ".param x_early=-20 x_late=45 x_win_start=" << x_win << " x_loss_start=" << x_loss << " x_step=" << x_step << "\n";
-  prepare_folder(s, folder, cells, p.str());
-  write_text(folder + "/pace.sp", pace_source(trials));
-  auto r = run_ngspice(folder, s.root + "/benches/sampler_mm.sp");
   double tstop = kFirstTrial + trials * kTrialPeriod;
-  if (!r.figures.count("t_end") || r.figures["t_end"] < tstop * 0.9999)
-    throw MeasureError("the sampler run ended before its stop time in " + folder);
+  auto run = [&](const Pacing& pacing) {
+    std::ostringstream p;
+    p << ".param trial_period=" << kTrialPeriod << " t_first=" << kFirstTrial << " trials=" << trials
+      << " tmax=" << pacing.tmax << "\n"
+      << ".param x_early=-20 x_late=45 x_win_start=" << x_win << " x_loss_start=" << x_loss << " x_step=" << x_step
+      << "\n";
+    prepare_folder(s, folder, cells, p.str());
+    write_text(folder + "/pace.sp", pace_source(trials, pacing));
+    auto r = run_ngspice(folder, s.root + "/benches/sampler_mm.sp");
+    if (!r.figures.count("t_end") || r.figures["t_end"] < tstop * 0.9999)
+      throw MeasureError("the sampler run ended before its stop time in " + folder);
+  };
+  try {
+    run(kPacing);
+  } catch (const MeasureError& e) {
+    // Run a stopped run again with the earlier pacing; a run that stops there fails the bench
+    progress(std::string(e.what()) + "; running it again with the earlier pacing");
+    run(kSafePacing);
+  }
 
   Waveforms w = read_wrdata(folder + "/trials.txt", {"clock", "data", "q", "strobe", "x_after_win", "x_after_loss"});
   auto list = read_trials(w, vdd, kFirstTrial, kTrialPeriod, trials, kHistoryAt, kDecisionAt);
