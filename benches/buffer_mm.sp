@@ -31,7 +31,7 @@ ninj_pull_down ninj 0 0 0 nmos_slvt l=20n nfin=4
 ninj_pull_up ninj vddb vddb vddb pmos_lvt l=20n nfin=4
 xdivider_clock 0 vddb ckdiv ckdiv_load INVx2_ASAP7_75t_R
 
-.tran 1p {tstop} 0 1p uic
+.tran 1p {tstop} 0 {tmax} uic
 .control
 run
 wrdata buffer.txt v(ckout) v(ckbuf) v(ninj)

@@ -20,6 +20,13 @@ const std::vector<std::string> kChain = {"sl_bias", "sl_trimdac"};
 // The band DAC's copy and VCP diodes set the ring's P to N current ratio, so its mismatch moves the duty too
 const std::vector<std::string> kMismatched = {"sl_fsdac", "sl_ring", "sl_retain"};
 
+// Ring runs take steps of at most 1.5 ps, 167 a period at 4 GHz. A duty run ends after 5 periods at 95% of
+// 4 GHz: each period's duty agreed within 0.002 point with the others from the first counted one on (tt, 7
+// periods at 1 ps). A seed whose CKOUT rises only 4 times by then, too few for CKBUF's duty (1 of 30 at ss_cold,
+// 2 at ff_hot), is run again over 7 periods
+constexpr double kTuneStep = 1.5e-12, kDutyStep = 1.5e-12;
+constexpr int kDutyPeriods = 5, kLongDutyPeriods = 7;
+
 struct Bias {
   double vcp = 0, vcn = 0;
 };
@@ -36,14 +43,14 @@ struct Clock {
   double f = 0, duty = 0, duty_ckbuf = 0;
 };
 
-// Ring, retain gate and buffer free-running from that bias: the frequency over the last four periods of NINJ,
-// and when asked CKOUT's duty over its whole periods after the first (the retain gate opens about two
-// periods after the ring starts, and the duty holds from the first period on)
+// Ring, retain gate and buffer free-running from that bias at steps of at most tmax: the frequency over the last
+// four periods of NINJ, and when asked CKOUT's duty over its whole periods after the first (the retain gate opens
+// about two periods after the ring starts, and the duty holds from the first period on)
 Clock free_run(const Setup& s, const std::string& folder, const std::string& cells, const Bias& bias, double f_guess,
-               int periods, bool duty) {
+               int periods, bool duty, double tmax) {
   double tstop = 350e-12 + periods / f_guess;
   std::ostringstream p;
-  p << ".param vcp=" << bias.vcp << " vcn=" << bias.vcn << " tstop=" << tstop << "\n";
+  p << ".param vcp=" << bias.vcp << " vcn=" << bias.vcn << " tstop=" << tstop << " tmax=" << tmax << "\n";
   prepare_folder(s, folder, cells, p.str());
   auto r = run_ngspice(folder, s.root + "/benches/buffer_mm.sp");
   if (!r.figures.count("t_end") || r.figures["t_end"] < tstop * 0.9999)
@@ -60,6 +67,12 @@ Clock free_run(const Setup& s, const std::string& folder, const std::string& cel
 
   auto rise = crossings(w.time, w.at("ckout"), vdd / 2, Edge::rising);
   auto fall = crossings(w.time, w.at("ckout"), vdd / 2, Edge::falling);
+  if (rise.size() < 5 && periods < kLongDutyPeriods) {
+    // Run a slow seed again over the longer span, so CKBUF too has two whole periods inside CKOUT's
+    progress("CKOUT rose " + std::to_string(rise.size()) + " times in " + folder + "; running it again over " +
+             std::to_string(kLongDutyPeriods) + " periods");
+    return free_run(s, folder, cells, bias, f_guess, kLongDutyPeriods, duty, tmax);
+  }
   if (rise.size() < 5) throw MeasureError("CKOUT made fewer than 4 whole periods in " + folder);
   c.duty = duty_percent(rise, fall, rise[1], rise.back());
   auto buffer_rise = crossings(w.time, w.at("ckbuf"), vdd / 2, Edge::rising);
@@ -74,7 +87,7 @@ double code_frequency(const Setup& s, const std::string& cells, int band, int tr
   std::string code = "_b" + std::to_string(band) + "_t" + std::to_string(trim);
   Bias bias = chain_bias(s, s.dir + "/bias" + code, cells, band, trim);
   std::string folder = s.dir + "/ring" + code;
-  double f = free_run(s, folder, cells, bias, guess * 0.8, 6, false).f;
+  double f = free_run(s, folder, cells, bias, guess * 0.8, 6, false, kTuneStep).f;
   std::ostringstream line;
   line << "ring band " << band << " trim " << trim << ": " << f * 1e-9 << " GHz";
   progress(line.str());
@@ -121,7 +134,7 @@ int run_buffer_mm(const Setup& s) {
   // The 4 GHz code of the nominal chain, which every seed runs at on its own chain
   auto [band, trim] = find_code(s, cells);
   Bias bias = chain_bias(s, s.dir + "/bias_nominal", cells, band, trim);
-  Clock nominal = free_run(s, s.dir + "/buffer_nominal", cells, bias, kTarget * 0.95, 7, true);
+  Clock nominal = free_run(s, s.dir + "/buffer_nominal", cells, bias, kTarget * 0.95, kDutyPeriods, true, kDutyStep);
   std::cout << "band = " << band << "\n" << "trim = " << trim << "\n"
             << "vcp_v = " << bias.vcp << "\n" << "vcn_v = " << bias.vcn << "\n"
             << "f_ghz = " << nominal.f * 1e-9 << "\n"
@@ -136,7 +149,7 @@ int run_buffer_mm(const Setup& s) {
     auto mismatch = with_mismatch(cells, kMismatched, seed);
     std::string tag = "_s" + std::to_string(seed);
     Bias own = chain_bias(s, s.dir + "/bias" + tag, mismatch.text, band, trim);
-    Clock c = free_run(s, s.dir + "/buffer" + tag, mismatch.text, own, kTarget * 0.95, 7, true);
+    Clock c = free_run(s, s.dir + "/buffer" + tag, mismatch.text, own, kTarget * 0.95, kDutyPeriods, true, kDutyStep);
     std::cout << "seed " << seed << "\n";
     duties.push_back(c.duty);
     table << seed << " " << c.duty << " " << c.duty_ckbuf << " " << c.f * 1e-9 << " " << own.vcp << " " << own.vcn
