@@ -20,11 +20,13 @@ const std::vector<std::string> kChain = {"sl_bias", "sl_trimdac"};
 // The band DAC's copy and VCP diodes set the ring's P to N current ratio, so its mismatch moves the duty too
 const std::vector<std::string> kMismatched = {"sl_fsdac", "sl_ring", "sl_retain"};
 
-// Ring runs take steps of at most 1.5 ps, 167 a period at 4 GHz. A duty run ends after 5 periods at 95% of
-// 4 GHz: each period's duty agreed within 0.002 point with the others from the first counted one on (tt, 7
-// periods at 1 ps). A seed whose CKOUT rises only 4 times by then, too few for CKBUF's duty (1 of 30 at ss_cold,
-// 2 at ff_hot), is run again over 7 periods
-constexpr double kTuneStep = 1.5e-12, kDutyStep = 1.5e-12;
+// Tuning runs take steps of at most 1.5 ps, 167 a period at 4 GHz, and duty runs 2 ps, 125 a period: at 2 ps
+// five seeds' duties at tt came within 0.006 point of their duties at 1.5 ps. The glitch bench's ring stopped on
+// 'timestep too small' at 2 ps, so a duty run that stops is run again at 1.5 ps. A duty run ends after 5 periods
+// at 95% of 4 GHz: each period's duty agreed within 0.002 point with the others from the first counted one on
+// (tt, 7 periods at 1 ps). A seed whose CKOUT rises only 4 times by then, too few for CKBUF's duty (1 of 30 at
+// ss_cold, 2 at ff_hot), is run again over 7 periods
+constexpr double kTuneStep = 1.5e-12, kDutyStep = 2e-12;
 constexpr int kDutyPeriods = 5, kLongDutyPeriods = 7;
 
 struct Bias {
@@ -52,9 +54,16 @@ Clock free_run(const Setup& s, const std::string& folder, const std::string& cel
   std::ostringstream p;
   p << ".param vcp=" << bias.vcp << " vcn=" << bias.vcn << " tstop=" << tstop << " tmax=" << tmax << "\n";
   prepare_folder(s, folder, cells, p.str());
-  auto r = run_ngspice(folder, s.root + "/benches/buffer_mm.sp");
-  if (!r.figures.count("t_end") || r.figures["t_end"] < tstop * 0.9999)
-    throw MeasureError("the ring run ended before its stop time in " + folder);
+  try {
+    auto r = run_ngspice(folder, s.root + "/benches/buffer_mm.sp");
+    if (!r.figures.count("t_end") || r.figures["t_end"] < tstop * 0.9999)
+      throw MeasureError("the ring run ended before its stop time in " + folder);
+  } catch (const MeasureError& e) {
+    // Run a stopped duty run again at the tuning runs' step; a run that stops there fails the bench
+    if (tmax <= kTuneStep) throw;
+    progress(std::string(e.what()) + "; running it again at steps of 1.5 ps");
+    return free_run(s, folder, cells, bias, f_guess, periods, duty, kTuneStep);
+  }
 
   double vdd = header_vdd(read_text(s.header));
   Waveforms w = read_wrdata(folder + "/buffer.txt", {"ckout", "ckbuf", "ninj"});
