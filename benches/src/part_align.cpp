@@ -226,6 +226,10 @@ namespace {
 
 constexpr double kRelease = 0.4e-9;  // the ring and divider leave reset
 constexpr double kSourceEdge = 15e-12;
+// The ring decks' maximum step: 2 ps for the alignment part and the hold range (V5). Against 1 ps it moved the worst
+// of the three N's pull and path skew by at most 0.08 ps at tt, ss_cold and ff_hot (0.15 ps at N = 16 at tt), the
+// path delays by up to 0.21 ps, and cut the part's CPU by about a third; the noise bench's beta keeps 1 ps
+constexpr double kAlignStep = 2e-12, kBetaStep = 1e-12;
 
 // REF's source: low, a rising edge at each time, high for the given time
 std::string pulse_train(const std::string& name, const std::vector<double>& rises, double high, double vdd,
@@ -248,7 +252,7 @@ struct Ring {
 
 struct RingPlan {
   std::string name;
-  double itrim = 100e-6, tstop = 0;
+  double itrim = 100e-6, tstop = 0, tmax = kAlignStep;
   int nsel = 0;  // 0: divider loads only
   std::vector<double> ref_rises;
 };
@@ -257,7 +261,7 @@ Ring ring_run(const Setup& s, const std::string& cells, double vdd, const RingPl
   std::string folder = s.dir + "/align_" + plan.name;
   std::ostringstream p;
   p.precision(12);
-  p << ".param itrim=" << plan.itrim << " tstop=" << plan.tstop << " tmax=1p\n"
+  p << ".param itrim=" << plan.itrim << " tstop=" << plan.tstop << " tmax=" << plan.tmax << "\n"
     << ".param with_divider=" << (plan.nsel ? 1 : 0);
   for (int b = 0; b < 5; ++b) p << " nbit" << b << "=" << ((plan.nsel >> b) & 1);
   p << "\n";
@@ -286,9 +290,10 @@ Ring ring_run(const Setup& s, const std::string& cells, double vdd, const RingPl
   return g;
 }
 
-// The free-running ring: period and the n2-rise to NINJ-fall stage delay over the settled periods
+// The free-running ring: period and the n2-rise to NINJ-fall stage delay over the settled periods, and the step it
+// ran at, which every later run of the same ring keeps so that its free edges are the tune run's
 struct Free {
-  double itrim = 0, period = 0, stage = 0, first_fall = 0;
+  double itrim = 0, period = 0, stage = 0, first_fall = 0, tmax = kAlignStep;
 };
 
 Free free_edges(const Ring& g, double from, double to) {
@@ -319,17 +324,19 @@ struct TunedPoint {
 // (g near 0.94 otherwise: between 2.5 and 4.5 GHz the ring's own g is 0.91 to 0.96 at the corners). Once g was 0.9
 // always, which overshot by a few tenths of a percent and took a third run at three corners in four.
 Free tune_ring(const Setup& s, const std::string& cells, double vdd, double target, double itrim,
-               const std::string& name) {
+               const std::string& name, double tmax = kAlignStep) {
   TunedPoint last;
   double g = 0.94;
   for (int attempt = 0; attempt < 5; ++attempt) {
     RingPlan plan;
     plan.name = name + "_tune" + std::to_string(attempt);
     plan.itrim = itrim;
+    plan.tmax = tmax;
     plan.tstop = kRelease + kTuneTo / target;
     Ring g_run = ring_run(s, cells, vdd, plan);
     Free f = free_edges(g_run, kRelease + kTuneFrom / target, plan.tstop);
     f.itrim = itrim;
+    f.tmax = tmax;
     double freq = 1.0 / f.period, ratio = freq / target;
     if (std::fabs(ratio - 1) < 2e-3) return f;
     if (last.itrim > 0 && std::fabs(std::log(itrim / last.itrim)) > 5e-3)
@@ -368,6 +375,7 @@ Paths path_run(const Setup& s, const std::string& cells, double vdd, const Free&
   RingPlan plan;
   plan.name = name + "_paths";
   plan.itrim = tuned.itrim;
+  plan.tmax = tuned.tmax;
   plan.nsel = 10;
   // DIV first rises 4.6 to 4.8 periods after the release at tt (N = 10 to 18), and the stage takes the falls from four
   // periods on: REF nine periods after the release leaves five of them and DIV before it; the paths from REF end
@@ -428,6 +436,7 @@ Injections inject(const Setup& s, const std::string& cells, double vdd, const Fr
   RingPlan plan;
   plan.name = name;
   plan.itrim = tuned.itrim;
+  plan.tmax = tuned.tmax;
   std::vector<double> unshifted;  // the free ring's edge at each injection, with no injection before it
   for (size_t i = 0; i < thetas.size(); ++i) {
     unshifted.push_back(tuned.first_fall + spacing * (i + 1.0) * period);
@@ -759,7 +768,7 @@ Figures hold_range_at(const Setup& s, const std::string& cells, int nsel, const 
 
 double corner_beta(const Setup& s, const std::string& cells) {
   double vdd = header_vdd(read_text(s.header));
-  Free tuned = tune_ring(s, cells, vdd, kTarget, 100e-6, "beta");
+  Free tuned = tune_ring(s, cells, vdd, kTarget, 100e-6, "beta", kBetaStep);
   Paths paths = path_run(s, cells, vdd, tuned, kTarget, "beta");
   auto curve = sorted(inject(s, cells, vdd, tuned, paths, {-4e-12, 4e-12, -1.5e-12, 1.5e-12}, "beta").phase);
   double beta = curve_slope(curve, curve_zero(curve), 5e-12);
