@@ -9,6 +9,11 @@
 * ff_cold, N = 18's path deck's plain Newton start left gmin and source stepping to fail (singular matrix at the
 * band DAC's gates g9 and g12)
 .option noopiter
+* A 1 Tohm shunt on every node: at ss_cold the N = 10 tune run at 54.633 uA found no operating point (gmin and source
+* stepping and the transient op all failed, singular at the band DAC's gates g5 and g6, held only through pass gates
+* that carry no current), where 54.631 uA had solved; with the shunt it solves, and its 1 pS is nothing beside the
+* pass gates' 124 uS or more
+.option rshunt=1e12
 
 * supplies; the ring and divider held in reset until 0.4 ns
 vdd vdd 0 {vdd}
