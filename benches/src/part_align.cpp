@@ -310,9 +310,10 @@ Free free_edges(const Ring& g, double from, double to) {
   return f;
 }
 
-// The free ring's settled window for a tune run: from four periods after the release to nine and a half, six NINJ
-// falls (twelve periods once, eight of them unused beyond the fit)
-constexpr double kTuneFrom = 4.0, kTuneTo = 9.5;
+// The free ring's settled window for a tune run: from four periods after the release to eight and a half, four or five
+// NINJ falls (twelve periods once, then nine and a half). At tt (N = 16) the period that starts 3.5 periods after the
+// release is 0.04 ps short of the settled one, and the next 0.01 ps.
+constexpr double kTuneFrom = 4.0, kTuneTo = 8.5;
 
 // A known point of the ring's frequency against the trim current, to guess a new target's current from
 struct TunedPoint {
@@ -364,7 +365,7 @@ double guess_itrim(const std::vector<TunedPoint>& known, double target) {
 // Delays of the paths, from a free run with the divider and one REF edge at its end
 struct Paths {
   // div_delay: NINJ's fall to DIV's rise, through the ring stage to n4, CKDIV and the divider's output flop
-  double div_delay = 0, source_to_ref = 0, ref_to_refb = 0, ref_to_replica = 0, stage = 0;
+  double div_delay = 0, source_to_ref = 0, ref_to_refb = 0, ref_to_replica = 0;
   // the two paths element by element: NINJ to CKDIV and CKDIV to DIV; REF to the copy's NINJ fall (its neutral edge), on
   // to its CKDIV and to REFB
   double ninj_to_ckdiv = 0, ckdiv_to_div = 0, ref_to_copy = 0, copy_to_clock = 0, clock_to_refb = 0;
@@ -377,11 +378,12 @@ Paths path_run(const Setup& s, const std::string& cells, double vdd, const Free&
   plan.itrim = tuned.itrim;
   plan.tmax = tuned.tmax;
   plan.nsel = 10;
-  // DIV first rises 4.6 to 4.8 periods after the release at tt (N = 10 to 18), and the stage takes the falls from four
-  // periods on: REF nine periods after the release leaves five of them and DIV before it; the paths from REF end
-  // within 0.11 ns of it (REFB). REF was at 13 periods and the run 0.4 ns past it: 1 to 1.6 ns of the divider's
-  // deck for nothing.
-  double source = kRelease + 9.0 / target;
+  // DIV first rises 4.6 to 4.8 periods after the release (N = 10 to 18, tt and ss_cold), and REF follows at six
+  // periods; the paths from REF end within 0.11 ns of it (REFB). REF was at nine periods once, for a stage delay from
+  // the falls after four periods that no figure used, and at 13 before that, with the run 0.4 ns past it. REF stays
+  // a whole number of periods from nine, as the REFB copy's delay follows the ring's phase through VCN: at 6.5
+  // periods copy_to_clock_ps moved 0.59 ps and ref_to_refb_ps 0.39 ps at tt.
+  double source = kRelease + 6.0 / target;
   plan.ref_rises.push_back(source);
   plan.tstop = source + 0.25e-9;
   Ring g = ring_run(s, cells, vdd, plan);
@@ -399,7 +401,6 @@ Paths path_run(const Setup& s, const std::string& cells, double vdd, const Free&
   p.ref_to_copy = copy - ref;
   p.copy_to_clock = clock - copy;
   p.clock_to_refb = ref + p.ref_to_refb - clock;
-  p.stage = free_edges(g, kRelease + 4.0 / target, ref).stage;
   return p;
 }
 
@@ -427,7 +428,12 @@ std::vector<double> guessed_shifts(const std::vector<double>& thetas) {
 
 Injections inject(const Setup& s, const std::string& cells, double vdd, const Free& tuned, const Paths& paths,
                   const std::vector<double>& thetas, const std::vector<double>& allowed, const std::string& name) {
-  const int spacing = 4, measured = 2, moved = 3;
+  // The first injection comes a period after the tune run's first settled fall (four periods once: the free ring's
+  // period there is within 0.01 ps of the settled one). Three periods apart moved the zero at N = 10 and 18 by 0.1 ps
+  // at tt: REF's fall moves the ring by 0.06 (N = 16) to 0.17 ps (N = 10) about a period later, after the edge two
+  // periods on that gives the correction; four periods apart, that move comes before the edge the next injection is
+  // measured from, and three apart, after it.
+  const int lead = 1, spacing = 4, measured = 2, moved = 3;
   if (allowed.size() != thetas.size()) throw MeasureError("a shift is needed for each injection");
   double period = tuned.period;
   double aligned_from_source =
@@ -439,11 +445,11 @@ Injections inject(const Setup& s, const std::string& cells, double vdd, const Fr
   plan.tmax = tuned.tmax;
   std::vector<double> unshifted;  // the free ring's edge at each injection, with no injection before it
   for (size_t i = 0; i < thetas.size(); ++i) {
-    unshifted.push_back(tuned.first_fall + spacing * (i + 1.0) * period);
+    unshifted.push_back(tuned.first_fall + (lead + spacing * i) * period);
     plan.ref_rises.push_back(unshifted.back() + allowed[i] + thetas[i] - aligned_from_source);
   }
   // half a period to spare past the last window, for the last injection's own move and any shift not allowed for
-  plan.tstop = unshifted.back() + allowed.back() + (moved + 2) * period;
+  plan.tstop = unshifted.back() + allowed.back() + (moved + 1) * period;
   Ring g = ring_run(s, cells, vdd, plan);
 
   Injections out;
@@ -475,9 +481,11 @@ Injections inject(const Setup& s, const std::string& cells, double vdd, const Fr
   return inject(s, cells, vdd, tuned, paths, thetas, guessed_shifts(thetas), name);
 }
 
-// The sampler's balance: a pilot decision, then one ramp of DIV against CLK up and back
+// The sampler's balance: a pilot decision, then one ramp of DIV against CLK up and back. The ramp spans +-2.4 ps
+// on the grid the +-3.2 ps ramp once took (the balance lies within -0.2 and 1.0 ps at the five corners), eight
+// decisions fewer for the same turning points
 Balance sampler_ramp(const Setup& s, const std::string& cells, double vdd) {
-  const double period = 250e-12, tstart = 0.4e-9, step = 0.4e-12, span = 3.2e-12;
+  const double period = 250e-12, tstart = 0.4e-9, step = 0.4e-12, span = 2.4e-12;
   auto run = [&](const std::string& name, const std::vector<double>& offsets) {
     std::string folder = s.dir + "/align_" + name;
     std::ostringstream p;
@@ -689,7 +697,7 @@ Figures align_blocks(const Setup& s, const std::string& cells, const Figures& ch
   // The alignment at the band's ends of N, where a ring stage is 40 and 22 ps. Each N's first trim current is
   // guessed from the currents already tuned (N = 10 from N = 16, N = 18 from both), so that a run or two of the
   // free ring is saved at each; they stay separate transients, as a transient's start costs about 0.5 CPU s
-  // (its operating point) against 2.8 s a ns of the ring.
+  // (its operating point) against 2.8 s a ns of the ring at a 1 ps step.
   std::vector<TunedPoint> known = {{tuned.itrim, 1 / tuned.period}};
   for (int nsel : {10, 18}) {
     Figures at = align_at(s, cells, nsel, b.balance, guess_itrim(known, nsel * 250e6));
