@@ -169,3 +169,27 @@ These came with the repairs of the review of the corners (C1 to C11, Q1 to Q5). 
 | glitch on the real chain stopped on 'timestep too small' at 2.5 to 4 ps steps (nodes filt, then the bias's disable and f2, tt; branch i14-mm). | Not read beyond the nodes named; driving the static pins directly cured the filt case only, and xmu = 0.45 made it worse. | Open: at 1 ps steps the bench runs (0 runts) but takes 5.25 CPU minutes against 2.5. |
 | The range at the passives' crossings: ss_hot with rscale = cscale = 0.85 starts at 2.62 GHz, ff_cold with 1.15 reaches 4.53 GHz with 1.01% overlap (make crossings at fd2fd3d). | Every current followed 1/R (the trim DAC's legs copied a fixed threshold step over their own resistors), and the bias adds about 17% from cold to hot while the ring runs 26% faster at ss than at ff for a given current: band 0 spreads 1.745 times over the nine cases against the 1.67 that the trim and band span allow. | Three attempts on branch i14-cross, scored from operating points of bias, trim DAC and band DAC at the nine cases and then the chain part. Attempt 1: the legs copy a degenerated copy of the core current (the resistor spread cancels in the ratio), the unit's resistor 13 kohm plus a 4-fin triode: ss_hot R0.85 2.361 GHz, ss_cold R0.85 2.321. Attempt 2: with a cascode on the copy mirror (operating points only): the spread came back to 1.58 to 1.69 and ff_hot's overlap fell to 1.08%; not kept. Attempt 3, attempt 1 re-centred (copy 15.54 kohm, share 10.3 kohm): ff_cold R1.15 1.618 to 4.917 GHz, overlap 1.53%; the five normal corners' range, overlap and lock met (blocks bench at each) and the loop locked at tt and ss_hot; but ITRIM's supply sensitivity rose 0.16 to 0.21% per % of VDD, which would take S at DC at ff_cold to about +0.31, and supply, noise, glitch and mismatch were not run on it, so it is not merged (signoff/pending, crossing_ss_passives). |
 | With the planted retain_latch_phase patch (deliberate test bug), the glitch deck found no operating point at ss_cold, so glitch_free gave no value there and the fault was not caught (CI run on a clean clone of 333c937, and again at 5b71b54). | The patched enable latch holds at DC (CKIN low closes its feedback), and ngspice's first plain Newton iteration from zero left every node at NaN at ss_cold with the 4.5 GHz bias; the gmin and source steppings that followed started from those NaNs and failed too (hand runs of the deck's operating point at ss_cold: with `noopiter`, dynamic gmin stepping solved it). | The glitch deck starts its operating point from gmin stepping (`.option noopiter`), a solver setting, with no hold and no shunt. glitch at the five corners, one at a time (signoff sim, uncommitted tree on 5b71b54): unpatched 0 runts at each; patched 50 (tt), 50 (ss_cold), 67 (ss_hot), 32 (ff_cold), 50 (ff_hot). |
+
+## CI's CPU time
+
+Each bench was cut by levers measured against its own figures, at tt and one or two extreme corners, with the
+machine loaded by other runs (load average 4 to 13 on eight cores), so the CPU figures below are before and after
+pairs run back to back, not figures of a bench running alone.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The blocks bench's chain and divider parts took 10.75 (tt) to 11.61 (ss_cold) CPU minutes with the model part, against a share of about 3.2 beside the alignment (61d8690 and f9f269f, before and after). | 49.8k time points a corner on a 247-device deck: 74 of the devices were sl_inj's, held off through every chain run, and the first table run's windows were sized for a ring 0.75 times tt's frequency. | The held-off injector's load (its two switches on NINJ held off, NINJ's capacitor, its VCN gates summed) stands in for the cell in the chain part, frequencies within 0.001% of the whole cell's; the first run's windows are sized at 0.85; the divider's f_lo run steps at 4 ps: 6.37 (tt) to 8.72 (ss_cold) CPU minutes, every f_ghz within 0.006%, kicks within 0.084 ps. Still over the share. |
+| Table windows settling 1.5 ns after a code step in place of 2.0 ns. | At ss_hot a trim step had not settled: -0.084 to +0.092% against -0.028 to +0.030% at 2.0 ns. | Not kept (band steps alone at 1.5 ns stay within 0.022% but save about 4%). |
+| Table windows of about 6 periods in place of 7.2. | Accurate within 0.025%, but a window then holds the six edges the period fit needs at least, so one short window would fail the bench. | Not kept. |
+| The chain's step changed between 3.0 and 3.14 ps. | Bands 14 and 15 moved 0.07 to 0.10% at tt. | Not kept: the table's steps stay. |
+| The row's trims 64 and 128 read from the kick windows. | The carry's disturbance has not settled 0.8 ns after the step: -0.034 and -0.046% in frequency, -0.05% in ITRIM. | Not kept. |
+| Kick windows of 8 periods in place of 10. | Kicks moved up to 0.068 ps for about 2% of the chain part. | Not kept. |
+| The divider's f_lo run at a 6 ps step. | 'Timestep too small' where CK stops for the pause; 4.5 ps ran. | 4 ps, with margin. |
+| The supply-step part with the injector's load in place of the cell. | The supply couples into VCN through the injector's devices: the step's response moved 1 to 5% for 11% less CPU. | Not kept: that part keeps the whole cell. |
+| The loop bench took 24 to 25 CPU minutes a corner (tt, ss_cold), of which the closed-loop transient 18.4 to 21.2, against a share of 11. | On this machine the transient costs about 44 to 49 CPU s a REF cycle loaded (98 s for two cycles at a load of 2), against the 21 s measured earlier: 71.5k time points of a 560-device deck, fixed by the bench's definition (22 cycles, 200 steps a ring cycle). | The logic's d_cosim library is built at -O0 (24.7 to 19.7 CPU s) and the first whole-core tuning run stops where its REF edge would begin (45 to 39 CPU s), every printed figure identical at tt and ss_cold (81eac23, bc563c4). Still over the share. |
+| Shorter tuning windows, a curve run without its last two injections, and the curve's period taken from settled edges. | The step comparison's settling and peak move 0.16 to 0.88 points for 50 ppm of tuned frequency and 0.11 points for 0.1% of the trim step, and at tt the corrected trim before rounding is 59.506, so 2 ppm flips the code. | Not kept; the -28 and +46 ps injections' removal left settle and peak unchanged at tt and ss_cold but was not run at the other corners. |
+| The supply bench took 5.4 to 5.9 CPU minutes a corner loaded, against a share of 2. | About 38% of it is the injector's beta (corner_beta: a tune from a fixed 100 uA, then four injections at a 1 ps step, 15.3k time points, 2.8k more at the fast corners). | The 20 MHz fit runs over 0.92 of a ripple period (72abc59): 7.5% fewer points in the ripple run, S within 0.0027. Two attempts not kept: DC runs of 4 ns (S at DC moved 0.0018 at ss_cold), and a 4.46 ps step (no consistent saving). Not done: corner_beta started from the chain's measured ITRIM. |
+| The noise bench took 6.8 (ss_hot) and 7.7 (ss_cold) CPU minutes loaded, against a share of 3. | Its 50 kicks waited up to a whole period past their 1.5-period gap (93 ring periods at ss_hot), and its search runs fitted 10 periods. | Kicks in the order that lands each soonest, at least 1.25 periods apart (about 64 periods), and search runs of 7 periods (1f584f8): 13 to 20% less, rj_ps within 0.008 ps. |
+| glitch took 4.5 to 5.3 CPU minutes loaded, against 2.5. | Its 16-phase ring runs were bound by a 1 ps maximum step; 2 ps stopped on 'timestep too small' as the ring started (xring.p1, tt). | 1.5 ps, with a stopped run run again at 1 ps (9a7415d): 29 to 38% less, 0 runts, the retain_latch_phase fault still 50 runts at tt and ss_cold. |
+| sampler_mm took 3.3 to 4.4 CPU minutes loaded, against 2. | Its pacing breakpoints made most of a run's points (each restarts the step at 0.1 to 0.2 ps). | Breakpoints thinned (cdaba48): 5,100 to 3,395 points a seed, offset_ps within 0.031 ps. Breakpoints 6 ps apart over the rising span, or only from 31 ps on, changed decisions by up to 0.24 ps; 20 ps apart around the falls stopped on 'timestep too small'. Not kept. |
+| buffer_mm took 5.0 to 5.2 CPU minutes loaded, against 2. | Its duty runs counted 7 periods at a 1 ps step where each period's duty agrees within 0.002 point. | Tuning at 1.5 ps, duty over 5 periods at 2 ps, with a seed that rises fewer than 5 times run again over 7 (6a24245, 8c7087e): 42 to 44% less, every seed's duty within 0.015 point. Five periods without the rerun failed at ss_cold seed 20. |
