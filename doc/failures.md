@@ -193,3 +193,7 @@ pairs run back to back, not figures of a bench running alone.
 | glitch took 4.5 to 5.3 CPU minutes loaded, against 2.5. | Its 16-phase ring runs were bound by a 1 ps maximum step; 2 ps stopped on 'timestep too small' as the ring started (xring.p1, tt). | 1.5 ps, with a stopped run run again at 1 ps (9a7415d): 29 to 38% less, 0 runts, the retain_latch_phase fault still 50 runts at tt and ss_cold. |
 | sampler_mm took 3.3 to 4.4 CPU minutes loaded, against 2. | Its pacing breakpoints made most of a run's points (each restarts the step at 0.1 to 0.2 ps). | Breakpoints thinned (cdaba48): 5,100 to 3,395 points a seed, offset_ps within 0.031 ps. Breakpoints 6 ps apart over the rising span, or only from 31 ps on, changed decisions by up to 0.24 ps; 20 ps apart around the falls stopped on 'timestep too small'. Not kept. |
 | buffer_mm took 5.0 to 5.2 CPU minutes loaded, against 2. | Its duty runs counted 7 periods at a 1 ps step where each period's duty agrees within 0.002 point. | Tuning at 1.5 ps, duty over 5 periods at 2 ps, with a seed that rises fewer than 5 times run again over 7 (6a24245, 8c7087e): 42 to 44% less, every seed's duty within 0.015 point. Five periods without the rerun failed at ss_cold seed 20. |
+| The alignment part took 9.3 (tt) to 12.3 (ss_cold) CPU minutes loaded, against a share of about 2.2 beside the chain, divider and model parts. | Its ring decks ran at a 1 ps maximum step, and its injection, path, tune and ramp runs each ran a few periods longer than their figures use. | The 2 ps step (V5) and shorter runs (3a0f175, b0fa0be): 5.8 (tt), 6.0 (ff_hot) and 7.6 (ss_cold) CPU minutes, the pull and skew within 0.05 ps of the 1 ps runs but for the step's own shift (up to 0.15 ps at N = 16, tt). Still over the share. |
+| The alignment's N = 10 tune run at ss_cold found no operating point at 54.633 uA, at 2 ps and at 1 ps alike, where 54.631 uA had solved (gmin and source stepping and the transient's own operating point failed, singular at the band DAC's gates g5 and g6). | Those gates are held only through pass gates that carry no current, so the matrix is near singular whatever the step (C7). | A 1 Tohm shunt on every node of the alignment deck (3e4afda): it solves, and the path deck's edges moved at most 0.0016 ps at tt. The cells still leave those gates without a DC path (cell_operating_points). |
+| Injections three periods apart in place of four, read two periods on. | REF's fall moves the ring by 0.06 ps (N = 16) to 0.17 ps (N = 10) about a period later, which then lands after the edge the next injection is measured from: the N = 10 and 18 zeros moved -0.10 ps and a correction at -50 ps +0.15 ps at tt. | Not kept. |
+| The path run's REF at 6.5 periods in place of 9. | The REFB copy's delay follows the ring's phase through VCN, so REF must sit a whole number of periods from its old place: copy_to_clock_ps moved 0.59 ps. | 6 periods. |
