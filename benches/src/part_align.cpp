@@ -248,6 +248,7 @@ std::string pulse_train(const std::string& name, const std::vector<double>& rise
 struct Ring {
   Waveforms w;
   std::vector<double> ninj_fall, n2_rise, ref_rise, refb_rise, replica_fall, div_rise, copy_fall, clock_rise, ckdiv_rise;
+  double tmax = 0;  // the step the run ended at
 };
 
 struct RingPlan {
@@ -259,21 +260,38 @@ struct RingPlan {
 
 Ring ring_run(const Setup& s, const std::string& cells, double vdd, const RingPlan& plan) {
   std::string folder = s.dir + "/align_" + plan.name;
-  std::ostringstream p;
-  p.precision(12);
-  p << ".param itrim=" << plan.itrim << " tstop=" << plan.tstop << " tmax=" << plan.tmax << "\n"
-    << ".param with_divider=" << (plan.nsel ? 1 : 0);
-  for (int b = 0; b < 5; ++b) p << " nbit" << b << "=" << ((plan.nsel >> b) & 1);
-  p << "\n";
-  prepare_folder(s, folder, cells, p.str());
+  auto params = [&](double tmax) {
+    std::ostringstream p;
+    p.precision(12);
+    p << ".param itrim=" << plan.itrim << " tstop=" << plan.tstop << " tmax=" << tmax << "\n"
+      << ".param with_divider=" << (plan.nsel ? 1 : 0);
+    for (int b = 0; b < 5; ++b) p << " nbit" << b << "=" << ((plan.nsel >> b) & 1);
+    p << "\n";
+    return p.str();
+  };
+  prepare_folder(s, folder, cells, params(plan.tmax));
   double high = 2e-9;
   for (size_t i = 1; i < plan.ref_rises.size(); ++i)
     high = std::min(high, 0.5 * (plan.ref_rises[i] - plan.ref_rises[i - 1]));
   write_text(folder + "/ref.sp", pulse_train("ref_source", plan.ref_rises, high, vdd, false));
-  auto r = run_ngspice(folder, s.root + "/benches/blk_align_ring.sp");
+  // Run a run that stops on its time step again at the 1 ps step: at ff_cold the N = 16 tune run at 2 ps stopped
+  // at node itrim (CI run on a clean clone of 1063643)
+  RunResult r;
+  double used = plan.tmax;
+  try {
+    r = run_ngspice(folder, s.root + "/benches/blk_align_ring.sp");
+  } catch (const MeasureError&) {
+    std::string log = read_text(folder + "/blk_align_ring.sp.log");
+    if (plan.tmax <= kBetaStep || log.find("Timestep too small") == std::string::npos) throw;
+    used = kBetaStep;
+    std::cout << "align_step_retry: " << plan.name << " again at " << used * 1e12 << " ps\n";
+    write_text(folder + "/params.sp", params(used));
+    r = run_ngspice(folder, s.root + "/benches/blk_align_ring.sp");
+  }
   if (!r.figures.count("t_end") || r.figures["t_end"] < plan.tstop * 0.9999)
     throw MeasureError("the alignment run " + plan.name + " ended before its stop time");
   Ring g;
+  g.tmax = used;
   g.w = read_wrdata(folder + "/ring.txt", {"ninj", "n2", "ref", "refb", "replica", "div", "ninj_copy", "clock", "ckdiv"});
   double half = vdd / 2;
   g.ninj_fall = crossings(g.w.time, g.w.at("ninj"), half, Edge::falling);
@@ -335,6 +353,8 @@ Free tune_ring(const Setup& s, const std::string& cells, double vdd, double targ
     plan.tmax = tmax;
     plan.tstop = kRelease + kTuneTo / target;
     Ring g_run = ring_run(s, cells, vdd, plan);
+    // Keep the step a retry fell back to for the ring's later runs
+    tmax = g_run.tmax;
     Free f = free_edges(g_run, kRelease + kTuneFrom / target, plan.tstop);
     f.itrim = itrim;
     f.tmax = tmax;

@@ -191,8 +191,7 @@ Figures div_blocks(const Setup& s, const std::string& cells, double f_lo_hz, dou
   };
 
   // Two runs: at f_hi the counts and two SYNC reloads, at f_lo the counts and a pause with its reload
-  // The run at f_lo (about 2 GHz) steps at most 4 ps, over 100 steps a CK period: its DIV edges moved 0.3 ps
-  // from the 3 ps run's at 4.5 ps (tt), and at 6 ps it stopped on its time step where CK stops for the pause
+  // The run at f_lo steps at 3 ps: at 4 ps it stopped on its time step at ff_cold where CK stops for the pause
   struct Run {
     std::string where;
     double f;
@@ -201,7 +200,7 @@ Figures div_blocks(const Setup& s, const std::string& cells, double f_lo_hz, dou
     size_t reloads;
   };
   const Run runs[] = {{"fhi", f_hi_hz, kModulusA, kModulusB, 0, "3p", 2},
-                      {"flo", f_lo_hz, kModulusB, kModulusA, 1, "4p", 1}};
+                      {"flo", f_lo_hz, kModulusB, kModulusA, 1, "3p", 1}};
   int reload_index = 0;
   for (const auto& r : runs) {
     std::string folder = s.dir + "/div_" + r.where;

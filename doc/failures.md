@@ -178,13 +178,15 @@ pairs run back to back, not figures of a bench running alone.
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The blocks bench's chain and divider parts took 10.75 (tt) to 11.61 (ss_cold) CPU minutes with the model part, against a share of about 3.2 beside the alignment (61d8690 and f9f269f, before and after). | 49.8k time points a corner on a 247-device deck: 74 of the devices were sl_inj's, held off through every chain run, and the first table run's windows were sized for a ring 0.75 times tt's frequency. | The held-off injector's load (its two switches on NINJ held off, NINJ's capacitor, its VCN gates summed) stands in for the cell in the chain part, frequencies within 0.001% of the whole cell's; the first run's windows are sized at 0.85; the divider's f_lo run steps at 4 ps: 6.37 (tt) to 8.72 (ss_cold) CPU minutes, every f_ghz within 0.006%, kicks within 0.084 ps. Still over the share. |
+| The blocks bench's chain and divider parts took 10.75 (tt) to 11.61 (ss_cold) CPU minutes with the model part, against a share of about 3.2 beside the alignment (61d8690 and f9f269f, before and after). | 49.8k time points a corner on a 247-device deck: 74 of the devices were sl_inj's, held off through every chain run, and the first table run's windows were sized for a ring 0.75 times tt's frequency. | The held-off injector's load (its two switches on NINJ held off, NINJ's capacitor, its VCN gates summed) stands in for the cell in the chain part, frequencies within 0.001% of the whole cell's; the first run's windows are sized at 0.85 (61d8690): with the divider's f_lo run at 4 ps, 6.37 (tt) to 8.72 (ss_cold) CPU minutes, every f_ghz within 0.006%, kicks within 0.084 ps. Still over the share. |
 | Table windows settling 1.5 ns after a code step in place of 2.0 ns. | At ss_hot a trim step had not settled: -0.084 to +0.092% against -0.028 to +0.030% at 2.0 ns. | Not kept (band steps alone at 1.5 ns stay within 0.022% but save about 4%). |
 | Table windows of about 6 periods in place of 7.2. | Accurate within 0.025%, but a window then holds the six edges the period fit needs at least, so one short window would fail the bench. | Not kept. |
 | The chain's step changed between 3.0 and 3.14 ps. | Bands 14 and 15 moved 0.07 to 0.10% at tt. | Not kept: the table's steps stay. |
 | The row's trims 64 and 128 read from the kick windows. | The carry's disturbance has not settled 0.8 ns after the step: -0.034 and -0.046% in frequency, -0.05% in ITRIM. | Not kept. |
 | Kick windows of 8 periods in place of 10. | Kicks moved up to 0.068 ps for about 2% of the chain part. | Not kept. |
-| The divider's f_lo run at a 6 ps step. | 'Timestep too small' where CK stops for the pause; 4.5 ps ran. | 4 ps, with margin. |
+| The divider's f_lo run at a 6 ps step. | 'Timestep too small' where CK stops for the pause; 4.5 ps ran at tt. | 4 ps (f9f269f). |
+| The divider's f_lo run at 4 ps stopped on 'timestep too small' at ff_cold (node xck1.n_m0_d at 2.35 ns), so the blocks bench failed there (CI run on a clean clone of 1063643, stopped once it had failed). | The 4 ps step was tried at tt, ss_cold and ff_hot only. | Back to 3 ps, as every earlier CI run had it. |
+| The alignment's N = 16 tune run at 2 ps stopped on 'timestep too small' at ff_cold (node itrim at 2.26 ns) in the same CI run. | The 2 ps step was tried at tt, ss_cold and ff_hot only. | A ring run that stops on its time step runs again at 1 ps, and a tune run's ring keeps that step for its later runs (align_step_retry in the log). |
 | The supply-step part with the injector's load in place of the cell. | The supply couples into VCN through the injector's devices: the step's response moved 1 to 5% for 11% less CPU. | Not kept: that part keeps the whole cell. |
 | The loop bench took 24 to 25 CPU minutes a corner (tt, ss_cold), of which the closed-loop transient 18.4 to 21.2, against a share of 11. | On this machine the transient costs about 44 to 49 CPU s a REF cycle loaded (98 s for two cycles at a load of 2), against the 21 s measured earlier: 71.5k time points of a 560-device deck, fixed by the bench's definition (22 cycles, 200 steps a ring cycle). | The logic's d_cosim library is built at -O0 (24.7 to 19.7 CPU s) and the first whole-core tuning run stops where its REF edge would begin (45 to 39 CPU s), every printed figure identical at tt and ss_cold (81eac23, bc563c4). Still over the share. |
 | Shorter tuning windows, a curve run without its last two injections, and the curve's period taken from settled edges. | The step comparison's settling and peak move 0.16 to 0.88 points for 50 ppm of tuned frequency and 0.11 points for 0.1% of the trim step, and at tt the corrected trim before rounding is 59.506, so 2 ppm flips the code. | Not kept; the -28 and +46 ps injections' removal left settle and peak unchanged at tt and ss_cold but was not run at the other corners. |
