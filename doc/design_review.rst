@@ -734,7 +734,7 @@ schematic except where the bench is the model (lock, relock, the long run) or th
        latch left nets between off devices.
      - Medium
      - One-fin ties, off in the running state, in sl_inj (gate_low, down_high, window_source, up_source with EN low),
-       sl_retain (p1, d4) and the ring's pause latch (x, y); the decks and the driver carry no rshunt and no .ic hold. A tie on k5, which floats only while the ring runs, came out: with it the noise chain deck's operating point failed at ss_hot; without the y tie the loop's tuning and the ISF decks failed at ss_cold (signoff/pending, cell_operating_points).
+       sl_retain (p1, d4) and the ring's pause latch (x, y); the decks and the driver carry no rshunt and no .ic hold. A tie on k5, which floats only while the ring runs, came out: with it the noise chain deck's operating point failed at ss_hot; without the y tie the loop's tuning and the ISF decks failed at ss_cold (signoff/pending, cell_operating_points). The alignment deck, also the supply and noise benches' beta run, carries a 1 Tohm shunt since 3e4afda: at ss_cold an N = 10 tune run found no operating point, singular at sl_fsdac's gates g5 and g6, which are held only through pass gates (signoff/pending, cell_operating_points).
      - Every bench at every corner in CI solves its operating points with no hold and no shunt; the loop bench at
        five corners.
      - * signoff sim loop at 1e1fe6e (with the k5 tie): locked 1 at all five corners, DJ 2.14 to 2.77 ps, SPE 0.21
@@ -749,12 +749,20 @@ schematic except where the bench is the model (lock, relock, the long run) or th
        leave a 2-core machine near CI's 120 minutes.
      - Medium
      - The loop bench runs 22 REF cycles with both steps in one transient, tuning runs of 8 periods and only the read
-       vectors saved; make test prints ci_cpu_min.
+       vectors saved; make test prints ci_cpu_min. Later cuts, each checked on its bench's own figures
+       (doc/failures.md): the held-off injector's load in the chain runs and the 2 ps alignment step with shorter
+       alignment runs (blocks), 1.5 ps glitch rings, thinner sampler_mm pacing, shorter buffer_mm duty runs, packed
+       noise kicks, a shorter supply ripple fit, a shorter first tuning run and an -O0 logic build (loop). Not met on
+       a machine of 2.0 GHz (signoff/pending, ci_cpu).
      - cpu_min_bench of every bench; ci_cpu_min printed by make test.
      - * the CI run on a clean clone of 115fcd6: loop cpu_min_bench 10.5 (tt), 10.6 (ss_cold), 10.1 (ss_hot), 10.8
          (ff_cold), 10.7 (ff_hot); blocks cpu_min 10.1 (tt), 11.9 (ss_cold), 10.5 (ss_hot), 10.7 (ff_cold), 10.5
          (ff_hot); supply cpu_min 2.79 (tt), 3.02 (ss_cold), 2.83 (ss_hot), 2.9 (ff_cold), 2.71 (ff_hot) (five
          corners sharing eight cores, not alone)
+       * the CI run on a clean clone of 61c9732 (eight cores at 2.0 GHz): ci_cpu_min 283.1 against 175; loop
+         cpu_min_bench 19.6 (tt) to 20.4 (ff_cold), of which the closed-loop transient 15.2 to 16.1; blocks 13.5 to
+         16.1; supply 3.8 to 5.1; glitch 2.95 to 4.85; sampler_mm 1.82 to 2.62; buffer_mm 1.86 to 2.17; noise 5.29
+         (ss_cold) and 5.22 (ss_hot)
    * - C9
      - The injection held only about 0.35% of frequency error while the chain's low-frequency S was about -0.5: a 20 mV
        supply step in the tt loop broke lock with nothing flagged.
