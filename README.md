@@ -89,8 +89,10 @@ included, against the 175 that CI is allowed, in 51 minutes of wall time on eigh
 summed over the corners: loop 100.2, blocks 72.1, supply 23.4, glitch 17.6, sampler_mm 11.0, noise 10.5,
 buffer_mm 10.1 and logic 0.4; the three faults' reruns took the other 37.8. This machine runs the decks about 1.5
 times slower than the one on which the plan's shares were measured: the loop bench's closed-loop transient,
-fixed at 22 REF cycles and 200 steps a ring cycle, took 15.2 to 16.1 CPU minutes a corner, so the loop bench
-alone is over its share of 11. On two cores of this speed the sign-off would need about 142 minutes, over CI's 120.
+fixed at 22 REF cycles and 200 steps a ring cycle, took 15.2 to 16.1 CPU minutes a corner there and 12.95 at tt
+run alone, so the loop bench (16.97 alone at tt) is over its share of 11. Run alone at tt, glitch (2.33),
+sampler_mm (1.58) and buffer_mm (1.58) are within their shares, and blocks (9.63), supply (2.99) and noise (3.47
+at ss_hot) are not. On two cores of this speed the sign-off would need over 105 minutes, near CI's 120.
 Each bench prints its own CPU minutes; the benches over their share, the figures taken with a bench running
 alone, and the cuts made and tried (doc/failures.md) are listed in signoff/pending (ci_cpu, cpu_alone and the
 per-bench rows).
