@@ -56,19 +56,17 @@ std::string code_sources(const std::vector<ChainSegment>& segments) {
   return w.str();
 }
 
-}  // namespace
+std::string lower(std::string v) {
+  for (auto& ch : v) ch = static_cast<char>(std::tolower(ch));
+  return v;
+}
 
-std::string gate_loads(const std::string& cells, const std::string& cell, const std::string& port, const std::string& net) {
-  auto lower = [](std::string v) {
-    for (auto& ch : v) ch = static_cast<char>(std::tolower(ch));
-    return v;
-  };
-  // fins summed by rail, model and length; any other parameter refuses the copy
-  std::map<std::string, int> fins;
+// Split each line inside one subcircuit of the netlist into its fields, without its .subckt and .ends lines
+std::vector<std::vector<std::string>> subckt_lines(const std::string& cells, const std::string& cell) {
+  std::vector<std::vector<std::string>> out;
   std::istringstream in(cells);
   std::string line;
-  bool inside = false, found = false;
-  int devices = 0;
+  bool inside = false;
   while (std::getline(in, line)) {
     std::istringstream f(line);
     std::vector<std::string> fields;
@@ -77,11 +75,23 @@ std::string gate_loads(const std::string& cells, const std::string& cell, const 
     std::string first = lower(fields[0]);
     if (first == ".subckt") {
       inside = fields.size() > 1 && fields[1] == cell;
-      found = found || inside;
       continue;
     }
     if (first.rfind(".ends", 0) == 0) inside = false;
-    if (!inside || (first[0] != 'n' && first[0] != 'm') || fields.size() < 6 || fields[2] != port) continue;
+    if (inside) out.push_back(fields);
+  }
+  return out;
+}
+
+}  // namespace
+
+std::string gate_loads(const std::string& cells, const std::string& cell, const std::string& port, const std::string& net) {
+  // fins summed by rail, model and length; any other parameter refuses the copy
+  std::map<std::string, int> fins;
+  int devices = 0;
+  for (const auto& fields : subckt_lines(cells, cell)) {
+    std::string first = lower(fields[0]);
+    if ((first[0] != 'n' && first[0] != 'm') || fields.size() < 6 || fields[2] != port) continue;
     std::string rail = lower(fields[4]) == "vdd" ? "vdd" : lower(fields[4]) == "vss" ? "0" : "";
     if (rail.empty()) throw MeasureError("a " + port + " device of " + cell + " has its bulk on " + fields[4]);
     std::string length;
@@ -96,7 +106,7 @@ std::string gate_loads(const std::string& cells, const std::string& cell, const 
     fins[rail + " " + fields[5] + " " + length] += n;
     ++devices;
   }
-  if (!found || fins.empty()) throw MeasureError("no device of " + cell + " on " + port + " in the netlist");
+  if (fins.empty()) throw MeasureError("no device of " + cell + " on " + port + " in the netlist");
   std::string out = "* " + cell + "'s devices on " + port + ", summed into one inverter\n", node = lower(cell) + "_load";
   int k = 0;
   for (const auto& [key, n] : fins) {
@@ -112,28 +122,11 @@ std::string gate_loads(const std::string& cells, const std::string& cell, const 
 }
 
 std::string injector_load(const std::string& cells) {
-  auto lower = [](std::string v) {
-    for (auto& ch : v) ch = static_cast<char>(std::tolower(ch));
-    return v;
-  };
   std::string out = "* sl_inj with EN and REF low: its switches on NINJ held off, its gates on VCN\n";
-  std::istringstream in(cells);
-  std::string line;
-  bool inside = false, found = false;
   int k = 0, switches = 0;
-  while (std::getline(in, line)) {
-    std::istringstream f(line);
-    std::vector<std::string> fields;
-    for (std::string w; f >> w;) fields.push_back(w);
-    if (fields.empty()) continue;
+  for (const auto& fields : subckt_lines(cells, "sl_inj")) {
     std::string first = lower(fields[0]);
-    if (first == ".subckt") {
-      inside = fields.size() > 1 && fields[1] == "sl_inj";
-      found = found || inside;
-      continue;
-    }
-    if (first.rfind(".ends", 0) == 0) inside = false;
-    if (!inside || fields.size() < 4) continue;
+    if (fields.size() < 4) continue;
     // Copy a capacitor on NINJ as it is
     if (first[0] == 'c' && (fields[1] == "NINJ" || fields[2] == "NINJ")) {
       out += "Cinj_ninj" + std::to_string(k++) + " ninj 0 " + fields[3] + "\n";
@@ -151,7 +144,7 @@ std::string injector_load(const std::string& cells) {
     out += "\n";
     ++switches;
   }
-  if (!found || switches == 0) throw MeasureError("no switch of sl_inj on NINJ in the netlist");
+  if (switches == 0) throw MeasureError("no switch of sl_inj on NINJ in the netlist");
   return out + gate_loads(cells, "sl_inj", "VCN", "vcn");
 }
 
