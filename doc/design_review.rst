@@ -113,11 +113,11 @@ The plan's first review (R1 to R12)
        on 64-cycle counts, the last on a 256-cycle count that a band passes only 3 or more counts below 256.
        A band whose 64-cycle count equals its window is counted again over 256 cycles, and the recount
        decides. The trim search decides bits 7 and 6 on 64-cycle counts and bit 5 on a 256-cycle count, and
-       stops in the middle of a 32-code bin clear of both rails, within 16 codes of the target, which the
-       pull-in covers; only in a bin at a rail is bit 4 decided (256 cycles; the trial at code 16 keeps its
-       bit unless the count is surely fast, 257 or more), then the middle of its 16 codes. Every count waits
-       8 settling cycles. From start to lock about 1040 REF cycles, about 1300 when the trim lands near a
-       rail (doc/sl_ctrl.md; plan 1232).
+       stops in the middle of a 32-code bin clear of both rails, and the pull-in covers the rest; only in a
+       bin at a rail is bit 4 decided (256 cycles; the trial at code 16 keeps its bit unless the count is
+       surely fast, 257 or more), then the middle of its 16 codes. Every count waits 8 settling cycles. From
+       start to lock about 1040 REF cycles, about 1300 when the trim lands near a rail (doc/sl_ctrl.md; plan
+       1232).
      - Logic bench (`make logic`, no corners): start states at N = 10 to 18 on the tt fit and on fits 15%
        slow and fast or with a 20% wider trim span, targets at band edges (edge cases). blocks, model part:
        lock_us, the worst N from every divider start state on the corner's own fit, five corners. The same

@@ -107,10 +107,12 @@ whole core, measures the injector's transfer curve at that code out to +-46 ps f
 ngspice's d_cosim, and runs the whole transistor core with sl_ctrl for 22 REF cycles, printing the REF cycle it has
 reached as it goes: the ring and divider start in reset, the controller's resume path turns injection on and
 aligns the divider through SYNC, REF steps by +20 ps at cycle 6 and back at cycle 14, and the model runs the same
-schedule. DIV minus REFB at the sampler's ports gives the static phase error (over cycles 11 to 13 and 19 to 21,
-printed whether or not the loop locked) and the lock test (the last 16 cycles, less the two cycles whose REF
-edge jumps); each step's settling and peak are compared with the model's, and the worse of the two is judged. It
-fails when any of the eight cells is missing, has no transistors or holds a behavioural element.
+schedule. DIV minus REFB at the sampler's ports gives the static phase error (printed whether or not the loop
+locked) and the lock test (the last 16 cycles, less the two cycles whose REF edge jumps). The loop bench's
+deterministic jitter, static phase error and duty come from cycles 11 to 13 and 19 to 21 of a 22-cycle run
+started at the tuned trim, before tracking has walked the trim to the sampler's balance (signoff/pending,
+loop_settled_run). Each step's settling and peak are compared with the model's, and the worse of the two is
+judged. It fails when any of the eight cells is missing, has no transistors or holds a behavioural element.
 How the loop was brought up block by block is in doc/bringup.md, the design failures on the way in
 doc/failures.md, the review table in doc/design_review.rst, and the register map and integration notes in
 doc/datasheet.md.

@@ -37,8 +37,8 @@ sl_ctrl drives the core's control pins, and the core returns DIV and EARLY:
 | ring_rst | RST | ring reset |
 | inj_en | INJ_EN | injection enable |
 | retain | RETAIN | holds CKOUT low |
-| div | DIV | divided ring clock, about REF's rate |
-| early | EARLY | sampler decision, 1 when DIV rose before REFB |
+| div | DIV | divided ring clock, about REF's rate; drives one INVx2 input, as in the loop bench |
+| early | EARLY | sampler decision, 1 when DIV rose before REFB; drives one INVx2 input, as in the loop bench |
 
 ## Supply and conditions
 
@@ -58,7 +58,9 @@ The analog core's power at 4.0 GHz is the power row of the table below (the tran
 supply, area and power come with the logic flow, which has not been run yet.
 
 The benches drive REF from a 50% source with 15 ps edges through two ASAP7 INVx2 cells on their own supply at
-the corner's VDD, and load CKOUT with 20 fF.
+the corner's VDD, and load CKOUT with 20 fF. DIV and EARLY each drive one INVx2 input, as in the loop bench. The
+loop settles where the sampler balances, and that balance moves with DIV's load: with DIV and EARLY each into an
+INVx1 the settled deterministic jitter misses the specification's 6 ps at ss_cold.
 
 ## Clocking of sl_ctrl
 
@@ -153,8 +155,8 @@ codes (one LSB is about 0.04% of frequency). The trim then takes the middle of i
 and the search takes 2 x 72 + 264 = 408 cycles. Only when bits 7 to 5 land in the top or bottom 32 codes is bit
 4 decided on a 256-cycle count too, the trim taking the middle of the last 16 codes (672 cycles), for the rail
 decisions below; in the bottom bin the trial at 16 codes keeps its bit unless its count is surely fast (257 or
-more). A count resolves one DIV edge, so the trim can start up to about 28 codes from its lock code,
-and tracking pulls in the rest.
+more). Bits 7 and 6 are decided on 64-cycle counts, which resolve 1.6% (about 40 codes), so the trim can start
+up to about 56 codes below its lock code, and tracking pulls in the rest.
 
 When the trim search ends in the top 16 codes, the band steps up once and the trim is searched again, and in the
 bottom 16 the band steps down once. At band 15 near the top, or band 0 near the bottom, one more 256-cycle count
@@ -195,6 +197,10 @@ on the model are in doc/sl_ctrl.md.
 While the loop is acquiring (tracking and not yet locked), every 16 equal decisions pulse SYNC again for 2
 cycles. A pull-in from 10 to 20 codes off can slip the ring by whole periods before injection holds it, and a
 divider left a period off would keep the decisions one-sided.
+
+Tracking moves the trim alone, which spans about one band step, so a die whose temperature moves further after
+lock than the trim can follow loses lock at a trim rail. The relock from the held codes then fails, and with
+CTRL.auto_relock set a full search follows with CKOUT held; with it clear the controller fails.
 
 With CTRL.track clear, tracking is manual mode: the trim moves only when you write TRIM, and the lock and
 loss-of-lock detectors still run.
@@ -298,7 +304,9 @@ raise RETAIN by default.
    stopped, RETAIN high, N = 16, band 0, trim 128.
 2. Release rst_n on REF's falling edge.
 3. Write NSEL with N, and LOCKCFG if 32 does not suit you.
-4. Write CTRL = 0x0051 (start, track, auto_relock).
+4. Write CTRL = 0x0051 (start, track, auto_relock). Keep CTRL.auto_relock set whenever you write CTRL, so that
+   a temperature drift after lock past the trim's span ends in a full search and a relock, with CKOUT held,
+   rather than in fail (Tracking).
 5. Poll STATUS until it reads state 7 with locked set, about 1040 to 1300 REF cycles (4.1 to 5.2 us), or up to 672
    cycles more when the band steps. If fail is set, the target is outside every band or every try failed. Clear CTRL.start
    before you try again.
@@ -338,6 +346,9 @@ STATUS.locked stays set and CKOUT is held.
 - The wire-load study, every row at 0.30 fF a net and the table of how each margin moves when the wire loads
   double, is pending: `make wires` and its table generator are built, but the whole run has not been made.
 - sl_ctrl has not been through the logic flow, so it has no timing, area or power yet.
+- The loop bench's deterministic jitter, static phase error and duty come from cycles 11 to 13 and 19 to 21 of a
+  22-cycle run started at the tuned trim, before tracking has walked the trim to the sampler's balance
+  (signoff/pending, loop_settled_run).
 - Some rows miss: the model's step comparison (settling and peak), the alignment's pull and path skew at the
   worst of N = 10, 16 and 18 (worst at N = 10), and the relock stretch row. signoff/pending lists each with its reason and best figure.
 - The injection's hold range on its early side (the ring fast) is under the 24 ps a REF period (0.6%) that the
