@@ -150,7 +150,7 @@ to 7.6% apart, so no other band can be nearer). The search takes 3 x (8 + 64) + 
 most 2 x 72 + 64 + 264 = 472 with a recount.
 
 The trim search is a successive approximation of trim bits 7 to 5 in the chosen band, starting at 128. Bits 7
-and 6 use 64-cycle counts, and bit 5 a 256-cycle count, because a 64-cycle count cannot resolve steps below 64
+and 6 use 64-cycle counts, and bit 5 a 256-cycle count, because a 64-cycle count cannot resolve bit 5's 32
 codes (one LSB is about 0.04% of frequency). The trim then takes the middle of its 32 codes (bits 4 to 0 = 16),
 and the search takes 2 x 72 + 264 = 408 cycles. Only when bits 7 to 5 land in the top or bottom 32 codes is bit
 4 decided on a 256-cycle count too, the trim taking the middle of the last 16 codes (672 cycles), for the rail
@@ -305,8 +305,7 @@ raise RETAIN by default.
 2. Release rst_n on REF's falling edge.
 3. Write NSEL with N, and LOCKCFG if 32 does not suit you.
 4. Write CTRL = 0x0051 (start, track, auto_relock). Keep CTRL.auto_relock set whenever you write CTRL, so that
-   a temperature drift after lock past the trim's span ends in a full search and a relock, with CKOUT held,
-   rather than in fail (Tracking).
+   a temperature drift past the trim's span ends in a relock rather than in fail (Tracking).
 5. Poll STATUS until it reads state 7 with locked set, about 1040 to 1300 REF cycles (4.1 to 5.2 us), or up to 672
    cycles more when the band steps. If fail is set, the target is outside every band or every try failed. Clear CTRL.start
    before you try again.

@@ -73,7 +73,7 @@ and at ff_cold with N = 18 (band 12 1.3% below 4.5 GHz) the search settled one b
 at the top rail and a second one followed: 7.98 us.
 
 The trim search is a successive approximation of bits 7 to 5. Bits 7 and 6 use 64-cycle counts and bit 5 a
-256-cycle count, because a 64-cycle count cannot resolve steps below 64 codes. The trim then takes the middle
+256-cycle count, because a 64-cycle count cannot resolve bit 5's 32 codes. The trim then takes the middle
 of its 32 codes, and the pull-in covers the rest where bit 4's count would take 264. Only when bits 7 to 5
 land in the top or bottom 32 codes is bit 4 decided on a 256-cycle count too, and the trim takes the middle of
 the last 16 codes, for the rail decisions below. In the bottom bin the trial at 16 codes keeps its bit unless
@@ -162,10 +162,8 @@ fire falsely in lock. A tracking step needs 52 of 64 decisions of one sign, so n
 loop once in about 10^6 windows, and a second step the same way must then go against a phase 2.2 ps past the
 balance. A quiet loop between two codes steps back and forth, never twice the same way. A drift of the ring
 slower than about one code in 250 cycles is followed in the drifting mode, which catches up and turns back
-before the fourth step (see above for the supply). Temperature moves the ring far slower, but tracking moves
-the trim alone, which spans about one band step: a drift after lock past the trim's span ends at a trim rail
-in a loss of lock, a relock from the held codes that fails at the same rail, and then a full search with
-CKOUT held (CTRL.auto_relock set) or fail (clear).
+before the fourth step (see above for the supply). Temperature moves the ring far slower, but is followed
+only within the trim's span, about one band step; the datasheet's Tracking section says what follows past it.
 
 ### Slips (C9)
 
